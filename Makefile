@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, library, check and watch
+# ----------------------------------------------------------------------------
+BUILD     := build/cmake
+LOADMODEL := $(BUILD)/bin/loadmodel
+SIGNOFF   := sky130hd sg13g2
+PACKAGES  := cmake g++ make pkgconf libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev
+SUDO      := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
+
+.PHONY: deps build library check watch
+
+# ---- set-up ------------------------------------------------------------------
+deps:
+	@missing=$$(for package in $(PACKAGES); do \
+	  dpkg-query -W -f='$${Status}\n' $$package 2>/dev/null | grep -q 'install ok installed' || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+	  echo "installing:" $$missing; \
+	  $(SUDO) apt-get update -qq && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD) -j2
+
+# ---- libraries ---------------------------------------------------------------
+library: build
+	$(LOADMODEL) library --copy
+
+watch: deps build
+	$(LOADMODEL) library
+
+# ---- tests and sign-off --------------------------------------------------------
+# Every signoff run is printed whole; the verdicts and the pending list close
+# the output.
+check: build
+	ctest --test-dir $(BUILD) --output-on-failure -j2
+	$(LOADMODEL) library
+	@status=0; \
+	for name in $(SIGNOFF); do \
+	  echo "==== signoff run signoff/$$name.toml"; \
+	  signoff run signoff/$$name.toml > build/signoff-$$name.txt 2>&1 || status=1; \
+	  cat build/signoff-$$name.txt; \
+	done; \
+	echo "==== verdicts"; \
+	for name in $(SIGNOFF); do tail -n 1 build/signoff-$$name.txt; done; \
+	echo "==== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,107 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  findings of the design reviews and their cover
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before design work by readers who had no part in it. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - sg13g2_buf_16 into a 1 mm line: the Ceff waveform's driver slew was 49% to 59% low, so H'(s) fed from it missed the far-end delay by 6% to 10% and the slew by 17% to 36%.
+     - high
+     - The far-end figures come from a playback point in which the cell drives the pi network and H'(s) senses its output. Driver slew from Ceff is reported, not gated.
+     - Not built yet (loadmodel:playback, loadmodel:nets_accuracy).
+   * - 2
+     - Trunk with a heavy branch: at the short leaf a2 < 0, and a first-order stand-in missed the delay by 54%.
+     - high
+     - Two poles and one zero matched to m1, m2 and m3, the all-pole fit as second try, and no first-order stand-in.
+     - Not built yet (loadmodel:far_end_transfer).
+   * - 3
+     - sg13g2_inv_1 pin A: charge over the full swing is the same on both edges, so the rise and fall exchange fault had no pin to be caught on, and the 63% time-constant cross-check failed on a clean design.
+     - high
+     - Capacitance per edge is the charge between the 20% and 80% crossings over 0.6 VDD. The second route drives the pin through 100 ohm and integrates the resistor current between the same crossings, within 3% or 0.05 fF.
+     - The pincap bench and its spec row on both kits, the hand check on a 10 fF capacitor (PincapHand test), and the rise and fall exchange fault on sg13g2_nand2_1 pin A.
+   * - 4
+     - sky130_fd_sc_hd__buf_8 into a 1 mm line: C1 and C2 written in the wrong ``*C2_R1_C1`` slots moved OpenSTA's arrival from 254.6 ps to 299.6 ps.
+     - high
+     - The slot mapping is stated, and the ``*R_NET`` delay on the far_heavy net must lie within 2% of the ``*D_NET`` delay.
+     - Not built yet (loadmodel:spef_writing).
+   * - 5
+     - sg13g2_ebufn_2 disable delay with a 10 kohm pull grew as 0.105 x R x C_load, where the kits' tables are flat in load.
+     - high
+     - The delay is taken where the current delivered through Z falls to 10% of its value before the edge, with a 100 kohm pull.
+     - Not built yet (loadmodel:disable_arcs). Second review case 1 below changes the criterion again.
+   * - 6
+     - One deck per arc and edge needs about 380 sky130A model loads, which brought CI to about 65 minutes.
+     - high
+     - Decks are batched by kit, corner and stage, each split in two for the two workers. CI characterises every built cell at the typical corner afresh, and a rebuilt entry compares it with the committed Liberty.
+     - The stage times and the CI time in the datasheet, section 8.
+   * - 7
+     - A spec row added to the locked limits file makes the project copy unequal to the lock.
+     - medium
+     - The rows live in signoff/sky130hd.toml and signoff/sg13g2.toml. The locked files keep the kind, kit, corners and arc bounds.
+     - The lock item of every signoff run.
+   * - 8
+     - A corner the kit does not ship (150 C, -55 C, or 1.70 V) stopped the watch, because the header was read from that corner's shipped file.
+     - medium
+     - The header is read once per kit from every shipped file, which must agree. VDD and temperature come from the corner.
+     - The Writer.UnshippedCornersTakeTheirOwnConditions test at -55 C, 150 C and 1.70 V, and the header reader tests.
+   * - 9
+     - A sky130A deck run in a folder still holding the ihp-sg13g2 .spiceinit logged eight OSDI load errors.
+     - low
+     - One run folder per kit and worker, and a .spiceinit written by every job.
+     - The PoolTest that runs a sky130A and an ihp-sg13g2 job through the same pool and finds each kit's .spiceinit only in its own folders.
+   * - 10
+     - The first line of ``ngspice -v`` is only asterisks, the same for every version.
+     - low
+     - The cache key takes the line that contains ``ngspice-`` and fails if none does.
+     - Not built yet (loadmodel:cache).
+
+2 Second review
+===============
+
+A second reading of the plan found four more cases. None was simulated by the readers. They are entered here as they were checked against the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - sg13g2_ebufn_2 disable into 0.5 fF with 100 kohm to ground: the cell's own off capacitance at Z keeps discharging through the sense source after turn-off, so the 10% current point comes about 1.2 ns late, and the error depends on load.
+     - high
+     - Z is held by an ideal source slightly off the driven rail and the fall of that source's current is timed, so the pin capacitance supplies no current. The disable bench's reference is simulated the same way.
+     - Not built yet; the rule stands in the row loadmodel:disable_arcs.
+   * - 2
+     - A landing that breaks the delay threshold only away from the typical VDD passes CI, because the slow and fast files are committed and never rebuilt.
+     - high
+     - CI rebuilds a fixed sample at the slow and fast corners with rebuilt entries, once those corners are built.
+     - Not built yet (loadmodel:slow_fast_sample). Today neither corner has a Liberty.
+   * - 3
+     - A deck whose points change only parameters must instantiate every cell and net, so each transient solves all of them.
+     - medium
+     - The NLDM and pin capacitance decks give every arc and pin its own source and load, and each transient takes one point of every instance. The playback decks must follow the same rule.
+     - The NLDM and pincap decks as built; stage times in the datasheet, section 8. Playback is not built yet (loadmodel:playback).
+   * - 4
+     - sg13g2_dfrbp_1 with 150 ps of cell delay and 6 ps of wire: the far-end bound of 5% of the total passes a useless H'(s).
+     - high
+     - A row holds the delay from the cell output's 50% crossing to the load pin's 50% crossing to 5% or 2 ps against the full tree, beside the existing row.
+     - Not built yet; the rule stands in the row loadmodel:nets_accuracy.

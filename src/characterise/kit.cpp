@@ -1,0 +1,271 @@
+// ----------------------------------------------------------------------------
+// kit.cpp  kit, corner and cell configuration
+// ----------------------------------------------------------------------------
+#include "characterise/kit.h"
+
+#include <algorithm>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include <toml++/toml.hpp>
+
+namespace fs = std::filesystem;
+
+namespace loadmodel::characterise {
+
+namespace {
+
+std::string read_file(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string required_string(const toml::table& table, const std::string& key, const fs::path& file) {
+  auto value = table[key].value<std::string>();
+  if (!value || value->empty()) throw std::runtime_error(file.string() + ": missing string '" + key + "'");
+  return *value;
+}
+
+double required_number(const toml::table& table, const std::string& key, const fs::path& file) {
+  auto value = table[key].value<double>();
+  if (!value) throw std::runtime_error(file.string() + ": missing number '" + key + "'");
+  return *value;
+}
+
+// glob with one '*' in the file name, sorted
+std::vector<fs::path> glob_files(const fs::path& pattern) {
+  const std::string name = pattern.filename().string();
+  const auto star = name.find('*');
+  std::vector<fs::path> found;
+  if (star == std::string::npos) {
+    if (fs::exists(pattern)) found.push_back(pattern);
+    return found;
+  }
+  const std::string head = name.substr(0, star), tail = name.substr(star + 1);
+  if (!fs::is_directory(pattern.parent_path())) return found;
+  for (const auto& entry : fs::directory_iterator(pattern.parent_path())) {
+    const std::string file = entry.path().filename().string();
+    if (file.size() >= head.size() + tail.size() && file.compare(0, head.size(), head) == 0 &&
+        file.compare(file.size() - tail.size(), tail.size(), tail) == 0)
+      found.push_back(entry.path());
+  }
+  std::sort(found.begin(), found.end());
+  return found;
+}
+
+std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell) {
+  std::ifstream in(netlist);
+  if (!in) throw std::runtime_error("cannot read cell netlist " + netlist.string());
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string keyword, name;
+    words >> keyword >> name;
+    std::transform(keyword.begin(), keyword.end(), keyword.begin(), ::tolower);
+    if (keyword != ".subckt" || name != cell) continue;
+    std::vector<std::string> ports;
+    for (std::string port; words >> port;) ports.push_back(port);
+    if (ports.empty()) throw std::runtime_error(netlist.string() + ": subcircuit " + cell + " has no ports");
+    return ports;
+  }
+  throw std::runtime_error(netlist.string() + ": no subcircuit " + cell);
+}
+
+double lef_area(const fs::path& lef, const std::string& cell) {
+  std::ifstream in(lef);
+  if (!in) throw std::runtime_error("cannot read LEF " + lef.string());
+  std::string line;
+  bool inside = false;
+  const std::regex size_pattern(R"(^\s*SIZE\s+([0-9.eE+-]+)\s+BY\s+([0-9.eE+-]+)\s*;)");
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string keyword, name;
+    words >> keyword >> name;
+    if (keyword == "MACRO") inside = (name == cell);
+    if (!inside) continue;
+    std::smatch match;
+    if (std::regex_search(line, match, size_pattern)) return std::stod(match[1]) * std::stod(match[2]);
+    if (keyword == "END" && name == cell) break;
+  }
+  throw std::runtime_error(lef.string() + ": no SIZE for macro " + cell);
+}
+
+}  // namespace
+
+// ---- expansion -------------------------------------------------------------
+std::string expand_environment(const std::string& text) {
+  static const std::regex word(R"(\$([A-Za-z_][A-Za-z0-9_]*))");
+  std::string result;
+  auto begin = std::sregex_iterator(text.begin(), text.end(), word);
+  std::size_t last = 0;
+  for (auto it = begin; it != std::sregex_iterator(); ++it) {
+    const std::string name = (*it)[1];
+    const char* value = std::getenv(name.c_str());
+    if (!value || !*value) throw std::runtime_error("environment variable " + name + " is not set (needed by '" + text + "')");
+    result += text.substr(last, it->position() - last) + value;
+    last = it->position() + it->length();
+  }
+  return result + text.substr(last);
+}
+
+// ---- kit -------------------------------------------------------------------
+const Corner& Kit::corner(const std::string& corner_name) const {
+  for (const auto& corner : corners)
+    if (corner.name == corner_name) return corner;
+  throw std::runtime_error("kit " + name + " has no corner " + corner_name);
+}
+
+std::string Kit::model_lines(const Corner& corner) const {
+  return ".lib \"" + model_lib.string() + "\" " + section_prefix + corner.section + "\n";
+}
+
+const Arc& Cell::first_arc_from(const std::string& pin) const {
+  for (const auto& arc : arcs)
+    if (arc.from == pin) return arc;
+  throw std::runtime_error("cell " + name + " has no arc from pin " + pin);
+}
+
+std::vector<std::string> kit_names(const fs::path& project_root) {
+  std::vector<std::string> names;
+  for (const auto& file : glob_files(project_root / "config" / "kits" / "*.toml")) names.push_back(file.stem().string());
+  return names;
+}
+
+Kit load_kit(const fs::path& project_root, const std::string& name) {
+  const fs::path file = project_root / "config" / "kits" / (name + ".toml");
+  if (!fs::exists(file)) throw std::runtime_error("unknown kit " + name + ": no " + file.string());
+
+  toml::table config;
+  try {
+    config = toml::parse_file(file.string());
+  } catch (const toml::parse_error& error) {
+    throw std::runtime_error(file.string() + ": " + std::string(error.description()));
+  }
+
+  Kit kit;
+  kit.name = required_string(config, "name", file);
+  if (kit.name != name) throw std::runtime_error(file.string() + ": name is " + kit.name + ", not " + name);
+  kit.signoff_kit = required_string(config, "signoff_kit", file);
+  kit.root = expand_environment(required_string(config, "root", file));
+
+  // models
+  const auto* models = config["models"].as_table();
+  if (!models) throw std::runtime_error(file.string() + ": missing [models]");
+  kit.model_lib = kit.root / required_string(*models, "lib", file);
+  kit.section_prefix = (*models)["section_prefix"].value_or(std::string());
+  if (auto text = (*models)["spiceinit"].value<std::string>()) kit.spiceinit = *text;
+  else if (auto init = (*models)["spiceinit_file"].value<std::string>()) kit.spiceinit = read_file(kit.root / *init);
+  else throw std::runtime_error(file.string() + ": [models] needs spiceinit or spiceinit_file");
+  if (const auto* environment = (*models)["environment"].as_table())
+    for (const auto& [key, value] : *environment) {
+      auto text = value.value<std::string>();
+      if (!text) throw std::runtime_error(file.string() + ": environment " + std::string(key.str()) + " is not a string");
+      kit.environment[std::string(key.str())] = *text;
+    }
+  if (!fs::exists(kit.model_lib)) throw std::runtime_error(file.string() + ": model file " + kit.model_lib.string() + " not found");
+
+  // cells
+  const auto* cells = config["cells"].as_table();
+  if (!cells) throw std::runtime_error(file.string() + ": missing [cells]");
+  kit.netlist = kit.root / required_string(*cells, "netlist", file);
+  kit.lef = kit.root / required_string(*cells, "lef", file);
+  kit.liberty_files = glob_files(kit.root / required_string(*cells, "liberty", file));
+  if (kit.liberty_files.empty()) throw std::runtime_error(file.string() + ": no shipped Liberty matches " + required_string(*cells, "liberty", file));
+
+  // supplies
+  const auto* supplies = config["supplies"].as_table();
+  if (!supplies) throw std::runtime_error(file.string() + ": missing [supplies]");
+  kit.supplies.power = required_string(*supplies, "power", file);
+  kit.supplies.ground = required_string(*supplies, "ground", file);
+  kit.supplies.nwell = (*supplies)["nwell"].value_or(std::string());
+  kit.supplies.pwell = (*supplies)["pwell"].value_or(std::string());
+  kit.supplies.pg_pins = (*supplies)["pg_pins"].value_or(false);
+
+  // corners
+  const auto* corners = config["corner"].as_array();
+  if (!corners || corners->empty()) throw std::runtime_error(file.string() + ": no [[corner]]");
+  for (const auto& node : *corners) {
+    const auto* table = node.as_table();
+    if (!table) throw std::runtime_error(file.string() + ": [[corner]] is not a table");
+    Corner corner;
+    corner.name = required_string(*table, "name", file);
+    corner.section = required_string(*table, "section", file);
+    corner.vdd = required_number(*table, "vdd", file);
+    corner.temperature = required_number(*table, "temperature", file);
+    corner.built = (*table)["built"].value_or(false);
+    if (corner.vdd <= 0) throw std::runtime_error(file.string() + ": corner " + corner.name + " has vdd <= 0");
+    kit.corners.push_back(corner);
+  }
+  return kit;
+}
+
+// ---- cells -----------------------------------------------------------------
+std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
+  const fs::path file = project_root / "config" / "cells" / (kit.name + ".toml");
+  if (!fs::exists(file)) throw std::runtime_error("kit " + kit.name + " has no cell list " + file.string());
+  toml::table config;
+  try {
+    config = toml::parse_file(file.string());
+  } catch (const toml::parse_error& error) {
+    throw std::runtime_error(file.string() + ": " + std::string(error.description()));
+  }
+  const auto* list = config["cell"].as_array();
+  if (!list || list->empty()) throw std::runtime_error(file.string() + ": no [[cell]]");
+
+  const std::set<std::string> supply_pins = {kit.supplies.power, kit.supplies.ground, kit.supplies.nwell, kit.supplies.pwell};
+  std::vector<Cell> cells;
+  for (const auto& node : *list) {
+    const auto* table = node.as_table();
+    if (!table) throw std::runtime_error(file.string() + ": [[cell]] is not a table");
+    Cell cell;
+    cell.name = required_string(*table, "name", file);
+    cell.role = required_string(*table, "role", file);
+    cell.output = required_string(*table, "output", file);
+    cell.function = required_string(*table, "function", file);
+    const auto* arcs = (*table)["arc"].as_array();
+    if (!arcs || arcs->empty()) throw std::runtime_error(file.string() + ": cell " + cell.name + " has no arc");
+    for (const auto& arc_node : *arcs) {
+      const auto* arc_table = arc_node.as_table();
+      if (!arc_table) throw std::runtime_error(file.string() + ": an arc of " + cell.name + " is not a table");
+      Arc arc;
+      arc.from = required_string(*arc_table, "from", file);
+      arc.sense = required_string(*arc_table, "sense", file);
+      if (arc.sense != "positive_unate" && arc.sense != "negative_unate")
+        throw std::runtime_error(file.string() + ": arc " + cell.name + "/" + arc.from + " has sense " + arc.sense);
+      if (const auto* side = (*arc_table)["side"].as_table())
+        for (const auto& [pin, level] : *side) {
+          auto value = level.value<int64_t>();
+          if (!value || (*value != 0 && *value != 1))
+            throw std::runtime_error(file.string() + ": side input " + std::string(pin.str()) + " of " + cell.name + " is not 0 or 1");
+          arc.side[std::string(pin.str())] = static_cast<int>(*value);
+        }
+      cell.arcs.push_back(arc);
+    }
+
+    cell.ports = subckt_ports(kit.netlist, cell.name);
+    for (const auto& port : cell.ports)
+      if (!supply_pins.count(port) && port != cell.output) cell.inputs.push_back(port);
+    if (std::find(cell.ports.begin(), cell.ports.end(), cell.output) == cell.ports.end())
+      throw std::runtime_error(cell.name + ": output " + cell.output + " is not a port of the netlist");
+    for (const auto& input : cell.inputs) {
+      const Arc& arc = cell.first_arc_from(input);
+      std::set<std::string> held;
+      for (const auto& [pin, level] : arc.side) held.insert(pin);
+      for (const auto& other : cell.inputs)
+        if (other != input && !held.count(other))
+          throw std::runtime_error(cell.name + ": arc from " + input + " does not hold input " + other);
+    }
+    cell.area = lef_area(kit.lef, cell.name);
+    cells.push_back(cell);
+  }
+  return cells;
+}
+
+}  // namespace loadmodel::characterise

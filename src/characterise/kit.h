@@ -1,0 +1,79 @@
+// ----------------------------------------------------------------------------
+// kit.h  kit, corner and cell configuration
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace loadmodel::characterise {
+
+struct Corner {
+  std::string name;
+  std::string section;      // process section, before the kit's prefix
+  double vdd = 0;           // V
+  double temperature = 0;   // C
+  bool built = false;
+};
+
+struct Supplies {
+  std::string power;
+  std::string ground;
+  std::string nwell;        // empty where the cells have no bias pins
+  std::string pwell;
+  bool pg_pins = false;
+};
+
+struct Kit {
+  std::string name;
+  std::string signoff_kit;
+  std::filesystem::path root;
+  std::filesystem::path model_lib;
+  std::string section_prefix;
+  std::string spiceinit;                          // bytes of the start-up file
+  std::map<std::string, std::string> environment;
+  std::filesystem::path netlist;
+  std::filesystem::path lef;
+  std::vector<std::filesystem::path> liberty_files;
+  Supplies supplies;
+  std::vector<Corner> corners;
+
+  const Corner& corner(const std::string& name) const;
+  std::string model_lines(const Corner& corner) const;
+};
+
+struct Arc {
+  std::string from;
+  std::string sense;                   // positive_unate or negative_unate
+  std::map<std::string, int> side;     // side inputs held at 0 or 1
+};
+
+struct Cell {
+  std::string name;
+  std::string role;
+  std::string output;
+  std::string function;
+  std::vector<Arc> arcs;
+  std::vector<std::string> ports;      // subcircuit order
+  std::vector<std::string> inputs;     // signal inputs, subcircuit order
+  double area = 0;                     // um2, from the kit's LEF
+
+  const Arc& first_arc_from(const std::string& pin) const;
+};
+
+// Expands $PDK_ROOT and other $NAME words from the environment; an unset
+// variable is an error.
+std::string expand_environment(const std::string& text);
+
+// config/kits/NAME.toml under the project root; an unknown kit is an error.
+Kit load_kit(const std::filesystem::path& project_root, const std::string& name);
+
+// config/cells/KIT.toml, with ports from the kit netlist and area from its LEF
+std::vector<Cell> load_cells(const std::filesystem::path& project_root, const Kit& kit);
+
+// every kit under config/kits, by name
+std::vector<std::string> kit_names(const std::filesystem::path& project_root);
+
+}  // namespace loadmodel::characterise

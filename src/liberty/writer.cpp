@@ -1,0 +1,148 @@
+// ----------------------------------------------------------------------------
+// writer.cpp  Liberty library view and its writer
+// ----------------------------------------------------------------------------
+#include "liberty/writer.h"
+
+#include <algorithm>
+#include <cstdio>
+#include <ostream>
+#include <stdexcept>
+
+namespace loadmodel::liberty {
+
+namespace {
+
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+std::string list(const std::vector<double>& values, double scale) {
+  std::string text;
+  for (std::size_t i = 0; i < values.size(); ++i) text += (i ? ", " : "") + number(values[i] / scale);
+  return text;
+}
+
+std::string template_name(const std::string& cell, const TimingArc& arc) { return cell + "__" + arc.related_pin; }
+
+void write_table(std::ostream& out, const char* group, const std::string& templ, const Table& table, double time_scale,
+                 double capacitance_scale) {
+  table.validate();
+  out << "        " << group << " (" << templ << ") {\n"
+      << "          index_1 (\"" << list(table.index_1, time_scale) << "\");\n"
+      << "          index_2 (\"" << list(table.index_2, capacitance_scale) << "\");\n"
+      << "          values ( \\\n";
+  for (std::size_t i = 0; i < table.values.size(); ++i)
+    out << "            \"" << list(table.values[i], time_scale) << "\""
+        << (i + 1 < table.values.size() ? ", \\\n" : " \\\n");
+  out << "          );\n"
+      << "        }\n";
+}
+
+}  // namespace
+
+void write_liberty(const LibraryView& library, std::ostream& out) {
+  const KitHeader& header = library.header;
+  const double time_scale = header.seconds_per_time_unit();
+  const double capacitance_scale = header.farads_per_capacitance_unit();
+
+  // ---- header --------------------------------------------------------------
+  out << "/*\n";
+  for (const auto& line : library.comment) out << " * " << line << "\n";
+  out << " */\n"
+      << "library (\"" << library.name << "\") {\n"
+      << "  technology (cmos);\n"
+      << "  delay_model : table_lookup;\n"
+      << "  time_unit : \"" << header.time_unit << "\";\n"
+      << "  voltage_unit : \"" << header.voltage_unit << "\";\n"
+      << "  current_unit : \"" << header.current_unit << "\";\n"
+      << "  pulling_resistance_unit : \"" << header.pulling_resistance_unit << "\";\n"
+      << "  capacitive_load_unit (" << number(header.capacitive_load_scale) << ", " << header.capacitive_load_unit << ");\n"
+      << "  input_threshold_pct_rise : " << number(header.input_threshold_pct_rise) << ";\n"
+      << "  input_threshold_pct_fall : " << number(header.input_threshold_pct_fall) << ";\n"
+      << "  output_threshold_pct_rise : " << number(header.output_threshold_pct_rise) << ";\n"
+      << "  output_threshold_pct_fall : " << number(header.output_threshold_pct_fall) << ";\n"
+      << "  slew_lower_threshold_pct_rise : " << number(header.slew_lower_threshold_pct_rise) << ";\n"
+      << "  slew_lower_threshold_pct_fall : " << number(header.slew_lower_threshold_pct_fall) << ";\n"
+      << "  slew_upper_threshold_pct_rise : " << number(header.slew_upper_threshold_pct_rise) << ";\n"
+      << "  slew_upper_threshold_pct_fall : " << number(header.slew_upper_threshold_pct_fall) << ";\n"
+      << "  slew_derate_from_library : " << number(header.slew_derate_from_library) << ";\n"
+      << "  nom_process : 1;\n"
+      << "  nom_temperature : " << number(library.temperature) << ";\n"
+      << "  nom_voltage : " << number(library.vdd) << ";\n"
+      << "  default_operating_conditions : " << library.corner << ";\n"
+      << "  operating_conditions (" << library.corner << ") {\n"
+      << "    process : 1;\n"
+      << "    temperature : " << number(library.temperature) << ";\n"
+      << "    voltage : " << number(library.vdd) << ";\n"
+      << "    tree_type : balanced_tree;\n"
+      << "  }\n";
+  for (const auto& [name, volts] : library.voltage_map) out << "  voltage_map (" << name << ", " << number(volts) << ");\n";
+
+  // ---- templates -----------------------------------------------------------
+  for (const auto& cell : library.cells)
+    for (const auto& arc : cell.output.arcs)
+      out << "  lu_table_template (" << template_name(cell.name, arc) << ") {\n"
+          << "    variable_1 : input_net_transition;\n"
+          << "    variable_2 : total_output_net_capacitance;\n"
+          << "    index_1 (\"" << list(arc.cell_rise.index_1, time_scale) << "\");\n"
+          << "    index_2 (\"" << list(arc.cell_rise.index_2, capacitance_scale) << "\");\n"
+          << "  }\n";
+
+  // ---- cells ---------------------------------------------------------------
+  for (const auto& cell : library.cells) {
+    out << "  cell (" << cell.name << ") {\n"
+        << "    area : " << number(cell.area) << ";\n";
+    std::string power, ground;
+    for (const auto& pg : cell.pg_pins) {
+      out << "    pg_pin (" << pg.name << ") {\n"
+          << "      pg_type : " << pg.pg_type << ";\n"
+          << "      voltage_name : " << pg.name << ";\n"
+          << "    }\n";
+      if (pg.pg_type == "primary_power") power = pg.name;
+      if (pg.pg_type == "primary_ground") ground = pg.name;
+    }
+    auto related = [&](const char* indent) {
+      if (!power.empty()) out << indent << "related_power_pin : " << power << ";\n";
+      if (!ground.empty()) out << indent << "related_ground_pin : " << ground << ";\n";
+    };
+
+    for (const auto& pin : cell.inputs) {
+      if (!(pin.rise_capacitance > 0) || !(pin.fall_capacitance > 0))
+        throw std::runtime_error(cell.name + "/" + pin.name + ": pin capacitance is not positive");
+      out << "    pin (" << pin.name << ") {\n"
+          << "      direction : input;\n"
+          << "      capacitance : " << number(std::max(pin.rise_capacitance, pin.fall_capacitance) / capacitance_scale) << ";\n"
+          << "      rise_capacitance : " << number(pin.rise_capacitance / capacitance_scale) << ";\n"
+          << "      fall_capacitance : " << number(pin.fall_capacitance / capacitance_scale) << ";\n"
+          << "      max_transition : " << number(pin.max_transition / time_scale) << ";\n";
+      related("      ");
+      out << "    }\n";
+    }
+
+    const OutputPin& output = cell.output;
+    out << "    pin (" << output.name << ") {\n"
+        << "      direction : output;\n"
+        << "      function : \"" << output.function << "\";\n"
+        << "      max_capacitance : " << number(output.max_capacitance / capacitance_scale) << ";\n";
+    related("      ");
+    for (const auto& arc : output.arcs) {
+      const std::string templ = template_name(cell.name, arc);
+      out << "      timing () {\n"
+          << "        related_pin : \"" << arc.related_pin << "\";\n"
+          << "        timing_sense : " << arc.timing_sense << ";\n"
+          << "        timing_type : " << arc.timing_type << ";\n";
+      write_table(out, "cell_rise", templ, arc.cell_rise, time_scale, capacitance_scale);
+      write_table(out, "rise_transition", templ, arc.rise_transition, time_scale, capacitance_scale);
+      write_table(out, "cell_fall", templ, arc.cell_fall, time_scale, capacitance_scale);
+      write_table(out, "fall_transition", templ, arc.fall_transition, time_scale, capacitance_scale);
+      out << "      }\n";
+    }
+    out << "    }\n"
+        << "  }\n";
+  }
+  out << "}\n";
+}
+
+}  // namespace loadmodel::liberty

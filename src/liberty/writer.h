@@ -1,0 +1,66 @@
+// ----------------------------------------------------------------------------
+// writer.h  Liberty library view and its writer
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "liberty/header.h"
+#include "liberty/table.h"
+
+namespace loadmodel::liberty {
+
+struct TimingArc {
+  std::string related_pin;
+  std::string timing_sense;
+  std::string timing_type = "combinational";
+  Table cell_rise;
+  Table cell_fall;
+  Table rise_transition;
+  Table fall_transition;
+};
+
+struct InputPin {
+  std::string name;
+  double rise_capacitance = 0;   // F
+  double fall_capacitance = 0;   // F
+  double max_transition = 0;     // s
+};
+
+struct OutputPin {
+  std::string name;
+  std::string function;
+  double max_capacitance = 0;    // F
+  std::vector<TimingArc> arcs;
+};
+
+struct PgPin {
+  std::string name;
+  std::string pg_type;
+};
+
+struct CellView {
+  std::string name;
+  double area = 0;               // um2
+  std::vector<PgPin> pg_pins;
+  std::vector<InputPin> inputs;
+  OutputPin output;
+};
+
+struct LibraryView {
+  std::string name;
+  std::vector<std::string> comment;                      // lines of the opening comment
+  KitHeader header;
+  std::string corner;
+  double vdd = 0;
+  double temperature = 0;
+  std::vector<std::pair<std::string, double>> voltage_map;
+  std::vector<CellView> cells;
+};
+
+void write_liberty(const LibraryView& library, std::ostream& out);
+
+}  // namespace loadmodel::liberty

@@ -1,0 +1,11 @@
+* rc delay with a trigger level the input never reaches
+v1 a 0 pulse(0 1 100p 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 10f
+.control
+tran 1p 2n
+meas tran rise trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1
+meas tran bad trig v(a) val=5 rise=1 targ v(b) val=0.5 rise=1
+echo RESULT point=p0 t=$&rise bad=$&bad
+.endc
+.end

@@ -1,0 +1,29 @@
+# loadmodel-bench
+
+loadmodel-bench characterises the load models that an SRAM or I/O macro ships for its output drivers, for the sky130A and ihp-sg13g2 kits side by side. Every figure comes from the project's own ngspice runs on the kits' transistor netlists. The first release writes NLDM Liberty (cell_rise, cell_fall, rise_transition, fall_transition) and per-edge pin capacitance at the typical corner of each kit. The datasheet is doc/design.rst.
+
+## Fresh machine
+
+Two commands do all set-up on a fresh Debian machine with the kits in `$PDK_ROOT`:
+
+| Command | What it does |
+|---|---|
+| `make watch` | installs the Debian packages it needs, builds, and characterises the default sample (every built cell at every built corner); it prints where each Liberty file went |
+| `make check` | the test command: unit tests, a fresh characterisation, `signoff run` on both kits, the verdicts and the pending list |
+
+`make library` characterises every built cell at every built corner and copies the result to liberty/KIT/CORNER.lib, which is committed. The watch itself (shipped against candidate configuration) is not built yet, so `make watch` runs the characterisation in its place.
+
+## Tools
+
+The project needs ngspice 45, the kits in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff judges the written Liberty (reading by OpenSTA and Yosys, arcs against fresh ngspice runs, the median against the kits' tables) and runs the project's own studies as benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which `make check` prints.
+
+The Debian packages are cmake, g++, libeigen3-dev, libgtest-dev, libssl-dev, libtomlplusplus-dev and libcli11-dev. Code is never compiled with -march=native.
+
+## Liberty
+
+The written libraries hold timing and pin capacitance only. No power or leakage groups are written. Units, thresholds and slew_derate_from_library are read from the kit's shipped Liberty headers, which must agree across the kit's files. No table or capacitance is taken from a shipped library.
+
+| Kit | Corner | Committed library |
+|---|---|---|
+| sky130A | tt_025C_1v80 | liberty/sky130A/tt_025C_1v80.lib |
+| ihp-sg13g2 | typ_1p20V_25C | liberty/ihp-sg13g2/typ_1p20V_25C.lib |
