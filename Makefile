@@ -19,6 +19,7 @@ deps:
 	fi
 
 build:
+	@echo "==== build, $$(date -u +%T)"
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j2
 
@@ -33,15 +34,17 @@ watch: deps build
 # Every signoff run is printed whole; the verdicts and the pending list close
 # the output.
 check: build
+	@echo "==== unit tests, $$(date -u +%T)"
 	ctest --test-dir $(BUILD) --output-on-failure -j2
+	@echo "==== characterisation, $$(date -u +%T)"
 	$(LOADMODEL) library
 	@status=0; \
 	for name in $(SIGNOFF); do \
-	  echo "==== signoff run signoff/$$name.toml"; \
+	  echo "==== signoff run signoff/$$name.toml, $$(date -u +%T)"; \
 	  signoff run signoff/$$name.toml > build/signoff-$$name.txt 2>&1 || status=1; \
 	  cat build/signoff-$$name.txt; \
 	done; \
-	echo "==== verdicts"; \
+	echo "==== verdicts, $$(date -u +%T)"; \
 	for name in $(SIGNOFF); do tail -n 1 build/signoff-$$name.txt; done; \
 	echo "==== signoff/pending"; \
 	cat signoff/pending; \
