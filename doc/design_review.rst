@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-The plan was reviewed before design work by readers who had no part in it. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ The plan was reviewed before design work by readers who had no part in it. Each 
 2 Second review
 ===============
 
-A second reading of the plan found four more cases. None was simulated by the readers. They are entered here as they were checked against the design.
+A second reading of the architecture and the requirements found four more cases. None was simulated by its readers. They are entered here as they stand against the design as built.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,296 @@
+.. ---------------------------------------------------------------------------
+.. design.rst  loadmodel-bench datasheet
+.. ---------------------------------------------------------------------------
+
+===============
+loadmodel-bench
+===============
+
+1 Design
+========
+
+loadmodel-bench characterises the cells that drive and receive a macro's output wires and writes NLDM Liberty that OpenSTA and Yosys read. Every figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, with the kits' own device models. The program is one C++17 executable, ``loadmodel``, which writes SPICE decks from the templates in decks/, runs them through a pool of two ``ngspice -b`` workers, parses one ``RESULT`` line per point, and writes stage results and Liberty.
+
+The stages of one kit and corner are listed below. Each stage writes its results to build/stage/KIT/CORNER, so the Liberty writer can run alone (``loadmodel liberty``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Decks
+     - Writes
+   * - Pin capacitance
+     - one deck, one transient for every input pin
+     - pincap.toml, rise and fall capacitance per pin
+   * - Load sweep
+     - two decks: two loads per arc, then one secant step
+     - the last load index of each arc
+   * - NLDM grid and refinement
+     - one deck per round, split in two for the two workers
+     - nldm.toml, four tables per arc
+   * - Liberty
+     - none
+     - build/lib/KIT/CORNER/loadmodel_KIT__CORNER.lib
+
+This release holds the first cells at the typical corner of each kit. The nets, the reductions, Ceff, the watch and the remaining drivers and corners are not built yet and stand on signoff/pending (section 9).
+
+2 Kits, corners and cells
+=========================
+
+The kits are described in config/kits and the cells in config/cells. The models are loaded as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - signoff kit
+     - Models
+     - Start-up file of every job
+   * - sky130A
+     - sky130hd
+     - ``.lib libs.tech/combined/sky130.lib.spice SECTION``
+     - ``set ngbehavior=hsa``
+   * - ihp-sg13g2
+     - ihp-sg13g2
+     - ``.lib libs.tech/ngspice/models/cornerMOSlv.lib mos_SECTION``
+     - the kit's libs.tech/ngspice/.spiceinit, with PDK=ihp-sg13g2
+
+Every start-up file begins with ``set num_threads=1``. ngspice sets its own OpenMP thread count for device evaluation and does not follow OMP_NUM_THREADS, and without this line an ihp-sg13g2 run kept a second thread busy.
+
+The characterised cells and corners of this release are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - Driver
+     - Receivers
+   * - sky130A
+     - tt_025C_1v80
+     - sky130_fd_sc_hd__buf_8
+     - sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1
+   * - ihp-sg13g2
+     - typ_1p20V_25C
+     - sg13g2_buf_16
+     - sg13g2_inv_1, sg13g2_nand2_1
+
+The header attributes (units, input and output thresholds, slew thresholds and slew_derate_from_library) are read from every shipped Liberty of the kit up to its first cell group and must agree across the files: 18 files for sky130A and 6 for ihp-sg13g2. Both kits use 50% delay thresholds, 20% and 80% slew thresholds and a derate of 1. VDD and temperature always come from the corner, so a corner the kit does not ship still gets a whole header.
+
+3 Decks and job pool
+====================
+
+A deck holds every cell of one kit, corner and stage. Every arc or pin is its own instance with its own source and load, and each transient takes one point of every instance that has one left, so a transient never solves a circuit that has no point in it. The transients of a round alternate between two parts, one per worker. Each worker owns build/run/KIT/worker-N, writes the job's .spiceinit there and runs ngspice with SPICE_USERINIT_DIR pointed at that folder.
+
+A point fails the run, with the deck, the point and the log named, when ngspice exits non-zero, when the log holds an error line or a failed measurement, when a ``RESULT`` line is garbled, missing or repeated, and when the output has not settled within 1% of the rail at the end of an edge. No default or neighbouring value stands in.
+
+4 Pin capacitance
+=================
+
+Each input pin is driven by an ideal ramp of 50 ps (20% to 80%) while the other inputs hold the state of the pin's first arc, and the output carries 0.5 fF, the smallest load of the tables. The charge drawn from the source between the 20% and 80% crossings of the pin voltage, divided by 0.6 VDD, is the capacitance of that edge. ``capacitance`` is the larger of the two edges.
+
+The values measured by ``make check`` on commit 47f3551 (two cores) are listed below, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Pin
+     - rise_capacitance
+     - fall_capacitance
+     - Series route ratio (worst edge)
+   * - sky130A
+     - sky130_fd_sc_hd__buf_8 A
+     - 5.732
+     - 5.318
+     - 0.014
+   * - sky130A
+     - sky130_fd_sc_hd__inv_1 A
+     - 2.237
+     - 1.838
+     - 0.016
+   * - sky130A
+     - sky130_fd_sc_hd__nand2_1 A
+     - 1.951
+     - 1.845
+     - 0.007
+   * - sky130A
+     - sky130_fd_sc_hd__nand2_1 B
+     - 2.032
+     - 1.785
+     - 0.012
+   * - ihp-sg13g2
+     - sg13g2_buf_16 A
+     - 15.289
+     - 14.764
+     - 0.061
+   * - ihp-sg13g2
+     - sg13g2_inv_1 A
+     - 3.540
+     - 3.408
+     - 0.131
+   * - ihp-sg13g2
+     - sg13g2_nand2_1 A
+     - 2.982
+     - 3.261
+     - 0.058
+   * - ihp-sg13g2
+     - sg13g2_nand2_1 B
+     - 3.219
+     - 3.003
+     - 0.017
+
+The pincap study (``loadmodel verify pincap``) checks every written value along a second route. The pin is driven through a 100 ohm resistor, and the resistor current is integrated between the same crossings of the pin voltage. The ratio is \|Liberty - series route\| / max(3% of the series route, 0.05 fF), and pincap_error_ratio is its worst over every pin and edge. The last column above gives each pin's ratio from that run. The method was also checked on a 10 fF capacitor in place of the cell, which gives 10 fF on both edges and both routes within 0.02 fF (unit test PincapHand).
+
+5 NLDM tables
+=============
+
+Every combinational arc gets cell_rise, cell_fall, rise_transition and fall_transition tables indexed by input_net_transition and total_output_net_capacitance. The input is a straight ramp whose full swing lasts slew x derate / 0.6, and delays and slews are taken at the thresholds of the kit's header. One transient takes both edges of a point: a rising input, a wait for the output to settle, then a falling input.
+
+The grid starts at 8 by 8 geometric points. The slew axis spans 5 ps to 1.5 ns. The load axis spans 0.5 fF to the load at which the slower output edge reaches 1.5 ns with a 1.5 ns input. That load is found from two sweep loads (50 fF and 500 fF) and one secant step. The midpoint of every interval along the first and last row and column is then simulated, and an index point is inserted in every interval where bilinear interpolation misses one of the four tables by more than 2.5% or 1 ps (half the arc bound), worst first, up to 12 points an axis. Index values are rounded to five significant digits and midpoints to six before they are simulated, so the written index is the simulated point.
+
+The grids written by ``make check`` on commit 47f3551 are listed below. The last column is the worst remaining boundary midpoint as a fraction of half the arc bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Arc
+     - Grid (slew x load)
+     - Last load (fF)
+     - Points simulated
+     - Worst midpoint
+   * - sky130A
+     - buf_8 A to X
+     - 10 x 8
+     - 1137.8
+     - 112
+     - 0.96
+   * - sky130A
+     - inv_1 A to Y
+     - 10 x 12
+     - 142.3
+     - 160
+     - 1.17
+   * - sky130A
+     - nand2_1 A to Y
+     - 11 x 12
+     - 142.1
+     - 174
+     - 0.94
+   * - sky130A
+     - nand2_1 B to Y
+     - 11 x 12
+     - 141.3
+     - 174
+     - 0.92
+   * - ihp-sg13g2
+     - buf_16 A to X
+     - 8 x 9
+     - 5953.3
+     - 102
+     - 0.86
+   * - ihp-sg13g2
+     - inv_1 A to Y
+     - 8 x 11
+     - 366.1
+     - 122
+     - 0.98
+   * - ihp-sg13g2
+     - nand2_1 A to Y
+     - 9 x 9
+     - 274.2
+     - 113
+     - 1.00
+   * - ihp-sg13g2
+     - nand2_1 B to Y
+     - 8 x 9
+     - 273.9
+     - 102
+     - 0.97
+
+The load axis of sky130_fd_sc_hd__inv_1 reached 12 points with one boundary midpoint still 1.17 times half the arc bound (about 59% of the arc bound itself). It is written all the same, because the arc bound is judged by signoff (section 7), and it is named in section 9.
+
+6 Liberty
+=========
+
+``loadmodel characterise`` writes build/lib/KIT/CORNER/loadmodel_KIT__CORNER.lib with the kit's header attributes, operating_conditions, nom_voltage and nom_temperature from the corner, and each cell's area (from the kit's LEF), pins, function and arcs. sky130A cells carry pg_pin groups, as the kit's own library does. ``max_transition`` of an input is the last slew index and ``max_capacitance`` of an output the last load index. No power or leakage groups are written.
+
+``make library`` characterises every built cell at every built corner and copies each library to liberty/KIT/CORNER.lib, which is committed. ``make check`` characterises the same afresh, and a rebuilt entry requires the committed files to equal the fresh ones.
+
+7 Verification
+==============
+
+``make check`` runs the unit tests, characterises both kits afresh, and runs ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the run on commit 47f3551 (two cores, empty HOME, clean clone) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - sky130hd
+     - sg13g2
+   * - lock
+     - pass
+     - pass
+   * - liberty (OpenSTA and Yosys read the library)
+     - open: ebufn_4 and mux2_4 not characterised yet
+     - open: ebufn_2 and dfrbp_1 not characterised yet
+   * - logic
+     - pass, 3 cells
+     - pass, 3 cells
+   * - arcs (on and between grid points, against ngspice; worst as a fraction of 5% or 2 ps)
+     - pass, 36 items, worst 0.54 of the bound
+     - pass, 36 items, worst 0.46 of the bound
+   * - reference (kit_median_error_CORNER_plain_pct, limit 25)
+     - 9.721%
+     - 6.386%
+   * - spec pincap_error_ratio (limit 1.0)
+     - 0.0162
+     - 0.1306
+   * - rebuilt
+     - pass
+     - pass
+   * - faults (rise and fall capacitance exchanged)
+     - caught, ratio 7.23
+     - caught, ratio 3.10
+   * - verdict
+     - SIGNOFF OPEN
+     - SIGNOFF OPEN
+
+The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise and fall capacitance in the Liberty writer. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. It is caught on sky130_fd_sc_hd__inv_1 pin A (2.237 fF rising, 1.838 fF falling) and on sg13g2_nand2_1 pin A (2.982 fF rising, 3.261 fF falling).
+
+signoff compares pin capacitance with its own charge over the full swing only within a factor of 1.35, so the per-edge values rest on the pincap study and the hand check of section 4. The kit tables' histograms per arc class are not built yet.
+
+8 Run time
+==========
+
+The stage times below were read from the stamps that ``make check`` prints, in the run on commit 47f3551 on a clean clone, held to two cores with ``taskset -c 0,1``. The estimates are those of loadmodel-bench architecture, section 10 (Budgets).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Measured
+     - Estimate
+   * - C++ build and unit tests
+     - 51 s build, 1 s unit tests
+     - 4 min
+   * - Pin capacitance, NLDM with refinement, typical corner, both kits
+     - 1 min 51 s
+     - 11.5 min (7.5 sky130A, 4 ihp-sg13g2)
+   * - signoff run, sky130hd, with its fault
+     - 57 s
+     - 5 min
+   * - signoff run, sg13g2, with its fault
+     - 47 s
+     - 5 min
+   * - .ci/run in all
+     - 4 min 26 s
+     - 40 min
+
+In that run each kit needed 8 decks, so 8 model loads, with 178 transients for sky130A and 126 for ihp-sg13g2. Each transient carries one point of every arc that has one left.
+
+9 Parts not built yet
+=====================
+
+signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item.

@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# check_pending_test.sh  pending list rules on good and bad lists
+# ----------------------------------------------------------------------------
+set -u
+cases=tests/cases/pending
+failures=0
+
+expect() {
+  local want=$1; shift
+  "$@" > /dev/null 2>&1
+  local got=$?
+  if [ "$got" != "$want" ]; then
+    echo "FAIL: $* exited $got, expected $want"
+    failures=$((failures + 1))
+  fi
+}
+
+expect 0 signoff/check_pending "$cases/good" liberty
+expect 1 signoff/check_pending "$cases/spec_row" liberty
+expect 1 signoff/check_pending "$cases/corner_built" liberty
+expect 2 signoff/check_pending "$cases/no_such_list" liberty
+expect 2 signoff/check_pending "$cases/good" no_such_folder
+expect 0 signoff/check_pending signoff/pending liberty
+
+[ "$failures" = 0 ] && echo "check_pending: every case as expected"
+exit "$failures"
