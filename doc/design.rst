@@ -288,7 +288,7 @@ The stage times below were read from the stamps that ``make check`` prints, in t
      - 4 min 26 s
      - 40 min
 
-In that run each kit needed 8 decks, so 8 model loads, with 178 transients for sky130A and 126 for ihp-sg13g2. Each transient carries one point of every arc that has one left.
+A second run of .ci/run, on commit 9e6f82f under the same conditions, took 5 min 47 s in all, with 2 min 38 s of characterisation, 71 s for sky130hd and 59 s for sg13g2. In both runs each kit needed 8 decks, so 8 model loads, with 178 transients for sky130A and 126 for ihp-sg13g2. Each transient carries one point of every arc that has one left.
 
 9 Parts not built yet
 =====================
