@@ -19,6 +19,7 @@ expect() {
 expect 0 signoff/check_pending "$cases/good" liberty
 expect 1 signoff/check_pending "$cases/spec_row" liberty
 expect 1 signoff/check_pending "$cases/corner_built" liberty
+expect 1 signoff/check_pending "$cases/corner_built_sg13g2" liberty
 expect 2 signoff/check_pending "$cases/no_such_list" liberty
 expect 2 signoff/check_pending "$cases/good" no_such_folder
 expect 0 signoff/check_pending signoff/pending liberty
