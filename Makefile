@@ -7,7 +7,10 @@ SIGNOFF   := sky130hd sg13g2
 PACKAGES  := cmake g++ make libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev
 SUDO      := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-.PHONY: deps build library check watch
+SHAPES    := uniform_line branched_tree near_heavy far_heavy resistive
+NET_KITS  := sky130A ihp-sg13g2
+
+.PHONY: deps build library nets check watch
 
 # ---- set-up ------------------------------------------------------------------
 deps:
@@ -26,6 +29,14 @@ build:
 # ---- libraries ---------------------------------------------------------------
 library: build
 	$(LOADMODEL) library --copy
+
+# ---- nets --------------------------------------------------------------------
+# Tuning set from seed 1, unseen set from seed 2, two nets of each shape.
+nets: build
+	@for kit in $(NET_KITS); do for shape in $(SHAPES); do \
+	  $(LOADMODEL) nets --kit $$kit --shape $$shape --seed 1 --out tests/cases/nets/tuning/$$kit || exit 1; \
+	  $(LOADMODEL) nets --kit $$kit --shape $$shape --seed 2 --out tests/cases/nets/unseen/$$kit || exit 1; \
+	done; done
 
 watch: deps build
 	$(LOADMODEL) library

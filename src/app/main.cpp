@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -14,6 +15,7 @@
 #include <CLI/CLI.hpp>
 
 #include "characterise/kit.h"
+#include "characterise/nets.h"
 #include "characterise/nldm.h"
 #include "characterise/pincap.h"
 #include "characterise/settings.h"
@@ -22,6 +24,10 @@
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "rc/generator.h"
+#include "rc/moments.h"
+#include "rc/spef.h"
+#include "rc/tree.h"
 #include "spice/pool.h"
 
 namespace fs = std::filesystem;
@@ -171,6 +177,79 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
   return 0;
 }
 
+// ---- nets ------------------------------------------------------------------
+void write_text(const fs::path& file, const std::string& text) {
+  std::ofstream out(file, std::ios::binary);
+  out << text;
+  if (!out) throw std::runtime_error("cannot write " + file.string());
+}
+
+void generate(const Paths& paths, const std::string& kit_name, const std::string& shape_name, std::uint64_t seed,
+              int count, const fs::path& out) {
+  const auto kit = characterise::load_kit(paths.root, kit_name);
+  const auto cells = characterise::load_cells(paths.root, kit);
+  const auto settings = characterise::load_generator_settings(paths.root, kit, cells);
+  const auto shape = rc::shape_from_name(shape_name);
+  const std::string command = "loadmodel nets --kit " + kit.name + " --shape " + shape_name + " --seed " +
+                              std::to_string(seed) + " --count " + std::to_string(count) + " --out " + out.string();
+  fs::create_directories(out);
+  for (const auto& net : rc::generate_nets(settings, shape, seed, count, command)) {
+    write_text(out / (net.name + ".spef"), rc::spef_text(net.spef));
+    write_text(out / (net.name + ".v"), net.verilog);
+    const auto& wire = net.spef.nets.front();
+    std::cout << (out / (net.name + ".spef")).string() << ": " << format("%.0f", net.length) << " um, "
+              << format("%.3f", wire.total_resistance()) << " ohm, " << format("%.4f", wire.total_capacitance() * 1e15)
+              << " fF, " << wire.resistors.size() << " resistors\n";
+  }
+}
+
+// ---- moments ---------------------------------------------------------------
+int report_moments(const Paths& paths, const fs::path& spef_file, const std::string& net_name,
+                   const std::string& kit_name, const std::string& corner_name, const std::string& edge_name,
+                   fs::path lib) {
+  const auto kit = characterise::load_kit(paths.root, kit_name);
+  const auto& corner = kit.corner(corner_name);
+  const auto edge = characterise::edge_from_name(edge_name);
+  if (lib.empty()) lib = paths.committed(kit.name, corner.name);
+  const auto written = liberty::read_pin_capacitances(lib);
+
+  const auto spef = rc::read_spef(spef_file);
+  if (net_name.empty() && spef.nets.size() != 1)
+    throw std::runtime_error(spef_file.string() + " holds " + std::to_string(spef.nets.size()) + " nets; name one with --net");
+  const auto& net = net_name.empty() ? spef.nets.front() : spef.net(net_name);
+  const auto tree = rc::build_tree(net, spef.delimiter, spef_file.string());
+  const auto pins = characterise::load_pin_capacitances(tree, written, edge, lib.string());
+  const auto moments = rc::compute_moments(tree, pins);
+
+  std::cout << "net " << tree.net << " of " << spef_file.string() << ", kit " << kit.name << ", corner " << corner.name
+            << ", " << edge_name << " edge\n"
+            << "pin capacitance: " << edge_name << "_capacitance from " << lib.string() << "\n"
+            << "tree: " << tree.nodes.size() << " nodes, " << format("%.3f", tree.total_resistance()) << " ohm, "
+            << format("%.4f", tree.total_capacitance() * 1e15) << " fF of wire, driver "
+            << tree.driver.instance << "/" << tree.driver.pin << " (" << tree.driver.cell << ")\n\n";
+
+  std::cout << "Driving-point admittance\n"
+            << "  y1  " << format("%14.6e", moments.y1 * 1e15) << "  fF\n"
+            << "  y2  " << format("%14.6e", moments.y2 * 1e27) << "  fF ps\n"
+            << "  y3  " << format("%14.6e", moments.y3 * 1e39) << "  fF ps^2\n\n";
+
+  std::cout << "Transfer moments\n"
+            << "  " << std::left << std::setw(12) << "pin" << std::setw(28) << "cell" << std::right << std::setw(10)
+            << "Cpin fF" << std::setw(15) << "m1 ps" << std::setw(15) << "m2 ps^2" << std::setw(15) << "m3 ps^3" << "\n";
+  for (std::size_t k = 0; k < tree.loads.size(); ++k) {
+    const auto& load = tree.loads[k];
+    const auto& m = moments.loads[k];
+    std::cout << "  " << std::left << std::setw(12) << (load.instance + "/" + load.pin) << std::setw(28) << load.cell
+              << std::right << std::setw(10) << format("%.4f", pins[k] * 1e15) << std::setw(15)
+              << format("%.6e", m.m1 * 1e12) << std::setw(15) << format("%.6e", m.m2 * 1e24) << std::setw(15)
+              << format("%.6e", m.m3 * 1e36) << "\n";
+  }
+  const std::size_t far = rc::farthest_load(moments.loads);
+  std::cout << "\nfarthest pin: " << tree.loads[far].instance << "/" << tree.loads[far].pin << ", Elmore delay "
+            << format("%.4f", -moments.loads[far].m1 * 1e12) << " ps\n";
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -206,6 +285,25 @@ int main(int argc, char** argv) {
   pincap->add_option("--corner", corner)->required();
   pincap->add_option("--lib", lib, "Liberty to check")->required();
   pincap->add_option("--run", run, "run folder root (default build/run)");
+
+  std::string shape, edge, net_name;
+  std::uint64_t seed = 0;
+  int count = 2;
+  fs::path spef;
+  auto* nets = app.add_subcommand("nets", "generate RC trees of one shape as SPEF with their Verilog");
+  nets->add_option("--kit", kit)->required();
+  nets->add_option("--shape", shape, "uniform_line, branched_tree, near_heavy, far_heavy or resistive")->required();
+  nets->add_option("--seed", seed)->required();
+  nets->add_option("--count", count, "nets of the shape")->capture_default_str();
+  nets->add_option("--out", out, "folder for SHAPE_K.spef and SHAPE_K.v")->required();
+
+  auto* moments = app.add_subcommand("moments", "admittance and transfer moments of a net");
+  moments->add_option("spef", spef, "SPEF file")->required();
+  moments->add_option("--net", net_name, "net of a SPEF with more than one");
+  moments->add_option("--kit", kit)->required();
+  moments->add_option("--corner", corner)->required();
+  moments->add_option("--edge", edge, "rise or fall")->required();
+  moments->add_option("--lib", lib, "Liberty of the pin capacitances (default liberty/KIT/CORNER.lib)");
 
   CLI11_PARSE(app, argc, argv);
   if (run.empty()) {
@@ -247,6 +345,10 @@ int main(int argc, char** argv) {
       }
     } else if (*pincap) {
       return verify_pincap(paths, kit, corner, lib, run);
+    } else if (*nets) {
+      generate(paths, kit, shape, seed, count, out);
+    } else if (*moments) {
+      return report_moments(paths, spef, net_name, kit, corner, edge, lib);
     }
   } catch (const std::exception& error) {
     std::cerr << "loadmodel: error: " << error.what() << "\n";

@@ -1,0 +1,44 @@
+// ----------------------------------------------------------------------------
+// tree.h  RC tree of one net
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "rc/spef.h"
+
+namespace loadmodel::rc {
+
+struct TreeNode {
+  std::string name;
+  int parent = -1;           // -1 at the driver
+  double resistance = 0;     // ohm, to the parent
+  double capacitance = 0;    // F, wire capacitance at the node
+};
+
+struct TreePin {
+  std::string instance;      // empty for a port
+  std::string pin;           // pin name, or the port name
+  std::string cell;
+  int node = 0;
+};
+
+// nodes[0] is the driver pin and every parent comes before its children.
+struct Tree {
+  std::string net;
+  std::vector<TreeNode> nodes;
+  TreePin driver;
+  std::vector<TreePin> loads;   // in *CONN order
+
+  double total_capacitance() const;   // wire only, F
+  double total_resistance() const;    // ohm
+};
+
+// Builds the tree from the driver out. A net with no driver or a second one,
+// a loop, and a node not connected to the driver (floating) are errors naming
+// the resistor, node or *CONN entry and its line. An instance pin drives with
+// direction O or B, a port with I or B.
+Tree build_tree(const DetailedNet& net, char delimiter, const std::string& source);
+
+}  // namespace loadmodel::rc
