@@ -47,6 +47,9 @@ watch: deps build
 check: build
 	@echo "==== unit tests, $$(date -u +%T)"
 	ctest --test-dir $(BUILD) --output-on-failure -j2
+	@echo "==== OpenSTA reads the committed nets, $$(date -u +%T)"
+	$(LOADMODEL) verify spef --kit sky130A --corner tt_025C_1v80 tests/cases/nets/tuning/sky130A tests/cases/nets/unseen/sky130A
+	$(LOADMODEL) verify spef --kit ihp-sg13g2 --corner typ_1p20V_25C tests/cases/nets/tuning/ihp-sg13g2 tests/cases/nets/unseen/ihp-sg13g2
 	@echo "==== characterisation, $$(date -u +%T)"
 	$(LOADMODEL) library
 	@status=0; \

@@ -20,6 +20,7 @@
 #include "characterise/pincap.h"
 #include "characterise/settings.h"
 #include "characterise/setup.h"
+#include "characterise/spef_check.h"
 #include "characterise/store.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
@@ -286,6 +287,13 @@ int main(int argc, char** argv) {
   pincap->add_option("--lib", lib, "Liberty to check")->required();
   pincap->add_option("--run", run, "run folder root (default build/run)");
 
+  std::vector<fs::path> spef_paths;
+  auto* spef_check = verify->add_subcommand("spef", "OpenSTA reads each SPEF net and its Totals capacitance");
+  spef_check->add_option("--kit", kit)->required();
+  spef_check->add_option("--corner", corner)->required();
+  spef_check->add_option("--lib", lib, "Liberty of the cells (default liberty/KIT/CORNER.lib)");
+  spef_check->add_option("paths", spef_paths, "SPEF files or folders of them")->required();
+
   std::string shape, edge, net_name;
   std::uint64_t seed = 0;
   int count = 2;
@@ -345,6 +353,11 @@ int main(int argc, char** argv) {
       }
     } else if (*pincap) {
       return verify_pincap(paths, kit, corner, lib, run);
+    } else if (*spef_check) {
+      const auto config = characterise::load_kit(paths.root, kit);
+      if (lib.empty()) lib = paths.committed(config.name, config.corner(corner).name);
+      return characterise::report_spef_checks(spef_paths, lib, paths.root / "sta" / "read_net.tcl",
+                                              paths.build / "sta" / kit, std::cout);
     } else if (*nets) {
       generate(paths, kit, shape, seed, count, out);
     } else if (*moments) {

@@ -76,7 +76,7 @@ class Builder {
     for (int k = 1; k <= count; ++k) {
       const std::string next = (k == count && !to.empty()) ? to : internal();
       touch(next);
-      net().resistors.push_back({nodes.back(), next, resistance, 0});
+      net().resistors.push_back({nodes.back(), next, resistance, 0, ""});
       capacitance_[nodes.back()] += capacitance / 2;
       capacitance_[next] += capacitance / 2;
       nodes.push_back(next);
@@ -96,7 +96,7 @@ class Builder {
   // capacitors in node order, every value as the file will hold it
   void finish() {
     for (const auto& node : order_)
-      if (capacitance_[node] > 0) net().capacitors.push_back({node, rounded(capacitance_[node], spef_.capacitance_unit), 0});
+      if (capacitance_[node] > 0) net().capacitors.push_back({node, rounded(capacitance_[node], spef_.capacitance_unit), 0, ""});
     for (auto& resistor : net().resistors) resistor.value = rounded(resistor.value, spef_.resistance_unit);
   }
 

@@ -62,7 +62,12 @@ class Parser {
       } else if (keyword == "*PORTS" || keyword == "*POWER_NETS" || keyword == "*GROUND_NETS") {
         skip_block();
       } else if (keyword == "*D_NET") {
-        spef.nets.push_back(read_net());
+        DetailedNet net = read_net();
+        for (const auto& earlier : spef.nets)
+          if (earlier.name == net.name)
+            throw std::runtime_error(source_ + ":" + std::to_string(net.line) + ": second *D_NET " + net.name +
+                                     " (the first is on line " + std::to_string(earlier.line) + ")");
+        spef.nets.push_back(std::move(net));
       } else if (keyword == "*R_NET") {
         fail("reduced net *R_NET is not read; only detailed nets are");
       } else {
@@ -84,6 +89,8 @@ class Parser {
   std::map<std::string, std::string> names_;
   double capacitance_unit_ = 0;
   double resistance_unit_ = 0;
+  std::map<std::string, int> capacitor_ids_;
+  std::map<std::string, int> resistor_ids_;
 
   [[noreturn]] void fail(const std::string& message) const {
     throw std::runtime_error(source_ + ":" + std::to_string(line_) + ": " + message);
@@ -138,10 +145,13 @@ class Parser {
   double number(const std::string& text) const {
     std::size_t used = 0;
     double value = 0;
-    try {
-      value = std::stod(text, &used);
-    } catch (const std::exception&) {
-      used = 0;
+    // stod also takes hexadecimal, inf and nan, none of which SPEF writes
+    if (text.find_first_not_of("0123456789+-.eE") == std::string::npos) {
+      try {
+        value = std::stod(text, &used);
+      } catch (const std::exception&) {
+        used = 0;
+      }
     }
     if (used != text.size() || !std::isfinite(value)) fail("garbled number '" + text + "' in '" + raw_ + "'");
     return value;
@@ -228,14 +238,19 @@ class Parser {
     return found->second + (end == std::string::npos ? "" : name.substr(end));
   }
 
-  void element_id(const std::string& word) const {
+  void element_id(const std::string& word, std::map<std::string, int>& seen, const char* section) const {
     if (word.empty() || word.find_first_not_of("0123456789") != std::string::npos)
       fail("garbled element line '" + raw_ + "'");
+    if (!seen.emplace(word, line_).second)
+      fail(std::string("second ") + section + " element " + word + " (the first is on line " +
+           std::to_string(seen[word]) + ")");
   }
 
   DetailedNet read_net() {
     DetailedNet net;
     net.line = line_;
+    capacitor_ids_.clear();
+    resistor_ids_.clear();
     if (words_.size() < 3) fail("garbled *D_NET line '" + raw_ + "'");
     net.name = resolve(words_[1]);
     number(words_[2]);
@@ -296,8 +311,8 @@ class Parser {
     if (words_.size() == 4) fail("coupling capacitor in net " + net.name + " ('" + raw_ +
                                  "'); the reduction takes grounded trees only");
     if (words_.size() != 3) fail("garbled *CAP entry '" + raw_ + "'");
-    element_id(words_[0]);
-    Capacitor capacitor{resolve(words_[1]), number(words_[2]), line_};
+    element_id(words_[0], capacitor_ids_, "*CAP");
+    Capacitor capacitor{resolve(words_[1]), number(words_[2]), line_, words_[0]};
     if (capacitor.value <= 0) fail("non-positive capacitor " + words_[0] + " at node " + capacitor.node);
     capacitor.value *= capacitance_unit_;
     net.capacitors.push_back(capacitor);
@@ -305,8 +320,8 @@ class Parser {
 
   void read_resistor(DetailedNet& net) {
     if (words_.size() != 4) fail("garbled *RES entry '" + raw_ + "'");
-    element_id(words_[0]);
-    Resistor resistor{resolve(words_[1]), resolve(words_[2]), number(words_[3]), line_};
+    element_id(words_[0], resistor_ids_, "*RES");
+    Resistor resistor{resolve(words_[1]), resolve(words_[2]), number(words_[3]), line_, words_[0]};
     if (resistor.value <= 0)
       fail("non-positive resistor " + words_[0] + " between " + resistor.from + " and " + resistor.to);
     resistor.value *= resistance_unit_;

@@ -24,6 +24,7 @@ struct Capacitor {
   std::string node;
   double value = 0;       // F
   int line = 0;
+  std::string id;         // as the file numbers it; the writer numbers afresh
 };
 
 struct Resistor {
@@ -31,6 +32,7 @@ struct Resistor {
   std::string to;
   double value = 0;       // ohm
   int line = 0;
+  std::string id;
 };
 
 struct DetailedNet {

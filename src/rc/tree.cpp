@@ -16,6 +16,11 @@ bool drives(const Connection& connection) {
 
 std::string at_line(int line) { return line > 0 ? " (line " + std::to_string(line) + ")" : ""; }
 
+// the file's own id, or the position for a net built in memory
+std::string resistor_id(const Resistor& resistor, std::size_t position) {
+  return resistor.id.empty() ? std::to_string(position + 1) : resistor.id;
+}
+
 TreePin pin_of(const Connection& connection, char delimiter, const std::string& where) {
   TreePin pin;
   pin.cell = connection.cell;
@@ -68,7 +73,11 @@ Tree build_tree(const DetailedNet& net, char delimiter, const std::string& sourc
   auto note = [&](const std::string& name, int line) {
     if (first_line.emplace(name, line).second) order.push_back(name);
   };
-  for (const auto& connection : net.connections) note(connection.name, connection.line);
+  for (const auto& connection : net.connections) {
+    if (first_line.count(connection.name))
+      throw std::runtime_error(where + ": second *CONN entry for " + connection.name + at_line(connection.line));
+    note(connection.name, connection.line);
+  }
   for (const auto& capacitor : net.capacitors) note(capacitor.node, capacitor.line);
   for (const auto& resistor : net.resistors) note(resistor.from, resistor.line), note(resistor.to, resistor.line);
 
@@ -76,7 +85,7 @@ Tree build_tree(const DetailedNet& net, char delimiter, const std::string& sourc
   for (std::size_t r = 0; r < net.resistors.size(); ++r) {
     const auto& resistor = net.resistors[r];
     if (resistor.from == resistor.to)
-      throw std::runtime_error(where + ": resistor " + std::to_string(r + 1) + " closes a loop on node " +
+      throw std::runtime_error(where + ": resistor " + resistor_id(resistor, r) + " closes a loop on node " +
                                resistor.from + at_line(resistor.line));
     incident[resistor.from].push_back(r);
     incident[resistor.to].push_back(r);
@@ -95,7 +104,7 @@ Tree build_tree(const DetailedNet& net, char delimiter, const std::string& sourc
       const auto& resistor = net.resistors[r];
       const std::string& other = resistor.from == name ? resistor.to : resistor.from;
       if (index.count(other))
-        throw std::runtime_error(where + ": resistor " + std::to_string(r + 1) + " between " + resistor.from +
+        throw std::runtime_error(where + ": resistor " + resistor_id(resistor, r) + " between " + resistor.from +
                                  " and " + resistor.to + " closes a loop" + at_line(resistor.line));
       index[other] = static_cast<int>(tree.nodes.size());
       tree.nodes.push_back({other, static_cast<int>(at), resistor.value, 0});

@@ -36,8 +36,8 @@ struct Tree {
 };
 
 // Builds the tree from the driver out. A net with no driver or a second one,
-// a loop, and a node not connected to the driver (floating) are errors naming
-// the resistor, node or *CONN entry and its line. An instance pin drives with
+// a pin listed twice in *CONN, a loop, and a node not connected to the driver
+// (floating) are errors naming the resistor, node or *CONN entry and its line. An instance pin drives with
 // direction O or B, a port with I or B.
 Tree build_tree(const DetailedNet& net, char delimiter, const std::string& source);
 

@@ -3,20 +3,14 @@
 // ----------------------------------------------------------------------------
 #include "spice/pool.h"
 
-#include <fcntl.h>
-#include <spawn.h>
-#include <sys/wait.h>
+#include "spice/process.h"
 
-#include <cerrno>
-#include <cstring>
 #include <fstream>
 #include <mutex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 #include <thread>
-
-extern char** environ;
 
 namespace loadmodel::spice {
 
@@ -45,45 +39,9 @@ std::string read_file(const fs::path& path) {
 // Returns an empty string when ngspice ran and exited with status 0.
 std::string run_ngspice(const std::string& program, const fs::path& folder, const std::string& deck_file,
                         const fs::path& log_path, const std::map<std::string, std::string>& extra) {
-  std::map<std::string, std::string> variables;
-  for (char** entry = environ; *entry; ++entry) {
-    const std::string text = *entry;
-    const std::size_t equals = text.find('=');
-    if (equals != std::string::npos) variables[text.substr(0, equals)] = text.substr(equals + 1);
-  }
-  variables["OMP_NUM_THREADS"] = "1";
-  variables["SPICE_USERINIT_DIR"] = folder.string();
+  std::map<std::string, std::string> variables = {{"OMP_NUM_THREADS", "1"}, {"SPICE_USERINIT_DIR", folder.string()}};
   for (const auto& [name, value] : extra) variables[name] = value;
-
-  std::vector<std::string> entries;
-  for (const auto& [name, value] : variables) entries.push_back(name + "=" + value);
-  std::vector<char*> environment;
-  for (std::string& entry : entries) environment.push_back(entry.data());
-  environment.push_back(nullptr);
-
-  std::string batch = "-b";
-  std::string deck = deck_file;
-  std::string program_text = program;
-  char* arguments[] = {program_text.data(), batch.data(), deck.data(), nullptr};
-
-  posix_spawn_file_actions_t actions;
-  posix_spawn_file_actions_init(&actions);
-  posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
-  posix_spawn_file_actions_addopen(&actions, STDOUT_FILENO, log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-  posix_spawn_file_actions_adddup2(&actions, STDOUT_FILENO, STDERR_FILENO);
-
-  pid_t pid = 0;
-  const int failure = posix_spawnp(&pid, program.c_str(), &actions, nullptr, arguments, environment.data());
-  posix_spawn_file_actions_destroy(&actions);
-  if (failure != 0) return "cannot start " + program + ": " + std::strerror(failure);
-
-  int status = 0;
-  while (waitpid(pid, &status, 0) < 0)
-    if (errno != EINTR) return std::string("cannot wait for ngspice: ") + std::strerror(errno);
-  if (WIFSIGNALED(status)) return "ngspice stopped by signal " + std::to_string(WTERMSIG(status));
-  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-    return "ngspice exited with status " + std::to_string(WEXITSTATUS(status));
-  return "";
+  return run_process(program, {"-b", deck_file}, folder, log_path, variables);
 }
 
 }  // namespace

@@ -1,0 +1,32 @@
+// A second driver. Output pin load_2:Y follows driver:X in *CONN
+*SPEF "IEEE 1481-1998"
+*DESIGN "second_driver"
+*DATE "not recorded"
+*VENDOR "loadmodel-bench"
+*PROGRAM "loadmodel"
+*VERSION "1"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET route 4.5
+*CONN
+*I driver:X O *D sky130_fd_sc_hd__buf_8
+*I load_1:A I *D sky130_fd_sc_hd__nand2_1
+*I load_2:Y O *D sky130_fd_sc_hd__inv_1
+*CAP
+1 driver:X 0.75
+2 route:1 1.5
+3 route:2 1.5
+4 load_1:A 0.75
+*RES
+1 driver:X route:1 17.7
+2 route:1 route:2 17.7
+3 route:2 load_1:A 17.7
+4 route:2 load_2:Y 17.7
+*END

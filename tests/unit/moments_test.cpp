@@ -1,0 +1,315 @@
+// ----------------------------------------------------------------------------
+// moments_test.cpp  moments against closed forms and nodal solves
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <Eigen/Sparse>
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/nets.h"
+#include "liberty/reader.h"
+#include "rc/moments.h"
+#include "rc/spef.h"
+#include "rc/tree.h"
+
+namespace loadmodel::rc {
+namespace {
+
+namespace fs = std::filesystem;
+const fs::path root = LOADMODEL_SOURCE_DIR;
+constexpr double relative = 1e-9;
+
+void expect_relative(double actual, double expected, const std::string& what) {
+  EXPECT_LE(std::fabs(actual - expected), relative * std::fabs(expected))
+      << what << ": " << actual << " against " << expected;
+}
+
+// ---- tree builders ---------------------------------------------------------
+Tree make_tree(const std::vector<TreeNode>& nodes, const std::vector<int>& load_nodes) {
+  Tree tree;
+  tree.net = "unit";
+  tree.nodes = nodes;
+  tree.driver = {"driver", "X", "cell", 0};
+  for (std::size_t k = 0; k < load_nodes.size(); ++k)
+    tree.loads.push_back({"load_" + std::to_string(k + 1), "A", "cell", load_nodes[k]});
+  return tree;
+}
+
+// N segments of R with C at the end of each, one load at the far end
+Tree uniform_line(int segments, double resistance, double capacitance) {
+  std::vector<TreeNode> nodes = {{"n0", -1, 0, 0}};
+  for (int k = 1; k <= segments; ++k) nodes.push_back({"n" + std::to_string(k), k - 1, resistance, capacitance});
+  return make_tree(nodes, {segments});
+}
+
+// trunk R0 to node a (Ca), branches R1 to b (Cb) and R2 to c (Cc)
+struct TwoBranch {
+  double r0, ca, r1, cb, r2, cc;
+};
+
+Tree two_branch(const TwoBranch& t, bool b_first = true) {
+  std::vector<TreeNode> nodes = {{"root", -1, 0, 0}, {"a", 0, t.r0, t.ca}};
+  if (b_first) {
+    nodes.push_back({"b", 1, t.r1, t.cb});
+    nodes.push_back({"c", 1, t.r2, t.cc});
+    return make_tree(nodes, {2, 3});
+  }
+  nodes.push_back({"c", 1, t.r2, t.cc});
+  nodes.push_back({"b", 1, t.r1, t.cb});
+  return make_tree(nodes, {3, 2});
+}
+
+// ---- single RC section -----------------------------------------------------
+TEST(Moments, SingleSection) {
+  const double r = 250, c = 40e-15, pin = 3e-15, total = c + pin;
+  const auto m = compute_moments(uniform_line(1, r, c), {pin});
+  expect_relative(m.y1, total, "y1");
+  expect_relative(m.y2, -r * total * total, "y2");
+  expect_relative(m.y3, r * r * total * total * total, "y3");
+  expect_relative(m.loads[0].m1, -r * total, "m1");
+  expect_relative(m.loads[0].m2, r * r * total * total, "m2");
+  expect_relative(m.loads[0].m3, -r * r * r * total * total * total, "m3");
+}
+
+// ---- uniform line ----------------------------------------------------------
+// Node k of N carries C, the far node also the pin. D_k = (N - k + 1) C + Cp is
+// the capacitance downstream of segment k and e_j = R (D_1 + ... + D_j) the
+// Elmore delay at node j.
+//   y1 = N C + Cp            y2 = -R sum D_k^2
+//   y3 = R sum_k D_k sum_{j>=k} C_j e_j
+//   m1 = -e_N = -R (C N (N + 1) / 2 + N Cp)
+//   m2 = R sum_k sum_{j>=k} C_j e_j
+TEST(Moments, UniformLineFiniteSums) {
+  const double r = 37.5, c = 6.25e-15, pin = 2.2e-15;
+  for (int n : {1, 2, 10, 100}) {
+    std::vector<double> cap(n + 1, c), downstream(n + 1), elmore(n + 1, 0);
+    cap[n] += pin;
+    for (int k = 1; k <= n; ++k) downstream[k] = (n - k + 1) * c + pin;
+    for (int j = 1; j <= n; ++j) elmore[j] = elmore[j - 1] + r * downstream[j];
+
+    double y2 = 0, y3 = 0, m2 = 0;
+    for (int k = 1; k <= n; ++k) {
+      double tail = 0;
+      for (int j = k; j <= n; ++j) tail += cap[j] * elmore[j];
+      y2 -= r * downstream[k] * downstream[k];
+      y3 += r * downstream[k] * tail;
+      m2 += r * tail;
+    }
+    const double m1 = -r * (c * n * (n + 1) / 2.0 + n * pin);
+
+    const auto m = compute_moments(uniform_line(n, r, c), {pin});
+    const std::string at = "N = " + std::to_string(n) + " ";
+    expect_relative(m.y1, n * c + pin, at + "y1");
+    expect_relative(m.y2, y2, at + "y2");
+    expect_relative(m.y3, y3, at + "y3");
+    expect_relative(m.loads[0].m1, m1, at + "m1");
+    expect_relative(m.loads[0].m2, m2, at + "m2");
+  }
+}
+
+// With no pin, y2 = -R C^2 N (N + 1) (2N + 1) / 6 in closed form.
+TEST(Moments, UniformLinePolynomial) {
+  const double r = 10, c = 1e-15;
+  for (int n : {1, 2, 10, 100}) {
+    const auto m = compute_moments(uniform_line(n, r, c), {0.0});
+    expect_relative(m.y2, -r * c * c * n * (n + 1.0) * (2.0 * n + 1) / 6.0, "y2 at N = " + std::to_string(n));
+    expect_relative(m.loads[0].m1, -r * c * n * (n + 1.0) / 2.0, "m1 at N = " + std::to_string(n));
+  }
+}
+
+// ---- hand check ------------------------------------------------------------
+// Two segments of 100 ohm and 10 fF with a 5 fF pin:
+// Elmore = 100 x 25 fF + 100 x 15 fF = 4 ps.
+TEST(Moments, ElmoreHandCheck) {
+  const auto m = compute_moments(uniform_line(2, 100, 10e-15), {5e-15});
+  EXPECT_NEAR(-m.loads[0].m1, 4e-12, 4e-12 * 1e-12);
+}
+
+// ---- two-branch tree -------------------------------------------------------
+// T = Ca + Cb + Cc, P2 = R1 Cb^2 + R2 Cc^2, P3 = R1^2 Cb^3 + R2^2 Cc^3
+//   y1 = T,  y2 = -(P2 + R0 T^2),  y3 = P3 + 2 R0 T P2 + R0^2 T^3
+// Elmore: ea = R0 T, eb = ea + R1 Cb, ec = ea + R2 Cc
+// second order: va = R0 (Ca ea + Cb eb + Cc ec), vb = va + R1 Cb eb, vc = va + R2 Cc ec
+// third order:  wa = -R0 (Ca va + Cb vb + Cc vc), wb = wa - R1 Cb vb, wc = wa - R2 Cc vc
+struct Expected {
+  double y1, y2, y3, m1b, m2b, m3b, m1c, m2c, m3c;
+};
+
+Expected closed_form(const TwoBranch& t) {
+  const double total = t.ca + t.cb + t.cc;
+  const double p2 = t.r1 * t.cb * t.cb + t.r2 * t.cc * t.cc;
+  const double p3 = t.r1 * t.r1 * t.cb * t.cb * t.cb + t.r2 * t.r2 * t.cc * t.cc * t.cc;
+  const double ea = t.r0 * total, eb = ea + t.r1 * t.cb, ec = ea + t.r2 * t.cc;
+  const double va = t.r0 * (t.ca * ea + t.cb * eb + t.cc * ec);
+  const double vb = va + t.r1 * t.cb * eb, vc = va + t.r2 * t.cc * ec;
+  const double wa = -t.r0 * (t.ca * va + t.cb * vb + t.cc * vc);
+  const double wb = wa - t.r1 * t.cb * vb, wc = wa - t.r2 * t.cc * vc;
+  return {total, -(p2 + t.r0 * total * total), p3 + 2 * t.r0 * total * p2 + t.r0 * t.r0 * total * total * total,
+          -eb, vb, wb, -ec, vc, wc};
+}
+
+void expect_two_branch(const TwoBranch& tree_values, const std::string& name) {
+  const Expected e = closed_form(tree_values);
+  const auto m = compute_moments(two_branch(tree_values), {0.0, 0.0});
+  expect_relative(m.y1, e.y1, name + " y1");
+  expect_relative(m.y2, e.y2, name + " y2");
+  expect_relative(m.y3, e.y3, name + " y3");
+  expect_relative(m.loads[0].m1, e.m1b, name + " m1 at b");
+  expect_relative(m.loads[0].m2, e.m2b, name + " m2 at b");
+  expect_relative(m.loads[0].m3, e.m3b, name + " m3 at b");
+  expect_relative(m.loads[1].m1, e.m1c, name + " m1 at c");
+  expect_relative(m.loads[1].m2, e.m2c, name + " m2 at c");
+  expect_relative(m.loads[1].m3, e.m3c, name + " m3 at c");
+}
+
+TEST(Moments, TwoBranchTree) {
+  // the first tree of the design review, 2 fF pins folded into the leaves
+  expect_two_branch({500, 60e-15, 100, 12e-15, 1000, 302e-15}, "heavy long branch");
+  expect_two_branch({300, 40e-15, 50, 7e-15, 600, 402e-15}, "second review tree");
+  expect_two_branch({120, 5e-15, 900, 80e-15, 40, 3e-15}, "light trunk");
+}
+
+// ---- farthest pin ----------------------------------------------------------
+TEST(Moments, FarthestLoadBothOrders) {
+  EXPECT_EQ(farthest_load({{-1e-12, 0, 0}, {-2e-12, 0, 0}}), 1u);
+  EXPECT_EQ(farthest_load({{-2e-12, 0, 0}, {-1e-12, 0, 0}}), 0u);
+  EXPECT_EQ(farthest_load({{-3e-12, 0, 0}, {-3e-12, 0, 0}}), 0u);
+  EXPECT_THROW(farthest_load({}), std::invalid_argument);
+
+  // the same tree with its branches listed in both orders
+  const TwoBranch values{500, 60e-15, 100, 12e-15, 1000, 302e-15};
+  const Tree forward = two_branch(values, true), backward = two_branch(values, false);
+  EXPECT_EQ(forward.loads[farthest_load(compute_moments(forward, {0.0, 0.0}).loads)].node, 3);
+  EXPECT_EQ(backward.nodes[backward.loads[farthest_load(compute_moments(backward, {0.0, 0.0}).loads)].node].name, "c");
+}
+
+// ---- bad inputs ------------------------------------------------------------
+TEST(Moments, PinCountAndSignChecked) {
+  const Tree tree = uniform_line(3, 10, 1e-15);
+  EXPECT_THROW(compute_moments(tree, {}), std::invalid_argument);
+  EXPECT_THROW(compute_moments(tree, {1e-15, 1e-15}), std::invalid_argument);
+  EXPECT_THROW(compute_moments(tree, {-1e-15}), std::invalid_argument);
+  EXPECT_THROW(compute_moments(tree, {std::nan("")}), std::invalid_argument);
+}
+
+// ---- pin capacitance per edge ----------------------------------------------
+TEST(Moments, PinCapacitanceFollowsTheEdge) {
+  Tree tree = uniform_line(2, 10, 1e-15);
+  tree.loads[0].cell = "unitcell";
+  const std::vector<liberty::PinCapacitanceEntry> written = {{"unitcell", "A", 3e-15, 2e-15},
+                                                             {"othercell", "A", 7e-15, 7e-15}};
+  using characterise::Edge;
+  EXPECT_EQ(characterise::load_pin_capacitances(tree, written, Edge::rise, "unit.lib"), std::vector<double>{3e-15});
+  EXPECT_EQ(characterise::load_pin_capacitances(tree, written, Edge::fall, "unit.lib"), std::vector<double>{2e-15});
+
+  tree.loads[0].cell = "nokit_cell";
+  EXPECT_THROW(characterise::load_pin_capacitances(tree, written, Edge::rise, "unit.lib"), std::runtime_error);
+  tree.loads[0].cell = "";
+  EXPECT_THROW(characterise::load_pin_capacitances(tree, written, Edge::rise, "unit.lib"), std::runtime_error);
+
+  EXPECT_EQ(characterise::edge_from_name("rise"), Edge::rise);
+  EXPECT_EQ(characterise::edge_from_name("fall"), Edge::fall);
+  EXPECT_THROW(characterise::edge_from_name("up"), std::runtime_error);
+}
+
+// ---- nodal solution --------------------------------------------------------
+// G v0 = b with the driver at 1 V, then G vk = -C v(k-1). The admittance
+// moments follow from charge: y(k+1) = sum of C_n vk_n over every node.
+struct Nodal {
+  double y1 = 0, y2 = 0, y3 = 0;
+  std::vector<std::array<double, 3>> loads;
+};
+
+Nodal nodal_moments(const Tree& tree, const std::vector<double>& pins) {
+  const auto capacitance = node_capacitances(tree, pins);
+  const int count = static_cast<int>(tree.nodes.size()) - 1;
+  std::vector<Eigen::Triplet<double>> entries;
+  Eigen::VectorXd b = Eigen::VectorXd::Zero(count), c(count);
+  for (int i = 1; i <= count; ++i) {
+    const double g = 1 / tree.nodes[i].resistance;
+    const int parent = tree.nodes[i].parent;
+    entries.emplace_back(i - 1, i - 1, g);
+    if (parent == 0) {
+      b(i - 1) += g;
+    } else {
+      entries.emplace_back(parent - 1, parent - 1, g);
+      entries.emplace_back(i - 1, parent - 1, -g);
+      entries.emplace_back(parent - 1, i - 1, -g);
+    }
+    c(i - 1) = capacitance[i];
+  }
+  Eigen::SparseMatrix<double> conductance(count, count);
+  conductance.setFromTriplets(entries.begin(), entries.end());
+  Eigen::SimplicialLDLT<Eigen::SparseMatrix<double>> solver(conductance);
+  if (solver.info() != Eigen::Success) throw std::runtime_error("nodal matrix did not factor");
+
+  std::array<Eigen::VectorXd, 4> v;
+  v[0] = solver.solve(b);
+  for (int k = 1; k <= 3; ++k) v[k] = solver.solve(-(c.array() * v[k - 1].array()).matrix());
+
+  Nodal result;
+  result.y1 = capacitance[0] + c.dot(v[0]);
+  result.y2 = c.dot(v[1]);
+  result.y3 = c.dot(v[2]);
+  for (const auto& load : tree.loads) {
+    if (load.node == 0) throw std::runtime_error("a load on the driver node has no transfer moments to solve");
+    result.loads.push_back({v[1](load.node - 1), v[2](load.node - 1), v[3](load.node - 1)});
+  }
+  return result;
+}
+
+void expect_nodal(const Tree& tree, const std::vector<double>& pins, const std::string& name) {
+  const auto traversal = compute_moments(tree, pins);
+  const auto nodal = nodal_moments(tree, pins);
+  expect_relative(traversal.y1, nodal.y1, name + " y1");
+  expect_relative(traversal.y2, nodal.y2, name + " y2");
+  expect_relative(traversal.y3, nodal.y3, name + " y3");
+  for (std::size_t k = 0; k < tree.loads.size(); ++k) {
+    const std::string pin = name + " " + tree.loads[k].instance + "/" + tree.loads[k].pin;
+    expect_relative(traversal.loads[k].m1, nodal.loads[k][0], pin + " m1");
+    expect_relative(traversal.loads[k].m2, nodal.loads[k][1], pin + " m2");
+    expect_relative(traversal.loads[k].m3, nodal.loads[k][2], pin + " m3");
+  }
+}
+
+TEST(Moments, NodalSolutionOnClosedFormTrees) {
+  expect_nodal(uniform_line(100, 37.5, 6.25e-15), {2.2e-15}, "line of 100");
+  expect_nodal(two_branch({500, 60e-15, 100, 12e-15, 1000, 302e-15}), {0.0, 0.0}, "two branches");
+}
+
+TEST(Moments, NodalSolutionOnEveryCommittedNet) {
+  const std::vector<std::pair<std::string, std::string>> kits = {{"sky130A", "tt_025C_1v80"},
+                                                                  {"ihp-sg13g2", "typ_1p20V_25C"}};
+  int nets = 0;
+  for (const auto& [kit, corner] : kits) {
+    const fs::path lib = root / "liberty" / kit / (corner + ".lib");
+    const auto written = liberty::read_pin_capacitances(lib);
+    for (const char* set : {"tuning", "unseen"}) {
+      std::vector<fs::path> files;
+      for (const auto& entry : fs::directory_iterator(root / "tests" / "cases" / "nets" / set / kit))
+        if (entry.path().extension() == ".spef") files.push_back(entry.path());
+      std::sort(files.begin(), files.end());
+      EXPECT_EQ(files.size(), 10u) << set << " " << kit;
+      for (const auto& file : files) {
+        const auto spef = read_spef(file);
+        const auto tree = build_tree(spef.nets.at(0), spef.delimiter, file.string());
+        for (auto edge : {characterise::Edge::rise, characterise::Edge::fall}) {
+          const auto pins = characterise::load_pin_capacitances(tree, written, edge, lib.string());
+          expect_nodal(tree, pins, file.filename().string() + (edge == characterise::Edge::rise ? " rise" : " fall"));
+        }
+        ++nets;
+      }
+    }
+  }
+  EXPECT_EQ(nets, 40);
+}
+
+}  // namespace
+}  // namespace loadmodel::rc
