@@ -293,7 +293,7 @@ The shapes are drawn from the ranges of config/nets.toml, listed below. Each wir
      - 2500 um to 4500 um of metal 1 to one receiver
      - none
 
-Branch lengths are drawn one from each equal part of their range, so no two branches of a tree are equal. The resistive nets must have more wire resistance than the output resistance of the kit's net driver, which a unit test takes as the slope of the written cell_rise or cell_fall table over its last load interval, divided by ln 2 (about 1.33 kohm for buf_8 and 0.25 kohm for buf_16 in the committed libraries).
+Branch lengths are drawn one from each equal part of their range, so no two branches of a tree are equal. The resistive nets must have more wire resistance than the output resistance of the kit's net driver, which a unit test takes as the slope of the written cell_rise or cell_fall table over its last load interval, divided by ln 2 (1.33 kohm for buf_8 and 0.25 kohm for buf_16 in the libraries committed at 0ce60cf).
 
 The draws come from mt19937_64 seeded through seed_seq with the seed and the shape, both of which the C++ standard specifies exactly, and are mapped to ranges by the generator itself, so the sets come out the same with any standard library. Both kits draw the same lengths from the same seed, so each net of one kit has a counterpart of the same geometry in the other. Element values are rounded to six significant digits before they are written, so a net read back equals the net generated. A unit test regenerates every committed file and requires it to be byte-identical.
 
@@ -416,6 +416,8 @@ The traversal is checked by unit tests against the following, each to 1e-9 relat
      - SIGNOFF OPEN
      - SIGNOFF OPEN
 
+signoff does not read SPEF, so ``make check`` runs the project's own check, ``loadmodel verify spef``, on every committed net before the characterisation. OpenSTA reads the kit's committed typical-corner Liberty, the net's Verilog and its SPEF (sta/read_net.tcl), and the net fails on any line holding Warning or Error, on a non-zero exit, when the driver pin is reported as unannotated, and when OpenSTA's wire capacitance from report_net differs from the generator's Totals line by more than 1e-4 relative. The Totals line is the generator's own sum in farads, so the comparison catches a wrong unit or scaling in the writer. Resistance is not compared, because report_net gives none. In the run of .ci/run on commit 0fe833c all 20 nets of each kit passed with no warning, and the largest difference was 5.0e-7 relative.
+
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise and fall capacitance in the Liberty writer. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. It is caught on sky130_fd_sc_hd__inv_1 pin A (2.237 fF rising, 1.838 fF falling) and on sg13g2_nand2_1 pin A (2.982 fF rising, 3.261 fF falling).
 
 signoff compares pin capacitance with its own charge over the full swing only within a factor of 1.35, so the per-edge values rest on the pincap study and the hand check of section 4. The kit tables' histograms per arc class are not built yet.
@@ -446,6 +448,8 @@ The stage times below were read from the stamps that ``make check`` prints, in t
    * - .ci/run in all
      - 4 min 26 s
      - 40 min
+
+The run of .ci/run on commit 0fe833c (clean clone, empty HOME, no core limit) took about 8 minutes in all: 2 min 01 s to build, 2 s of unit tests, 4 s for OpenSTA to read the 40 committed nets, 3 min 06 s of characterisation, 90 s for sky130hd and 77 s for sg13g2.
 
 A second run of .ci/run, on commit 9e6f82f under the same conditions, took 5 min 47 s in all, with 2 min 38 s of characterisation, 71 s for sky130hd and 59 s for sg13g2. In both runs each kit needed 8 decks, so 8 model loads, with 178 transients for sky130A and 126 for ihp-sg13g2. Each transient carries one point of every arc that has one left.
 

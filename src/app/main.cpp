@@ -226,7 +226,7 @@ int report_moments(const Paths& paths, const fs::path& spef_file, const std::str
             << ", " << edge_name << " edge\n"
             << "pin capacitance: " << edge_name << "_capacitance from " << lib.string() << "\n"
             << "tree: " << tree.nodes.size() << " nodes, " << format("%.3f", tree.total_resistance()) << " ohm, "
-            << format("%.4f", tree.total_capacitance() * 1e15) << " fF of wire, driver "
+            << format("%.4f", tree.total_capacitance() * 1e15) << " fF without pin capacitance, driver "
             << tree.driver.instance << "/" << tree.driver.pin << " (" << tree.driver.cell << ")\n\n";
 
   std::cout << "Driving-point admittance\n"
