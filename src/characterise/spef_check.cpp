@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "characterise/spef_check.h"
 
+#include "rc/tree.h"
 #include "spice/process.h"
 
 #include <algorithm>
@@ -73,24 +74,13 @@ struct Reference {
   std::string driver;   // instance/pin as OpenSTA names it
 };
 
+// The driver is the tree builder's, so both agree on which pin drives.
 Reference reference_of(const rc::SpefFile& spef) {
   if (spef.nets.size() != 1)
     throw std::runtime_error("SPEF holds " + std::to_string(spef.nets.size()) + " nets, not one");
-  const auto& net = spef.nets.front();
-
-  std::vector<const rc::Connection*> drivers;
-  for (const auto& connection : net.connections)
-    if (connection.direction == 'O') drivers.push_back(&connection);
-  if (drivers.size() != 1)
-    throw std::runtime_error("net " + net.name + " has " + std::to_string(drivers.size()) + " driver pins, not one");
-
-  std::string driver = drivers.front()->name;
-  if (!drivers.front()->port) {
-    const auto split = driver.rfind(spef.delimiter);
-    if (split == std::string::npos) throw std::runtime_error("driver pin " + driver + " names no instance");
-    driver[split] = '/';
-  }
-  return {net.name, driver};
+  const rc::Tree tree = rc::build_tree(spef.nets.front(), spef.delimiter, "SPEF");
+  const auto& driver = tree.driver;
+  return {tree.net, driver.instance.empty() ? driver.pin : driver.instance + "/" + driver.pin};
 }
 
 // ---- OpenSTA side ----------------------------------------------------------

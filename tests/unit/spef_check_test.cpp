@@ -90,6 +90,20 @@ TEST(SpefReport, CleanReportPasses) {
   EXPECT_EQ(check.warnings, 0);
 }
 
+// The driver comes from the tree builder, which takes direction B as driving.
+TEST(SpefReport, BidirectionalDriverIsFound) {
+  std::string text = spef_text(totals_line);
+  const std::string output = " O *D sky130_fd_sc_hd__buf_8";
+  text.replace(text.find(output), output.size(), " B *D sky130_fd_sc_hd__buf_8");
+  const auto bidirectional = rc::parse_spef(text, "unit.spef");
+  EXPECT_TRUE(judge_spef_report(report(), bidirectional).passed());
+
+  const auto check =
+      judge_spef_report(report("100.000000-100.000001", "Found 2 unannotated drivers.\n in\n driver/X\n"), bidirectional);
+  EXPECT_FALSE(check.passed());
+  EXPECT_NE(check.reason().find("driver driver/X is unannotated"), std::string::npos) << check.reason();
+}
+
 TEST(SpefReport, SingleValuePasses) {
   const auto check = judge_spef_report(report("100.000000"), spef());
   EXPECT_TRUE(check.passed()) << check.reason();
