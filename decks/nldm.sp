@@ -16,3 +16,33 @@ set noaskquit
 {{points}}
 .endc
 .end
+*@ arc
+* {{arc}} to {{output}}
+vin{{id}} in{{id}} 0 pwl(0 0 1 0 2 0 3 0 4 0)
+x{{id}} {{nodes}} {{cell}}
+cload{{id}} out{{id}} 0 1e-15
+.save v(in{{id}}) v(out{{id}})
+
+*@ idle
+alter @vin{{id}}[pwl] = [ 0 0 1 0 2 0 3 0 4 0 ]
+*@ drive
+alter cload{{id}} = {{load}}
+alter @vin{{id}}[pwl] = [ 0 0 {{rise_start}} 0 {{rise_end}} {{vdd}} {{fall_start}} {{vdd}} {{fall_end}} 0 ]
+*@ transient
+tran {{step}} {{stop}} 0 {{step}}
+*@ measure_positive_unate
+meas tran a{{id}}_d1 trig v(in{{id}}) val={{input_rise}} rise=1 targ v(out{{id}}) val={{output_rise}} rise=1
+meas tran a{{id}}_s1 trig v(out{{id}}) val={{lower_rise}} rise=1 targ v(out{{id}}) val={{upper_rise}} rise=1
+meas tran a{{id}}_d2 trig v(in{{id}}) val={{input_fall}} fall=1 targ v(out{{id}}) val={{output_fall}} fall=1
+meas tran a{{id}}_s2 trig v(out{{id}}) val={{upper_fall}} fall=1 targ v(out{{id}}) val={{lower_fall}} fall=1
+*@ measure_negative_unate
+meas tran a{{id}}_d1 trig v(in{{id}}) val={{input_rise}} rise=1 targ v(out{{id}}) val={{output_fall}} fall=1
+meas tran a{{id}}_s1 trig v(out{{id}}) val={{upper_fall}} fall=1 targ v(out{{id}}) val={{lower_fall}} fall=1
+meas tran a{{id}}_d2 trig v(in{{id}}) val={{input_fall}} fall=1 targ v(out{{id}}) val={{output_rise}} rise=1
+meas tran a{{id}}_s2 trig v(out{{id}}) val={{lower_rise}} rise=1 targ v(out{{id}}) val={{upper_rise}} rise=1
+*@ result
+meas tran a{{id}}_v1 find v(out{{id}}) at={{second}}
+meas tran a{{id}}_v2 find v(out{{id}}) at={{end}}
+echo RESULT point={{point}} d1=$&a{{id}}_d1 s1=$&a{{id}}_s1 d2=$&a{{id}}_d2 s2=$&a{{id}}_s2 v1=$&a{{id}}_v1 v2=$&a{{id}}_v2
+*@ cleanup
+destroy all

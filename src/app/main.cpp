@@ -14,6 +14,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "characterise/ceff.h"
 #include "characterise/kit.h"
 #include "spice/files.h"
 #include "characterise/nets.h"
@@ -65,7 +66,7 @@ fs::path write_library(const Paths& paths, const std::string& kit_name, const st
   const auto kit = characterise::load_kit(paths.root, kit_name);
   const auto& corner = kit.corner(corner_name);
   const auto header = liberty::read_kit_header(kit.liberty_files);
-  const auto cells = characterise::load_cells(paths.root, kit);
+  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
   const auto stage = paths.stage(kit.name, corner.name);
   const auto pins = characterise::load_pincap(stage / "pincap.toml", kit, corner);
   const auto arcs = characterise::load_nldm(stage / "nldm.toml", kit, corner);
@@ -96,7 +97,7 @@ fs::path characterise_corner(const Paths& paths, const std::string& kit_name, co
   const auto kit = characterise::load_kit(paths.root, kit_name);
   const auto& corner = kit.corner(corner_name);
   const auto header = liberty::read_kit_header(kit.liberty_files);
-  const auto cells = characterise::load_cells(paths.root, kit);
+  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
   const auto settings = characterise::load_settings(paths.root);
   const auto setup = characterise::deck_setup(paths.root, kit, corner);
   const spice::Pool pool(paths.build / "run");
@@ -142,7 +143,7 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
   }
 
   const auto settings = characterise::load_settings(paths.root);
-  const auto cells = characterise::load_cells(paths.root, kit);
+  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
   const auto written = liberty::read_pin_capacitances(lib);
   const auto all_probes = characterise::cell_probes(kit, cells, settings.grid.load_first);
   std::vector<characterise::PinProbe> probes;
@@ -398,6 +399,26 @@ int main(int argc, char** argv) {
   reduced_check->add_option("--lib", lib, "Liberty of the cells (default liberty/KIT/CORNER.lib)");
   reduced_check->add_option("paths", reduced_paths, "full SPEF files or folders of them")->required();
 
+  characterise::CeffOptions ceff_options, nets_options;
+  auto* nets_bench = verify->add_subcommand("nets", "Ceff driver delay against the full tree on the unseen nets");
+  nets_bench->add_option("--kit", nets_options.kit)->required();
+  nets_bench->add_option("--corner", nets_options.corner)->required();
+  nets_bench->add_option("--lib", nets_options.lib, "Liberty of the pin capacitances (default liberty/KIT/CORNER.lib)");
+  nets_bench->add_option("--driver", nets_options.drivers, "driver cell, repeatable (default every driver of the kit)");
+  nets_bench->add_option("--csv", nets_options.csv, "CSV of every row");
+  nets_bench->add_option("--pending", nets_options.pending, "pending list; rows named there are left out of the figures");
+  nets_bench->add_option("--run", run, "run folder root (default build/run)");
+
+  auto* ceff = app.add_subcommand("ceff", "effective capacitance of every driver arc on nets, with the full tree");
+  ceff->add_option("paths", ceff_options.paths, "SPEF files or folders of them")->required();
+  ceff->add_option("--kit", ceff_options.kit)->required();
+  ceff->add_option("--corner", ceff_options.corner)->required();
+  ceff->add_option("--lib", ceff_options.lib, "Liberty of the pin capacitances (default liberty/KIT/CORNER.lib)");
+  ceff->add_option("--driver", ceff_options.drivers, "driver cell, repeatable (default every driver of the kit)");
+  ceff->add_option("--csv", ceff_options.csv, "CSV of every row");
+  ceff->add_option("--pending", ceff_options.pending, "pending list that must name every row left out");
+  ceff->add_option("--run", run, "run folder root (default build/run)");
+
   std::string shape, edge, net_name;
   std::uint64_t seed = 0;
   int count = 2;
@@ -500,6 +521,18 @@ int main(int argc, char** argv) {
       return characterise::run_reduce(reduction, std::cout);
     } else if (*moments) {
       return report_moments(paths, spef, net_name, kit, corner, edge, lib);
+    } else if (*ceff || *nets_bench) {
+      auto& options = *ceff ? ceff_options : nets_options;
+      options.root = paths.root;
+      options.run = run.empty() ? paths.build / "run" : run;
+      for (int i = 0; i < argc; ++i) options.command += (i ? " " : "") + std::string(i ? argv[i] : "loadmodel");
+      if (*ceff) {
+        options.stage = paths.stage(options.kit, options.corner);
+      } else {
+        // the unseen set only; the tuning set never reaches this bench
+        options.paths = {paths.root / "tests" / "cases" / "nets" / "unseen" / options.kit};
+      }
+      return characterise::run_ceff_command(options, std::cout, nets_bench->parsed());
     }
   } catch (const std::exception& error) {
     std::cerr << "loadmodel: error: " << error.what() << "\n";

@@ -125,6 +125,13 @@ const Arc& Cell::first_arc_from(const std::string& pin) const {
   throw std::runtime_error("cell " + name + " has no arc from pin " + pin);
 }
 
+std::vector<Cell> liberty_cells(const std::vector<Cell>& cells) {
+  std::vector<Cell> written;
+  for (const auto& cell : cells)
+    if (cell.liberty) written.push_back(cell);
+  return written;
+}
+
 std::vector<std::string> kit_names(const fs::path& project_root) {
   std::vector<std::string> names;
   for (const auto& file : glob_files(project_root / "config" / "kits" / "*.toml")) names.push_back(file.stem().string());
@@ -230,8 +237,21 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
       Arc arc;
       arc.from = required_string(*arc_table, "from", file);
       arc.sense = required_string(*arc_table, "sense", file);
-      if (arc.sense != "positive_unate" && arc.sense != "negative_unate")
-        throw std::runtime_error(file.string() + ": arc " + cell.name + "/" + arc.from + " has sense " + arc.sense);
+      arc.type = (*arc_table)["type"].value_or(std::string("combinational"));
+      arc.data = (*arc_table)["data"].value_or(std::string());
+      arc.clear = (*arc_table)["clear"].value_or(std::string());
+      const std::string arc_name = cell.name + "/" + arc.from;
+      if (arc.type == "combinational") {
+        if (arc.sense != "positive_unate" && arc.sense != "negative_unate")
+          throw std::runtime_error(file.string() + ": arc " + arc_name + " has sense " + arc.sense);
+        if (!arc.data.empty() || !arc.clear.empty())
+          throw std::runtime_error(file.string() + ": combinational arc " + arc_name + " names a data or clear pin");
+      } else if (arc.type == "rising_edge") {
+        if (arc.sense != "non_unate") throw std::runtime_error(file.string() + ": clock arc " + arc_name + " must be non_unate");
+        if (arc.data.empty()) throw std::runtime_error(file.string() + ": clock arc " + arc_name + " names no data pin");
+      } else {
+        throw std::runtime_error(file.string() + ": arc " + arc_name + " has type " + arc.type);
+      }
       if (const auto* side = (*arc_table)["side"].as_table())
         for (const auto& [pin, level] : *side) {
           auto value = level.value<int64_t>();
@@ -239,22 +259,45 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
             throw std::runtime_error(file.string() + ": side input " + std::string(pin.str()) + " of " + cell.name + " is not 0 or 1");
           arc.side[std::string(pin.str())] = static_cast<int>(*value);
         }
+      if (!arc.clear.empty() && (!arc.side.count(arc.clear) || arc.side.at(arc.clear) != 1))
+        throw std::runtime_error(file.string() + ": clear pin " + arc.clear + " of " + arc_name + " must be held at 1 on the arc");
       cell.arcs.push_back(arc);
     }
 
+    cell.liberty = (*table)["liberty"].value_or(true);
+    cell.drive_ohms = (*table)["drive_ohms"].value_or(0.0);
+    if (!(cell.drive_ohms >= 0)) throw std::runtime_error(file.string() + ": drive_ohms of " + cell.name + " is negative");
+    if (const auto* others = (*table)["other_outputs"].as_array())
+      for (const auto& other : *others) {
+        auto pin = other.value<std::string>();
+        if (!pin) throw std::runtime_error(file.string() + ": other_outputs of " + cell.name + " must be pin names");
+        cell.other_outputs.push_back(*pin);
+      }
+
     cell.ports = subckt_ports(kit.netlist, cell.name);
+    auto is_port = [&](const std::string& pin) { return std::find(cell.ports.begin(), cell.ports.end(), pin) != cell.ports.end(); };
+    if (!is_port(cell.output)) throw std::runtime_error(cell.name + ": output " + cell.output + " is not a port of the netlist");
+    for (const auto& other : cell.other_outputs)
+      if (!is_port(other)) throw std::runtime_error(cell.name + ": output " + other + " is not a port of the netlist");
     for (const auto& port : cell.ports)
-      if (!supply_pins.count(port) && port != cell.output) cell.inputs.push_back(port);
-    if (std::find(cell.ports.begin(), cell.ports.end(), cell.output) == cell.ports.end())
-      throw std::runtime_error(cell.name + ": output " + cell.output + " is not a port of the netlist");
-    for (const auto& input : cell.inputs) {
-      const Arc& arc = cell.first_arc_from(input);
-      std::set<std::string> held;
-      for (const auto& [pin, level] : arc.side) held.insert(pin);
+      if (!supply_pins.count(port) && port != cell.output &&
+          std::find(cell.other_outputs.begin(), cell.other_outputs.end(), port) == cell.other_outputs.end())
+        cell.inputs.push_back(port);
+
+    // every other input held, the clock's data pin excepted
+    auto holds_others = [&](const Arc& arc) {
       for (const auto& other : cell.inputs)
-        if (other != input && !held.count(other))
-          throw std::runtime_error(cell.name + ": arc from " + input + " does not hold input " + other);
+        if (other != arc.from && other != arc.data && !arc.side.count(other))
+          throw std::runtime_error(cell.name + ": arc from " + arc.from + " does not hold input " + other);
+    };
+    for (const auto& arc : cell.arcs) {
+      if (!is_port(arc.from) || (!arc.data.empty() && !is_port(arc.data)))
+        throw std::runtime_error(cell.name + ": arc from " + arc.from + " names a pin the netlist lacks");
+      holds_others(arc);
     }
+    // a Liberty cell's pin capacitance is taken in the state of the pin's first arc
+    if (cell.liberty)
+      for (const auto& input : cell.inputs) cell.first_arc_from(input);
     cell.area = lef_area(kit.lef, cell.name);
     cells.push_back(cell);
   }

@@ -46,8 +46,11 @@ struct Kit {
 
 struct Arc {
   std::string from;
-  std::string sense;                   // positive_unate or negative_unate
+  std::string sense;                   // positive_unate, negative_unate, or non_unate on a clock
   std::map<std::string, int> side;     // side inputs held at 0 or 1
+  std::string type = "combinational";  // or rising_edge
+  std::string data;                    // rising_edge: the pin that sets the output before the edge
+  std::string clear;                   // rising_edge: an active-low clear, held high on the arc
 };
 
 struct Cell {
@@ -56,6 +59,9 @@ struct Cell {
   std::string output;
   std::string function;
   std::vector<Arc> arcs;
+  bool liberty = true;                 // false: driven in the nets benches only, no Liberty yet
+  double drive_ohms = 0;               // output resistance assumed when timing a window, 0 for the default
+  std::vector<std::string> other_outputs;   // left open, such as Q_N
   std::vector<std::string> ports;      // subcircuit order
   std::vector<std::string> inputs;     // signal inputs, subcircuit order
   double area = 0;                     // um2, from the kit's LEF
@@ -72,6 +78,9 @@ Kit load_kit(const std::filesystem::path& project_root, const std::string& name)
 
 // config/cells/KIT.toml, with ports from the kit netlist and area from its LEF
 std::vector<Cell> load_cells(const std::filesystem::path& project_root, const Kit& kit);
+
+// the cells that go into the written Liberty
+std::vector<Cell> liberty_cells(const std::vector<Cell>& cells);
 
 // every kit under config/kits, by name
 std::vector<std::string> kit_names(const std::filesystem::path& project_root);

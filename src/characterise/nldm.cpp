@@ -7,7 +7,6 @@
 #include <cmath>
 #include <ostream>
 #include <set>
-#include <sstream>
 #include <stdexcept>
 
 #include "characterise/refine.h"
@@ -24,7 +23,6 @@ constexpr double least_edge = 5e-12;         // s, fastest output edge expected
 constexpr std::size_t max_rounds = 10;
 constexpr double sweep_window = 40e-9;       // s, after the ramp, for the first sweep loads
 constexpr double sweep_step = 10e-12;        // s
-const char* const idle_wave = "[ 0 0 1 0 2 0 3 0 4 0 ]";
 
 using Point = std::pair<double, double>;     // slew, load
 using Simulated = std::map<Point, ArcFigures>;
@@ -85,21 +83,21 @@ double Thresholds::full_ramp(double slew) const { return slew * derate / (upper_
 std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const Thresholds& thresholds,
                                   const std::vector<ArcTarget>& arcs, const std::vector<PointRequest>& requests,
                                   const std::string& stage, std::size_t parts) {
+  const spice::DeckTemplate deck(setup.decks / "nldm.sp");
   const double vdd = setup.vdd;
   const std::string vdd_text = spice_number(vdd);
 
   // instances
-  std::ostringstream instances;
+  std::string instances;
   for (std::size_t k = 0; k < arcs.size(); ++k) {
     const std::string id = std::to_string(k);
     const auto& target = arcs[k];
-    instances << "* " << arc_name(target) << " to " << target.cell->output << "\n"
-              << "vin" << id << " in" << id << " 0 pwl(0 0 1 0 2 0 3 0 4 0)\n"
-              << instance_line(kit, *target.cell, id, {{target.arc.from, "in" + id}, {target.cell->output, "out" + id}},
-                               target.arc.side)
-              << "\n"
-              << "cload" << id << " out" << id << " 0 1e-15\n"
-              << ".save v(in" << id << ") v(out" << id << ")\n\n";
+    const std::map<std::string, std::string> nodes = {{target.arc.from, "in" + id}, {target.cell->output, "out" + id}};
+    instances += deck.fragment("arc", {{"id", id},
+                                       {"arc", arc_name(target)},
+                                       {"output", target.cell->output},
+                                       {"nodes", port_nodes(kit, *target.cell, id, nodes, target.arc.side)},
+                                       {"cell", target.cell->name}});
   }
 
   // requests of each arc, slowest last
@@ -116,17 +114,26 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
     transients = std::max(transients, list.size());
   }
 
-  std::vector<std::ostringstream> controls(parts);
+  // measurement levels
+  const std::map<std::string, std::string> levels = {{"input_rise", spice_number(vdd * thresholds.input_rise)},
+                                                      {"input_fall", spice_number(vdd * thresholds.input_fall)},
+                                                      {"output_rise", spice_number(vdd * thresholds.output_rise)},
+                                                      {"output_fall", spice_number(vdd * thresholds.output_fall)},
+                                                      {"lower_rise", spice_number(vdd * thresholds.lower_rise)},
+                                                      {"upper_rise", spice_number(vdd * thresholds.upper_rise)},
+                                                      {"lower_fall", spice_number(vdd * thresholds.lower_fall)},
+                                                      {"upper_fall", spice_number(vdd * thresholds.upper_fall)}};
+
+  std::vector<std::string> controls(parts);
   std::vector<std::vector<std::string>> ids(parts);
   for (std::size_t t = 0; t < transients; ++t) {
-    auto& control = controls[t % parts];
+    std::string alters, measures;
     double stop = 0, step = 1;
-    std::ostringstream measures;
 
     for (std::size_t k = 0; k < arcs.size(); ++k) {
       const std::string id = std::to_string(k);
       if (t >= queue[k].size()) {
-        control << "alter @vin" << id << "[pwl] = " << idle_wave << "\n";
+        alters += deck.fragment("idle", {{"id", id}});
         continue;
       }
       const std::size_t index = queue[k][t];
@@ -137,58 +144,46 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
       stop = std::max(stop, end);
       step = std::min(step, request.step);
 
-      control << "alter cload" << id << " = " << spice_number(request.load) << "\n"
-              << "alter @vin" << id << "[pwl] = [ 0 0 " << spice_number(edge_start) << " 0 "
-              << spice_number(edge_start + ramp) << " " << vdd_text << " " << spice_number(second) << " " << vdd_text
-              << " " << spice_number(second + ramp) << " 0 ]\n";
-
       // first edge: input rises; second edge: input falls
-      const bool positive = arcs[k].arc.sense == "positive_unate";
-      const std::string first = positive ? "rise" : "fall", other = positive ? "fall" : "rise";
-      auto output_level = [&](const std::string& edge) {
-        return spice_number(vdd * (edge == "rise" ? thresholds.output_rise : thresholds.output_fall));
-      };
-      auto slew_measure = [&](const std::string& name, const std::string& edge) {
-        const std::string out = "v(out" + id + ")";
-        if (edge == "rise")
-          return "meas tran " + name + " trig " + out + " val=" + spice_number(vdd * thresholds.lower_rise) +
-                 " rise=1 targ " + out + " val=" + spice_number(vdd * thresholds.upper_rise) + " rise=1\n";
-        return "meas tran " + name + " trig " + out + " val=" + spice_number(vdd * thresholds.upper_fall) +
-               " fall=1 targ " + out + " val=" + spice_number(vdd * thresholds.lower_fall) + " fall=1\n";
-      };
-      const std::string m = "a" + id + "_";
-      measures << "meas tran " << m << "d1 trig v(in" << id << ") val=" << spice_number(vdd * thresholds.input_rise)
-               << " rise=1 targ v(out" << id << ") val=" << output_level(first) << " " << first << "=1\n"
-               << slew_measure(m + "s1", first)
-               << "meas tran " << m << "d2 trig v(in" << id << ") val=" << spice_number(vdd * thresholds.input_fall)
-               << " fall=1 targ v(out" << id << ") val=" << output_level(other) << " " << other << "=1\n"
-               << slew_measure(m + "s2", other)
-               << "meas tran " << m << "v1 find v(out" << id << ") at=" << spice_number(second) << "\n"
-               << "meas tran " << m << "v2 find v(out" << id << ") at=" << spice_number(end) << "\n"
-               << "echo RESULT point=" << request_id(index) << " d1=$&" << m << "d1 s1=$&" << m << "s1 d2=$&" << m
-               << "d2 s2=$&" << m << "s2 v1=$&" << m << "v1 v2=$&" << m << "v2\n";
+      alters += deck.fragment("drive", {{"id", id},
+                                        {"load", spice_number(request.load)},
+                                        {"vdd", vdd_text},
+                                        {"rise_start", spice_number(edge_start)},
+                                        {"rise_end", spice_number(edge_start + ramp)},
+                                        {"fall_start", spice_number(second)},
+                                        {"fall_end", spice_number(second + ramp)}});
+
+      // Each sense has its own fragment, so a sense without one (non_unate) stops the deck.
+      auto edges = levels;
+      edges["id"] = id;
+      measures += deck.fragment("measure_" + arcs[k].arc.sense, edges);
+      measures += deck.fragment("result", {{"id", id},
+                                           {"second", spice_number(second)},
+                                           {"end", spice_number(end)},
+                                           {"point", request_id(index)}});
       ids[t % parts].push_back(request_id(index));
     }
+
     // The last sample must lie past every settle check.
     stop += 2 * step;
-    control << "tran " << spice_number(step) << " " << spice_number(stop) << " 0 " << spice_number(step) << "\n"
-            << measures.str() << "destroy all\n";
+    controls[t % parts] += alters +
+                           deck.fragment("transient", {{"step", spice_number(step)}, {"stop", spice_number(stop)}}) +
+                           measures + deck.fragment("cleanup", {});
   }
 
   std::vector<spice::Job> jobs;
   for (std::size_t part = 0; part < parts; ++part) {
     if (ids[part].empty()) continue;
-    const std::string deck = spice::render_file(setup.decks / "nldm.sp",
-                                                {{"stage", stage},
-                                                 {"kit", setup.kit},
-                                                 {"corner", setup.corner},
-                                                 {"part", std::to_string(part)},
-                                                 {"library", setup.library},
-                                                 {"temperature", spice_number(setup.temperature)},
-                                                 {"vdd", vdd_text},
-                                                 {"instances", instances.str()},
-                                                 {"points", controls[part].str()}});
-    jobs.push_back(make_job(setup, setup.corner + "-nldm-" + stage + "-" + std::to_string(part), deck, ids[part]));
+    const std::string text = deck.deck({{"stage", stage},
+                                        {"kit", setup.kit},
+                                        {"corner", setup.corner},
+                                        {"part", std::to_string(part)},
+                                        {"library", setup.library},
+                                        {"temperature", spice_number(setup.temperature)},
+                                        {"vdd", vdd_text},
+                                        {"instances", instances},
+                                        {"points", controls[part]}});
+    jobs.push_back(make_job(setup, setup.corner + "-nldm-" + stage + "-" + std::to_string(part), text, ids[part]));
   }
   return jobs;
 }

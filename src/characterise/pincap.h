@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -17,12 +18,16 @@ namespace loadmodel::characterise {
 // series: ramp through a series resistor, charge through the resistor.
 enum class PincapRoute { ramp, series };
 
-// Netlist lines around one measured pin. "{pin}" is the pin's node and
-// "{id}" a name unique to the probe.
+// One measured pin of a cell instance. The other inputs are held in the side
+// state of the pin's first arc and the output carries output_load.
 struct PinProbe {
   std::string cell;
   std::string pin;
-  std::string netlist;
+  std::string output;
+  std::vector<std::string> ports;      // subcircuit order
+  Supplies supplies;                   // the kit's rail pins
+  std::map<std::string, int> side;     // inputs held at 0 or 1
+  double output_load = 0;              // F
 };
 
 struct PinCapacitance {

@@ -53,6 +53,31 @@ Settings load_settings(const std::filesystem::path& project_root) {
   pincap.series_ohms = number(config, "pincap", "series_ohms", file);
   pincap.relative = number(config, "pincap", "relative", file);
   pincap.absolute = number(config, "pincap", "absolute", file);
+
+  auto& ceff = settings.ceff;
+  const auto* slews = config["ceff"]["slews"].as_array();
+  if (!slews || slews->empty()) throw std::runtime_error(file + ": [ceff] slews must list input slews");
+  for (const auto& slew : *slews) {
+    auto value = slew.value<double>();
+    if (!value || !(*value > 0)) throw std::runtime_error(file + ": [ceff] slews must be positive");
+    ceff.slews.push_back(*value);
+  }
+  ceff.convergence_limit = number(config, "ceff", "convergence_limit", file);
+  ceff.iteration_limit = static_cast<std::size_t>(number(config, "ceff", "iteration_limit", file));
+  ceff.fault_rounds = static_cast<std::size_t>(number(config, "ceff", "fault_rounds", file));
+  ceff.bound_relative = number(config, "ceff", "bound_relative", file);
+  ceff.bound_absolute = number(config, "ceff", "bound_absolute", file);
+  ceff.edge_start = number(config, "ceff", "edge_start", file);
+  ceff.drive_ohms = number(config, "ceff", "drive_ohms", file);
+  ceff.window_base = number(config, "ceff", "window_base", file);
+  ceff.window_factor = number(config, "ceff", "window_factor", file);
+  ceff.settle_base = number(config, "ceff", "settle_base", file);
+  ceff.settle_factor = number(config, "ceff", "settle_factor", file);
+  ceff.step_fraction = number(config, "ceff", "step_fraction", file);
+  ceff.step_max = number(config, "ceff", "step_max", file);
+  ceff.deck_instances = static_cast<std::size_t>(number(config, "ceff", "deck_instances", file));
+  if (ceff.fault_rounds >= ceff.iteration_limit)
+    throw std::runtime_error(file + ": [ceff] fault_rounds must be below iteration_limit");
   return settings;
 }
 

@@ -27,9 +27,28 @@ struct PincapSettings {
   double absolute = 0;
 };
 
+struct CeffSettings {
+  std::vector<double> slews;              // s, 20% to 80%
+  double convergence_limit = 0;           // of the latest guess
+  std::size_t iteration_limit = 0;        // rounds
+  std::size_t fault_rounds = 0;           // more rounds than this is a measurement fault
+  double bound_relative = 0;              // driver delay bound against the full tree
+  double bound_absolute = 0;              // s
+  double edge_start = 0;                  // s, start of the measured input edge
+  double drive_ohms = 0;                  // weak driver assumed for the windows
+  double window_base = 0;                 // s, time after the measured ramp
+  double window_factor = 0;               // times (net R + drive_ohms) x net C
+  double settle_base = 0;                 // s, time after a clock's first edge
+  double settle_factor = 0;               // times (net R + drive_ohms) x net C
+  double step_fraction = 0;               // largest step is the full ramp over this
+  double step_max = 0;                    // s
+  std::size_t deck_instances = 0;         // most instances in one deck
+};
+
 struct Settings {
   GridSettings grid;
   PincapSettings pincap;
+  CeffSettings ceff;
 };
 
 // config/grid.toml; every key is required

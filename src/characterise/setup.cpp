@@ -24,10 +24,10 @@ DeckSetup deck_setup(const std::filesystem::path& project_root, const Kit& kit, 
   return setup;
 }
 
-std::string instance_line(const Kit& kit, const Cell& cell, const std::string& instance,
-                          const std::map<std::string, std::string>& nodes,
-                          const std::map<std::string, int>& side) {
-  std::string line = "x" + instance;
+std::string port_nodes(const Kit& kit, const Cell& cell, const std::string& instance,
+                       const std::map<std::string, std::string>& nodes,
+                       const std::map<std::string, int>& side) {
+  std::string line;
   for (const auto& port : cell.ports) {
     std::string node;
     if (auto named = nodes.find(port); named != nodes.end()) node = named->second;
@@ -35,9 +35,9 @@ std::string instance_line(const Kit& kit, const Cell& cell, const std::string& i
     else if (port == kit.supplies.power || port == kit.supplies.nwell) node = "vdd";
     else if (port == kit.supplies.ground || port == kit.supplies.pwell) node = "vss";
     else throw std::runtime_error("instance " + instance + " of " + cell.name + ": port " + port + " is not connected");
-    line += " " + node;
+    line += (line.empty() ? "" : " ") + node;
   }
-  return line + " " + cell.name;
+  return line;
 }
 
 spice::Job make_job(const DeckSetup& setup, const std::string& name, const std::string& deck,

@@ -26,11 +26,12 @@ struct DeckSetup {
 
 DeckSetup deck_setup(const std::filesystem::path& project_root, const Kit& kit, const Corner& corner);
 
-// One instance of the cell. Signal pins take the nodes given, side inputs
+// Nodes of an instance of the cell in subcircuit port order, for a deck
+// template's instance line. Signal pins take the nodes given, side inputs
 // tie to vdd or vss, supplies to their rails. Every signal port must be named.
-std::string instance_line(const Kit& kit, const Cell& cell, const std::string& instance,
-                          const std::map<std::string, std::string>& nodes,
-                          const std::map<std::string, int>& side);
+std::string port_nodes(const Kit& kit, const Cell& cell, const std::string& instance,
+                       const std::map<std::string, std::string>& nodes,
+                       const std::map<std::string, int>& side);
 
 spice::Job make_job(const DeckSetup& setup, const std::string& name, const std::string& deck,
                     const std::vector<std::string>& points);

@@ -1,0 +1,62 @@
+* loadmodel Ceff {{stage}}: {{kit}} {{corner}} part {{part}}
+* Every net, driver arc and output edge has its own instances, sources and
+* loads, and each transient takes one input slew of every instance.
+{{library}}
+.temp {{temperature}}
+
+* ---- supplies ---------------------------------------------------------------
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+
+* ---- instances --------------------------------------------------------------
+{{instances}}
+.control
+set noaskquit
+{{points}}
+.endc
+.end
+*@ label
+* {{text}}
+*@ source
+v{{name}} {{node}} 0 pwl(0 {{level}} 1 {{level}})
+*@ cell
+x{{name}} {{nodes}} {{cell}}
+*@ series_driver
+r{{name}} {{input}} {{output}} {{ohms}}
+*@ sense
+v{{name}} {{output}} {{load}} 0
+*@ charge
+* The sense current is integrated on its own capacitor, so the charge up to a
+* crossing is read by interpolation and not cut at the nearest time point.
+f{{name}}_charge 0 {{name}}_charge v{{name}} 1
+c{{name}}_charge {{name}}_charge 0 {{integrator}}
+r{{name}}_charge {{name}}_charge 0 1e15
+*@ pi
+c{{name}}_near {{load}} 0 {{c1}}
+r{{name}} {{load}} {{name}}_far {{r}}
+c{{name}}_far {{name}}_far 0 {{c2}}
+*@ lumped
+c{{name}} {{load}} 0 {{capacitance}}
+*@ save
+.save v({{input}}) v({{output}})
+*@ save_charge
+.save v({{input}}) v({{output}}) v({{sense}}_charge)
+*@ wave
+alter @v{{source}}[pwl] = [ {{wave}} ]
+*@ capacitor
+alter c{{name}} = {{capacitance}}
+*@ transient
+tran {{step}} {{stop}} 0 {{step}}
+*@ measure_delay
+meas tran {{tag}}_delay trig v({{input}}) val={{input_level}} {{input_edge}}=1 td={{start}} targ v({{output}}) val={{output_level}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_initial find v({{output}}) at={{start}}
+echo RESULT point={{point}} delay=$&{{tag}}_delay initial=$&{{tag}}_initial
+*@ measure_charge
+meas tran {{tag}}_delay trig v({{input}}) val={{input_level}} {{input_edge}}=1 td={{start}} targ v({{output}}) val={{output_level}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_cross when v({{output}})={{output_level}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_before find v({{sense}}_charge) at={{start}}
+meas tran {{tag}}_after find v({{sense}}_charge) at=$&{{tag}}_cross
+meas tran {{tag}}_initial find v({{output}}) at={{start}}
+echo RESULT point={{point}} delay=$&{{tag}}_delay initial=$&{{tag}}_initial charge_start=$&{{tag}}_before charge_end=$&{{tag}}_after
+*@ clear
+destroy all

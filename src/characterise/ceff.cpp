@@ -1,0 +1,774 @@
+// ----------------------------------------------------------------------------
+// ceff.cpp  effective capacitance iterated in ngspice
+// ----------------------------------------------------------------------------
+#include "characterise/ceff.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iomanip>
+#include <ostream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include <toml++/toml.hpp>
+
+#include "liberty/header.h"
+#include "liberty/reader.h"
+#include "rc/spef.h"
+#include "spice/files.h"
+#include "spice/template.h"
+
+namespace fs = std::filesystem;
+
+namespace loadmodel::characterise {
+
+namespace {
+
+constexpr double integrator = 1e-12;     // F, a volt on it is 1 pC of charge
+constexpr double fast_ramp = 50e-12;     // s, the flip-flop's first clock edge, D edge and clear release
+constexpr double clock_gap = 300e-12;    // s, between those edges and before the measured edge
+constexpr double settle_tolerance = 0.01;   // of vdd, the output's start against its rail
+
+std::string format(const char* pattern, double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, pattern, value);
+  return text;
+}
+
+std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
+
+char kind_letter(PointKind kind) { return kind == PointKind::pi ? 'p' : kind == PointKind::lumped ? 'l' : 'f'; }
+
+std::string instance_name(std::size_t case_index, PointKind kind) {
+  return "k" + std::to_string(case_index) + kind_letter(kind);
+}
+
+bool is_clock(const CeffDriver& driver) { return !driver.ramp() && driver.arc.type == "rising_edge"; }
+
+// a rising clock point whose output is cleared at the operating point
+bool cleared(const CeffDriver& driver, Edge edge) {
+  return is_clock(driver) && !driver.arc.clear.empty() && edge == Edge::rise;
+}
+
+// the input edge that gives this output edge
+Edge input_edge(const CeffDriver& driver, Edge output) {
+  if (is_clock(driver)) return Edge::rise;
+  if (!driver.ramp() && driver.arc.sense == "negative_unate") return opposite(output);
+  return output;
+}
+
+const EdgeReduction& edge_reduction(const CeffNet& net, Edge edge) {
+  for (const auto& reduction : net.reduction.edges)
+    if (reduction.edge == edge_name(edge)) return reduction;
+  throw std::runtime_error(net.scope + ": no " + edge_name(edge) + " edge in its reduction");
+}
+
+const reduce::PiModel& case_pi(const CeffContext& context, const CeffCase& item) {
+  const auto& reduction = edge_reduction(context.nets.at(item.net), item.edge);
+  if (!reduction.pi.accepted)
+    throw std::runtime_error(context.nets.at(item.net).scope + ", " + edge_name(item.edge) + " edge: pi rejected: " + reduction.pi.reason);
+  return reduction.pi.model;
+}
+
+double net_time_constant(const CeffContext& context, const CeffCase& item) {
+  const auto& net = context.nets.at(item.net);
+  double capacitance = net.reduction.tree.total_capacitance();
+  for (double pin : edge_reduction(net, item.edge).pin_capacitance) capacitance += pin;
+  const auto& driver = context.drivers.at(item.driver);
+  const double drive = driver.ramp() ? driver.series_ohms
+                       : driver.cell.drive_ohms > 0 ? driver.cell.drive_ohms
+                                                    : context.settings.drive_ohms;
+  return (net.reduction.tree.total_resistance() + drive) * capacitance;
+}
+
+// Only the cell output's threshold crossing is measured, so a point ends a
+// window after its ramp. A point that has not crossed by then fails.
+struct Timing {
+  double ramp = 0;     // full 0 to 100% ramp
+  double start = 0;    // of the measured input edge
+  double end = 0;      // last time the point needs
+  double fall = 0;     // clock: end of the first cycle
+  double turn = 0;     // clock: D turns
+};
+
+// A rising clock point with a clear starts cleared and releases it. Any other
+// clock point first stores the opposite level with a fast clock edge, lets Q
+// and the net settle, turns D and then takes the measured edge.
+Timing point_timing(const CeffContext& context, const CeffCase& item, double slew) {
+  const auto& settings = context.settings;
+  const CeffDriver& driver = context.drivers.at(item.driver);
+  const double time_constant = net_time_constant(context, item);
+  Timing timing;
+  timing.ramp = context.thresholds.full_ramp(slew);
+  timing.start = settings.edge_start;
+  if (cleared(driver, item.edge)) {
+    timing.start = settings.edge_start + fast_ramp + clock_gap;
+  } else if (is_clock(driver)) {
+    const double settle = settings.settle_base + settings.settle_factor * time_constant;
+    timing.fall = settings.edge_start + fast_ramp + clock_gap;
+    timing.turn = std::max(settings.edge_start + fast_ramp + settle, timing.fall + fast_ramp + clock_gap);
+    timing.start = timing.turn + fast_ramp + clock_gap;
+  }
+  timing.end = timing.start + timing.ramp + settings.window_base + settings.window_factor * time_constant;
+  return timing;
+}
+
+std::string wave_text(const std::vector<std::pair<double, double>>& corners) {
+  std::string text;
+  for (const auto& [time, level] : corners)
+    text += (text.empty() ? "" : " ") + spice_number(time) + " " + spice_number(level);
+  return text;
+}
+
+}  // namespace
+
+// ---- loop ------------------------------------------------------------------
+std::string status_name(LoopStatus status) {
+  switch (status) {
+    case LoopStatus::running: return "running";
+    case LoopStatus::converged: return "converged";
+    case LoopStatus::measurement_fault: return "measurement_fault";
+    case LoopStatus::not_converged: return "not_converged";
+  }
+  return "unknown";
+}
+
+CeffLoop::CeffLoop(const CeffSettings& settings, double first_guess, double charge_pi)
+    : settings_(settings), charge_pi_(charge_pi), guesses_{first_guess} {
+  if (!(first_guess > 0) || !std::isfinite(first_guess)) throw std::runtime_error("Ceff loop: first guess is not positive");
+  if (!(charge_pi > 0) || !std::isfinite(charge_pi)) throw std::runtime_error("Ceff loop: pi charge is not positive");
+}
+
+void CeffLoop::add_round(double charge, double delay) {
+  if (status_ != LoopStatus::running) throw std::runtime_error("Ceff loop: a round after the loop stopped");
+  if (!(charge > 0) || !std::isfinite(charge)) throw std::runtime_error("Ceff loop: round charge is not positive");
+  const double current = guesses_.back();
+  const double next = current * charge_pi_ / charge;
+  change_ = std::fabs(next - current) / next;
+  guesses_.push_back(next);
+  delays_.push_back(delay);
+
+  if (change_ <= settings_.convergence_limit)
+    status_ = rounds() > settings_.fault_rounds ? LoopStatus::measurement_fault : LoopStatus::converged;
+  else if (rounds() >= settings_.iteration_limit)
+    status_ = LoopStatus::not_converged;
+}
+
+double CeffLoop::delay() const {
+  if (delays_.empty()) throw std::runtime_error("Ceff loop: no round simulated");
+  return delays_.back();
+}
+
+double CeffLoop::first_delay() const {
+  if (delays_.empty()) throw std::runtime_error("Ceff loop: no round simulated");
+  return delays_.front();
+}
+
+double bound_ratio(double model, double reference, double relative, double absolute) {
+  return std::fabs(model - reference) / std::max(relative * std::fabs(reference), absolute);
+}
+
+// ---- drivers ---------------------------------------------------------------
+std::string CeffDriver::name() const {
+  return ramp() ? "ramp_" + format("%g", series_ohms) + "ohm" : cell.name;
+}
+
+std::string CeffDriver::arc_name() const { return ramp() ? "ramp to out" : arc.from + " to " + cell.output; }
+
+std::string point_name(std::size_t case_index, PointKind kind, std::size_t slew) {
+  return instance_name(case_index, kind) + "s" + std::to_string(slew);
+}
+
+// ---- decks -----------------------------------------------------------------
+std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<CeffInstance>& instances,
+                                  const std::string& stage) {
+  const spice::DeckTemplate deck(context.setup.decks / "ceff.sp");
+  const spice::DeckTemplate tree_deck(context.setup.decks / "full_tree.sp");
+  const double vdd = context.setup.vdd;
+  const auto& thresholds = context.thresholds;
+
+  // Cases are sorted by the time their points need and cut into parts of at
+  // most deck_instances instances, longest first. A shared transient costs
+  // about its instances times the time points of all their edges, so small
+  // parts run faster than two halves despite the extra model loads.
+  std::map<std::size_t, std::pair<double, std::size_t>> need;   // case: end, instances
+  for (const auto& instance : instances) {
+    if (instance.case_index >= context.cases.size()) throw std::runtime_error(stage + ": instance of an unknown case");
+    auto& [end, count] = need[instance.case_index];
+    ++count;
+    for (std::size_t slew : instance.slews)
+      end = std::max(end, point_timing(context, context.cases[instance.case_index], context.settings.slews.at(slew)).end);
+  }
+  std::vector<std::size_t> order;
+  for (const auto& [case_index, value] : need) order.push_back(case_index);
+  std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return need[a].first > need[b].first; });
+  std::map<std::size_t, std::size_t> part_of;
+  std::size_t parts = 0;
+  for (std::size_t k = 0, filled = 0; k < order.size(); ++k) {
+    const std::size_t count = need[order[k]].second;
+    if (parts == 0 || filled + count > context.settings.deck_instances) ++parts, filled = 0;
+    part_of[order[k]] = parts - 1;
+    filled += count;
+  }
+
+  std::vector<std::string> netlists(parts);
+  std::vector<std::size_t> transients(parts, 0);
+  for (const auto& instance : instances) {
+    if (instance.kind == PointKind::lumped && instance.capacitance.size() != instance.slews.size())
+      throw std::runtime_error(stage + ": lumped instance without a capacitor per point");
+    const CeffCase& item = context.cases[instance.case_index];
+    const CeffDriver& driver = context.drivers.at(item.driver);
+    const CeffNet& net = context.nets.at(item.net);
+    const std::string name = instance_name(instance.case_index, instance.kind);
+    const std::size_t part = part_of[instance.case_index];
+    std::string& text = netlists[part];
+    transients[part] = std::max(transients[part], instance.slews.size());
+
+    // driver
+    const Edge in_edge = input_edge(driver, item.edge);
+    const double in_level = is_clock(driver) ? 0.0 : (in_edge == Edge::rise ? 0.0 : vdd);
+    text += deck.fragment("label", {{"text", net.scope + " " + driver.name() + " " + driver.arc_name() + " " +
+                                                 edge_name(item.edge) + " " + std::string(1, kind_letter(instance.kind))}});
+    text += deck.fragment("source", {{"name", name + "_in"}, {"node", name + "_in"}, {"level", spice_number(in_level)}});
+    if (!driver.ramp()) {
+      std::map<std::string, std::string> nodes{{driver.arc.from, name + "_in"}, {driver.cell.output, name + "_out"}};
+      if (is_clock(driver)) {
+        const double data_level = item.edge == Edge::rise ? 0.0 : vdd;
+        text += deck.fragment("source", {{"name", name + "_d"}, {"node", name + "_d"}, {"level", spice_number(data_level)}});
+        nodes[driver.arc.data] = name + "_d";
+      }
+      if (cleared(driver, item.edge)) {
+        text += deck.fragment("source", {{"name", name + "_clear"}, {"node", name + "_clear"}, {"level", "0"}});
+        nodes[driver.arc.clear] = name + "_clear";
+      }
+      for (const auto& other : driver.cell.other_outputs) nodes[other] = name + "_open_" + other;
+      text += deck.fragment("cell", {{"name", name},
+                                     {"nodes", port_nodes(context.kit, driver.cell, name, nodes, driver.arc.side)},
+                                     {"cell", driver.cell.name}});
+    } else {
+      text += deck.fragment("series_driver", {{"name", name + "_drive"}, {"input", name + "_in"}, {"output", name + "_out"},
+                                              {"ohms", spice_number(driver.series_ohms)}});
+    }
+    const bool charged = instance.kind != PointKind::full;
+    text += deck.fragment("sense", {{"name", name + "_sense"}, {"output", name + "_out"}, {"load", name + "_load"}});
+    if (charged) text += deck.fragment("charge", {{"name", name + "_sense"}, {"integrator", spice_number(integrator)}});
+
+    // load
+    if (instance.kind == PointKind::pi) {
+      const auto& pi = case_pi(context, item);
+      text += deck.fragment("pi", {{"name", name}, {"load", name + "_load"}, {"c1", spice_number(pi.c1)},
+                                   {"r", spice_number(pi.r)}, {"c2", spice_number(pi.c2)}});
+    } else if (instance.kind == PointKind::lumped) {
+      text += deck.fragment("lumped", {{"name", name}, {"load", name + "_load"},
+                                       {"capacitance", spice_number(instance.capacitance.front())}});
+    } else {
+      const auto& tree = net.reduction.tree;
+      auto node = [&](std::size_t k) { return k == 0 ? name + "_load" : name + "_n" + std::to_string(k); };
+      for (std::size_t k = 1; k < tree.nodes.size(); ++k)
+        text += tree_deck.fragment("resistor", {{"name", name + "_r" + std::to_string(k)},
+                                                {"from", node(static_cast<std::size_t>(tree.nodes[k].parent))},
+                                                {"to", node(k)},
+                                                {"value", spice_number(tree.nodes[k].resistance)}});
+      for (std::size_t k = 0; k < tree.nodes.size(); ++k)
+        if (tree.nodes[k].capacitance > 0)
+          text += tree_deck.fragment("capacitor", {{"name", name + "_c" + std::to_string(k)}, {"node", node(k)},
+                                                   {"value", spice_number(tree.nodes[k].capacitance)}});
+      for (std::size_t j = 0; j < tree.loads.size(); ++j) {
+        const auto& load = tree.loads[j];
+        const auto receiver = std::find_if(context.cells.begin(), context.cells.end(),
+                                           [&](const Cell& cell) { return cell.name == load.cell; });
+        if (receiver == context.cells.end())
+          throw std::runtime_error(net.scope + ": load " + load_name(load) + " is a " + load.cell + ", which config/cells does not list");
+        const std::string receiver_name = name + "_x" + std::to_string(j);
+        const auto& arc = receiver->first_arc_from(load.pin);
+        std::map<std::string, std::string> nodes{{load.pin, node(static_cast<std::size_t>(load.node))},
+                                                 {receiver->output, receiver_name + "_out"}};
+        for (const auto& other : receiver->other_outputs) nodes[other] = receiver_name + "_open_" + other;
+        text += tree_deck.fragment("receiver", {{"name", receiver_name},
+                                                {"nodes", port_nodes(context.kit, *receiver, receiver_name, nodes, arc.side)},
+                                                {"cell", receiver->name}});
+      }
+    }
+    if (charged) text += deck.fragment("save_charge", {{"input", name + "_in"}, {"output", name + "_out"}, {"sense", name + "_sense"}});
+    else text += deck.fragment("save", {{"input", name + "_in"}, {"output", name + "_out"}});
+    text += "\n";
+  }
+
+  // points: transient t takes point t of every instance of the part
+  std::vector<std::string> controls(parts);
+  std::vector<std::vector<std::string>> ids(parts);
+  for (std::size_t part = 0; part < parts; ++part)
+    for (std::size_t t = 0; t < transients[part]; ++t) {
+      std::string& control = controls[part];
+      std::string measures;
+      double stop = 0, step = context.settings.step_max;
+      for (const auto& instance : instances) {
+        if (part_of[instance.case_index] != part) continue;
+        const CeffCase& item = context.cases[instance.case_index];
+        const CeffDriver& driver = context.drivers.at(item.driver);
+        const std::string name = instance_name(instance.case_index, instance.kind);
+        const Edge in_edge = input_edge(driver, item.edge);
+        const double in_low = in_edge == Edge::rise ? 0.0 : vdd;
+        const double in_high = vdd - in_low;
+        const double data_final = item.edge == Edge::rise ? vdd : 0.0;
+
+        // idle: sources stay at their first level
+        if (t >= instance.slews.size()) {
+          control += deck.fragment("wave", {{"source", name + "_in"}, {"wave", wave_text({{0, is_clock(driver) ? 0.0 : in_low}, {1, is_clock(driver) ? 0.0 : in_low}})}});
+          if (is_clock(driver))
+            control += deck.fragment("wave", {{"source", name + "_d"}, {"wave", wave_text({{0, vdd - data_final}, {1, vdd - data_final}})}});
+          if (cleared(driver, item.edge))
+            control += deck.fragment("wave", {{"source", name + "_clear"}, {"wave", wave_text({{0, 0}, {1, 0}})}});
+          continue;
+        }
+
+        const std::size_t slew_index = instance.slews[t];
+        const double slew = context.settings.slews.at(slew_index);
+        const Timing timing = point_timing(context, item, slew);
+        stop = std::max(stop, timing.end);
+        step = std::min(step, timing.ramp / context.settings.step_fraction);
+
+        if (cleared(driver, item.edge)) {
+          const double release = context.settings.edge_start;
+          control += deck.fragment("wave", {{"source", name + "_clear"},
+                                            {"wave", wave_text({{0, 0}, {release, 0}, {release + fast_ramp, vdd}})}});
+          control += deck.fragment("wave", {{"source", name + "_d"}, {"wave", wave_text({{0, vdd}, {1, vdd}})}});
+          control += deck.fragment("wave", {{"source", name + "_in"},
+                                            {"wave", wave_text({{0, 0}, {timing.start, 0}, {timing.start + timing.ramp, vdd}})}});
+        } else if (is_clock(driver)) {
+          const double first = context.settings.edge_start;
+          control += deck.fragment("wave", {{"source", name + "_in"},
+                                            {"wave", wave_text({{0, 0}, {first, 0}, {first + fast_ramp, vdd}, {timing.fall, vdd},
+                                                                {timing.fall + fast_ramp, 0}, {timing.start, 0},
+                                                                {timing.start + timing.ramp, vdd}})}});
+          control += deck.fragment("wave", {{"source", name + "_d"},
+                                            {"wave", wave_text({{0, vdd - data_final}, {timing.turn, vdd - data_final},
+                                                                {timing.turn + fast_ramp, data_final}})}});
+        } else {
+          control += deck.fragment("wave", {{"source", name + "_in"},
+                                            {"wave", wave_text({{0, in_low}, {timing.start, in_low},
+                                                                {timing.start + timing.ramp, in_high}})}});
+        }
+        if (instance.kind == PointKind::lumped)
+          control += deck.fragment("capacitor", {{"name", name}, {"capacitance", spice_number(instance.capacitance[t])}});
+
+        const std::string point = point_name(instance.case_index, instance.kind, slew_index);
+        const double input_fraction = in_edge == Edge::rise ? thresholds.input_rise : thresholds.input_fall;
+        const double output_fraction = item.edge == Edge::rise ? thresholds.output_rise : thresholds.output_fall;
+        std::map<std::string, std::string> fields{{"tag", point},
+                                                  {"point", point},
+                                                  {"input", name + "_in"},
+                                                  {"input_level", spice_number(input_fraction * vdd)},
+                                                  {"input_edge", edge_name(in_edge)},
+                                                  {"output", name + "_out"},
+                                                  {"output_level", spice_number(output_fraction * vdd)},
+                                                  {"output_edge", edge_name(item.edge)},
+                                                  {"start", spice_number(timing.start)}};
+        if (instance.kind == PointKind::full) {
+          measures += deck.fragment("measure_delay", fields);
+        } else {
+          fields["sense"] = name + "_sense";
+          measures += deck.fragment("measure_charge", fields);
+        }
+        ids[part].push_back(point);
+      }
+      step = std::max(step, 0.05e-12);
+      control += deck.fragment("transient", {{"step", spice_number(step)}, {"stop", spice_number(stop + 2 * step)}});
+      control += measures + deck.fragment("clear", {});
+    }
+
+  std::vector<spice::Job> jobs;
+  for (std::size_t part = 0; part < parts; ++part) {
+    if (ids[part].empty()) continue;
+    const std::string text = deck.deck({{"stage", stage},
+                                        {"kit", context.setup.kit},
+                                        {"corner", context.setup.corner},
+                                        {"part", std::to_string(part)},
+                                        {"library", context.setup.library},
+                                        {"temperature", spice_number(context.setup.temperature)},
+                                        {"vdd", spice_number(vdd)},
+                                        {"instances", netlists[part]},
+                                        {"points", controls[part]}});
+    jobs.push_back(make_job(context.setup, context.setup.corner + "-ceff-" + stage + "-" + std::to_string(part), text, ids[part]));
+  }
+  return jobs;
+}
+
+// ---- results ---------------------------------------------------------------
+PointFigures point_figures(const spice::PointResult& fields, Edge edge, bool charged, double vdd,
+                           const std::string& point, const std::string& deck, const std::string& log) {
+  auto field = [&](const char* name) {
+    const auto found = fields.find(name);
+    if (found == fields.end()) throw std::runtime_error(deck + ": point " + point + " has no " + name + " (log " + log + ")");
+    return found->second;
+  };
+  PointFigures figures;
+  figures.delay = field("delay");
+  if (!std::isfinite(figures.delay)) throw std::runtime_error(deck + ": point " + point + " has no finite delay (log " + log + ")");
+
+  // settled at the starting rail when the measured edge begins
+  const double rail = edge == Edge::rise ? 0.0 : vdd;
+  if (!(std::fabs(field("initial") - rail) <= settle_tolerance * vdd))
+    throw std::runtime_error(deck + ": point " + point + " starts at " + format("%.4g", field("initial")) +
+                             " V, not settled within " + format("%g", 100 * settle_tolerance) + "% of vdd of its " +
+                             format("%g", rail) + " V rail (log " + log + ")");
+  if (!charged) return figures;
+  figures.charge = (edge == Edge::rise ? 1.0 : -1.0) * (field("charge_end") - field("charge_start")) * integrator;
+  if (!(figures.charge > 0) || !std::isfinite(figures.charge))
+    throw std::runtime_error(deck + ": point " + point + " delivered no charge in the direction of its " + edge_name(edge) +
+                             " edge (log " + log + ")");
+  return figures;
+}
+
+// ---- runs ------------------------------------------------------------------
+std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& pool, std::ostream& progress) {
+  const std::size_t slew_count = context.settings.slews.size();
+  std::vector<std::size_t> all_slews(slew_count);
+  for (std::size_t s = 0; s < slew_count; ++s) all_slews[s] = s;
+
+  auto run_stage = [&](const std::vector<CeffInstance>& instances, const std::string& stage, std::size_t iterating) {
+    const auto jobs = ceff_jobs(context, instances, stage);
+    const auto results = pool.run(jobs, [&](std::size_t done, std::size_t planned) {
+      progress << "[ceff " << context.setup.kit << " " << context.setup.corner << " " << stage << "] " << done << " of "
+               << planned << " points, " << iterating << " nets still iterating\n" << std::flush;
+    });
+    std::map<std::string, PointFigures> figures;
+    for (const auto& result : results)
+      for (const auto& [point, fields] : result.points) {
+        std::size_t letter = 0;
+        const std::size_t case_index = std::stoul(point.substr(1), &letter);
+        const bool charged = point.at(1 + letter) != kind_letter(PointKind::full);
+        figures[point] = point_figures(fields, context.cases.at(case_index).edge, charged, context.setup.vdd, point,
+                                       result.deck_path.string(), result.log_path.string());
+      }
+    return figures;
+  };
+  auto figure = [](const std::map<std::string, PointFigures>& figures, const std::string& point) {
+    const auto found = figures.find(point);
+    if (found == figures.end()) throw std::runtime_error("Ceff: no result for point " + point);
+    return found->second;
+  };
+
+  // round 0: pi, Ceff_0 and full tree
+  std::vector<CeffInstance> first;
+  for (std::size_t c = 0; c < context.cases.size(); ++c) {
+    const auto& pi = case_pi(context, context.cases[c]);
+    first.push_back({c, PointKind::pi, all_slews, {}});
+    first.push_back({c, PointKind::lumped, all_slews, std::vector<double>(slew_count, pi.c1 + pi.c2)});
+    first.push_back({c, PointKind::full, all_slews, {}});
+  }
+  std::set<std::size_t> nets_open;
+  for (const auto& item : context.cases) nets_open.insert(item.net);
+  const auto round0 = run_stage(first, "round0", nets_open.size());
+
+  std::vector<std::vector<CeffLoop>> loops(context.cases.size());
+  std::vector<std::vector<double>> pi_delay(context.cases.size()), full_delay(context.cases.size());
+  for (std::size_t c = 0; c < context.cases.size(); ++c) {
+    const auto& pi = case_pi(context, context.cases[c]);
+    for (std::size_t s = 0; s < slew_count; ++s) {
+      const auto pi_point = figure(round0, point_name(c, PointKind::pi, s));
+      const auto lumped = figure(round0, point_name(c, PointKind::lumped, s));
+      loops[c].emplace_back(context.settings, pi.c1 + pi.c2, pi_point.charge);
+      loops[c].back().add_round(lumped.charge, lumped.delay);
+      pi_delay[c].push_back(pi_point.delay);
+      full_delay[c].push_back(figure(round0, point_name(c, PointKind::full, s)).delay);
+    }
+  }
+
+  // later rounds: the Ceff points still open
+  for (std::size_t round = 1;; ++round) {
+    std::vector<CeffInstance> open;
+    nets_open.clear();
+    for (std::size_t c = 0; c < context.cases.size(); ++c) {
+      CeffInstance instance{c, PointKind::lumped, {}, {}};
+      for (std::size_t s = 0; s < slew_count; ++s)
+        if (loops[c][s].running()) instance.slews.push_back(s), instance.capacitance.push_back(loops[c][s].next_guess());
+      if (!instance.slews.empty()) open.push_back(instance), nets_open.insert(context.cases[c].net);
+    }
+    if (open.empty()) break;
+    const auto figures = run_stage(open, "round" + std::to_string(round), nets_open.size());
+    for (const auto& instance : open)
+      for (std::size_t s : instance.slews) {
+        const auto point = figure(figures, point_name(instance.case_index, PointKind::lumped, s));
+        loops[instance.case_index][s].add_round(point.charge, point.delay);
+      }
+  }
+
+  std::vector<CeffRow> rows;
+  for (std::size_t c = 0; c < context.cases.size(); ++c) {
+    const CeffCase& item = context.cases[c];
+    const CeffNet& net = context.nets.at(item.net);
+    const CeffDriver& driver = context.drivers.at(item.driver);
+    for (std::size_t s = 0; s < slew_count; ++s) {
+      const CeffLoop& loop = loops[c][s];
+      CeffRow row;
+      row.net = net.scope;
+      row.shape = net.shape;
+      row.driver = driver.name();
+      row.arc = driver.arc_name();
+      row.edge = edge_name(item.edge);
+      row.slew = context.settings.slews[s];
+      row.pi = case_pi(context, item);
+      row.lumped_delay = loop.first_delay();
+      row.pi_delay = pi_delay[c][s];
+      row.charge_pi = loop.charge_pi();
+      row.ceff = loop.ceff();
+      row.iterations = loop.rounds();
+      row.final_change = loop.final_change();
+      row.limit = context.settings.convergence_limit;
+      row.ceff_delay = loop.delay();
+      row.full_delay = full_delay[c][s];
+      row.ratio = bound_ratio(row.ceff_delay, row.full_delay, context.settings.bound_relative, context.settings.bound_absolute);
+      row.status = loop.status();
+      rows.push_back(row);
+    }
+  }
+  return rows;
+}
+
+// ---- context ---------------------------------------------------------------
+CeffContext ceff_context(const CeffOptions& options) {
+  CeffContext context;
+  context.kit = load_kit(options.root, options.kit);
+  const Kit& kit = context.kit;
+  const Corner& corner = kit.corner(options.corner);
+  context.setup = deck_setup(options.root, kit, corner);
+  context.thresholds = Thresholds::from_header(liberty::read_kit_header(kit.liberty_files));
+  context.settings = load_settings(options.root).ceff;
+  context.cells = load_cells(options.root, kit);
+
+  // nets, with the written Liberty's pin capacitance per edge
+  const fs::path lib = options.lib.empty() ? options.root / "liberty" / kit.name / (corner.name + ".lib") : options.lib;
+  const auto written = liberty::read_pin_capacitances(lib);
+  const PinSource pins{&written, lib.string()};
+  for (const auto& file : spef_files(options.paths)) {
+    const auto spef = rc::read_spef(file);
+    if (spef.nets.size() != 1) throw std::runtime_error(file.string() + " holds " + std::to_string(spef.nets.size()) + " nets, not one");
+    const auto tree = rc::build_tree(spef.nets.front(), spef.delimiter, file.string());
+    CeffNet net;
+    const std::string stem = file.stem().string();
+    net.scope = kit.name + "/" + stem;
+    const auto underscore = stem.find_last_of('_');
+    net.shape = underscore != std::string::npos && stem.find_first_not_of("0123456789", underscore + 1) == std::string::npos
+                    ? stem.substr(0, underscore)
+                    : stem;
+    net.reduction = reduce_net(tree, file.string(), net.scope, pins);
+    for (const auto& edge : net.reduction.edges)
+      if (!edge.pi.accepted) throw std::runtime_error(file.string() + ", " + edge.edge + " edge: pi rejected: " + edge.pi.reason);
+    context.nets.push_back(std::move(net));
+  }
+
+  // driver arcs
+  const std::set<std::string> asked(options.drivers.begin(), options.drivers.end());
+  std::set<std::string> found;
+  for (const auto& cell : context.cells) {
+    if (cell.role != "driver" || (!asked.empty() && !asked.count(cell.name))) continue;
+    found.insert(cell.name);
+    for (const auto& arc : cell.arcs) context.drivers.push_back({cell, arc, 0});
+  }
+  for (const auto& name : asked)
+    if (!found.count(name)) throw std::runtime_error("kit " + kit.name + " has no driver " + name);
+  if (context.drivers.empty()) throw std::runtime_error("kit " + kit.name + ": no driver arcs to run");
+
+  for (std::size_t n = 0; n < context.nets.size(); ++n)
+    for (std::size_t d = 0; d < context.drivers.size(); ++d)
+      for (Edge edge : {Edge::rise, Edge::fall}) context.cases.push_back({n, d, edge});
+  return context;
+}
+
+// ---- lists and worst -------------------------------------------------------
+std::string row_key(const CeffRow& row);
+
+std::vector<ListedPin> left_out(const std::vector<CeffRow>& rows) {
+  std::vector<ListedPin> listed;
+  for (const auto& row : rows) {
+    if (row.written()) continue;
+    ListedPin pin;
+    pin.key = row_key(row);
+    if (row.status == LoopStatus::not_converged)
+      pin.reason = "not converged after " + std::to_string(row.iterations) + " rounds, last change " + format("%.3g", row.final_change);
+    else if (row.status == LoopStatus::measurement_fault)
+      pin.reason = "measurement fault: converged only after " + std::to_string(row.iterations) + " rounds";
+    else
+      pin.reason = "driver delay ratio " + format("%.3f", row.ratio);
+    listed.push_back(pin);
+  }
+  return listed;
+}
+
+Worst worst_ratio(const std::vector<CeffRow>& rows) {
+  Worst worst;
+  for (std::size_t i = 0; i < rows.size(); ++i)
+    if (rows[i].ratio > worst.ratio) worst = {rows[i].ratio, i};
+  return worst;
+}
+
+std::string row_key(const CeffRow& row) {
+  return ceff_prefix + row.net + ":" + row.driver + ":" + row.edge + ":" + format("%g", row.slew * 1e12) + "ps";
+}
+
+BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys) {
+  BenchFigures figures;
+  for (std::size_t i = 0; i < rows.size(); ++i) {
+    if (pending_keys.count(row_key(rows[i]))) {
+      ++figures.excused;
+      continue;
+    }
+    if (rows[i].ratio > figures.worst.ratio) figures.worst = {rows[i].ratio, i};
+    if (rows[i].status == LoopStatus::not_converged) ++figures.unconverged;
+    if (rows[i].status == LoopStatus::measurement_fault) ++figures.measurement_faults;
+  }
+  return figures;
+}
+
+std::set<std::string> pending_keys(const std::string& prefix, const std::string& pending_text) {
+  std::set<std::string> keys;
+  std::istringstream lines(pending_text);
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::string key;
+    if ((words >> key) && key[0] != '#' && key.rfind(prefix, 0) == 0) keys.insert(key);
+  }
+  return keys;
+}
+
+// ---- report ----------------------------------------------------------------
+void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out) {
+  out << std::left << std::setw(28) << "net" << std::setw(26) << "driver" << std::setw(11) << "arc" << std::setw(5)
+      << "edge" << std::right << std::setw(6) << "slew" << std::setw(9) << "C1" << std::setw(9) << "R" << std::setw(9)
+      << "C2" << std::setw(10) << "C1+C2 d" << std::setw(10) << "pi d" << std::setw(9) << "Ceff" << std::setw(4) << "it"
+      << std::setw(10) << "change" << std::setw(8) << "limit" << std::setw(10) << "Ceff d" << std::setw(10) << "full d"
+      << std::setw(8) << "ratio" << "  status\n";
+  for (const auto& row : rows)
+    out << std::left << std::setw(28) << row.net << std::setw(26) << row.driver << std::setw(11) << row.arc << std::setw(5)
+        << row.edge << std::right << std::setw(6) << format("%g", row.slew * 1e12) << std::setw(9)
+        << format("%.3f", row.pi.c1 * 1e15) << std::setw(9) << format("%.1f", row.pi.r) << std::setw(9)
+        << format("%.3f", row.pi.c2 * 1e15) << std::setw(10) << format("%.3f", row.lumped_delay * 1e12) << std::setw(10)
+        << format("%.3f", row.pi_delay * 1e12) << std::setw(9) << format("%.3f", row.ceff * 1e15) << std::setw(4)
+        << row.iterations << std::setw(10) << format("%.2e", row.final_change) << std::setw(8) << format("%g", row.limit)
+        << std::setw(10) << format("%.3f", row.ceff_delay * 1e12) << std::setw(10) << format("%.3f", row.full_delay * 1e12)
+        << std::setw(8) << format("%.3f", row.ratio) << "  " << status_name(row.status) << "\n";
+  out << "(C1, C2, Ceff in fF, R in ohm, slew and delays in ps; ratio |Ceff d - full d| / max(0.05 full d, 2 ps))\n";
+}
+
+void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
+                    const fs::path& file) {
+  std::ostringstream text;
+  text << "kit,corner,net,shape,driver,arc,edge,slew_ps,c1_ff,r_ohm,c2_ff,lumped_delay_ps,pi_delay_ps,ceff_ff,iterations,"
+          "final_change,limit,ceff_delay_ps,full_delay_ps,ratio,status\n";
+  for (const auto& row : rows)
+    text << kit << "," << corner << "," << row.net << "," << row.shape << "," << row.driver << "," << row.arc << ","
+         << row.edge << "," << format("%g", row.slew * 1e12) << "," << format("%.6g", row.pi.c1 * 1e15) << ","
+         << format("%.6g", row.pi.r) << "," << format("%.6g", row.pi.c2 * 1e15) << ","
+         << format("%.6g", row.lumped_delay * 1e12) << "," << format("%.6g", row.pi_delay * 1e12) << ","
+         << format("%.6g", row.ceff * 1e15) << "," << row.iterations << "," << format("%.6g", row.final_change) << ","
+         << format("%g", row.limit) << "," << format("%.6g", row.ceff_delay * 1e12) << ","
+         << format("%.6g", row.full_delay * 1e12) << "," << format("%.6g", row.ratio) << "," << status_name(row.status)
+         << "\n";
+  if (file.has_parent_path()) fs::create_directories(file.parent_path());
+  spice::write_text(file, text.str());
+}
+
+void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
+                      const std::string& command, const fs::path& file) {
+  toml::table table{{"kit", kit}, {"corner", corner}};
+  toml::array list;
+  for (const auto& row : rows) {
+    if (!row.written()) continue;
+    list.push_back(toml::table{{"net", row.net},
+                               {"shape", row.shape},
+                               {"driver", row.driver},
+                               {"arc", row.arc},
+                               {"edge", row.edge},
+                               {"slew", row.slew},
+                               {"c1", row.pi.c1},
+                               {"r", row.pi.r},
+                               {"c2", row.pi.c2},
+                               {"ceff", row.ceff},
+                               {"iterations", static_cast<int64_t>(row.iterations)},
+                               {"final_change", row.final_change},
+                               {"limit", row.limit},
+                               {"lumped_delay", row.lumped_delay},
+                               {"pi_delay", row.pi_delay},
+                               {"ceff_delay", row.ceff_delay},
+                               {"full_delay", row.full_delay},
+                               {"ratio", row.ratio}});
+  }
+  table.insert("ceff", list);
+  std::ostringstream text;
+  text << "# Generated by " << command << "\n"
+       << "# Ceff per net, driver arc, output edge and input slew; F, ohm and s. Rows that\n"
+       << "# missed the bound or did not converge are not written.\n"
+       << table << "\n";
+  fs::create_directories(file.parent_path());
+  spice::write_text(file, text.str());
+}
+
+// ---- command ---------------------------------------------------------------
+int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) {
+  const CeffContext context = ceff_context(options);
+  out << "ceff " << options.kit << " " << options.corner << ": " << context.nets.size() << " nets, "
+      << context.drivers.size() << " driver arcs, " << context.settings.slews.size() << " slews, "
+      << context.cases.size() * context.settings.slews.size() << " loops\n" << std::flush;
+  const spice::Pool pool(options.run);
+  const auto rows = run_ceff(context, pool, out);
+
+  out << "\n";
+  print_ceff_table(rows, out);
+  if (!options.csv.empty()) write_ceff_csv(rows, options.kit, options.corner, options.csv);
+  if (!options.stage.empty()) write_ceff_stage(rows, options.kit, options.corner, options.command, options.stage / "ceff.toml");
+
+  // left out, by name
+  const auto listed = left_out(rows);
+  out << "\nrows left out of ceff.toml:";
+  for (const auto& pin : listed) out << "\n  " << pin.key << "  " << pin.reason;
+  out << (listed.empty() ? " none\n" : "\n");
+
+  const std::string pending_text = options.pending.empty() ? std::string() : spice::read_text(options.pending);
+  const auto all = worst_ratio(rows);
+  if (all.ratio < 0) throw std::runtime_error("Ceff: no row has a ratio");
+  const auto figures = bench_figures(rows, pending_keys(ceff_prefix, pending_text));
+  out << "worst driver delay over every row: " << rows[all.row].net << " " << rows[all.row].driver << " "
+      << rows[all.row].edge << " " << format("%g", rows[all.row].slew * 1e12) << " ps, ratio " << format("%.4f", all.ratio)
+      << "\n";
+  if (figures.excused)
+    out << figures.excused << " rows stand on " << options.pending.string() << " by name and are left out of the figures below\n";
+  if (figures.worst.ratio >= 0) {
+    const auto& at = rows[figures.worst.row];
+    out << "worst driver delay counted: " << at.net << " " << at.driver << " " << at.edge << " "
+        << format("%g", at.slew * 1e12) << " ps, ratio " << format("%.4f", figures.worst.ratio) << "\n";
+  }
+  if (bench) {
+    if (figures.worst.ratio < 0) throw std::runtime_error("nets bench: every row stands on the pending list; nothing is counted");
+    out << "driver_delay_ratio = " << format("%.4f", figures.worst.ratio) << "\n"
+        << "unconverged = " << figures.unconverged << "\n"
+        << "measurement_faults = " << figures.measurement_faults << "\n";
+  }
+
+  if (options.pending.empty()) return 0;
+
+  // A row left out but not listed already counts in the bench figures; a
+  // listed row that this run no longer leaves out fails every run.
+  const auto keys = pending_keys(ceff_prefix, pending_text);
+  std::set<std::string> scopes, wanted;
+  for (const auto& net : context.nets) scopes.insert(net.scope);
+  std::size_t unlisted = 0, stale = 0;
+  for (const auto& pin : listed) {
+    wanted.insert(pin.key);
+    if (!keys.count(pin.key)) out << "  " << pin.key << " has no pending row (" << pin.reason << ")\n", ++unlisted;
+  }
+  for (const auto& key : keys) {
+    const std::string rest = key.substr(ceff_prefix.size());
+    if (scopes.count(rest.substr(0, rest.find(':'))) && !wanted.count(key))
+      out << "  " << key << " stands, but this run leaves out no such row\n", ++stale;
+  }
+  out << "pending: " << listed.size() << " rows left out, " << unlisted << " not listed, " << stale
+      << " listed but not left out, against " << options.pending.string() << "\n";
+  return stale || (unlisted && !bench) ? 1 : 0;
+}
+
+}  // namespace loadmodel::characterise

@@ -1,0 +1,211 @@
+// ----------------------------------------------------------------------------
+// ceff.h  effective capacitance iterated in ngspice
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <iosfwd>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "characterise/kit.h"
+#include "characterise/nldm.h"
+#include "characterise/reduction.h"
+#include "characterise/settings.h"
+#include "characterise/setup.h"
+#include "reduce/pi.h"
+#include "spice/pool.h"
+
+namespace loadmodel::characterise {
+
+// ---- loop ------------------------------------------------------------------
+enum class LoopStatus { running, converged, measurement_fault, not_converged };
+std::string status_name(LoopStatus status);
+
+// Ceff_k+1 = Ceff_k x Q_pi / Q_k, stopped when two successive guesses differ
+// by at most the convergence limit of the latest. guesses[k] is the capacitor
+// of round k; the last guess is the one no run has simulated yet.
+class CeffLoop {
+ public:
+  CeffLoop(const CeffSettings& settings, double first_guess, double charge_pi);
+
+  // Q_k and the driver delay of the run at guesses[k]
+  void add_round(double charge, double delay);
+
+  LoopStatus status() const { return status_; }
+  bool running() const { return status_ == LoopStatus::running; }
+  std::size_t rounds() const { return delays_.size(); }
+  double next_guess() const { return guesses_.back(); }   // capacitor of the next round
+  double ceff() const { return guesses_.back(); }
+  double delay() const;                                    // of the last run simulated
+  double first_delay() const;                              // at Ceff_0
+  double final_change() const { return change_; }
+  double charge_pi() const { return charge_pi_; }
+
+ private:
+  CeffSettings settings_;
+  double charge_pi_;
+  std::vector<double> guesses_;
+  std::vector<double> delays_;
+  double change_ = 0;
+  LoopStatus status_ = LoopStatus::running;
+};
+
+// |model - reference| / max(relative x reference, absolute)
+double bound_ratio(double model, double reference, double relative, double absolute);
+
+// ---- nets and drivers ------------------------------------------------------
+// What drives the nets: a cell through one arc, or an ideal ramp through a
+// series resistor (the second simulation of the hand checks).
+struct CeffDriver {
+  Cell cell;                      // no name for the ramp
+  Arc arc;
+  double series_ohms = 0;
+
+  bool ramp() const { return cell.name.empty(); }
+
+  std::string name() const;       // cell name, or ramp_OHMSohm
+  std::string arc_name() const;   // "A to X"
+};
+
+struct CeffNet {
+  std::string scope;    // KIT/STEM, as the pending rows name it
+  std::string shape;    // the stem without its count
+  NetReduction reduction;
+};
+
+// One net, driver and output edge; each runs at every slew.
+struct CeffCase {
+  std::size_t net = 0;
+  std::size_t driver = 0;
+  Edge edge = Edge::rise;
+};
+
+enum class PointKind { pi, lumped, full };
+
+// What a deck needs beyond its instances
+struct CeffContext {
+  Kit kit;
+  DeckSetup setup;
+  Thresholds thresholds;
+  CeffSettings settings;
+  std::vector<Cell> cells;                 // receivers of the full trees
+  std::vector<CeffNet> nets;
+  std::vector<CeffDriver> drivers;
+  std::vector<CeffCase> cases;
+};
+
+// One instance of a deck and the points it takes, one per transient
+struct CeffInstance {
+  std::size_t case_index = 0;
+  PointKind kind = PointKind::lumped;
+  std::vector<std::size_t> slews;          // indices into settings.slews
+  std::vector<double> capacitance;         // lumped: the capacitor of each point, F
+};
+
+// "c<case><p|l|f>s<slew>"
+std::string point_name(std::size_t case_index, PointKind kind, std::size_t slew);
+
+// Decks of one stage: the cases, sorted by the time their points need, longest
+// first, are cut into parts of at most deck_instances instances (a case is
+// never split), and transient t takes point t of every instance that has one.
+std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<CeffInstance>& instances,
+                                  const std::string& stage);
+
+// Delay and, where charged, charge of one point, the charge taken in the
+// direction of the output edge. A missing field, a delay that is not finite,
+// an output more than 1% of vdd off its starting rail when the measured edge
+// begins, or a charge that is not positive is an error naming the deck, point
+// and log.
+struct PointFigures {
+  double delay = 0;    // s, input threshold to the cell output's threshold
+  double charge = 0;   // C, from the start of the input ramp to the output threshold
+};
+PointFigures point_figures(const spice::PointResult& fields, Edge edge, bool charged, double vdd,
+                           const std::string& point, const std::string& deck, const std::string& log);
+
+// ---- runs ------------------------------------------------------------------
+struct CeffRow {
+  std::string net;            // scope
+  std::string shape;
+  std::string driver;
+  std::string arc;
+  std::string edge;
+  double slew = 0;            // s
+  reduce::PiModel pi;
+  double lumped_delay = 0;    // s, at C1 + C2
+  double pi_delay = 0;
+  double charge_pi = 0;       // C
+  double ceff = 0;            // F
+  std::size_t iterations = 0;
+  double final_change = 0;
+  double limit = 0;
+  double ceff_delay = 0;
+  double full_delay = 0;
+  double ratio = 0;
+  LoopStatus status = LoopStatus::running;
+
+  bool misses() const { return status == LoopStatus::converged && ratio > 1.0; }
+  bool written() const { return status == LoopStatus::converged && ratio <= 1.0; }
+};
+
+// Runs round 0 (pi, Ceff_0 and full tree of every case and slew) and the
+// later rounds until every loop has stopped.
+std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& pool, std::ostream& progress);
+
+// ---- command ---------------------------------------------------------------
+struct CeffOptions {
+  std::filesystem::path root = ".";
+  std::filesystem::path run = "build/run";    // ngspice run root
+  std::vector<std::filesystem::path> paths;   // SPEF files or folders
+  std::string kit;
+  std::string corner;
+  std::filesystem::path lib;                  // pin capacitances, default liberty/KIT/CORNER.lib
+  std::vector<std::string> drivers;           // default every driver cell of the kit
+  std::filesystem::path csv;
+  std::filesystem::path stage;                // ceff.toml goes here; empty writes none
+  std::filesystem::path pending;              // compared with the rows left out
+  std::string command;                        // as typed, for the file headers
+};
+
+// Context for the nets of the options, with the kit's driver arcs
+CeffContext ceff_context(const CeffOptions& options);
+
+// The table, then the CSV, ceff.toml and the pending comparison as asked.
+// Returns 1 when a pending row names a row this run does not leave out, or,
+// outside the bench, when a row left out has no pending row; else 0.
+int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench);
+
+// Rows left out of ceff.toml, keyed loadmodel:ceff:SCOPE:DRIVER:EDGE:SLEWps
+inline const std::string ceff_prefix = "loadmodel:ceff:";
+std::vector<ListedPin> left_out(const std::vector<CeffRow>& rows);
+
+// Worst ratio over the rows that ran to a ratio; -1 with none
+struct Worst {
+  double ratio = -1;
+  std::size_t row = 0;
+};
+Worst worst_ratio(const std::vector<CeffRow>& rows);
+
+// The nets bench: rows named on the pending list (left out and listed with
+// their ratio) are excused; every other row counts.
+struct BenchFigures {
+  Worst worst;                   // driver_delay_ratio
+  std::size_t unconverged = 0;
+  std::size_t measurement_faults = 0;
+  std::size_t excused = 0;
+};
+BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys);
+
+// Keys of the pending rows that start with the prefix
+std::set<std::string> pending_keys(const std::string& prefix, const std::string& pending_text);
+
+void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out);
+void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
+                    const std::filesystem::path& file);
+void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
+                      const std::string& command, const std::filesystem::path& file);
+
+}  // namespace loadmodel::characterise
