@@ -24,7 +24,7 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - sg13g2_buf_16 into a 1 mm line: the Ceff waveform's driver slew was 49% to 59% low, so H'(s) fed from it missed the far-end delay by 6% to 10% and the slew by 17% to 36%.
      - high
      - The far-end figures come from a playback point in which the cell drives the pi network and H'(s) senses its output. Driver slew from Ceff is reported, not gated.
-     - Not built yet (loadmodel:playback, loadmodel:nets_accuracy).
+     - The Ceff decks already hold that point: the cell drives C1, R and C2 itself, and only the charge and the driver delay are taken from the Ceff runs, never their slew (datasheet, section 9). The far-end figures of the playback point are not built yet (loadmodel:playback, loadmodel:nets_accuracy).
    * - 2
      - Trunk with a heavy branch: at the short leaf a2 < 0, and a first-order stand-in missed the delay by 54%.
      - high
@@ -49,7 +49,7 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - One deck per arc and edge needs about 380 sky130A model loads, which brought CI to about 65 minutes.
      - high
      - Decks are batched by kit, corner and stage, each split in two for the two workers. CI characterises every built cell at the typical corner afresh, and a rebuilt entry compares it with the committed Liberty.
-     - The stage times and the CI time in the datasheet, section 10.
+     - The stage times and the CI time in the datasheet, section 11.
    * - 7
      - A spec row added to the locked limits file makes the project copy unequal to the lock.
      - medium
@@ -70,6 +70,16 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - low
      - The cache key takes the line that contains ``ngspice-`` and fails if none does.
      - Not built yet (loadmodel:cache).
+   * - 11
+     - A 1 kohm, 150 fF line at a 100 ps input: the first plan's loop, which copied the Ceff run's waveform onto a separate pi, converged 24% low in Ceff and 12.8% low in driver delay, and did not converge on a far-heavy net.
+     - high
+     - The charge is sensed with the cell itself driving the pi, and Ceff_k+1 = Ceff_k x Q_pi / Q_k. The driver delay is that of the last Ceff run simulated, so a loop cut after its first step reports the delay at C1 + C2.
+     - The nets bench rows driver_delay_ratio, unconverged and measurement_faults on the unseen nets of both kits, the hand checks of the datasheet, section 9.5, and the fault ceff_one_step. In the .ci/run on commit 6e2d8e8 every loop of both kits converged in two rounds, and the fault was caught (datasheet, section 9.6).
+   * - 12
+     - A 4 kohm, 200 fF line at a 20 ps input: buf_8 driving the pi itself was 5.5% slower than the full tree, so no Ceff on that pi can meet 5%.
+     - medium
+     - None in the method, which matches three moments. A row that misses is left out of ceff.toml and stands on signoff/pending by name with its ratio, and the unseen set is not changed.
+     - The nets bench, which prints the pi point's own delay beside the Ceff delay. In the .ci/run on commit 6e2d8e8 five rows of each kit missed, all on the resistive unseen nets with the strongest drivers, where the pi point itself was 4% to 12% off the full tree; they stand on signoff/pending with their ratios.
 
 2 Second review
 ===============
@@ -99,7 +109,7 @@ A second reading of the architecture and the requirements found four more cases.
      - A deck whose points change only parameters must instantiate every cell and net, so each transient solves all of them.
      - medium
      - The NLDM and pin capacitance decks give every arc and pin its own source and load, and each transient takes one point of every instance. The playback decks must follow the same rule.
-     - The NLDM and pincap decks as built; stage times in the datasheet, section 10. Playback is not built yet (loadmodel:playback).
+     - The NLDM, pincap and Ceff decks as built. The Ceff decks give every net, driver arc, edge and point kind its own instance and sources, and each transient takes one slew of every instance (datasheet, section 9.3). Measured, such a transient costs more than its points alone, so the Ceff decks are cut into parts of at most 24 instances (section 3, row 3). In the .ci/run on commit 6e2d8e8 the signoff spec checks that hold the nets benches took 279 s (sky130hd) and 517 s (sg13g2), and the whole run 30 minutes (datasheet, section 11). Playback of the far end is not built yet (loadmodel:playback).
    * - 4
      - sg13g2_dfrbp_1 with 150 ps of cell delay and 6 ps of wire: the far-end bound of 5% of the total passes a useless H'(s).
      - high
@@ -109,7 +119,7 @@ A second reading of the architecture and the requirements found four more cases.
 3 Found while building
 ======================
 
-The cases below came up while the reduction was built and measured. They change what the architecture expects of OpenSTA and of the first-order test.
+The cases below came up while the reduction and the Ceff loop were built and measured. They change what the architecture expects of OpenSTA, of the first-order test, of the deck batching and of ngspice's charge measurement. Rows 3 and 4 come from scratch decks run on this machine while the Ceff decks were built; those decks are not committed.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +140,13 @@ The cases below came up while the reduction was built and measured. They change 
      - medium
      - The test is m2 = m1^2 and m3 = m1^3 within 1e-9, with m1 = -Elmore.
      - The single-section hand check and the tests just past the 1e-9 match on m2 and on m3.
+   * - 3
+     - One Ceff deck of 90 instances a transient (half of sky130A's round 0): a 3 ns transient of 90 buf_8 instances with edges spread over 90 ps took 89 s of analysis, against 1.7 s for 10 and 12.2 s for 30, because every instance is solved at the time points of every other instance's edges.
+     - medium
+     - The cases of a round are sorted by the time their points need and cut into decks of at most 24 instances, still one point of every instance per transient.
+     - The run times of the nets bench (datasheet, section 11).
+   * - 4
+     - ngspice's ``meas integ`` of a current from one threshold crossing to another: at a 20 ps step it gave 0.4% more charge than a 1 kohm and 100 fF circuit holds. The Ceff loop needs its charges to better than its 0.1% limit.
+     - medium
+     - The Ceff decks integrate the sense current on a 1 pF capacitor and read its voltage at the crossings. The pin capacitance decks still use ``meas integ`` at a 0.83 ps step, so their charges carry part of this error; they are unchanged in this release because the committed Liberty had to stay byte-identical.
+     - The hand checks of the datasheet, section 9.5. The pincap error is not measured yet.
