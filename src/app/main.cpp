@@ -400,24 +400,21 @@ int main(int argc, char** argv) {
   reduced_check->add_option("paths", reduced_paths, "full SPEF files or folders of them")->required();
 
   characterise::CeffOptions ceff_options, nets_options;
+  auto add_ceff_options = [&](CLI::App* command, characterise::CeffOptions& options, const char* pending_help) {
+    command->add_option("--kit", options.kit)->required();
+    command->add_option("--corner", options.corner)->required();
+    command->add_option("--lib", options.lib, "Liberty of the pin capacitances (default liberty/KIT/CORNER.lib)");
+    command->add_option("--driver", options.drivers, "driver cell, repeatable (default every driver of the kit)");
+    command->add_option("--csv", options.csv, "CSV of every row");
+    command->add_option("--pending", options.pending, pending_help);
+    command->add_option("--run", run, "run folder root (default build/run)");
+  };
   auto* nets_bench = verify->add_subcommand("nets", "Ceff driver delay against the full tree on the unseen nets");
-  nets_bench->add_option("--kit", nets_options.kit)->required();
-  nets_bench->add_option("--corner", nets_options.corner)->required();
-  nets_bench->add_option("--lib", nets_options.lib, "Liberty of the pin capacitances (default liberty/KIT/CORNER.lib)");
-  nets_bench->add_option("--driver", nets_options.drivers, "driver cell, repeatable (default every driver of the kit)");
-  nets_bench->add_option("--csv", nets_options.csv, "CSV of every row");
-  nets_bench->add_option("--pending", nets_options.pending, "pending list; rows named there are left out of the figures");
-  nets_bench->add_option("--run", run, "run folder root (default build/run)");
+  add_ceff_options(nets_bench, nets_options, "pending list; rows named there are left out of the figures");
 
   auto* ceff = app.add_subcommand("ceff", "effective capacitance of every driver arc on nets, with the full tree");
   ceff->add_option("paths", ceff_options.paths, "SPEF files or folders of them")->required();
-  ceff->add_option("--kit", ceff_options.kit)->required();
-  ceff->add_option("--corner", ceff_options.corner)->required();
-  ceff->add_option("--lib", ceff_options.lib, "Liberty of the pin capacitances (default liberty/KIT/CORNER.lib)");
-  ceff->add_option("--driver", ceff_options.drivers, "driver cell, repeatable (default every driver of the kit)");
-  ceff->add_option("--csv", ceff_options.csv, "CSV of every row");
-  ceff->add_option("--pending", ceff_options.pending, "pending list that must name every row left out");
-  ceff->add_option("--run", run, "run folder root (default build/run)");
+  add_ceff_options(ceff, ceff_options, "pending list that must name every row left out");
 
   std::string shape, edge, net_name;
   std::uint64_t seed = 0;

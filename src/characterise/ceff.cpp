@@ -625,17 +625,6 @@ BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std:
   return figures;
 }
 
-std::set<std::string> pending_keys(const std::string& prefix, const std::string& pending_text) {
-  std::set<std::string> keys;
-  std::istringstream lines(pending_text);
-  for (std::string line; std::getline(lines, line);) {
-    std::istringstream words(line);
-    std::string key;
-    if ((words >> key) && key[0] != '#' && key.rfind(prefix, 0) == 0) keys.insert(key);
-  }
-  return keys;
-}
-
 // ---- report ----------------------------------------------------------------
 void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out) {
   out << std::left << std::setw(28) << "net" << std::setw(26) << "driver" << std::setw(11) << "arc" << std::setw(5)

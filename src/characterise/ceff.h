@@ -199,9 +199,6 @@ struct BenchFigures {
 };
 BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys);
 
-// Keys of the pending rows that start with the prefix
-std::set<std::string> pending_keys(const std::string& prefix, const std::string& pending_text);
-
 void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out);
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
                     const std::filesystem::path& file);

@@ -285,15 +285,12 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
         cell.inputs.push_back(port);
 
     // every other input held, the clock's data pin excepted
-    auto holds_others = [&](const Arc& arc) {
-      for (const auto& other : cell.inputs)
-        if (other != arc.from && other != arc.data && !arc.side.count(other))
-          throw std::runtime_error(cell.name + ": arc from " + arc.from + " does not hold input " + other);
-    };
     for (const auto& arc : cell.arcs) {
       if (!is_port(arc.from) || (!arc.data.empty() && !is_port(arc.data)))
         throw std::runtime_error(cell.name + ": arc from " + arc.from + " names a pin the netlist lacks");
-      holds_others(arc);
+      for (const auto& other : cell.inputs)
+        if (other != arc.from && other != arc.data && !arc.side.count(other))
+          throw std::runtime_error(cell.name + ": arc from " + arc.from + " does not hold input " + other);
     }
     // a Liberty cell's pin capacitance is taken in the state of the pin's first arc
     if (cell.liberty)

@@ -146,17 +146,20 @@ std::vector<ListedPin> missing_models(const NetReduction& net) {
   return missing;
 }
 
-std::vector<std::string> compare_pending(const std::string& prefix, const std::vector<ListedPin>& listed,
-                                         const std::vector<std::string>& scopes, const std::string& pending_text) {
-  std::set<std::string> rows;
+std::set<std::string> pending_keys(const std::string& prefix, const std::string& pending_text) {
+  std::set<std::string> keys;
   std::istringstream lines(pending_text);
-  std::string line;
-  while (std::getline(lines, line)) {
+  for (std::string line; std::getline(lines, line);) {
     std::istringstream words(line);
     std::string key;
-    if (!(words >> key) || key[0] == '#') continue;
-    if (key.rfind(prefix, 0) == 0) rows.insert(key);
+    if ((words >> key) && key[0] != '#' && key.rfind(prefix, 0) == 0) keys.insert(key);
   }
+  return keys;
+}
+
+std::vector<std::string> compare_pending(const std::string& prefix, const std::vector<ListedPin>& listed,
+                                         const std::vector<std::string>& scopes, const std::string& pending_text) {
+  const std::set<std::string> rows = pending_keys(prefix, pending_text);
 
   std::vector<std::string> problems;
   std::set<std::string> wanted;

@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <iosfwd>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -73,6 +74,9 @@ inline const std::string no_transfer_prefix = "loadmodel:no_transfer:";
 
 // Pins with no model, keyed loadmodel:no_transfer:SCOPE:PIN[:EDGE]
 std::vector<ListedPin> missing_models(const NetReduction& net);
+
+// Keys of the pending rows that start with the prefix
+std::set<std::string> pending_keys(const std::string& prefix, const std::string& pending_text);
 
 // Problems between the listed pins and the pending rows that start with
 // PREFIX, for the scopes given: a listed pin with no row, and a row of one of
