@@ -4,7 +4,7 @@
 BUILD     := build/cmake
 LOADMODEL := $(BUILD)/bin/loadmodel
 SIGNOFF   := sky130hd sg13g2
-PACKAGES  := cmake g++ make libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev
+PACKAGES  := cmake g++ make libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev gnuplot-nox
 SUDO      := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
 SHAPES    := uniform_line branched_tree near_heavy far_heavy resistive

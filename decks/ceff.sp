@@ -35,12 +35,17 @@ r{{name}}_charge {{name}}_charge 0 1e15
 c{{name}}_near {{load}} 0 {{c1}}
 r{{name}} {{load}} {{name}}_far {{r}}
 c{{name}}_far {{name}}_far 0 {{c2}}
+*@ far_model
+* H'(s) of load pin {{pin}}, sensing the cell output
+x{{name}} {{drive}} {{far}} 0 {{subcircuit}}
 *@ lumped
 c{{name}} {{load}} 0 {{capacitance}}
 *@ save
 .save v({{input}}) v({{output}})
 *@ save_charge
 .save v({{input}}) v({{output}}) v({{sense}}_charge)
+*@ save_pin
+.save v({{node}})
 *@ wave
 alter @v{{source}}[pwl] = [ {{wave}} ]
 *@ capacitor
@@ -49,8 +54,9 @@ alter c{{name}} = {{capacitance}}
 tran {{step}} {{stop}} 0 {{step}}
 *@ measure_delay
 meas tran {{tag}}_delay trig v({{input}}) val={{input_level}} {{input_edge}}=1 td={{start}} targ v({{output}}) val={{output_level}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_slew trig v({{output}}) val={{slew_first}} {{output_edge}}=1 td={{start}} targ v({{output}}) val={{slew_second}} {{output_edge}}=1 td={{start}}
 meas tran {{tag}}_initial find v({{output}}) at={{start}}
-echo RESULT point={{point}} delay=$&{{tag}}_delay initial=$&{{tag}}_initial
+echo RESULT point={{point}} delay=$&{{tag}}_delay slew=$&{{tag}}_slew initial=$&{{tag}}_initial
 *@ measure_charge
 meas tran {{tag}}_delay trig v({{input}}) val={{input_level}} {{input_edge}}=1 td={{start}} targ v({{output}}) val={{output_level}} {{output_edge}}=1 td={{start}}
 meas tran {{tag}}_cross when v({{output}})={{output_level}} {{output_edge}}=1 td={{start}}
@@ -58,5 +64,19 @@ meas tran {{tag}}_before find v({{sense}}_charge) at={{start}}
 meas tran {{tag}}_after find v({{sense}}_charge) at=$&{{tag}}_cross
 meas tran {{tag}}_initial find v({{output}}) at={{start}}
 echo RESULT point={{point}} delay=$&{{tag}}_delay initial=$&{{tag}}_initial charge_start=$&{{tag}}_before charge_end=$&{{tag}}_after
+*@ measure_pi
+meas tran {{tag}}_delay trig v({{input}}) val={{input_level}} {{input_edge}}=1 td={{start}} targ v({{output}}) val={{output_level}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_slew trig v({{output}}) val={{slew_first}} {{output_edge}}=1 td={{start}} targ v({{output}}) val={{slew_second}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_cross when v({{output}})={{output_level}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_before find v({{sense}}_charge) at={{start}}
+meas tran {{tag}}_after find v({{sense}}_charge) at=$&{{tag}}_cross
+meas tran {{tag}}_initial find v({{output}}) at={{start}}
+echo RESULT point={{point}} delay=$&{{tag}}_delay slew=$&{{tag}}_slew initial=$&{{tag}}_initial charge_start=$&{{tag}}_before charge_end=$&{{tag}}_after
+*@ measure_pin
+meas tran {{tag}}_far trig v({{input}}) val={{input_level}} {{input_edge}}=1 td={{start}} targ v({{pin}}) val={{output_level}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_wire trig v({{output}}) val={{output_level}} {{output_edge}}=1 td={{start}} targ v({{pin}}) val={{output_level}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_slew trig v({{pin}}) val={{slew_first}} {{output_edge}}=1 td={{start}} targ v({{pin}}) val={{slew_second}} {{output_edge}}=1 td={{start}}
+meas tran {{tag}}_initial find v({{pin}}) at={{start}}
+echo RESULT point={{point}} far_delay=$&{{tag}}_far wire_delay=$&{{tag}}_wire far_slew=$&{{tag}}_slew initial=$&{{tag}}_initial
 *@ clear
 destroy all

@@ -407,10 +407,13 @@ int main(int argc, char** argv) {
     command->add_option("--driver", options.drivers, "driver cell, repeatable (default every driver of the kit)");
     command->add_option("--csv", options.csv, "CSV of every row");
     command->add_option("--pending", options.pending, pending_help);
+    command->add_option("--histograms", options.histograms, "folder for the bound-ratio histograms per net shape");
     command->add_option("--run", run, "run folder root (default build/run)");
   };
-  auto* nets_bench = verify->add_subcommand("nets", "Ceff driver delay against the full tree on the unseen nets");
+  auto* nets_bench = verify->add_subcommand("nets", "Ceff, far-end and wire delay against the full tree on a folder of nets");
   add_ceff_options(nets_bench, nets_options, "pending list; rows named there are left out of the figures");
+  fs::path bench_nets;
+  nets_bench->add_option("--nets", bench_nets, "folder of SPEF nets (default tests/cases/nets/unseen/KIT)");
 
   auto* ceff = app.add_subcommand("ceff", "effective capacitance of every driver arc on nets, with the full tree");
   ceff->add_option("paths", ceff_options.paths, "SPEF files or folders of them")->required();
@@ -526,8 +529,7 @@ int main(int argc, char** argv) {
       if (*ceff) {
         options.stage = paths.stage(options.kit, options.corner);
       } else {
-        // the unseen set only; the tuning set never reaches this bench
-        options.paths = {paths.root / "tests" / "cases" / "nets" / "unseen" / options.kit};
+        options.paths = {bench_nets.empty() ? paths.root / "tests" / "cases" / "nets" / "unseen" / options.kit : bench_nets};
       }
       return characterise::run_ceff_command(options, std::cout, nets_bench->parsed());
     }

@@ -4,6 +4,7 @@
 #include "characterise/ceff.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -15,9 +16,11 @@
 
 #include <toml++/toml.hpp>
 
+#include "characterise/histogram.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "rc/spef.h"
+#include "reduce/subcircuit.h"
 #include "spice/files.h"
 #include "spice/template.h"
 
@@ -183,6 +186,39 @@ std::string point_name(std::size_t case_index, PointKind kind, std::size_t slew)
   return instance_name(case_index, kind) + "s" + std::to_string(slew);
 }
 
+std::string pin_point_name(std::size_t case_index, PointKind kind, std::size_t slew, std::size_t load) {
+  return point_name(case_index, kind, slew) + "j" + std::to_string(load);
+}
+
+PointId parse_point_name(const std::string& name) {
+  auto garbled = [&]() { return std::runtime_error("Ceff: point name '" + name + "' is garbled"); };
+  auto number = [&](std::size_t& at) {
+    if (at >= name.size() || !std::isdigit(static_cast<unsigned char>(name[at]))) throw garbled();
+    std::size_t value = 0;
+    while (at < name.size() && std::isdigit(static_cast<unsigned char>(name[at]))) value = 10 * value + (name[at++] - '0');
+    return value;
+  };
+  PointId id;
+  std::size_t at = 1;
+  if (name.empty() || name[0] != 'k') throw garbled();
+  id.case_index = number(at);
+  if (at >= name.size()) throw garbled();
+  const char letter = name[at++];
+  if (letter == 'p') id.kind = PointKind::pi;
+  else if (letter == 'l') id.kind = PointKind::lumped;
+  else if (letter == 'f') id.kind = PointKind::full;
+  else throw garbled();
+  if (at >= name.size() || name[at++] != 's') throw garbled();
+  id.slew = number(at);
+  if (at < name.size()) {
+    if (name[at++] != 'j' || id.kind == PointKind::lumped) throw garbled();
+    id.pin = true;
+    id.load = number(at);
+  }
+  if (at != name.size()) throw garbled();
+  return id;
+}
+
 // ---- decks -----------------------------------------------------------------
 std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<CeffInstance>& instances,
                                   const std::string& stage) {
@@ -215,9 +251,12 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
     filled += count;
   }
 
-  std::vector<std::string> netlists(parts);
+  std::vector<std::string> netlists(parts), definitions(parts);
+  std::vector<std::set<std::string>> defined(parts);
+  std::vector<std::vector<std::string>> pin_nodes(instances.size());   // per load, empty where unmeasured
   std::vector<std::size_t> transients(parts, 0);
-  for (const auto& instance : instances) {
+  for (std::size_t i = 0; i < instances.size(); ++i) {
+    const CeffInstance& instance = instances[i];
     if (instance.kind == PointKind::lumped && instance.capacitance.size() != instance.slews.size())
       throw std::runtime_error(stage + ": lumped instance without a capacitor per point");
     const CeffCase& item = context.cases[instance.case_index];
@@ -258,15 +297,32 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
     if (charged) text += deck.fragment("charge", {{"name", name + "_sense"}, {"integrator", spice_number(integrator)}});
 
     // load
+    const auto& tree = net.reduction.tree;
     if (instance.kind == PointKind::pi) {
       const auto& pi = case_pi(context, item);
       text += deck.fragment("pi", {{"name", name}, {"load", name + "_load"}, {"c1", spice_number(pi.c1)},
                                    {"r", spice_number(pi.r)}, {"c2", spice_number(pi.c2)}});
+
+      // H'(s) of every load pin that has one
+      const auto& reduction = edge_reduction(net, item.edge);
+      pin_nodes[i].assign(tree.loads.size(), "");
+      for (std::size_t j = 0; j < tree.loads.size(); ++j) {
+        const auto& fit = reduction.transfers.at(j);
+        if (!fit.accepted) continue;
+        const std::string subcircuit = subcircuit_name(net.reduction, j, reduction);
+        if (defined[part].insert(subcircuit).second)
+          definitions[part] += reduce::subcircuit_text(context.setup.decks.parent_path(), subcircuit, fit.model);
+        pin_nodes[i][j] = name + "_h" + std::to_string(j);
+        text += deck.fragment("far_model", {{"name", name + "_h" + std::to_string(j)},
+                                            {"pin", load_name(tree.loads[j])},
+                                            {"drive", name + "_out"},
+                                            {"far", pin_nodes[i][j]},
+                                            {"subcircuit", subcircuit}});
+      }
     } else if (instance.kind == PointKind::lumped) {
       text += deck.fragment("lumped", {{"name", name}, {"load", name + "_load"},
                                        {"capacitance", spice_number(instance.capacitance.front())}});
     } else {
-      const auto& tree = net.reduction.tree;
       auto node = [&](std::size_t k) { return k == 0 ? name + "_load" : name + "_n" + std::to_string(k); };
       for (std::size_t k = 1; k < tree.nodes.size(); ++k)
         text += tree_deck.fragment("resistor", {{"name", name + "_r" + std::to_string(k)},
@@ -277,8 +333,13 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
         if (tree.nodes[k].capacitance > 0)
           text += tree_deck.fragment("capacitor", {{"name", name + "_c" + std::to_string(k)}, {"node", node(k)},
                                                    {"value", spice_number(tree.nodes[k].capacitance)}});
+      pin_nodes[i].assign(tree.loads.size(), "");
       for (std::size_t j = 0; j < tree.loads.size(); ++j) {
         const auto& load = tree.loads[j];
+        pin_nodes[i][j] = node(static_cast<std::size_t>(load.node));
+
+        // a port of the design has no receiver
+        if (load.instance.empty() && load.cell.empty()) continue;
         const auto receiver = std::find_if(context.cells.begin(), context.cells.end(),
                                            [&](const Cell& cell) { return cell.name == load.cell; });
         if (receiver == context.cells.end())
@@ -295,6 +356,8 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
     }
     if (charged) text += deck.fragment("save_charge", {{"input", name + "_in"}, {"output", name + "_out"}, {"sense", name + "_sense"}});
     else text += deck.fragment("save", {{"input", name + "_in"}, {"output", name + "_out"}});
+    for (const auto& pin : pin_nodes[i])
+      if (!pin.empty()) text += deck.fragment("save_pin", {{"node", pin}});
     text += "\n";
   }
 
@@ -306,7 +369,8 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
       std::string& control = controls[part];
       std::string measures;
       double stop = 0, step = context.settings.step_max;
-      for (const auto& instance : instances) {
+      for (std::size_t i = 0; i < instances.size(); ++i) {
+        const CeffInstance& instance = instances[i];
         if (part_of[instance.case_index] != part) continue;
         const CeffCase& item = context.cases[instance.case_index];
         const CeffDriver& driver = context.drivers.at(item.driver);
@@ -368,13 +432,34 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
                                                   {"output_level", spice_number(output_fraction * vdd)},
                                                   {"output_edge", edge_name(item.edge)},
                                                   {"start", spice_number(timing.start)}};
+        if (instance.kind == PointKind::lumped) {
+          fields["sense"] = name + "_sense";
+          measures += deck.fragment("measure_charge", fields);
+          ids[part].push_back(point);
+          continue;
+        }
+
+        // pi and full points: output slew, then every load pin
+        const bool rising = item.edge == Edge::rise;
+        fields["slew_first"] = spice_number((rising ? thresholds.lower_rise : thresholds.upper_fall) * vdd);
+        fields["slew_second"] = spice_number((rising ? thresholds.upper_rise : thresholds.lower_fall) * vdd);
         if (instance.kind == PointKind::full) {
           measures += deck.fragment("measure_delay", fields);
         } else {
           fields["sense"] = name + "_sense";
-          measures += deck.fragment("measure_charge", fields);
+          measures += deck.fragment("measure_pi", fields);
         }
         ids[part].push_back(point);
+        fields.erase("sense");
+        for (std::size_t j = 0; j < pin_nodes[i].size(); ++j) {
+          if (pin_nodes[i][j].empty()) continue;
+          const std::string pin_point = pin_point_name(instance.case_index, instance.kind, slew_index, j);
+          fields["tag"] = pin_point;
+          fields["point"] = pin_point;
+          fields["pin"] = pin_nodes[i][j];
+          measures += deck.fragment("measure_pin", fields);
+          ids[part].push_back(pin_point);
+        }
       }
       step = std::max(step, 0.05e-12);
       control += deck.fragment("transient", {{"step", spice_number(step)}, {"stop", spice_number(stop + 2 * step)}});
@@ -391,7 +476,7 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
                                         {"library", context.setup.library},
                                         {"temperature", spice_number(context.setup.temperature)},
                                         {"vdd", spice_number(vdd)},
-                                        {"instances", netlists[part]},
+                                        {"instances", definitions[part] + netlists[part]},
                                         {"points", controls[part]}});
     jobs.push_back(make_job(context.setup, context.setup.corner + "-ceff-" + stage + "-" + std::to_string(part), text, ids[part]));
   }
@@ -399,8 +484,9 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
 }
 
 // ---- results ---------------------------------------------------------------
-PointFigures point_figures(const spice::PointResult& fields, Edge edge, bool charged, double vdd,
+PointFigures point_figures(const spice::PointResult& fields, Edge edge, PointKind kind, double vdd,
                            const std::string& point, const std::string& deck, const std::string& log) {
+  const bool charged = kind != PointKind::full;
   auto field = [&](const char* name) {
     const auto found = fields.find(name);
     if (found == fields.end()) throw std::runtime_error(deck + ": point " + point + " has no " + name + " (log " + log + ")");
@@ -416,6 +502,11 @@ PointFigures point_figures(const spice::PointResult& fields, Edge edge, bool cha
     throw std::runtime_error(deck + ": point " + point + " starts at " + format("%.4g", field("initial")) +
                              " V, not settled within " + format("%g", 100 * settle_tolerance) + "% of vdd of its " +
                              format("%g", rail) + " V rail (log " + log + ")");
+  if (kind != PointKind::lumped) {
+    figures.slew = field("slew");
+    if (!(figures.slew > 0) || !std::isfinite(figures.slew))
+      throw std::runtime_error(deck + ": point " + point + " has no positive output slew (log " + log + ")");
+  }
   if (!charged) return figures;
   figures.charge = (edge == Edge::rise ? 1.0 : -1.0) * (field("charge_end") - field("charge_start")) * integrator;
   if (!(figures.charge > 0) || !std::isfinite(figures.charge))
@@ -424,8 +515,40 @@ PointFigures point_figures(const spice::PointResult& fields, Edge edge, bool cha
   return figures;
 }
 
+PinTimes pin_times(const spice::PointResult& fields, Edge edge, double vdd, const std::string& point,
+                   const std::string& deck, const std::string& log) {
+  auto field = [&](const char* name) {
+    const auto found = fields.find(name);
+    if (found == fields.end()) throw std::runtime_error(deck + ": point " + point + " has no " + name + " (log " + log + ")");
+    return found->second;
+  };
+  PinTimes times;
+  times.far_delay = field("far_delay");
+  times.wire_delay = field("wire_delay");
+  times.far_slew = field("far_slew");
+  if (!std::isfinite(times.far_delay) || !std::isfinite(times.wire_delay))
+    throw std::runtime_error(deck + ": pin point " + point + " has no finite delay (log " + log + ")");
+  if (!(times.far_slew > 0) || !std::isfinite(times.far_slew))
+    throw std::runtime_error(deck + ": pin point " + point + " has no positive slew (log " + log + ")");
+
+  const double rail = edge == Edge::rise ? 0.0 : vdd;
+  if (!(std::fabs(field("initial") - rail) <= settle_tolerance * vdd))
+    throw std::runtime_error(deck + ": pin point " + point + " starts at " + format("%.4g", field("initial")) +
+                             " V, not settled within " + format("%g", 100 * settle_tolerance) + "% of vdd of its " +
+                             format("%g", rail) + " V rail (log " + log + ")");
+  return times;
+}
+
+double PinPlayback::worst() const {
+  return modelled ? std::max({far_delay_ratio, far_slew_ratio, wire_delay_ratio}) : 0.0;
+}
+
 // ---- runs ------------------------------------------------------------------
 std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& pool, std::ostream& progress) {
+  struct StageFigures {
+    std::map<std::string, PointFigures> points;
+    std::map<std::string, PinTimes> pins;
+  };
   const std::size_t slew_count = context.settings.slews.size();
   std::vector<std::size_t> all_slews(slew_count);
   for (std::size_t s = 0; s < slew_count; ++s) all_slews[s] = s;
@@ -436,20 +559,28 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       progress << "[ceff " << context.setup.kit << " " << context.setup.corner << " " << stage << "] " << done << " of "
                << planned << " points, " << iterating << " nets still iterating\n" << std::flush;
     });
-    std::map<std::string, PointFigures> figures;
+    StageFigures figures;
     for (const auto& result : results)
       for (const auto& [point, fields] : result.points) {
-        std::size_t letter = 0;
-        const std::size_t case_index = std::stoul(point.substr(1), &letter);
-        const bool charged = point.at(1 + letter) != kind_letter(PointKind::full);
-        figures[point] = point_figures(fields, context.cases.at(case_index).edge, charged, context.setup.vdd, point,
-                                       result.deck_path.string(), result.log_path.string());
+        const PointId id = parse_point_name(point);
+        const Edge edge = context.cases.at(id.case_index).edge;
+        if (id.pin)
+          figures.pins[point] = pin_times(fields, edge, context.setup.vdd, point, result.deck_path.string(),
+                                          result.log_path.string());
+        else
+          figures.points[point] = point_figures(fields, edge, id.kind, context.setup.vdd, point,
+                                                result.deck_path.string(), result.log_path.string());
       }
     return figures;
   };
-  auto figure = [](const std::map<std::string, PointFigures>& figures, const std::string& point) {
-    const auto found = figures.find(point);
-    if (found == figures.end()) throw std::runtime_error("Ceff: no result for point " + point);
+  auto figure = [](const StageFigures& figures, const std::string& point) {
+    const auto found = figures.points.find(point);
+    if (found == figures.points.end()) throw std::runtime_error("Ceff: no result for point " + point);
+    return found->second;
+  };
+  auto pin_figure = [](const StageFigures& figures, const std::string& point) {
+    const auto found = figures.pins.find(point);
+    if (found == figures.pins.end()) throw std::runtime_error("Ceff: no result for pin point " + point);
     return found->second;
   };
 
@@ -466,16 +597,15 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
   const auto round0 = run_stage(first, "round0", nets_open.size());
 
   std::vector<std::vector<CeffLoop>> loops(context.cases.size());
-  std::vector<std::vector<double>> pi_delay(context.cases.size()), full_delay(context.cases.size());
+  std::vector<std::vector<PointFigures>> pi_point(context.cases.size()), full_point(context.cases.size());
   for (std::size_t c = 0; c < context.cases.size(); ++c) {
     const auto& pi = case_pi(context, context.cases[c]);
     for (std::size_t s = 0; s < slew_count; ++s) {
-      const auto pi_point = figure(round0, point_name(c, PointKind::pi, s));
+      pi_point[c].push_back(figure(round0, point_name(c, PointKind::pi, s)));
+      full_point[c].push_back(figure(round0, point_name(c, PointKind::full, s)));
       const auto lumped = figure(round0, point_name(c, PointKind::lumped, s));
-      loops[c].emplace_back(context.settings, pi.c1 + pi.c2, pi_point.charge);
+      loops[c].emplace_back(context.settings, pi.c1 + pi.c2, pi_point[c].back().charge);
       loops[c].back().add_round(lumped.charge, lumped.delay);
-      pi_delay[c].push_back(pi_point.delay);
-      full_delay[c].push_back(figure(round0, point_name(c, PointKind::full, s)).delay);
     }
   }
 
@@ -514,16 +644,40 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       row.slew = context.settings.slews[s];
       row.pi = case_pi(context, item);
       row.lumped_delay = loop.first_delay();
-      row.pi_delay = pi_delay[c][s];
+      row.pi_delay = pi_point[c][s].delay;
       row.charge_pi = loop.charge_pi();
       row.ceff = loop.ceff();
       row.iterations = loop.rounds();
       row.final_change = loop.final_change();
       row.limit = context.settings.convergence_limit;
       row.ceff_delay = loop.delay();
-      row.full_delay = full_delay[c][s];
+      row.full_delay = full_point[c][s].delay;
       row.ratio = bound_ratio(row.ceff_delay, row.full_delay, context.settings.bound_relative, context.settings.bound_absolute);
       row.status = loop.status();
+      row.driver_slew = pi_point[c][s].slew;
+      row.full_driver_slew = full_point[c][s].slew;
+
+      // far end of every load pin
+      const auto& reduction = edge_reduction(net, item.edge);
+      for (std::size_t j = 0; j < net.reduction.tree.loads.size(); ++j) {
+        PinPlayback pin;
+        pin.pin = load_name(net.reduction.tree.loads[j]);
+        pin.full = pin_figure(round0, pin_point_name(c, PointKind::full, s, j));
+        const auto& fit = reduction.transfers.at(j);
+        pin.modelled = fit.accepted;
+        if (!fit.accepted) {
+          pin.reason = fit.reason();
+        } else {
+          pin.model = pin_figure(round0, pin_point_name(c, PointKind::pi, s, j));
+          auto ratio = [&](double model, double full) {
+            return bound_ratio(model, full, context.settings.bound_relative, context.settings.bound_absolute);
+          };
+          pin.far_delay_ratio = ratio(pin.model.far_delay, pin.full.far_delay);
+          pin.far_slew_ratio = ratio(pin.model.far_slew, pin.full.far_slew);
+          pin.wire_delay_ratio = ratio(pin.model.wire_delay, pin.full.wire_delay);
+        }
+        row.pins.push_back(pin);
+      }
       rows.push_back(row);
     }
   }
@@ -551,7 +705,7 @@ CeffContext ceff_context(const CeffOptions& options) {
     const auto tree = rc::build_tree(spef.nets.front(), spef.delimiter, file.string());
     CeffNet net;
     const std::string stem = file.stem().string();
-    net.scope = kit.name + "/" + stem;
+    net.scope = net_scope(file, kit.name);
     const auto underscore = stem.find_last_of('_');
     net.shape = underscore != std::string::npos && stem.find_first_not_of("0123456789", underscore + 1) == std::string::npos
                     ? stem.substr(0, underscore)
@@ -611,9 +765,42 @@ std::string row_key(const CeffRow& row) {
   return ceff_prefix + row.net + ":" + row.driver + ":" + row.edge + ":" + format("%g", row.slew * 1e12) + "ps";
 }
 
-BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys) {
+std::string far_end_key(const CeffRow& row, const PinPlayback& pin) {
+  return far_end_prefix + row.net + ":" + row.driver + ":" + row.edge + ":" + format("%g", row.slew * 1e12) + "ps:" + pin.pin;
+}
+
+std::vector<ListedPin> far_end_left_out(const std::vector<CeffRow>& rows) {
+  std::vector<ListedPin> listed;
+  for (const auto& row : rows)
+    for (const auto& pin : row.pins)
+      if (pin.modelled && pin.worst() > 1.0)
+        listed.push_back({far_end_key(row, pin), "far delay ratio " + format("%.3f", pin.far_delay_ratio) +
+                                                     ", far slew ratio " + format("%.3f", pin.far_slew_ratio) +
+                                                     ", wire delay ratio " + format("%.3f", pin.wire_delay_ratio)});
+  return listed;
+}
+
+BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys,
+                           const std::set<std::string>& far_end_keys) {
   BenchFigures figures;
   for (std::size_t i = 0; i < rows.size(); ++i) {
+    // far end, on its own list
+    for (std::size_t k = 0; k < rows[i].pins.size(); ++k) {
+      const auto& pin = rows[i].pins[k];
+      if (!pin.modelled) {
+        ++figures.pins_without_model;
+        continue;
+      }
+      if (far_end_keys.count(far_end_key(rows[i], pin))) {
+        ++figures.pins_excused;
+        continue;
+      }
+      if (pin.far_delay_ratio > figures.far_delay.ratio) figures.far_delay = {pin.far_delay_ratio, i, k};
+      if (pin.far_slew_ratio > figures.far_slew.ratio) figures.far_slew = {pin.far_slew_ratio, i, k};
+      if (pin.wire_delay_ratio > figures.wire_delay.ratio) figures.wire_delay = {pin.wire_delay_ratio, i, k};
+    }
+
+    // driver delay
     if (pending_keys.count(row_key(rows[i]))) {
       ++figures.excused;
       continue;
@@ -626,14 +813,25 @@ BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std:
 }
 
 // ---- report ----------------------------------------------------------------
+namespace {
+
+int net_width(const std::vector<CeffRow>& rows) {
+  std::size_t width = 3;
+  for (const auto& row : rows) width = std::max(width, row.net.size());
+  return static_cast<int>(width + 2);
+}
+
+}  // namespace
+
 void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out) {
-  out << std::left << std::setw(28) << "net" << std::setw(26) << "driver" << std::setw(11) << "arc" << std::setw(5)
+  const int width = net_width(rows);
+  out << std::left << std::setw(width) << "net" << std::setw(26) << "driver" << std::setw(11) << "arc" << std::setw(5)
       << "edge" << std::right << std::setw(6) << "slew" << std::setw(9) << "C1" << std::setw(9) << "R" << std::setw(9)
       << "C2" << std::setw(10) << "C1+C2 d" << std::setw(10) << "pi d" << std::setw(9) << "Ceff" << std::setw(4) << "it"
       << std::setw(10) << "change" << std::setw(8) << "limit" << std::setw(10) << "Ceff d" << std::setw(10) << "full d"
       << std::setw(8) << "ratio" << "  status\n";
   for (const auto& row : rows)
-    out << std::left << std::setw(28) << row.net << std::setw(26) << row.driver << std::setw(11) << row.arc << std::setw(5)
+    out << std::left << std::setw(width) << row.net << std::setw(26) << row.driver << std::setw(11) << row.arc << std::setw(5)
         << row.edge << std::right << std::setw(6) << format("%g", row.slew * 1e12) << std::setw(9)
         << format("%.3f", row.pi.c1 * 1e15) << std::setw(9) << format("%.1f", row.pi.r) << std::setw(9)
         << format("%.3f", row.pi.c2 * 1e15) << std::setw(10) << format("%.3f", row.lumped_delay * 1e12) << std::setw(10)
@@ -644,20 +842,60 @@ void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out) {
   out << "(C1, C2, Ceff in fF, R in ohm, slew and delays in ps; ratio |Ceff d - full d| / max(0.05 full d, 2 ps))\n";
 }
 
+void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out) {
+  const int width = net_width(rows);
+  out << std::left << std::setw(width) << "net" << std::setw(26) << "driver" << std::setw(5) << "edge" << std::right
+      << std::setw(6) << "slew" << "  " << std::left << std::setw(14) << "pin" << std::right << std::setw(10) << "drv slew"
+      << std::setw(10) << "far d" << std::setw(10) << "full" << std::setw(10) << "far s" << std::setw(10) << "full"
+      << std::setw(10) << "wire d" << std::setw(10) << "full" << std::setw(8) << "d ratio" << std::setw(8) << "s ratio"
+      << std::setw(8) << "w ratio" << "\n";
+  for (const auto& row : rows)
+    for (const auto& pin : row.pins) {
+      out << std::left << std::setw(width) << row.net << std::setw(26) << row.driver << std::setw(5) << row.edge << std::right
+          << std::setw(6) << format("%g", row.slew * 1e12) << "  " << std::left << std::setw(14) << pin.pin << std::right
+          << std::setw(10) << format("%.3f", row.driver_slew * 1e12);
+      auto pair = [&](double model, double full) {
+        out << std::setw(10) << (pin.modelled ? format("%.3f", model * 1e12) : std::string("-")) << std::setw(10)
+            << format("%.3f", full * 1e12);
+      };
+      pair(pin.model.far_delay, pin.full.far_delay);
+      pair(pin.model.far_slew, pin.full.far_slew);
+      pair(pin.model.wire_delay, pin.full.wire_delay);
+      if (pin.modelled)
+        out << std::setw(8) << format("%.3f", pin.far_delay_ratio) << std::setw(8) << format("%.3f", pin.far_slew_ratio)
+            << std::setw(8) << format("%.3f", pin.wire_delay_ratio) << "\n";
+      else
+        out << "  no H'(s): " << pin.reason << "\n";
+    }
+  out << "(slews and delays in ps; drv slew is the pi point's output slew, with no bound; each ratio is\n"
+         " |pi and H'(s) - full tree| / max(0.05 full tree, 2 ps))\n";
+}
+
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
                     const fs::path& file) {
   std::ostringstream text;
   text << "kit,corner,net,shape,driver,arc,edge,slew_ps,c1_ff,r_ohm,c2_ff,lumped_delay_ps,pi_delay_ps,ceff_ff,iterations,"
-          "final_change,limit,ceff_delay_ps,full_delay_ps,ratio,status\n";
-  for (const auto& row : rows)
-    text << kit << "," << corner << "," << row.net << "," << row.shape << "," << row.driver << "," << row.arc << ","
+          "final_change,limit,ceff_delay_ps,full_delay_ps,ratio,status,pin,far_delay_ps,full_far_delay_ps,far_slew_ps,"
+          "full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,driver_slew_ps\n";
+  auto ps = [](double value) { return format("%.6g", value * 1e12); };
+  for (const auto& row : rows) {
+    std::ostringstream head;
+    head << kit << "," << corner << "," << row.net << "," << row.shape << "," << row.driver << "," << row.arc << ","
          << row.edge << "," << format("%g", row.slew * 1e12) << "," << format("%.6g", row.pi.c1 * 1e15) << ","
-         << format("%.6g", row.pi.r) << "," << format("%.6g", row.pi.c2 * 1e15) << ","
-         << format("%.6g", row.lumped_delay * 1e12) << "," << format("%.6g", row.pi_delay * 1e12) << ","
-         << format("%.6g", row.ceff * 1e15) << "," << row.iterations << "," << format("%.6g", row.final_change) << ","
-         << format("%g", row.limit) << "," << format("%.6g", row.ceff_delay * 1e12) << ","
-         << format("%.6g", row.full_delay * 1e12) << "," << format("%.6g", row.ratio) << "," << status_name(row.status)
-         << "\n";
+         << format("%.6g", row.pi.r) << "," << format("%.6g", row.pi.c2 * 1e15) << "," << ps(row.lumped_delay) << ","
+         << ps(row.pi_delay) << "," << format("%.6g", row.ceff * 1e15) << "," << row.iterations << ","
+         << format("%.6g", row.final_change) << "," << format("%g", row.limit) << "," << ps(row.ceff_delay) << ","
+         << ps(row.full_delay) << "," << format("%.6g", row.ratio) << "," << status_name(row.status) << ",";
+
+    // one line per load pin; a pin with no H'(s) leaves its model columns empty
+    if (row.pins.empty()) text << head.str() << ",,,,,,," << ps(row.driver_slew) << "\n";
+    for (const auto& pin : row.pins) {
+      auto model = [&](double value) { return pin.modelled ? ps(value) : std::string(); };
+      text << head.str() << pin.pin << "," << model(pin.model.far_delay) << "," << ps(pin.full.far_delay) << ","
+           << model(pin.model.far_slew) << "," << ps(pin.full.far_slew) << "," << model(pin.model.wire_delay) << ","
+           << ps(pin.full.wire_delay) << "," << ps(row.driver_slew) << "\n";
+    }
+  }
   if (file.has_parent_path()) fs::create_directories(file.parent_path());
   spice::write_text(file, text.str());
 }
@@ -708,6 +946,8 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
 
   out << "\n";
   print_ceff_table(rows, out);
+  out << "\n";
+  print_playback_table(rows, out);
   if (!options.csv.empty()) write_ceff_csv(rows, options.kit, options.corner, options.csv);
   if (!options.stage.empty()) write_ceff_stage(rows, options.kit, options.corner, options.command, options.stage / "ceff.toml");
 
@@ -716,48 +956,106 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
   out << "\nrows left out of ceff.toml:";
   for (const auto& pin : listed) out << "\n  " << pin.key << "  " << pin.reason;
   out << (listed.empty() ? " none\n" : "\n");
+  const auto far_listed = far_end_left_out(rows);
+  out << "load pins whose far end misses the bound:";
+  for (const auto& pin : far_listed) out << "\n  " << pin.key << "  " << pin.reason;
+  out << (far_listed.empty() ? " none\n" : "\n");
+  std::vector<ListedPin> missing;
+  std::vector<std::string> scopes;
+  for (const auto& net : context.nets) {
+    scopes.push_back(net.scope);
+    for (auto& pin : missing_models(net.reduction)) missing.push_back(std::move(pin));
+  }
+  out << "load pins with no H'(s), not measured:";
+  for (const auto& pin : missing) out << "\n  " << pin.key << "  " << pin.reason;
+  out << (missing.empty() ? " none\n" : "\n");
 
   const std::string pending_text = options.pending.empty() ? std::string() : spice::read_text(options.pending);
   const auto all = worst_ratio(rows);
   if (all.ratio < 0) throw std::runtime_error("Ceff: no row has a ratio");
-  const auto figures = bench_figures(rows, pending_keys(ceff_prefix, pending_text));
+  const auto figures = bench_figures(rows, pending_keys(ceff_prefix, pending_text), pending_keys(far_end_prefix, pending_text));
   out << "worst driver delay over every row: " << rows[all.row].net << " " << rows[all.row].driver << " "
       << rows[all.row].edge << " " << format("%g", rows[all.row].slew * 1e12) << " ps, ratio " << format("%.4f", all.ratio)
       << "\n";
   if (figures.excused)
-    out << figures.excused << " rows stand on " << options.pending.string() << " by name and are left out of the figures below\n";
+    out << figures.excused << " rows stand on " << options.pending.string() << " by name and are left out of the driver delay\n";
+  if (figures.pins_excused)
+    out << figures.pins_excused << " pins stand on " << options.pending.string() << " by name and are left out of the far-end figures\n";
   if (figures.worst.ratio >= 0) {
     const auto& at = rows[figures.worst.row];
     out << "worst driver delay counted: " << at.net << " " << at.driver << " " << at.edge << " "
         << format("%g", at.slew * 1e12) << " ps, ratio " << format("%.4f", figures.worst.ratio) << "\n";
   }
+  for (const auto& [name, worst] : {std::pair<const char*, WorstPin>{"far delay", figures.far_delay},
+                                    {"far slew", figures.far_slew},
+                                    {"wire delay", figures.wire_delay}}) {
+    if (worst.ratio < 0) continue;
+    const auto& at = rows[worst.row];
+    out << "worst " << name << " counted: " << at.net << " " << at.driver << " " << at.edge << " "
+        << format("%g", at.slew * 1e12) << " ps " << at.pins[worst.pin].pin << ", ratio " << format("%.4f", worst.ratio)
+        << "\n";
+  }
   if (bench) {
     if (figures.worst.ratio < 0) throw std::runtime_error("nets bench: every row stands on the pending list; nothing is counted");
+    if (figures.far_delay.ratio < 0) throw std::runtime_error("nets bench: no load pin is measured and counted");
     out << "driver_delay_ratio = " << format("%.4f", figures.worst.ratio) << "\n"
+        << "far_delay_ratio = " << format("%.4f", figures.far_delay.ratio) << "\n"
+        << "far_slew_ratio = " << format("%.4f", figures.far_slew.ratio) << "\n"
+        << "wire_delay_ratio = " << format("%.4f", figures.wire_delay.ratio) << "\n"
         << "unconverged = " << figures.unconverged << "\n"
-        << "measurement_faults = " << figures.measurement_faults << "\n";
+        << "measurement_faults = " << figures.measurement_faults << "\n"
+        << "pins_without_model = " << missing.size() << "\n";
+  }
+
+  // histograms of every row and pin measured, listed ones included
+  if (!options.histograms.empty()) {
+    std::vector<RatioSample> samples;
+    std::map<std::string, std::string> shapes;
+    for (const auto& net : context.nets) shapes[net.scope] = net.shape;
+    for (const auto& row : rows) {
+      samples.push_back({context.kit.name, shapes.at(row.net), "driver_delay", row.ratio});
+      for (const auto& pin : row.pins) {
+        if (!pin.modelled) continue;
+        samples.push_back({context.kit.name, shapes.at(row.net), "far_delay", pin.far_delay_ratio});
+        samples.push_back({context.kit.name, shapes.at(row.net), "far_slew", pin.far_slew_ratio});
+        samples.push_back({context.kit.name, shapes.at(row.net), "wire_delay", pin.wire_delay_ratio});
+      }
+    }
+    const auto histograms = make_histograms(samples);
+    write_histograms(histograms, options.histograms, options.root, options.command);
+    out << "\n" << kit_summary(histograms, context.kit.name) << "histograms written to " << options.histograms.string() << "\n";
   }
 
   if (options.pending.empty()) return 0;
 
   // A row left out but not listed already counts in the bench figures; a
-  // listed row that this run no longer leaves out fails every run.
-  const auto keys = pending_keys(ceff_prefix, pending_text);
-  std::set<std::string> scopes, wanted;
-  for (const auto& net : context.nets) scopes.insert(net.scope);
-  std::size_t unlisted = 0, stale = 0;
-  for (const auto& pin : listed) {
-    wanted.insert(pin.key);
-    if (!keys.count(pin.key)) out << "  " << pin.key << " has no pending row (" << pin.reason << ")\n", ++unlisted;
+  // listed row that this run no longer leaves out fails every run. A pin with
+  // no H'(s) must be listed in every run.
+  int status = 0;
+  for (const auto& [prefix, list] : {std::pair<std::string, const std::vector<ListedPin>*>{ceff_prefix, &listed},
+                                     {far_end_prefix, &far_listed}}) {
+    const auto keys = pending_keys(prefix, pending_text);
+    std::set<std::string> covered(scopes.begin(), scopes.end()), wanted;
+    std::size_t unlisted = 0, stale = 0;
+    for (const auto& pin : *list) {
+      wanted.insert(pin.key);
+      if (!keys.count(pin.key)) out << "  " << pin.key << " has no pending row (" << pin.reason << ")\n", ++unlisted;
+    }
+    for (const auto& key : keys) {
+      const std::string rest = key.substr(prefix.size());
+      if (covered.count(rest.substr(0, rest.find(':'))) && !wanted.count(key))
+        out << "  " << key << " stands, but this run leaves out no such row\n", ++stale;
+    }
+    out << "pending " << prefix << ": " << list->size() << " left out, " << unlisted << " not listed, " << stale
+        << " listed but not left out, against " << options.pending.string() << "\n";
+    if (stale || (unlisted && !bench)) status = 1;
   }
-  for (const auto& key : keys) {
-    const std::string rest = key.substr(ceff_prefix.size());
-    if (scopes.count(rest.substr(0, rest.find(':'))) && !wanted.count(key))
-      out << "  " << key << " stands, but this run leaves out no such row\n", ++stale;
-  }
-  out << "pending: " << listed.size() << " rows left out, " << unlisted << " not listed, " << stale
-      << " listed but not left out, against " << options.pending.string() << "\n";
-  return stale || (unlisted && !bench) ? 1 : 0;
+  const auto problems = compare_pending(no_transfer_prefix, missing, scopes, pending_text);
+  for (const auto& problem : problems) out << "  " << problem << "\n";
+  out << "pending " << no_transfer_prefix << ": " << missing.size() << " pins with no H'(s), " << problems.size()
+      << " disagreements with " << options.pending.string() << "\n";
+  if (!problems.empty()) status = 1;
+  return status;
 }
 
 }  // namespace loadmodel::characterise

@@ -71,7 +71,7 @@ struct CeffDriver {
 };
 
 struct CeffNet {
-  std::string scope;    // KIT/STEM, as the pending rows name it
+  std::string scope;    // net_scope of the file, as the pending rows name it
   std::string shape;    // the stem without its count
   NetReduction reduction;
 };
@@ -105,12 +105,26 @@ struct CeffInstance {
   std::vector<double> capacitance;         // lumped: the capacitor of each point, F
 };
 
-// "c<case><p|l|f>s<slew>"
+// "k<case><p|l|f>s<slew>", and for a load pin of a pi or full point
+// "k<case><p|f>s<slew>j<load>"
 std::string point_name(std::size_t case_index, PointKind kind, std::size_t slew);
+std::string pin_point_name(std::size_t case_index, PointKind kind, std::size_t slew, std::size_t load);
+
+struct PointId {
+  std::size_t case_index = 0;
+  PointKind kind = PointKind::lumped;
+  std::size_t slew = 0;
+  bool pin = false;
+  std::size_t load = 0;
+};
+// Throws for a name that is not one of the above
+PointId parse_point_name(const std::string& name);
 
 // Decks of one stage: the cases, sorted by the time their points need, longest
 // first, are cut into parts of at most deck_instances instances (a case is
 // never split), and transient t takes point t of every instance that has one.
+// A pi point carries the H'(s) subcircuit of every load pin that has one,
+// sensing the cell output, and pi and full points measure every load pin.
 std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<CeffInstance>& instances,
                                   const std::string& stage);
 
@@ -119,14 +133,42 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
 // an output more than 1% of vdd off its starting rail when the measured edge
 // begins, or a charge that is not positive is an error naming the deck, point
 // and log.
+// Pi and full points also give the output slew, which must be positive.
 struct PointFigures {
   double delay = 0;    // s, input threshold to the cell output's threshold
   double charge = 0;   // C, from the start of the input ramp to the output threshold
+  double slew = 0;     // s, between the slew thresholds at the cell output
 };
-PointFigures point_figures(const spice::PointResult& fields, Edge edge, bool charged, double vdd,
+PointFigures point_figures(const spice::PointResult& fields, Edge edge, PointKind kind, double vdd,
                            const std::string& point, const std::string& deck, const std::string& log);
 
+// One load pin of a pi or full point. A missing field, a delay that is not
+// finite, a slew that is not positive, or a pin more than 1% of vdd off its
+// starting rail when the measured edge begins is an error.
+struct PinTimes {
+  double far_delay = 0;    // s, input threshold to the pin's threshold
+  double wire_delay = 0;   // s, cell output threshold to the pin's threshold
+  double far_slew = 0;     // s, between the slew thresholds at the pin
+};
+PinTimes pin_times(const spice::PointResult& fields, Edge edge, double vdd, const std::string& point,
+                   const std::string& deck, const std::string& log);
+
 // ---- runs ------------------------------------------------------------------
+// Far-end figures of one load pin: the pi point with H'(s) against the full
+// tree. A pin with no H'(s) has full-tree figures only, and its reason.
+struct PinPlayback {
+  std::string pin;             // load_name
+  bool modelled = false;
+  std::string reason;          // both rejection reasons, when not modelled
+  PinTimes model;
+  PinTimes full;
+  double far_delay_ratio = 0;
+  double far_slew_ratio = 0;
+  double wire_delay_ratio = 0;
+
+  double worst() const;        // of the three ratios; 0 when not modelled
+};
+
 struct CeffRow {
   std::string net;            // scope
   std::string shape;
@@ -146,6 +188,9 @@ struct CeffRow {
   double full_delay = 0;
   double ratio = 0;
   LoopStatus status = LoopStatus::running;
+  double driver_slew = 0;          // s, of the pi point, reported with no bound
+  double full_driver_slew = 0;
+  std::vector<PinPlayback> pins;   // in the tree's load order
 
   bool misses() const { return status == LoopStatus::converged && ratio > 1.0; }
   bool written() const { return status == LoopStatus::converged && ratio <= 1.0; }
@@ -167,6 +212,7 @@ struct CeffOptions {
   std::filesystem::path csv;
   std::filesystem::path stage;                // ceff.toml goes here; empty writes none
   std::filesystem::path pending;              // compared with the rows left out
+  std::filesystem::path histograms;           // bound-ratio histograms go here; empty writes none
   std::string command;                        // as typed, for the file headers
 };
 
@@ -189,17 +235,37 @@ struct Worst {
 };
 Worst worst_ratio(const std::vector<CeffRow>& rows);
 
+// Load pins whose far-end figures miss the bound, keyed
+// loadmodel:far_end:SCOPE:DRIVER:EDGE:SLEWps:PIN
+inline const std::string far_end_prefix = "loadmodel:far_end:";
+std::vector<ListedPin> far_end_left_out(const std::vector<CeffRow>& rows);
+
+// Worst pin figure over the rows; -1 with none
+struct WorstPin {
+  double ratio = -1;
+  std::size_t row = 0;
+  std::size_t pin = 0;
+};
+
 // The nets bench: rows named on the pending list (left out and listed with
-// their ratio) are excused; every other row counts.
+// their ratio) are excused; every other row counts. Ceff rows and pins are
+// excused on their own lists. Pins with no H'(s) are counted, not measured.
 struct BenchFigures {
   Worst worst;                   // driver_delay_ratio
   std::size_t unconverged = 0;
   std::size_t measurement_faults = 0;
   std::size_t excused = 0;
+  WorstPin far_delay;            // far_delay_ratio
+  WorstPin far_slew;             // far_slew_ratio
+  WorstPin wire_delay;           // wire_delay_ratio
+  std::size_t pins_excused = 0;
+  std::size_t pins_without_model = 0;   // row and pin pairs
 };
-BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys);
+BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys,
+                           const std::set<std::string>& far_end_keys = {});
 
 void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out);
+void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out);
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
                     const std::filesystem::path& file);
 void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,

@@ -160,6 +160,12 @@ std::vector<double> load_pin_capacitances(const rc::Tree& tree,
   std::vector<double> values;
   for (const auto& load : tree.loads) {
     const std::string name = load.instance.empty() ? load.pin : load.instance + "/" + load.pin;
+
+    // a port holds what the tree gives it
+    if (load.instance.empty() && load.cell.empty()) {
+      values.push_back(0.0);
+      continue;
+    }
     if (load.cell.empty()) throw std::runtime_error("net " + tree.net + ": load " + name + " names no cell (*D)");
     const auto found = std::find_if(written.begin(), written.end(), [&](const liberty::PinCapacitanceEntry& entry) {
       return entry.cell == load.cell && entry.pin == load.pin;

@@ -56,6 +56,14 @@ std::vector<std::filesystem::path> spef_files(const std::vector<std::filesystem:
   return files;
 }
 
+std::string net_scope(const std::filesystem::path& file, const std::string& kit) {
+  const std::string parent = file.parent_path().filename().string();
+  const std::string stem = file.stem().string();
+  if (kit.empty()) return parent + "/" + stem;
+  if (parent == kit) return file.parent_path().parent_path().filename().string() + "/" + parent + "/" + stem;
+  return kit + "/" + parent + "/" + stem;
+}
+
 // ---- fits ------------------------------------------------------------------
 NetReduction reduce_net(const rc::Tree& tree, const std::string& source, const std::string& scope,
                         const PinSource& pins) {
@@ -187,14 +195,14 @@ int run_reduce(const ReduceOptions& options, std::ostream& out) {
   // pin capacitance
   std::vector<liberty::PinCapacitanceEntry> written;
   PinSource pins;
-  std::string kit_prefix;
+  std::string kit_name;
   if (!options.no_pins) {
     const auto kit = load_kit(options.root, options.kit);
     const auto& corner = kit.corner(options.corner);
     const fs::path lib = options.lib.empty() ? options.root / "liberty" / kit.name / (corner.name + ".lib") : options.lib;
     written = liberty::read_pin_capacitances(lib);
     pins = {&written, lib.string()};
-    kit_prefix = kit.name + "/";
+    kit_name = kit.name;
     out << "reduce: kit " << kit.name << ", corner " << corner.name << ", pin capacitance per edge from "
         << lib.string() << "\n\n";
   } else {
@@ -215,11 +223,7 @@ int run_reduce(const ReduceOptions& options, std::ostream& out) {
     std::string subcircuits;
     fs::path folder;
     for (const auto& detailed : spef.nets) {
-      // SET/KIT/STEM for the committed nets, where the folder is named after the kit
-      const std::string parent = file.parent_path().filename().string();
-      std::string scope = (!kit_prefix.empty() && parent + "/" == kit_prefix
-                               ? file.parent_path().parent_path().filename().string() + "/" + parent
-                               : kit_prefix + parent) + "/" + stem;
+      std::string scope = net_scope(file, kit_name);
       if (spef.nets.size() > 1) scope += "/" + detailed.name;
       const auto tree = rc::build_tree(detailed, spef.delimiter, file.string());
       const auto net = reduce_net(tree, file.string(), scope, pins);

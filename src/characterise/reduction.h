@@ -47,6 +47,11 @@ struct PinSource {
 // errors.
 std::vector<std::filesystem::path> spef_files(const std::vector<std::filesystem::path>& paths);
 
+// Scope of a net file in reports and pending rows: SET/KIT/STEM for a folder
+// named after the kit (the committed sets), KIT/FOLDER/STEM for any other
+// folder, and FOLDER/STEM with no kit.
+std::string net_scope(const std::filesystem::path& file, const std::string& kit);
+
 // Fits the pi of each edge and the H'(s) of every load. A pi that is
 // rejected stays in the result with its reason.
 NetReduction reduce_net(const rc::Tree& tree, const std::string& source, const std::string& scope,

@@ -216,37 +216,37 @@ TEST(CeffBench, RowsOnThePendingListAreExcusedOthersCount) {
 // ---- results ---------------------------------------------------------------
 TEST(CeffPoint, ChargeTakenInTheDirectionOfTheEdge) {
   const spice::PointResult rising{{"delay", 3e-11}, {"initial", 0.0}, {"charge_start", 0.001}, {"charge_end", 0.061}};
-  EXPECT_NEAR(point_figures(rising, Edge::rise, true, 1.2, "k0ls0", "deck.sp", "deck.log").charge, 0.06e-12, 1e-20);
+  EXPECT_NEAR(point_figures(rising, Edge::rise, PointKind::lumped, 1.2, "k0ls0", "deck.sp", "deck.log").charge, 0.06e-12, 1e-20);
   const spice::PointResult falling{{"delay", 3e-11}, {"initial", 1.2}, {"charge_start", 0.0}, {"charge_end", -0.06}};
-  EXPECT_NEAR(point_figures(falling, Edge::fall, true, 1.2, "k0ls0", "deck.sp", "deck.log").charge, 0.06e-12, 1e-20);
+  EXPECT_NEAR(point_figures(falling, Edge::fall, PointKind::lumped, 1.2, "k0ls0", "deck.sp", "deck.log").charge, 0.06e-12, 1e-20);
 
   // the wrong sense delivers no charge in the direction of the edge
   auto swapped = falling;
   swapped["initial"] = 0.0;
-  EXPECT_THROW(point_figures(swapped, Edge::rise, true, 1.2, "k0ls0", "deck.sp", "deck.log"), std::runtime_error);
+  EXPECT_THROW(point_figures(swapped, Edge::rise, PointKind::lumped, 1.2, "k0ls0", "deck.sp", "deck.log"), std::runtime_error);
   swapped = rising;
   swapped["initial"] = 1.2;
-  EXPECT_THROW(point_figures(swapped, Edge::fall, true, 1.2, "k0ls0", "deck.sp", "deck.log"), std::runtime_error);
+  EXPECT_THROW(point_figures(swapped, Edge::fall, PointKind::lumped, 1.2, "k0ls0", "deck.sp", "deck.log"), std::runtime_error);
 }
 
 TEST(CeffPoint, OutputMustStartSettledAtItsRail) {
   // 1% of 1.2 V is 12 mV
   spice::PointResult fields{{"delay", 3e-11}, {"initial", 1.2 - 0.0119}, {"charge_start", 0.06}, {"charge_end", 0.0}};
-  EXPECT_NO_THROW(point_figures(fields, Edge::fall, true, 1.2, "k1ls0", "d.sp", "d.log"));
+  EXPECT_NO_THROW(point_figures(fields, Edge::fall, PointKind::lumped, 1.2, "k1ls0", "d.sp", "d.log"));
   fields["initial"] = 1.2 - 0.0121;
-  EXPECT_THROW(point_figures(fields, Edge::fall, true, 1.2, "k1ls0", "d.sp", "d.log"), std::runtime_error);
-  fields = {{"delay", 3e-11}, {"initial", 0.0121}};
-  EXPECT_THROW(point_figures(fields, Edge::rise, false, 1.2, "k1fs0", "d.sp", "d.log"), std::runtime_error);
+  EXPECT_THROW(point_figures(fields, Edge::fall, PointKind::lumped, 1.2, "k1ls0", "d.sp", "d.log"), std::runtime_error);
+  fields = {{"delay", 3e-11}, {"slew", 2e-11}, {"initial", 0.0121}};
+  EXPECT_THROW(point_figures(fields, Edge::rise, PointKind::full, 1.2, "k1fs0", "d.sp", "d.log"), std::runtime_error);
   fields["initial"] = 0.0119;
-  EXPECT_NO_THROW(point_figures(fields, Edge::rise, false, 1.2, "k1fs0", "d.sp", "d.log"));
+  EXPECT_NO_THROW(point_figures(fields, Edge::rise, PointKind::full, 1.2, "k1fs0", "d.sp", "d.log"));
   fields.erase("initial");
-  EXPECT_THROW(point_figures(fields, Edge::rise, false, 1.2, "k1fs0", "d.sp", "d.log"), std::runtime_error);
+  EXPECT_THROW(point_figures(fields, Edge::rise, PointKind::full, 1.2, "k1fs0", "d.sp", "d.log"), std::runtime_error);
 }
 
 TEST(CeffPoint, MissingFieldNamesDeckPointAndLog) {
   const spice::PointResult no_charge{{"delay", 3e-11}, {"initial", 0.0}, {"charge_start", 0.0}};
   try {
-    point_figures(no_charge, Edge::rise, true, 1.2, "k3ps1", "round0-1.sp", "round0-1.log");
+    point_figures(no_charge, Edge::rise, PointKind::lumped, 1.2, "k3ps1", "round0-1.sp", "round0-1.log");
     FAIL() << "a point without its charge passed";
   } catch (const std::runtime_error& error) {
     const std::string message = error.what();
@@ -254,11 +254,19 @@ TEST(CeffPoint, MissingFieldNamesDeckPointAndLog) {
     EXPECT_NE(message.find("k3ps1"), std::string::npos) << message;
     EXPECT_NE(message.find("round0-1.log"), std::string::npos) << message;
   }
-  EXPECT_THROW(point_figures({}, Edge::rise, false, 1.2, "k3fs1", "d.sp", "d.log"), std::runtime_error);
-  const spice::PointResult full{{"delay", 4e-11}, {"initial", 1.2}};
-  EXPECT_DOUBLE_EQ(point_figures(full, Edge::fall, false, 1.2, "k3fs1", "d.sp", "d.log").delay, 4e-11);
-  const spice::PointResult garbled{{"delay", std::nan("")}, {"initial", 1.2}};
-  EXPECT_THROW(point_figures(garbled, Edge::fall, false, 1.2, "k3fs1", "d.sp", "d.log"), std::runtime_error);
+  EXPECT_THROW(point_figures({}, Edge::rise, PointKind::full, 1.2, "k3fs1", "d.sp", "d.log"), std::runtime_error);
+  const spice::PointResult full{{"delay", 4e-11}, {"slew", 3e-11}, {"initial", 1.2}};
+  EXPECT_DOUBLE_EQ(point_figures(full, Edge::fall, PointKind::full, 1.2, "k3fs1", "d.sp", "d.log").delay, 4e-11);
+  const spice::PointResult garbled{{"delay", std::nan("")}, {"slew", 3e-11}, {"initial", 1.2}};
+  EXPECT_THROW(point_figures(garbled, Edge::fall, PointKind::full, 1.2, "k3fs1", "d.sp", "d.log"), std::runtime_error);
+
+  // pi and full points carry a positive output slew; lumped points need none
+  auto no_slew = full;
+  no_slew.erase("slew");
+  EXPECT_THROW(point_figures(no_slew, Edge::fall, PointKind::full, 1.2, "k3fs1", "d.sp", "d.log"), std::runtime_error);
+  no_slew["slew"] = -1e-12;
+  EXPECT_THROW(point_figures(no_slew, Edge::fall, PointKind::full, 1.2, "k3fs1", "d.sp", "d.log"), std::runtime_error);
+  EXPECT_DOUBLE_EQ(point_figures(full, Edge::fall, PointKind::full, 1.2, "k3fs1", "d.sp", "d.log").slew, 3e-11);
 }
 
 // ---- decks -----------------------------------------------------------------

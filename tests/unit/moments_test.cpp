@@ -267,6 +267,10 @@ TEST(Moments, PinCapacitanceFollowsTheEdge) {
   tree.loads[0].cell = "";
   EXPECT_THROW(characterise::load_pin_capacitances(tree, written, Edge::rise, "unit.lib"), std::runtime_error);
 
+  // a port of the design adds nothing
+  tree.loads[0].instance = "";
+  EXPECT_EQ(characterise::load_pin_capacitances(tree, written, Edge::fall, "unit.lib"), std::vector<double>{0.0});
+
   EXPECT_EQ(characterise::edge_from_name("rise"), Edge::rise);
   EXPECT_EQ(characterise::edge_from_name("fall"), Edge::fall);
   EXPECT_THROW(characterise::edge_from_name("up"), std::runtime_error);

@@ -39,6 +39,13 @@ TEST(Reduction, EdgesTakeTheirOwnPinCapacitance) {
   EXPECT_EQ(net.edges[0].transfers[0].model.form, reduce::TransferForm::one_pole);
 }
 
+TEST(Reduction, ScopesNameSetKitAndNet) {
+  EXPECT_EQ(net_scope("tests/cases/nets/unseen/sky130A/resistive_2.spef", "sky130A"), "unseen/sky130A/resistive_2");
+  EXPECT_EQ(net_scope("tests/cases/nets/tuning/ihp-sg13g2/far_heavy_1.spef", "ihp-sg13g2"), "tuning/ihp-sg13g2/far_heavy_1");
+  EXPECT_EQ(net_scope("tests/cases/nets/review/review_3.spef", "sky130A"), "sky130A/review/review_3");
+  EXPECT_EQ(net_scope("tests/cases/nets/review/review_3.spef", ""), "review/review_3");
+}
+
 TEST(Reduction, SubcircuitNamesAreSpiceNames) {
   const auto net = one_load_net();
   EXPECT_EQ(subcircuit_name(net, 0, net.edges[0]), "hp_unseen_sky130A_unit_load_1_A_rise");

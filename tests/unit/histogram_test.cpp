@@ -1,0 +1,139 @@
+// ----------------------------------------------------------------------------
+// histogram_test.cpp  bound-ratio bins, tables and plots
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <filesystem>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include "characterise/histogram.h"
+#include "spice/files.h"
+
+namespace loadmodel::characterise {
+namespace {
+
+namespace fs = std::filesystem;
+
+const fs::path root = LOADMODEL_SOURCE_DIR;
+
+std::vector<RatioSample> mixed_samples() {
+  return {{"sky130A", "resistive", "far_delay", 0.3},
+          {"ihp-sg13g2", "branched", "driver_delay", 0.05},
+          {"sky130A", "branched", "wire_delay", 1.0},
+          {"sky130A", "resistive", "far_delay", 0.35},
+          {"sky130A", "resistive", "far_slew", 2.5},
+          {"ihp-sg13g2", "resistive", "driver_delay", 0.95}};
+}
+
+// ---- bins ------------------------------------------------------------------
+TEST(Histogram, BinEdgesAreExact) {
+  EXPECT_EQ(ratio_bin(0), 0u);
+  EXPECT_EQ(ratio_bin(0.1), 1u);
+  EXPECT_EQ(ratio_bin(0.3), 3u);
+  EXPECT_EQ(ratio_bin(std::nextafter(0.3, 0.0)), 2u);
+  EXPECT_EQ(ratio_bin(std::nextafter(0.3, 1.0)), 3u);
+  EXPECT_EQ(ratio_bin(std::nextafter(0.9, 0.0)), 8u);
+  EXPECT_EQ(ratio_bin(1.0), 9u);
+  EXPECT_EQ(ratio_bin(std::nextafter(1.0, 2.0)), 10u);
+  EXPECT_EQ(ratio_bin(1e6), 10u);
+
+  EXPECT_EQ(bin_label(0), "0.0-0.1");
+  EXPECT_EQ(bin_label(9), "0.9-1.0");
+  EXPECT_EQ(bin_label(10), "above 1.0");
+  EXPECT_THROW(bin_label(ratio_bins), std::runtime_error);
+}
+
+TEST(Histogram, BadRatiosThrow) {
+  EXPECT_THROW(ratio_bin(std::numeric_limits<double>::quiet_NaN()), std::runtime_error);
+  EXPECT_THROW(ratio_bin(std::numeric_limits<double>::infinity()), std::runtime_error);
+  try {
+    ratio_bin(-0.5);
+    FAIL() << "a negative ratio was binned";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("-0.5"), std::string::npos) << error.what();
+  }
+}
+
+TEST(Histogram, UnknownFigureThrows) {
+  EXPECT_THROW(make_histograms({{"sky130A", "resistive", "near_delay", 0.2}}), std::runtime_error);
+  EXPECT_THROW(make_histograms({{"", "resistive", "far_delay", 0.2}}), std::runtime_error);
+  EXPECT_THROW(make_histograms({{"sky130A", "resistive", "far_delay", -1}}), std::runtime_error);
+}
+
+// ---- histograms ------------------------------------------------------------
+TEST(Histogram, CountsPerKitAndShape) {
+  const auto histograms = make_histograms(mixed_samples());
+  ASSERT_EQ(histograms.size(), 4u);
+  EXPECT_EQ(histograms[0].kit + " " + histograms[0].shape, "ihp-sg13g2 branched");
+  EXPECT_EQ(histograms[1].kit + " " + histograms[1].shape, "ihp-sg13g2 resistive");
+  EXPECT_EQ(histograms[2].kit + " " + histograms[2].shape, "sky130A branched");
+  EXPECT_EQ(histograms[3].kit + " " + histograms[3].shape, "sky130A resistive");
+
+  EXPECT_EQ(histograms[0].counts[0][0], 1u);
+  EXPECT_EQ(histograms[1].counts[0][9], 1u);
+  EXPECT_EQ(histograms[2].counts[3][9], 1u);
+  const auto& resistive = histograms[3].counts;
+  EXPECT_EQ(resistive[1][3], 2u);
+  EXPECT_EQ(resistive[2][10], 1u);
+  EXPECT_EQ(resistive[0][3] + resistive[3][3], 0u);
+}
+
+TEST(Histogram, TableHoldsLabelsAndTotal) {
+  const auto histograms = make_histograms(mixed_samples());
+  const std::string table = histogram_table(histograms[3]);
+  EXPECT_EQ(table.rfind("sky130A resistive", 0), 0u) << table;
+  for (std::size_t bin = 0; bin < ratio_bins; ++bin) EXPECT_NE(table.find(bin_label(bin)), std::string::npos) << table;
+  const std::size_t total = table.find("\ntotal");
+  ASSERT_NE(total, std::string::npos) << table;
+  std::istringstream row(table.substr(total + 6));
+  std::size_t driver = 9, far = 9, slew = 9, wire = 9;
+  row >> driver >> far >> slew >> wire;
+  EXPECT_EQ(driver, 0u);
+  EXPECT_EQ(far, 2u);
+  EXPECT_EQ(slew, 1u);
+  EXPECT_EQ(wire, 0u);
+
+  const std::string summary = kit_summary(histograms, "sky130A");
+  EXPECT_NE(summary.find("resistive far_delay"), std::string::npos) << summary;
+  EXPECT_EQ(summary.find("ihp-sg13g2"), std::string::npos) << summary;
+}
+
+TEST(Histogram, SummaryOfMissingKitThrows) {
+  EXPECT_THROW(kit_summary(make_histograms(mixed_samples()), "gf180mcuD"), std::runtime_error);
+}
+
+// ---- files -----------------------------------------------------------------
+TEST(Histogram, WritesTablesDataAndPlots) {
+  const fs::path folder = fs::temp_directory_path() / ("loadmodel-histogram-" + std::to_string(getpid()));
+  fs::remove_all(folder);
+  const auto histograms = make_histograms(mixed_samples());
+  const auto written = write_histograms(histograms, folder, root, "loadmodel histogram test");
+  EXPECT_EQ(written.size(), 4u * 3u + 2u);
+
+  for (const char* name : {"sky130A_resistive.txt", "sky130A_resistive.dat", "sky130A.txt"})
+    EXPECT_EQ(spice::read_text(folder / name).rfind("# Generated by loadmodel histogram test\n", 0), 0u) << name;
+  EXPECT_NE(spice::read_text(folder / "sky130A_resistive.dat").find("\"above 1.0\" 0 0 1 0"), std::string::npos);
+  EXPECT_EQ(spice::read_text(folder / "sky130A_resistive.png").substr(0, 4), "\x89PNG");
+  fs::remove_all(folder);
+}
+
+TEST(Histogram, MissingScriptFails) {
+  const fs::path folder = fs::temp_directory_path() / ("loadmodel-histogram-noscript-" + std::to_string(getpid()));
+  fs::remove_all(folder);
+  const auto histograms = make_histograms({{"sky130A", "resistive", "far_delay", 0.3}});
+  try {
+    write_histograms(histograms, folder, folder / "noroot", "loadmodel histogram test");
+    FAIL() << "no error without plots/histogram.gp";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("sky130A_resistive.gnuplot.log"), std::string::npos) << error.what();
+  }
+  fs::remove_all(folder);
+}
+
+}  // namespace
+}  // namespace loadmodel::characterise
