@@ -846,14 +846,15 @@ void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out) {
   const int width = net_width(rows);
   out << std::left << std::setw(width) << "net" << std::setw(26) << "driver" << std::setw(5) << "edge" << std::right
       << std::setw(6) << "slew" << "  " << std::left << std::setw(14) << "pin" << std::right << std::setw(10) << "drv slew"
-      << std::setw(10) << "far d" << std::setw(10) << "full" << std::setw(10) << "far s" << std::setw(10) << "full"
+      << std::setw(10) << "full" << std::setw(10) << "far d" << std::setw(10) << "full" << std::setw(10) << "far s" << std::setw(10) << "full"
       << std::setw(10) << "wire d" << std::setw(10) << "full" << std::setw(8) << "d ratio" << std::setw(8) << "s ratio"
       << std::setw(8) << "w ratio" << "\n";
   for (const auto& row : rows)
     for (const auto& pin : row.pins) {
       out << std::left << std::setw(width) << row.net << std::setw(26) << row.driver << std::setw(5) << row.edge << std::right
           << std::setw(6) << format("%g", row.slew * 1e12) << "  " << std::left << std::setw(14) << pin.pin << std::right
-          << std::setw(10) << format("%.3f", row.driver_slew * 1e12);
+          << std::setw(10) << format("%.3f", row.driver_slew * 1e12) << std::setw(10)
+          << format("%.3f", row.full_driver_slew * 1e12);
       auto pair = [&](double model, double full) {
         out << std::setw(10) << (pin.modelled ? format("%.3f", model * 1e12) : std::string("-")) << std::setw(10)
             << format("%.3f", full * 1e12);
@@ -867,8 +868,8 @@ void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out) {
       else
         out << "  no H'(s): " << pin.reason << "\n";
     }
-  out << "(slews and delays in ps; drv slew is the pi point's output slew, with no bound; each ratio is\n"
-         " |pi and H'(s) - full tree| / max(0.05 full tree, 2 ps))\n";
+  out << "(slews and delays in ps; drv slew and its full are the cell output's slew at the pi point and in the\n"
+         " full tree, with no bound; each ratio is |pi and H'(s) - full tree| / max(0.05 full tree, 2 ps))\n";
 }
 
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
@@ -876,7 +877,7 @@ void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, co
   std::ostringstream text;
   text << "kit,corner,net,shape,driver,arc,edge,slew_ps,c1_ff,r_ohm,c2_ff,lumped_delay_ps,pi_delay_ps,ceff_ff,iterations,"
           "final_change,limit,ceff_delay_ps,full_delay_ps,ratio,status,pin,far_delay_ps,full_far_delay_ps,far_slew_ps,"
-          "full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,driver_slew_ps\n";
+          "full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,driver_slew_ps,full_driver_slew_ps\n";
   auto ps = [](double value) { return format("%.6g", value * 1e12); };
   for (const auto& row : rows) {
     std::ostringstream head;
@@ -888,12 +889,13 @@ void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, co
          << ps(row.full_delay) << "," << format("%.6g", row.ratio) << "," << status_name(row.status) << ",";
 
     // one line per load pin; a pin with no H'(s) leaves its model columns empty
-    if (row.pins.empty()) text << head.str() << ",,,,,,," << ps(row.driver_slew) << "\n";
+    const std::string slews = ps(row.driver_slew) + "," + ps(row.full_driver_slew) + "\n";
+    if (row.pins.empty()) text << head.str() << ",,,,,,," << slews;
     for (const auto& pin : row.pins) {
       auto model = [&](double value) { return pin.modelled ? ps(value) : std::string(); };
       text << head.str() << pin.pin << "," << model(pin.model.far_delay) << "," << ps(pin.full.far_delay) << ","
            << model(pin.model.far_slew) << "," << ps(pin.full.far_slew) << "," << model(pin.model.wire_delay) << ","
-           << ps(pin.full.wire_delay) << "," << ps(row.driver_slew) << "\n";
+           << ps(pin.full.wire_delay) << "," << slews;
     }
   }
   if (file.has_parent_path()) fs::create_directories(file.parent_path());

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -292,6 +293,32 @@ TEST(PlaybackBench, MissJustPastTheBoundIsListedAndExcusedByItsRow) {
   EXPECT_DOUBLE_EQ(figures.wire_delay.ratio, 1.0);
   EXPECT_EQ(figures.wire_delay.row, 0u);
   EXPECT_DOUBLE_EQ(bench_figures({at_bound, past}, {}, {}).wire_delay.ratio, 1.0001);
+}
+
+// ---- CSV -------------------------------------------------------------------
+TEST(PlaybackCsv, OneLinePerPinAndEmptyModelColumnsWithoutHs) {
+  auto row = pin_row("nokit/a", 0.1, 0.2, 0.3);
+  row.pins[0].model = {50e-12, 10e-12, 40e-12};
+  row.pins[0].full = {51e-12, 11e-12, 41e-12};
+  row.driver_slew = 30e-12;
+  row.full_driver_slew = 31e-12;
+  row.pins.push_back(row.pins[0]);
+  row.pins[1].pin = "x2/A";
+  row.pins[1].modelled = false;
+  row.pins[1].model = {};
+
+  const fs::path file = fs::temp_directory_path() / ("loadmodel-playback-" + std::to_string(getpid()) + ".csv");
+  write_ceff_csv({row}, "nokit", "typical", file);
+  std::ifstream in(file);
+  std::vector<std::string> lines;
+  for (std::string line; std::getline(in, line);) lines.push_back(line);
+  fs::remove(file);
+  ASSERT_EQ(lines.size(), 3u);
+  const std::string tail = "pin,far_delay_ps,full_far_delay_ps,far_slew_ps,full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,"
+                           "driver_slew_ps,full_driver_slew_ps";
+  EXPECT_EQ(lines[0].substr(lines[0].size() - tail.size()), tail);
+  EXPECT_NE(lines[1].find(",x1/A,50,51,40,41,10,11,30,31"), std::string::npos) << lines[1];
+  EXPECT_NE(lines[2].find(",x2/A,,51,,41,,11,30,31"), std::string::npos) << lines[2];
 }
 
 // ---- point names and pin fields --------------------------------------------
