@@ -35,7 +35,7 @@ The stages of one kit and corner are listed below. Each stage writes its results
      - one set of decks per round, each of at most 24 instances
      - ceff.toml, Ceff and driver delay per net, driver arc, edge and slew
 
-This release holds the first cells at the typical corner of each kit, the generated nets with their moments (section 7), their reduction to pi models, far-end transfers H'(s) with their ngspice subcircuits and reduced SPEF (section 8), and the effective capacitance of every driver arc on those nets, with its bench against the full tree (section 9). Playback of the far end with the cells, the watch, the Liberty of the remaining drivers and the other corners are not built yet and stand on signoff/pending (section 12).
+This release holds the first cells at the typical corner of each kit, the generated nets with their moments (section 7), their reduction to pi models, far-end transfers H'(s) with their ngspice subcircuits and reduced SPEF (section 8), the effective capacitance of every driver arc on those nets, with its bench against the full tree (section 9), and the playback of each net's pi model and H'(s) driven by the cells themselves, against the full tree at every load pin (section 10). The watch, the Liberty of the remaining drivers and the other corners are not built yet and stand on signoff/pending (section 13).
 
 2 Kits, corners and cells
 =========================
@@ -212,7 +212,7 @@ The grids written by ``make check`` on commit 47f3551 are listed below. The last
      - 102
      - 0.97
 
-The load axis of sky130_fd_sc_hd__inv_1 reached 12 points with one boundary midpoint still 1.17 times half the arc bound (about 59% of the arc bound itself). It is written all the same, because the arc bound is judged by signoff (section 10), and it is named in section 12.
+The load axis of sky130_fd_sc_hd__inv_1 reached 12 points with one boundary midpoint still 1.17 times half the arc bound (about 59% of the arc bound itself). It is written all the same, because the arc bound is judged by signoff (section 11), and it is named in section 13.
 
 6 Liberty
 =========
@@ -430,7 +430,7 @@ The fit is checked against the following.
    * - Hand calculation
      - 250 ohm and 40 fF with a 3 fF pin give C1 = 0, R = 250 ohm, C2 = 43 fF, and one pole at -1 / 10.75 ps = -9.302e10 rad/s with residue 1
    * - The far_heavy nets
-     - both far_heavy nets of both sets, both edges: the pi gives back the tree's y1 to y3 to 1e-9, and C2 exceeds C1 (the moment test of the C1 and C2 exchange fault, section 10)
+     - both far_heavy nets of both sets, both edges: the pi gives back the tree's y1 to y3 to 1e-9, and C2 exceeds C1 (the moment test of the C1 and C2 exchange fault, section 11)
 
 The pi models of the rising edge from the run of .ci/run on commit be168f3 (clean clone, empty HOME) are listed below, in fF and ohm. The figures of sections 8.2 to 8.5 come from the same run unless a section says otherwise.
 
@@ -730,7 +730,7 @@ A shared transient costs about its instances times the time points of all their 
 
 ``loadmodel ceff NET.spef... --kit KIT --corner CORNER`` prints one row per net, driver arc, edge and slew: C1, R, C2, the delay at C1 + C2, the pi point's own delay, Ceff, the iteration count, the final relative change, the convergence limit, the Ceff delay, the full-tree delay and the bound ratio. ``--csv FILE`` writes the same rows, and the rows that converged within the bound go to build/stage/KIT/CORNER/ceff.toml. A progress line is printed after each deck, with the points done and the nets still iterating.
 
-``loadmodel verify nets --kit KIT --corner CORNER`` runs every net of tests/cases/nets/unseen/KIT, never the tuning set, and is run by signoff as the nets bench. It prints the figures below, held by ``[[spec]]`` rows at the typical corner of both kits.
+``loadmodel verify nets --kit KIT --corner CORNER`` runs every net of tests/cases/nets/unseen/KIT, and is run by signoff as the nets bench on that set only. Another folder can be given with ``--nets`` (section 10.2). It prints the figures below, held by ``[[spec]]`` rows at the typical corner of both kits, and the far-end figures of section 10.
 
 .. list-table::
    :header-rows: 1
@@ -748,7 +748,7 @@ A shared transient costs about its instances times the time points of all their 
      - at most 0
      - loops that needed more than three rounds
 
-A row that misses the bound or does not converge is left out of ceff.toml and must stand on signoff/pending by name (``loadmodel:ceff:KIT/NET:DRIVER:EDGE:SLEWps``) with its measured ratio. Such a row is left out of the three figures, and every other row counts, so a row that misses without a pending row fails its spec row. A pending row that names a row the run did not leave out fails the bench.
+A row that misses the bound or does not converge is left out of ceff.toml and must stand on signoff/pending by name (``loadmodel:ceff:SET/KIT/NET:DRIVER:EDGE:SLEWps``) with its measured ratio. Such a row is left out of the three figures, and every other row counts, so a row that misses without a pending row fails its spec row. A pending row that names a row the run did not leave out fails the bench.
 
 9.5 Hand checks and fault
 -------------------------
@@ -957,7 +957,205 @@ Five rows of each kit miss the bound, all on the resistive nets with the stronge
 
 With tests/faults/ceff_one_step.patch planted by signoff in the same run, every loop stopped after round 0 and the sky130A bench gave driver_delay_ratio 35.95 (resistive_2, buf_8 rising at 100 ps, where the delay at C1 + C2 is far above the shielded one) with the listed rows left out, 43.97 over every row, and 131 of its 180 rows missed the bound, so the fault was caught on spec:nets_driver_delay_ratio.
 
-10 Verification
+10 Playback
+===========
+
+The far end of every net is played back with the cell itself driving the reduced model. The pi point of section 9 (the cell driving C1, R and C2) carries the H'(s) subcircuit of every load pin (section 8.3), whose drive port senses the cell output without loading it. The reference is the full-tree point of the same round-0 deck, in which the cell drives every resistor and capacitor of the net with a transistor-level receiver at each load pin. Both points are measured at every load pin, so no second deck and no copied waveform stands between the two. The figures taken at each pin are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - From
+     - To
+     - Bound
+   * - far-end delay
+     - input's 50% crossing
+     - load pin's 50% crossing
+     - 5% or 2 ps
+   * - far-end slew
+     - load pin's 20% crossing
+     - load pin's 80% crossing
+     - 5% or 2 ps
+   * - wire delay
+     - cell output's 50% crossing
+     - load pin's 50% crossing
+     - 5% or 2 ps
+   * - driver slew
+     - cell output's 20% crossing
+     - cell output's 80% crossing
+     - none, reported only
+
+The crossings are the kit's thresholds from its Liberty header, taken in the direction of the output edge (80% before 20% on a falling edge). Each ratio is ``|pi and H'(s) - full tree| / max(0.05 full tree, 2 ps)``. The wire delay is held beside the far-end delay because a far-end bound of 5% of the whole path passes any H'(s) on a net whose wire is short against the cell delay (case 4 of the second review in the design review).
+
+10.1 Decks
+----------
+
+The round-0 deck of section 9.3 gains, in every pi instance, one subcircuit instance per load pin that has an accepted H'(s), and each subcircuit is defined once per deck. decks/ceff.sp holds the subcircuit instance, the saved pin node and the measurement group of a pin, and the pi and full-tree groups also measure the cell output's slew. Each pin of a pi or full point prints its own ``RESULT`` line (point ``k<case><p|f>s<slew>j<load>``), so a pin that is missing from the log fails the run. A pin whose node is more than 1% of VDD off its starting rail when the measured edge begins fails the run with its deck, point and log, as the cell output does. A load that is a port of the design (no instance and no cell, as in the review trees) gets no receiver and no pin capacitance, because the tree holds any capacitance it has.
+
+A pin with no accepted H'(s) gets no subcircuit and no model figures, only the full tree's. It is printed with both rejection reasons, counted in the bench as pins_without_model, and must stand on signoff/pending under the key of the reduction lists, ``loadmodel:no_transfer:SET/KIT/NET:PIN:EDGE``. No committed net has such a pin.
+
+10.2 Bench and report
+---------------------
+
+``loadmodel verify nets`` prints, after the Ceff table, one line per net, driver arc, edge, slew and load pin with the two driver slews, the three figures of both points and their ratios, and the figures below. signoff holds the three ratios with ``[[spec]]`` rows in both configurations, at the typical corner with the reason that the other corners are not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Meaning
+   * - far_delay_ratio
+     - at most 1.0
+     - worst ratio of the far-end delay over nets, driver arcs, edges, slews and load pins
+   * - far_slew_ratio
+     - at most 1.0
+     - the same for the far-end slew
+   * - wire_delay_ratio
+     - at most 1.0
+     - the same for the wire delay
+   * - pins_without_model
+     - none
+     - load pins and edges with no H'(s), listed by name
+
+A load pin whose far end misses the bound must stand on signoff/pending as ``loadmodel:far_end:SET/KIT/NET:DRIVER:EDGE:SLEWps:PIN`` with its three ratios, and is then left out of the three figures. A pin that misses without a row counts, so it fails its spec row, and a row that names a pin this run does not leave out fails the bench. The scope is SET/KIT/NET for the committed sets and KIT/FOLDER/NET for a net in any other folder, as in the reduction lists. The Ceff rows of section 9 are keyed by the same scope (``loadmodel:ceff:unseen/KIT/NET:...``), so the tuning and unseen nets of one name cannot be taken for each other.
+
+``--nets DIR`` runs every SPEF of a folder the same way (the unseen set of the kit is the default), so an integrator's extracted nets can be tried. ``--csv FILE`` writes one line per row and load pin, with the columns of section 9.4 followed by pin, far_delay_ps, full_far_delay_ps, far_slew_ps, full_far_slew_ps, wire_delay_ps, full_wire_delay_ps, driver_slew_ps and full_driver_slew_ps. The model columns of a pin with no H'(s) are left empty. ``--histograms DIR`` bins the ratio of every row and pin measured, listed ones included, per kit, net shape and figure, into ten bins of 0.1 up to 1.0 and one bin above. A ratio of exactly 1.0 is at the bound and falls in the last bin below it. It writes a text table and a gnuplot PNG (plots/histogram.gp, Debian gnuplot-nox) per kit and shape, and a summary per kit. A gnuplot that fails or leaves no PNG fails the command. The signoff benches write them under build/signoff, and no PNG is committed.
+
+10.3 Hand check
+---------------
+
+A unit test plays back two single RC sections (20 fF, 500 ohm, 100 fF and 10 fF, 3 kohm, 80 fF), each with a port at the far end, driven by an ideal ramp of 100 ps through 1 kohm in one deck, on both edges. H'(s) of a single section is its exact one-pole model. For every pin and edge, the far-end delay and slew of the pi and H'(s) point equal the full tree's within 0.5%. Both points' far-end delay and slew, the full tree's driver delay and the pi point's driver slew also equal, within 0.5%, the crossings of the circuit's state equations integrated by fourth-order Runge-Kutta at 0.01 ps. The wire delay equals the far-end delay minus the driver delay within 0.1 ps in both points. The far-end delays of the two nets differ by more than 20%, so a pin taken from the other net fails the test. Two scratch copies of the code, one measuring the pins' slew from 10% instead of the kit's lower threshold and one taking each pin's model figures from the other net, failed it (the first on a negative falling slew, the second by a factor of 1.85). A swapped edge in a pin's measurement would find no crossing after the start and fail the run. A second test replaces the H'(s) of one pin by a rejected fit (m2 just past m1^2 with m3 = m1^3): the deck holds no subcircuit and no model point for it, it is listed under loadmodel:no_transfer with both reasons, and the bench counts it and never fills it in.
+
+10.4 Results on the unseen nets
+-------------------------------
+
+The figures below are those of ``loadmodel verify nets --kit KIT --corner CORNER --pending signoff/pending`` with the code of commit 7b4d283, run on this machine on the unseen nets (180 rows and 234 row and pin pairs a kit). No load pin missed the bound and no pin lacks an H'(s), so signoff/pending lists no far-end row. The nets benches of the .ci/run on commit 62a087e, which differs only in the printed table and the CSV's last column, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sky130A
+     - ihp-sg13g2
+   * - far_delay_ratio
+     - 0.203, resistive_2, buf_8 falling at 20 ps
+     - 0.162, resistive_1, buf_16 falling at 20 ps
+   * - far_slew_ratio
+     - 0.304, branched_tree_1, buf_8 falling at 20 ps
+     - 0.849, branched_tree_1, buf_16 rising at 20 ps
+   * - wire_delay_ratio
+     - 0.961, branched_tree_1, ebufn_4 rising at 500 ps
+     - 0.652, near_heavy_2, dfrbp_1 falling at 100 ps
+   * - pins_without_model
+     - 0
+     - 0
+
+The far-end delay stays well inside its bound on every shape, including the resistive_2 nets on which the pi point's own driver delay is up to 11.7% off the full tree (section 9.6), because the driver's error is a small part of a far-end delay that includes the whole line. The wire delay is the tight row. On sky130A branched_tree_1 with ebufn_4 rising, the full tree's wire delay to load_2/A is 34.3 ps and the model's 32.4 ps at every slew, a 1.9 ps gap against the 2 ps floor. It comes from the transistor-level receiver, not from H'(s) (section 10.6).
+
+The pi point's driver slew, which has no bound, was within 1.3% (sky130A) and 3.5% (ihp-sg13g2) of the full tree's on every shape but the resistive lines, where it was up to 13.4% off with sky130_fd_sc_hd__buf_8 and 8.6% with sg13g2_buf_16. The far-end slew at the pins of those lines stayed within 0.13 of its bound.
+
+Case 4 of the second review is seen on the flip-flop. On unseen branched_tree_2 of ihp-sg13g2, sg13g2_dfrbp_1 rising at 500 ps, load_2/B has a far-end delay of 620.6 ps in the full tree, of which the wire is 10.2 ps. The far-end bound there is 31.0 ps, three times the whole wire delay, while the wire row holds the model's 9.54 ps to a ratio of 0.34. On 39 of the 78 dfrbp_1 pin rows of that set the whole wire delay is smaller than the far-end bound. The worst wire ratio of sg13g2_dfrbp_1 was 0.652.
+
+10.5 Histograms
+---------------
+
+The tables below are the kit summaries written by ``--histograms`` in the same runs: rows per bound-ratio bin for every net shape and figure of the unseen nets. Each shape holds two nets, so 36 Ceff rows, and the far-end figures count one entry per row and load pin. The Ceff rows that stand on signoff/pending are included.
+
+The sky130A summary is given below.
+
+.. code-block:: text
+
+   sky130A, rows per bound-ratio bin
+   shape figure                0.0-0.1  0.1-0.2  0.2-0.3  0.3-0.4  0.4-0.5  0.5-0.6  0.6-0.7  0.7-0.8  0.8-0.9  0.9-1.0  above 1.0
+   branched_tree driver_delay       31        5        0        0        0        0        0        0        0        0          0
+   branched_tree far_delay          90        0        0        0        0        0        0        0        0        0          0
+   branched_tree far_slew           36       24       29        1        0        0        0        0        0        0          0
+   branched_tree wire_delay         43       14       12        6        6        0        0        3        0        6          0
+   far_heavy driver_delay            3       10       12        2        5        2        2        0        0        0          0
+   far_heavy far_delay              36        0        0        0        0        0        0        0        0        0          0
+   far_heavy far_slew               36        0        0        0        0        0        0        0        0        0          0
+   far_heavy wire_delay             36        0        0        0        0        0        0        0        0        0          0
+   near_heavy driver_delay          36        0        0        0        0        0        0        0        0        0          0
+   near_heavy far_delay             36        0        0        0        0        0        0        0        0        0          0
+   near_heavy far_slew              30        6        0        0        0        0        0        0        0        0          0
+   near_heavy wire_delay            18        0        6        6        0        0        6        0        0        0          0
+   resistive driver_delay            0       10        4        4        3        4        2        2        1        1          5
+   resistive far_delay              31        4        1        0        0        0        0        0        0        0          0
+   resistive far_slew               36        0        0        0        0        0        0        0        0        0          0
+   resistive wire_delay             14       10       12        0        0        0        0        0        0        0          0
+   uniform_line driver_delay        20       13        3        0        0        0        0        0        0        0          0
+   uniform_line far_delay           36        0        0        0        0        0        0        0        0        0          0
+   uniform_line far_slew            18       15        3        0        0        0        0        0        0        0          0
+   uniform_line wire_delay          24        2        4        3        3        0        0        0        0        0          0
+
+The ihp-sg13g2 summary is given below.
+
+.. code-block:: text
+
+   ihp-sg13g2, rows per bound-ratio bin
+   shape figure                0.0-0.1  0.1-0.2  0.2-0.3  0.3-0.4  0.4-0.5  0.5-0.6  0.6-0.7  0.7-0.8  0.8-0.9  0.9-1.0  above 1.0
+   branched_tree driver_delay       22       12        2        0        0        0        0        0        0        0          0
+   branched_tree far_delay          77       13        0        0        0        0        0        0        0        0          0
+   branched_tree far_slew            0        5        4        3       26        4       43        3        2        0          0
+   branched_tree wire_delay          6       25       32       15       12        0        0        0        0        0          0
+   far_heavy driver_delay            9       19        6        2        0        0        0        0        0        0          0
+   far_heavy far_delay              36        0        0        0        0        0        0        0        0        0          0
+   far_heavy far_slew               36        0        0        0        0        0        0        0        0        0          0
+   far_heavy wire_delay             36        0        0        0        0        0        0        0        0        0          0
+   near_heavy driver_delay          28        7        1        0        0        0        0        0        0        0          0
+   near_heavy far_delay             36        0        0        0        0        0        0        0        0        0          0
+   near_heavy far_slew              24        0        0        9        3        0        0        0        0        0          0
+   near_heavy wire_delay             7        5        0        6        6        6        6        0        0        0          0
+   resistive driver_delay            2        5        6        4        5        4        2        3        0        0          5
+   resistive far_delay              30        6        0        0        0        0        0        0        0        0          0
+   resistive far_slew               27        9        0        0        0        0        0        0        0        0          0
+   resistive wire_delay             27        6        3        0        0        0        0        0        0        0          0
+   uniform_line driver_delay        26        6        4        0        0        0        0        0        0        0          0
+   uniform_line far_delay           36        0        0        0        0        0        0        0        0        0          0
+   uniform_line far_slew             0        3       15       15        3        0        0        0        0        0          0
+   uniform_line wire_delay           6       24        0        0        1        5        0        0        0        0          0
+
+10.6 Tuning and review nets
+---------------------------
+
+The same command was run on the tuning nets (``--nets tests/cases/nets/tuning/KIT``) and on the three review trees of section 8.5 (``--nets tests/cases/nets/review``, driven by every driver of each kit), with the code of commit 7b4d283. These sets are reported here and are not gated. Their worst ratios and the pins that missed the bound are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - far_delay_ratio
+     - far_slew_ratio
+     - wire_delay_ratio
+     - Pin rows that missed
+   * - sky130A tuning
+     - 0.187
+     - 0.335
+     - 1.190
+     - 12, all wire delay on rising edges: branched_tree_2 load_3/A and load_4/A with ebufn_4, near_heavy_1 with buf_8, near_heavy_2 with ebufn_4
+   * - ihp-sg13g2 tuning
+     - 0.187
+     - 0.936
+     - 1.791
+     - 12, all wire delay: near_heavy_1 with ebufn_2 and dfrbp_1 on both edges
+   * - sky130A review
+     - 1.913
+     - 5.756
+     - 3.197
+     - 20, all at the short pins of review_1, review_2 and review_3
+   * - ihp-sg13g2 review
+     - 2.640
+     - 7.147
+     - 1.942
+     - 17, all at the short pins of review_1 and review_3
+
+The review trees carry no receivers, so their misses belong to H'(s) at the near-root pins, as in the ideal-ramp playback of section 8.5, where review_3's short pin already stands on signoff/pending.
+
+The tuning misses belong to the receivers. In a scratch deck built from the tuning near_heavy_1 case of sky130A (buf_8 rising at 100 ps), the full tree gave a wire delay of 44.29 ps with the transistor-level inv_1 receiver and 41.87 ps with that receiver replaced by a linear capacitor of its written rise_capacitance (2.237 fF), equal to the pi and H'(s) point's 41.87 ps. On the falling edge the three agreed within 0.04 ps. The charge the receiver draws up to its own 50% crossing is only 5% above the written value on the rising edge, but its incremental capacitance peaks at about 5 fF at the crossing, because inv_1 switches just below 50% of VDD on a rising input. On a falling input it switches after the pin has crossed 50%. A wire delay taken between two 50% crossings follows the incremental capacitance at the crossing, which no linear pin capacitance gives, so a short wire into a receiver that switches before its own 50% point can miss by about 2 ps. The scratch deck is not committed. The ihp-sg13g2 misses are of the same kind, on both edges and only with the weak drivers, whose output slews on that net are 1.6 ns to 2.4 ns. In a scratch deck built from the tuning near_heavy_1 case with sg13g2_ebufn_2 at 100 ps, the sg13g2_inv_1 receiver lengthened the wire delay from 29.15 ps to 32.18 ps rising and from 29.08 ps to 32.35 ps falling, and a linear capacitor of the written pin capacitance gave the model's figures within 0.001 ps. The receiver's charge up to its own 50% crossing over 0.5 VDD was 3.23 fF rising and 3.17 fF falling (written 3.540 fF and 3.408 fF), but its incremental capacitance at that crossing was 10.4 fF and 11.0 fF, because sg13g2_inv_1 switches close to mid-supply on both edges and the pin crosses its switching range slowly. A linear capacitor of about 9 fF gave the full tree's wire delay and made the cell and far-end delays 16 ps to 19 ps too long.
+
+11 Verification
 ===============
 
 ``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the run on commit 47f3551 (two cores, empty HOME, clean clone) are listed below. The run of .ci/run on commit be168f3 gave the same verdicts, medians and pincap ratios, with both faults caught on both kits.
@@ -1002,7 +1200,7 @@ The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi
 
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise and fall capacitance in the Liberty writer. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. It is caught on sky130_fd_sc_hd__inv_1 pin A (2.237 fF rising, 1.838 fF falling) and on sg13g2_nand2_1 pin A (2.982 fF rising, 3.261 fF falling).
 
-The nets bench of section 9 runs in both signoff configurations. Its rows in the .ci/run on commit 6e2d8e8 are listed below.
+The nets bench of sections 9 and 10 runs in both signoff configurations. Its rows in the .ci/run on commit 62a087e (clean clone, empty HOME, two cores) are listed below. The sky130hd driver delay ratio was 0.9353 in the run on commit 6e2d8e8, before the H'(s) subcircuits and pin measurements joined the same decks.
 
 .. list-table::
    :header-rows: 1
@@ -1011,11 +1209,23 @@ The nets bench of section 9 runs in both signoff configurations. Its rows in the
      - sky130hd
      - sg13g2
    * - spec nets_driver_delay_ratio (limit 1.0)
-     - 0.9353
+     - 0.9350
      - 0.7985
+   * - spec nets_far_delay_ratio (limit 1.0)
+     - 0.2030
+     - 0.1619
+   * - spec nets_far_slew_ratio (limit 1.0)
+     - 0.3041
+     - 0.8492
+   * - spec nets_wire_delay_ratio (limit 1.0)
+     - 0.9606
+     - 0.6524
    * - spec nets_unconverged and nets_measurement_faults (limit 0)
      - 0 and 0
      - 0 and 0
+   * - pins_without_model (no limit)
+     - 0
+     - 0
    * - fault ceff_one_step (sky130hd only)
      - caught, ratio 35.95
      - not planted
@@ -1025,7 +1235,7 @@ The nets bench of section 9 runs in both signoff configurations. Its rows in the
 
 signoff compares pin capacitance with its own charge over the full swing only within a factor of 1.35, so the per-edge values rest on the pincap study and the hand check of section 4. The kit tables' histograms per arc class are not built yet.
 
-11 Run time
+12 Run time
 ===========
 
 The stage times below were read from the stamps that ``make check`` prints, in the run on commit 47f3551 on a clean clone, held to two cores with ``taskset -c 0,1``. The estimates are those of loadmodel-bench architecture, section 10 (Budgets).
@@ -1074,11 +1284,31 @@ The run of .ci/run on commit 6e2d8e8 (clean clone, empty HOME, no core limit) to
    * - signoff run, sg13g2 (spec 517 s, most of it the nets bench; faults 331 s)
      - 14 min 10 s
 
+The run of .ci/run on commit 62a087e, the first with the playback, was held to two cores with ``taskset -c 0,1`` (clean clone, empty HOME, the Debian packages already installed) and took 43 min 49 s in all. Its stage times are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - C++ build
+     - 3 min 05 s
+   * - Unit tests (315 cases), OpenSTA reads the committed nets, reduction checks
+     - 4 s, 3 s, 14 s
+   * - Pin capacitance, NLDM with refinement, typical corner, both kits
+     - 2 min 38 s
+   * - signoff run, sky130hd (spec 277 s, most of it the nets bench; faults 988 s)
+     - 21 min 06 s
+   * - signoff run, sg13g2 (spec 580 s, most of it the nets bench; faults 418 s)
+     - 16 min 39 s
+
+The sky130hd faults overlapped on the two cores, as read from the times of their logs: signoff's clean copy took 7 min 21 s, the rise and fall fault's build of loadmodel 4 min 58 s, the C1 and C2 fault's unit-test build and test 7 min 52 s, and the Ceff one-step fault 4 min 22 s to build and 6 min 49 s to run its bench. In the spec checks of that run the nets bench took 4 min 36 s for sky130A and 9 min 39 s for ihp-sg13g2, beside the pincap study and signoff's own arc checks. The budget for the rest of the requirements on two cores is not measured here.
+
 The sg13g2 nets bench takes longest because the falling points of sg13g2_dfrbp_1 wait for Q and the net to settle before their measured edge, so its longest transients run to 18.4 ns. In the runs made while the decks were built, the bench alone took 5 min 15 s for sky130A and 10 min 37 s for ihp-sg13g2 on two workers.
 
 A second run of .ci/run, on commit 9e6f82f under the same conditions, took 5 min 47 s in all, with 2 min 38 s of characterisation, 71 s for sky130hd and 59 s for sg13g2. In both runs each kit needed 8 decks, so 8 model loads, with 178 transients for sky130A and 126 for ihp-sg13g2. Each transient carries one point of every arc that has one left.
 
-12 Parts not built yet
+13 Parts not built yet
 =======================
 
-signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list also holds, by name and with its ratio, every Ceff row that misses the bound (section 9.6).
+signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list also holds, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (section 9.6), and it would hold every load pin of those nets whose far end misses the bound or that has no H'(s) (section 10.2). None does in this release.

@@ -24,12 +24,12 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - sg13g2_buf_16 into a 1 mm line: the Ceff waveform's driver slew was 49% to 59% low, so H'(s) fed from it missed the far-end delay by 6% to 10% and the slew by 17% to 36%.
      - high
      - The far-end figures come from a playback point in which the cell drives the pi network and H'(s) senses its output. Driver slew from Ceff is reported, not gated.
-     - The Ceff decks already hold that point: the cell drives C1, R and C2 itself, and only the charge and the driver delay are taken from the Ceff runs, never their slew (datasheet, section 9). The far-end figures of the playback point are not built yet (loadmodel:playback, loadmodel:nets_accuracy).
+     - The nets bench rows far_delay_ratio, far_slew_ratio and wire_delay_ratio on the unseen nets of both kits, taken at the round-0 pi point, where the cell drives C1, R and C2 itself and each load pin's H'(s) senses its output (datasheet, section 10). The driver slew of that point and of the full tree is printed with no bound, and no slew of a Ceff run is used. In the runs of section 10.4 the worst far-end delay ratio was 0.203 and the worst far-end slew ratio 0.849.
    * - 2
      - Trunk with a heavy branch: at the short leaf a2 < 0, and a first-order stand-in missed the delay by 54%.
      - high
      - Two poles and one zero matched to m1, m2 and m3, the all-pole fit as second try, and no first-order stand-in.
-     - The fit's unit tests, among them the short leaf of this tree, where m1^2 - m2 < 0 and the form with a zero stands; the AC check of every realised subcircuit in ``make check``; and the ideal-ramp playback of the three review trees (datasheet, section 8.5). There every pin is within 0.19 of the bound except the short pin of review_3 (delay ratio 2.81 and slew ratio 6.29 at 10 ps), which stands on signoff/pending until the playback bench measures it with the cells.
+     - The fit's unit tests, among them the short leaf of this tree, where m1^2 - m2 < 0 and the form with a zero stands; the AC check of every realised subcircuit in ``make check``; and the ideal-ramp playback of the three review trees (datasheet, section 8.5). There every pin is within 0.19 of the bound except the short pin of review_3 (delay ratio 2.81 and slew ratio 6.29 at 10 ps), which stands on signoff/pending. Played back with the cells on every driver of each kit (datasheet, section 10.6), the short pins of the review trees miss again (far-end slew ratio up to 7.15), so the rows stay.
    * - 3
      - sg13g2_inv_1 pin A: charge over the full swing is the same on both edges, so the rise and fall exchange fault had no pin to be caught on, and the 63% time-constant cross-check failed on a clean design.
      - high
@@ -49,7 +49,7 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - One deck per arc and edge needs about 380 sky130A model loads, which brought CI to about 65 minutes.
      - high
      - Decks are batched by kit, corner and stage, each split in two for the two workers. CI characterises every built cell at the typical corner afresh, and a rebuilt entry compares it with the committed Liberty.
-     - The stage times and the CI time in the datasheet, section 11.
+     - The stage times and the CI time in the datasheet, section 12.
    * - 7
      - A spec row added to the locked limits file makes the project copy unequal to the lock.
      - medium
@@ -109,17 +109,17 @@ A second reading of the architecture and the requirements found four more cases.
      - A deck whose points change only parameters must instantiate every cell and net, so each transient solves all of them.
      - medium
      - The NLDM and pin capacitance decks give every arc and pin its own source and load, and each transient takes one point of every instance. The playback decks must follow the same rule.
-     - The NLDM, pincap and Ceff decks as built. The Ceff decks give every net, driver arc, edge and point kind its own instance and sources, and each transient takes one slew of every instance (datasheet, section 9.3). Measured, such a transient costs more than its points alone, so the Ceff decks are cut into parts of at most 24 instances (section 3, row 3). In the .ci/run on commit 6e2d8e8 the signoff spec checks that hold the nets benches took 279 s (sky130hd) and 517 s (sg13g2), and the whole run 30 minutes (datasheet, section 11). Playback of the far end is not built yet (loadmodel:playback).
+     - The NLDM, pincap and Ceff decks as built. The Ceff decks give every net, driver arc, edge and point kind its own instance and sources, and each transient takes one slew of every instance (datasheet, section 9.3). Measured, such a transient costs more than its points alone, so the Ceff decks are cut into parts of at most 24 instances (section 3, row 3). In the .ci/run on commit 6e2d8e8 the signoff spec checks that hold the nets benches took 279 s (sky130hd) and 517 s (sg13g2), and the whole run 30 minutes (datasheet, section 12). The playback adds no deck, because its H'(s) subcircuits sit in the round-0 pi instances and its pins are measured in the same transients (datasheet, section 10.1).
    * - 4
      - sg13g2_dfrbp_1 with 150 ps of cell delay and 6 ps of wire: the far-end bound of 5% of the total passes a useless H'(s).
      - high
      - A row holds the delay from the cell output's 50% crossing to the load pin's 50% crossing to 5% or 2 ps against the full tree, beside the existing row.
-     - Not built yet; the rule stands in the row loadmodel:nets_accuracy.
+     - The nets bench row wire_delay_ratio on the unseen nets of both kits (datasheet, section 10). On unseen branched_tree_2 of ihp-sg13g2, sg13g2_dfrbp_1 rising at 500 ps, the far-end bound at load_2/B is 31.0 ps against a wire delay of 10.2 ps, and the wire row holds the model to a ratio of 0.34. The worst wire ratio was 0.961 on sky130A and 0.652 on ihp-sg13g2.
 
 3 Found while building
 ======================
 
-The cases below came up while the reduction and the Ceff loop were built and measured. They change what the architecture expects of OpenSTA, of the first-order test, of the deck batching and of ngspice's charge measurement. Rows 3 and 4 come from scratch decks run on this machine while the Ceff decks were built; those decks are not committed.
+The cases below came up while the reduction, the Ceff loop and the playback were built and measured. They change what the architecture expects of OpenSTA, of the first-order test, of the deck batching, of ngspice's charge measurement and of a linear receiver. Rows 3 and 4 come from scratch decks run on this machine while the Ceff decks were built, and row 5 from scratch decks built from round-0 playback decks of both kits; those decks are not committed.
 
 .. list-table::
    :header-rows: 1
@@ -144,9 +144,14 @@ The cases below came up while the reduction and the Ceff loop were built and mea
      - One Ceff deck of 90 instances a transient (half of sky130A's round 0): a 3 ns transient of 90 buf_8 instances with edges spread over 90 ps took 89 s of analysis, against 1.7 s for 10 and 12.2 s for 30, because every instance is solved at the time points of every other instance's edges.
      - medium
      - The cases of a round are sorted by the time their points need and cut into decks of at most 24 instances, still one point of every instance per transient.
-     - The run times of the nets bench (datasheet, section 11).
+     - The run times of the nets bench (datasheet, section 12).
    * - 4
      - ngspice's ``meas integ`` of a current from one threshold crossing to another: at a 20 ps step it gave 0.4% more charge than a 1 kohm and 100 fF circuit holds. The Ceff loop needs its charges to better than its 0.1% limit.
      - medium
      - The Ceff decks integrate the sense current on a 1 pF capacitor and read its voltage at the crossings. The pin capacitance decks still use ``meas integ`` at a 0.83 ps step, so their charges carry part of this error; they are unchanged in this release because the committed Liberty had to stay byte-identical.
      - The hand checks of the datasheet, section 9.5. The pincap error is not measured yet.
+   * - 5
+     - A short wire into a sky130_fd_sc_hd__inv_1 receiver on a rising edge: the full tree's wire delay is about 2.4 ps longer than that of the pi and H'(s) point on the sky130A tuning net near_heavy_1 (wire ratio 1.09), because inv_1 switches just below its own 50% point and its incremental input capacitance peaks at about 5 fF there, where the written rise_capacitance is 2.237 fF. With a linear capacitor of the written value in place of the receiver, the full tree agreed with the model within 0.001 ps. On the ihp-sg13g2 tuning net near_heavy_1 with sg13g2_ebufn_2, whose output slew is 1.6 ns to 2.4 ns, sg13g2_inv_1 peaks at 10 fF to 11 fF at its crossing on both edges (written 3.5 fF) and the wire delay is about 3 ps long (ratio up to 1.64).
+     - medium
+     - None in this release. Twelve pin rows of each kit's tuning nets miss the wire delay bound, and the unseen nets hold at 0.961 (sky130A) and 0.652 (ihp-sg13g2). A linear pin capacitance cannot give both the charge a driver sees and the incremental capacitance at the pin's crossing.
+     - The wire_delay_ratio row of the nets bench, and the tuning runs of the datasheet, section 10.6.

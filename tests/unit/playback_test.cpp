@@ -194,7 +194,7 @@ TEST(PlaybackHand, SingleSectionsMatchTheFullTreeAndTheStateEquations) {
   EXPECT_GT(rows[2].pins[0].full.far_delay / rows[0].pins[0].full.far_delay, 1.2);
 }
 
-// A rejected H'(s) (m2 just past m1^2 with m3 = -m1^3, from the reduction's
+// A rejected H'(s) (m2 just past m1^2 with m3 = m1^3, from the reduction's
 // rejection cases) gives the pin no model point, a listed key and a count.
 TEST(PlaybackPin, PinWithNoModelIsListedCountedNotMeasured) {
   auto context = section_context({{20e-15, 500, 100e-15}}, 1000);
