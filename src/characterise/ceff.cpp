@@ -846,9 +846,9 @@ void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out) {
   const int width = net_width(rows);
   out << std::left << std::setw(width) << "net" << std::setw(26) << "driver" << std::setw(5) << "edge" << std::right
       << std::setw(6) << "slew" << "  " << std::left << std::setw(14) << "pin" << std::right << std::setw(10) << "drv slew"
-      << std::setw(10) << "full" << std::setw(10) << "far d" << std::setw(10) << "full" << std::setw(10) << "far s" << std::setw(10) << "full"
-      << std::setw(10) << "wire d" << std::setw(10) << "full" << std::setw(8) << "d ratio" << std::setw(8) << "s ratio"
-      << std::setw(8) << "w ratio" << "\n";
+      << std::setw(10) << "full" << std::setw(10) << "far d" << std::setw(10) << "full" << std::setw(10) << "far s"
+      << std::setw(10) << "full" << std::setw(10) << "wire d" << std::setw(10) << "full" << std::setw(8) << "d ratio"
+      << std::setw(8) << "s ratio" << std::setw(8) << "w ratio" << "\n";
   for (const auto& row : rows)
     for (const auto& pin : row.pins) {
       out << std::left << std::setw(width) << row.net << std::setw(26) << row.driver << std::setw(5) << row.edge << std::right

@@ -219,9 +219,11 @@ struct CeffOptions {
 // Context for the nets of the options, with the kit's driver arcs
 CeffContext ceff_context(const CeffOptions& options);
 
-// The table, then the CSV, ceff.toml and the pending comparison as asked.
-// Returns 1 when a pending row names a row this run does not leave out, or,
-// outside the bench, when a row left out has no pending row; else 0.
+// The tables, then the CSV, ceff.toml, the histograms and the pending
+// comparison as asked. Returns 1 when a Ceff or far-end pending row names a
+// row this run does not leave out, outside the bench when a row or pin left
+// out has no pending row, and when the pins with no H'(s) disagree with the
+// pending list; else 0.
 int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench);
 
 // Rows left out of ceff.toml, keyed loadmodel:ceff:SCOPE:DRIVER:EDGE:SLEWps
