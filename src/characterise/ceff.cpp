@@ -484,58 +484,72 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
 }
 
 // ---- results ---------------------------------------------------------------
-PointFigures point_figures(const spice::PointResult& fields, Edge edge, PointKind kind, double vdd,
-                           const std::string& point, const std::string& deck, const std::string& log) {
-  const bool charged = kind != PointKind::full;
-  auto field = [&](const char* name) {
-    const auto found = fields.find(name);
-    if (found == fields.end()) throw std::runtime_error(deck + ": point " + point + " has no " + name + " (log " + log + ")");
+namespace {
+
+// Fields of one RESULT point, each error naming the deck, point and log
+class PointFields {
+ public:
+  PointFields(const spice::PointResult& fields, const std::string& point, const std::string& deck,
+              const std::string& log)
+      : fields_(fields), point_(point), deck_(deck), log_(log) {}
+
+  double operator()(const char* name) const {
+    const auto found = fields_.find(name);
+    if (found == fields_.end()) fail(std::string("has no ") + name);
     return found->second;
-  };
-  PointFigures figures;
-  figures.delay = field("delay");
-  if (!std::isfinite(figures.delay)) throw std::runtime_error(deck + ": point " + point + " has no finite delay (log " + log + ")");
+  }
+
+  [[noreturn]] void fail(const std::string& what) const {
+    throw std::runtime_error(deck_ + ": point " + point_ + " " + what + " (log " + log_ + ")");
+  }
 
   // settled at the starting rail when the measured edge begins
-  const double rail = edge == Edge::rise ? 0.0 : vdd;
-  if (!(std::fabs(field("initial") - rail) <= settle_tolerance * vdd))
-    throw std::runtime_error(deck + ": point " + point + " starts at " + format("%.4g", field("initial")) +
-                             " V, not settled within " + format("%g", 100 * settle_tolerance) + "% of vdd of its " +
-                             format("%g", rail) + " V rail (log " + log + ")");
+  void check_settled(Edge edge, double vdd) const {
+    const double rail = edge == Edge::rise ? 0.0 : vdd;
+    const double initial = (*this)("initial");
+    if (!(std::fabs(initial - rail) <= settle_tolerance * vdd))
+      fail("starts at " + format("%.4g", initial) + " V, not settled within " + format("%g", 100 * settle_tolerance) +
+           "% of vdd of its " + format("%g", rail) + " V rail");
+  }
+
+ private:
+  const spice::PointResult& fields_;
+  const std::string& point_;
+  const std::string& deck_;
+  const std::string& log_;
+};
+
+}  // namespace
+
+PointFigures point_figures(const spice::PointResult& fields, Edge edge, PointKind kind, double vdd,
+                           const std::string& point, const std::string& deck, const std::string& log) {
+  const PointFields field(fields, point, deck, log);
+  PointFigures figures;
+  figures.delay = field("delay");
+  if (!std::isfinite(figures.delay)) field.fail("has no finite delay");
+  field.check_settled(edge, vdd);
+
   if (kind != PointKind::lumped) {
     figures.slew = field("slew");
-    if (!(figures.slew > 0) || !std::isfinite(figures.slew))
-      throw std::runtime_error(deck + ": point " + point + " has no positive output slew (log " + log + ")");
+    if (!(figures.slew > 0) || !std::isfinite(figures.slew)) field.fail("has no positive output slew");
   }
-  if (!charged) return figures;
+  if (kind == PointKind::full) return figures;
   figures.charge = (edge == Edge::rise ? 1.0 : -1.0) * (field("charge_end") - field("charge_start")) * integrator;
   if (!(figures.charge > 0) || !std::isfinite(figures.charge))
-    throw std::runtime_error(deck + ": point " + point + " delivered no charge in the direction of its " + edge_name(edge) +
-                             " edge (log " + log + ")");
+    field.fail("delivered no charge in the direction of its " + edge_name(edge) + " edge");
   return figures;
 }
 
 PinTimes pin_times(const spice::PointResult& fields, Edge edge, double vdd, const std::string& point,
                    const std::string& deck, const std::string& log) {
-  auto field = [&](const char* name) {
-    const auto found = fields.find(name);
-    if (found == fields.end()) throw std::runtime_error(deck + ": point " + point + " has no " + name + " (log " + log + ")");
-    return found->second;
-  };
+  const PointFields field(fields, point, deck, log);
   PinTimes times;
   times.far_delay = field("far_delay");
   times.wire_delay = field("wire_delay");
   times.far_slew = field("far_slew");
-  if (!std::isfinite(times.far_delay) || !std::isfinite(times.wire_delay))
-    throw std::runtime_error(deck + ": pin point " + point + " has no finite delay (log " + log + ")");
-  if (!(times.far_slew > 0) || !std::isfinite(times.far_slew))
-    throw std::runtime_error(deck + ": pin point " + point + " has no positive slew (log " + log + ")");
-
-  const double rail = edge == Edge::rise ? 0.0 : vdd;
-  if (!(std::fabs(field("initial") - rail) <= settle_tolerance * vdd))
-    throw std::runtime_error(deck + ": pin point " + point + " starts at " + format("%.4g", field("initial")) +
-                             " V, not settled within " + format("%g", 100 * settle_tolerance) + "% of vdd of its " +
-                             format("%g", rail) + " V rail (log " + log + ")");
+  if (!std::isfinite(times.far_delay) || !std::isfinite(times.wire_delay)) field.fail("has no finite pin delay");
+  if (!(times.far_slew > 0) || !std::isfinite(times.far_slew)) field.fail("has no positive pin slew");
+  field.check_settled(edge, vdd);
   return times;
 }
 

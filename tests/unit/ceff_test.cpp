@@ -11,31 +11,14 @@
 #include <string>
 
 #include "characterise/ceff.h"
+#include "ceff_fixture.h"
 
 namespace loadmodel::characterise {
 namespace {
 
 namespace fs = std::filesystem;
 
-CeffSettings loop_settings() {
-  CeffSettings settings;
-  settings.slews = {100e-12};
-  settings.convergence_limit = 0.001;
-  settings.iteration_limit = 12;
-  settings.fault_rounds = 3;
-  settings.bound_relative = 0.05;
-  settings.bound_absolute = 2e-12;
-  settings.edge_start = 50e-12;
-  settings.drive_ohms = 4000;
-  settings.window_base = 1e-9;
-  settings.window_factor = 1;
-  settings.settle_base = 1e-9;
-  settings.settle_factor = 5;
-  settings.step_fraction = 40;
-  settings.step_max = 1e-12;
-  settings.deck_instances = 3;
-  return settings;
-}
+using fixture::loop_settings;
 
 // charge of a round that moves the guess from current to next
 double charge_for(double current, double next, double charge_pi) { return current * charge_pi / next; }
@@ -273,16 +256,7 @@ TEST(CeffPoint, MissingFieldNamesDeckPointAndLog) {
 // A net of one RC section with no receiver, driven by an ideal ramp through a
 // series resistor, so the deck needs no device models.
 CeffContext ramp_context(double c1, double r, double c2, double series_ohms) {
-  CeffContext context;
-  context.kit.name = "handcheck";
-  context.setup.kit = "handcheck";
-  context.setup.corner = "plain";
-  context.setup.library = "* no models: linear elements only";
-  context.setup.vdd = 1.2;
-  context.setup.temperature = 25;
-  context.setup.spiceinit = "set num_threads=1\n";
-  context.setup.decks = fs::path(LOADMODEL_SOURCE_DIR) / "decks";
-  context.settings = loop_settings();
+  CeffContext context = fixture::linear_context();
 
   CeffNet net;
   net.scope = "handcheck/section";

@@ -104,7 +104,7 @@ TEST(Histogram, TableHoldsLabelsAndTotal) {
 }
 
 TEST(Histogram, SummaryOfMissingKitThrows) {
-  EXPECT_THROW(kit_summary(make_histograms(mixed_samples()), "gf180mcuD"), std::runtime_error);
+  EXPECT_THROW(kit_summary(make_histograms(mixed_samples()), "nokit"), std::runtime_error);
 }
 
 // ---- files -----------------------------------------------------------------

@@ -14,31 +14,12 @@
 #include <vector>
 
 #include "characterise/ceff.h"
+#include "ceff_fixture.h"
 
 namespace loadmodel::characterise {
 namespace {
 
 namespace fs = std::filesystem;
-
-CeffSettings playback_settings() {
-  CeffSettings settings;
-  settings.slews = {100e-12};
-  settings.convergence_limit = 0.001;
-  settings.iteration_limit = 12;
-  settings.fault_rounds = 3;
-  settings.bound_relative = 0.05;
-  settings.bound_absolute = 2e-12;
-  settings.edge_start = 50e-12;
-  settings.drive_ohms = 4000;
-  settings.window_base = 1e-9;
-  settings.window_factor = 1;
-  settings.settle_base = 1e-9;
-  settings.settle_factor = 5;
-  settings.step_fraction = 40;
-  settings.step_max = 1e-12;
-  settings.deck_instances = 24;
-  return settings;
-}
 
 // ---- single sections -------------------------------------------------------
 struct Section {
@@ -48,16 +29,8 @@ struct Section {
 // One RC section per net with a port at the far end, so no receiver and no
 // device model is needed, driven by an ideal ramp through a series resistor.
 CeffContext section_context(const std::vector<Section>& sections, double series_ohms) {
-  CeffContext context;
-  context.kit.name = "handcheck";
-  context.setup.kit = "handcheck";
-  context.setup.corner = "plain";
-  context.setup.library = "* no models: linear elements only";
-  context.setup.vdd = 1.2;
-  context.setup.temperature = 25;
-  context.setup.spiceinit = "set num_threads=1\n";
-  context.setup.decks = fs::path(LOADMODEL_SOURCE_DIR) / "decks";
-  context.settings = playback_settings();
+  CeffContext context = fixture::linear_context();
+  context.settings.deck_instances = 24;
 
   for (std::size_t n = 0; n < sections.size(); ++n) {
     rc::Tree tree;
