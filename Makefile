@@ -4,7 +4,7 @@
 BUILD     := build/cmake
 LOADMODEL := $(BUILD)/bin/loadmodel
 SIGNOFF   := sky130hd sg13g2
-PACKAGES  := cmake g++ make libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev gnuplot-nox
+PACKAGES  := cmake g++ make ccache libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev gnuplot-nox
 SUDO      := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
 SHAPES    := uniform_line branched_tree near_heavy far_heavy resistive
@@ -46,6 +46,8 @@ watch: deps build
 # Every signoff run is printed whole; the verdicts and the pending list close
 # the output.
 check: build
+	@echo "==== source layers, $$(date -u +%T)"
+	tests/scripts/check_layers.sh src
 	@echo "==== unit tests, $$(date -u +%T)"
 	ctest --test-dir $(BUILD) --output-on-failure -j2
 	@echo "==== OpenSTA reads the committed nets, $$(date -u +%T)"

@@ -14,28 +14,28 @@
 
 #include <CLI/CLI.hpp>
 
-#include "characterise/ceff.h"
 #include "characterise/kit.h"
-#include "spice/files.h"
-#include "characterise/nets.h"
 #include "characterise/nldm.h"
 #include "characterise/pincap.h"
-#include "characterise/reduction.h"
-#include "characterise/reduced_check.h"
 #include "characterise/settings.h"
 #include "characterise/setup.h"
-#include "characterise/spef_check.h"
 #include "characterise/store.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "nets/ceff.h"
+#include "nets/nets.h"
+#include "nets/reduction.h"
 #include "rc/generator.h"
 #include "rc/moments.h"
 #include "rc/review.h"
 #include "rc/spef.h"
 #include "rc/tree.h"
 #include "reduce/review_playback.h"
+#include "spice/files.h"
 #include "spice/pool.h"
+#include "sta/reduced_check.h"
+#include "sta/spef_check.h"
 
 namespace fs = std::filesystem;
 using namespace loadmodel;
@@ -189,7 +189,7 @@ void generate(const Paths& paths, const std::string& kit_name, const std::string
               int count, const fs::path& out) {
   const auto kit = characterise::load_kit(paths.root, kit_name);
   const auto cells = characterise::load_cells(paths.root, kit);
-  const auto settings = characterise::load_generator_settings(paths.root, kit, cells);
+  const auto settings = nets::load_generator_settings(paths.root, kit, cells);
   const auto shape = rc::shape_from_name(shape_name);
   const std::string command = "loadmodel nets --kit " + kit.name + " --shape " + shape_name + " --seed " +
                               std::to_string(seed) + " --count " + std::to_string(count) + " --out " + out.string();
@@ -222,7 +222,7 @@ std::string row_name(const reduce::PinFigures& row) {
 }
 
 int verify_review(const Paths& paths, const fs::path& folder, fs::path run, const fs::path& pending) {
-  const auto files = characterise::spef_files({folder});
+  const auto files = nets::spef_files({folder});
 
   std::vector<reduce::Playback> playbacks;
   std::vector<spice::Job> jobs;
@@ -281,14 +281,14 @@ int verify_review(const Paths& paths, const fs::path& folder, fs::path run, cons
 
   // every pin over the bound stands on the pending list by name
   const std::string prefix = "loadmodel:review_playback:";
-  std::vector<characterise::ListedPin> listed;
+  std::vector<nets::ListedPin> listed;
   std::vector<std::string> scopes;
   for (const auto& playback : playbacks) scopes.push_back(playback.net);
   for (const auto& row : rows)
     if (reduce::exceeds_bound(row))
       listed.push_back({prefix + row.net + ":" + row.pin + ":" + format("%g", row.slew * 1e12) + "ps",
                         "delay ratio " + format("%.3f", row.delay_ratio) + ", slew ratio " + format("%.3f", row.slew_ratio)});
-  const auto problems = characterise::compare_pending(prefix, listed, scopes, spice::read_text(pending));
+  const auto problems = nets::compare_pending(prefix, listed, scopes, spice::read_text(pending));
   std::cout << "pending: " << listed.size() << " pins over the bound, " << problems.size() << " problems against "
             << pending.string() << "\n";
   for (const auto& problem : problems) std::cout << "  " << problem << "\n";
@@ -399,8 +399,8 @@ int main(int argc, char** argv) {
   reduced_check->add_option("--lib", lib, "Liberty of the cells (default liberty/KIT/CORNER.lib)");
   reduced_check->add_option("paths", reduced_paths, "full SPEF files or folders of them")->required();
 
-  characterise::CeffOptions ceff_options, nets_options;
-  auto add_ceff_options = [&](CLI::App* command, characterise::CeffOptions& options, const char* pending_help) {
+  nets::CeffOptions ceff_options, nets_options;
+  auto add_ceff_options = [&](CLI::App* command, nets::CeffOptions& options, const char* pending_help) {
     command->add_option("--kit", options.kit)->required();
     command->add_option("--corner", options.corner)->required();
     command->add_option("--lib", options.lib, "Liberty of the pin capacitances (default liberty/KIT/CORNER.lib)");
@@ -433,7 +433,7 @@ int main(int argc, char** argv) {
   auto* nets_review = app.add_subcommand("nets-review", "write the design review's three H'(s) trees as SPEF");
   nets_review->add_option("--out", out, "folder for review_K.spef")->required();
 
-  characterise::ReduceOptions reduction;
+  nets::ReduceOptions reduction;
   auto* reduce = app.add_subcommand("reduce", "pi model, H'(s) subcircuits and reduced SPEF of nets");
   reduce->add_option("paths", reduction.paths, "SPEF files or folders of them")->required();
   reduce->add_option("--kit", reduction.kit, "kit of the Liberty pin capacitances");
@@ -497,14 +497,14 @@ int main(int argc, char** argv) {
     } else if (*spef_check) {
       const auto config = characterise::load_kit(paths.root, kit);
       if (lib.empty()) lib = paths.committed(config.name, config.corner(corner).name);
-      return characterise::report_spef_checks(spef_paths, lib, paths.root / "sta" / "read_net.tcl",
+      return sta::report_spef_checks(spef_paths, lib, paths.root / "sta" / "read_net.tcl",
                                               paths.build / "sta" / kit, std::cout);
     } else if (*reduced_check) {
       const auto config = characterise::load_kit(paths.root, kit);
       if (lib.empty()) lib = paths.committed(config.name, config.corner(corner).name);
       std::string command = "loadmodel verify reduced --kit " + config.name + " --corner " + corner + " --lib " + lib.string();
       for (const auto& path : reduced_paths) command += " " + path.string();
-      return characterise::report_reduced_checks(reduced_paths, lib, paths.root / "sta" / "driver_delay.tcl",
+      return sta::report_reduced_checks(reduced_paths, lib, paths.root / "sta" / "driver_delay.tcl",
                                                  paths.build / "sta" / "reduced" / config.name, command, std::cout);
     } else if (*nets) {
       generate(paths, kit, shape, seed, count, out);
@@ -518,7 +518,7 @@ int main(int argc, char** argv) {
         reduction.out = paths.build / "reduce" / (reduction.no_pins ? std::string("no-pins") : reduction.kit + "/" + reduction.corner);
       reduction.run = run.empty() ? paths.build / "run" : run;
       for (int i = 0; i < argc; ++i) reduction.command += (i ? " " : "") + std::string(i ? argv[i] : "loadmodel");
-      return characterise::run_reduce(reduction, std::cout);
+      return nets::run_reduce(reduction, std::cout);
     } else if (*moments) {
       return report_moments(paths, spef, net_name, kit, corner, edge, lib);
     } else if (*ceff || *nets_bench) {
@@ -531,7 +531,7 @@ int main(int argc, char** argv) {
       } else {
         options.paths = {bench_nets.empty() ? paths.root / "tests" / "cases" / "nets" / "unseen" / options.kit : bench_nets};
       }
-      return characterise::run_ceff_command(options, std::cout, nets_bench->parsed());
+      return nets::run_ceff_command(options, std::cout, nets_bench->parsed());
     }
   } catch (const std::exception& error) {
     std::cerr << "loadmodel: error: " << error.what() << "\n";

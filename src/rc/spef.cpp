@@ -13,6 +13,8 @@
 #include <sstream>
 #include <stdexcept>
 
+namespace fs = std::filesystem;
+
 namespace loadmodel::rc {
 
 namespace {
@@ -608,6 +610,29 @@ std::string spef_text(const SpefFile& spef) {
   std::ostringstream out;
   write_spef(spef, out);
   return out.str();
+}
+
+// ---- inputs ----------------------------------------------------------------
+std::vector<std::pair<fs::path, std::string>> spef_inputs(const std::vector<fs::path>& paths) {
+  std::vector<std::pair<fs::path, std::string>> inputs;
+  for (const auto& path : paths) {
+    std::error_code error;
+    if (fs::is_directory(path, error)) {
+      std::vector<fs::path> found;
+      for (const auto& entry : fs::directory_iterator(path))
+        if (entry.is_regular_file() && entry.path().extension() == ".spef") found.push_back(entry.path());
+      std::sort(found.begin(), found.end());
+      if (found.empty()) inputs.push_back({path, "no .spef file in folder"});
+      for (const auto& file : found) inputs.push_back({file, ""});
+    } else if (!fs::is_regular_file(path, error)) {
+      inputs.push_back({path, "no such file or folder"});
+    } else if (path.extension() != ".spef") {
+      inputs.push_back({path, "not a .spef file"});
+    } else {
+      inputs.push_back({path, ""});
+    }
+  }
+  return inputs;
 }
 
 }  // namespace loadmodel::rc

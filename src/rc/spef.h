@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <iosfwd>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace loadmodel::rc {
@@ -119,5 +120,10 @@ std::string spef_text(const SpefFile& spef);
 
 // Value in the file's units as it is written; six significant digits.
 std::string spef_number(double value_in_units);
+
+// The .spef files of files and folders (a folder's in name order), each
+// paired with an empty string, or a path paired with why it gives none: no
+// such file or folder, not a .spef file, or no .spef file in the folder.
+std::vector<std::pair<std::filesystem::path, std::string>> spef_inputs(const std::vector<std::filesystem::path>& paths);
 
 }  // namespace loadmodel::rc

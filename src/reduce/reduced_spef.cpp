@@ -5,7 +5,6 @@
 
 #include <stdexcept>
 
-#include "characterise/nets.h"
 #include "rc/moments.h"
 #include "rc/tree.h"
 #include "reduce/pi.h"
@@ -21,7 +20,7 @@ std::string pin_name(const rc::TreePin& pin, char delimiter) {
 
 }  // namespace
 
-ReducedSpef reduce_spef(const rc::SpefFile& full, const std::vector<liberty::PinCapacitanceEntry>& pins,
+ReducedSpef reduce_spef(const rc::SpefFile& full, const PinCapacitances& pin_capacitances,
                         const ReductionSource& source) {
   if (!full.reduced_nets.empty())
     throw std::runtime_error(source.spef + " already holds reduced net " + full.reduced_nets.front().name);
@@ -57,8 +56,7 @@ ReducedSpef reduce_spef(const rc::SpefFile& full, const std::vector<liberty::Pin
     if (tree.driver.cell.empty())
       throw std::runtime_error("net " + tree.net + " of " + source.spef + ": driver " +
                                pin_name(tree.driver, full.delimiter) + " names no cell (*D)");
-    const auto capacitances =
-        characterise::load_pin_capacitances(tree, pins, characterise::Edge::rise, source.liberty);
+    const auto capacitances = pin_capacitances(tree);
     const rc::Moments moments = rc::compute_moments(tree, capacitances);
 
     const PiFit pi = fit_pi(moments);

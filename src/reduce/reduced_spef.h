@@ -3,11 +3,12 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
-#include "liberty/reader.h"
 #include "rc/spef.h"
+#include "rc/tree.h"
 
 namespace loadmodel::reduce {
 
@@ -30,14 +31,17 @@ struct ReductionSource {
   std::string command;   // the command line that writes the file
 };
 
+// One pin capacitance per load of a tree, in the order of its loads
+using PinCapacitances = std::function<std::vector<double>(const rc::Tree&)>;
+
 // Every *D_NET of a full SPEF (PIN_CAP NONE) as an *R_NET. The moments of
-// each tree take every load's rise_capacitance from the written Liberty. The
+// each tree take the load pin capacitances that pin_capacitances gives. The
 // pi model is fit_pi on them, and each load gets its Elmore delay (-m1) with
 // the poles and residues of fit_transfer where that fit is accepted. The
 // header is copied, with PIN_CAP INPUT_ONLY, and the Totals comment is kept
-// unchanged. A pi fit that is rejected, a load the Liberty lacks and a full
-// file holding *R_NETs are errors naming the net.
-ReducedSpef reduce_spef(const rc::SpefFile& full, const std::vector<liberty::PinCapacitanceEntry>& pins,
+// unchanged. A pi fit that is rejected and a full file holding *R_NETs are
+// errors naming the net.
+ReducedSpef reduce_spef(const rc::SpefFile& full, const PinCapacitances& pin_capacitances,
                         const ReductionSource& source);
 
 }  // namespace loadmodel::reduce

@@ -18,12 +18,13 @@
 #include "rc/tree.h"
 #include "reduce/ac_check.h"
 #include "reduce/transfer.h"
+#include "source_root.h"
 
 namespace loadmodel::reduce {
 namespace {
 
 namespace fs = std::filesystem;
-const fs::path root = LOADMODEL_SOURCE_DIR;
+const fs::path root = source_root();
 constexpr double pi = 3.14159265358979323846;
 
 // m1..m3 of (1 + b1 s) / (1 + a1 s + a2 s^2)

@@ -5,12 +5,13 @@
 
 #include <filesystem>
 
-#include "characterise/ceff.h"
+#include "nets/ceff.h"
+#include "source_root.h"
 
-namespace loadmodel::characterise::fixture {
+namespace loadmodel::nets::fixture {
 
-inline CeffSettings loop_settings() {
-  CeffSettings settings;
+inline characterise::CeffSettings loop_settings() {
+  characterise::CeffSettings settings;
   settings.slews = {100e-12};
   settings.convergence_limit = 0.001;
   settings.iteration_limit = 12;
@@ -39,9 +40,9 @@ inline CeffContext linear_context() {
   context.setup.vdd = 1.2;
   context.setup.temperature = 25;
   context.setup.spiceinit = "set num_threads=1\n";
-  context.setup.decks = std::filesystem::path(LOADMODEL_SOURCE_DIR) / "decks";
+  context.setup.decks = source_root() / "decks";
   context.settings = loop_settings();
   return context;
 }
 
-}  // namespace loadmodel::characterise::fixture
+}  // namespace loadmodel::nets::fixture

@@ -10,10 +10,14 @@
 #include <stdexcept>
 #include <string>
 
-#include "characterise/ceff.h"
 #include "ceff_fixture.h"
+#include "nets/ceff.h"
+#include "source_root.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
+
+using characterise::Edge;
+using characterise::Thresholds;
 namespace {
 
 namespace fs = std::filesystem;
@@ -376,8 +380,8 @@ TEST(CeffHand, RampThroughOneKilohmMatchesTheStateEquations) {
 
 TEST(CeffHand, MilliohmNetGivesCeffEqualToC1PlusC2BothEdges) {
   CeffOptions options;
-  options.root = LOADMODEL_SOURCE_DIR;
-  options.paths = {fs::path(LOADMODEL_SOURCE_DIR) / "tests/cases/ceff/short_pi.spef"};
+  options.root = source_root();
+  options.paths = {source_root() / "tests/cases/ceff/short_pi.spef"};
   options.kit = "ihp-sg13g2";
   options.corner = "typ_1p20V_25C";
   options.drivers = {"sg13g2_buf_16"};
@@ -401,4 +405,4 @@ TEST(CeffHand, MilliohmNetGivesCeffEqualToC1PlusC2BothEdges) {
 }
 
 }  // namespace
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

@@ -2,6 +2,7 @@
 // header_test.cpp  kit Liberty header reader tests
 // ----------------------------------------------------------------------------
 #include "liberty/header.h"
+#include "source_root.h"
 
 #include <gtest/gtest.h>
 
@@ -18,11 +19,12 @@ namespace fs = std::filesystem;
 using loadmodel::liberty::KitHeader;
 using loadmodel::liberty::read_header;
 using loadmodel::liberty::read_kit_header;
+using loadmodel::source_root;
 
 namespace {
 
 fs::path case_file(const std::string& name) {
-  return fs::path(LOADMODEL_SOURCE_DIR) / "tests" / "cases" / "liberty" / name;
+  return source_root() / "tests" / "cases" / "liberty" / name;
 }
 
 // Every .lib in a kit library folder, sorted. An empty list fails the caller.

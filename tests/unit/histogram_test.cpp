@@ -11,15 +11,16 @@
 #include <stdexcept>
 #include <string>
 
-#include "characterise/histogram.h"
+#include "nets/histogram.h"
 #include "spice/files.h"
+#include "source_root.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
 namespace {
 
 namespace fs = std::filesystem;
 
-const fs::path root = LOADMODEL_SOURCE_DIR;
+const fs::path root = source_root();
 
 std::vector<RatioSample> mixed_samples() {
   return {{"sky130A", "resistive", "far_delay", 0.3},
@@ -136,4 +137,4 @@ TEST(Histogram, MissingScriptFails) {
 }
 
 }  // namespace
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

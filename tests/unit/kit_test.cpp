@@ -12,11 +12,12 @@
 
 #include "characterise/kit.h"
 #include "characterise/settings.h"
+#include "source_root.h"
 
 namespace loadmodel::characterise {
 namespace {
 
-const std::filesystem::path root = LOADMODEL_SOURCE_DIR;
+const std::filesystem::path root = source_root();
 
 std::string error_of(const std::function<void()>& action) {
   try {

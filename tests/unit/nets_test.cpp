@@ -14,17 +14,22 @@
 #include <vector>
 
 #include "characterise/kit.h"
-#include "characterise/nets.h"
+#include "nets/nets.h"
 #include "rc/generator.h"
 #include "rc/moments.h"
 #include "rc/spef.h"
 #include "rc/tree.h"
+#include "source_root.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
+
+using characterise::Kit;
+using characterise::load_cells;
+using characterise::load_kit;
 namespace {
 
 namespace fs = std::filesystem;
-const fs::path root = LOADMODEL_SOURCE_DIR;
+const fs::path root = source_root();
 const std::vector<std::string> kits = {"sky130A", "ihp-sg13g2"};
 
 std::string read_text(const fs::path& file) {
@@ -235,4 +240,4 @@ TEST(Nets, ResistiveWiresOutweighTheDriver) {
 }
 
 }  // namespace
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

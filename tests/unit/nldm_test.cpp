@@ -7,11 +7,12 @@
 #include <string>
 
 #include "characterise/nldm.h"
+#include "source_root.h"
 
 namespace loadmodel::characterise {
 namespace {
 
-const std::filesystem::path root = LOADMODEL_SOURCE_DIR;
+const std::filesystem::path root = source_root();
 
 Cell test_cell() {
   Cell cell;

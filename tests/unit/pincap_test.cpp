@@ -9,6 +9,7 @@
 #include <string>
 
 #include "characterise/pincap.h"
+#include "source_root.h"
 
 namespace loadmodel::characterise {
 namespace {
@@ -25,7 +26,7 @@ DeckSetup plain_setup() {
   setup.vdd = 1.8;
   setup.temperature = 25;
   setup.spiceinit = "set num_threads=1\n";
-  setup.decks = fs::path(LOADMODEL_SOURCE_DIR) / "decks";
+  setup.decks = source_root() / "decks";
   return setup;
 }
 

@@ -13,10 +13,13 @@
 #include <string>
 #include <vector>
 
-#include "characterise/ceff.h"
 #include "ceff_fixture.h"
+#include "nets/ceff.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
+
+using characterise::Edge;
+using characterise::Thresholds;
 namespace {
 
 namespace fs = std::filesystem;
@@ -336,4 +339,4 @@ TEST(PlaybackPoint, PinFieldsChecked) {
 }
 
 }  // namespace
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

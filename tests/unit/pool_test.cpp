@@ -12,6 +12,7 @@
 #include <stdexcept>
 
 #include "spice/pool.h"
+#include "source_root.h"
 
 namespace loadmodel::spice {
 namespace {
@@ -29,7 +30,7 @@ std::string read_text(const fs::path& path) {
 }
 
 std::string read_deck(const std::string& name) {
-  return read_text(fs::path(LOADMODEL_SOURCE_DIR) / "tests/cases/pool" / name);
+  return read_text(source_root() / "tests/cases/pool" / name);
 }
 
 bool has_line(const std::string& text, const std::string& wanted) {

@@ -10,19 +10,20 @@
 #include <string>
 #include <vector>
 
-#include "characterise/nets.h"
+#include "characterise/loads.h"
 #include "liberty/reader.h"
 #include "rc/moments.h"
 #include "rc/spef.h"
 #include "rc/tree.h"
 #include "reduce/pi.h"
 #include "reduce/transfer.h"
+#include "source_root.h"
 
 namespace loadmodel::reduce {
 namespace {
 
 namespace fs = std::filesystem;
-const fs::path root = LOADMODEL_SOURCE_DIR;
+const fs::path root = source_root();
 constexpr double relative = 1e-9;
 
 void expect_relative(double actual, double expected, const std::string& what) {

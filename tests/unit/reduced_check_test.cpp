@@ -11,14 +11,15 @@
 #include <string>
 #include <vector>
 
-#include "characterise/reduced_check.h"
+#include "sta/reduced_check.h"
+#include "source_root.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::sta {
 namespace {
 
 namespace fs = std::filesystem;
 
-const fs::path source = LOADMODEL_SOURCE_DIR;
+const fs::path source = source_root();
 const fs::path script = source / "sta/driver_delay.tcl";
 const fs::path sky130_liberty = source / "liberty/sky130A/tt_025C_1v80.lib";
 const fs::path scratch = fs::temp_directory_path() / ("loadmodel-reduced-check-" + std::to_string(getpid()));
@@ -192,4 +193,4 @@ TEST(ReducedCheck, ReducedInputFails) {
 }
 
 }  // namespace
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::sta

@@ -9,13 +9,14 @@
 #include <string>
 #include <vector>
 
-#include "characterise/reduction.h"
+#include "nets/reduction.h"
+#include "source_root.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
 namespace {
 
 namespace fs = std::filesystem;
-const fs::path root = LOADMODEL_SOURCE_DIR;
+const fs::path root = source_root();
 
 // one load on a single section, with its fits replaced below
 NetReduction one_load_net() {
@@ -117,4 +118,4 @@ TEST(Reduction, SpefFilesOfFilesAndFolders) {
 }
 
 }  // namespace
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

@@ -8,6 +8,7 @@
 #include <stdexcept>
 
 #include "spice/result.h"
+#include "source_root.h"
 
 namespace loadmodel::spice {
 namespace {
@@ -17,7 +18,7 @@ const std::string log_path = "build/run/sky130A/worker-0/nldm-w0.log";
 const std::vector<std::string> three_points = {"p1", "p2", "p3"};
 
 std::string read_case(const std::string& name) {
-  const std::string path = std::string(LOADMODEL_SOURCE_DIR) + "/tests/cases/logs/" + name;
+  const std::string path = source_root().string() + "/tests/cases/logs/" + name;
   std::ifstream in(path, std::ios::binary);
   if (!in) throw std::runtime_error("missing test input " + path);
   std::ostringstream text;

@@ -19,12 +19,13 @@
 #include "reduce/review_playback.h"
 #include "spice/pool.h"
 #include "spice/result.h"
+#include "source_root.h"
 
 namespace loadmodel {
 namespace {
 
 namespace fs = std::filesystem;
-const fs::path root = LOADMODEL_SOURCE_DIR;
+const fs::path root = source_root();
 const std::string folder = "tests/cases/nets/review";
 
 std::string read_text(const fs::path& file) {

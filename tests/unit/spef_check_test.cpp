@@ -9,15 +9,16 @@
 #include <string>
 #include <vector>
 
-#include "characterise/spef_check.h"
 #include "rc/spef.h"
+#include "sta/spef_check.h"
+#include "source_root.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::sta {
 namespace {
 
 namespace fs = std::filesystem;
 
-const fs::path source = LOADMODEL_SOURCE_DIR;
+const fs::path source = source_root();
 const fs::path script = source / "sta/read_net.tcl";
 const fs::path sky130_liberty = source / "liberty/sky130A/tt_025C_1v80.lib";
 const fs::path sg13g2_liberty = source / "liberty/ihp-sg13g2/typ_1p20V_25C.lib";
@@ -457,4 +458,4 @@ TEST(SpefCheck, ReportWithoutNetsFails) {
 }
 
 }  // namespace
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::sta

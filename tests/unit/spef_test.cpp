@@ -15,12 +15,13 @@
 
 #include "rc/spef.h"
 #include "rc/tree.h"
+#include "source_root.h"
 
 namespace loadmodel::rc {
 namespace {
 
 namespace fs = std::filesystem;
-const fs::path root     = LOADMODEL_SOURCE_DIR;
+const fs::path root     = source_root();
 const fs::path bad_dir  = root / "tests/cases/bad";
 const fs::path spef_dir = root / "tests/cases/spef";
 const fs::path nets_dir = root / "tests/cases/nets";

@@ -17,12 +17,13 @@
 
 #include "reduce/subcircuit.h"
 #include "reduce/transfer.h"
+#include "source_root.h"
 
 namespace loadmodel::reduce {
 namespace {
 
 namespace fs = std::filesystem;
-const fs::path root = LOADMODEL_SOURCE_DIR;
+const fs::path root = source_root();
 constexpr double relative = 1e-9;
 
 // m1..m3 of (1 + b1 s) / (1 + a1 s + a2 s^2)

@@ -13,12 +13,13 @@
 #include "characterise/store.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "source_root.h"
 
 namespace loadmodel::liberty {
 namespace {
 
 namespace fs = std::filesystem;
-const fs::path root = LOADMODEL_SOURCE_DIR;
+const fs::path root = source_root();
 
 KitHeader sky130_header() {
   const auto kit = characterise::load_kit(root, "sky130A");

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // histogram.cpp  bound-ratio histograms per kit and net shape
 // ----------------------------------------------------------------------------
-#include "characterise/histogram.h"
+#include "nets/histogram.h"
 
 #include <algorithm>
 #include <cmath>
@@ -18,7 +18,7 @@
 
 namespace fs = std::filesystem;
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
 
 namespace {
 
@@ -231,4 +231,4 @@ std::vector<fs::path> write_histograms(const std::vector<Histogram>& histograms,
   return written;
 }
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // spef_check.cpp  OpenSTA reading of generated nets
 // ----------------------------------------------------------------------------
-#include "characterise/spef_check.h"
+#include "sta/spef_check.h"
 
 #include "rc/tree.h"
 #include "spice/process.h"
@@ -18,7 +18,7 @@
 #include <sstream>
 #include <stdexcept>
 
-namespace loadmodel::characterise {
+namespace loadmodel::sta {
 
 namespace fs = std::filesystem;
 
@@ -300,33 +300,11 @@ SpefCheck check_spef(const fs::path& spef_file, const fs::path& liberty, const f
 
 // ---- inputs ----------------------------------------------------------------
 
-std::vector<std::pair<fs::path, std::string>> spef_inputs(const std::vector<fs::path>& paths) {
-  std::vector<std::pair<fs::path, std::string>> inputs;
-  for (const auto& path : paths) {
-    std::error_code error;
-    if (fs::is_directory(path, error)) {
-      std::vector<fs::path> found;
-      for (const auto& entry : fs::directory_iterator(path))
-        if (entry.is_regular_file() && entry.path().extension() == ".spef") found.push_back(entry.path());
-      std::sort(found.begin(), found.end());
-      if (found.empty()) inputs.push_back({path, "no .spef file in folder"});
-      for (const auto& file : found) inputs.push_back({file, ""});
-    } else if (!fs::is_regular_file(path, error)) {
-      inputs.push_back({path, "no such file or folder"});
-    } else if (path.extension() != ".spef") {
-      inputs.push_back({path, "not a .spef file"});
-    } else {
-      inputs.push_back({path, ""});
-    }
-  }
-  return inputs;
-}
-
 // ---- report ----------------------------------------------------------------
 
 int report_spef_checks(const std::vector<fs::path>& paths, const fs::path& liberty, const fs::path& script,
                        const fs::path& log_folder, std::ostream& out, const std::string& sta) {
-  const auto inputs = spef_inputs(paths);
+  const auto inputs = rc::spef_inputs(paths);
 
   std::size_t width = 0;
   for (const auto& input : inputs) width = std::max(width, input.first.string().size());
@@ -366,4 +344,4 @@ int report_spef_checks(const std::vector<fs::path>& paths, const fs::path& liber
   return clean ? 0 : 1;
 }
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::sta

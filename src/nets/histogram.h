@@ -9,7 +9,7 @@
 #include <string>
 #include <vector>
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
 
 // ---- bins ------------------------------------------------------------------
 inline constexpr std::size_t ratio_bins = 11;   // 0.1 wide up to 1.0, then one above
@@ -60,4 +60,4 @@ std::vector<std::filesystem::path> write_histograms(const std::vector<Histogram>
                                                     const std::filesystem::path& root,
                                                     const std::string& command);
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

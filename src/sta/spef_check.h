@@ -12,7 +12,7 @@
 
 #include "rc/spef.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::sta {
 
 // Relative limit on OpenSTA's wire capacitance against the SPEF Totals line,
 // and on the spread of its min-max pair.
@@ -53,11 +53,6 @@ SpefCheck check_spef(const std::filesystem::path& spef_file, const std::filesyst
                      const std::filesystem::path& script, const std::filesystem::path& log_folder,
                      const std::string& sta = "sta");
 
-// The .spef files of files and folders (a folder's in name order), each
-// paired with an empty string, or a path paired with why it gives none: no
-// such file or folder, not a .spef file, or no .spef file in the folder.
-std::vector<std::pair<std::filesystem::path, std::string>> spef_inputs(const std::vector<std::filesystem::path>& paths);
-
 // Checks every PATH, a .spef file or a folder of them taken in name order,
 // prints one line per net and a summary, and returns 0 only when at least
 // one net was checked and every one passed.
@@ -65,4 +60,4 @@ int report_spef_checks(const std::vector<std::filesystem::path>& paths, const st
                        const std::filesystem::path& script, const std::filesystem::path& log_folder,
                        std::ostream& out, const std::string& sta = "sta");
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::sta

@@ -11,14 +11,15 @@
 #include <vector>
 
 #include "characterise/kit.h"
+#include "characterise/loads.h"
 #include "characterise/nldm.h"
-#include "characterise/reduction.h"
 #include "characterise/settings.h"
 #include "characterise/setup.h"
+#include "nets/reduction.h"
 #include "reduce/pi.h"
 #include "spice/pool.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
 
 // ---- loop ------------------------------------------------------------------
 enum class LoopStatus { running, converged, measurement_fault, not_converged };
@@ -29,7 +30,7 @@ std::string status_name(LoopStatus status);
 // of round k; the last guess is the one no run has simulated yet.
 class CeffLoop {
  public:
-  CeffLoop(const CeffSettings& settings, double first_guess, double charge_pi);
+  CeffLoop(const characterise::CeffSettings& settings, double first_guess, double charge_pi);
 
   // Q_k and the driver delay of the run at guesses[k]
   void add_round(double charge, double delay);
@@ -45,7 +46,7 @@ class CeffLoop {
   double charge_pi() const { return charge_pi_; }
 
  private:
-  CeffSettings settings_;
+  characterise::CeffSettings settings_;
   double charge_pi_;
   std::vector<double> guesses_;
   std::vector<double> delays_;
@@ -60,8 +61,8 @@ double bound_ratio(double model, double reference, double relative, double absol
 // What drives the nets: a cell through one arc, or an ideal ramp through a
 // series resistor (the second simulation of the hand checks).
 struct CeffDriver {
-  Cell cell;                      // no name for the ramp
-  Arc arc;
+  characterise::Cell cell;                      // no name for the ramp
+  characterise::Arc arc;
   double series_ohms = 0;
 
   bool ramp() const { return cell.name.empty(); }
@@ -80,18 +81,18 @@ struct CeffNet {
 struct CeffCase {
   std::size_t net = 0;
   std::size_t driver = 0;
-  Edge edge = Edge::rise;
+  characterise::Edge edge = characterise::Edge::rise;
 };
 
 enum class PointKind { pi, lumped, full };
 
 // What a deck needs beyond its instances
 struct CeffContext {
-  Kit kit;
-  DeckSetup setup;
-  Thresholds thresholds;
-  CeffSettings settings;
-  std::vector<Cell> cells;                 // receivers of the full trees
+  characterise::Kit kit;
+  characterise::DeckSetup setup;
+  characterise::Thresholds thresholds;
+  characterise::CeffSettings settings;
+  std::vector<characterise::Cell> cells;                 // receivers of the full trees
   std::vector<CeffNet> nets;
   std::vector<CeffDriver> drivers;
   std::vector<CeffCase> cases;
@@ -139,7 +140,7 @@ struct PointFigures {
   double charge = 0;   // C, from the start of the input ramp to the output threshold
   double slew = 0;     // s, between the slew thresholds at the cell output
 };
-PointFigures point_figures(const spice::PointResult& fields, Edge edge, PointKind kind, double vdd,
+PointFigures point_figures(const spice::PointResult& fields, characterise::Edge edge, PointKind kind, double vdd,
                            const std::string& point, const std::string& deck, const std::string& log);
 
 // One load pin of a pi or full point. A missing field, a delay that is not
@@ -150,7 +151,7 @@ struct PinTimes {
   double wire_delay = 0;   // s, cell output threshold to the pin's threshold
   double far_slew = 0;     // s, between the slew thresholds at the pin
 };
-PinTimes pin_times(const spice::PointResult& fields, Edge edge, double vdd, const std::string& point,
+PinTimes pin_times(const spice::PointResult& fields, characterise::Edge edge, double vdd, const std::string& point,
                    const std::string& deck, const std::string& log);
 
 // ---- runs ------------------------------------------------------------------
@@ -273,4 +274,4 @@ void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, co
 void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
                       const std::string& command, const std::filesystem::path& file);
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
 // ceff.cpp  effective capacitance iterated in ngspice
 // ----------------------------------------------------------------------------
-#include "characterise/ceff.h"
+#include "nets/ceff.h"
 
 #include <algorithm>
 #include <cctype>
@@ -16,9 +16,9 @@
 
 #include <toml++/toml.hpp>
 
-#include "characterise/histogram.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
+#include "nets/histogram.h"
 #include "rc/spef.h"
 #include "reduce/subcircuit.h"
 #include "spice/files.h"
@@ -26,7 +26,21 @@
 
 namespace fs = std::filesystem;
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
+
+using characterise::CeffSettings;
+using characterise::Cell;
+using characterise::Corner;
+using characterise::Edge;
+using characterise::Kit;
+using characterise::Thresholds;
+using characterise::deck_setup;
+using characterise::load_cells;
+using characterise::load_kit;
+using characterise::load_settings;
+using characterise::make_job;
+using characterise::port_nodes;
+using characterise::spice_number;
 
 namespace {
 
@@ -1074,4 +1088,4 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
   return status;
 }
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

@@ -10,7 +10,7 @@
 #include <string>
 #include <vector>
 
-namespace loadmodel::characterise {
+namespace loadmodel::sta {
 
 // Limit on |reduced - full| / full of OpenSTA's driver arc delay, rising edge
 inline constexpr double reduced_delay_limit = 0.02;
@@ -65,4 +65,4 @@ int report_reduced_checks(const std::vector<std::filesystem::path>& paths, const
                           const std::filesystem::path& script, const std::filesystem::path& out_folder,
                           const std::string& command, std::ostream& out, const std::string& sta = "sta");
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::sta

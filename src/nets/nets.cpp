@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------------
-// nets.cpp  generator settings and load pin capacitances of a kit
+// nets.cpp  generator settings of a kit
 // ----------------------------------------------------------------------------
-#include "characterise/nets.h"
+#include "nets/nets.h"
 
 #include <algorithm>
 #include <stdexcept>
@@ -10,7 +10,11 @@
 
 namespace fs = std::filesystem;
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
+
+using characterise::Arc;
+using characterise::Cell;
+using characterise::Kit;
 
 namespace {
 
@@ -148,34 +152,4 @@ rc::GeneratorSettings load_generator_settings(const fs::path& project_root, cons
   return settings;
 }
 
-Edge edge_from_name(const std::string& name) {
-  if (name == "rise") return Edge::rise;
-  if (name == "fall") return Edge::fall;
-  throw std::runtime_error("edge must be rise or fall, not '" + name + "'");
-}
-
-std::vector<double> load_pin_capacitances(const rc::Tree& tree,
-                                          const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
-                                          const std::string& liberty_name) {
-  std::vector<double> values;
-  for (const auto& load : tree.loads) {
-    const std::string name = load.instance.empty() ? load.pin : load.instance + "/" + load.pin;
-
-    // a port holds what the tree gives it
-    if (load.instance.empty() && load.cell.empty()) {
-      values.push_back(0.0);
-      continue;
-    }
-    if (load.cell.empty()) throw std::runtime_error("net " + tree.net + ": load " + name + " names no cell (*D)");
-    const auto found = std::find_if(written.begin(), written.end(), [&](const liberty::PinCapacitanceEntry& entry) {
-      return entry.cell == load.cell && entry.pin == load.pin;
-    });
-    if (found == written.end())
-      throw std::runtime_error("net " + tree.net + ": load " + name + " is " + load.cell + "/" + load.pin +
-                               ", which " + liberty_name + " does not hold");
-    values.push_back(edge == Edge::rise ? found->rise : found->fall);
-  }
-  return values;
-}
-
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

@@ -1,9 +1,7 @@
 // ----------------------------------------------------------------------------
 // reduced_check.cpp  OpenSTA driver delay, reduced against detailed net
 // ----------------------------------------------------------------------------
-#include "characterise/reduced_check.h"
-#include "spice/files.h"
-#include "characterise/spef_check.h"
+#include "sta/reduced_check.h"
 
 #include <algorithm>
 #include <cmath>
@@ -13,13 +11,19 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "characterise/loads.h"
 #include "liberty/reader.h"
 #include "rc/spef.h"
 #include "reduce/reduced_spef.h"
+#include "spice/files.h"
 #include "spice/process.h"
 #include "spice/result.h"
+#include "sta/spef_check.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::sta {
+
+using characterise::Edge;
+using characterise::load_pin_capacitances;
 
 namespace fs = std::filesystem;
 
@@ -167,7 +171,10 @@ ReducedComparison compare_file(const fs::path& file, const StaRun& run,
   if (!fs::is_regular_file(run.script)) throw std::runtime_error("no OpenSTA script " + run.script.string());
 
   // reduced SPEF with its Verilog
-  const auto reduced = reduce::reduce_spef(full, pins, {file.string(), run.liberty.string(), command});
+  const auto rising = [&](const rc::Tree& tree) {
+    return load_pin_capacitances(tree, pins, Edge::rise, run.liberty.string());
+  };
+  const auto reduced = reduce::reduce_spef(full, rising, {file.string(), run.liberty.string(), command});
   const fs::path folder = out_folder / folder_name(file);
   fs::create_directories(folder);
   const fs::path stem = folder / file.stem();
@@ -203,7 +210,7 @@ int report_reduced_checks(const std::vector<fs::path>& paths, const fs::path& li
     return 1;
   }
 
-  const auto inputs = spef_inputs(paths);
+  const auto inputs = rc::spef_inputs(paths);
 
   std::size_t width = 0;
   for (const auto& input : inputs) width = std::max(width, input.first.string().size());
@@ -269,4 +276,4 @@ int report_reduced_checks(const std::vector<fs::path>& paths, const fs::path& li
   return clean ? 0 : 1;
 }
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::sta

@@ -10,7 +10,7 @@
 #include <string>
 #include <vector>
 
-#include "characterise/nets.h"
+#include "characterise/loads.h"
 #include "liberty/reader.h"
 #include "rc/moments.h"
 #include "rc/tree.h"
@@ -18,7 +18,7 @@
 #include "reduce/pi.h"
 #include "reduce/transfer.h"
 
-namespace loadmodel::characterise {
+namespace loadmodel::nets {
 
 struct EdgeReduction {
   std::string edge;                       // rise, fall, or empty with no pin capacitance
@@ -110,4 +110,4 @@ struct ReduceOptions {
 // read, fitted or written throws.
 int run_reduce(const ReduceOptions& options, std::ostream& out);
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

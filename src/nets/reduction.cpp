@@ -1,15 +1,7 @@
 // ----------------------------------------------------------------------------
 // reduction.cpp  pi and H'(s) of every net, report and lists
 // ----------------------------------------------------------------------------
-#include "characterise/reduction.h"
-#include "spice/files.h"
-
-#include "characterise/kit.h"
-#include "characterise/spef_check.h"
-#include "rc/spef.h"
-#include "reduce/reduced_spef.h"
-#include "reduce/subcircuit.h"
-#include "spice/template.h"
+#include "nets/reduction.h"
 
 #include <algorithm>
 #include <cctype>
@@ -21,7 +13,18 @@
 #include <sstream>
 #include <stdexcept>
 
-namespace loadmodel::characterise {
+#include "characterise/kit.h"
+#include "rc/spef.h"
+#include "reduce/reduced_spef.h"
+#include "reduce/subcircuit.h"
+#include "spice/files.h"
+#include "spice/template.h"
+
+namespace loadmodel::nets {
+
+using characterise::Edge;
+using characterise::load_kit;
+using characterise::load_pin_capacitances;
 
 namespace {
 
@@ -49,7 +52,7 @@ std::string list(const std::vector<std::complex<double>>& values, double scale) 
 // ---- inputs ----------------------------------------------------------------
 std::vector<std::filesystem::path> spef_files(const std::vector<std::filesystem::path>& paths) {
   std::vector<std::filesystem::path> files;
-  for (const auto& [path, problem] : spef_inputs(paths)) {
+  for (const auto& [path, problem] : rc::spef_inputs(paths)) {
     if (!problem.empty()) throw std::runtime_error(path.string() + ": " + problem);
     files.push_back(path);
   }
@@ -70,8 +73,9 @@ NetReduction reduce_net(const rc::Tree& tree, const std::string& source, const s
   NetReduction net{source, scope, tree, {}};
   std::vector<std::pair<std::string, std::vector<double>>> edges;
   if (pins.written) {
-    edges.emplace_back("rise", load_pin_capacitances(tree, *pins.written, Edge::rise, pins.liberty));
-    edges.emplace_back("fall", load_pin_capacitances(tree, *pins.written, Edge::fall, pins.liberty));
+    for (const auto edge : {Edge::rise, Edge::fall})
+      edges.emplace_back(edge == Edge::rise ? "rise" : "fall",
+                         load_pin_capacitances(tree, *pins.written, edge, pins.liberty));
   } else {
     edges.emplace_back("", std::vector<double>(tree.loads.size(), 0.0));
   }
@@ -253,7 +257,10 @@ int run_reduce(const ReduceOptions& options, std::ostream& out) {
                                    {"pins", options.no_pins ? std::string("none added") : "per edge from " + pins.liberty},
                                    {"subcircuits", subcircuits}}));
     if (!options.no_pins) {
-      const auto reduced = reduce::reduce_spef(spef, written, {file.string(), pins.liberty, options.command});
+      const auto rising = [&](const rc::Tree& tree) {
+        return load_pin_capacitances(tree, written, Edge::rise, pins.liberty);
+      };
+      const auto reduced = reduce::reduce_spef(spef, rising, {file.string(), pins.liberty, options.command});
       spice::write_text(folder / (stem + ".spef"), rc::spef_text(reduced.spef));
       const fs::path verilog = fs::path(file).replace_extension(".v");
       if (fs::exists(verilog)) fs::copy_file(verilog, folder / (stem + ".v"), fs::copy_options::overwrite_existing);
@@ -284,4 +291,4 @@ int run_reduce(const ReduceOptions& options, std::ostream& out) {
   return status;
 }
 
-}  // namespace loadmodel::characterise
+}  // namespace loadmodel::nets

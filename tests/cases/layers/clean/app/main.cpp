@@ -1,0 +1,2 @@
+#include "nets/ceff.h"
+#include "sta/spef_check.h"

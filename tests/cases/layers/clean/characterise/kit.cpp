@@ -1,0 +1,2 @@
+#include "characterise/kit.h"
+#include "rc/tree.h"

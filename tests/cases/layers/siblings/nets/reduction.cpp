@@ -1,0 +1,1 @@
+#include "sta/spef_check.h"

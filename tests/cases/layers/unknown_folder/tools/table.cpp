@@ -1,0 +1,1 @@
+#include "rc/tree.h"

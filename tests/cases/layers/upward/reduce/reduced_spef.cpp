@@ -1,0 +1,2 @@
+#include "rc/spef.h"
+#include "nets/nets.h"
