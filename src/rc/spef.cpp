@@ -330,13 +330,20 @@ class Parser {
     net.connections.push_back(connection);
   }
 
+  // A grounded capacitor of zero is read: routed flows write 0 at many pin
+  // nodes. A negative one and a coupling capacitor are refused.
   void read_capacitor(DetailedNet& net) {
-    if (words_.size() == 4) fail("coupling capacitor in net " + net.name + " ('" + raw_ +
-                                 "'); the reduction takes grounded trees only");
+    if (words_.size() == 4)
+      fail("coupling capacitor " + words_[0] + " between " + words_[1] + " and " + words_[2] + " in net " + net.name +
+           " is refused ('" + raw_ + "'): the reduction takes grounded trees only, and grounding a coupling "
+           "capacitor (or dropping it) is left to the user");
     if (words_.size() != 3) fail("garbled *CAP entry '" + raw_ + "'");
     element_id(words_[0], capacitor_ids_, "*CAP");
     Capacitor capacitor{resolve(words_[1]), number(words_[2]), line_, words_[0]};
-    if (capacitor.value <= 0) fail("non-positive capacitor " + words_[0] + " at node " + capacitor.node);
+    if (capacitor.value < 0)
+      fail("negative capacitor " + words_[0] + " at node " + capacitor.node + " (" + words_[2] + ")");
+    // -0 is read as 0, so that the writer never gives -0
+    if (capacitor.value == 0) capacitor.value = 0.0;
     capacitor.value *= capacitance_unit_;
     net.capacitors.push_back(capacitor);
   }

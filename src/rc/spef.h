@@ -24,7 +24,7 @@ struct Connection {
 
 struct Capacitor {
   std::string node;
-  double value = 0;       // F
+  double value = 0;       // F, zero or more (a file's 0 is read)
   int line = 0;
   std::string id;         // as the file numbers it; the writer numbers afresh
 };
@@ -32,7 +32,7 @@ struct Capacitor {
 struct Resistor {
   std::string from;
   std::string to;
-  double value = 0;       // ohm
+  double value = 0;       // ohm, positive
   int line = 0;
   std::string id;
 };
@@ -104,10 +104,11 @@ struct SpefFile {
 // Reads the subset the project writes and integrators deliver: the header
 // with its units, an optional *NAME_MAP, *D_NET groups with *CONN, *CAP and
 // *RES, and *R_NET groups with one *DRIVER, *CELL, *C2_R1_C1 and *LOADS.
-// Names from the name map are resolved. A coupling capacitor, a non-positive
-// element, a pole outside the left half plane, an unknown unit, a garbled
-// line and a missing section or header entry are errors naming the file and
-// line.
+// Names from the name map are resolved. A *D_NET capacitor of zero is read
+// (routed flows write 0 fF at pin nodes). A coupling capacitor (grounding it is
+// left to the user), a negative capacitor, a resistor of zero or less, a pole
+// outside the left half plane, an unknown unit, a garbled line and a missing
+// section or header entry are errors naming the file and line.
 SpefFile read_spef(const std::filesystem::path& file);
 SpefFile parse_spef(const std::string& text, const std::string& source_name);
 

@@ -14,7 +14,7 @@ struct TreeNode {
   std::string name;
   int parent = -1;           // -1 at the driver
   double resistance = 0;     // ohm, to the parent
-  double capacitance = 0;    // F, wire capacitance at the node
+  double capacitance = 0;    // F, wire capacitance at the node; zero where none or 0 is given
 };
 
 struct TreePin {
@@ -38,7 +38,8 @@ struct Tree {
 // Builds the tree from the driver out. A net with no driver or a second one,
 // a pin listed twice in *CONN, a loop, and a node not connected to the driver
 // (floating) are errors naming the resistor, node or *CONN entry and its line. An instance pin drives with
-// direction O or B, a port with I or B.
+// direction O or B, a port with I or B. Floating is judged by resistor paths
+// alone: a node's capacitance, zero included, plays no part.
 Tree build_tree(const DetailedNet& net, char delimiter, const std::string& source);
 
 }  // namespace loadmodel::rc

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -13,8 +14,10 @@
 #include <tuple>
 #include <vector>
 
+#include "rc/moments.h"
 #include "rc/spef.h"
 #include "rc/tree.h"
+#include "reduce/pi.h"
 #include "source_root.h"
 
 namespace loadmodel::rc {
@@ -93,14 +96,17 @@ const std::vector<BadCase> bad_cases = {
     {"floating_node.spef",          Stage::tree, 26, {"floating node route:9", "driver:X"}},
     {"second_driver.spef",          Stage::tree, 21, {"second driver load_2:Y", "after driver:X (line 19)"}},
     {"zero_resistor.spef",          Stage::read, 28, {"non-positive resistor 2", "route:1", "route:2"}},
-    {"negative_capacitor.spef",     Stage::read, 24, {"non-positive capacitor 3", "route:2"}},
+    {"negative_capacitor.spef",     Stage::read, 24, {"negative capacitor 3 at node route:2 (-1.5)"}},
+    {"negative_capacitor_1ff.spef", Stage::read, 24, {"negative capacitor 3 at node route:2 (-1)"}},
     {"unknown_unit.spef",           Stage::read, 13, {"unknown unit 'XF'", "*C_UNIT"}},
     {"garbled_line.spef",           Stage::read, 28, {"garbled number 'low'", "2 route:1 route:2 low"}},
     {"missing_res.spef",            Stage::read, 0,  {"net route (line 17)", "missing section *RES"}},
     {"missing_conn.spef",           Stage::read, 0,  {"net route (line 17)", "missing section *CONN"}},
     {"missing_cap.spef",            Stage::read, 0,  {"net route (line 17)", "missing section *CAP"}},
     {"missing_c_unit.spef",         Stage::read, 0,  {"missing header entry *C_UNIT"}},
-    {"coupling_capacitor.spef",     Stage::read, 26, {"coupling", "route:2 victim:1"}},
+    {"coupling_capacitor.spef",     Stage::read, 26, {"coupling capacitor 5 between route:2 and victim:1 in net route is refused",
+                                                      "route:2 victim:1 0.4", "grounded trees only",
+                                                      "grounding a coupling capacitor (or dropping it) is left to the user"}},
     {"no_driver.spef",              Stage::tree, 0,  {"net route", "no driver"}},
     {"self_loop.spef",              Stage::tree, 30, {"resistor 4", "closes a loop on node route:2"}},
     {"unknown_name_map_entry.spef", Stage::read, 29, {"*12", "*NAME_MAP"}},
@@ -218,14 +224,53 @@ TEST(SpefLimits, SmallestPositiveElementsAreRead) {
   EXPECT_NEAR(spef.nets.at(0).resistors.at(0).value,  1e-9,  1e-21);
 }
 
-TEST(SpefLimits, ZeroAndNegativeElementsThrow) {
-  for (const auto& [capacitor, resistor, expected] :
-       {std::tuple<const char*, const char*, const char*>{"0",     "1",     "unit.spef:15: non-positive capacitor 1"},
-        std::tuple<const char*, const char*, const char*>{"-1e-9", "1",     "unit.spef:15: non-positive capacitor 1"},
-        std::tuple<const char*, const char*, const char*>{"1",     "0",     "unit.spef:17: non-positive resistor 1"},
-        std::tuple<const char*, const char*, const char*>{"1",     "-1e-9", "unit.spef:17: non-positive resistor 1"}}) {
-    const std::string message = error_of([&] { parse_spef(line_net(capacitor, resistor), "unit.spef"); });
-    EXPECT_NE(message.find(expected), std::string::npos) << capacitor << " " << resistor << ": " << message;
+// Routed flows write capacitors of 0 at pin nodes; every way of writing zero
+// reads as +0 and is written back as 0.
+TEST(SpefLimits, ZeroCapacitorIsRead) {
+  for (const auto& zero : {"0", "0.0", "0.000", "-0", "-0.0", "+0", "0e0", "0E-3"}) {
+    SpefFile spef;
+    ASSERT_NO_THROW(spef = parse_spef(line_net(zero, "1"), "unit.spef")) << zero;
+    const auto& capacitor = spef.nets.at(0).capacitors.at(0);
+    EXPECT_EQ(capacitor.value, 0.0) << zero;
+    EXPECT_FALSE(std::signbit(capacitor.value)) << zero;
+    EXPECT_EQ(capacitor.node, "route:1");
+    const std::string written = spef_text(spef);
+    EXPECT_NE(written.find("*D_NET route 0\n"), std::string::npos) << zero << ":\n" << written;
+    EXPECT_NE(written.find("*CAP\n1 route:1 0\n*RES\n"), std::string::npos) << zero << ":\n" << written;
+  }
+}
+
+TEST(SpefLimits, NegativeCapacitorsThrowNamingElementAndNode) {
+  // -1e-6 fF is the smallest negative value at six significant digits of the writer; -1e-300 is far below it
+  for (const auto& value : {"-1", "-1.5", "-1e-6", "-0.000001", "-1e-9", "-1e-300"}) {
+    const std::string message = error_of([&] { parse_spef(line_net(value, "1"), "unit.spef"); });
+    const std::string expected = "unit.spef:15: negative capacitor 1 at node route:1 (" + std::string(value) + ")";
+    EXPECT_NE(message.find(expected), std::string::npos) << value << ": " << message;
+    EXPECT_EQ(message.find("non-positive"), std::string::npos) << value << ": " << message;
+  }
+}
+
+TEST(SpefLimits, ZeroAndNegativeResistorsThrowNamingTheElement) {
+  for (const auto& value : {"0", "0.0", "-0", "-1", "-1e-9"}) {
+    const std::string message = error_of([&] { parse_spef(line_net("1", value), "unit.spef"); });
+    EXPECT_NE(message.find("unit.spef:17: non-positive resistor 1 between driver:X and route:1"), std::string::npos)
+        << value << ": " << message;
+  }
+}
+
+// A coupling capacitor is refused whatever its value; grounding it is the user's call.
+TEST(SpefLimits, CouplingCapacitorIsRefusedWithTheReason) {
+  for (const auto& value : {"0.4", "0"}) {
+    const std::string message = error_of([&] {
+      parse_spef(net_text(two_pins, "1 route:1 0\n7 route:1 other:3 " + std::string(value) + "\n",
+                          "1 driver:X route:1 1\n2 route:1 load_1:A 1\n"),
+                 "unit.spef");
+    });
+    EXPECT_NE(message.find("unit.spef:16: coupling capacitor 7 between route:1 and other:3 in net route is refused"),
+              std::string::npos)
+        << value << ": " << message;
+    EXPECT_NE(message.find("grounding a coupling capacitor (or dropping it) is left to the user"), std::string::npos)
+        << message;
   }
 }
 
@@ -341,6 +386,95 @@ TEST(SpefTree, CapacitorsAddUpAtTheirNode) {
   ASSERT_EQ(tree.nodes.size(), 2u);
   EXPECT_NEAR(tree.nodes[1].capacitance, 3.5e-15, 1e-27);
   EXPECT_EQ(tree.nodes[0].capacitance, 0.0);
+}
+
+// ---- capacitors of zero ----------------------------------------------------
+
+const std::vector<std::string> zero_capacitor_pins = {"u_drv:X", "u_inv_a:A", "u_inv_b:A", "u_nand:B"};
+
+TEST(SpefZeroCapacitor, RoutedNetReadsWithZeroAtThePins) {
+  const auto spef = read_spef(spef_dir / "zero_capacitor.spef");
+  ASSERT_EQ(spef.nets.size(), 1u);
+  const auto& net = spef.nets[0];
+  ASSERT_EQ(net.capacitors.size(), 8u);
+  std::vector<std::string> zero_nodes;
+  for (const auto& capacitor : net.capacitors) {
+    EXPECT_GE(capacitor.value, 0.0) << capacitor.node;
+    if (capacitor.value == 0) zero_nodes.push_back(capacitor.node);
+  }
+  EXPECT_EQ(zero_nodes, zero_capacitor_pins);
+  // the positive ones: 1.25 + 1.25 + 1.5 + 0.75 fF
+  EXPECT_NEAR(net.total_capacitance(), 4.75e-15, 1e-27);
+}
+
+TEST(SpefZeroCapacitor, TreeBuildsWithZeroAtThePinNodes) {
+  const Tree tree = tree_of(spef_dir / "zero_capacitor.spef");
+  ASSERT_EQ(tree.nodes.size(), 8u);
+  EXPECT_EQ(tree.driver.instance, "u_drv");
+  ASSERT_EQ(tree.loads.size(), 3u);
+  for (const auto& node : tree.nodes) {
+    SCOPED_TRACE(node.name);
+    const bool pin = std::find(zero_capacitor_pins.begin(), zero_capacitor_pins.end(), node.name) !=
+                     zero_capacitor_pins.end();
+    if (pin) EXPECT_EQ(node.capacitance, 0.0);
+    else EXPECT_GT(node.capacitance, 0.0);
+  }
+  for (const auto& load : tree.loads) EXPECT_EQ(tree.nodes.at(load.node).capacitance, 0.0) << load.instance;
+  EXPECT_NEAR(tree.total_capacitance(), 4.75e-15, 1e-27);
+  EXPECT_NEAR(tree.total_resistance(), 101.0, 1e-12);
+}
+
+TEST(SpefZeroCapacitor, MomentsAreFiniteWithAndWithoutPinCapacitance) {
+  const Tree tree = tree_of(spef_dir / "zero_capacitor.spef");
+  for (const auto& pins : {std::vector<double>{2.4e-15, 2.4e-15, 2.3e-15}, std::vector<double>{0.0, 0.0, 0.0}}) {
+    SCOPED_TRACE(pins.front());
+    const Moments m = compute_moments(tree, pins);
+    double total = tree.total_capacitance();
+    for (double pin : pins) total += pin;
+    EXPECT_NEAR(m.y1, total, 1e-27);
+    EXPECT_TRUE(std::isfinite(m.y2) && m.y2 < 0) << m.y2;
+    EXPECT_TRUE(std::isfinite(m.y3) && m.y3 > 0) << m.y3;
+    ASSERT_EQ(m.loads.size(), 3u);
+    for (const auto& load : m.loads) {
+      EXPECT_TRUE(std::isfinite(load.m1) && load.m1 < 0) << load.m1;
+      EXPECT_TRUE(std::isfinite(load.m2) && load.m2 > 0) << load.m2;
+      EXPECT_TRUE(std::isfinite(load.m3) && load.m3 < 0) << load.m3;
+    }
+    EXPECT_TRUE(reduce::fit_pi(m).accepted) << reduce::fit_pi(m).reason;
+  }
+}
+
+TEST(SpefZeroCapacitor, RoundTripsWritingZero) {
+  const auto spef = read_spef(spef_dir / "zero_capacitor.spef");
+  const std::string written = spef_text(spef);
+  EXPECT_NE(written.find("*D_NET n42 4.75\n"), std::string::npos) << written;
+  EXPECT_NE(written.find("*CAP\n1 u_drv:X 0\n"), std::string::npos) << written;
+  EXPECT_NE(written.find("\n6 u_inv_b:A 0\n"), std::string::npos) << written;
+  EXPECT_EQ(spef_text(parse_spef(written, "written.spef")), written);
+}
+
+// Floating is a matter of connection: a node with only a capacitor of 0 is still floating.
+TEST(SpefZeroCapacitor, ZeroAtAnUnconnectedNodeIsStillFloating) {
+  const std::string message = error_of([] {
+    text_tree(net_text(two_pins, "1 load_1:A 0\n2 route:9 0\n", "1 driver:X load_1:A 5\n"));
+  });
+  EXPECT_NE(message.find("floating node route:9 (line 16) is not connected to the driver driver:X"), std::string::npos)
+      << message;
+}
+
+// A net with no capacitance anywhere gives moments of exactly zero, not NaN; the pi fit refuses it by name.
+TEST(SpefZeroCapacitor, NetWithoutCapacitanceGivesZeroMoments) {
+  const Tree tree = text_tree(net_text(two_pins, "1 driver:X 0\n2 route:1 0\n3 load_1:A 0\n",
+                                       "1 driver:X route:1 10\n2 route:1 load_1:A 10\n"));
+  const Moments m = compute_moments(tree, {0.0});
+  EXPECT_EQ(m.y1, 0.0);
+  EXPECT_EQ(m.y2, 0.0);
+  EXPECT_EQ(m.y3, 0.0);
+  ASSERT_EQ(m.loads.size(), 1u);
+  EXPECT_EQ(m.loads[0].m1, 0.0);
+  const auto pi = reduce::fit_pi(m);
+  EXPECT_FALSE(pi.accepted);
+  EXPECT_NE(pi.reason.find("y2 is not negative"), std::string::npos) << pi.reason;
 }
 
 // ---- committed nets --------------------------------------------------------
