@@ -4,7 +4,7 @@
 BUILD     := build/cmake
 LOADMODEL := $(BUILD)/bin/loadmodel
 SIGNOFF   := sky130hd sg13g2
-PACKAGES  := cmake g++ make ccache libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev gnuplot-nox
+PACKAGES  := cmake g++ make ccache libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev gnuplot-nox python3
 SUDO      := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
 SHAPES    := uniform_line branched_tree near_heavy far_heavy resistive
@@ -70,12 +70,15 @@ check: build
 	$(LOADMODEL) verify reduced --kit ihp-sg13g2 --corner typ_1p20V_25C tests/cases/nets/tuning/ihp-sg13g2 tests/cases/nets/unseen/ihp-sg13g2
 	@echo "==== characterisation, $$(date -u +%T)"
 	$(LOADMODEL) library
+	@ccache --zero-stats > /dev/null
 	@status=0; \
 	for name in $(SIGNOFF); do \
 	  echo "==== signoff run signoff/$$name.toml, $$(date -u +%T)"; \
 	  signoff run signoff/$$name.toml > build/signoff-$$name.txt 2>&1 || status=1; \
 	  cat build/signoff-$$name.txt; \
 	done; \
+	echo "==== ccache, the fault builds of both signoff runs"; \
+	ccache --show-stats | sed -n '1,6p'; \
 	echo "==== verdicts, $$(date -u +%T)"; \
 	for name in $(SIGNOFF); do tail -n 1 build/signoff-$$name.txt; done; \
 	echo "==== signoff/pending"; \

@@ -71,8 +71,6 @@ Settings load_settings(const std::filesystem::path& project_root) {
   ceff.drive_ohms = number(config, "ceff", "drive_ohms", file);
   ceff.window_base = number(config, "ceff", "window_base", file);
   ceff.window_factor = number(config, "ceff", "window_factor", file);
-  ceff.settle_base = number(config, "ceff", "settle_base", file);
-  ceff.settle_factor = number(config, "ceff", "settle_factor", file);
   ceff.step_fraction = number(config, "ceff", "step_fraction", file);
   ceff.step_max = number(config, "ceff", "step_max", file);
   ceff.deck_instances = static_cast<std::size_t>(number(config, "ceff", "deck_instances", file));

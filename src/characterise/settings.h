@@ -38,8 +38,6 @@ struct CeffSettings {
   double drive_ohms = 0;                  // weak driver assumed for the windows
   double window_base = 0;                 // s, time after the measured ramp
   double window_factor = 0;               // times (net R + drive_ohms) x net C
-  double settle_base = 0;                 // s, time after a clock's first edge
-  double settle_factor = 0;               // times (net R + drive_ohms) x net C
   double step_fraction = 0;               // largest step is the full ramp over this
   double step_max = 0;                    // s
   std::size_t deck_instances = 0;         // most instances in one deck

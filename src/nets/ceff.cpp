@@ -45,8 +45,9 @@ using characterise::spice_number;
 namespace {
 
 constexpr double integrator = 1e-12;     // F, a volt on it is 1 pC of charge
-constexpr double fast_ramp = 50e-12;     // s, the flip-flop's first clock edge, D edge and clear release
+constexpr double fast_ramp = 50e-12;     // s, the flip-flop's first clock edge, D edge, clear release and hold opening
 constexpr double clock_gap = 300e-12;    // s, between those edges and before the measured edge
+constexpr double hold_closed = 1.0;      // V, control of a closed hold switch (decks/ceff.sp)
 constexpr double settle_tolerance = 0.01;   // of vdd, the output's start against its rail
 
 std::string format(const char* pattern, double value) {
@@ -70,6 +71,9 @@ bool is_clock(const CeffDriver& driver) { return !driver.ramp() && driver.arc.ty
 bool cleared(const CeffDriver& driver, Edge edge) {
   return is_clock(driver) && !driver.arc.clear.empty() && edge == Edge::rise;
 }
+
+// a clock point whose load is held at its starting rail until D turns
+bool held(const CeffDriver& driver, Edge edge) { return is_clock(driver) && !cleared(driver, edge); }
 
 // the input edge that gives this output edge
 Edge input_edge(const CeffDriver& driver, Edge output) {
@@ -109,12 +113,13 @@ struct Timing {
   double start = 0;    // of the measured input edge
   double end = 0;      // last time the point needs
   double fall = 0;     // clock: end of the first cycle
-  double turn = 0;     // clock: D turns
+  double turn = 0;     // clock: D turns and the hold opens
 };
 
 // A rising clock point with a clear starts cleared and releases it. Any other
-// clock point first stores the opposite level with a fast clock edge, lets Q
-// and the net settle, turns D and then takes the measured edge.
+// clock point stores the opposite level with a fast clock edge while its load
+// is held at that rail, so the net needs no time to settle. D turns and the
+// hold opens together, and the measured edge follows.
 Timing point_timing(const CeffContext& context, const CeffCase& item, double slew) {
   const auto& settings = context.settings;
   const CeffDriver& driver = context.drivers.at(item.driver);
@@ -125,9 +130,8 @@ Timing point_timing(const CeffContext& context, const CeffCase& item, double sle
   if (cleared(driver, item.edge)) {
     timing.start = settings.edge_start + fast_ramp + clock_gap;
   } else if (is_clock(driver)) {
-    const double settle = settings.settle_base + settings.settle_factor * time_constant;
     timing.fall = settings.edge_start + fast_ramp + clock_gap;
-    timing.turn = std::max(settings.edge_start + fast_ramp + settle, timing.fall + fast_ramp + clock_gap);
+    timing.turn = timing.fall + fast_ramp + clock_gap;
     timing.start = timing.turn + fast_ramp + clock_gap;
   }
   timing.end = timing.start + timing.ramp + settings.window_base + settings.window_factor * time_constant;
@@ -269,6 +273,7 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
   std::vector<std::set<std::string>> defined(parts);
   std::vector<std::vector<std::string>> pin_nodes(instances.size());   // per load, empty where unmeasured
   std::vector<std::size_t> transients(parts, 0);
+  std::vector<bool> holding(parts, false);
   for (std::size_t i = 0; i < instances.size(); ++i) {
     const CeffInstance& instance = instances[i];
     if (instance.kind == PointKind::lumped && instance.capacitance.size() != instance.slews.size())
@@ -312,10 +317,12 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
 
     // load
     const auto& tree = net.reduction.tree;
+    std::vector<std::string> load_nodes;
     if (instance.kind == PointKind::pi) {
       const auto& pi = case_pi(context, item);
       text += deck.fragment("pi", {{"name", name}, {"load", name + "_load"}, {"c1", spice_number(pi.c1)},
                                    {"r", spice_number(pi.r)}, {"c2", spice_number(pi.c2)}});
+      load_nodes = {name + "_load", name + "_far"};
 
       // H'(s) of every load pin that has one
       const auto& reduction = edge_reduction(net, item.edge);
@@ -336,8 +343,10 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
     } else if (instance.kind == PointKind::lumped) {
       text += deck.fragment("lumped", {{"name", name}, {"load", name + "_load"},
                                        {"capacitance", spice_number(instance.capacitance.front())}});
+      load_nodes = {name + "_load"};
     } else {
       auto node = [&](std::size_t k) { return k == 0 ? name + "_load" : name + "_n" + std::to_string(k); };
+      for (std::size_t k = 0; k < tree.nodes.size(); ++k) load_nodes.push_back(node(k));
       for (std::size_t k = 1; k < tree.nodes.size(); ++k)
         text += tree_deck.fragment("resistor", {{"name", name + "_r" + std::to_string(k)},
                                                 {"from", node(static_cast<std::size_t>(tree.nodes[k].parent))},
@@ -367,6 +376,23 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
                                                 {"nodes", port_nodes(context.kit, *receiver, receiver_name, nodes, arc.side)},
                                                 {"cell", receiver->name}});
       }
+    }
+
+    // Every load node is held at the starting rail. The integrator is held
+    // at 0 V with them, because an output that starts at the other rail
+    // drives a DC current through the sense source at the operating point,
+    // and the bleed resistor would turn it into a voltage of order 1e11 V.
+    if (held(driver, item.edge)) {
+      holding[part] = true;
+      text += deck.fragment("source", {{"name", name + "_hold"}, {"node", name + "_hold"}, {"level", spice_number(hold_closed)}});
+      for (std::size_t k = 0; k < load_nodes.size(); ++k)
+        text += deck.fragment("hold", {{"name", name + "_hold" + std::to_string(k)},
+                                       {"node", load_nodes[k]},
+                                       {"rail", item.edge == Edge::fall ? "vdd" : "vss"},
+                                       {"control", name + "_hold"}});
+      if (charged)
+        text += deck.fragment("hold", {{"name", name + "_sense_hold"}, {"node", name + "_sense_charge"}, {"rail", "0"},
+                                       {"control", name + "_hold"}});
     }
     if (charged) text += deck.fragment("save_charge", {{"input", name + "_in"}, {"output", name + "_out"}, {"sense", name + "_sense"}});
     else text += deck.fragment("save", {{"input", name + "_in"}, {"output", name + "_out"}});
@@ -401,6 +427,8 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
             control += deck.fragment("wave", {{"source", name + "_d"}, {"wave", wave_text({{0, vdd - data_final}, {1, vdd - data_final}})}});
           if (cleared(driver, item.edge))
             control += deck.fragment("wave", {{"source", name + "_clear"}, {"wave", wave_text({{0, 0}, {1, 0}})}});
+          if (held(driver, item.edge))
+            control += deck.fragment("wave", {{"source", name + "_hold"}, {"wave", wave_text({{0, hold_closed}, {1, hold_closed}})}});
           continue;
         }
 
@@ -426,6 +454,9 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
           control += deck.fragment("wave", {{"source", name + "_d"},
                                             {"wave", wave_text({{0, vdd - data_final}, {timing.turn, vdd - data_final},
                                                                 {timing.turn + fast_ramp, data_final}})}});
+          control += deck.fragment("wave", {{"source", name + "_hold"},
+                                            {"wave", wave_text({{0, hold_closed}, {timing.turn, hold_closed},
+                                                                {timing.turn + fast_ramp, 0}})}});
         } else {
           control += deck.fragment("wave", {{"source", name + "_in"},
                                             {"wave", wave_text({{0, in_low}, {timing.start, in_low},
@@ -490,7 +521,8 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
                                         {"library", context.setup.library},
                                         {"temperature", spice_number(context.setup.temperature)},
                                         {"vdd", spice_number(vdd)},
-                                        {"instances", definitions[part] + netlists[part]},
+                                        {"instances", (holding[part] ? deck.fragment("hold_model", {}) : std::string()) +
+                                                          definitions[part] + netlists[part]},
                                         {"points", controls[part]}});
     jobs.push_back(make_job(context.setup, context.setup.corner + "-ceff-" + stage + "-" + std::to_string(part), text, ids[part]));
   }

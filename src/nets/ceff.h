@@ -125,7 +125,9 @@ PointId parse_point_name(const std::string& name);
 // first, are cut into parts of at most deck_instances instances (a case is
 // never split), and transient t takes point t of every instance that has one.
 // A pi point carries the H'(s) subcircuit of every load pin that has one,
-// sensing the cell output, and pi and full points measure every load pin.
+// sensing the cell output, and pi and full points measure every load pin. A
+// clock point that first stores the opposite level holds every node of its
+// load at that rail through a switch until D turns.
 std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<CeffInstance>& instances,
                                   const std::string& stage);
 

@@ -22,8 +22,6 @@ inline characterise::CeffSettings loop_settings() {
   settings.drive_ohms = 4000;
   settings.window_base = 1e-9;
   settings.window_factor = 1;
-  settings.settle_base = 1e-9;
-  settings.settle_factor = 5;
   settings.step_fraction = 40;
   settings.step_max = 1e-12;
   settings.deck_instances = 3;

@@ -319,6 +319,156 @@ TEST(CeffDeck, EachTransientTakesOnePointOfEveryInstance) {
   EXPECT_EQ(round[0].points, (std::vector<std::string>{"k0ls2", "k1ls0", "k1ls1"}));
 }
 
+// ---- hold of clock points --------------------------------------------------
+// A flip-flop of made-up ports drives three-node nets with no receiver. Its
+// decks are written and read, never run.
+struct LineNet {
+  double r, c;   // net totals
+};
+
+CeffContext clock_context(const std::vector<LineNet>& lines, bool with_clear) {
+  CeffContext context = fixture::linear_context();
+  context.settings.deck_instances = 24;
+  context.kit.supplies.power = "VDD";
+  context.kit.supplies.ground = "VSS";
+  for (const auto& line : lines) {
+    CeffNet net;
+    net.scope = "nokit/line" + std::to_string(context.nets.size());
+    net.shape = "line";
+    net.reduction.tree.nodes = {{"n0", -1, 0, line.c / 3}, {"n1", 0, line.r / 2, line.c / 3}, {"n2", 1, line.r / 2, line.c / 3}};
+    for (const char* name : {"rise", "fall"}) {
+      EdgeReduction edge;
+      edge.edge = name;
+      edge.pi.accepted = true;
+      edge.pi.model = {line.c / 3, line.r, 2 * line.c / 3};
+      net.reduction.edges.push_back(edge);
+    }
+    for (Edge edge : {Edge::rise, Edge::fall}) context.cases.push_back({context.nets.size(), 0, edge});
+    context.nets.push_back(net);
+  }
+  CeffDriver driver;
+  driver.cell.name = "dff";
+  driver.cell.output = "Q";
+  driver.cell.ports = {"CLK", "D", "RESET_B", "Q", "VDD", "VSS"};
+  driver.cell.drive_ohms = 3000;
+  driver.arc = {"CLK", "non_unate", {{"RESET_B", 1}}, "rising_edge", "D", with_clear ? "RESET_B" : ""};
+  context.drivers.push_back(driver);
+  return context;
+}
+
+std::string all_decks(const CeffContext& context, const std::vector<CeffInstance>& instances) {
+  std::string text;
+  for (const auto& job : ceff_jobs(context, instances, "round0")) text += job.deck;
+  return text;
+}
+
+std::vector<std::string> lines_starting(const std::string& deck, const std::string& start) {
+  std::vector<std::string> found;
+  std::istringstream lines(deck);
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind(start, 0) == 0) found.push_back(line);
+  return found;
+}
+
+// corners of the first wave given to a source
+std::vector<std::pair<double, double>> wave_of(const std::string& deck, const std::string& source) {
+  const auto lines = lines_starting(deck, "alter @v" + source + "[pwl] = [ ");
+  if (lines.empty()) throw std::runtime_error("no wave for " + source);
+  std::istringstream numbers(lines.front().substr(lines.front().find("= [") + 3));
+  std::vector<std::pair<double, double>> corners;
+  for (double time, level; numbers >> time >> level;) corners.push_back({time, level});
+  return corners;
+}
+
+// measured edge start of a point
+double start_of(const std::string& deck, const std::string& point) {
+  const auto lines = lines_starting(deck, "meas tran " + point + "_delay ");
+  if (lines.empty()) throw std::runtime_error("no delay of " + point);
+  return std::stod(lines.front().substr(lines.front().find("td=") + 3));
+}
+
+// stop of the first transient
+double stop_of(const std::string& deck) {
+  const auto lines = lines_starting(deck, "tran ");
+  if (lines.empty()) throw std::runtime_error("no transient");
+  std::istringstream fields(lines.front());
+  std::string word;
+  double step = 0, stop = 0;
+  fields >> word >> step >> stop;
+  return stop;
+}
+
+TEST(CeffHold, FallingClockPointHoldsEveryLoadNodeUntilBeforeItsEdge) {
+  const auto context = clock_context({{800, 200e-15}}, true);
+  const std::vector<CeffInstance> instances = {{1, PointKind::pi, {0}, {}}, {1, PointKind::lumped, {0}, {90e-15}},
+                                               {1, PointKind::full, {0}, {}}};
+  const auto deck = all_decks(context, instances);
+  EXPECT_EQ(lines_starting(deck, ".model loadmodel_hold sw").size(), 1u) << deck;
+
+  const std::vector<std::pair<std::string, std::vector<std::string>>> held = {
+      {"k1p", {"k1p_load", "k1p_far"}}, {"k1l", {"k1l_load"}}, {"k1f", {"k1f_load", "k1f_n1", "k1f_n2"}}};
+  for (const auto& [name, nodes] : held) {
+    const auto switches = lines_starting(deck, "s" + name + "_hold");
+    ASSERT_EQ(switches.size(), nodes.size()) << deck;
+    for (std::size_t k = 0; k < nodes.size(); ++k)
+      EXPECT_EQ(switches[k], "s" + name + "_hold" + std::to_string(k) + " " + nodes[k] + " vdd " + name + "_hold 0 loadmodel_hold");
+    EXPECT_EQ(lines_starting(deck, "v" + name + "_hold ").size(), 1u);
+
+    // closed at the operating point, opening after the first clock edge's end
+    // plus the 300 ps gap and before the measured edge
+    const auto control = wave_of(deck, name + "_hold");
+    const auto clock = wave_of(deck, name + "_in");
+    ASSERT_EQ(control.size(), 3u);
+    ASSERT_GE(clock.size(), 3u);
+    EXPECT_DOUBLE_EQ(control[0].second, 1.0);
+    EXPECT_DOUBLE_EQ(control[1].second, 1.0);
+    EXPECT_GE(control[1].first, clock[2].first + 300e-12);
+    EXPECT_DOUBLE_EQ(control[2].second, 0.0);
+    EXPECT_LT(control[2].first, start_of(deck, name + "s0"));
+
+    // the charge integrator, where there is one, is held at 0 V with the load
+    const auto integrator = lines_starting(deck, "s" + name + "_sense_hold ");
+    EXPECT_EQ(integrator.size(), name == "k1f" ? 0u : 1u);
+    for (const auto& line : integrator)
+      EXPECT_EQ(line, "s" + name + "_sense_hold " + name + "_sense_charge 0 " + name + "_hold 0 loadmodel_hold");
+  }
+  EXPECT_EQ(lines_starting(deck, "sk").size(), 8u);
+}
+
+TEST(CeffHold, RisingClockPointHoldsAtGroundOnlyWithoutAClear) {
+  const std::vector<CeffInstance> instances = {{0, PointKind::pi, {0}, {}}, {0, PointKind::lumped, {0}, {90e-15}},
+                                               {0, PointKind::full, {0}, {}}};
+  const auto cleared = all_decks(clock_context({{800, 200e-15}}, true), instances);
+  EXPECT_EQ(cleared.find("hold"), std::string::npos) << cleared;
+
+  const auto stored = all_decks(clock_context({{800, 200e-15}}, false), instances);
+  EXPECT_EQ(lines_starting(stored, ".model loadmodel_hold sw").size(), 1u);
+  std::size_t at_ground = 0;
+  for (const auto& line : lines_starting(stored, "sk")) at_ground += line.find(" vss k0") != std::string::npos;
+  EXPECT_EQ(at_ground, 6u) << stored;
+  EXPECT_EQ(lines_starting(stored, "sk").size(), 8u) << stored;
+
+  // an ideal-ramp driver holds nothing on either edge
+  const auto ramp = ramp_context(20e-15, 500, 100e-15, 1000);
+  const auto plain = all_decks(ramp, {{0, PointKind::lumped, {0}, {90e-15}}, {1, PointKind::full, {0}, {}}});
+  EXPECT_EQ(plain.find("hold"), std::string::npos) << plain;
+}
+
+TEST(CeffHold, FallingStartDoesNotWaitOnTheNet) {
+  const double light_r = 10, light_c = 10e-15, heavy_r = 5000, heavy_c = 2e-12;
+  auto context = clock_context({{light_r, light_c}, {heavy_r, heavy_c}}, true);
+  context.settings.deck_instances = 1;
+  const auto jobs = ceff_jobs(context, {{1, PointKind::lumped, {0}, {10e-15}}, {3, PointKind::lumped, {0}, {2e-12}}}, "round0");
+  ASSERT_EQ(jobs.size(), 2u);
+  const auto& heavy = jobs[0].deck;   // longest first
+  const auto& light = jobs[1].deck;
+  EXPECT_DOUBLE_EQ(start_of(heavy, "k3ls0"), start_of(light, "k1ls0"));
+
+  // the window after the ramp still grows with (R + drive) C
+  const double longer = context.settings.window_factor * ((heavy_r + 3000) * heavy_c - (light_r + 3000) * light_c);
+  EXPECT_NEAR(stop_of(heavy) - stop_of(light), longer, 1e-15);
+}
+
 // The second simulation: the state equations of the ramp, 1 kohm and pi,
 // stepped at 0.01 ps, give the charge through the resistor up to the driver
 // node's 50% point.

@@ -17,7 +17,7 @@ Two commands do all set-up on a fresh Debian machine with the kits in `$PDK_ROOT
 
 The project needs ngspice 45, OpenSTA (`sta`, which reads every SPEF the project writes), the kits in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. signoff judges the written Liberty (reading by OpenSTA and Yosys, arcs against fresh ngspice runs, the median against the kits' tables) and runs the project's own studies as benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which `make check` prints.
 
-The Debian packages are cmake, g++, libeigen3-dev, libgtest-dev, libssl-dev, libtomlplusplus-dev, libcli11-dev and gnuplot-nox (for the histogram PNGs). Code is never compiled with -march=native.
+The Debian packages are cmake, g++, ccache, libeigen3-dev, libgtest-dev, libssl-dev, libtomlplusplus-dev, libcli11-dev, gnuplot-nox (for the histogram PNGs) and python3 (for a test script). Every build compiles through ccache, whose cache stays in the user's cache folder (`~/.cache/ccache` unless `CCACHE_DIR` says otherwise), so the copies that signoff builds for its faults reuse the objects of the main build. Code is never compiled with -march=native.
 
 ## Liberty
 
