@@ -355,7 +355,7 @@ ihp-sg13g2  unseen  resistive_2      2     4448         3753.0   306.0   1
 
 The reader takes the subset that the project writes and that integrators deliver: the header with its units, an optional ``*NAME_MAP``, a ``*PORTS`` section (skipped), and ``*D_NET`` groups with ``*CONN``, ``*CAP`` and ``*RES``. Names from the name map are resolved, and ``*C``, ``*L`` and ``*S`` options of a connection are accepted. The tree is built breadth first from the driver, which is an instance pin of direction O or B, or a port of direction I or B.
 
-A file is rejected, with the file and the line, node or element named, for a coupling capacitor (the reduction takes grounded trees only), an ``*R_NET`` or ``*INDUC`` section, a non-positive resistor or capacitor, an unknown unit, a garbled line or number, a missing section or header entry, a missing ``*END``, a repeated element id, net name or ``*CONN`` pin, no driver or a second one, a loop, and a floating node (one that no resistor path joins to the driver). Each of the main cases has its own file in tests/cases/bad.
+A file is rejected, with the file and the line, node or element named, for a coupling capacitor (the reduction takes grounded trees only, and grounding or dropping one is left to the user), an ``*INDUC`` section, a negative capacitor, a resistor of zero or less, an unknown unit, a garbled line or number, a missing section or header entry, a missing ``*END``, a repeated element id, net name or ``*CONN`` pin, no driver or a second one, a loop, and a floating node (one that no resistor path joins to the driver). Each of the main cases has its own file in tests/cases/bad. A grounded capacitor of zero is read and adds nothing to its node, because routed flows write 0 fF at many pin nodes (tests/cases/spef/zero_capacitor.spef). ``*R_NET`` groups are read as section 8.4 describes.
 
 The reader does not take min:typ:max triplets, ``*N`` internal-node entries in ``*CONN`` or escaped names, and rejects the first two as garbled. It does not compare the ``*D_NET`` total with the sum of the capacitors. The writer gives every value six significant digits in the file's units and the ``*D_NET`` total as the sum of the written capacitors, and every committed net round-trips through the reader and writer unchanged.
 
@@ -705,7 +705,25 @@ Every driver of the requirements drives the nets through its data arc, both outp
      - CLK to Q, rising edge
      - RESET_B high on the arc; Q_N open
 
-The flip-flop's input is the CLK ramp, and D is set before the measured clock edge so that Q rises at one point and falls at the other. A rising point starts with RESET_B low at the operating point, so Q and the net start settled at ground, releases it with a 50 ps edge, and takes the measured clock edge 300 ps later with D high. A falling point starts with D high and a 50 ps clock edge that stores the 1. The clock falls 300 ps later, D turns low once Q and the net have settled (0.5 ns plus 5 (R + R_drive) C after the first edge, section 9.3), and the measured clock edge follows 300 ps after D. Every point must find the cell output within 1% of VDD of its starting rail when the measured edge begins, or the run fails with the deck, point and log named. With a settle of 2.5 (R + R_drive) C, moving the measured edge 0.3 ns earlier changed the falling delays of sg13g2_dfrbp_1 on the tuning far_heavy_2 net by 3.5%, so Q had not settled, and the check was added.
+The flip-flop's input is the CLK ramp, and D is set before the measured clock edge so that Q rises at one point and falls at the other. A rising point starts with RESET_B low at the operating point, so Q and the net start settled at ground, releases it with a 50 ps edge, and takes the measured clock edge 300 ps later with D high. A falling point starts with D high and a 50 ps clock edge that stores the 1, while every node of its load is held at VDD through a switch (the near and far nodes of the pi, the load node of a lumped point, every node of the full tree). The clock falls 300 ps after that edge, D turns low and the switches open 300 ps later, and the measured clock edge begins 300 ps after D, 1.1 ns into the transient whatever the net. Q starts low at the operating point and drives current into the held load until the first clock edge, so the charge integrator of a pi or lumped point is held at 0 V by the same control and that current is never counted. A clocked driver without a clear would store a 0 for its rising points in the same way, held at ground. Every point must find the cell output within 1% of VDD of its starting rail when the measured edge begins, or the run fails with the deck, point and log named.
+
+The hold switch is an ngspice ``sw`` model, listed below. Its model line is written once in a deck that holds a point, and in no other deck, so the sky130A decks are unchanged by it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - On resistance
+     - 1 ohm
+   * - Off resistance
+     - 1e12 ohm
+   * - Control threshold, hysteresis
+     - 0.5 V, none
+   * - Control, closed and open
+     - 1 V and 0 V, opening over 50 ps
+
+Before the hold, a falling point waited 0.5 ns plus 5 (R + R_drive) C after the first clock edge for Q and the net to settle, so its transients ran to 18.4 ns on the unseen nets. The hold was compared with that wait by running ``loadmodel verify nets`` on the tuning nets of ihp-sg13g2 with sg13g2_dfrbp_1 alone, once built from commit 610be94 and once from commit 6990076, and reading both CSV files with tests/scripts/compare_ceff_csv.py. Every time column of the 45 falling rows agreed within 0.078% of the row's full-tree delay (pi, Ceff and full-tree delay of far_heavy_2 at 20 ps), and of the 45 rising rows within 0.005%. The rising points are unchanged, but they now share decks and transients with other instances. At the measured edge the wait had left the points up to 0.53 mV below VDD (a load pin of far_heavy_2), and the hold leaves them at most 0.04 mV below (the H'(s) output of resistive_2), against the 12 mV of the settled-start check. The longest transient of that run fell from 16.1 ns to 5.6 ns.
 
 9.2 Full tree
 -------------
@@ -715,7 +733,7 @@ The reference is the cell driving every resistor and capacitor of the SPEF, with
 9.3 Decks
 ---------
 
-decks/ceff.sp holds the deck and a fragment for every repeated line: the label, the sources, the cell, the series resistor of the ideal-ramp driver, the sense source with its charge integrator, the pi and the lumped load, the saved nodes, the ``alter`` lines of each point, the transient and both measurement groups. decks/full_tree.sp holds the resistor, capacitor and receiver fragments of the full tree. The C++ fills in names and values only. The NLDM and pin capacitance decks were moved to the same form, and their decks and the committed Liberty came out byte-identical.
+decks/ceff.sp holds the deck and a fragment for every repeated line: the label, the sources, the cell, the series resistor of the ideal-ramp driver, the sense source with its charge integrator, the pi and the lumped load, the hold switch and its model, the saved nodes, the ``alter`` lines of each point, the transient and both measurement groups. decks/full_tree.sp holds the resistor, capacitor and receiver fragments of the full tree. The C++ fills in names and values only. The NLDM and pin capacitance decks were moved to the same form, and their decks and the committed Liberty came out byte-identical.
 
 Round 0 holds, for every net, driver arc and output edge, the pi point, the Ceff_0 point and the full tree, each an instance with its own sources. Each later round holds the Ceff points still open. Every transient takes one input slew of every instance, so a round of three slews is three transients in each deck.
 
@@ -1200,7 +1218,7 @@ The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi
 
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise and fall capacitance in the Liberty writer. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. It is caught on sky130_fd_sc_hd__inv_1 pin A (2.237 fF rising, 1.838 fF falling) and on sg13g2_nand2_1 pin A (2.982 fF rising, 3.261 fF falling).
 
-The nets bench of sections 9 and 10 runs in both signoff configurations. Its rows in the .ci/run on commit 62a087e (clean clone, empty HOME, two cores) are listed below. The sky130hd driver delay ratio was 0.9353 in the run on commit 6e2d8e8, before the H'(s) subcircuits and pin measurements joined the same decks.
+The nets bench of sections 9 and 10 runs in both signoff configurations. Its rows in the .ci/run on commit 6990076 (clean clone, empty HOME, two cores) are listed below. The run on commit 62a087e gave the same figures, before the held start of section 9.1, and the sky130hd driver delay ratio was 0.9353 in the run on commit 6e2d8e8, before the H'(s) subcircuits and pin measurements joined the same decks.
 
 .. list-table::
    :header-rows: 1
@@ -1233,80 +1251,93 @@ The nets bench of sections 9 and 10 runs in both signoff configurations. Its row
      - SIGNOFF OPEN
      - SIGNOFF OPEN
 
+``make check`` first runs tests/scripts/check_layers.sh on src, which fails when a file includes a header of its own layer's sibling or of a layer above it (rc, spice and liberty at the bottom, then reduce, characterise, nets and sta, watch and app), when an include names no folder or an unknown one, and when a file lies in no known layer. Its test, Layers.CheckLayers, runs it on the planted trees of tests/cases/layers, among them an upward include of the kind that src/reduce/reduced_spef.cpp held before the reduced SPEF writer took its pin capacitances from its caller. The Ceff CSV comparison of section 9.1 has its own test, CeffCsv.Compare, with a difference just inside and just past 0.1% on either edge, the worst row picked in both orders, and missing, repeated, garbled and empty input.
+
 signoff compares pin capacitance with its own charge over the full swing only within a factor of 1.35, so the per-edge values rest on the pincap study and the hand check of section 4. The kit tables' histograms per arc class are not built yet.
 
 12 Run time
 ===========
 
-The stage times below were read from the stamps that ``make check`` prints, in the run on commit 47f3551 on a clean clone, held to two cores with ``taskset -c 0,1``. The estimates are those of loadmodel-bench architecture, section 10 (Budgets).
+CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from two runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Measured
-     - Estimate
-   * - C++ build and unit tests
-     - 51 s build, 1 s unit tests
-     - 4 min
-   * - Pin capacitance, NLDM with refinement, typical corner, both kits
-     - 1 min 51 s
-     - 11.5 min (7.5 sky130A, 4 ihp-sg13g2)
-   * - signoff run, sky130hd, with its fault
-     - 57 s
-     - 5 min
-   * - signoff run, sg13g2, with its fault
-     - 47 s
-     - 5 min
-   * - .ci/run in all
-     - 4 min 26 s
-     - 40 min
-
-The run of .ci/run on commit 0fe833c (clean clone, empty HOME, no core limit) took about 8 minutes in all: 2 min 01 s to build, 2 s of unit tests, 4 s for OpenSTA to read the 40 committed nets, 3 min 06 s of characterisation, 90 s for sky130hd and 77 s for sg13g2.
-
-The run of .ci/run on commit be168f3 (clean clone, empty HOME, no core limit) took 15 min 38 s from the build to the verdicts: 2 min 44 s to build, 3 s of unit tests (277 cases), 3 s for OpenSTA to read the committed nets, 12 s for the reduction checks of section 8 (112 pin fits with their AC runs, the review playback, and OpenSTA on 40 reduced nets), 2 min 18 s of characterisation, 5 min 24 s for sky130hd and 4 min 54 s for sg13g2. Each signoff run spends about 5 minutes on its faults, most of it building the unit-test binary twice for the C1 and C2 exchange, once in a clean copy and once in the patched one (about 2.5 minutes each in the logs of that run).
-
-The run of .ci/run on commit 6e2d8e8 (clean clone, empty HOME, no core limit) took 29 min 57 s from the build to the verdicts, with the stage times listed below. Each signoff run's spec check holds the pincap study and the nets bench of section 9, and its faults run in parallel copies.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - Time
-   * - C++ build and unit tests (300 cases)
-     - 2 min 57 s, 3 s
-   * - OpenSTA reads the committed nets, reduction checks
-     - 3 s, 15 s
-   * - Pin capacitance, NLDM with refinement, typical corner, both kits
-     - 2 min 33 s
-   * - signoff run, sky130hd (spec 279 s, most of it the nets bench; faults 316 s, the Ceff one-step fault among them)
-     - 9 min 56 s
-   * - signoff run, sg13g2 (spec 517 s, most of it the nets bench; faults 331 s)
-     - 14 min 10 s
-
-The run of .ci/run on commit 62a087e, the first with the playback, was held to two cores with ``taskset -c 0,1`` (clean clone, empty HOME, the Debian packages already installed) and took 43 min 49 s in all. Its stage times are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - Time
+     - 610be94
+     - 6990076
    * - C++ build
-     - 3 min 05 s
-   * - Unit tests (315 cases), OpenSTA reads the committed nets, reduction checks
-     - 4 s, 3 s, 14 s
+     - 3 min 34 s
+     - 3 min 49 s
+   * - Unit tests, OpenSTA reads the committed nets, reduction checks
+     - 5 s, 4 s, 17 s
+     - 7 s, 4 s, 17 s
    * - Pin capacitance, NLDM with refinement, typical corner, both kits
-     - 2 min 38 s
-   * - signoff run, sky130hd (spec 277 s, most of it the nets bench; faults 988 s)
-     - 21 min 06 s
-   * - signoff run, sg13g2 (spec 580 s, most of it the nets bench; faults 418 s)
-     - 16 min 39 s
+     - 2 min 55 s
+     - 2 min 25 s
+   * - signoff sky130hd, spec (the sky130A nets bench alone)
+     - 365 s (365 s)
+     - 340 s (340 s)
+   * - signoff sky130hd, three faults
+     - 939 s
+     - 248 s
+   * - signoff sky130hd in all
+     - 21 min 45 s
+     - 9 min 50 s
+   * - signoff sg13g2, spec (the ihp-sg13g2 nets bench alone)
+     - 676 s (676 s)
+     - 256 s (255 s)
+   * - signoff sg13g2, two faults
+     - 419 s
+     - 13 s
+   * - signoff sg13g2 in all
+     - 18 min 16 s
+     - 4 min 30 s
+   * - .ci/run in all
+     - 46 min 57 s
+     - 21 min 04 s
 
-The sky130hd faults overlapped on the two cores, as read from the times of their logs: signoff's clean copy took 7 min 21 s, the rise and fall fault's build of loadmodel 4 min 58 s, the C1 and C2 fault's unit-test build and test 7 min 52 s, and the Ceff one-step fault 4 min 22 s to build and 6 min 49 s to run its bench. In the spec checks of that run the nets bench took 4 min 36 s for sky130A and 9 min 39 s for ihp-sg13g2, beside the pincap study and signoff's own arc checks. The budget for the rest of the requirements on two cores is not measured here.
+Every configuration, the main build and each fault's copy, compiles through ccache. The launcher sets CCACHE_BASEDIR to the configuration's own source folder, so every path on a compile line is relative, and no absolute path is compiled in (the unit tests find the project root as their working folder). The cache stays in the user's cache folder, outside the tree that signoff copies. In the run on 6990076 the fault builds of both signoff runs made 341 compiles, 338 of them cache hits. The three misses are the files that the fault patches change (the pi fit, the Liberty writer and the Ceff loop). Two fresh copies of the tree, configured and built one after the other with the cache already filled, each hit the cache on all 60 compiles and took 5.5 s and 5.7 s. Before the cache, signoff's clean copy alone took 7 min 17 s. The sky130hd faults now take 248 s, 204 s of them in the nets bench of the Ceff one-step fault.
 
-The sg13g2 nets bench takes longest because the falling points of sg13g2_dfrbp_1 wait for Q and the net to settle before their measured edge, so its longest transients run to 18.4 ns. In the runs made while the decks were built, the bench alone took 5 min 15 s for sky130A and 10 min 37 s for ihp-sg13g2 on two workers.
+The held start of section 9.1 shortens the longest transient of the ihp-sg13g2 nets bench from 18.4 ns to 6.2 ns, and the bench from 676 s to 255 s. Against the run on 610be94, every time column of the unseen ihp-sg13g2 rows agreed within 0.064% of the row's full-tree delay (falling) and 0.003% (rising), and the sky130A bench gave the same report and a byte-identical CSV file.
 
-A second run of .ci/run, on commit 9e6f82f under the same conditions, took 5 min 47 s in all, with 2 min 38 s of characterisation, 71 s for sky130hd and 59 s for sg13g2. In both runs each kit needed 8 decks, so 8 model loads, with 178 transients for sky130A and 126 for ihp-sg13g2. Each transient carries one point of every arc that has one left.
+12.1 Budget for the remaining requirements
+------------------------------------------
+
+The rest of the requirements fit only with the fixed CI sample of loadmodel-bench architecture, section 10: every cell at the typical corner, buf_8 and buf_16 rebuilt at the slow and fast corners, signoff on the committed Liberty of every cell at every corner, the nets bench on every unseen net at the typical corner and on one net of each shape at the slow and fast corners. The allotments below share the 55 minutes. Each is scaled from a cost measured in the run on 6990076 and is an estimate until its step is built and run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Allotment
+     - Scaled from
+   * - What exists after playback
+     - 21 min
+     - measured, as above
+   * - Three-state drivers and mux2_4 at the typical corner, with the disable bench
+     - 5 min
+     - 2 min 25 s for today's 8 arcs, about 18 s an arc, and about 12 more arcs, with a third of that again for signoff's arc checks
+   * - The flip-flop with its constraints
+     - 3 min
+     - two arcs and four constraint searches at today's cost per point
+   * - Slow and fast corners: buf_8 and buf_16 rebuilt, signoff on every cell at four more corners
+     - 6 min
+     - signoff's liberty, logic, reference and arc checks (70 s and 19 s of check time per kit today) at four corners, with every driver, and 1.5 times today's point cost at the slow corner
+   * - Nets bench at the slow and fast corners, one net of each shape
+     - 10 min
+     - today's benches (340 s and 255 s for 10 nets per kit), half the nets at each of two corners
+   * - many_load nets and the ladder in the nets bench and the Ceff one-step fault
+     - 4 min
+     - two more unseen nets per kit (a fifth more rows) and one more instance per case in round 0
+   * - Watch and timed paths
+     - 5 min
+     - one characterisation of the default sample per compared configuration, and one three-stage path per kit and edge
+   * - Margin
+     - 1 min
+     -
+
+The nets benches take the largest share (13 min 19 s today, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound.
 
 13 Parts not built yet
 =======================

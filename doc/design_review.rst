@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Findings 13 to 16 came later, from a review that measured the project as built, on routed nets, on a fresh draw of nets and on two cores. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +80,26 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - medium
      - None in the method, which matches three moments. A row that misses is left out of ceff.toml and stands on signoff/pending by name with its ratio, and the unseen set is not changed.
      - The nets bench, which prints the pi point's own delay beside the Ceff delay. In the .ci/run on commit 6e2d8e8 five rows of each kit missed, all on the resistive unseen nets with the strongest drivers, where the pi point itself was 4% to 12% off the full tree; they stand on signoff/pending with their ratios.
+   * - 13
+     - A routed ihp-sg13g2 net with 16 inv_1 receivers, driven by sg13g2_ebufn_2: the pin capacitance of the 20% to 80% window (3.540 fF) overstated the delay-matched value (2.984 fF), and 36 of 108 rows on six such nets missed the bound.
+     - high
+     - Pin capacitance becomes the charge to the pin's 50% crossing over 0.5 VDD, over the slew axis, and a many_load net shape joins both committed sets.
+     - Not built yet. It stands on signoff/pending as loadmodel:pincap_half_swing and loadmodel:many_load_nets.
+   * - 14
+     - A fresh draw of nets gave four more Ceff misses of the resistive_2 class (ratios 1.80, 1.65, 1.41 and 1.22), where the cell driving the pi lets 66.8 fC out by its 50% point against 42.1 fC into the full tree.
+     - high
+     - Ceff and playback drive a two-section ladder fitted to y1 to y5, and the pi stays the written model.
+     - Not built yet. It stands on signoff/pending as loadmodel:ladder, beside the ten loadmodel:ceff rows it is meant to clear.
+   * - 15
+     - A routed flow's SPEF writes ``*CAP`` entries of 0 fF at pin nodes, and the reader refused five of six such nets as holding a non-positive capacitor.
+     - medium
+     - A grounded capacitor of zero is read. A negative capacitor, a resistor of zero or less and a coupling capacitor are still refused with the element named (datasheet, section 7.4).
+     - The unit tests SpefZeroCapacitor.* on tests/cases/spef/zero_capacitor.spef (read, tree, moments and pi fit, round trip, a floating node with a zero capacitor), SpefLimits.ZeroCapacitorIsRead, SpefLimits.NegativeCapacitorsThrowNamingElementAndNode (-1 fF down to -1e-300 fF), SpefLimits.ZeroAndNegativeResistorsThrowNamingTheElement, SpefLimits.CouplingCapacitorIsRefusedWithTheReason, and the bad cases negative_capacitor_1ff.spef and zero_resistor.spef.
+   * - 16
+     - .ci/run on two cores took 29 min 30 s at the review, 13 min 50 s of it in the five faults, each of which configured CMake afresh and built the unit tests or loadmodel twice, and the sg13g2 spec stage outlasted the sky130hd one because the flip-flop's falling points waited up to 18.4 ns for the net to settle.
+     - high
+     - Every build compiles through ccache with paths relative to its own source folder, so a fault's copy recompiles only what its patch touches. The flip-flop's falling points start from a load held at VDD through switches (datasheet, section 9.1). A fixed CI sample is budgeted for the remaining requirements (datasheet, section 12).
+     - The .ci/run on commit 6990076, on a clean clone with an empty HOME held to two cores, took 21 min 04 s against 46 min 57 s for commit 610be94 under the same conditions: the five faults 261 s against 1358 s, with 338 of 341 compiles of the fault builds served by ccache, and the ihp-sg13g2 nets bench 255 s against 676 s, its longest transient 6.2 ns against 18.4 ns (datasheet, section 12). The held start was compared with the old wait on the tuning nets, where every falling row agreed within 0.078% of its full-tree delay (datasheet, section 9.1), and the unit tests CeffHold.* check the switches, their control and the start that no longer depends on the net. The budget for the remaining requirements is section 12.1 of the datasheet.
 
 2 Second review
 ===============
