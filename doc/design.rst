@@ -1297,7 +1297,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 46 min 57 s
      - 21 min 04 s
 
-Every configuration, the main build and each fault's copy, compiles through ccache. The launcher sets CCACHE_BASEDIR to the configuration's own source folder, so every path on a compile line is relative, and no absolute path is compiled in (the unit tests find the project root as their working folder). The cache stays in the user's cache folder, outside the tree that signoff copies. In the run on 6990076 the fault builds of both signoff runs made 341 compiles, 338 of them cache hits. The three misses are the files that the fault patches change (the pi fit, the Liberty writer and the Ceff loop). Two fresh copies of the tree, configured and built one after the other with the cache already filled, each hit the cache on all 60 compiles and took 5.5 s and 5.7 s. Before the cache, signoff's clean copy alone took 7 min 17 s. The sky130hd faults now take 248 s, 204 s of them in the nets bench of the Ceff one-step fault.
+Every configuration, the main build and each fault's copy, compiles through ccache. The launcher sets CCACHE_BASEDIR to the configuration's own source folder, so every path on a compile line is relative, and no absolute path is compiled in (the unit tests find the project root as their working folder). The cache stays in the user's cache folder, outside the tree that signoff copies. In the run on 6990076 the fault builds of both signoff runs made 341 compiles, 338 of them cache hits. The three misses are the files that the fault patches change (the pi fit, the Liberty writer and the Ceff loop). Two fresh clones of commit 6990076 in /var/tmp, configured and built one after the other with the cache filled by the main build, each hit the cache on all 60 compiles and took 4.7 s and 4.6 s. Before the cache, signoff's clean copy alone took 7 min 17 s. The sky130hd faults now take 248 s, 204 s of them in the nets bench of the Ceff one-step fault.
 
 The held start of section 9.1 shortens the longest transient of the ihp-sg13g2 nets bench from 18.4 ns to 6.2 ns, and the bench from 676 s to 255 s. Against the run on 610be94, every time column of the unseen ihp-sg13g2 rows agreed within 0.064% of the row's full-tree delay (falling) and 0.003% (rising), and the sky130A bench gave the same report and a byte-identical CSV file.
 
