@@ -61,7 +61,7 @@ double bound_ratio(double model, double reference, double relative, double absol
 // What drives the nets: a cell through one arc, or an ideal ramp through a
 // series resistor (the second simulation of the hand checks).
 struct CeffDriver {
-  characterise::Cell cell;                      // no name for the ramp
+  characterise::Cell cell;   // no name for the ramp
   characterise::Arc arc;
   double series_ohms = 0;
 
@@ -92,7 +92,7 @@ struct CeffContext {
   characterise::DeckSetup setup;
   characterise::Thresholds thresholds;
   characterise::CeffSettings settings;
-  std::vector<characterise::Cell> cells;                 // receivers of the full trees
+  std::vector<characterise::Cell> cells;   // receivers of the full trees
   std::vector<CeffNet> nets;
   std::vector<CeffDriver> drivers;
   std::vector<CeffCase> cases;
@@ -142,8 +142,8 @@ struct PointFigures {
   double charge = 0;   // C, from the start of the input ramp to the output threshold
   double slew = 0;     // s, between the slew thresholds at the cell output
 };
-PointFigures point_figures(const spice::PointResult& fields, characterise::Edge edge, PointKind kind, double vdd,
-                           const std::string& point, const std::string& deck, const std::string& log);
+PointFigures point_figures(const spice::PointResult& fields, characterise::Edge edge, PointKind kind,
+                           double vdd, const std::string& point, const std::string& deck, const std::string& log);
 
 // One load pin of a pi or full point. A missing field, a delay that is not
 // finite, a slew that is not positive, or a pin more than 1% of vdd off its
@@ -153,8 +153,8 @@ struct PinTimes {
   double wire_delay = 0;   // s, cell output threshold to the pin's threshold
   double far_slew = 0;     // s, between the slew thresholds at the pin
 };
-PinTimes pin_times(const spice::PointResult& fields, characterise::Edge edge, double vdd, const std::string& point,
-                   const std::string& deck, const std::string& log);
+PinTimes pin_times(const spice::PointResult& fields, characterise::Edge edge, double vdd,
+                   const std::string& point, const std::string& deck, const std::string& log);
 
 // ---- runs ------------------------------------------------------------------
 // Far-end figures of one load pin: the pi point with H'(s) against the full

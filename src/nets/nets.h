@@ -31,7 +31,8 @@ std::vector<MetalSource> load_metals(const std::filesystem::path& project_root, 
 rc::Metal metal_per_um(const MetalSource& metal);
 
 // config/nets.toml with the kit's [nets] driver and receivers and its metals
-rc::GeneratorSettings load_generator_settings(const std::filesystem::path& project_root, const characterise::Kit& kit,
+rc::GeneratorSettings load_generator_settings(const std::filesystem::path& project_root,
+                                              const characterise::Kit& kit,
                                               const std::vector<characterise::Cell>& cells);
 
 }  // namespace loadmodel::nets
