@@ -43,10 +43,10 @@ c{{name}} {{load}} 0 {{capacitance}}
 *@ hold
 s{{name}} {{node}} {{rail}} {{control}} 0 loadmodel_hold
 *@ hold_model
-* A hold switch is closed while its control is at 1 V and open at 0 V. It is
-* 1 ohm on so a held node stays at its rail while the cell output, until its
-* first clock edge has stored the level, may still drive the other way.
-.model loadmodel_hold sw vt=0.5 vh=0 ron=1 roff=1e12
+* A hold switch is closed while its control is above vt and open at 0 V. It
+* is 1 ohm on so a held node stays at its rail while the cell output, until
+* its first clock edge has stored the level, may still drive the other way.
+.model loadmodel_hold sw vt={{threshold}} vh=0 ron=1 roff=1e12
 *@ save
 .save v({{input}}) v({{output}})
 *@ save_charge

@@ -38,4 +38,11 @@ std::vector<double> load_pin_capacitances(const rc::Tree& tree,
   return values;
 }
 
+reduce::PinCapacitances rising_pin_capacitances(const std::vector<liberty::PinCapacitanceEntry>& written,
+                                                const std::string& liberty_name) {
+  return [written, liberty_name](const rc::Tree& tree) {
+    return load_pin_capacitances(tree, written, Edge::rise, liberty_name);
+  };
+}
+
 }  // namespace loadmodel::characterise

@@ -8,6 +8,7 @@
 
 #include "liberty/reader.h"
 #include "rc/tree.h"
+#include "reduce/reduced_spef.h"
 
 namespace loadmodel::characterise {
 
@@ -21,5 +22,9 @@ Edge edge_from_name(const std::string& name);   // rise or fall; anything else i
 std::vector<double> load_pin_capacitances(const rc::Tree& tree,
                                           const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
                                           const std::string& liberty_name);
+
+// load_pin_capacitances of the rising edge, as the reduced SPEF takes them
+reduce::PinCapacitances rising_pin_capacitances(const std::vector<liberty::PinCapacitanceEntry>& written,
+                                                const std::string& liberty_name);
 
 }  // namespace loadmodel::characterise

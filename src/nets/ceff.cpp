@@ -47,7 +47,7 @@ namespace {
 constexpr double integrator = 1e-12;     // F, a volt on it is 1 pC of charge
 constexpr double fast_ramp = 50e-12;     // s, the flip-flop's first clock edge, D edge, clear release and hold opening
 constexpr double clock_gap = 300e-12;    // s, between those edges and before the measured edge
-constexpr double hold_closed = 1.0;      // V, control of a closed hold switch (decks/ceff.sp)
+constexpr double hold_closed = 1.0;      // V, control of a closed hold switch; its threshold is half this
 constexpr double settle_tolerance = 0.01;   // of vdd, the output's start against its rail
 
 std::string format(const char* pattern, double value) {
@@ -521,7 +521,7 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
                                         {"library", context.setup.library},
                                         {"temperature", spice_number(context.setup.temperature)},
                                         {"vdd", spice_number(vdd)},
-                                        {"instances", (holding[part] ? deck.fragment("hold_model", {}) : std::string()) +
+                                        {"instances", (holding[part] ? deck.fragment("hold_model", {{"threshold", spice_number(hold_closed / 2)}}) : std::string()) +
                                                           definitions[part] + netlists[part]},
                                         {"points", controls[part]}});
     jobs.push_back(make_job(context.setup, context.setup.corner + "-ceff-" + stage + "-" + std::to_string(part), text, ids[part]));

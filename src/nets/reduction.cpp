@@ -73,9 +73,8 @@ NetReduction reduce_net(const rc::Tree& tree, const std::string& source, const s
   NetReduction net{source, scope, tree, {}};
   std::vector<std::pair<std::string, std::vector<double>>> edges;
   if (pins.written) {
-    for (const auto edge : {Edge::rise, Edge::fall})
-      edges.emplace_back(edge == Edge::rise ? "rise" : "fall",
-                         load_pin_capacitances(tree, *pins.written, edge, pins.liberty));
+    edges.emplace_back("rise", load_pin_capacitances(tree, *pins.written, Edge::rise, pins.liberty));
+    edges.emplace_back("fall", load_pin_capacitances(tree, *pins.written, Edge::fall, pins.liberty));
   } else {
     edges.emplace_back("", std::vector<double>(tree.loads.size(), 0.0));
   }
@@ -257,10 +256,8 @@ int run_reduce(const ReduceOptions& options, std::ostream& out) {
                                    {"pins", options.no_pins ? std::string("none added") : "per edge from " + pins.liberty},
                                    {"subcircuits", subcircuits}}));
     if (!options.no_pins) {
-      const auto rising = [&](const rc::Tree& tree) {
-        return load_pin_capacitances(tree, written, Edge::rise, pins.liberty);
-      };
-      const auto reduced = reduce::reduce_spef(spef, rising, {file.string(), pins.liberty, options.command});
+      const auto reduced = reduce::reduce_spef(spef, characterise::rising_pin_capacitances(written, pins.liberty),
+                                               {file.string(), pins.liberty, options.command});
       spice::write_text(folder / (stem + ".spef"), rc::spef_text(reduced.spef));
       const fs::path verilog = fs::path(file).replace_extension(".v");
       if (fs::exists(verilog)) fs::copy_file(verilog, folder / (stem + ".v"), fs::copy_options::overwrite_existing);

@@ -22,9 +22,6 @@
 
 namespace loadmodel::sta {
 
-using characterise::Edge;
-using characterise::load_pin_capacitances;
-
 namespace fs = std::filesystem;
 
 namespace {
@@ -171,10 +168,8 @@ ReducedComparison compare_file(const fs::path& file, const StaRun& run,
   if (!fs::is_regular_file(run.script)) throw std::runtime_error("no OpenSTA script " + run.script.string());
 
   // reduced SPEF with its Verilog
-  const auto rising = [&](const rc::Tree& tree) {
-    return load_pin_capacitances(tree, pins, Edge::rise, run.liberty.string());
-  };
-  const auto reduced = reduce::reduce_spef(full, rising, {file.string(), run.liberty.string(), command});
+  const auto reduced = reduce::reduce_spef(full, characterise::rising_pin_capacitances(pins, run.liberty.string()),
+                                           {file.string(), run.liberty.string(), command});
   const fs::path folder = out_folder / folder_name(file);
   fs::create_directories(folder);
   const fs::path stem = folder / file.stem();

@@ -4,17 +4,7 @@
 # ----------------------------------------------------------------------------
 set -u
 cases=tests/cases/layers
-failures=0
-
-expect() {
-  local want=$1; shift
-  "$@" > /dev/null 2>&1
-  local got=$?
-  if [ "$got" != "$want" ]; then
-    echo "FAIL: $* exited $got, expected $want"
-    failures=$((failures + 1))
-  fi
-}
+source tests/scripts/expect.sh
 
 empty=$(mktemp -d)
 trap 'rm -rf "$empty"' EXIT

@@ -4,17 +4,7 @@
 # ----------------------------------------------------------------------------
 set -u
 cases=tests/cases/pending
-failures=0
-
-expect() {
-  local want=$1; shift
-  "$@" > /dev/null 2>&1
-  local got=$?
-  if [ "$got" != "$want" ]; then
-    echo "FAIL: $* exited $got, expected $want"
-    failures=$((failures + 1))
-  fi
-}
+source tests/scripts/expect.sh
 
 expect 0 signoff/check_pending "$cases/good" liberty
 expect 1 signoff/check_pending "$cases/spec_row" liberty

@@ -403,7 +403,8 @@ TEST(CeffHold, FallingClockPointHoldsEveryLoadNodeUntilBeforeItsEdge) {
   const std::vector<CeffInstance> instances = {{1, PointKind::pi, {0}, {}}, {1, PointKind::lumped, {0}, {90e-15}},
                                                {1, PointKind::full, {0}, {}}};
   const auto deck = all_decks(context, instances);
-  EXPECT_EQ(lines_starting(deck, ".model loadmodel_hold sw").size(), 1u) << deck;
+  EXPECT_EQ(lines_starting(deck, ".model loadmodel_hold sw"),
+            std::vector<std::string>{".model loadmodel_hold sw vt=0.5 vh=0 ron=1 roff=1e12"}) << deck;
 
   const std::vector<std::pair<std::string, std::vector<std::string>>> held = {
       {"k1p", {"k1p_load", "k1p_far"}}, {"k1l", {"k1l_load"}}, {"k1f", {"k1f_load", "k1f_n1", "k1f_n2"}}};

@@ -56,12 +56,9 @@ const std::string section = "*D_NET route 40\n*CONN\n*I driver:X O *D sky130_fd_
 const std::vector<liberty::PinCapacitanceEntry> pins = {{"sky130_fd_sc_hd__inv_1", "A", 3e-15, 5e-15},
                                                         {"sky130_fd_sc_hd__nand2_1", "A", 0, 0}};
 
-// rising pin capacitances of a Liberty's entries, as loadmodel reduce takes them
 PinCapacitances rising(const std::vector<liberty::PinCapacitanceEntry>& entries,
                        const std::string& liberty = source.liberty) {
-  return [entries, liberty](const rc::Tree& tree) {
-    return characterise::load_pin_capacitances(tree, entries, characterise::Edge::rise, liberty);
-  };
+  return characterise::rising_pin_capacitances(entries, liberty);
 }
 
 std::string line_of(const std::string& text, const std::string& start) {
