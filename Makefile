@@ -7,7 +7,7 @@ SIGNOFF   := sky130hd sg13g2
 PACKAGES  := cmake g++ make ccache libeigen3-dev libgtest-dev libssl-dev libtomlplusplus-dev libcli11-dev gnuplot-nox python3
 SUDO      := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-SHAPES    := uniform_line branched_tree near_heavy far_heavy resistive
+SHAPES    := uniform_line branched_tree near_heavy far_heavy resistive many_load
 NET_KITS  := sky130A ihp-sg13g2
 
 .PHONY: deps build library nets check watch

@@ -35,6 +35,17 @@ r{{name}}_charge {{name}}_charge 0 1e15
 c{{name}}_near {{load}} 0 {{c1}}
 r{{name}} {{load}} {{name}}_far {{r}}
 c{{name}}_far {{name}}_far 0 {{c2}}
+*@ late
+* Once the far end has crossed half the swing the receivers draw their
+* second-part capacitance. Its excess over the first part is v({{name}}_late)
+* in fF. The current is that of a capacitor switched in at the crossing, and
+* the slope comes from a 1 fF copy of the far end, because ngspice's ddt() in
+* a B source keeps no state past the first transient of a deck.
+v{{name}}_late {{name}}_late 0 {{extra}}
+e{{name}}_copy {{name}}_copy 0 {{far}} 0 1
+v{{name}}_slope {{name}}_copy {{name}}_unit 0
+c{{name}}_unit {{name}}_unit 0 1e-15
+b{{name}}_late {{far}} 0 i=v({{name}}_late)*i(v{{name}}_slope)*u({{direction}}*(v({{far}})-{{half}}))
 *@ far_model
 * H'(s) of load pin {{pin}}, sensing the cell output
 x{{name}} {{drive}} {{far}} 0 {{subcircuit}}
@@ -57,6 +68,11 @@ s{{name}} {{node}} {{rail}} {{control}} 0 loadmodel_hold
 alter @v{{source}}[pwl] = [ {{wave}} ]
 *@ capacitor
 alter c{{name}} = {{capacitance}}
+*@ pi_values
+alter c{{name}}_near = {{c1}}
+alter r{{name}} = {{r}}
+alter c{{name}}_far = {{c2}}
+alter v{{name}}_late = {{extra}}
 *@ transient
 tran {{step}} {{stop}} 0 {{step}}
 *@ measure_delay

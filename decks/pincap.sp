@@ -1,6 +1,6 @@
-* loadmodel pin capacitance, {{route}} route: {{kit}} {{corner}}
+* loadmodel pin capacitance, {{route}} route: {{kit}} {{corner}} at {{slew}} s
 * Every pin is its own instance with its own source, so one transient takes
-* the rising and the falling edge of all of them.
+* the rising and the falling edge of all of them at one input slew.
 {{library}}
 .temp {{temperature}}
 
@@ -21,7 +21,10 @@ set noaskquit
 vpin{{id}} pin{{id}} 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {{vdd}} {{fall_start}} {{vdd}} {{fall_end}} 0)
 x{{id}} {{nodes}} {{cell}}
 cout{{id}} out{{id}} 0 {{load}}
-.save v(pin{{id}}) i(vpin{{id}})
+fcharge{{id}} 0 charge{{id}} vpin{{id}} {{gain}}
+ccharge{{id}} charge{{id}} 0 {{integrator}}
+rcharge{{id}} charge{{id}} 0 {{leak}}
+.save v(pin{{id}}) v(charge{{id}})
 
 *@ pin_series
 * {{point}}
@@ -30,20 +33,26 @@ vsense{{id}} source{{id}} middle{{id}} 0
 rseries{{id}} middle{{id}} pin{{id}} {{ohms}}
 x{{id}} {{nodes}} {{cell}}
 cout{{id}} out{{id}} 0 {{load}}
-.save v(pin{{id}}) i(vsense{{id}})
+fcharge{{id}} 0 charge{{id}} vsense{{id}} {{gain}}
+ccharge{{id}} charge{{id}} 0 {{integrator}}
+rcharge{{id}} charge{{id}} 0 {{leak}}
+.save v(pin{{id}}) v(charge{{id}})
 
 *@ transient
 tran {{step}} {{stop}} 0 {{step}}
-*@ window
-meas tran c{{id}}_t20r when v(pin{{id}})={{low}} rise=1
-meas tran c{{id}}_t80r when v(pin{{id}})={{high}} rise=1
-meas tran c{{id}}_t80f when v(pin{{id}})={{high}} fall=1
-meas tran c{{id}}_t20f when v(pin{{id}})={{low}} fall=1
-*@ charge_ramp
-meas tran c{{id}}_qr integ i(vpin{{id}}) from=$&c{{id}}_t20r to=$&c{{id}}_t80r
-meas tran c{{id}}_qf integ i(vpin{{id}}) from=$&c{{id}}_t80f to=$&c{{id}}_t20f
-echo RESULT point={{point}} q_rise=$&c{{id}}_qr q_fall=$&c{{id}}_qf
-*@ charge_series
-meas tran c{{id}}_qr integ i(vsense{{id}}) from=$&c{{id}}_t20r to=$&c{{id}}_t80r
-meas tran c{{id}}_qf integ i(vsense{{id}}) from=$&c{{id}}_t80f to=$&c{{id}}_t20f
-echo RESULT point={{point}} q_rise=$&c{{id}}_qr q_fall=$&c{{id}}_qf
+*@ charge
+* The source current is integrated on charge<id>, so the charge at each
+* crossing of the pin is read by interpolation, not cut at a time point. The
+* first part runs to the half-swing crossing, the second on to the slew
+* threshold the edge ends at.
+meas tran c{{id}}_tr when v(pin{{id}})={{half}} rise=1
+meas tran c{{id}}_tf when v(pin{{id}})={{half}} fall=1
+meas tran c{{id}}_ur when v(pin{{id}})={{upper}} rise=1
+meas tran c{{id}}_lf when v(pin{{id}})={{lower}} fall=1
+meas tran c{{id}}_q0r find v(charge{{id}}) at={{rise_start}}
+meas tran c{{id}}_q1r find v(charge{{id}}) at=$&c{{id}}_tr
+meas tran c{{id}}_q2r find v(charge{{id}}) at=$&c{{id}}_ur
+meas tran c{{id}}_q0f find v(charge{{id}}) at={{fall_start}}
+meas tran c{{id}}_q1f find v(charge{{id}}) at=$&c{{id}}_tf
+meas tran c{{id}}_q2f find v(charge{{id}}) at=$&c{{id}}_lf
+echo RESULT point={{point}} cross_rise=$&c{{id}}_tr cross_fall=$&c{{id}}_tf start_rise=$&c{{id}}_q0r end_rise=$&c{{id}}_q1r start_fall=$&c{{id}}_q0f end_fall=$&c{{id}}_q1f slew_rise=$&c{{id}}_ur slew_fall=$&c{{id}}_lf late_rise=$&c{{id}}_q2r late_fall=$&c{{id}}_q2f

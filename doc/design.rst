@@ -90,9 +90,34 @@ A point fails the run, with the deck, the point and the log named, when ngspice 
 4 Pin capacitance
 =================
 
-Each input pin is driven by an ideal ramp of 50 ps (20% to 80%) while the other inputs hold the state of the pin's first arc, and the output carries 0.5 fF, the smallest load of the tables. The charge drawn from the source between the 20% and 80% crossings of the pin voltage, divided by 0.6 VDD, is the capacitance of that edge. ``capacitance`` is the larger of the two edges.
+Each input pin is driven by an ideal ramp while the other inputs hold the state of the pin's first arc, and the output carries 0.5 fF, the smallest load of the tables. The charge drawn from the source from the start of the ramp to the pin's own 50% crossing, divided by 0.5 VDD, is the capacitance of that edge. That is the charge a driver must deliver before its own 50% point, the same charge the Ceff loop of section 9 counts. The charge from there on to the slew threshold the edge ends at (80% on a rising edge, 20% on a falling one), over that part of the swing, is the second part, which the receiver draws while it switches and which the playback of section 10 needs for the slew. The source current is integrated on a 1 pF capacitor through a current-controlled source of gain 1000 and read at the crossing by interpolation, so the charge is not cut at the nearest time point. The integrator's 1 Mohm leak keeps its operating point finite under the pin's gate leakage and loses about 0.1% of the charge in 1 ns.
 
-The values measured by ``make check`` on commit 47f3551 (two cores) are listed below, in fF.
+The value is measured at every slew of the pin's own axis, the index_1 of its cell's arc from that pin (section 5), with one deck per slew holding every pin whose axis has it. The ramp's 20% to 80% time is the index slew, so it is the input of the NLDM tables. The rising edge comes first and the falling edge follows once the cell has settled, each in a window of the full ramp plus 500 ps, and a crossing outside its own edge's window fails the run. The Liberty attributes of an input pin are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Value
+   * - rise_capacitance, fall_capacitance
+     - the value at the reference slew, 294 ps (section 4.2)
+   * - capacitance
+     - the larger of rise_capacitance and fall_capacitance
+   * - rise_capacitance_range, fall_capacitance_range
+     - the least and greatest value over the axis
+   * - receiver_capacitance1_rise, receiver_capacitance1_fall
+     - the value at every slew of the axis, in the pin's receiver_capacitance group (template CELL__PIN__receiver)
+   * - receiver_capacitance2_rise, receiver_capacitance2_fall
+     - the second part at every slew of the axis, in the same group
+
+Liberty defines receiver_capacitance1 as the capacitance of the first part of a transition, up to the delay threshold, and receiver_capacitance2 as that of the rest up to the slew threshold, which are these two figures. OpenSTA 3.1.0 reads the group without a warning and does not check it, and in max analysis it adds the greatest value of rise_capacitance_range to a ``*D_NET``, not rise_capacitance (section 8.4).
+
+The first definition took the charge between the 20% and 80% crossings over 0.6 VDD. That window holds the receiver's own switching, so it overstated the load a driver sees up to its 50% point, by 19% against the delay-matched value of section 4.3 behind sg13g2_ebufn_2 (finding 13 of the design review).
+
+4.1 Values
+----------
+
+The values of the committed Liberty are listed below, in fF, with the worst ratio of the pincap study over the pin's two edges, both range ends and every table entry. They come from ``loadmodel library`` and ``loadmodel verify pincap`` on commit PINCAP_COMMIT, and the signoff runs of the .ci/run on that commit gave the same ratios.
 
 .. list-table::
    :header-rows: 1
@@ -101,49 +126,136 @@ The values measured by ``make check`` on commit 47f3551 (two cores) are listed b
      - Pin
      - rise_capacitance
      - fall_capacitance
-     - Series route ratio (worst edge)
+     - rise_capacitance_range
+     - fall_capacitance_range
+     - receiver_capacitance2 rise / fall at 294 ps
+     - Series route ratio (worst entry)
    * - sky130A
      - sky130_fd_sc_hd__buf_8 A
-     - 5.732
-     - 5.318
-     - 0.014
+     - 5.951
+     - 4.931
+     - 5.333 to 6.341
+     - 4.697 to 4.973
+     - 7.312 / 6.321
+     - 0.063
    * - sky130A
      - sky130_fd_sc_hd__inv_1 A
-     - 2.237
-     - 1.838
-     - 0.016
+     - 2.069
+     - 1.646
+     - 1.492 to 2.367
+     - 1.473 to 1.661
+     - 2.357 / 2.788
+     - 0.091
    * - sky130A
      - sky130_fd_sc_hd__nand2_1 A
-     - 1.951
-     - 1.845
-     - 0.007
+     - 2.007
+     - 1.643
+     - 1.508 to 2.254
+     - 1.373 to 1.663
+     - 2.452 / 2.746
+     - 0.035
    * - sky130A
      - sky130_fd_sc_hd__nand2_1 B
-     - 2.032
-     - 1.785
-     - 0.012
+     - 2.021
+     - 1.644
+     - 1.618 to 2.173
+     - 1.536 to 1.659
+     - 2.323 / 2.344
+     - 0.020
    * - ihp-sg13g2
      - sg13g2_buf_16 A
-     - 15.289
-     - 14.764
-     - 0.061
+     - 14.492
+     - 13.840
+     - 12.989 to 15.255
+     - 12.481 to 14.643
+     - 24.471 / 23.059
+     - 0.188
    * - ihp-sg13g2
      - sg13g2_inv_1 A
-     - 3.540
-     - 3.408
-     - 0.131
+     - 2.921
+     - 2.827
+     - 2.211 to 3.134
+     - 2.221 to 3.108
+     - 5.883 / 5.920
+     - 0.217
    * - ihp-sg13g2
      - sg13g2_nand2_1 A
-     - 2.982
-     - 3.261
-     - 0.058
+     - 2.861
+     - 2.814
+     - 2.266 to 3.024
+     - 2.114 to 3.108
+     - 5.945 / 5.938
+     - 0.109
    * - ihp-sg13g2
      - sg13g2_nand2_1 B
-     - 3.219
-     - 3.003
-     - 0.017
+     - 2.905
+     - 2.770
+     - 2.432 to 3.276
+     - 2.397 to 2.972
+     - 5.684 / 5.377
+     - 0.070
 
-The pincap study (``loadmodel verify pincap``) checks every written value along a second route. The pin is driven through a 100 ohm resistor, and the resistor current is integrated between the same crossings of the pin voltage. The ratio is \|Liberty - series route\| / max(3% of the series route, 0.05 fF), and pincap_error_ratio is its worst over every pin and edge. The last column above gives each pin's ratio from that run. The method was also checked on a 10 fF capacitor in place of the cell, which gives 10 fF on both edges and both routes within 0.02 fF (unit test PincapHand).
+The pincap study (``loadmodel verify pincap``) checks every written value along a second route. The pin is driven through a 100 ohm resistor from a ramp of the same slew, and the resistor current is integrated up to the pin's own 50% crossing and on to its slew threshold. The ratio is \|Liberty - series route\| / max(3% of the series route, 0.05 fF) for rise_capacitance and fall_capacitance at the reference slew, for both ends of each range against the least and greatest series value, and for every entry of the four receiver tables, and pincap_error_ratio is its worst (0.091 on sky130A and 0.217 on ihp-sg13g2, both on an inv_1 receiver_capacitance2 entry). The method was also checked on a 10 fF capacitor in place of the cell, which gives 10 fF on both edges, both routes and two slews within 0.02 fF (unit test PincapHand).
+
+4.2 Reference slew
+------------------
+
+The reference slew is the starting point of the slew axis at 294 ps, chosen with the delay-matched check of section 4.3. There the written value lies within 2.6% of the delay-matched value on both edges of both kits, while at 130.16 ps, the next point down, the rising values were 4.8% (ihp-sg13g2) and 6.9% (sky130A) below it. The reference value is what OpenSTA and the nets bench use wherever the slew at a pin is not estimated, which is behind every driver that has no Liberty yet, and those drivers are the weak ones whose receivers see slews of a few hundred ps. 
+
+The tuning nets gave the same answer. On both tuning sets, ``loadmodel verify nets`` with the drivers that have no Liberty (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) was run once with the reference value at 294 ps and once at 130.16 ps, on Liberty files written from the same stage results. On the many_load nets the median error of the Ceff driver delay against the full tree was +0.09% (sky130A) and -0.08% (ihp-sg13g2) at 294 ps, and -0.22% and -1.26% at 130.16 ps, with worst bound ratios of 0.43 and 0.11 against 0.83 and 0.57. Over every tuning net the worst ratios did not move (1.006 and 0.598, both on resistive_2). Behind buf_8 and buf_16, whose slews are estimated, the expected pin slews on the tuning nets ran from 41 ps to 985 ps (median 82 ps) and from 28 ps to 680 ps (median 42 ps). These runs were made while this change was built, before the receivers' second part joined the playback of section 10, which moves no driver delay.
+
+4.3 Delay-matched check
+-----------------------
+
+A second simulation checks the figure the way a driver sees it. One driver of each kit drives 16 transistor-level inv_1 receivers (pin A, the output at 0.5 fF) on 26 fF of lumped wire from a 100 ps input ramp, and the same driver then drives the wire and one lumped capacitor. The capacitor is bisected between 1 fF and 8 fF per receiver, round 0 holding both ends and the reference and each of 10 later rounds one deck, until the driver delay equals the reference's. The per-pin value is the bracket's middle over 16, and the written receiver table at the slew measured on the net must agree with it within 3%. ``loadmodel verify pincap`` runs it after the series route and prints pincap_delay_matched_ratio, \|written - matched\| / (3% of matched), which signoff bounds at 1.0 on both kits. The results of the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Driver
+     - Edge
+     - Driver delay (ps)
+     - Net slew (ps)
+     - Matched per pin (fF)
+     - Written at that slew (fF)
+     - Ratio
+   * - sky130A
+     - sky130_fd_sc_hd__ebufn_4
+     - rise
+     - 339.161
+     - 351.995
+     - 2.1245
+     - 2.0923
+     - 0.505
+   * - sky130A
+     - sky130_fd_sc_hd__ebufn_4
+     - fall
+     - 226.690
+     - 123.628
+     - 1.6392
+     - 1.6334
+     - 0.117
+   * - ihp-sg13g2
+     - sg13g2_ebufn_2
+     - rise
+     - 303.698
+     - 401.431
+     - 2.9585
+     - 2.9504
+     - 0.092
+   * - ihp-sg13g2
+     - sg13g2_ebufn_2
+     - fall
+     - 242.623
+     - 274.589
+     - 2.8013
+     - 2.8149
+     - 0.162
+
+The final bracket is 0.109 fF of lumped capacitance, or 0.007 fF per receiver. A unit test (DelayMatchHand) replaces the receivers by 16 linear 3 fF capacitors, where the matched value must be 48 fF within the bracket, and the bisection, the 3% comparison on both sides and the failure of a bracket that does not hold the reference delay have tests of their own.
+
+signoff compares each written ``capacitance`` with its own charge over the full swing within a factor of 1.35. In the signoff runs of the .ci/run on commit PINCAP_COMMIT every pin of both kits passed, with ratios of signoff's charge to the written value from 0.71 to 1.04 on sky130A and from 0.79 to 1.31 on ihp-sg13g2. The ends are nand2_1 A of each kit, whose full-swing charge depends on the side state (2.255 fF to 3.749 fF against 2.861 fF written on ihp-sg13g2), and buf_16 A and inv_1 A stand at 1.28. The full swing counts the receiver's own switching, which is why its ratio to the 50% charge runs near the limit on ihp-sg13g2; at the 5 ps end of the axis sg13g2_inv_1 A would stand at 1.69. signoff does not simulate receiver_capacitance, so the receiver tables rest on the pincap study and the delay-matched check.
 
 5 NLDM tables
 =============
@@ -295,8 +407,13 @@ The shapes are drawn from the ranges of config/nets.toml, listed below. Each wir
    * - resistive
      - 2500 um to 4500 um of metal 1 to one receiver
      - none
+   * - many_load
+     - 8 to 24 receivers, each on a metal 1 stub of 2 um to 16 um, tapped from a metal 2 trunk of 2 um to 6 um per receiver
+     - none
 
 Branch lengths are drawn one from each equal part of their range, so no two branches of a tree are equal. The resistive nets must have more wire resistance than the output resistance of the kit's net driver, which a unit test takes as the slope of the written cell_rise or cell_fall table over its last load interval, divided by ln 2 (1.33 kohm for buf_8 and 0.25 kohm for buf_16 in the libraries committed at 0ce60cf).
+
+The many_load nets stand for routed nets, where the receivers' pin capacitance is most of the load. Their stubs start at trunk nodes drawn one per receiver, the trunk end always among them, and several stubs can share a node. The trunk grows with the receiver count, so the wire stays at roughly 1 fF per receiver. A unit test requires the summed rising pin capacitance of the committed typical-corner Liberty to exceed 1.5 times the wire capacitance on every committed many_load net.
 
 The draws come from mt19937_64 seeded through seed_seq with the seed and the shape, both of which the C++ standard specifies exactly, and are mapped to ranges by the generator itself, so the sets come out the same with any standard library. Both kits draw the same lengths from the same seed, so each net of one kit has a counterpart of the same geometry in the other. Element values are rounded to six significant digits before they are written, so a net read back equals the net generated. A unit test regenerates every committed file and requires it to be byte-identical.
 
@@ -318,6 +435,8 @@ sky130A     tuning  far_heavy_1      1     698          623.2    500.1   1
 sky130A     tuning  far_heavy_2      1     1094         976.8    519.4   1
 sky130A     tuning  resistive_1      1     2866         2558.9   242.9   1
 sky130A     tuning  resistive_2      1     4051         3617.0   343.3   1
+sky130A     tuning  many_load_1      1     226          201.8    18.6    17
+sky130A     tuning  many_load_2      1     223          199.1    18.5    17
 sky130A     unseen  uniform_line_1   2     974          869.6    75.9    1
 sky130A     unseen  uniform_line_2   2     1274         1137.5   99.2    1
 sky130A     unseen  branched_tree_1  2     1168         1042.9   95.4    2
@@ -328,6 +447,8 @@ sky130A     unseen  far_heavy_1      2     476          425.0    446.1   1
 sky130A     unseen  far_heavy_2      2     880          785.7    435.8   1
 sky130A     unseen  resistive_1      2     2990         2669.6   253.4   1
 sky130A     unseen  resistive_2      2     4448         3971.4   376.9   1
+sky130A     unseen  many_load_1      2     119          106.3    9.8     13
+sky130A     unseen  many_load_2      2     146          130.4    12.0    11
 ihp-sg13g2  tuning  uniform_line_1   1     1310         674.7    121.9   1
 ihp-sg13g2  tuning  uniform_line_2   1     1418         730.3    131.9   1
 ihp-sg13g2  tuning  branched_tree_1  1     1445         1071.6   110.3   3
@@ -338,6 +459,8 @@ ihp-sg13g2  tuning  far_heavy_1      1     698          359.5    510.6   1
 ihp-sg13g2  tuning  far_heavy_2      1     1094         563.4    536.0   1
 ihp-sg13g2  tuning  resistive_1      1     2866         2418.2   197.1   1
 ihp-sg13g2  tuning  resistive_2      1     4051         3418.0   278.6   1
+ihp-sg13g2  tuning  many_load_1      1     226          166.4    17.3    17
+ihp-sg13g2  tuning  many_load_2      1     223          167.8    16.8    17
 ihp-sg13g2  unseen  uniform_line_1   2     974          501.6    90.6    1
 ihp-sg13g2  unseen  uniform_line_2   2     1274         656.1    118.5   1
 ihp-sg13g2  unseen  branched_tree_1  2     1168         811.9    93.1    2
@@ -348,6 +471,8 @@ ihp-sg13g2  unseen  far_heavy_1      2     476          245.1    453.3   1
 ihp-sg13g2  unseen  far_heavy_2      2     880          453.2    449.1   1
 ihp-sg13g2  unseen  resistive_1      2     2990         2522.8   205.7   1
 ihp-sg13g2  unseen  resistive_2      2     4448         3753.0   306.0   1
+ihp-sg13g2  unseen  many_load_1      2     119          87.6     9.1     13
+ihp-sg13g2  unseen  many_load_2      2     146          107.1    11.2    11
 ==========  ======  ===============  ====  ===========  =======  ======  =====
 
 7.4 Reading SPEF
@@ -364,7 +489,7 @@ The reader does not take min:typ:max triplets, ``*N`` internal-node entries in `
 
 The driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 is computed in one pass from the leaves. Each subtree with moments (a1, a2, a3) is seen through its resistor R as (a1, a2 - R a1^2, a3 - 2 R a1 a2 + R^2 a1^3) and added to its parent together with the node's own capacitance. The transfer moments m1, m2 and m3 of every load pin, H(s) = 1 + m1 s + m2 s^2 + m3 s^3, take one pair of passes per order: the downstream sums of C v from the previous order, then the path sums v = v(parent) - R x (downstream sum) from the driver. The Elmore delay is -m1.
 
-The node capacitances are the wire capacitances of the SPEF plus the pin capacitance of each load for the edge in question, read from the written Liberty of the corner: rise_capacitance for a rising net and fall_capacitance for a falling one. ``loadmodel moments NET.spef --kit KIT --corner CORNER --edge rise|fall`` prints y1 to y3, each pin's capacitance and m1 to m3, and the pin with the largest Elmore delay. It reads liberty/KIT/CORNER.lib unless ``--lib`` names another file.
+The node capacitances are the wire capacitances of the SPEF plus the pin capacitance of each load for the edge in question, read from the written Liberty of the corner: rise_capacitance for a rising net and fall_capacitance for a falling one, the values at the reference slew. The nets benches of sections 9 and 10 take each receiver at the slew expected at its pin instead (section 9). ``loadmodel moments NET.spef --kit KIT --corner CORNER --edge rise|fall`` prints y1 to y3, each pin's capacitance and m1 to m3, and the pin with the largest Elmore delay. It reads liberty/KIT/CORNER.lib unless ``--lib`` names another file.
 
 The traversal is checked by unit tests against the following, each to 1e-9 relative.
 
@@ -567,7 +692,7 @@ The reduced SPEF holds each net as an ``*R_NET`` with its driver, the driver cel
 
 ``*C2_R1_C1`` holds the near capacitance (C1) first, then R, then the far capacitance (C2), because the SPEF name counts from the load. The ``*RC`` value is the Elmore delay, and ``*Q`` and ``*K`` give the poles and residues of IEEE 1481's form H(s) = sum of K / (s - Q), in the file's time unit, so K = -k p for each pole p and residue k of section 8.2. Every pole and residue is written as a complex value, ( real imaginary ). A pin with no H'(s) gets its Elmore delay only.
 
-OpenSTA 3.1.0 adds no pin capacitance to an ``*R_NET``, whatever ``*DESIGN_FLOW`` says, while it adds each load's pin capacitance when it reduces a ``*D_NET`` itself. The pi, the Elmore delays and H'(s) of the reduced SPEF are therefore fitted with the loads' rise_capacitance, and the file declares ``PIN_CAP INPUT_ONLY``. The choice was made on the rising driver delay that sta/driver_delay.tcl measured with a 100 ps input transition, on files written both ways while the writer was built.
+OpenSTA 3.1.0 adds no pin capacitance to an ``*R_NET``, whatever ``*DESIGN_FLOW`` says, while it adds each load's pin capacitance when it reduces a ``*D_NET`` itself. The pi, the Elmore delays and H'(s) of the reduced SPEF are therefore fitted with the pin capacitance OpenSTA adds, and the file declares ``PIN_CAP INPUT_ONLY``. The choice was made on the rising driver delay that sta/driver_delay.tcl measured with a 100 ps input transition, on files written both ways while the writer was built, as listed below. Since the Liberty holds rise_capacitance_range, OpenSTA adds the greatest value of that range in max analysis (``report_lib_cell`` gives sky130_fd_sc_hd__inv_1 A as 1.47 fF to 2.37 fF), so the reduced SPEF takes that value, while the pi and subcircuits that ``loadmodel reduce`` prints take rise_capacitance and fall_capacitance. With rise_capacitance in the reduced file and the ranges in the Liberty, the rising delays of sky130A tuning far_heavy_1 differed by 0.036%; with the greatest value they differ by 0.0009% (unit test ReducedCheck.CommittedFarHeavyNetPasses).
 
 .. list-table::
    :header-rows: 1
@@ -666,7 +791,9 @@ The loop's rules are listed below.
    * - Driver delay reported
      - that of the last Ceff run simulated, input threshold to the cell output's threshold
    * - Pin capacitance of the loads in the moments
-     - the written Liberty's, rise_capacitance for a rising net and fall_capacitance for a falling one
+     - each receiver's receiver_capacitance1 of the edge at the slew expected at its pin, or its rise_capacitance or fall_capacitance where the driver has no Liberty
+
+The receivers are taken at the slew they see, estimated without a further simulation. The driver's output slew is read from its own transition table in the written Liberty at the input slew and the net's total capacitance, with every receiver at the mean of its two parts (section 4) at the reference slew, because the two parts share the 20% to 80% window about equally. On the tuning nets behind buf_8 and buf_16, the mean in place of the first part alone moved the worst far-end slew ratio from 1.149 to 1.098 (sky130A) and from 2.04 to 1.91 (ihp-sg13g2), and the ihp-sg13g2 far-end misses from 127 to 91 pin rows, with every driver delay unchanged. Each pin adds its own single-pole slew, the Elmore delay times ln((1 - lower) / (1 - upper)) on a rising edge and ln(upper / lower) on a falling one (ln 4 for both kits' 20% and 80% thresholds), and the two are combined as the square root of the sum of their squares. A pin at the driver therefore sees the driver's slew, and a pin far down a resistive line its own. The moments, the pi and every H'(s) are fitted again for each net, driver arc, edge and slew with these values, and each pi point sets its own elements before its transient. A driver with no Liberty yet (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) takes every receiver at its reference value, and the bench's first lines say which drivers do, with the range and median of the estimated slews of the others. The unit tests PinSlews.* check the estimate at its two limits and the receiver lookup between points, in the last interval and past the end of the axis.
 
 9.1 Driver arcs
 ---------------
@@ -1003,6 +1130,8 @@ The far end of every net is played back with the cell itself driving the reduced
      - cell output's 20% crossing
      - cell output's 80% crossing
      - none, reported only
+
+A receiver draws more charge after its own 50% crossing than before it, because it switches there. With the first part alone as a linear capacitor, the pi point's output slew on the many_load nets was up to 13% (sky130A) and 30% (ihp-sg13g2) faster than the full tree's, though its delay held. The pi point therefore also carries the receivers' second part, Liberty's receiver_capacitance2 (section 4): once the pi's far node has crossed 50% in the direction of the edge, a behavioural source draws the current of a capacitor equal to the sum over the receivers of receiver_capacitance2 less receiver_capacitance1, each at its expected slew. The charge up to the cell output's own 50% crossing, which the Ceff loop counts, is left as it was, because the far node crosses after the output. The source takes its slope from a 1 fF copy of the far node and not from ngspice's ddt(), which acts only in the first transient of a deck and was seen to leave later points without the extra capacitance. The unit test PlaybackHand.LateCapacitanceActsInEveryTransient holds the driving point of a pi with 60 fF switched in, in the first and in the second transient of one deck on both edges, to the state equations of the same circuit within 0.5%, and a scratch copy built with ddt() failed it by 17% on its second transient.
 
 The crossings are the kit's thresholds from its Liberty header, taken in the direction of the output edge (80% before 20% on a falling edge). Each ratio is ``|pi and H'(s) - full tree| / max(0.05 full tree, 2 ps)``. The wire delay is held beside the far-end delay because a far-end bound of 5% of the whole path passes any H'(s) on a net whose wire is short against the cell delay (case 4 of the second review in the design review).
 

@@ -83,8 +83,8 @@ Before design work, the document loadmodel-bench architecture was given, with th
    * - 13
      - A routed ihp-sg13g2 net with 16 inv_1 receivers, driven by sg13g2_ebufn_2: the pin capacitance of the 20% to 80% window (3.540 fF) overstated the delay-matched value (2.984 fF), and 36 of 108 rows on six such nets missed the bound.
      - high
-     - Pin capacitance becomes the charge to the pin's 50% crossing over 0.5 VDD, over the slew axis, and a many_load net shape joins both committed sets.
-     - Not built yet. It stands on signoff/pending as loadmodel:pincap_half_swing and loadmodel:many_load_nets.
+     - Pin capacitance becomes the charge to the pin's 50% crossing over 0.5 VDD, over the slew axis, written as rise_capacitance and fall_capacitance at a reference slew of 294 ps, their ranges and the receiver_capacitance1 tables. The nets benches take each receiver at the slew expected at its pin, and a many_load net shape joins both committed sets (datasheet, sections 4, 7.2 and 9).
+     - The delay-matched check in ``loadmodel verify pincap`` (spec row pincap_delay_matched_ratio on both kits: 16 transistor-level inv_1 receivers behind sg13g2_ebufn_2 give 2.959 fF rising against 2.950 fF written at the net's slew, and 0.505 of the limit behind sky130_fd_sc_hd__ebufn_4), the pincap study on every table entry, and the nets bench on the unseen many_load nets, whose driver delays hold on both kits (datasheet, sections 4.3 and 10.4). The unit tests PincapValues.*, PincapHand.*, PinSlews.*, DelayMatch*.* and the writer and reader tests cover the measurement, the slew estimate and the Liberty groups.
    * - 14
      - A fresh draw of nets gave four more Ceff misses of the resistive_2 class (ratios 1.80, 1.65, 1.41 and 1.22), where the cell driving the pi lets 66.8 fC out by its 50% point against 42.1 fC into the full tree.
      - high
@@ -139,7 +139,7 @@ A second reading of the architecture and the requirements found four more cases.
 3 Found while building
 ======================
 
-The cases below came up while the reduction, the Ceff loop and the playback were built and measured. They change what the architecture expects of OpenSTA, of the first-order test, of the deck batching, of ngspice's charge measurement and of a linear receiver. Rows 3 and 4 come from scratch decks run on this machine while the Ceff decks were built, and row 5 from scratch decks built from round-0 playback decks of both kits; those decks are not committed.
+The cases below came up while the reduction, the Ceff loop, the playback and the pin capacitance over the slew axis were built and measured. They change what the architecture expects of OpenSTA, of the first-order test, of the deck batching, of ngspice's charge measurement and of a linear receiver. Rows 3 and 4 come from scratch decks run on this machine while the Ceff decks were built, row 5 from scratch decks built from round-0 playback decks of both kits, and row 7 from a scratch circuit; those decks are not committed. Row 6 was first seen on the unseen nets, which is recorded with its figures in the datasheet, section 10.4.
 
 .. list-table::
    :header-rows: 1
@@ -168,10 +168,25 @@ The cases below came up while the reduction, the Ceff loop and the playback were
    * - 4
      - ngspice's ``meas integ`` of a current from one threshold crossing to another: at a 20 ps step it gave 0.4% more charge than a 1 kohm and 100 fF circuit holds. The Ceff loop needs its charges to better than its 0.1% limit.
      - medium
-     - The Ceff decks integrate the sense current on a 1 pF capacitor and read its voltage at the crossings. The pin capacitance decks still use ``meas integ`` at a 0.83 ps step, so their charges carry part of this error; they are unchanged in this release because the committed Liberty had to stay byte-identical.
-     - The hand checks of the datasheet, section 9.5. The pincap error is not measured yet.
+     - The Ceff decks integrate the sense current on a 1 pF capacitor and read its voltage at the crossings. The pin capacitance decks do the same since the charge runs to the pin's own 50% crossing.
+     - The hand checks of the datasheet, sections 4 and 9.5 (PincapHand: a 10 fF capacitor gives 10 fF on both edges, both routes and two slews within 0.02 fF).
    * - 5
      - A short wire into a sky130_fd_sc_hd__inv_1 receiver on a rising edge: the full tree's wire delay is about 2.4 ps longer than that of the pi and H'(s) point on the sky130A tuning net near_heavy_1 (wire ratio 1.09), because inv_1 switches just below its own 50% point and its incremental input capacitance peaks at about 5 fF there, where the written rise_capacitance is 2.237 fF. With a linear capacitor of the written value in place of the receiver, the full tree agreed with the model within 0.001 ps. On the ihp-sg13g2 tuning net near_heavy_1 with sg13g2_ebufn_2, whose output slew is 1.6 ns to 2.4 ns, sg13g2_inv_1 peaks at 10 fF to 11 fF at its crossing on both edges (written 3.5 fF) and the wire delay is about 3 ps long (ratio up to 1.64).
      - medium
      - None in this release. Twelve pin rows of each kit's tuning nets miss the wire delay bound, and the unseen nets hold at 0.961 (sky130A) and 0.652 (ihp-sg13g2). A linear pin capacitance cannot give both the charge a driver sees and the incremental capacitance at the pin's crossing.
      - The wire_delay_ratio row of the nets bench, and the tuning runs of the datasheet, section 10.6.
+   * - 6
+     - The first part of the receiver's charge alone, as a linear capacitor, on the unseen many_load nets: the driver delay held, but the pi point's output slew was up to 13% fast on sky130A and 30% fast on ihp-sg13g2 against the full tree, because each receiver switches after its own 50% crossing and draws more charge there (sg13g2_inv_1 A: 2.92 fF up to 50% and 5.88 fF from 50% to 80% at 294 ps). 413 and 371 far-end pin rows missed the slew bound, worst ratios 2.61 and 5.99.
+     - high
+     - The second part is measured as well and written as receiver_capacitance2, and the pi point switches it in at its far node's 50% crossing through a behavioural source (datasheet, sections 4 and 10). The misses fell to 53 and 4 rows.
+     - The far_slew_ratio row of the nets bench on the unseen many_load nets, and PlaybackHand.LateCapacitanceActsInEveryTransient.
+   * - 7
+     - ngspice-45's ``ddt()`` in a B source: the switched capacitor acted in the first transient of a deck and not in the later ones, with or without an ``alter`` between them (a 1 kohm, 100 fF scratch circuit with 100 fF switched in gave a 237 ps slew, then 144 ps, the value without it).
+     - high
+     - The slope is taken from the current of a 1 fF capacitor driven by a copy of the node.
+     - PlaybackHand.LateCapacitanceActsInEveryTransient, which a scratch copy built with ``ddt()`` failed by 17% on its second transient.
+   * - 8
+     - OpenSTA 3.1.0 with rise_capacitance_range in the Liberty: it adds the greatest value of the range to a ``*D_NET`` in max analysis, not rise_capacitance, so a reduced SPEF fitted with rise_capacitance no longer matched its ``*D_NET`` exactly (0.036% on sky130A far_heavy_1, more on nets where pins carry the load).
+     - medium
+     - The reduced SPEF takes the greatest value of each load's rise_capacitance_range (datasheet, section 8.4).
+     - ``loadmodel verify reduced`` in ``make check`` and ReducedCheck.CommittedFarHeavyNetPasses (0.0009%).

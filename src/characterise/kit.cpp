@@ -11,6 +11,8 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
+#include <utility>
 
 #include <toml++/toml.hpp>
 
@@ -30,6 +32,15 @@ double required_number(const toml::table& table, const std::string& key, const f
   auto value = table[key].value<double>();
   if (!value) throw std::runtime_error(file.string() + ": missing number '" + key + "'");
   return *value;
+}
+
+// CELL/PIN as its two names
+std::pair<std::string, std::string> cell_pin(const toml::table& table, const std::string& key, const fs::path& file) {
+  const std::string entry = required_string(table, key, file);
+  const auto slash = entry.find('/');
+  if (slash == std::string::npos || slash == 0 || slash + 1 == entry.size() || entry.find('/', slash + 1) != std::string::npos)
+    throw std::runtime_error(file.string() + ": " + key + " '" + entry + "' is not CELL/PIN");
+  return {entry.substr(0, slash), entry.substr(slash + 1)};
 }
 
 // glob with one '*' in the file name, sorted
@@ -203,6 +214,20 @@ Kit load_kit(const fs::path& project_root, const std::string& name) {
     if (corner.vdd <= 0) throw std::runtime_error(file.string() + ": corner " + corner.name + " has vdd <= 0");
     kit.corners.push_back(corner);
   }
+
+  // delay-matched pin capacitance
+  const auto* match = config["delay_match"].as_table();
+  if (!match) throw std::runtime_error(file.string() + ": missing [delay_match]");
+  auto& choice = kit.delay_match;
+  std::tie(choice.driver, choice.driver_pin) = cell_pin(*match, "driver", file);
+  std::tie(choice.receiver, choice.receiver_pin) = cell_pin(*match, "receiver", file);
+  const auto receivers = (*match)["receivers"].value_exact<int64_t>();
+  if (!receivers || *receivers < 1) throw std::runtime_error(file.string() + ": [delay_match] receivers must be a positive integer");
+  choice.receivers = static_cast<std::size_t>(*receivers);
+  choice.wire = required_number(*match, "wire", file);
+  choice.slew = required_number(*match, "slew", file);
+  if (!(choice.wire >= 0) || !(choice.slew > 0))
+    throw std::runtime_error(file.string() + ": [delay_match] needs wire >= 0 and slew > 0");
   return kit;
 }
 

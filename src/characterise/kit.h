@@ -26,6 +26,17 @@ struct Supplies {
   bool pg_pins = false;
 };
 
+// Driver arc and receiver pin of the delay-matched pin capacitance check
+struct DelayMatchChoice {
+  std::string driver;             // cell
+  std::string driver_pin;         // input of the driven arc
+  std::string receiver;           // cell
+  std::string receiver_pin;
+  std::size_t receivers = 0;
+  double wire = 0;                // F
+  double slew = 0;                // s, 20% to 80%, at the driver input
+};
+
 struct Kit {
   std::string name;
   std::string signoff_kit;
@@ -39,6 +50,7 @@ struct Kit {
   std::vector<std::filesystem::path> liberty_files;
   Supplies supplies;
   std::vector<Corner> corners;
+  DelayMatchChoice delay_match;
 
   const Corner& corner(const std::string& name) const;
   std::string model_lines(const Corner& corner) const;

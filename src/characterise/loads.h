@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/nldm.h"
 #include "liberty/reader.h"
 #include "rc/tree.h"
 #include "reduce/reduced_spef.h"
@@ -23,7 +24,32 @@ std::vector<double> load_pin_capacitances(const rc::Tree& tree,
                                           const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
                                           const std::string& liberty_name);
 
-// load_pin_capacitances of the rising edge, as the reduced SPEF takes them
+// Each load's value from its receiver table at the slew given for that load
+// (one per load of the tree, s). A port adds none, as above.
+std::vector<double> load_pin_capacitances_at(const rc::Tree& tree,
+                                             const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
+                                             const std::vector<double>& slews, const std::string& liberty_name);
+
+// Each load's receiver_capacitance2 at its slew, the capacitance it adds once
+// its pin has crossed half the swing. A port adds none.
+std::vector<double> load_late_capacitances_at(const rc::Tree& tree,
+                                              const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
+                                              const std::vector<double>& slews, const std::string& liberty_name);
+
+// Slew of a single pole over its time constant between the kit's slew
+// thresholds, in Liberty's slew units: ln((1 - lower) / (1 - upper)) for a
+// rising edge and ln(upper / lower) for a falling one, over the derate as
+// the table slews are.
+double pole_slew_factor(const Thresholds& thresholds, Edge edge);
+
+// Slew expected at each load pin without a further simulation: the driver's
+// output slew and the pin's Elmore delay times the pole factor, combined as
+// the square root of the sum of their squares. An input that is negative or
+// not finite is an error.
+std::vector<double> expected_pin_slews(double driver_slew, const std::vector<double>& elmore, double pole_factor);
+
+// The greatest value of each load's rise_capacitance_range, which OpenSTA
+// adds to a *D_NET in max analysis, so the reduced SPEF takes it too
 reduce::PinCapacitances rising_pin_capacitances(const std::vector<liberty::PinCapacitanceEntry>& written,
                                                 const std::string& liberty_name);
 

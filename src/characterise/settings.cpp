@@ -18,6 +18,13 @@ double number(const toml::table& table, const char* group, const char* key, cons
   return *value;
 }
 
+// a whole number of at least one; a float or a string is an error
+std::size_t count(const toml::table& table, const char* group, const char* key, const std::string& file) {
+  auto value = table[group][key].value_exact<int64_t>();
+  if (!value || *value < 1) throw std::runtime_error(file + ": [" + group + "] " + key + " must be a positive integer");
+  return static_cast<std::size_t>(*value);
+}
+
 }  // namespace
 
 Settings load_settings(const std::filesystem::path& project_root) {
@@ -49,7 +56,7 @@ Settings load_settings(const std::filesystem::path& project_root) {
   if (grid.points < 2 || grid.max_points < grid.points) throw std::runtime_error(file + ": [nldm] needs 2 <= points <= max_points");
 
   auto& pincap = settings.pincap;
-  pincap.ramp = number(config, "pincap", "ramp", file);
+  pincap.reference_slew = number(config, "pincap", "reference_slew", file);
   pincap.series_ohms = number(config, "pincap", "series_ohms", file);
   pincap.relative = number(config, "pincap", "relative", file);
   pincap.absolute = number(config, "pincap", "absolute", file);
@@ -76,6 +83,14 @@ Settings load_settings(const std::filesystem::path& project_root) {
   ceff.deck_instances = static_cast<std::size_t>(number(config, "ceff", "deck_instances", file));
   if (ceff.fault_rounds >= ceff.iteration_limit)
     throw std::runtime_error(file + ": [ceff] fault_rounds must be below iteration_limit");
+
+  auto& match = settings.delay_match;
+  match.low = number(config, "delay_match", "low", file);
+  match.high = number(config, "delay_match", "high", file);
+  match.rounds = count(config, "delay_match", "rounds", file);
+  match.window = number(config, "delay_match", "window", file);
+  match.step = number(config, "delay_match", "step", file);
+  if (!(match.low < match.high)) throw std::runtime_error(file + ": [delay_match] low must be below high");
   return settings;
 }
 

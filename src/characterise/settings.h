@@ -21,7 +21,7 @@ struct GridSettings {
 };
 
 struct PincapSettings {
-  double ramp = 0;
+  double reference_slew = 0;   // s, the slew of the written rise_ and fall_capacitance
   double series_ohms = 0;
   double relative = 0;
   double absolute = 0;
@@ -43,10 +43,19 @@ struct CeffSettings {
   std::size_t deck_instances = 0;         // most instances in one deck
 };
 
+struct DelayMatchSettings {
+  double low = 0;                         // F per receiver pin, bracket of the lumped load
+  double high = 0;                        // F per receiver pin
+  std::size_t rounds = 0;                 // bisection rounds after round 0
+  double window = 0;                      // s, after the input ramp
+  double step = 0;                        // s, largest time step
+};
+
 struct Settings {
   GridSettings grid;
   PincapSettings pincap;
   CeffSettings ceff;
+  DelayMatchSettings delay_match;
 };
 
 // config/grid.toml; every key is required

@@ -22,8 +22,10 @@ void save_nldm(const std::filesystem::path& file, const Kit& kit, const Corner& 
 std::vector<ArcModel> load_nldm(const std::filesystem::path& file, const Kit& kit, const Corner& corner);
 
 // Every cell must have a capacitance for each input and a model for each arc.
+// rise_ and fall_capacitance are the values at the reference slew, which
+// must be on every pin's axis.
 liberty::LibraryView library_view(const Kit& kit, const Corner& corner, const liberty::KitHeader& header,
                                   const std::vector<Cell>& cells, const std::vector<PinCapacitance>& pins,
-                                  const std::vector<ArcModel>& arcs);
+                                  const std::vector<ArcModel>& arcs, double reference_slew);
 
 }  // namespace loadmodel::characterise

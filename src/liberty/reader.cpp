@@ -1,10 +1,11 @@
 // ----------------------------------------------------------------------------
-// reader.cpp  pin capacitances from a written Liberty
+// reader.cpp  pin capacitances and transitions from a written Liberty
 // ----------------------------------------------------------------------------
 #include "liberty/reader.h"
 
 #include <cmath>
 #include <fstream>
+#include <functional>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -14,6 +15,29 @@
 namespace loadmodel::liberty {
 
 namespace {
+
+namespace fs = std::filesystem;
+
+// ----------------------------------------------------------------------------
+// Statements
+// ----------------------------------------------------------------------------
+
+// group kind and its argument, outermost first
+using Stack = std::vector<std::pair<std::string, std::string>>;
+
+struct Statement {
+  enum Kind { open, close, simple, complex } kind;
+  std::string name;
+  std::string value;   // group argument, attribute value or a complex attribute's text inside the parentheses
+};
+
+std::string read_text(const fs::path& file) {
+  std::ifstream in(file);
+  if (!in) throw std::runtime_error("cannot read Liberty " + file.string());
+  std::ostringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
 
 std::string strip_comments(const std::string& text) {
   std::string result;
@@ -29,36 +53,15 @@ std::string strip_comments(const std::string& text) {
   return result;
 }
 
-double parse_value(const std::string& text, const std::string& where) {
-  std::size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used != text.size() || !std::isfinite(value)) throw std::runtime_error(where + ": garbled value '" + text + "'");
-  return value;
-}
-
-}  // namespace
-
-std::vector<PinCapacitanceEntry> read_pin_capacitances(const std::filesystem::path& file) {
-  std::ifstream in(file);
-  if (!in) throw std::runtime_error("cannot read Liberty " + file.string());
-  std::ostringstream buffer;
-  buffer << in.rdbuf();
-  const std::string text = strip_comments(buffer.str());
-  const double scale = read_header(file).farads_per_capacitance_unit();
-
-  // groups and attributes, statement by statement
-  const std::regex group(R"re(^\s*([A-Za-z_]+)\s*\(\s*"?([^")]*)"?\s*\)\s*\{)re");
-  const std::regex attribute(R"re(^\s*([A-Za-z_]+)\s*:\s*"?([^";]*)"?\s*;)re");
-  std::vector<std::pair<std::string, std::string>> stack;
-  std::vector<PinCapacitanceEntry> entries;
-  std::string direction;
-  bool has_rise = false, has_fall = false;
-  PinCapacitanceEntry current;
+// Splits the text at braces and semicolons and hands every group opening,
+// group closing and attribute to visit along with the groups around it. A
+// closing is visited before its group leaves the stack.
+void walk(const fs::path& file, const std::string& text,
+          const std::function<void(const Statement&, const Stack&)>& visit) {
+  const std::regex group(R"re(^\s*([A-Za-z_][A-Za-z_0-9]*)\s*\(\s*"?([^")]*)"?\s*\)\s*\{)re");
+  const std::regex simple(R"re(^\s*([A-Za-z_][A-Za-z_0-9]*)\s*:\s*"?([^";]*)"?\s*;)re");
+  const std::regex complex(R"re(^\s*([A-Za-z_][A-Za-z_0-9]*)\s*\()re");
+  Stack stack;
 
   std::size_t position = 0;
   while (position < text.size()) {
@@ -73,38 +76,353 @@ std::vector<PinCapacitanceEntry> read_pin_capacitances(const std::filesystem::pa
     std::smatch match;
 
     if (text[next] == '{') {
-      if (!std::regex_search(statement, match, group)) throw std::runtime_error(file.string() + ": garbled group '" + statement + "'");
+      if (!std::regex_search(statement, match, group))
+        throw std::runtime_error(file.string() + ": garbled group '" + statement + "'");
       stack.emplace_back(match[1], match[2]);
-      if (match[1] == "pin") {
-        current = {};
-        current.pin = match[2];
-        current.cell = stack.size() >= 2 ? stack[stack.size() - 2].second : "";
-        direction.clear();
-        has_rise = has_fall = false;
-      }
-      continue;
-    }
-    if (text[next] == '}') {
+      visit({Statement::open, match[1], match[2]}, stack);
+    } else if (text[next] == '}') {
       if (stack.empty()) throw std::runtime_error(file.string() + ": unbalanced '}'");
-      if (stack.back().first == "pin" && direction == "input") {
-        const std::string where = file.string() + ": " + current.cell + "/" + current.pin;
-        if (!has_rise || !has_fall) throw std::runtime_error(where + ": input pin lacks rise_capacitance or fall_capacitance");
-        entries.push_back(current);
-      }
+      visit({Statement::close, stack.back().first, stack.back().second}, stack);
       stack.pop_back();
-      continue;
+    } else if (std::regex_search(statement, match, simple)) {
+      visit({Statement::simple, match[1], match[2]}, stack);
+    } else if (std::regex_search(statement, match, complex)) {
+      // The closing parenthesis is found by hand because a regex over a long
+      // values list recurses once per character in libstdc++.
+      const auto start = static_cast<std::size_t>(match.length(0));
+      const auto end = statement.find_last_of(')');
+      if (end != std::string::npos && end >= start &&
+          statement.find_first_not_of(" \t\r\n", end + 1) == statement.size() - 1)
+        visit({Statement::complex, match[1], statement.substr(start, end - start)}, stack);
     }
-    if (stack.empty() || stack.back().first != "pin") continue;
-    if (!std::regex_search(statement, match, attribute)) continue;
-    const std::string name = match[1], value = match[2];
-    const std::string where = file.string() + ": " + current.cell + "/" + current.pin + " " + name;
-    if (name == "direction") direction = value;
-    if (name == "rise_capacitance") current.rise = parse_value(value, where) * scale, has_rise = true;
-    if (name == "fall_capacitance") current.fall = parse_value(value, where) * scale, has_fall = true;
   }
   if (!stack.empty()) throw std::runtime_error(file.string() + ": group " + stack.back().first + " is not closed");
+}
+
+// true when the innermost groups are the given kinds, innermost last
+bool inside(const Stack& stack, std::initializer_list<const char*> kinds) {
+  if (stack.size() < kinds.size()) return false;
+  auto group = stack.end() - static_cast<std::ptrdiff_t>(kinds.size());
+  for (const char* kind : kinds)
+    if ((group++)->first != kind) return false;
+  return true;
+}
+
+// argument of the innermost group of the kind, empty when there is none
+std::string enclosing(const Stack& stack, const std::string& kind) {
+  for (auto group = stack.rbegin(); group != stack.rend(); ++group)
+    if (group->first == kind) return group->second;
+  return "";
+}
+
+// ----------------------------------------------------------------------------
+// Values
+// ----------------------------------------------------------------------------
+
+double parse_value(const std::string& text, const std::string& where) {
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (text.empty() || used != text.size() || !std::isfinite(value))
+    throw std::runtime_error(where + ": garbled value '" + text + "'");
+  return value;
+}
+
+std::string trim(const std::string& text) {
+  const auto first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return "";
+  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
+}
+
+// Arguments of a complex attribute. A quoted string is one argument and
+// unquoted text splits at commas.
+std::vector<std::string> arguments(const std::string& raw, const std::string& where) {
+  static const std::regex continuation(R"re(\\\r?\n)re");
+  const std::string text = std::regex_replace(raw, continuation, " ");
+  std::vector<std::string> result;
+  std::string unquoted;
+  auto close_unquoted = [&] {
+    if (!trim(unquoted).empty()) result.push_back(trim(unquoted));
+    unquoted.clear();
+  };
+
+  for (std::size_t i = 0; i < text.size(); ++i) {
+    const char c = text[i];
+    if (c == '"') {
+      if (!trim(unquoted).empty()) throw std::runtime_error(where + ": garbled list '" + trim(text) + "'");
+      const auto end = text.find('"', i + 1);
+      if (end == std::string::npos) throw std::runtime_error(where + ": unterminated string in '" + trim(text) + "'");
+      result.push_back(text.substr(i + 1, end - i - 1));
+      unquoted.clear();
+      i = end;
+    } else if (c == ',') {
+      close_unquoted();
+    } else {
+      unquoted += c;
+    }
+  }
+  close_unquoted();
+  return result;
+}
+
+std::vector<double> numbers(const std::string& list, double scale, const std::string& where) {
+  std::vector<double> result;
+  std::size_t start = 0;
+  while (true) {
+    const auto comma = list.find(',', start);
+    result.push_back(parse_value(trim(list.substr(start, comma - start)), where) * scale);
+    if (comma == std::string::npos) return result;
+    start = comma + 1;
+  }
+}
+
+// index_1 or index_2: one quoted list
+std::vector<double> axis(const std::string& text, double scale, const std::string& where) {
+  const auto lists = arguments(text, where);
+  if (lists.size() != 1) throw std::runtime_error(where + ": expected one quoted list");
+  return numbers(lists.front(), scale, where);
+}
+
+// ----------------------------------------------------------------------------
+// Pin capacitances
+// ----------------------------------------------------------------------------
+
+struct SlewTableState {
+  bool group = false;
+  bool index = false;
+  bool values = false;
+  SlewTable table;
+};
+
+struct InputPinState {
+  PinCapacitanceEntry entry;
+  std::string direction;
+  bool rise = false;
+  bool fall = false;
+  bool rise_range = false;
+  bool fall_range = false;
+  SlewTableState rise_table;
+  SlewTableState fall_table;
+  SlewTableState rise_late_table;
+  SlewTableState fall_late_table;
+};
+
+std::pair<double, double> range(const std::string& text, double scale, const std::string& where) {
+  const auto bounds = arguments(text, where);
+  if (bounds.size() != 2) throw std::runtime_error(where + ": expected two values");
+  return {parse_value(bounds[0], where) * scale, parse_value(bounds[1], where) * scale};
+}
+
+PinCapacitanceEntry finish_input_pin(const InputPinState& state, const std::string& where) {
+  std::string missing;
+  auto need = [&](bool present, const char* name) {
+    if (!present) missing += (missing.empty() ? "" : ", ") + std::string(name);
+  };
+  need(state.rise, "rise_capacitance");
+  need(state.fall, "fall_capacitance");
+  need(state.rise_range, "rise_capacitance_range");
+  need(state.fall_range, "fall_capacitance_range");
+  const std::pair<const char*, const SlewTableState*> tables[] = {{"receiver_capacitance1_rise", &state.rise_table},
+                                                                   {"receiver_capacitance1_fall", &state.fall_table},
+                                                                   {"receiver_capacitance2_rise", &state.rise_late_table},
+                                                                   {"receiver_capacitance2_fall", &state.fall_late_table}};
+  for (const auto& [name, table] : tables) {
+    need(table->group, name);
+    if (table->group && !table->index) missing += (missing.empty() ? "" : ", ") + std::string(name) + " index_1";
+    if (table->group && !table->values) missing += (missing.empty() ? "" : ", ") + std::string(name) + " values";
+  }
+  if (!missing.empty()) throw std::runtime_error(where + ": input pin lacks " + missing);
+
+  PinCapacitanceEntry entry = state.entry;
+  entry.rise_table = state.rise_table.table;
+  entry.fall_table = state.fall_table.table;
+  entry.rise_late_table = state.rise_late_table.table;
+  entry.fall_late_table = state.fall_late_table.table;
+  for (const auto& [name, table] : {std::pair{"receiver_capacitance1_rise", &entry.rise_table},
+                                    std::pair{"receiver_capacitance1_fall", &entry.fall_table},
+                                    std::pair{"receiver_capacitance2_rise", &entry.rise_late_table},
+                                    std::pair{"receiver_capacitance2_fall", &entry.fall_late_table}}) {
+    try {
+      table->validate();
+    } catch (const std::invalid_argument& error) {
+      throw std::runtime_error(where + " " + name + ": " + error.what());
+    }
+  }
+  return entry;
+}
+
+// ----------------------------------------------------------------------------
+// Transitions
+// ----------------------------------------------------------------------------
+
+struct TableState {
+  bool group = false;
+  bool index_1 = false;
+  bool index_2 = false;
+  bool values = false;
+  Table table;
+};
+
+struct TimingState {
+  std::string related_pin;
+  TableState rise;
+  TableState fall;
+};
+
+Table finish_table(const TableState& state, const std::string& name, const std::string& where) {
+  std::string missing;
+  if (!state.group) missing = name;
+  else if (!state.index_1) missing = name + " index_1";
+  else if (!state.index_2) missing = name + " index_2";
+  else if (!state.values) missing = name + " values";
+  if (!missing.empty()) throw std::runtime_error(where + ": timing group lacks " + missing);
+  try {
+    state.table.validate();
+  } catch (const std::invalid_argument& error) {
+    throw std::runtime_error(where + " " + name + ": " + error.what());
+  }
+  return state.table;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Readers
+// ----------------------------------------------------------------------------
+
+std::vector<PinCapacitanceEntry> read_pin_capacitances(const fs::path& file) {
+  const std::string text = strip_comments(read_text(file));
+  const KitHeader header = read_header(file);
+  const double farads = header.farads_per_capacitance_unit();
+  const double seconds = header.seconds_per_time_unit();
+
+  std::vector<PinCapacitanceEntry> entries;
+  InputPinState pin;
+  auto where = [&] { return file.string() + ": " + pin.entry.cell + "/" + pin.entry.pin; };
+
+  walk(file, text, [&](const Statement& statement, const Stack& stack) {
+    const std::string& name = statement.name;
+
+    // pin groups
+    if (statement.kind == Statement::open && name == "pin") {
+      pin = {};
+      pin.entry.cell = enclosing(stack, "cell");
+      pin.entry.pin = statement.value;
+      return;
+    }
+    if (statement.kind == Statement::close && name == "pin") {
+      if (pin.direction == "input") entries.push_back(finish_input_pin(pin, where()));
+      return;
+    }
+
+    // pin attributes
+    if (inside(stack, {"pin"})) {
+      const std::string place = where() + " " + name;
+      if (statement.kind == Statement::simple) {
+        if (name == "direction") pin.direction = statement.value;
+        if (name == "rise_capacitance") pin.entry.rise = parse_value(statement.value, place) * farads, pin.rise = true;
+        if (name == "fall_capacitance") pin.entry.fall = parse_value(statement.value, place) * farads, pin.fall = true;
+      }
+      if (statement.kind == Statement::complex && name == "rise_capacitance_range")
+        pin.entry.rise_range = range(statement.value, farads, place), pin.rise_range = true;
+      if (statement.kind == Statement::complex && name == "fall_capacitance_range")
+        pin.entry.fall_range = range(statement.value, farads, place), pin.fall_range = true;
+      return;
+    }
+
+    // receiver tables
+    for (auto [edge, state] : {std::pair{"receiver_capacitance1_rise", &pin.rise_table},
+                               std::pair{"receiver_capacitance1_fall", &pin.fall_table},
+                               std::pair{"receiver_capacitance2_rise", &pin.rise_late_table},
+                               std::pair{"receiver_capacitance2_fall", &pin.fall_late_table}}) {
+      SlewTableState& table = *state;
+      if (statement.kind == Statement::open && inside(stack, {"pin", "receiver_capacitance", edge})) table.group = true;
+      if (statement.kind != Statement::complex || !inside(stack, {"pin", "receiver_capacitance", edge})) continue;
+
+      const std::string place = where() + " " + edge + " " + name;
+      if (name == "index_1") table.table.index_1 = axis(statement.value, seconds, place), table.index = true;
+      if (name == "values") {
+        table.table.values.clear();
+        for (const auto& list : arguments(statement.value, place))
+          for (double value : numbers(list, farads, place)) table.table.values.push_back(value);
+        table.values = true;
+      }
+    }
+  });
+
   if (entries.empty()) throw std::runtime_error(file.string() + ": no input pin with capacitance");
   return entries;
+}
+
+std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
+  const std::string text = strip_comments(read_text(file));
+  const KitHeader header = read_header(file);
+  const double farads = header.farads_per_capacitance_unit();
+  const double seconds = header.seconds_per_time_unit();
+
+  std::vector<TransitionArc> arcs;
+  std::string cell, pin, direction;
+  std::vector<TimingState> timings;
+  auto where = [&](const TimingState& timing) {
+    return file.string() + ": " + cell + "/" + pin + " related_pin " + timing.related_pin;
+  };
+
+  walk(file, text, [&](const Statement& statement, const Stack& stack) {
+    const std::string& name = statement.name;
+
+    // pin groups
+    if (statement.kind == Statement::open && name == "pin") {
+      cell = enclosing(stack, "cell");
+      pin = statement.value;
+      direction.clear();
+      timings.clear();
+      return;
+    }
+    if (statement.kind == Statement::close && name == "pin") {
+      if (direction != "output") return;
+      for (const auto& timing : timings)
+        arcs.push_back({cell, pin, timing.related_pin, finish_table(timing.rise, "rise_transition", where(timing)),
+                        finish_table(timing.fall, "fall_transition", where(timing))});
+      return;
+    }
+    if (statement.kind == Statement::simple && name == "direction" && inside(stack, {"pin"}))
+      direction = statement.value;
+
+    // timing groups
+    if (statement.kind == Statement::open && name == "timing" && inside(stack, {"pin", "timing"})) {
+      timings.emplace_back();
+      return;
+    }
+    if (statement.kind == Statement::simple && name == "related_pin" && inside(stack, {"pin", "timing"})) {
+      timings.back().related_pin = statement.value;
+      return;
+    }
+
+    // transition tables
+    for (const char* edge : {"rise_transition", "fall_transition"}) {
+      if (!inside(stack, {"pin", "timing", edge})) continue;
+      TableState& table = edge == std::string("rise_transition") ? timings.back().rise : timings.back().fall;
+      if (statement.kind == Statement::open) table.group = true;
+      if (statement.kind != Statement::complex) continue;
+
+      const std::string place = where(timings.back()) + " " + edge + " " + name;
+      if (name == "index_1") table.table.index_1 = axis(statement.value, seconds, place), table.index_1 = true;
+      if (name == "index_2") table.table.index_2 = axis(statement.value, farads, place), table.index_2 = true;
+      if (name == "values") {
+        table.table.values.clear();
+        for (const auto& row : arguments(statement.value, place))
+          table.table.values.push_back(numbers(row, seconds, place));
+        table.values = true;
+      }
+    }
+  });
+
+  if (arcs.empty()) throw std::runtime_error(file.string() + ": no timing group with transition tables");
+  return arcs;
 }
 
 }  // namespace loadmodel::liberty

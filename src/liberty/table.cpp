@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// table.cpp  NLDM table checks and bilinear lookup
+// table.cpp  NLDM and slew table checks and lookups
 // ----------------------------------------------------------------------------
 #include "liberty/table.h"
 
@@ -12,14 +12,13 @@ namespace loadmodel::liberty {
 
 namespace {
 
-void check_axis(const std::vector<double>& axis, const char* name) {
-  if (axis.size() < 2) throw std::invalid_argument(std::string("NLDM table ") + name + " has fewer than two points");
+void check_axis(const std::vector<double>& axis, const std::string& name) {
+  if (axis.size() < 2) throw std::invalid_argument(name + " has fewer than two points");
   for (std::size_t k = 0; k < axis.size(); ++k) {
     if (!std::isfinite(axis[k]))
-      throw std::invalid_argument(std::string("NLDM table ") + name + " point " + std::to_string(k) + " is not finite");
+      throw std::invalid_argument(name + " point " + std::to_string(k) + " is not finite");
     if (k > 0 && !(axis[k] > axis[k - 1]))
-      throw std::invalid_argument(std::string("NLDM table ") + name + " is not strictly increasing at point " +
-                                  std::to_string(k));
+      throw std::invalid_argument(name + " is not strictly increasing at point " + std::to_string(k));
   }
 }
 
@@ -33,8 +32,8 @@ std::size_t interval(const std::vector<double>& axis, double x) {
 }  // namespace
 
 void Table::validate() const {
-  check_axis(index_1, "index_1");
-  check_axis(index_2, "index_2");
+  check_axis(index_1, "NLDM table index_1");
+  check_axis(index_2, "NLDM table index_2");
 
   if (values.size() != index_1.size())
     throw std::invalid_argument("NLDM table has " + std::to_string(values.size()) + " rows for " +
@@ -61,6 +60,41 @@ double Table::interpolate(double x1, double x2) const {
 
   return (1 - t) * (1 - u) * values[i][j] + t * (1 - u) * values[i + 1][j] +
          (1 - t) * u * values[i][j + 1] + t * u * values[i + 1][j + 1];
+}
+
+// ----------------------------------------------------------------------------
+// Slew table
+// ----------------------------------------------------------------------------
+
+void SlewTable::validate() const {
+  check_axis(index_1, "slew table index_1");
+  if (values.size() != index_1.size())
+    throw std::invalid_argument("slew table has " + std::to_string(values.size()) + " values for " +
+                                std::to_string(index_1.size()) + " index_1 points");
+  for (std::size_t k = 0; k < values.size(); ++k)
+    if (!std::isfinite(values[k]))
+      throw std::invalid_argument("slew table value " + std::to_string(k) + " is not finite");
+}
+
+double SlewTable::interpolate(double slew) const {
+  validate();
+  if (!std::isfinite(slew)) throw std::invalid_argument("slew table lookup point is not finite");
+
+  if (slew <= index_1.front()) return values.front();
+  if (slew >= index_1.back()) return values.back();
+  std::size_t k = interval(index_1, slew);
+  double t = (slew - index_1[k]) / (index_1[k + 1] - index_1[k]);
+  return (1 - t) * values[k] + t * values[k + 1];
+}
+
+double SlewTable::least() const {
+  validate();
+  return *std::min_element(values.begin(), values.end());
+}
+
+double SlewTable::greatest() const {
+  validate();
+  return *std::max_element(values.begin(), values.end());
 }
 
 }  // namespace loadmodel::liberty

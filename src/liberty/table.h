@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// table.h  NLDM table with bilinear interpolation
+// table.h  NLDM and slew tables with their lookups
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -22,6 +22,23 @@ struct Table {
   // Bilinear interpolation as an STA tool does it. A point outside the grid
   // extrapolates linearly from the nearest interval.
   double interpolate(double x1, double x2) const;
+};
+
+// Values over input_net_transition alone, as a pin's receiver_capacitance1_rise
+// holds them. index_1 is in seconds and strictly increasing.
+struct SlewTable {
+  std::vector<double> index_1;
+  std::vector<double> values;
+
+  // Throws std::invalid_argument for fewer than two points, a values list of
+  // another length, an axis not strictly increasing or a value not finite.
+  void validate() const;
+
+  // Outside the axis the end value is held, not extrapolated as in Table.
+  double interpolate(double slew) const;
+
+  double least() const;
+  double greatest() const;
 };
 
 }  // namespace loadmodel::liberty

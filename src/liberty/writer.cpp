@@ -26,6 +26,65 @@ std::string list(const std::vector<double>& values, double scale) {
 
 std::string template_name(const std::string& cell, const TimingArc& arc) { return cell + "__" + arc.related_pin; }
 
+std::string receiver_template(const std::string& cell, const InputPin& pin) {
+  return cell + "__" + pin.name + "__receiver";
+}
+
+std::string range(const SlewTable& table, double scale) {
+  return number(table.least() / scale) + ", " + number(table.greatest() / scale);
+}
+
+void check_input_pin(const std::string& cell, const InputPin& pin) {
+  const std::string where = cell + "/" + pin.name;
+  if (!(pin.rise_capacitance > 0) || !(pin.fall_capacitance > 0))
+    throw std::runtime_error(where + ": pin capacitance is not positive");
+
+  struct Edge {
+    const char* name;
+    const SlewTable& table;
+    double reference;
+  };
+  for (const Edge& edge : {Edge{"rise", pin.rise_table, pin.rise_capacitance},
+                           Edge{"fall", pin.fall_table, pin.fall_capacitance}}) {
+    try {
+      edge.table.validate();
+    } catch (const std::invalid_argument& error) {
+      throw std::runtime_error(where + ": receiver_capacitance1_" + edge.name + ": " + error.what());
+    }
+    for (double value : edge.table.values)
+      if (!(value > 0))
+        throw std::runtime_error(where + ": receiver_capacitance1_" + edge.name + " holds a value not positive");
+    if (edge.reference < edge.table.least() || edge.reference > edge.table.greatest())
+      throw std::runtime_error(where + ": " + edge.name + "_capacitance " + number(edge.reference) +
+                               " F lies outside its table (" + number(edge.table.least()) + " to " +
+                               number(edge.table.greatest()) + " F)");
+  }
+
+  for (const auto& [name, table] : {std::pair{"receiver_capacitance2_rise", &pin.rise_late_table},
+                                    std::pair{"receiver_capacitance2_fall", &pin.fall_late_table}}) {
+    try {
+      table->validate();
+    } catch (const std::invalid_argument& error) {
+      throw std::runtime_error(where + ": " + name + ": " + error.what());
+    }
+    for (double value : table->values)
+      if (!(value > 0)) throw std::runtime_error(where + ": " + name + " holds a value not positive");
+    if (table->index_1 != pin.rise_table.index_1)
+      throw std::runtime_error(where + ": " + name + " has another index_1 than receiver_capacitance1_rise");
+  }
+
+  if (pin.rise_table.index_1 != pin.fall_table.index_1)
+    throw std::runtime_error(where + ": rise and fall receiver tables have different index_1");
+}
+
+void write_slew_table(std::ostream& out, const char* group, const std::string& templ, const SlewTable& table,
+                      double time_scale, double capacitance_scale) {
+  out << "        " << group << " (" << templ << ") {\n"
+      << "          index_1 (\"" << list(table.index_1, time_scale) << "\");\n"
+      << "          values (\"" << list(table.values, capacitance_scale) << "\");\n"
+      << "        }\n";
+}
+
 void write_table(std::ostream& out, const char* group, const std::string& templ, const Table& table, double time_scale,
                  double capacitance_scale) {
   table.validate();
@@ -46,6 +105,10 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
   const KitHeader& header = library.header;
   const double time_scale = header.seconds_per_time_unit();
   const double capacitance_scale = header.farads_per_capacitance_unit();
+
+  // ---- input pins ----------------------------------------------------------
+  for (const auto& cell : library.cells)
+    for (const auto& pin : cell.inputs) check_input_pin(cell.name, pin);
 
   // ---- header --------------------------------------------------------------
   out << "/*\n";
@@ -89,6 +152,12 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
           << "    index_1 (\"" << list(arc.cell_rise.index_1, time_scale) << "\");\n"
           << "    index_2 (\"" << list(arc.cell_rise.index_2, capacitance_scale) << "\");\n"
           << "  }\n";
+  for (const auto& cell : library.cells)
+    for (const auto& pin : cell.inputs)
+      out << "  lu_table_template (" << receiver_template(cell.name, pin) << ") {\n"
+          << "    variable_1 : input_net_transition;\n"
+          << "    index_1 (\"" << list(pin.rise_table.index_1, time_scale) << "\");\n"
+          << "  }\n";
 
   // ---- cells ---------------------------------------------------------------
   for (const auto& cell : library.cells) {
@@ -109,16 +178,23 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
     };
 
     for (const auto& pin : cell.inputs) {
-      if (!(pin.rise_capacitance > 0) || !(pin.fall_capacitance > 0))
-        throw std::runtime_error(cell.name + "/" + pin.name + ": pin capacitance is not positive");
+      const std::string templ = receiver_template(cell.name, pin);
       out << "    pin (" << pin.name << ") {\n"
           << "      direction : input;\n"
           << "      capacitance : " << number(std::max(pin.rise_capacitance, pin.fall_capacitance) / capacitance_scale) << ";\n"
           << "      rise_capacitance : " << number(pin.rise_capacitance / capacitance_scale) << ";\n"
           << "      fall_capacitance : " << number(pin.fall_capacitance / capacitance_scale) << ";\n"
+          << "      rise_capacitance_range (" << range(pin.rise_table, capacitance_scale) << ");\n"
+          << "      fall_capacitance_range (" << range(pin.fall_table, capacitance_scale) << ");\n"
           << "      max_transition : " << number(pin.max_transition / time_scale) << ";\n";
       related("      ");
-      out << "    }\n";
+      out << "      receiver_capacitance () {\n";
+      write_slew_table(out, "receiver_capacitance1_rise", templ, pin.rise_table, time_scale, capacitance_scale);
+      write_slew_table(out, "receiver_capacitance1_fall", templ, pin.fall_table, time_scale, capacitance_scale);
+      write_slew_table(out, "receiver_capacitance2_rise", templ, pin.rise_late_table, time_scale, capacitance_scale);
+      write_slew_table(out, "receiver_capacitance2_fall", templ, pin.fall_late_table, time_scale, capacitance_scale);
+      out << "      }\n"
+          << "    }\n";
     }
 
     const OutputPin& output = cell.output;

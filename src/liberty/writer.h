@@ -23,11 +23,18 @@ struct TimingArc {
   Table fall_transition;
 };
 
+// rise_capacitance and fall_capacitance are the values at the reference slew.
+// Both tables share one index_1 and hold every reference value within their
+// range.
 struct InputPin {
   std::string name;
   double rise_capacitance = 0;   // F
   double fall_capacitance = 0;   // F
   double max_transition = 0;     // s
+  SlewTable rise_table{};        // s, F, receiver_capacitance1
+  SlewTable fall_table{};        // s, F
+  SlewTable rise_late_table{};   // s, F, receiver_capacitance2
+  SlewTable fall_late_table{};   // s, F
 };
 
 struct OutputPin {

@@ -88,10 +88,26 @@ const EdgeReduction& edge_reduction(const CeffNet& net, Edge edge) {
   throw std::runtime_error(net.scope + ": no " + edge_name(edge) + " edge in its reduction");
 }
 
-const reduce::PiModel& case_pi(const CeffContext& context, const CeffCase& item) {
-  const auto& reduction = edge_reduction(context.nets.at(item.net), item.edge);
-  if (!reduction.pi.accepted)
-    throw std::runtime_error(context.nets.at(item.net).scope + ", " + edge_name(item.edge) + " edge: pi rejected: " + reduction.pi.reason);
+const EdgeReduction& case_loads(const CeffContext& context, std::size_t case_index, std::size_t slew) {
+  if (case_index >= context.loads.size() || slew >= context.loads[case_index].at_slew.size())
+    throw std::runtime_error("Ceff: case " + std::to_string(case_index) + " has no loads at slew " + std::to_string(slew));
+  return context.loads[case_index].at_slew[slew];
+}
+
+double case_loads_late(const CeffContext& context, std::size_t case_index, std::size_t slew) {
+  case_loads(context, case_index, slew);
+  const auto& late = context.loads[case_index].late;
+  if (slew >= late.size()) throw std::runtime_error("Ceff: case " + std::to_string(case_index) + " has no late capacitance at slew " + std::to_string(slew));
+  return late[slew];
+}
+
+const reduce::PiModel& slew_pi(const CeffContext& context, std::size_t case_index, std::size_t slew) {
+  const auto& reduction = case_loads(context, case_index, slew);
+  if (!reduction.pi.accepted) {
+    const CeffCase& item = context.cases.at(case_index);
+    throw std::runtime_error(context.nets.at(item.net).scope + ", " + edge_name(item.edge) + " edge at " +
+                             format("%g", context.settings.slews.at(slew) * 1e12) + " ps: pi rejected: " + reduction.pi.reason);
+  }
   return reduction.pi.model;
 }
 
@@ -271,7 +287,7 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
 
   std::vector<std::string> netlists(parts), definitions(parts);
   std::vector<std::set<std::string>> defined(parts);
-  std::vector<std::vector<std::string>> pin_nodes(instances.size());   // per load, empty where unmeasured
+  std::vector<std::map<std::size_t, std::vector<std::string>>> pin_nodes(instances.size());   // per slew and load, empty where unmeasured
   std::vector<std::size_t> transients(parts, 0);
   std::vector<bool> holding(parts, false);
   for (std::size_t i = 0; i < instances.size(); ++i) {
@@ -319,26 +335,38 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
     const auto& tree = net.reduction.tree;
     std::vector<std::string> load_nodes;
     if (instance.kind == PointKind::pi) {
-      const auto& pi = case_pi(context, item);
+      // The pi of the first slew is in the netlist, and each point sets its own.
+      if (instance.slews.empty()) throw std::runtime_error(stage + ": pi instance without a point");
+      const auto& pi = slew_pi(context, instance.case_index, instance.slews.front());
       text += deck.fragment("pi", {{"name", name}, {"load", name + "_load"}, {"c1", spice_number(pi.c1)},
                                    {"r", spice_number(pi.r)}, {"c2", spice_number(pi.c2)}});
       load_nodes = {name + "_load", name + "_far"};
+      text += deck.fragment("late", {{"name", name},
+                                     {"far", name + "_far"},
+                                     {"extra", spice_number(case_loads_late(context, instance.case_index, instance.slews.front()) * 1e15)},
+                                     {"direction", item.edge == Edge::rise ? "1" : "-1"},
+                                     {"half", spice_number(0.5 * vdd)}});
 
-      // H'(s) of every load pin that has one
-      const auto& reduction = edge_reduction(net, item.edge);
-      pin_nodes[i].assign(tree.loads.size(), "");
-      for (std::size_t j = 0; j < tree.loads.size(); ++j) {
-        const auto& fit = reduction.transfers.at(j);
-        if (!fit.accepted) continue;
-        const std::string subcircuit = subcircuit_name(net.reduction, j, reduction);
-        if (defined[part].insert(subcircuit).second)
-          definitions[part] += reduce::subcircuit_text(context.setup.decks.parent_path(), subcircuit, fit.model);
-        pin_nodes[i][j] = name + "_h" + std::to_string(j);
-        text += deck.fragment("far_model", {{"name", name + "_h" + std::to_string(j)},
-                                            {"pin", load_name(tree.loads[j])},
-                                            {"drive", name + "_out"},
-                                            {"far", pin_nodes[i][j]},
-                                            {"subcircuit", subcircuit}});
+      // H'(s) of every load pin that has one, at every slew; they sense the
+      // cell output and load nothing
+      for (std::size_t s : instance.slews) {
+        const auto& reduction = case_loads(context, instance.case_index, s);
+        auto& nodes = pin_nodes[i][s];
+        nodes.assign(tree.loads.size(), "");
+        for (std::size_t j = 0; j < tree.loads.size(); ++j) {
+          const auto& fit = reduction.transfers.at(j);
+          if (!fit.accepted) continue;
+          const std::string subcircuit = subcircuit_name(net.reduction, j, reduction) + "_k" +
+                                         std::to_string(instance.case_index) + "s" + std::to_string(s);
+          if (defined[part].insert(subcircuit).second)
+            definitions[part] += reduce::subcircuit_text(context.setup.decks.parent_path(), subcircuit, fit.model);
+          nodes[j] = name + "_h" + std::to_string(j) + "s" + std::to_string(s);
+          text += deck.fragment("far_model", {{"name", nodes[j]},
+                                              {"pin", load_name(tree.loads[j])},
+                                              {"drive", name + "_out"},
+                                              {"far", nodes[j]},
+                                              {"subcircuit", subcircuit}});
+        }
       }
     } else if (instance.kind == PointKind::lumped) {
       text += deck.fragment("lumped", {{"name", name}, {"load", name + "_load"},
@@ -356,10 +384,11 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
         if (tree.nodes[k].capacitance > 0)
           text += tree_deck.fragment("capacitor", {{"name", name + "_c" + std::to_string(k)}, {"node", node(k)},
                                                    {"value", spice_number(tree.nodes[k].capacitance)}});
-      pin_nodes[i].assign(tree.loads.size(), "");
+      std::vector<std::string> nodes(tree.loads.size());
+      for (std::size_t j = 0; j < tree.loads.size(); ++j) nodes[j] = node(static_cast<std::size_t>(tree.loads[j].node));
+      for (std::size_t s : instance.slews) pin_nodes[i][s] = nodes;
       for (std::size_t j = 0; j < tree.loads.size(); ++j) {
         const auto& load = tree.loads[j];
-        pin_nodes[i][j] = node(static_cast<std::size_t>(load.node));
 
         // a port of the design has no receiver
         if (load.instance.empty() && load.cell.empty()) continue;
@@ -396,8 +425,10 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
     }
     if (charged) text += deck.fragment("save_charge", {{"input", name + "_in"}, {"output", name + "_out"}, {"sense", name + "_sense"}});
     else text += deck.fragment("save", {{"input", name + "_in"}, {"output", name + "_out"}});
-    for (const auto& pin : pin_nodes[i])
-      if (!pin.empty()) text += deck.fragment("save_pin", {{"node", pin}});
+    std::set<std::string> saved;
+    for (const auto& [slew, nodes] : pin_nodes[i])
+      for (const auto& pin : nodes)
+        if (!pin.empty() && saved.insert(pin).second) text += deck.fragment("save_pin", {{"node", pin}});
     text += "\n";
   }
 
@@ -464,6 +495,12 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
         }
         if (instance.kind == PointKind::lumped)
           control += deck.fragment("capacitor", {{"name", name}, {"capacitance", spice_number(instance.capacitance[t])}});
+        if (instance.kind == PointKind::pi) {
+          const auto& pi = slew_pi(context, instance.case_index, slew_index);
+          control += deck.fragment("pi_values", {{"name", name}, {"c1", spice_number(pi.c1)}, {"r", spice_number(pi.r)},
+                                                 {"c2", spice_number(pi.c2)},
+                                                 {"extra", spice_number(case_loads_late(context, instance.case_index, slew_index) * 1e15)}});
+        }
 
         const std::string point = point_name(instance.case_index, instance.kind, slew_index);
         const double input_fraction = in_edge == Edge::rise ? thresholds.input_rise : thresholds.input_fall;
@@ -496,12 +533,13 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
         }
         ids[part].push_back(point);
         fields.erase("sense");
-        for (std::size_t j = 0; j < pin_nodes[i].size(); ++j) {
-          if (pin_nodes[i][j].empty()) continue;
+        const auto& nodes = pin_nodes[i][slew_index];
+        for (std::size_t j = 0; j < nodes.size(); ++j) {
+          if (nodes[j].empty()) continue;
           const std::string pin_point = pin_point_name(instance.case_index, instance.kind, slew_index, j);
           fields["tag"] = pin_point;
           fields["point"] = pin_point;
-          fields["pin"] = pin_nodes[i][j];
+          fields["pin"] = nodes[j];
           measures += deck.fragment("measure_pin", fields);
           ids[part].push_back(pin_point);
         }
@@ -647,9 +685,10 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
   // round 0: pi, Ceff_0 and full tree
   std::vector<CeffInstance> first;
   for (std::size_t c = 0; c < context.cases.size(); ++c) {
-    const auto& pi = case_pi(context, context.cases[c]);
+    std::vector<double> totals;
+    for (std::size_t s = 0; s < slew_count; ++s) totals.push_back(slew_pi(context, c, s).c1 + slew_pi(context, c, s).c2);
     first.push_back({c, PointKind::pi, all_slews, {}});
-    first.push_back({c, PointKind::lumped, all_slews, std::vector<double>(slew_count, pi.c1 + pi.c2)});
+    first.push_back({c, PointKind::lumped, all_slews, totals});
     first.push_back({c, PointKind::full, all_slews, {}});
   }
   std::set<std::size_t> nets_open;
@@ -659,8 +698,8 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
   std::vector<std::vector<CeffLoop>> loops(context.cases.size());
   std::vector<std::vector<PointFigures>> pi_point(context.cases.size()), full_point(context.cases.size());
   for (std::size_t c = 0; c < context.cases.size(); ++c) {
-    const auto& pi = case_pi(context, context.cases[c]);
     for (std::size_t s = 0; s < slew_count; ++s) {
+      const auto& pi = slew_pi(context, c, s);
       pi_point[c].push_back(figure(round0, point_name(c, PointKind::pi, s)));
       full_point[c].push_back(figure(round0, point_name(c, PointKind::full, s)));
       const auto lumped = figure(round0, point_name(c, PointKind::lumped, s));
@@ -702,7 +741,8 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       row.arc = driver.arc_name();
       row.edge = edge_name(item.edge);
       row.slew = context.settings.slews[s];
-      row.pi = case_pi(context, item);
+      row.pi = slew_pi(context, c, s);
+      row.pin_capacitance = context.loads.at(c).source;
       row.lumped_delay = loop.first_delay();
       row.pi_delay = pi_point[c][s].delay;
       row.charge_pi = loop.charge_pi();
@@ -718,7 +758,7 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       row.full_driver_slew = full_point[c][s].slew;
 
       // far end of every load pin
-      const auto& reduction = edge_reduction(net, item.edge);
+      const auto& reduction = case_loads(context, c, s);
       for (std::size_t j = 0; j < net.reduction.tree.loads.size(); ++j) {
         PinPlayback pin;
         pin.pin = load_name(net.reduction.tree.loads[j]);
@@ -742,6 +782,82 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
     }
   }
   return rows;
+}
+
+// ---- receiver loads --------------------------------------------------------
+void set_reference_loads(CeffContext& context, const std::string& source) {
+  context.loads.clear();
+  for (const auto& item : context.cases) {
+    CaseLoads loads;
+    loads.at_slew.assign(context.settings.slews.size(), edge_reduction(context.nets.at(item.net), item.edge));
+    loads.late.assign(context.settings.slews.size(), 0.0);
+    loads.source = source;
+    context.loads.push_back(std::move(loads));
+  }
+}
+
+namespace {
+
+// The driver's output slew comes from its own transition table at the input
+// slew and the net's total capacitance with every pin at its reference value.
+double late_extra(const std::vector<double>& early, const std::vector<double>& late) {
+  double extra = 0;
+  for (std::size_t j = 0; j < early.size(); ++j) extra += late.at(j) - early[j];
+  return extra;
+}
+
+CaseLoads estimate_loads(const CeffContext& context, const CeffCase& item,
+                         const std::vector<liberty::PinCapacitanceEntry>& written,
+                         const std::vector<liberty::TransitionArc>& transitions, const std::string& liberty_name,
+                         double reference_slew) {
+  const CeffNet& net = context.nets.at(item.net);
+  const CeffDriver& driver = context.drivers.at(item.driver);
+  const EdgeReduction& reference = edge_reduction(net, item.edge);
+  const auto& tree = net.reduction.tree;
+  CaseLoads loads;
+  const auto arc = std::find_if(transitions.begin(), transitions.end(), [&](const liberty::TransitionArc& each) {
+    return !driver.ramp() && each.cell == driver.cell.name && each.related_pin == driver.arc.from;
+  });
+  const std::vector<double> at_reference(tree.loads.size(), reference_slew);
+  const double reference_extra = late_extra(reference.pin_capacitance,
+                                            characterise::load_late_capacitances_at(tree, written, item.edge, at_reference,
+                                                                                    liberty_name));
+  if (arc == transitions.end()) {
+    loads.source = "reference value, " + driver.name() + " has no arc from " + (driver.ramp() ? std::string("its ramp") : driver.arc.from) +
+                   " in " + liberty_name;
+    loads.at_slew.assign(context.settings.slews.size(), reference);
+    loads.late.assign(context.settings.slews.size(), reference_extra);
+    return loads;
+  }
+
+  // The slew lookup takes each receiver at the mean of its two parts, which
+  // share the 20% to 80% window about equally.
+  loads.source = "at the slew expected at each pin";
+  const auto& table = item.edge == Edge::rise ? arc->rise_transition : arc->fall_transition;
+  const double total = reference.moments.y1 + 0.5 * reference_extra;
+  std::vector<double> elmore;
+  for (const auto& load : reference.moments.loads) elmore.push_back(-load.m1);
+  const double factor = characterise::pole_slew_factor(context.thresholds, item.edge);
+  for (double slew : context.settings.slews) {
+    const double driver_slew = table.interpolate(slew, total);
+    const auto pin_slews = characterise::expected_pin_slews(driver_slew, elmore, factor);
+    const auto capacitance = characterise::load_pin_capacitances_at(tree, written, item.edge, pin_slews, liberty_name);
+    loads.at_slew.push_back(reduce_edge(tree, edge_name(item.edge), capacitance));
+    loads.late.push_back(late_extra(capacitance, characterise::load_late_capacitances_at(tree, written, item.edge,
+                                                                                          pin_slews, liberty_name)));
+    loads.pin_slews.push_back(pin_slews);
+  }
+  return loads;
+}
+
+}  // namespace
+
+void set_case_loads(CeffContext& context, const fs::path& lib, double reference_slew) {
+  const auto written = liberty::read_pin_capacitances(lib);
+  const auto transitions = liberty::read_transition_arcs(lib);
+  context.loads.clear();
+  for (const auto& item : context.cases)
+    context.loads.push_back(estimate_loads(context, item, written, transitions, lib.string(), reference_slew));
 }
 
 // ---- context ---------------------------------------------------------------
@@ -791,6 +907,8 @@ CeffContext ceff_context(const CeffOptions& options) {
   for (std::size_t n = 0; n < context.nets.size(); ++n)
     for (std::size_t d = 0; d < context.drivers.size(); ++d)
       for (Edge edge : {Edge::rise, Edge::fall}) context.cases.push_back({n, d, edge});
+
+  set_case_loads(context, lib, load_settings(options.root).pincap.reference_slew);
   return context;
 }
 
@@ -1002,7 +1120,24 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
   const CeffContext context = ceff_context(options);
   out << "ceff " << options.kit << " " << options.corner << ": " << context.nets.size() << " nets, "
       << context.drivers.size() << " driver arcs, " << context.settings.slews.size() << " slews, "
-      << context.cases.size() * context.settings.slews.size() << " loops\n" << std::flush;
+      << context.cases.size() * context.settings.slews.size() << " loops\n";
+  for (std::size_t d = 0; d < context.drivers.size(); ++d) {
+    std::string source;
+    std::vector<double> slews;
+    for (std::size_t c = 0; c < context.cases.size(); ++c) {
+      if (context.cases[c].driver != d) continue;
+      source = context.loads.at(c).source;
+      for (const auto& each : context.loads.at(c).pin_slews) slews.insert(slews.end(), each.begin(), each.end());
+    }
+    out << "  " << context.drivers[d].name() << " " << context.drivers[d].arc_name() << ": pin capacitance " << source;
+    if (!slews.empty()) {
+      std::sort(slews.begin(), slews.end());
+      out << ", expected pin slews " << format("%.1f", slews.front() * 1e12) << " ps to "
+          << format("%.1f", slews.back() * 1e12) << " ps, median " << format("%.1f", slews[slews.size() / 2] * 1e12) << " ps";
+    }
+    out << "\n";
+  }
+  out << std::flush;
   const spice::Pool pool(options.run);
   const auto rows = run_ceff(context, pool, out);
 

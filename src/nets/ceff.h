@@ -86,6 +86,16 @@ struct CeffCase {
 
 enum class PointKind { pi, lumped, full };
 
+// Loads of one case at each input slew: the receivers' capacitance at the
+// slew expected at each pin, or their reference value where the driver has
+// no Liberty to estimate its output slew from.
+struct CaseLoads {
+  std::vector<EdgeReduction> at_slew;        // one per settings slew
+  std::vector<double> late;                  // F per slew, receivers' second part less their first, summed
+  std::vector<std::vector<double>> pin_slews;   // per slew and load, s; empty with reference values
+  std::string source;                        // how the pin capacitances were taken, for the report
+};
+
 // What a deck needs beyond its instances
 struct CeffContext {
   characterise::Kit kit;
@@ -96,7 +106,17 @@ struct CeffContext {
   std::vector<CeffNet> nets;
   std::vector<CeffDriver> drivers;
   std::vector<CeffCase> cases;
+  std::vector<CaseLoads> loads;            // one per case
 };
+
+// Every case at every slew of the context's settings, from the written
+// Liberty's receiver tables and its drivers' transition tables. A driver
+// without a transition table takes every receiver at the reference slew.
+void set_case_loads(CeffContext& context, const std::filesystem::path& lib, double reference_slew);
+
+// Every case at the reference value of its edge, as the written
+// rise_capacitance and fall_capacitance give it
+void set_reference_loads(CeffContext& context, const std::string& source);
 
 // One instance of a deck and the points it takes, one per transient
 struct CeffInstance {
@@ -180,6 +200,7 @@ struct CeffRow {
   std::string edge;
   double slew = 0;            // s
   reduce::PiModel pi;
+  std::string pin_capacitance;   // how the receivers' capacitance was taken
   double lumped_delay = 0;    // s, at C1 + C2
   double pi_delay = 0;
   double charge_pi = 0;       // C

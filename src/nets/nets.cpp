@@ -145,8 +145,18 @@ rc::GeneratorSettings load_generator_settings(const fs::path& project_root, cons
   settings.resistive.layer = text(config["resistive"]["layer"], in + "[resistive] layer");
   settings.resistive.length = range(config["resistive"]["length"], in + "[resistive] length");
 
+  auto& many = settings.many_load;
+  const rc::Range fanout = range(config["many_load"]["receivers"], in + "[many_load] receivers");
+  many.min_receivers = static_cast<int>(fanout.low);
+  many.max_receivers = static_cast<int>(fanout.high);
+  if (many.min_receivers < 2) throw std::runtime_error(in + "[many_load] needs at least two receivers");
+  many.trunk_layer = text(config["many_load"]["trunk_layer"], in + "[many_load] trunk_layer");
+  many.trunk_pitch = range(config["many_load"]["trunk_pitch"], in + "[many_load] trunk_pitch");
+  many.stub_layer = text(config["many_load"]["stub_layer"], in + "[many_load] stub_layer");
+  many.stub_length = range(config["many_load"]["stub_length"], in + "[many_load] stub_length");
+
   for (const auto& layer : {settings.uniform_line.layer, tree.trunk_layer, tree.branch_layer, near.stub_layer,
-                            near.wire_layer, far.layer, settings.resistive.layer})
+                            near.wire_layer, far.layer, settings.resistive.layer, many.trunk_layer, many.stub_layer})
     if (!settings.metals.count(layer))
       throw std::runtime_error(in + "layer " + layer + " is not a [metal] table of kit " + kit.name);
   return settings;

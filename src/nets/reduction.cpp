@@ -79,16 +79,18 @@ NetReduction reduce_net(const rc::Tree& tree, const std::string& source, const s
     edges.emplace_back("", std::vector<double>(tree.loads.size(), 0.0));
   }
 
-  for (auto& [name, capacitance] : edges) {
-    EdgeReduction edge;
-    edge.edge = name;
-    edge.pin_capacitance = capacitance;
-    edge.moments = rc::compute_moments(tree, capacitance);
-    edge.pi = reduce::fit_pi(edge.moments);
-    for (const auto& load : edge.moments.loads) edge.transfers.push_back(reduce::fit_transfer(load));
-    net.edges.push_back(std::move(edge));
-  }
+  for (auto& [name, capacitance] : edges) net.edges.push_back(reduce_edge(tree, name, capacitance));
   return net;
+}
+
+EdgeReduction reduce_edge(const rc::Tree& tree, const std::string& edge_name, const std::vector<double>& pin_capacitance) {
+  EdgeReduction edge;
+  edge.edge = edge_name;
+  edge.pin_capacitance = pin_capacitance;
+  edge.moments = rc::compute_moments(tree, pin_capacitance);
+  edge.pi = reduce::fit_pi(edge.moments);
+  for (const auto& load : edge.moments.loads) edge.transfers.push_back(reduce::fit_transfer(load));
+  return edge;
 }
 
 std::string load_name(const rc::TreePin& pin) { return pin.instance.empty() ? pin.pin : pin.instance + "/" + pin.pin; }

@@ -57,6 +57,9 @@ std::string net_scope(const std::filesystem::path& file, const std::string& kit)
 NetReduction reduce_net(const rc::Tree& tree, const std::string& source, const std::string& scope,
                         const PinSource& pins);
 
+// Moments, pi and every load's H'(s) of one edge with the pin capacitances given
+EdgeReduction reduce_edge(const rc::Tree& tree, const std::string& edge_name, const std::vector<double>& pin_capacitance);
+
 // INSTANCE/PIN, or the port name
 std::string load_name(const rc::TreePin& pin);
 

@@ -62,8 +62,11 @@ class Builder {
   }
 
   // A wire of equal pi segments from one node to another (a new node when
-  // to is empty); returns every node along it, both ends included.
-  std::vector<std::string> wire(const std::string& from, std::string to, const std::string& layer, double length) {
+  // to is empty); returns every node along it, both ends included. An
+  // unlisted wire is left out of the description, for a shape that sums its
+  // wires in a note instead.
+  std::vector<std::string> wire(const std::string& from, std::string to, const std::string& layer, double length,
+                                bool listed = true) {
     const auto found = settings_.metals.find(layer);
     if (found == settings_.metals.end()) throw std::runtime_error("no metal " + layer + " in the kit's [metal]");
     const Metal& metal = found->second;
@@ -83,10 +86,13 @@ class Builder {
     }
     segments_ += count;
     length_ += length;
-    layers_.push_back(std::to_string(static_cast<long>(length)) + " um of " + metal.layer + " in " +
-                      std::to_string(count) + " segments");
+    if (listed)
+      layers_.push_back(std::to_string(static_cast<long>(length)) + " um of " + metal.layer + " in " +
+                        std::to_string(count) + " segments");
     return nodes;
   }
+
+  void note(const std::string& text) { layers_.push_back(text); }
 
   void lump(const std::string& node, double capacitance) {
     capacitance_[node] += capacitance;
@@ -156,7 +162,7 @@ std::string verilog(const std::string& module, const std::vector<std::string>& c
 
 const std::vector<std::string>& shape_names() {
   static const std::vector<std::string> names = {"uniform_line", "branched_tree", "near_heavy", "far_heavy",
-                                                 "resistive"};
+                                                 "resistive", "many_load"};
   return names;
 }
 
@@ -257,6 +263,31 @@ std::vector<GeneratedNet> generate_nets(const GeneratorSettings& settings, Shape
       case Shape::resistive: {
         const double length = draw.length(settings.resistive.length);
         build.wire(driver, receiver(), settings.resistive.layer, length);
+        break;
+      }
+      case Shape::many_load: {
+        const auto& many = settings.many_load;
+        const int fanout = draw.integer(many.min_receivers, many.max_receivers);
+        const double trunk = std::round(fanout * draw.in(many.trunk_pitch));
+        const auto nodes = build.wire(driver, "", many.trunk_layer, trunk);
+        const int last = static_cast<int>(nodes.size()) - 1;
+
+        // taps on trunk nodes, always one at the trunk end
+        std::vector<int> taps = {last};
+        for (int k = 1; k < fanout; ++k) taps.push_back(draw.integer(1, last));
+        std::sort(taps.begin(), taps.end());
+
+        // one stub per receiver, summed in the description
+        double stubs = 0;
+        int segments = 0;
+        for (const int tap : taps) {
+          const double stub = draw.length(many.stub_length);
+          const std::string load = receiver();
+          segments += static_cast<int>(build.wire(nodes[tap], load, many.stub_layer, stub, false).size()) - 1;
+          stubs += stub;
+        }
+        build.note(std::to_string(fanout) + " stubs of " + settings.metals.at(many.stub_layer).layer + ", " +
+                   fixed(stubs, 0) + " um in " + std::to_string(segments) + " segments");
         break;
       }
     }

@@ -12,7 +12,9 @@
 
 namespace loadmodel::rc {
 
-enum class Shape { uniform_line, branched_tree, near_heavy, far_heavy, resistive };
+// New shapes go at the end: the draws are seeded with the shape's value, so
+// renumbering one would change every committed net of that shape.
+enum class Shape { uniform_line, branched_tree, near_heavy, far_heavy, resistive, many_load };
 
 const std::vector<std::string>& shape_names();
 std::string shape_name(Shape shape);
@@ -71,6 +73,14 @@ struct GeneratorSettings {
     std::string layer;
     Range length;
   } resistive;
+  struct {
+    int min_receivers = 0;
+    int max_receivers = 0;
+    std::string trunk_layer;
+    Range trunk_pitch;                   // um of trunk per receiver
+    std::string stub_layer;
+    Range stub_length;
+  } many_load;
 };
 
 struct GeneratedNet {

@@ -280,12 +280,14 @@ CeffContext ramp_context(double c1, double r, double c2, double series_ohms) {
   driver.series_ohms = series_ohms;
   context.drivers.push_back(driver);
   context.cases = {{0, 0, Edge::rise}, {0, 0, Edge::fall}};
+  set_reference_loads(context, "reference value, ramp driver");
   return context;
 }
 
 TEST(CeffDeck, EachTransientTakesOnePointOfEveryInstance) {
   auto context = ramp_context(20e-15, 500, 100e-15, 1000);
   context.settings.slews = {20e-12, 100e-12, 500e-12};
+  set_reference_loads(context, "reference value, ramp driver");
   std::vector<CeffInstance> instances;
   for (std::size_t c = 0; c < 2; ++c) {
     instances.push_back({c, PointKind::pi, {0, 1, 2}, {}});
@@ -317,6 +319,38 @@ TEST(CeffDeck, EachTransientTakesOnePointOfEveryInstance) {
   const auto round = ceff_jobs(context, later, "round1");
   ASSERT_EQ(round.size(), 1u);
   EXPECT_EQ(round[0].points, (std::vector<std::string>{"k0ls2", "k1ls0", "k1ls1"}));
+}
+
+// Each pi point sets its own pi and its receivers' late capacitance, and the
+// switched-in current follows the edge of its case.
+TEST(CeffDeck, PiPointsTakeTheirOwnSlewsLoads) {
+  auto context = ramp_context(20e-15, 500, 100e-15, 1000);
+  context.settings.slews = {20e-12, 100e-12};
+  set_reference_loads(context, "reference value, ramp driver");
+  for (std::size_t c = 0; c < 2; ++c) {
+    context.loads[c].at_slew[1].pi.model = {21e-15, 510, 101e-15};
+    context.loads[c].late = {3e-15, 4e-15 + c * 1e-15};
+  }
+  context.settings.deck_instances = 24;
+  const auto jobs = ceff_jobs(context, {{0, PointKind::pi, {0, 1}, {}}, {1, PointKind::pi, {0, 1}, {}}}, "round0");
+  ASSERT_EQ(jobs.size(), 1u);
+  const std::string& deck = jobs[0].deck;
+  EXPECT_NE(deck.find("vk0p_late k0p_late 0 3\nek0p_copy k0p_copy 0 k0p_far 0 1\nvk0p_slope k0p_copy k0p_unit 0\n"
+                      "ck0p_unit k0p_unit 0 1e-15\n"
+                      "bk0p_late k0p_far 0 i=v(k0p_late)*i(vk0p_slope)*u(1*(v(k0p_far)-0.6))\n"),
+            std::string::npos) << deck;
+  EXPECT_NE(deck.find("bk1p_late k1p_far 0 i=v(k1p_late)*i(vk1p_slope)*u(-1*(v(k1p_far)-0.6))\n"),
+            std::string::npos) << deck;
+
+  // the second transient sets both instances to their second slew
+  const auto second = deck.find("\ntran ", deck.find("\ntran ") + 1);
+  ASSERT_NE(second, std::string::npos);
+  const std::string before = deck.substr(0, second + 1);
+  EXPECT_NE(before.rfind("alter ck0p_near = 2.1e-14\nalter rk0p = 510\nalter ck0p_far = 1.01e-13\nalter vk0p_late = 4\n"),
+            std::string::npos) << deck;
+  EXPECT_NE(before.rfind("alter vk1p_late = 5\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("alter ck0p_near = 2e-14\nalter rk0p = 500\nalter ck0p_far = 1e-13\nalter vk0p_late = 3\n"),
+            std::string::npos) << deck;
 }
 
 // ---- hold of clock points --------------------------------------------------
@@ -353,6 +387,7 @@ CeffContext clock_context(const std::vector<LineNet>& lines, bool with_clear) {
   driver.cell.drive_ohms = 3000;
   driver.arc = {"CLK", "non_unate", {{"RESET_B", 1}}, "rising_edge", "D", with_clear ? "RESET_B" : ""};
   context.drivers.push_back(driver);
+  set_reference_loads(context, "reference value, dff has no Liberty");
   return context;
 }
 
@@ -538,6 +573,7 @@ TEST(CeffHand, MilliohmNetGivesCeffEqualToC1PlusC2BothEdges) {
   options.drivers = {"sg13g2_buf_16"};
   auto context = ceff_context(options);
   context.settings.slews = {100e-12};
+  set_case_loads(context, source_root() / "liberty/ihp-sg13g2/typ_1p20V_25C.lib", characterise::load_settings(source_root()).pincap.reference_slew);
   const fs::path run = fs::temp_directory_path() / ("loadmodel-ceff-short-" + std::to_string(getpid()));
   fs::remove_all(run);
   std::ostringstream progress;

@@ -277,6 +277,63 @@ TEST(Moments, PinCapacitanceFollowsTheEdge) {
   EXPECT_THROW(characterise::edge_from_name("up"), std::runtime_error);
 }
 
+// ---- pin capacitance at the expected slew ----------------------------------
+TEST(PinSlews, PoleFactorFollowsTheThresholds) {
+  using characterise::Edge;
+  characterise::Thresholds thresholds;
+  EXPECT_NEAR(characterise::pole_slew_factor(thresholds, Edge::rise), std::log(4.0), 1e-12);
+  EXPECT_NEAR(characterise::pole_slew_factor(thresholds, Edge::fall), std::log(4.0), 1e-12);
+
+  // 10% to 90% rising, 30% to 70% falling, table slews twice the time
+  thresholds.lower_rise = 0.1, thresholds.upper_rise = 0.9;
+  thresholds.lower_fall = 0.3, thresholds.upper_fall = 0.7;
+  thresholds.derate = 0.5;
+  EXPECT_NEAR(characterise::pole_slew_factor(thresholds, Edge::rise), std::log(9.0) / 0.5, 1e-12);
+  EXPECT_NEAR(characterise::pole_slew_factor(thresholds, Edge::fall), std::log(7.0 / 3.0) / 0.5, 1e-12);
+}
+
+// A pin at the driver sees the driver's slew; a pin far beyond it sees its
+// own pole's slew, and the sum of squares holds between them.
+TEST(PinSlews, EstimateAtItsTwoLimits) {
+  const double factor = std::log(4.0);
+  const auto slews = characterise::expected_pin_slews(40e-12, {0.0, 1e-9, 30e-12}, factor);
+  ASSERT_EQ(slews.size(), 3u);
+  EXPECT_DOUBLE_EQ(slews[0], 40e-12);
+  EXPECT_NEAR(slews[1], factor * 1e-9, 1e-3 * factor * 1e-9);
+  EXPECT_GT(slews[1], factor * 1e-9);
+  EXPECT_NEAR(slews[2], std::sqrt(40e-12 * 40e-12 + std::pow(factor * 30e-12, 2)), 1e-18);
+
+  EXPECT_THROW(characterise::expected_pin_slews(-1e-12, {0.0}, factor), std::runtime_error);
+  EXPECT_THROW(characterise::expected_pin_slews(40e-12, {-1e-15}, factor), std::runtime_error);
+  EXPECT_THROW(characterise::expected_pin_slews(40e-12, {std::nan("")}, factor), std::runtime_error);
+  EXPECT_THROW(characterise::expected_pin_slews(40e-12, {0.0}, 0.0), std::runtime_error);
+}
+
+TEST(PinSlews, CapacitanceFromTheReceiverTableAtEachPinsSlew) {
+  using characterise::Edge;
+  const TwoBranch values{500, 60e-15, 100, 12e-15, 1000, 30e-15};
+  Tree tree = two_branch(values);
+  tree.loads[0].cell = "unitcell";
+  tree.loads[1].cell = "unitcell";
+  liberty::PinCapacitanceEntry entry{"unitcell", "A", 3e-15, 2e-15};
+  entry.rise_table = {{10e-12, 100e-12, 1000e-12}, {2.0e-15, 2.5e-15, 3.5e-15}};
+  entry.fall_table = {{10e-12, 100e-12, 1000e-12}, {1.0e-15, 1.2e-15, 1.9e-15}};
+  const std::vector<liberty::PinCapacitanceEntry> written = {entry};
+
+  // on a point, between points in the last interval, and held past the end
+  const auto rise = characterise::load_pin_capacitances_at(tree, written, Edge::rise, {100e-12, 550e-12}, "unit.lib");
+  EXPECT_NEAR(rise[0], 2.5e-15, 1e-24);
+  EXPECT_NEAR(rise[1], 3.0e-15, 1e-24);
+  const auto fall = characterise::load_pin_capacitances_at(tree, written, Edge::fall, {55e-12, 2e-9}, "unit.lib");
+  EXPECT_NEAR(fall[0], 1.1e-15, 1e-24);
+  EXPECT_NEAR(fall[1], 1.9e-15, 1e-24);
+
+  EXPECT_THROW(characterise::load_pin_capacitances_at(tree, written, Edge::rise, {100e-12}, "unit.lib"), std::runtime_error);
+  tree.loads[1].cell = "nokit_cell";
+  EXPECT_THROW(characterise::load_pin_capacitances_at(tree, written, Edge::rise, {100e-12, 100e-12}, "unit.lib"),
+               std::runtime_error);
+}
+
 // ---- nodal solution --------------------------------------------------------
 // G v0 = b with the driver at 1 V, then G vk = -C v(k-1). The admittance
 // moments follow from charge: y(k+1) = sum of C_n vk_n over every node.
@@ -354,7 +411,7 @@ TEST(Moments, NodalSolutionOnEveryCommittedNet) {
       for (const auto& entry : fs::directory_iterator(root / "tests" / "cases" / "nets" / set / kit))
         if (entry.path().extension() == ".spef") files.push_back(entry.path());
       std::sort(files.begin(), files.end());
-      EXPECT_EQ(files.size(), 10u) << set << " " << kit;
+      EXPECT_EQ(files.size(), 12u) << set << " " << kit;
       for (const auto& file : files) {
         const auto spef = read_spef(file);
         const auto tree = build_tree(spef.nets.at(0), spef.delimiter, file.string());
@@ -366,7 +423,7 @@ TEST(Moments, NodalSolutionOnEveryCommittedNet) {
       }
     }
   }
-  EXPECT_EQ(nets, 40);
+  EXPECT_EQ(nets, 48);
 }
 
 }  // namespace

@@ -2,18 +2,23 @@
 // nets_test.cpp  net generator, metal values and committed sets
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
+#include <unistd.h>
 
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <filesystem>
 #include <fstream>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "characterise/kit.h"
+#include "characterise/loads.h"
+#include "liberty/reader.h"
 #include "nets/nets.h"
 #include "rc/generator.h"
 #include "rc/moments.h"
@@ -83,6 +88,86 @@ TEST(Nets, WrongKitAndShapeAreErrors) {
   EXPECT_EQ(rc::shape_from_name("far_heavy"), rc::Shape::far_heavy);
 }
 
+// The draws are seeded with the shape's value, so the older shapes must keep
+// theirs for the committed sets to stand.
+TEST(Nets, ShapeValuesAreFixed) {
+  const std::vector<std::string> names = {"uniform_line", "branched_tree", "near_heavy",
+                                          "far_heavy",    "resistive",     "many_load"};
+  EXPECT_EQ(rc::shape_names(), names);
+  for (std::size_t k = 0; k < names.size(); ++k) {
+    EXPECT_EQ(static_cast<std::size_t>(rc::shape_from_name(names[k])), k) << names[k];
+    EXPECT_EQ(rc::shape_name(static_cast<rc::Shape>(k)), names[k]);
+  }
+  EXPECT_EQ(static_cast<int>(rc::Shape::resistive), 4);
+  EXPECT_EQ(static_cast<int>(rc::Shape::many_load), 5);
+}
+
+// ---- settings --------------------------------------------------------------
+// A project root holding the sky130A kit file and config/nets.toml with one
+// edit, so that a bad [many_load] table can be read
+class ManyLoadSettings : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    scratch_ = fs::temp_directory_path() / ("loadmodel_nets_settings_" + std::to_string(getpid()));
+    fs::create_directories(scratch_ / "config" / "kits");
+    fs::copy_file(root / "config/kits/sky130A.toml", scratch_ / "config/kits/sky130A.toml");
+    nets_ = read_text(root / "config/nets.toml");
+  }
+  void TearDown() override { fs::remove_all(scratch_); }
+
+  rc::GeneratorSettings load(const std::string& from, const std::string& to) {
+    std::string text = nets_;
+    const auto at = text.find(from);
+    if (at == std::string::npos) throw std::logic_error("config/nets.toml has no '" + from + "'");
+    text.replace(at, from.size(), to);
+    std::ofstream(scratch_ / "config/nets.toml", std::ios::binary) << text;
+    const Kit kit = load_kit(root, "sky130A");
+    return load_generator_settings(scratch_, kit, load_cells(root, kit));
+  }
+
+  std::string failure(const std::string& from, const std::string& to) {
+    try {
+      load(from, to);
+    } catch (const std::runtime_error& error) {
+      return error.what();
+    }
+    return "no error";
+  }
+
+  fs::path scratch_;
+  std::string nets_;
+};
+
+TEST_F(ManyLoadSettings, CommittedTableIsRead) {
+  const auto settings = load("[many_load]", "[many_load]");
+  EXPECT_EQ(settings.many_load.min_receivers, 8);
+  EXPECT_EQ(settings.many_load.max_receivers, 24);
+  EXPECT_EQ(settings.many_load.trunk_layer, "metal2");
+  EXPECT_EQ(settings.many_load.stub_layer, "metal1");
+  EXPECT_GT(settings.many_load.stub_length.high, settings.many_load.stub_length.low);
+}
+
+TEST_F(ManyLoadSettings, TwoReceiversAtLeast) {
+  EXPECT_EQ(load("receivers   = [8, 24]", "receivers   = [2, 24]").many_load.min_receivers, 2);
+  EXPECT_NE(failure("receivers   = [8, 24]", "receivers   = [1, 24]").find("[many_load] needs at least two receivers"),
+            std::string::npos);
+}
+
+TEST_F(ManyLoadSettings, MissingOrGarbledEntriesAreErrors) {
+  const std::vector<std::tuple<std::string, std::string, std::string>> cases = {
+      {"[many_load]", "[few_loads]", "[many_load] receivers must be [low, high]"},
+      {"receivers   = [8, 24]", "receivers   = \"many\"", "[many_load] receivers must be [low, high]"},
+      {"trunk_pitch = [2.0, 6.0]", "trunk_pitch = [6.0, 2.0]", "[many_load] trunk_pitch must hold 0 < low < high"},
+      {"stub_length = [2.0, 16.0]", "stub_length = [0.0, 16.0]", "[many_load] stub_length must hold 0 < low < high"},
+      {"stub_layer  = \"metal1\"", "stub_layer  = \"metal9\"", "layer metal9 is not a [metal] table of kit sky130A"},
+      {"trunk_layer = \"metal2\"", "", "[many_load] trunk_layer must be a string"},
+  };
+  for (const auto& [from, to, expected] : cases) {
+    const std::string message = failure(from, to);
+    EXPECT_NE(message.find(expected), std::string::npos) << to << ": " << message;
+  }
+}
+
 // ---- committed sets --------------------------------------------------------
 std::string set_folder(const std::string& set, const std::string& kit) { return "tests/cases/nets/" + set + "/" + kit; }
 
@@ -104,7 +189,7 @@ TEST(Nets, CommittedSetsRegenerateExactly) {
       }
     }
   }
-  EXPECT_EQ(files, 80);
+  EXPECT_EQ(files, 96);
 }
 
 TEST(Nets, SeedsGiveDifferentNets) {
@@ -174,6 +259,78 @@ TEST(Nets, BranchedTreesHaveUnequalBranches) {
       std::sort(branches.begin(), branches.end());
       for (std::size_t k = 1; k < branches.size(); ++k) EXPECT_GT(branches[k], branches[k - 1]) << description;
     }
+}
+
+// ---- many_load nets --------------------------------------------------------
+// Every receiver ends its own stub, and every leaf is a receiver.
+void expect_receivers_at_leaves(const rc::Tree& tree, const std::string& where) {
+  EXPECT_GE(tree.loads.size(), 8u) << where;
+  EXPECT_LE(tree.loads.size(), 24u) << where;
+  std::vector<int> children(tree.nodes.size(), 0);
+  for (std::size_t k = 1; k < tree.nodes.size(); ++k) ++children.at(tree.nodes[k].parent);
+  std::vector<int> leaves, loads;
+  for (std::size_t k = 1; k < tree.nodes.size(); ++k)
+    if (children[k] == 0) leaves.push_back(static_cast<int>(k));
+  for (const auto& load : tree.loads) loads.push_back(load.node);
+  std::sort(loads.begin(), loads.end());
+  EXPECT_EQ(loads, leaves) << where;
+}
+
+TEST(Nets, ManyLoadReceiversAreLeaves) {
+  for (const auto& kit : kits)
+    for (const auto& net : committed(kit, "many_load")) expect_receivers_at_leaves(net.tree, net.name);
+}
+
+// Seeds beyond the committed two, to reach both ends of the receiver range
+TEST(Nets, ManyLoadReceiverCountOverSeeds) {
+  const Kit kit = load_kit(root, "ihp-sg13g2");
+  const auto settings = load_generator_settings(root, kit, load_cells(root, kit));
+  std::size_t fewest = 100, most = 0;
+  for (std::uint64_t seed = 1; seed <= 40; ++seed)
+    for (const auto& net : rc::generate_nets(settings, rc::Shape::many_load, seed, 2, "unit")) {
+      const std::string where = net.name + " seed " + std::to_string(seed);
+      const auto tree = rc::build_tree(net.spef.nets.at(0), net.spef.delimiter, where);
+      expect_receivers_at_leaves(tree, where);
+      fewest = std::min(fewest, tree.loads.size());
+      most = std::max(most, tree.loads.size());
+    }
+  EXPECT_LE(fewest, 10u);
+  EXPECT_GE(most, 22u);
+}
+
+// The receivers' rising pin capacitance from the committed typical Liberty
+// must be well over the wire's own, on every committed many_load net.
+TEST(Nets, ManyLoadPinsOutweighTheWire) {
+  const std::vector<std::pair<std::string, std::string>> libraries = {{"sky130A", "tt_025C_1v80"},
+                                                                      {"ihp-sg13g2", "typ_1p20V_25C"}};
+  for (const auto& [kit, corner] : libraries) {
+    const fs::path lib = root / "liberty" / kit / (corner + ".lib");
+    const auto written = liberty::read_pin_capacitances(lib);
+    for (const auto& net : committed(kit, "many_load")) {
+      const auto pins = characterise::load_pin_capacitances(net.tree, written, characterise::Edge::rise, lib.string());
+      double total = 0;
+      for (const double pin : pins) {
+        EXPECT_GT(pin, 1e-15) << net.name;
+        EXPECT_LT(pin, 5e-15) << net.name;
+        total += pin;
+      }
+      EXPECT_GT(total, 1.5 * net.tree.total_capacitance())
+          << net.name << ": pins " << total / 1e-15 << " fF, wire " << net.tree.total_capacitance() / 1e-15 << " fF";
+    }
+  }
+}
+
+TEST(Nets, ManyLoadSameSeedSameNet) {
+  const Kit kit = load_kit(root, "sky130A");
+  const auto settings = load_generator_settings(root, kit, load_cells(root, kit));
+  const auto first = rc::generate_nets(settings, rc::Shape::many_load, 1, 2, "unit");
+  const auto again = rc::generate_nets(settings, rc::Shape::many_load, 1, 2, "unit");
+  const auto other = rc::generate_nets(settings, rc::Shape::many_load, 2, 2, "unit");
+  for (std::size_t k = 0; k < first.size(); ++k) {
+    EXPECT_EQ(rc::spef_text(first[k].spef), rc::spef_text(again[k].spef)) << first[k].name;
+    EXPECT_EQ(first[k].verilog, again[k].verilog) << first[k].name;
+    EXPECT_NE(rc::spef_text(first[k].spef), rc::spef_text(other[k].spef)) << first[k].name;
+  }
 }
 
 // The heaviest node sits at the far end (far_heavy) or next to the driver

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <cmath>
 #include <filesystem>
 #include <stdexcept>
 #include <string>
@@ -16,7 +17,10 @@ namespace {
 
 namespace fs = std::filesystem;
 
-PincapSettings settings() { return {50e-12, 100, 0.03, 0.05e-15}; }
+PincapSettings settings() { return {130.16e-12, 100, 0.03, 0.05e-15}; }
+
+// thresholds of both kits: 20% to 80%, no derate
+Thresholds thresholds() { return Thresholds{}; }
 
 DeckSetup plain_setup() {
   DeckSetup setup;
@@ -30,22 +34,43 @@ DeckSetup plain_setup() {
   return setup;
 }
 
-spice::JobResult result_with(double q_rise, double q_fall) {
-  spice::JobResult result;
-  result.name = "unit";
-  result.log_path = "unit.log";
-  result.points["cell/A"] = {{"q_rise", q_rise}, {"q_fall", q_fall}};
-  return result;
-}
-
 PinProbe probe(const std::string& cell, const std::string& pin) {
   PinProbe probe;
   probe.cell = cell;
   probe.pin = pin;
+  probe.slews = {50e-12};
   return probe;
 }
 
 const std::vector<PinProbe> one_probe = {probe("cell", "A")};
+
+// Integrator volts for a charge: 1 pF at a gain of 1000
+double volts(double coulombs) { return coulombs * 1000 / 1e-12; }
+
+// A result of cell/A at 50 ps whose crossings lie on the ramp, with the
+// charge to each half-swing crossing given, and the second part of each edge
+// (0.3 x 1.8 V on to the slew threshold) twice as large
+spice::JobResult result_with(double q_rise, double q_fall) {
+  const PincapTiming timing = pincap_timing(thresholds(), 50e-12);
+  spice::JobResult result;
+  result.name = "unit";
+  result.log_path = "unit.log";
+  result.points["cell/A/s0"] = {{"cross_rise", timing.rise_start + timing.ramp / 2},
+                                {"cross_fall", timing.fall_start + timing.ramp / 2},
+                                {"slew_rise", timing.rise_start + 0.8 * timing.ramp},
+                                {"slew_fall", timing.fall_start + 0.8 * timing.ramp},
+                                {"start_rise", 0.5},
+                                {"end_rise", 0.5 + volts(q_rise)},
+                                {"late_rise", 0.5 + volts(q_rise) + volts(2 * q_rise * 0.3 / 0.5)},
+                                {"start_fall", 0.25},
+                                {"end_fall", 0.25 + volts(q_fall)},
+                                {"late_fall", 0.25 + volts(q_fall) + volts(2 * q_fall * 0.3 / 0.5)}};
+  return result;
+}
+
+std::vector<PinCapacitance> values_of(PincapRoute route, const spice::JobResult& result) {
+  return pincap_values(route, thresholds(), one_probe, {result}, 1.8);
+}
 
 // A subcircuit holding only a 10 fF capacitor on its pin P
 PinProbe capacitor_probe() {
@@ -53,6 +78,7 @@ PinProbe capacitor_probe() {
   capacitor.output = "Y";
   capacitor.ports = {"P", "Y"};
   capacitor.output_load = 1e-15;
+  capacitor.slews = {50e-12, 300e-12};
   return capacitor;
 }
 
@@ -67,8 +93,8 @@ DeckSetup capacitor_setup() {
 }
 
 // ---- hand calculation ------------------------------------------------------
-// A 10 fF capacitor draws 10 fF x 0.6 VDD between the 20% and 80% crossings on
-// either edge, so both routes must give 10 fF rising and falling.
+// A 10 fF capacitor draws 10 fF x 0.5 VDD up to the half-swing crossing on
+// either edge and at any slew, so both routes must give 10 fF everywhere.
 TEST(PincapHand, LinearCapacitorOnBothRoutes) {
   const fs::path root = fs::temp_directory_path() / ("loadmodel-pincap-" + std::to_string(getpid()));
   fs::remove_all(root);
@@ -76,59 +102,119 @@ TEST(PincapHand, LinearCapacitorOnBothRoutes) {
   const std::vector<PinProbe> probes = {capacitor_probe()};
 
   for (auto route : {PincapRoute::ramp, PincapRoute::series}) {
-    const auto job = pincap_job(capacitor_setup(), route, settings(), probes,
-                                route == PincapRoute::ramp ? "hand-ramp" : "hand-series");
-    const auto results = pool.run({job});
-    const auto values = pincap_values(route, probes, results.front(), 1.8);
+    const auto jobs = pincap_jobs(capacitor_setup(), thresholds(), route, settings(), probes,
+                                  route == PincapRoute::ramp ? "hand-ramp" : "hand-series");
+    ASSERT_EQ(jobs.size(), 2u);
+    const auto values = pincap_values(route, thresholds(), probes, pool.run(jobs), 1.8);
     ASSERT_EQ(values.size(), 1u);
-    EXPECT_NEAR(values[0].rise, 10e-15, 0.02e-15);
-    EXPECT_NEAR(values[0].fall, 10e-15, 0.02e-15);
+    ASSERT_EQ(values[0].rise.size(), 2u);
+    for (std::size_t k = 0; k < 2; ++k) {
+      EXPECT_NEAR(values[0].rise[k], 10e-15, 0.02e-15);
+      EXPECT_NEAR(values[0].fall[k], 10e-15, 0.02e-15);
+      EXPECT_NEAR(values[0].rise_late[k], 10e-15, 0.02e-15);
+      EXPECT_NEAR(values[0].fall_late[k], 10e-15, 0.02e-15);
+    }
   }
   fs::remove_all(root);
 }
 
 // ---- edge and sign mapping -------------------------------------------------
-// 0.6 x 1.8 V = 1.08 V, so 10.8 fC is 10 fF.
+// 0.5 x 1.8 V = 0.9 V, so 9 fC is 10 fF.
 TEST(PincapValues, RampRouteKeepsEachEdgeInBothOrders) {
-  auto values = pincap_values(PincapRoute::ramp, one_probe, result_with(-10.8e-15, 21.6e-15), 1.8);
-  EXPECT_NEAR(values[0].rise, 10e-15, 1e-21);
-  EXPECT_NEAR(values[0].fall, 20e-15, 1e-21);
+  auto values = values_of(PincapRoute::ramp, result_with(-9e-15, 18e-15));
+  EXPECT_NEAR(values[0].rise[0], 10e-15, 1e-20);
+  EXPECT_NEAR(values[0].fall[0], 20e-15, 1e-20);
+  EXPECT_NEAR(values[0].rise_late[0], 20e-15, 1e-20);
+  EXPECT_NEAR(values[0].fall_late[0], 40e-15, 1e-20);
 
-  values = pincap_values(PincapRoute::ramp, one_probe, result_with(-21.6e-15, 10.8e-15), 1.8);
-  EXPECT_NEAR(values[0].rise, 20e-15, 1e-21);
-  EXPECT_NEAR(values[0].fall, 10e-15, 1e-21);
+  values = values_of(PincapRoute::ramp, result_with(-18e-15, 9e-15));
+  EXPECT_NEAR(values[0].rise[0], 20e-15, 1e-20);
+  EXPECT_NEAR(values[0].fall[0], 10e-15, 1e-20);
 }
 
 TEST(PincapValues, SeriesRouteKeepsEachEdgeInBothOrders) {
-  auto values = pincap_values(PincapRoute::series, one_probe, result_with(10.8e-15, -21.6e-15), 1.8);
-  EXPECT_NEAR(values[0].rise, 10e-15, 1e-21);
-  EXPECT_NEAR(values[0].fall, 20e-15, 1e-21);
+  auto values = values_of(PincapRoute::series, result_with(9e-15, -18e-15));
+  EXPECT_NEAR(values[0].rise[0], 10e-15, 1e-20);
+  EXPECT_NEAR(values[0].fall[0], 20e-15, 1e-20);
 
-  values = pincap_values(PincapRoute::series, one_probe, result_with(21.6e-15, -10.8e-15), 1.8);
-  EXPECT_NEAR(values[0].rise, 20e-15, 1e-21);
-  EXPECT_NEAR(values[0].fall, 10e-15, 1e-21);
+  values = values_of(PincapRoute::series, result_with(18e-15, -9e-15));
+  EXPECT_NEAR(values[0].rise[0], 20e-15, 1e-20);
+  EXPECT_NEAR(values[0].fall[0], 10e-15, 1e-20);
 }
 
 TEST(PincapValues, WrongSignFails) {
-  EXPECT_THROW(pincap_values(PincapRoute::ramp, one_probe, result_with(10.8e-15, 10.8e-15), 1.8), std::runtime_error);
-  EXPECT_THROW(pincap_values(PincapRoute::series, one_probe, result_with(10.8e-15, 10.8e-15), 1.8), std::runtime_error);
+  EXPECT_THROW(values_of(PincapRoute::ramp, result_with(9e-15, 9e-15)), std::runtime_error);
+  EXPECT_THROW(values_of(PincapRoute::series, result_with(9e-15, 9e-15)), std::runtime_error);
 }
 
-TEST(PincapValues, MissingFiguresFail) {
-  spice::JobResult result = result_with(-10.8e-15, 10.8e-15);
-  result.points["cell/A"].erase("q_fall");
-  EXPECT_THROW(pincap_values(PincapRoute::ramp, one_probe, result, 1.8), std::runtime_error);
+TEST(PincapValues, MissingOrGarbledFiguresFail) {
+  spice::JobResult result = result_with(-9e-15, 9e-15);
+  result.points["cell/A/s0"].erase("end_fall");
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
+
+  result = result_with(-9e-15, 9e-15);
+  result.points["cell/A/s0"]["cross_rise"] = std::nan("");
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
 
   result.points.clear();
-  EXPECT_THROW(pincap_values(PincapRoute::ramp, one_probe, result, 1.8), std::runtime_error);
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
+}
+
+// A crossing at the last time point of its edge's window is taken; one just
+// past it would hold charge of the next edge or none at all. The slew
+// threshold is the last crossing of an edge and must follow the half-swing one.
+TEST(PincapValues, CrossingAtTheLastPointOfItsEdge) {
+  const PincapTiming timing = pincap_timing(thresholds(), 50e-12);
+  spice::JobResult result = result_with(-9e-15, 9e-15);
+  auto& fields = result.points["cell/A/s0"];
+  fields["slew_rise"] = timing.fall_start;
+  fields["slew_fall"] = timing.stop;
+  EXPECT_NEAR(values_of(PincapRoute::ramp, result)[0].rise[0], 10e-15, 1e-20);
+
+  fields["slew_rise"] = timing.fall_start * (1 + 1e-9);
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
+  fields["slew_rise"] = timing.fall_start;
+  fields["slew_fall"] = timing.stop * (1 + 1e-9);
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
+
+  // half-swing crossings past their edge, or before it began
+  result = result_with(-9e-15, 9e-15);
+  result.points["cell/A/s0"]["cross_rise"] = timing.fall_start * (1 + 1e-9);
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
+  result = result_with(-9e-15, 9e-15);
+  result.points["cell/A/s0"]["cross_fall"] = timing.fall_start;
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
+  result = result_with(-9e-15, 9e-15);
+  result.points["cell/A/s0"]["cross_rise"] = timing.rise_start;
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
+
+  // the slew threshold at the half-swing crossing itself
+  result = result_with(-9e-15, 9e-15);
+  result.points["cell/A/s0"]["slew_fall"] = result.points["cell/A/s0"]["cross_fall"];
+  EXPECT_THROW(values_of(PincapRoute::ramp, result), std::runtime_error);
+}
+
+TEST(PincapValues, ValueAtASlewOffTheAxisFails) {
+  PinCapacitance value;
+  value.cell = "cell";
+  value.pin = "A";
+  value.slews = {5e-12, 130.16e-12};
+  value.rise = {1e-15, 2e-15};
+  value.fall = {3e-15, 4e-15};
+  EXPECT_EQ(value.rise_at(130.16e-12), 2e-15);
+  EXPECT_EQ(value.fall_at(130.1601e-12), 4e-15);
+  EXPECT_THROW(value.rise_at(100e-12), std::runtime_error);
 }
 
 // ---- decks -----------------------------------------------------------------
 TEST(PincapJob, NoProbesFails) {
-  EXPECT_THROW(pincap_job(plain_setup(), PincapRoute::ramp, settings(), {}, "empty"), std::runtime_error);
+  EXPECT_THROW(pincap_jobs(plain_setup(), thresholds(), PincapRoute::ramp, settings(), {}, "empty"), std::runtime_error);
+  PinProbe bare = capacitor_probe();
+  bare.slews.clear();
+  EXPECT_THROW(pincap_jobs(plain_setup(), thresholds(), PincapRoute::ramp, settings(), {bare}, "bare"), std::runtime_error);
 }
 
-TEST(PincapJob, InstanceHoldsSideInputsAndRails) {
+TEST(PincapJob, OneDeckPerSlewHoldingSideInputsAndRails) {
   PinProbe nand = probe("nand", "B");
   nand.output = "Y";
   nand.ports = {"A", "B", "VDD", "VSS", "Y"};
@@ -136,27 +222,48 @@ TEST(PincapJob, InstanceHoldsSideInputsAndRails) {
   nand.supplies.ground = "VSS";
   nand.side = {{"A", 1}};
   nand.output_load = 0.5e-15;
+  nand.slews = {300e-12};
   const std::vector<PinProbe> probes = {capacitor_probe(), nand};
 
-  const auto ramp = pincap_job(plain_setup(), PincapRoute::ramp, settings(), probes, "ramp");
-  EXPECT_EQ(ramp.deck.rfind("* loadmodel pin capacitance, ramp route: handcheck plain\n", 0), 0u);
-  EXPECT_NE(ramp.deck.find("* nand/B\nvpin1 pin1 0 pwl(0 0 1e-10 0 1.83333333e-10 1.8 1.1e-09 1.8 1.18333333e-09 0)\n"
-                           "x1 vdd pin1 vdd vss out1 nand\ncout1 out1 0 5e-16\n.save v(pin1) i(vpin1)\n"),
+  const auto ramp = pincap_jobs(plain_setup(), thresholds(), PincapRoute::ramp, settings(), probes, "ramp");
+  ASSERT_EQ(ramp.size(), 2u);
+  EXPECT_EQ(ramp[0].points, (std::vector<std::string>{"capacitor/P/s0"}));
+  EXPECT_EQ(ramp[1].points, (std::vector<std::string>{"capacitor/P/s1", "nand/B/s0"}));
+  const std::string& deck = ramp[1].deck;
+  EXPECT_EQ(deck.rfind("* loadmodel pin capacitance, ramp route: handcheck plain at 3e-10 s\n", 0), 0u);
+  EXPECT_NE(deck.find("* nand/B/s0\nvpin1 pin1 0 pwl(0 0 1e-10 0 6e-10 1.8 1.1e-09 1.8 1.6e-09 0)\n"
+                      "x1 vdd pin1 vdd vss out1 nand\ncout1 out1 0 5e-16\nfcharge1 0 charge1 vpin1 1000\n"),
             std::string::npos);
-  EXPECT_NE(ramp.deck.find("meas tran c1_qr integ i(vpin1) from=$&c1_t20r to=$&c1_t80r\n"), std::string::npos);
-  EXPECT_EQ(ramp.points, (std::vector<std::string>{"capacitor/P", "nand/B"}));
+  EXPECT_NE(deck.find("meas tran c1_tr when v(pin1)=0.9 rise=1\n"), std::string::npos);
+  EXPECT_NE(deck.find("meas tran c1_q1f find v(charge1) at=$&c1_tf\n"), std::string::npos);
+  EXPECT_NE(deck.find("tran 5e-12 2.1e-09 0 5e-12\n"), std::string::npos);
 
-  const auto series = pincap_job(plain_setup(), PincapRoute::series, settings(), probes, "series");
-  EXPECT_NE(series.deck.find("vsense1 source1 middle1 0\nrseries1 middle1 pin1 100\nx1 vdd pin1 vdd vss out1 nand\n"),
+  const auto series = pincap_jobs(plain_setup(), thresholds(), PincapRoute::series, settings(), probes, "series");
+  EXPECT_NE(series[1].deck.find("vsense1 source1 middle1 0\nrseries1 middle1 pin1 100\nx1 vdd pin1 vdd vss out1 nand\n"),
             std::string::npos);
-  EXPECT_NE(series.deck.find("meas tran c1_qf integ i(vsense1) from=$&c1_t80f to=$&c1_t20f\n"), std::string::npos);
-  EXPECT_EQ(series.deck.find("vpin"), std::string::npos);
+  EXPECT_NE(series[1].deck.find("fcharge1 0 charge1 vsense1 1000\n"), std::string::npos);
+  EXPECT_EQ(series[1].deck.find("vpin"), std::string::npos);
 }
 
 TEST(PincapJob, UnconnectedPortFails) {
   PinProbe loose = capacitor_probe();
   loose.ports = {"P", "Y", "Z"};
-  EXPECT_THROW(pincap_job(plain_setup(), PincapRoute::ramp, settings(), {loose}, "loose"), std::runtime_error);
+  EXPECT_THROW(pincap_jobs(plain_setup(), thresholds(), PincapRoute::ramp, settings(), {loose}, "loose"), std::runtime_error);
+}
+
+TEST(PincapJob, SlewAxisFromThePinsOwnArc) {
+  std::vector<PinProbe> probes = {probe("nand", "A"), probe("nand", "B")};
+  ArcModel a, b;
+  a.cell = b.cell = "nand";
+  a.from = "A";
+  b.from = "B";
+  a.cell_rise.index_1 = {5e-12, 100e-12};
+  b.cell_rise.index_1 = {5e-12, 50e-12, 100e-12};
+  set_probe_slews(probes, {b, a});
+  EXPECT_EQ(probes[0].slews, a.cell_rise.index_1);
+  EXPECT_EQ(probes[1].slews, b.cell_rise.index_1);
+
+  EXPECT_THROW(set_probe_slews(probes, {a}), std::runtime_error);
 }
 
 TEST(CellProbes, OneProbePerInputInItsFirstArcState) {

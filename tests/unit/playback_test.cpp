@@ -57,6 +57,7 @@ CeffContext section_context(const std::vector<Section>& sections, double series_
   CeffDriver driver;
   driver.series_ohms = series_ohms;
   context.drivers.push_back(driver);
+  set_reference_loads(context, "reference value, ramp driver");
   return context;
 }
 
@@ -69,8 +70,9 @@ struct SectionTimes {
   double far_slew = 0;       // far node 20% to 80%
 };
 
+// late is added to C2 once the far node has crossed half the swing.
 SectionTimes section_times(const Section& section, double series_ohms, double vdd, double start, double ramp,
-                           bool rising) {
+                           bool rising, double late = 0) {
   const double step = 0.01e-12;
   auto input = [&](double t) {
     const double fraction = std::clamp((t - start) / ramp, 0.0, 1.0);
@@ -79,7 +81,8 @@ SectionTimes section_times(const Section& section, double series_ohms, double vd
   auto derivative = [&](double t, double a, double b, double& da, double& db) {
     const double drive = (input(t) - a) / series_ohms;
     da = (drive - (a - b) / section.r) / section.c1;
-    db = ((a - b) / section.r) / section.c2;
+    const bool switched = rising ? b > 0.5 * vdd : b < 0.5 * vdd;
+    db = ((a - b) / section.r) / (section.c2 + (switched ? late : 0.0));
   };
 
   // crossing times of the driving point (0) and the far node (1) at 20, 50, 80%
@@ -170,6 +173,39 @@ TEST(PlaybackHand, SingleSectionsMatchTheFullTreeAndTheStateEquations) {
   EXPECT_GT(rows[2].pins[0].full.far_delay / rows[0].pins[0].full.far_delay, 1.2);
 }
 
+// The receivers' late capacitance is switched in at the far node's half-swing
+// crossing in every transient of a deck, the first or a later one, on both
+// edges. The driving point must follow the state equations with the same
+// switch, and a point without late capacitance must not see one.
+TEST(PlaybackHand, LateCapacitanceActsInEveryTransient) {
+  const Section section{20e-15, 500, 100e-15};
+  const double series = 1000, late = 60e-15;
+  auto context = section_context({section}, series);
+  context.thresholds = Thresholds{};
+  context.settings.slews = {100e-12, 100e-12};
+  set_reference_loads(context, "reference value, ramp driver");
+  context.loads[0].late = {0.0, late};
+  context.loads[1].late = {late, 0.0};
+  const auto rows = run_rows(context, "late");
+  ASSERT_EQ(rows.size(), 4u);
+
+  for (std::size_t n = 0; n < rows.size(); ++n) {
+    const auto& row = rows[n];
+    const bool rising = row.edge == "rise";
+    const double extra = context.loads[n / 2].late[n % 2];
+    const std::string where = row.edge + " point " + std::to_string(n % 2);
+    const auto hand = section_times(section, series, 1.2, context.settings.edge_start,
+                                    context.thresholds.full_ramp(100e-12), rising, extra);
+    const auto plain = section_times(section, series, 1.2, context.settings.edge_start,
+                                     context.thresholds.full_ramp(100e-12), rising);
+    EXPECT_NEAR(row.driver_slew / hand.driver_slew, 1.0, 0.005) << where;
+    EXPECT_NEAR(row.pi_delay / hand.driver_delay, 1.0, 0.005) << where;
+    if (extra > 0) {
+      EXPECT_GT(hand.driver_slew / plain.driver_slew, 1.1) << where;
+    }
+  }
+}
+
 // A rejected H'(s) (m2 just past m1^2 with m3 = m1^3, from the reduction's
 // rejection cases) gives the pin no model point, a listed key and a count.
 TEST(PlaybackPin, PinWithNoModelIsListedCountedNotMeasured) {
@@ -178,6 +214,7 @@ TEST(PlaybackPin, PinWithNoModelIsListedCountedNotMeasured) {
   auto& rise = context.nets[0].reduction.edges[0];
   rise.transfers[0] = reduce::fit_transfer({-1, 1 + 2e-9, -1});
   ASSERT_FALSE(rise.transfers[0].accepted);
+  set_reference_loads(context, "reference value, ramp driver");
 
   // not measured: no subcircuit and no pin point in the pi instance
   const std::vector<CeffInstance> instances = {{0, PointKind::pi, {0}, {}}, {0, PointKind::full, {0}, {}},

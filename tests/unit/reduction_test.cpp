@@ -104,7 +104,7 @@ TEST(Reduction, PendingRowsAgreeWithThePinsWithNoModel) {
 TEST(Reduction, SpefFilesOfFilesAndFolders) {
   const fs::path folder = root / "tests" / "cases" / "nets" / "unseen" / "sky130A";
   const auto files = spef_files({folder});
-  ASSERT_EQ(files.size(), 10u);
+  ASSERT_EQ(files.size(), 12u);
   EXPECT_EQ(files.front().filename(), "branched_tree_1.spef");
   EXPECT_EQ(files.back().filename(), "uniform_line_2.spef");
   EXPECT_EQ(spef_files({folder / "far_heavy_1.spef"}).size(), 1u);

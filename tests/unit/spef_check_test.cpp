@@ -378,14 +378,14 @@ TEST(SpefCheck, DoubledTotalsFails) {
 TEST(SpefCheck, ReducedSky130NetPasses) {
   const auto check = check_spef(source / "tests/cases/sta/reduced_far_heavy.spef", sky130_liberty, script, logs);
   EXPECT_TRUE(check.passed()) << check.reason();
-  EXPECT_NEAR(check.wire, 500.0786e-15, 1e-19);
+  EXPECT_NEAR(check.wire, 500.0788e-15, 1e-19);
   EXPECT_EQ(check.warnings, 0);
 }
 
 TEST(SpefCheck, ReducedSg13g2NetPasses) {
   const auto check = check_spef(source / "tests/cases/sta/reduced_sg13g2_far_heavy.spef", sg13g2_liberty, script, logs);
   EXPECT_TRUE(check.passed()) << check.reason();
-  EXPECT_NEAR(check.wire, 449.0654e-15, 1e-19);
+  EXPECT_NEAR(check.wire, 449.0656e-15, 1e-19);
   EXPECT_EQ(check.warnings, 0);
 }
 
@@ -393,7 +393,7 @@ TEST(SpefCheck, ReducedWireOnlyPiFails) {
   const auto check = check_spef(source / "tests/cases/sta/reduced_wire_only.spef", sky130_liberty, script, logs);
   EXPECT_FALSE(check.passed());
   EXPECT_EQ(check.warnings, 0);
-  EXPECT_NEAR(check.relative, -4.47e-3, 1e-5);
+  EXPECT_NEAR(check.relative, -4.73e-3, 1e-5);
   EXPECT_TRUE(holds(check, "OpenSTA and Totals differ")) << check.reason();
 }
 

@@ -493,7 +493,7 @@ TEST(SpefCommitted, EveryNetRoundTripsExactly) {
     const auto set = file.parent_path().parent_path().filename();
     return set == "tuning" || set == "unseen";
   });
-  ASSERT_EQ(generated, 40);
+  ASSERT_EQ(generated, 48);
   for (const auto& file : files) EXPECT_EQ(spef_text(read_spef(file)), file_bytes(file)) << file;
 }
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// table_test.cpp  NLDM table lookup tests
+// table_test.cpp  NLDM and slew table lookup tests
 // ----------------------------------------------------------------------------
 #include "liberty/table.h"
 
@@ -9,6 +9,7 @@
 #include <limits>
 #include <stdexcept>
 
+using loadmodel::liberty::SlewTable;
 using loadmodel::liberty::Table;
 
 namespace {
@@ -110,4 +111,82 @@ TEST(NldmTable, MalformedTablesThrow) {
 TEST(NldmTable, NonFinitePointThrows) {
   EXPECT_THROW(sample().interpolate(std::nan(""), 15), std::invalid_argument);
   EXPECT_THROW(sample().interpolate(1.5, std::numeric_limits<double>::infinity()), std::invalid_argument);
+}
+
+// ---- slew table ------------------------------------------------------------
+namespace {
+
+// Every value differs, the first interval falls and the last one rises, and
+// the least and greatest values sit inside the axis.
+SlewTable slew_sample() { return {{1, 2, 4, 8}, {5, 3, 4, 10}}; }
+
+}  // namespace
+
+TEST(SlewTable, PointsAreExact) {
+  const SlewTable table = slew_sample();
+  for (std::size_t k = 0; k < table.index_1.size(); ++k)
+    EXPECT_EQ(table.interpolate(table.index_1[k]), table.values[k]) << k;
+}
+
+TEST(SlewTable, FirstInterval) {
+  // 1.25 gives t = 0.25 on [1, 2]: 5 + 0.25 * (3 - 5) = 4.5
+  EXPECT_NEAR(slew_sample().interpolate(1.25), 4.5, tolerance);
+}
+
+TEST(SlewTable, MiddleInterval) {
+  // 3.5 gives t = 0.75 on [2, 4]: 3 + 0.75 * (4 - 3) = 3.75
+  EXPECT_NEAR(slew_sample().interpolate(3.5), 3.75, tolerance);
+}
+
+TEST(SlewTable, LastInterval) {
+  // 5 gives t = 0.25 on [4, 8]: 4 + 0.25 * (10 - 4) = 5.5
+  EXPECT_NEAR(slew_sample().interpolate(5), 5.5, tolerance);
+}
+
+TEST(SlewTable, HoldsEndValuesOutsideTheAxis) {
+  const SlewTable table = slew_sample();
+  EXPECT_EQ(table.interpolate(0.999), 5);
+  EXPECT_EQ(table.interpolate(-3), 5);
+  EXPECT_EQ(table.interpolate(8.001), 10);
+  EXPECT_EQ(table.interpolate(1e6), 10);
+}
+
+TEST(SlewTable, LeastAndGreatest) {
+  EXPECT_EQ(slew_sample().least(), 3);
+  EXPECT_EQ(slew_sample().greatest(), 10);
+
+  const SlewTable rising{{1, 2, 3}, {2, 6, 7}};
+  const SlewTable falling{{1, 2, 3}, {7, 6, 2}};
+  EXPECT_EQ(rising.least(), 2);
+  EXPECT_EQ(rising.greatest(), 7);
+  EXPECT_EQ(falling.least(), 2);
+  EXPECT_EQ(falling.greatest(), 7);
+}
+
+TEST(SlewTable, MalformedTablesThrow) {
+  const double not_a_number = std::numeric_limits<double>::quiet_NaN();
+  const double infinite = std::numeric_limits<double>::infinity();
+
+  const SlewTable one_point{{1}, {5}};
+  const SlewTable short_values{{1, 2, 4, 8}, {5, 3, 4}};
+  const SlewTable long_values{{1, 2, 4, 8}, {5, 3, 4, 10, 11}};
+  const SlewTable repeated{{1, 2, 2, 8}, {5, 3, 4, 10}};
+  const SlewTable decreasing{{1, 4, 2, 8}, {5, 3, 4, 10}};
+  const SlewTable nan_value{{1, 2, 4, 8}, {5, not_a_number, 4, 10}};
+  const SlewTable infinite_value{{1, 2, 4, 8}, {5, 3, 4, infinite}};
+  const SlewTable nan_index{{1, 2, not_a_number, 8}, {5, 3, 4, 10}};
+
+  for (const SlewTable* table :
+       {&one_point, &short_values, &long_values, &repeated, &decreasing, &nan_value, &infinite_value, &nan_index}) {
+    EXPECT_THROW(table->validate(), std::invalid_argument);
+    EXPECT_THROW(table->interpolate(3), std::invalid_argument);
+    EXPECT_THROW(table->least(), std::invalid_argument);
+    EXPECT_THROW(table->greatest(), std::invalid_argument);
+  }
+  EXPECT_NO_THROW(SlewTable({{1, 2}, {5, 3}}).validate());
+}
+
+TEST(SlewTable, NonFinitePointThrows) {
+  EXPECT_THROW(slew_sample().interpolate(std::nan("")), std::invalid_argument);
+  EXPECT_THROW(slew_sample().interpolate(std::numeric_limits<double>::infinity()), std::invalid_argument);
 }

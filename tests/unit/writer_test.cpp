@@ -1,11 +1,14 @@
 // ----------------------------------------------------------------------------
-// writer_test.cpp  Liberty writer, pin reader and corner headers
+// writer_test.cpp  Liberty writer, readers and corner headers
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <functional>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -30,6 +33,37 @@ Table small_table(double base) {
   return {{5e-12, 1.5e-9}, {0.5e-15, 100e-15}, {{base, base + 1e-12}, {base + 2e-12, base + 3e-12}}};
 }
 
+SlewTable receiver_table(std::vector<double> index, std::vector<double> values) { return {index, values}; }
+
+// receiver_capacitance2 of each pin: its first part times 1.25 rising and
+// 1.5 falling, so no second-part value equals a first-part one
+void add_late_tables(InputPin& pin) {
+  pin.rise_late_table = pin.rise_table;
+  pin.fall_late_table = pin.fall_table;
+  for (double& value : pin.rise_late_table.values) value *= 1.25;
+  for (double& value : pin.fall_late_table.values) value *= 1.5;
+}
+
+// reference at the middle point, the range 0.9 to 1.05 of it
+InputPin input_pin(const std::string& name, double rise, double fall) {
+  const std::vector<double> slews = {5e-12, 50e-12, 1.5e-9};
+  InputPin pin{name, rise, fall, 1.5e-9, receiver_table(slews, {0.9 * rise, rise, 1.05 * rise}),
+               receiver_table(slews, {1.05 * fall, fall, 0.9 * fall})};
+  add_late_tables(pin);
+  return pin;
+}
+
+TimingArc timing_arc(const std::string& related_pin, const std::string& sense, double base) {
+  TimingArc arc;
+  arc.related_pin = related_pin;
+  arc.timing_sense = sense;
+  arc.cell_rise = small_table(base);
+  arc.cell_fall = small_table(base + 10e-12);
+  arc.rise_transition = small_table(base + 20e-12);
+  arc.fall_transition = small_table(base + 30e-12);
+  return arc;
+}
+
 LibraryView one_cell_library(double rise, double fall) {
   LibraryView library;
   library.name = "unit";
@@ -40,19 +74,53 @@ LibraryView one_cell_library(double rise, double fall) {
   CellView cell;
   cell.name = "unitcell";
   cell.area = 3.75;
-  cell.inputs = {{"A", rise, fall, 1.5e-9}};
+  cell.inputs = {input_pin("A", rise, fall)};
   cell.output.name = "Y";
   cell.output.function = "(!A)";
   cell.output.max_capacitance = 100e-15;
-  TimingArc arc;
-  arc.related_pin = "A";
-  arc.timing_sense = "negative_unate";
-  arc.cell_rise = small_table(10e-12);
-  arc.cell_fall = small_table(20e-12);
-  arc.rise_transition = small_table(30e-12);
-  arc.fall_transition = small_table(40e-12);
-  cell.output.arcs = {arc};
+  cell.output.arcs = {timing_arc("A", "negative_unate", 10e-12)};
   library.cells = {cell};
+  return library;
+}
+
+// unitinv/A has its least rise value at the first slew and its greatest at the
+// last, and its fall values the other way round. unitnand2/A turns both
+// orders over, and unitnand2/B keeps every extreme inside the axis. The larger
+// reference is fall on unitinv/A and rise on unitnand2/A.
+LibraryView two_cell_library() {
+  LibraryView library = one_cell_library(2e-15, 2e-15);
+  library.voltage_map = {{"VPWR", 1.8}, {"VGND", 0}};
+
+  CellView inverter;
+  inverter.name = "unitinv";
+  inverter.area = 3.75;
+  inverter.pg_pins = {{"VPWR", "primary_power"}, {"VGND", "primary_ground"}};
+  const std::vector<double> inverter_slews = {5e-12, 50e-12, 1.5e-9};
+  inverter.inputs = {{"A", 2.2e-15, 2.9e-15, 1.5e-9, receiver_table(inverter_slews, {2.0e-15, 2.2e-15, 2.5e-15}),
+                      receiver_table(inverter_slews, {3.1e-15, 2.9e-15, 2.7e-15})}};
+  inverter.output.name = "Y";
+  inverter.output.function = "(!A)";
+  inverter.output.max_capacitance = 100e-15;
+  inverter.output.arcs = {timing_arc("A", "negative_unate", 11e-12)};
+
+  CellView nand;
+  nand.name = "unitnand2";
+  nand.area = 5.0;
+  nand.pg_pins = inverter.pg_pins;
+  const std::vector<double> nand_slews = {5e-12, 30e-12, 200e-12, 1.5e-9};
+  nand.inputs = {{"A", 3.2e-15, 2.75e-15, 1.5e-9, receiver_table(nand_slews, {3.3e-15, 3.2e-15, 3.15e-15, 3.05e-15}),
+                  receiver_table(nand_slews, {2.6e-15, 2.7e-15, 2.75e-15, 2.8e-15})},
+                 {"B", 2.1e-15, 1.75e-15, 1.5e-9, receiver_table(nand_slews, {2.0e-15, 2.15e-15, 1.9e-15, 2.05e-15}),
+                  receiver_table(nand_slews, {1.8e-15, 1.7e-15, 1.85e-15, 1.75e-15})}};
+  nand.output.name = "Y";
+  nand.output.function = "(!(A&B))";
+  nand.output.max_capacitance = 100e-15;
+  nand.output.arcs = {timing_arc("A", "negative_unate", 12e-12), timing_arc("B", "negative_unate", 13e-12)};
+
+  for (auto* cell : {&inverter, &nand})
+    for (auto& pin : cell->inputs) add_late_tables(pin);
+  library.name = "unit_two";
+  library.cells = {inverter, nand};
   return library;
 }
 
@@ -63,6 +131,53 @@ fs::path write_file(const LibraryView& library, const std::string& name) {
   return file;
 }
 
+std::string read_file(const fs::path& file) {
+  std::ifstream in(file);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// text of one pin group as the writer lays it out
+std::string pin_group(const std::string& text, const std::string& cell, const std::string& pin) {
+  const auto start = text.find("    pin (" + pin + ") {", text.find("  cell (" + cell + ") {"));
+  if (start == std::string::npos) return "";
+  return text.substr(start, text.find("\n    }\n", start) + 7 - start);
+}
+
+// removes the group or line that starts at the first marker after the anchor
+std::string without(const std::string& text, const std::string& anchor, const std::string& marker) {
+  const auto start = text.rfind('\n', text.find(marker, text.find(anchor))) + 1;
+  const bool group = marker.back() == '{';
+  const auto end = group ? text.find("\n        }\n", start) + 11 : text.find('\n', start) + 1;
+  return text.substr(0, start) + text.substr(end);
+}
+
+void expect_near_relative(double actual, double expected, const std::string& what) {
+  EXPECT_NEAR(actual, expected, 1e-6 * std::abs(expected)) << what;
+}
+
+void expect_table(const SlewTable& actual, const SlewTable& expected, const std::string& what) {
+  ASSERT_EQ(actual.index_1.size(), expected.index_1.size()) << what;
+  ASSERT_EQ(actual.values.size(), expected.values.size()) << what;
+  for (std::size_t k = 0; k < expected.index_1.size(); ++k) {
+    expect_near_relative(actual.index_1[k], expected.index_1[k], what + " index_1");
+    expect_near_relative(actual.values[k], expected.values[k], what + " values");
+  }
+}
+
+// message of the exception the call throws, empty when it throws none
+std::string failure(const std::function<void()>& call) {
+  try {
+    call();
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
 // ---- pin capacitance round trip --------------------------------------------
 TEST(Writer, PinCapacitanceRoundTripInBothOrders) {
   for (auto [rise, fall] : {std::pair{2.0e-15, 3.0e-15}, std::pair{3.0e-15, 2.0e-15}}) {
@@ -71,38 +186,293 @@ TEST(Writer, PinCapacitanceRoundTripInBothOrders) {
     ASSERT_EQ(pins.size(), 1u);
     EXPECT_NEAR(pins[0].rise, rise, 1e-21);
     EXPECT_NEAR(pins[0].fall, fall, 1e-21);
-
-    std::ifstream in(file);
-    std::stringstream text;
-    text << in.rdbuf();
-    EXPECT_NE(text.str().find("capacitance : 0.003;"), std::string::npos);
+    EXPECT_TRUE(contains(read_file(file), "      capacitance : 0.003;\n"));
     fs::remove(file);
   }
 }
 
+TEST(Writer, ReceiverTablesRoundTrip) {
+  const LibraryView library = two_cell_library();
+  const fs::path file = write_file(library, "receiver");
+  const auto pins = read_pin_capacitances(file);
+  fs::remove(file);
+
+  ASSERT_EQ(pins.size(), 3u);
+  std::size_t entry = 0;
+  for (const auto& cell : library.cells)
+    for (const auto& pin : cell.inputs) {
+      const auto& read = pins[entry++];
+      const std::string what = cell.name + "/" + pin.name;
+      EXPECT_EQ(read.cell, cell.name);
+      EXPECT_EQ(read.pin, pin.name);
+      expect_near_relative(read.rise, pin.rise_capacitance, what + " rise");
+      expect_near_relative(read.fall, pin.fall_capacitance, what + " fall");
+      expect_table(read.rise_table, pin.rise_table, what + " rise table");
+      expect_table(read.fall_table, pin.fall_table, what + " fall table");
+      expect_table(read.rise_late_table, pin.rise_late_table, what + " rise late table");
+      expect_table(read.fall_late_table, pin.fall_late_table, what + " fall late table");
+    }
+
+  // ranges: least first, least last, then both inside the axis
+  const struct {
+    const char* what;
+    std::pair<double, double> read, expected;
+  } ranges[] = {{"unitinv/A rise", pins[0].rise_range, {2.0e-15, 2.5e-15}},
+                {"unitinv/A fall", pins[0].fall_range, {2.7e-15, 3.1e-15}},
+                {"unitnand2/A rise", pins[1].rise_range, {3.05e-15, 3.3e-15}},
+                {"unitnand2/A fall", pins[1].fall_range, {2.6e-15, 2.8e-15}},
+                {"unitnand2/B rise", pins[2].rise_range, {1.9e-15, 2.15e-15}},
+                {"unitnand2/B fall", pins[2].fall_range, {1.7e-15, 1.85e-15}}};
+  for (const auto& range : ranges) {
+    expect_near_relative(range.read.first, range.expected.first, std::string(range.what) + " least");
+    expect_near_relative(range.read.second, range.expected.second, std::string(range.what) + " greatest");
+  }
+}
+
+TEST(Writer, CapacitanceIsTheLargerEdgeInBothOrders) {
+  const fs::path file = write_file(two_cell_library(), "larger");
+  const std::string text = read_file(file);
+  fs::remove(file);
+
+  EXPECT_TRUE(contains(pin_group(text, "unitinv", "A"), "      capacitance : 0.0029;\n"));
+  EXPECT_TRUE(contains(pin_group(text, "unitnand2", "A"), "      capacitance : 0.0032;\n"));
+}
+
+TEST(Writer, InputPinLayout) {
+  const fs::path file = write_file(two_cell_library(), "layout");
+  const std::string text = read_file(file);
+  fs::remove(file);
+
+  EXPECT_EQ(pin_group(text, "unitinv", "A"),
+            "    pin (A) {\n"
+            "      direction : input;\n"
+            "      capacitance : 0.0029;\n"
+            "      rise_capacitance : 0.0022;\n"
+            "      fall_capacitance : 0.0029;\n"
+            "      rise_capacitance_range (0.002, 0.0025);\n"
+            "      fall_capacitance_range (0.0027, 0.0031);\n"
+            "      max_transition : 1.5;\n"
+            "      related_power_pin : VPWR;\n"
+            "      related_ground_pin : VGND;\n"
+            "      receiver_capacitance () {\n"
+            "        receiver_capacitance1_rise (unitinv__A__receiver) {\n"
+            "          index_1 (\"0.005, 0.05, 1.5\");\n"
+            "          values (\"0.002, 0.0022, 0.0025\");\n"
+            "        }\n"
+            "        receiver_capacitance1_fall (unitinv__A__receiver) {\n"
+            "          index_1 (\"0.005, 0.05, 1.5\");\n"
+            "          values (\"0.0031, 0.0029, 0.0027\");\n"
+            "        }\n"
+            "        receiver_capacitance2_rise (unitinv__A__receiver) {\n"
+            "          index_1 (\"0.005, 0.05, 1.5\");\n"
+            "          values (\"0.0025, 0.00275, 0.003125\");\n"
+            "        }\n"
+            "        receiver_capacitance2_fall (unitinv__A__receiver) {\n"
+            "          index_1 (\"0.005, 0.05, 1.5\");\n"
+            "          values (\"0.00465, 0.00435, 0.00405\");\n"
+            "        }\n"
+            "      }\n"
+            "    }\n");
+
+  // receiver templates come after every arc template
+  const std::string receiver_template =
+      "  lu_table_template (unitnand2__B__receiver) {\n"
+      "    variable_1 : input_net_transition;\n"
+      "    index_1 (\"0.005, 0.03, 0.2, 1.5\");\n"
+      "  }\n";
+  ASSERT_TRUE(contains(text, receiver_template));
+  EXPECT_LT(text.find("lu_table_template (unitnand2__B) {"), text.find("lu_table_template (unitinv__A__receiver) {"));
+  EXPECT_LT(text.find(receiver_template), text.find("  cell ("));
+}
+
+// ---- writer errors ---------------------------------------------------------
 TEST(Writer, NonPositiveCapacitanceFails) {
   std::ostringstream out;
   EXPECT_THROW(write_liberty(one_cell_library(0, 2e-15), out), std::runtime_error);
+  EXPECT_THROW(write_liberty(one_cell_library(2e-15, -1e-18), out), std::runtime_error);
 }
 
-// ---- reader errors ---------------------------------------------------------
+TEST(Writer, BadReceiverTablesFail) {
+  auto fails = [](const std::function<void(InputPin&)>& change, const std::string& reason, const std::string& part) {
+    LibraryView library = one_cell_library(2e-15, 3e-15);
+    change(library.cells[0].inputs[0]);
+    std::ostringstream out;
+    const std::string message = failure([&] { write_liberty(library, out); });
+    EXPECT_TRUE(contains(message, "unitcell/A")) << reason << ": " << message;
+    EXPECT_TRUE(contains(message, part)) << reason << ": " << message;
+    EXPECT_TRUE(out.str().empty()) << reason;
+  };
+
+  fails([](InputPin& pin) { pin.rise_table = {{5e-12}, {2e-15}}; }, "one point", "fewer than two points");
+  fails([](InputPin& pin) { pin.fall_table.values.pop_back(); }, "short values", "values for");
+  fails([](InputPin& pin) { pin.rise_table.index_1[1] = pin.rise_table.index_1[0]; }, "repeated slew",
+        "not strictly increasing");
+  fails([](InputPin& pin) { pin.fall_table.values[1] = std::numeric_limits<double>::quiet_NaN(); }, "not finite",
+        "not finite");
+  fails([](InputPin& pin) { pin.rise_table.values[0] = 0; }, "zero value", "not positive");
+  fails([](InputPin& pin) { pin.fall_table.values[2] = -1e-18; }, "negative value", "not positive");
+  fails([](InputPin& pin) { pin.fall_table.index_1[1] = 60e-12; }, "different axes", "different index_1");
+  fails([](InputPin& pin) { pin.rise_late_table.index_1[1] = 60e-12; }, "late axis", "another index_1");
+  fails([](InputPin& pin) { pin.fall_late_table.values[0] = 0; }, "late zero", "not positive");
+  fails([](InputPin& pin) { pin.rise_late_table.values.pop_back(); }, "late short", "values for");
+
+  // references just past each end of their own table
+  fails([](InputPin& pin) { pin.rise_capacitance = pin.rise_table.least() * (1 - 1e-9); }, "rise below",
+        "rise_capacitance");
+  fails([](InputPin& pin) { pin.rise_capacitance = pin.rise_table.greatest() * (1 + 1e-9); }, "rise above",
+        "rise_capacitance");
+  fails([](InputPin& pin) { pin.fall_capacitance = pin.fall_table.least() * (1 - 1e-9); }, "fall below",
+        "fall_capacitance");
+  fails([](InputPin& pin) { pin.fall_capacitance = pin.fall_table.greatest() * (1 + 1e-9); }, "fall above",
+        "fall_capacitance");
+}
+
+TEST(Writer, ReferenceAtEitherEndOfItsTablePasses) {
+  for (int end = 0; end < 2; ++end) {
+    LibraryView library = one_cell_library(2e-15, 3e-15);
+    InputPin& pin = library.cells[0].inputs[0];
+    pin.rise_capacitance = end ? pin.rise_table.greatest() : pin.rise_table.least();
+    pin.fall_capacitance = end ? pin.fall_table.greatest() : pin.fall_table.least();
+    std::ostringstream out;
+    EXPECT_NO_THROW(write_liberty(library, out)) << end;
+  }
+}
+
+// ---- pin reader ------------------------------------------------------------
 TEST(Reader, MissingAndGarbledFilesFail) {
   EXPECT_THROW(read_pin_capacitances(root / "tests/cases/liberty/no_such_file.lib"), std::runtime_error);
 
   const fs::path file = write_file(one_cell_library(2e-15, 3e-15), "garbled");
-  std::ifstream in(file);
-  std::stringstream text;
-  text << in.rdbuf();
-  in.close();
-  std::string broken = text.str();
+  const std::string text = read_file(file);
+  std::string broken = text;
   broken.replace(broken.find("rise_capacitance : 0.002"), 24, "rise_capacitance : 0.0x2");
   std::ofstream(file) << broken;
   EXPECT_THROW(read_pin_capacitances(file), std::runtime_error);
 
-  broken = text.str();
-  broken.erase(broken.find("      fall_capacitance"), broken.find('\n', broken.find("      fall_capacitance")) - broken.find("      fall_capacitance") + 1);
-  std::ofstream(file) << broken;
+  std::ofstream(file) << without(text, "pin (A)", "      fall_capacitance :");
   EXPECT_THROW(read_pin_capacitances(file), std::runtime_error);
+  fs::remove(file);
+}
+
+// Each edit of the written two-cell library must fail naming the file,
+// unitnand2/B and what is wrong.
+TEST(Reader, BrokenReceiverDataFails) {
+  const fs::path file = write_file(two_cell_library(), "broken");
+  const std::string text = read_file(file);
+  const std::string values = "values (\"0.0018, 0.0017, 0.00185, 0.00175\");";
+  const std::string range = "rise_capacitance_range (0.0019, 0.00215);";
+  ASSERT_TRUE(contains(text, values));
+  ASSERT_TRUE(contains(text, range));
+  auto replaced = [&](const std::string& old, const std::string& replacement) {
+    std::string edited = text;
+    return edited.replace(edited.find(old), old.size(), replacement);
+  };
+
+  const struct {
+    const char* name;
+    std::string text;
+    const char* reason;
+  } cases[] = {
+      {"no fall table", without(text, "pin (B)", "        receiver_capacitance1_fall (unitnand2__B__receiver) {"),
+       "lacks receiver_capacitance1_fall"},
+      {"no rise table", without(text, "pin (B)", "        receiver_capacitance1_rise (unitnand2__B__receiver) {"),
+       "lacks receiver_capacitance1_rise"},
+      {"no late fall table", without(text, "pin (B)", "        receiver_capacitance2_fall (unitnand2__B__receiver) {"),
+       "lacks receiver_capacitance2_fall"},
+      {"no late rise table", without(text, "pin (B)", "        receiver_capacitance2_rise (unitnand2__B__receiver) {"),
+       "lacks receiver_capacitance2_rise"},
+      {"no fall range", without(text, "pin (B)", "      fall_capacitance_range ("), "lacks fall_capacitance_range"},
+      {"no rise range", without(text, "pin (B)", "      rise_capacitance_range ("), "lacks rise_capacitance_range"},
+      {"no values", without(text, "pin (B)", "          " + values), "lacks receiver_capacitance1_fall values"},
+      {"garbled value", replaced(values, "values (\"0.0018, 0.00x17, 0.00185, 0.00175\");"), "garbled value '0.00x17'"},
+      {"empty value", replaced(values, "values (\"0.0018, , 0.00185, 0.00175\");"), "garbled value ''"},
+      {"short values", replaced(values, "values (\"0.0018, 0.0017, 0.00185\");"), "3 values for 4 index_1 points"},
+      {"long values", replaced(values, "values (\"0.0018, 0.0017, 0.00185, 0.00175, 0.0016\");"),
+       "5 values for 4 index_1 points"},
+      {"garbled range", replaced(range, "rise_capacitance_range (0.0019, 0.00x215);"), "garbled value '0.00x215'"},
+      {"one-value range", replaced(range, "rise_capacitance_range (0.0019);"), "expected two values"},
+  };
+  for (const auto& broken : cases) {
+    std::ofstream(file) << broken.text;
+    const std::string message = failure([&] { read_pin_capacitances(file); });
+    EXPECT_TRUE(contains(message, file.string())) << broken.name << ": " << message;
+    EXPECT_TRUE(contains(message, "unitnand2/B")) << broken.name << ": " << message;
+    EXPECT_TRUE(contains(message, broken.reason)) << broken.name << ": " << message;
+  }
+  fs::remove(file);
+}
+
+TEST(Reader, ContinuedValuesLinesAreRead) {
+  const fs::path file = write_file(two_cell_library(), "continued");
+  std::string text = read_file(file);
+  const std::string one_line = "values (\"0.0031, 0.0029, 0.0027\");";
+  ASSERT_TRUE(contains(text, one_line));
+  const std::string continued = "values ( \\\n            \"0.0031, 0.0029, \\\n0.0027\" \\\n          );";
+  text.replace(text.find(one_line), one_line.size(), continued);
+  std::ofstream(file) << text;
+
+  const auto pins = read_pin_capacitances(file);
+  fs::remove(file);
+  ASSERT_EQ(pins.size(), 3u);
+  expect_table(pins[0].fall_table, two_cell_library().cells[0].inputs[0].fall_table, "unitinv/A fall table");
+}
+
+// ---- transition reader -----------------------------------------------------
+TEST(Reader, TransitionArcsRoundTrip) {
+  const LibraryView library = two_cell_library();
+  const fs::path file = write_file(library, "transition");
+  const auto arcs = read_transition_arcs(file);
+  fs::remove(file);
+
+  ASSERT_EQ(arcs.size(), 3u);
+  std::size_t entry = 0;
+  for (const auto& cell : library.cells)
+    for (const auto& arc : cell.output.arcs) {
+      const auto& read = arcs[entry++];
+      const std::string what = cell.name + "/" + arc.related_pin;
+      EXPECT_EQ(read.cell, cell.name);
+      EXPECT_EQ(read.pin, "Y");
+      EXPECT_EQ(read.related_pin, arc.related_pin);
+      for (const auto& [written, back] : {std::pair{&arc.rise_transition, &read.rise_transition},
+                                          std::pair{&arc.fall_transition, &read.fall_transition}}) {
+        ASSERT_NO_THROW(back->validate()) << what;
+        ASSERT_EQ(back->values.size(), written->values.size()) << what;
+        for (std::size_t i = 0; i < written->index_1.size(); ++i)
+          expect_near_relative(back->index_1[i], written->index_1[i], what + " index_1");
+        for (std::size_t j = 0; j < written->index_2.size(); ++j)
+          expect_near_relative(back->index_2[j], written->index_2[j], what + " index_2");
+        for (std::size_t i = 0; i < written->values.size(); ++i)
+          for (std::size_t j = 0; j < written->values[i].size(); ++j)
+            expect_near_relative(back->values[i][j], written->values[i][j], what + " values");
+      }
+    }
+}
+
+TEST(Reader, TransitionArcFailures) {
+  EXPECT_THROW(read_transition_arcs(root / "tests/cases/liberty/no_such_file.lib"), std::runtime_error);
+
+  const fs::path file = write_file(two_cell_library(), "arcs");
+  const std::string text = read_file(file);
+  const std::string nand_b = "related_pin : \"B\";";
+  ASSERT_TRUE(contains(text, nand_b));
+
+  std::ofstream(file) << without(text, nand_b, "        fall_transition (unitnand2__B) {");
+  std::string message = failure([&] { read_transition_arcs(file); });
+  EXPECT_TRUE(contains(message, file.string() + ": unitnand2/Y related_pin B")) << message;
+  EXPECT_TRUE(contains(message, "lacks fall_transition")) << message;
+
+  std::ofstream(file) << without(text, "fall_transition (unitnand2__B) {", "          index_2 (");
+  message = failure([&] { read_transition_arcs(file); });
+  EXPECT_TRUE(contains(message, "unitnand2/Y related_pin B")) << message;
+  EXPECT_TRUE(contains(message, "lacks fall_transition index_2")) << message;
+
+  std::string garbled = text;
+  const auto row = garbled.find("            \"", garbled.find("rise_transition (unitnand2__B) {"));
+  garbled.replace(row + 13, 1, "x");
+  std::ofstream(file) << garbled;
+  message = failure([&] { read_transition_arcs(file); });
+  EXPECT_TRUE(contains(message, "unitnand2/Y related_pin B rise_transition values")) << message;
+  EXPECT_TRUE(contains(message, "garbled value")) << message;
   fs::remove(file);
 }
 
@@ -116,7 +486,7 @@ TEST(Writer, UnshippedCornersTakeTheirOwnConditions) {
                                           {"tt_150C_1v80", "tt", 1.80, 150, false},
                                           {"tt_025C_1v70", "tt", 1.70, 25, false}};
   for (const auto& corner : corners) {
-    auto library = characterise::library_view(kit, corner, header, {}, {}, {});
+    auto library = characterise::library_view(kit, corner, header, {}, {}, {}, 130.16e-12);
     std::ostringstream out;
     write_liberty(library, out);
     const std::string text = out.str();

@@ -1,6 +1,6 @@
 # loadmodel-bench
 
-loadmodel-bench characterises the load models that an SRAM or I/O macro ships for its output drivers, for the sky130A and ihp-sg13g2 kits side by side. Every figure comes from the project's own ngspice runs on the kits' transistor netlists. The first release writes NLDM Liberty (cell_rise, cell_fall, rise_transition, fall_transition) and per-edge pin capacitance at the typical corner of each kit. The datasheet is doc/design.rst.
+loadmodel-bench characterises the load models that an SRAM or I/O macro ships for its output drivers, for the sky130A and ihp-sg13g2 kits side by side. Every figure comes from the project's own ngspice runs on the kits' transistor netlists. The first release writes NLDM Liberty (cell_rise, cell_fall, rise_transition, fall_transition) and per-edge pin capacitance over the input slew (rise_capacitance and fall_capacitance at a reference slew, their ranges and the receiver_capacitance1 tables) at the typical corner of each kit. The datasheet is doc/design.rst.
 
 ## Fresh machine
 
