@@ -117,7 +117,7 @@ The first definition took the charge between the 20% and 80% crossings over 0.6 
 4.1 Values
 ----------
 
-The values of the committed Liberty are listed below, in fF, with the worst ratio of the pincap study over the pin's two edges, both range ends and every table entry. They come from ``loadmodel library`` and ``loadmodel verify pincap`` on commit PINCAP_COMMIT, and the signoff runs of the .ci/run on that commit gave the same ratios.
+The values of the committed Liberty are listed below, in fF, with the worst ratio of the pincap study over the pin's two edges, both range ends and every table entry. They come from ``loadmodel library`` and ``loadmodel verify pincap`` on the code of commit 6d7717a, and the signoff runs of the .ci/run on that commit gave the same ratios.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ The tuning nets gave the same answer. On both tuning sets, ``loadmodel verify ne
 4.3 Delay-matched check
 -----------------------
 
-A second simulation checks the figure the way a driver sees it. One driver of each kit drives 16 transistor-level inv_1 receivers (pin A, the output at 0.5 fF) on 26 fF of lumped wire from a 100 ps input ramp, and the same driver then drives the wire and one lumped capacitor. The capacitor is bisected between 1 fF and 8 fF per receiver, round 0 holding both ends and the reference and each of 10 later rounds one deck, until the driver delay equals the reference's. The per-pin value is the bracket's middle over 16, and the written receiver table at the slew measured on the net must agree with it within 3%. ``loadmodel verify pincap`` runs it after the series route and prints pincap_delay_matched_ratio, \|written - matched\| / (3% of matched), which signoff bounds at 1.0 on both kits. The results of the same run are listed below.
+A second simulation checks the figure the way a driver sees it. One driver of each kit drives 16 transistor-level inv_1 receivers (pin A, the output at 0.5 fF) on 26 fF of lumped wire from a 100 ps input ramp, and the same driver then drives the wire and one lumped capacitor. The capacitor is bisected between 1 fF and 8 fF per receiver, round 0 holding both ends and the reference and each of 10 later rounds one deck, until the driver delay equals the reference's. The per-pin value is the bracket's middle over 16, and the written receiver table at the slew measured on the net must agree with it within 3%. ``loadmodel verify pincap`` runs it after the series route (``--route matched`` runs it alone) and prints pincap_delay_matched_ratio, \|written - matched\| / (3% of matched), which signoff bounds at 1.0 on both kits. The results of the same run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ A second simulation checks the figure the way a driver sees it. One driver of ea
 
 The final bracket is 0.109 fF of lumped capacitance, or 0.007 fF per receiver. A unit test (DelayMatchHand) replaces the receivers by 16 linear 3 fF capacitors, where the matched value must be 48 fF within the bracket, and the bisection, the 3% comparison on both sides and the failure of a bracket that does not hold the reference delay have tests of their own.
 
-signoff compares each written ``capacitance`` with its own charge over the full swing within a factor of 1.35. In the signoff runs of the .ci/run on commit PINCAP_COMMIT every pin of both kits passed, with ratios of signoff's charge to the written value from 0.71 to 1.04 on sky130A and from 0.79 to 1.31 on ihp-sg13g2. The ends are nand2_1 A of each kit, whose full-swing charge depends on the side state (2.255 fF to 3.749 fF against 2.861 fF written on ihp-sg13g2), and buf_16 A and inv_1 A stand at 1.28. The full swing counts the receiver's own switching, which is why its ratio to the 50% charge runs near the limit on ihp-sg13g2; at the 5 ps end of the axis sg13g2_inv_1 A would stand at 1.69. signoff does not simulate receiver_capacitance, so the receiver tables rest on the pincap study and the delay-matched check.
+signoff compares each written ``capacitance`` with its own charge over the full swing within a factor of 1.35. In the signoff runs of the .ci/run on commit 6d7717a every pin of both kits passed, with ratios of signoff's charge to the written value from 0.71 to 1.04 on sky130A and from 0.79 to 1.31 on ihp-sg13g2. The ends are nand2_1 A of each kit, whose full-swing charge depends on the side state (2.255 fF to 3.749 fF against 2.861 fF written on ihp-sg13g2), and buf_16 A and inv_1 A stand at 1.28. The full swing counts the receiver's own switching, which is why its ratio to the 50% charge runs near the limit on ihp-sg13g2; at the 5 ps end of the axis sg13g2_inv_1 A would stand at 1.69. signoff does not simulate receiver_capacitance, so the receiver tables rest on the pincap study and the delay-matched check.
 
 5 NLDM tables
 =============
@@ -907,7 +907,7 @@ tests/faults/ceff_one_step.patch stops every loop after its first round, so the 
 9.6 Results
 -----------
 
-The figures below are those of the nets benches in the .ci/run on commit 6e2d8e8 (clean clone, empty HOME), 180 rows a kit: 10 unseen nets, three driver arcs, two edges and three slews. Every loop converged in two rounds, the second confirming the first, so no row is unconverged or a measurement fault. The rounds, the largest final change and the worst bound ratio of each net shape and driver of sky130A are listed below.
+The figures below are those of the nets benches in the .ci/run on commit 6d7717a (clean clone, empty HOME, two cores), 216 rows a kit: 12 unseen nets, three driver arcs, two edges and three slews. Every loop converged in two rounds, the second confirming the first, so no row is unconverged or a measurement fault. The rounds, the largest final change and the worst bound ratio of each net shape and driver of sky130A are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -920,78 +920,93 @@ The figures below are those of the nets benches in the .ci/run on commit 6e2d8e8
    * - uniform_line
      - buf_8
      - 2
-     - 7.3e-05
-     - 0.212
+     - 2.6e-04
+     - 0.215
    * - uniform_line
      - ebufn_4
      - 2
-     - 5.2e-05
-     - 0.117
+     - 3.7e-05
+     - 0.125
    * - uniform_line
      - mux2_4
      - 2
-     - 1.5e-04
-     - 0.135
+     - 1.8e-04
+     - 0.136
    * - branched_tree
      - buf_8
      - 2
-     - 1.4e-05
-     - 0.170
+     - 4.8e-05
+     - 0.179
    * - branched_tree
      - ebufn_4
      - 2
-     - 8.6e-05
-     - 0.055
+     - 6.6e-05
+     - 0.088
    * - branched_tree
      - mux2_4
      - 2
-     - 2.0e-05
-     - 0.074
+     - 5.7e-06
+     - 0.085
    * - near_heavy
      - buf_8
      - 2
-     - 8.4e-06
-     - 0.072
+     - 8.9e-06
+     - 0.073
    * - near_heavy
      - ebufn_4
      - 2
-     - 2.5e-05
-     - 0.015
+     - 8.3e-06
+     - 0.018
    * - near_heavy
      - mux2_4
      - 2
-     - 2.1e-05
-     - 0.029
+     - 1.9e-05
+     - 0.030
    * - far_heavy
      - buf_8
      - 2
-     - 1.1e-04
-     - 0.675
+     - 1.6e-04
+     - 0.674
    * - far_heavy
      - ebufn_4
      - 2
-     - 3.4e-05
-     - 0.310
+     - 1.9e-05
+     - 0.314
    * - far_heavy
      - mux2_4
      - 2
-     - 4.3e-05
+     - 7.2e-05
      - 0.488
    * - resistive
      - buf_8
      - 2
-     - 3.5e-05
-     - 2.277
+     - 1.1e-04
+     - 2.274
    * - resistive
      - ebufn_4
      - 2
-     - 5.8e-05
+     - 3.0e-05
      - 0.587
    * - resistive
      - mux2_4
      - 2
-     - 2.7e-05
+     - 1.3e-05
      - 1.180
+   * - many_load
+     - buf_8
+     - 2
+     - 2.6e-04
+     - 0.076
+   * - many_load
+     - ebufn_4
+     - 2
+     - 3.7e-04
+     - 0.085
+   * - many_load
+     - mux2_4
+     - 2
+     - 1.2e-04
+     - 0.261
 
 The same figures for ihp-sg13g2 are listed below.
 
@@ -1006,78 +1021,93 @@ The same figures for ihp-sg13g2 are listed below.
    * - uniform_line
      - buf_16
      - 2
-     - 4.9e-05
-     - 0.261
+     - 2.3e-05
+     - 0.262
    * - uniform_line
      - ebufn_2
      - 2
-     - 8.8e-06
-     - 0.055
+     - 8.9e-06
+     - 0.056
    * - uniform_line
      - dfrbp_1
      - 2
      - 2.7e-05
-     - 0.042
+     - 0.071
    * - branched_tree
      - buf_16
      - 2
      - 2.7e-05
-     - 0.230
+     - 0.242
    * - branched_tree
      - ebufn_2
      - 2
      - 1.8e-06
-     - 0.155
+     - 0.036
    * - branched_tree
      - dfrbp_1
      - 2
-     - 2.5e-05
-     - 0.092
+     - 2.9e-05
+     - 0.047
    * - near_heavy
      - buf_16
      - 2
-     - 7.0e-06
-     - 0.205
+     - 6.9e-06
+     - 0.206
    * - near_heavy
      - ebufn_2
      - 2
      - 5.9e-06
-     - 0.010
+     - 0.020
    * - near_heavy
      - dfrbp_1
      - 2
-     - 5.0e-05
-     - 0.017
+     - 2.9e-06
+     - 0.026
    * - far_heavy
      - buf_16
      - 2
-     - 1.8e-05
-     - 0.362
+     - 2.5e-05
+     - 0.363
    * - far_heavy
      - ebufn_2
      - 2
      - 8.1e-06
-     - 0.118
+     - 0.128
    * - far_heavy
      - dfrbp_1
      - 2
-     - 2.1e-04
-     - 0.200
+     - 4.2e-06
+     - 0.212
    * - resistive
      - buf_16
      - 2
-     - 4.5e-05
+     - 2.5e-05
      - 2.302
    * - resistive
      - ebufn_2
      - 2
-     - 9.2e-06
-     - 0.798
+     - 1.6e-05
+     - 0.797
    * - resistive
      - dfrbp_1
      - 2
-     - 4.3e-05
-     - 0.626
+     - 1.4e-05
+     - 0.627
+   * - many_load
+     - buf_16
+     - 2
+     - 3.9e-05
+     - 0.054
+   * - many_load
+     - ebufn_2
+     - 2
+     - 8.0e-04
+     - 0.298
+   * - many_load
+     - dfrbp_1
+     - 2
+     - 7.6e-04
+     - 0.161
 
 Five rows of each kit miss the bound, all on the resistive nets with the strongest drivers (sky130_fd_sc_hd__buf_8 and mux2_4 on resistive_2; sg13g2_buf_16 on resistive_1 and resistive_2), mostly at 20 ps and 100 ps. On each of them the pi point itself is 4% to 12% off the full tree, which is finding 12 of the design review: three moments of a long resistive line do not hold the driver delay of a strong cell. They are left out of ceff.toml and stand on signoff/pending by name with their ratios. The bench figures are listed below.
 
@@ -1088,10 +1118,10 @@ Five rows of each kit miss the bound, all on the resistive nets with the stronge
      - sky130A
      - ihp-sg13g2
    * - driver_delay_ratio (rows on signoff/pending left out)
-     - 0.935, resistive_2, buf_8 rising at 100 ps
-     - 0.798, resistive_2, ebufn_2 falling at 20 ps
+     - 0.939, resistive_2, buf_8 rising at 100 ps
+     - 0.797, resistive_2, ebufn_2 falling at 20 ps
    * - worst over every row
-     - 2.277, resistive_2, buf_8 falling at 20 ps
+     - 2.274, resistive_2, buf_8 falling at 20 ps
      - 2.302, resistive_2, buf_16 rising at 20 ps
    * - rows left out and listed
      - 5
@@ -1100,7 +1130,9 @@ Five rows of each kit miss the bound, all on the resistive nets with the stronge
      - 0, 0
      - 0, 0
 
-With tests/faults/ceff_one_step.patch planted by signoff in the same run, every loop stopped after round 0 and the sky130A bench gave driver_delay_ratio 35.95 (resistive_2, buf_8 rising at 100 ps, where the delay at C1 + C2 is far above the shielded one) with the listed rows left out, 43.97 over every row, and 131 of its 180 rows missed the bound, so the fault was caught on spec:nets_driver_delay_ratio.
+With tests/faults/ceff_one_step.patch planted by signoff in the same run, every loop stopped after round 0 and the sky130A bench gave driver_delay_ratio 35.98 (resistive_2, buf_8 rising at 100 ps, where the delay at C1 + C2 is far above the shielded one) with the listed rows left out, 44.01 over every row, and 131 of its 216 rows missed the bound, so the fault was caught on spec:nets_driver_delay_ratio.
+
+The many_load nets hold the driver delay on both kits, behind every driver, the strong ones taking their receivers at the expected slew and the weak ones at the reference value (worst ratios in the tables above). Five rows of each kit were already listed before the many_load nets and the new pin capacitance, and their ratios moved by at most 0.007 (sky130A resistive_2, buf_8 rising at 20 ps, 1.211 to 1.216).
 
 10 Playback
 ===========
@@ -1178,7 +1210,7 @@ A unit test plays back two single RC sections (20 fF, 500 ohm, 100 fF and 10 fF,
 10.4 Results on the unseen nets
 -------------------------------
 
-The figures below are those of ``loadmodel verify nets --kit KIT --corner CORNER --pending signoff/pending`` with the code of commit 7b4d283, run on this machine on the unseen nets (180 rows and 234 row and pin pairs a kit). No load pin missed the bound and no pin lacks an H'(s), so signoff/pending lists no far-end row. The nets benches of the .ci/run on commit 62a087e, which differs only in the printed table and the CSV's last column, gave the same figures.
+The figures below are those of the nets benches in the .ci/run on commit 6d7717a (216 rows and 666 row and pin pairs a kit), with the load pins named on signoff/pending left out. No pin lacks an H'(s).
 
 .. list-table::
    :header-rows: 1
@@ -1187,23 +1219,50 @@ The figures below are those of ``loadmodel verify nets --kit KIT --corner CORNER
      - sky130A
      - ihp-sg13g2
    * - far_delay_ratio
-     - 0.203, resistive_2, buf_8 falling at 20 ps
-     - 0.162, resistive_1, buf_16 falling at 20 ps
+     - 0.258, many_load_1, mux2_4 rising at 20 ps
+     - 0.292, many_load_2, ebufn_2 falling at 20 ps
    * - far_slew_ratio
-     - 0.304, branched_tree_1, buf_8 falling at 20 ps
-     - 0.849, branched_tree_1, buf_16 rising at 20 ps
+     - 0.999, many_load_2, buf_8 rising at 20 ps
+     - 0.891, branched_tree_1, buf_16 falling at 20 ps
    * - wire_delay_ratio
-     - 0.961, branched_tree_1, ebufn_4 rising at 500 ps
-     - 0.652, near_heavy_2, dfrbp_1 falling at 100 ps
+     - 0.928, branched_tree_1, ebufn_4 rising at 20 ps
+     - 0.709, near_heavy_2, dfrbp_1 falling at 20 ps
+   * - load pins over the bound, listed by name
+     - 50
+     - 4
    * - pins_without_model
      - 0
      - 0
 
-The far-end delay stays well inside its bound on every shape, including the resistive_2 nets on which the pi point's own driver delay is up to 11.7% off the full tree (section 9.6), because the driver's error is a small part of a far-end delay that includes the whole line. The wire delay is the tight row. On sky130A branched_tree_1 with ebufn_4 rising, the full tree's wire delay to load_2/A is 34.3 ps and the model's 32.4 ps at every slew, a 1.9 ps gap against the 2 ps floor. It comes from the transistor-level receiver, not from H'(s) (section 10.6).
+The 54 listed pin rows are of three kinds, and each row on signoff/pending carries its ratio and its trace.
 
-The pi point's driver slew, which has no bound, was within 1.3% (sky130A) and 3.5% (ihp-sg13g2) of the full tree's on every shape but the resistive lines, where it was up to 13.4% off with sky130_fd_sc_hd__buf_8 and 8.6% with sg13g2_buf_16. The far-end slew at the pins of those lines stayed within 0.13 of its bound.
+.. list-table::
+   :header-rows: 1
 
-Case 4 of the second review is seen on the flip-flop. On unseen branched_tree_2 of ihp-sg13g2, sg13g2_dfrbp_1 rising at 500 ps, load_2/B has a far-end delay of 620.6 ps in the full tree, of which the wire is 10.2 ps. The far-end bound there is 31.0 ps, three times the whole wire delay, while the wire row holds the model's 9.54 ps to a ratio of 0.34. On 39 of the 78 dfrbp_1 pin rows of that set the whole wire delay is smaller than the far-end bound. The worst wire ratio of sg13g2_dfrbp_1 was 0.652.
+   * - Kit, net and driver
+     - Pin rows
+     - Worst ratio
+     - Traced to
+   * - sky130A many_load_1 and many_load_2, buf_8 rising
+     - 47
+     - far slew 1.394
+     - the receiver capacitance: the receivers' second part at their estimated slews falls short behind the strongest driver, whose far-end slews are 5% to 7% fast
+   * - sky130A branched_tree_1, ebufn_4 rising, load_2/A
+     - 3
+     - wire delay 1.004
+     - the receiver capacitance: the transistor-level inv_1 switches before its own 50% crossing, so its incremental capacitance there exceeds any linear value (design review, section 3, row 5); the wire delay is 32.3 ps against 34.3 ps
+   * - ihp-sg13g2 branched_tree_1, buf_16 both edges at 20 ps and 100 ps
+     - 4
+     - far slew 1.056
+     - the reduced model: the driving point's slew agrees within 0.2%, but H'(s) is fitted with the receivers' first part only, so the pins' own slews are 4% to 5% fast
+
+The sky130A wire delay row above was 0.961 before the pin capacitance changed. load_2/A now takes 2.069 fF at the reference slew where the 20% to 80% window gave 2.237 fF, and the model's wire delay fell from 32.4 ps to 32.3 ps against 34.3 ps. Before the receivers' second part joined the pi point, with the same pin capacitance, 413 (sky130A) and 371 (ihp-sg13g2) pin rows missed the far-end bound, all but seven on the many_load nets, with worst ratios of 2.61 and 5.99.
+
+The far-end delay stays well inside its bound on every shape, including the resistive_2 nets on which the pi point's own driver delay is up to 11.7% off the full tree (section 9.6), because the driver's error is a small part of a far-end delay that includes the whole line.
+
+The pi point's driver slew, which has no bound, was within 1.3% (sky130A) and 3.4% (ihp-sg13g2) of the full tree's on every shape but the resistive lines and the many_load nets. On the resistive lines it was up to 13.4% off with sky130_fd_sc_hd__buf_8 and 8.6% with sg13g2_buf_16, and on the many_load nets up to 6.5% (buf_8) and 2.8% (buf_16).
+
+Case 4 of the second review is seen on the flip-flop. On unseen branched_tree_2 of ihp-sg13g2, sg13g2_dfrbp_1 rising at 500 ps, load_2/B has a far-end delay of 620.6 ps in the full tree, of which the wire is 10.2 ps. The far-end bound there is 31.0 ps, three times the whole wire delay, while the wire row holds the model's 9.43 ps to a ratio of 0.39. On 183 of the 222 dfrbp_1 pin rows of that set the whole wire delay is smaller than the far-end bound. The worst wire ratio of sg13g2_dfrbp_1 was 0.709.
 
 10.5 Histograms
 ---------------
@@ -1305,7 +1364,7 @@ The tuning misses belong to the receivers. In a scratch deck built from the tuni
 11 Verification
 ===============
 
-``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the run on commit 47f3551 (two cores, empty HOME, clean clone) are listed below. The run of .ci/run on commit be168f3 gave the same verdicts, medians and pincap ratios, with both faults caught on both kits.
+``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit 6d7717a (two cores, empty HOME, clean clone) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1329,14 +1388,17 @@ The tuning misses belong to the receivers. In a scratch deck built from the tuni
      - 9.721%
      - 6.386%
    * - spec pincap_error_ratio (limit 1.0)
-     - 0.0162
-     - 0.1306
+     - 0.0906
+     - 0.2166
+   * - spec pincap_delay_matched_ratio (limit 1.0)
+     - 0.505
+     - 0.162
    * - rebuilt
      - pass
      - pass
    * - faults (rise and fall capacitance exchanged)
-     - caught, ratio 7.23
-     - caught, ratio 3.10
+     - caught, ratio 8.47
+     - caught, ratio 1.62
    * - verdict
      - SIGNOFF OPEN
      - SIGNOFF OPEN
@@ -1345,9 +1407,9 @@ signoff does not read SPEF, so ``make check`` runs the project's own check, ``lo
 
 The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi fit. Its command builds the unit-test binary in a fresh CMake folder and runs only the far_heavy moment test of its kit (PiModel.FarHeavyNetMomentsSky130A or PiModel.FarHeavyNetMomentsSg13g2), which must fail and print "pi moments differ from the far_heavy tree". In the run on commit be168f3 it did so on both kits, and the same test passed in signoff's clean copy. In a patched build made outside signoff when the fault was written, the exchange kept y1 and moved y2 of tuning far_heavy_1 of sky130A from -1.41e-22 to -1.82e-25 F s.
 
-The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise and fall capacitance in the Liberty writer. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. It is caught on sky130_fd_sc_hd__inv_1 pin A (2.237 fF rising, 1.838 fF falling) and on sg13g2_nand2_1 pin A (2.982 fF rising, 3.261 fF falling).
+The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise_capacitance and fall_capacitance in the Liberty writer and leaves the ranges and receiver tables alone. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. In the .ci/run on commit 6d7717a it was caught on sky130_fd_sc_hd__inv_1 pin A (2.069 fF rising, 1.646 fF falling at the reference slew) and on sg13g2_nand2_1 pin B (2.905 fF rising, 2.770 fF falling), whose edges lie 4.9% apart. From the next commit on, the pincap bench of both configurations runs the series route alone (``--route series``) and the delay-matched check runs as a bench of its own (``--route matched``), so the fault's rerun of the pincap bench no longer repeats the bisection.
 
-The nets bench of sections 9 and 10 runs in both signoff configurations. Its rows in the .ci/run on commit 6990076 (clean clone, empty HOME, two cores) are listed below. The run on commit 62a087e gave the same figures, before the held start of section 9.1, and the sky130hd driver delay ratio was 0.9353 in the run on commit 6e2d8e8, before the H'(s) subcircuits and pin measurements joined the same decks.
+The nets bench of sections 9 and 10 runs in both signoff configurations. Its rows in the .ci/run on commit 6d7717a (clean clone, empty HOME, two cores) are listed below, with the load pins named on signoff/pending left out (section 10.4). Before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606 on sky130hd and 0.7985, 0.1619, 0.8492 and 0.6524 on sg13g2 for the four ratios below.
 
 .. list-table::
    :header-rows: 1
@@ -1356,17 +1418,17 @@ The nets bench of sections 9 and 10 runs in both signoff configurations. Its row
      - sky130hd
      - sg13g2
    * - spec nets_driver_delay_ratio (limit 1.0)
-     - 0.9350
-     - 0.7985
+     - 0.9392
+     - 0.7967
    * - spec nets_far_delay_ratio (limit 1.0)
-     - 0.2030
-     - 0.1619
+     - 0.2577
+     - 0.2923
    * - spec nets_far_slew_ratio (limit 1.0)
-     - 0.3041
-     - 0.8492
+     - 0.9985
+     - 0.8912
    * - spec nets_wire_delay_ratio (limit 1.0)
-     - 0.9606
-     - 0.6524
+     - 0.9277
+     - 0.7087
    * - spec nets_unconverged and nets_measurement_faults (limit 0)
      - 0 and 0
      - 0 and 0
@@ -1374,7 +1436,7 @@ The nets bench of sections 9 and 10 runs in both signoff configurations. Its row
      - 0
      - 0
    * - fault ceff_one_step (sky130hd only)
-     - caught, ratio 35.95
+     - caught, ratio 35.98
      - not planted
    * - verdict
      - SIGNOFF OPEN
@@ -1382,12 +1444,12 @@ The nets bench of sections 9 and 10 runs in both signoff configurations. Its row
 
 ``make check`` first runs tests/scripts/check_layers.sh on src, which fails when a file includes a header of its own layer's sibling or of a layer above it (rc, spice and liberty at the bottom, then reduce, characterise, nets and sta, watch and app), when an include names no folder or an unknown one, and when a file lies in no known layer. Its test, Layers.CheckLayers, runs it on the planted trees of tests/cases/layers, among them an upward include of the kind that src/reduce/reduced_spef.cpp held before the reduced SPEF writer took its pin capacitances from its caller. The Ceff CSV comparison of section 9.1 has its own test, CeffCsv.Compare, with a difference just inside and just past 0.1% on either edge, the worst row picked in both orders, and missing, repeated, garbled and empty input.
 
-signoff compares pin capacitance with its own charge over the full swing only within a factor of 1.35, so the per-edge values rest on the pincap study and the hand check of section 4. The kit tables' histograms per arc class are not built yet.
+signoff compares pin capacitance with its own charge over the full swing only within a factor of 1.35 and does not simulate receiver_capacitance, so the per-edge values and the receiver tables rest on the pincap study, the delay-matched check and the hand check of section 4. The kit tables' histograms per arc class are not built yet.
 
 12 Run time
 ===========
 
-CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from two runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
+CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from two runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. The third ran commit 6d7717a, with the many_load nets, the pin capacitance over the slew axis, the delay-matched check and the receivers' second part in the playback. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
 
 .. list-table::
    :header-rows: 1
@@ -1395,40 +1457,53 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
    * - Stage
      - 610be94
      - 6990076
+     - 6d7717a
    * - C++ build
      - 3 min 34 s
      - 3 min 49 s
+     - 3 min 37 s
    * - Unit tests, OpenSTA reads the committed nets, reduction checks
      - 5 s, 4 s, 17 s
      - 7 s, 4 s, 17 s
-   * - Pin capacitance, NLDM with refinement, typical corner, both kits
+     - 10 s, 4 s, 19 s
+   * - NLDM with refinement, pin capacitance, typical corner, both kits
      - 2 min 55 s
      - 2 min 25 s
+     - 3 min 04 s
    * - signoff sky130hd, spec (the sky130A nets bench alone)
      - 365 s (365 s)
      - 340 s (340 s)
+     - 487 s (486 s)
    * - signoff sky130hd, three faults
      - 939 s
      - 248 s
+     - 379 s
    * - signoff sky130hd in all
      - 21 min 45 s
      - 9 min 50 s
+     - 14 min 27 s
    * - signoff sg13g2, spec (the ihp-sg13g2 nets bench alone)
      - 676 s (676 s)
      - 256 s (255 s)
+     - 282 s (281 s)
    * - signoff sg13g2, two faults
      - 419 s
      - 13 s
+     - 43 s
    * - signoff sg13g2 in all
      - 18 min 16 s
      - 4 min 30 s
+     - 5 min 27 s
    * - .ci/run in all
      - 46 min 57 s
      - 21 min 04 s
+     - 27 min 08 s
 
 Every configuration, the main build and each fault's copy, compiles through ccache. The launcher sets CCACHE_BASEDIR to the configuration's own source folder, so every path on a compile line is relative, and no absolute path is compiled in (the unit tests find the project root as their working folder). The cache stays in the user's cache folder, outside the tree that signoff copies. In the run on 6990076 the fault builds of both signoff runs made 341 compiles, 338 of them cache hits. The three misses are the files that the fault patches change (the pi fit, the Liberty writer and the Ceff loop). Two fresh clones of commit 6990076 in /var/tmp, configured and built one after the other with the cache filled by the main build, each hit the cache on all 60 compiles and took 4.7 s and 4.6 s. Before the cache, signoff's clean copy alone took 7 min 17 s. The sky130hd faults now take 248 s, 204 s of them in the nets bench of the Ceff one-step fault.
 
 The held start of section 9.1 shortens the longest transient of the ihp-sg13g2 nets bench from 18.4 ns to 6.2 ns, and the bench from 676 s to 255 s. Against the run on 610be94, every time column of the unseen ihp-sg13g2 rows agreed within 0.064% of the row's full-tree delay (falling) and 0.003% (rising), and the sky130A bench gave the same report and a byte-identical CSV file.
+
+The run on 6d7717a took 6 minutes more than the one on 6990076, within the 55-minute budget. In each signoff run the benches run side by side on the two cores. The sky130A nets bench went from 340 s to 486 s, for 216 rows in place of 180, on many_load nets whose full trees hold 11 and 13 transistor-level receivers. The sky130A pincap bench took 369 s beside it, most of it in the delay-matched check, whose eleven decks run one after another and each load the sky130A models (about 12 s a deck), and the sky130hd faults went from 248 s to 379 s because the rise and fall fault reran that whole bench. The characterisation took 39 s more for one pin capacitance deck per slew of the axis in place of one deck.
 
 12.1 Budget for the remaining requirements
 ------------------------------------------
@@ -1443,7 +1518,7 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - Scaled from
    * - What exists after playback
      - 21 min
-     - measured, as above
+     - measured, as above (27 min 08 s on 6d7717a, with the many_load nets and the pin capacitance over the slew axis taken from the allotments below)
    * - Three-state drivers and mux2_4 at the typical corner, with the disable bench
      - 5 min
      - 2 min 25 s for today's 8 arcs, about 18 s an arc, and about 12 more arcs, with a third of that again for signoff's arc checks
@@ -1458,7 +1533,7 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - today's benches (340 s and 255 s for 10 nets per kit), half the nets at each of two corners
    * - many_load nets and the ladder in the nets bench and the Ceff one-step fault
      - 4 min
-     - two more unseen nets per kit (a fifth more rows) and one more instance per case in round 0
+     - two more unseen nets per kit (a fifth more rows) and one more instance per case in round 0; the many_load nets and the pin capacitance took 6 min on 6d7717a, 2 min past this allotment and the 1 min margin
    * - Watch and timed paths
      - 5 min
      - one characterisation of the default sample per compared configuration, and one three-stage path per kit and edge

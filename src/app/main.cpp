@@ -137,42 +137,12 @@ fs::path characterise_corner(const Paths& paths, const std::string& kit_name, co
   return library;
 }
 
-// ---- pincap study ----------------------------------------------------------
-int verify_pincap(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
-                  fs::path run) {
-  const auto kit = characterise::load_kit(paths.root, kit_name);
-  const auto& corner = kit.corner(corner_name);
-
-  // signoff's corner must be the one characterised
-  for (const auto& [variable, expected] : {std::pair<const char*, double>{"SIGNOFF_VDD", corner.vdd},
-                                           std::pair<const char*, double>{"SIGNOFF_TEMP", corner.temperature}}) {
-    if (const char* value = std::getenv(variable); value && *value && std::fabs(std::stod(value) - expected) > 1e-9)
-      throw std::runtime_error(std::string(variable) + " is " + value + " but corner " + corner.name + " has " +
-                               format("%g", expected));
-  }
-
-  const auto settings = characterise::load_settings(paths.root);
-  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
-  const auto written = liberty::read_pin_capacitances(lib);
-  const auto all_probes = characterise::cell_probes(kit, cells, settings.grid.load_first);
-  std::vector<characterise::PinProbe> probes;
-  for (const auto& entry : written) {
-    const auto probe = std::find_if(all_probes.begin(), all_probes.end(), [&](const characterise::PinProbe& p) {
-      return p.cell == entry.cell && p.pin == entry.pin;
-    });
-    if (probe == all_probes.end())
-      throw std::runtime_error(lib.string() + ": pin " + entry.cell + "/" + entry.pin + " is not in config/cells/" + kit.name + ".toml");
-    probes.push_back(*probe);
-    probes.back().slews = entry.rise_table.index_1;
-    if (entry.fall_table.index_1 != entry.rise_table.index_1)
-      throw std::runtime_error(lib.string() + ": " + entry.cell + "/" + entry.pin + " rise and fall tables differ in slews");
-  }
-
-  // second route at every written slew
-  if (run.empty()) run = paths.build / "run";
-  const auto setup = characterise::deck_setup(paths.root, kit, corner);
-  const auto thresholds = characterise::Thresholds::from_header(liberty::read_kit_header(kit.liberty_files));
-  const spice::Pool pool(run);
+// ---- pincap study, series route ---------------------------------------------
+void report_series_route(const characterise::Kit& kit, const characterise::Corner& corner,
+                         const fs::path& lib, const std::vector<liberty::PinCapacitanceEntry>& written,
+                         const std::vector<characterise::PinProbe>& probes, const characterise::DeckSetup& setup,
+                         const characterise::Thresholds& thresholds, const characterise::Settings& settings,
+                         const spice::Pool& pool) {
   const auto jobs = characterise::pincap_jobs(setup, thresholds, characterise::PincapRoute::series, settings.pincap,
                                               probes, corner.name + "-pincap-series");
   const auto second = characterise::pincap_values(characterise::PincapRoute::series, thresholds, probes, pool.run(jobs),
@@ -235,6 +205,48 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
   }
   std::cout << "worst: " << worst_name << "\n"
             << "pincap_error_ratio = " << format("%.4f", worst) << "\n\n";
+}
+
+// ---- pincap study ----------------------------------------------------------
+// route is series, matched or both
+int verify_pincap(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
+                  fs::path run, const std::string& route) {
+  if (route != "series" && route != "matched" && route != "both")
+    throw std::runtime_error("pincap route must be series, matched or both, not '" + route + "'");
+  const auto kit = characterise::load_kit(paths.root, kit_name);
+  const auto& corner = kit.corner(corner_name);
+
+  // signoff's corner must be the one characterised
+  for (const auto& [variable, expected] : {std::pair<const char*, double>{"SIGNOFF_VDD", corner.vdd},
+                                           std::pair<const char*, double>{"SIGNOFF_TEMP", corner.temperature}}) {
+    if (const char* value = std::getenv(variable); value && *value && std::fabs(std::stod(value) - expected) > 1e-9)
+      throw std::runtime_error(std::string(variable) + " is " + value + " but corner " + corner.name + " has " +
+                               format("%g", expected));
+  }
+
+  const auto settings = characterise::load_settings(paths.root);
+  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
+  const auto written = liberty::read_pin_capacitances(lib);
+  const auto all_probes = characterise::cell_probes(kit, cells, settings.grid.load_first);
+  std::vector<characterise::PinProbe> probes;
+  for (const auto& entry : written) {
+    const auto probe = std::find_if(all_probes.begin(), all_probes.end(), [&](const characterise::PinProbe& p) {
+      return p.cell == entry.cell && p.pin == entry.pin;
+    });
+    if (probe == all_probes.end())
+      throw std::runtime_error(lib.string() + ": pin " + entry.cell + "/" + entry.pin + " is not in config/cells/" + kit.name + ".toml");
+    probes.push_back(*probe);
+    probes.back().slews = entry.rise_table.index_1;
+    if (entry.fall_table.index_1 != entry.rise_table.index_1)
+      throw std::runtime_error(lib.string() + ": " + entry.cell + "/" + entry.pin + " rise and fall tables differ in slews");
+  }
+
+  if (run.empty()) run = paths.build / "run";
+  const auto setup = characterise::deck_setup(paths.root, kit, corner);
+  const auto thresholds = characterise::Thresholds::from_header(liberty::read_kit_header(kit.liberty_files));
+  const spice::Pool pool(run);
+  if (route != "matched") report_series_route(kit, corner, lib, written, probes, setup, thresholds, settings, pool);
+  if (route == "series") return 0;
 
   // second simulation of the same figure: the lumped load that gives a
   // driver the delay it has into transistor-level receivers
@@ -445,6 +457,9 @@ int main(int argc, char** argv) {
   pincap->add_option("--corner", corner)->required();
   pincap->add_option("--lib", lib, "Liberty to check")->required();
   pincap->add_option("--run", run, "run folder root (default build/run)");
+  std::string pincap_route = "both";
+  pincap->add_option("--route", pincap_route, "series (second route), matched (delay-matched check) or both")
+      ->capture_default_str();
 
 
   std::vector<fs::path> spef_paths;
@@ -560,7 +575,7 @@ int main(int argc, char** argv) {
         }
       }
     } else if (*pincap) {
-      return verify_pincap(paths, kit, corner, lib, run);
+      return verify_pincap(paths, kit, corner, lib, run, pincap_route);
     } else if (*review) {
       return verify_review(paths, review_nets, run, review_pending);
     } else if (*spef_check) {
