@@ -19,15 +19,15 @@ The stages of one kit and corner are listed below. Each stage writes its results
    * - Stage
      - Decks
      - Writes
-   * - Pin capacitance
-     - one deck, one transient for every input pin
-     - pincap.toml, rise and fall capacitance per pin
    * - Load sweep
      - two decks: two loads per arc, then one secant step
      - the last load index of each arc
    * - NLDM grid and refinement
      - one deck per round, split in two for the two workers
      - nldm.toml, four tables per arc
+   * - Pin capacitance
+     - one deck per slew of the pins' axes, one transient for every pin that has it
+     - pincap.toml, both parts of the charge per pin, edge and slew
    * - Liberty
      - none
      - build/lib/KIT/CORNER/loadmodel_KIT__CORNER.lib
@@ -1449,7 +1449,7 @@ signoff compares pin capacitance with its own charge over the full swing only wi
 12 Run time
 ===========
 
-CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from two runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. The third ran commit 6d7717a, with the many_load nets, the pin capacitance over the slew axis, the delay-matched check and the receivers' second part in the playback. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
+CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from two runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. The third ran commit 6d7717a, with the many_load nets, the pin capacitance over the slew axis, the delay-matched check and the receivers' second part in the playback, and the fourth ran commit fbf26ce, where the delay-matched check became a signoff bench of its own. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
 
 .. list-table::
    :header-rows: 1
@@ -1458,52 +1458,63 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 610be94
      - 6990076
      - 6d7717a
+     - fbf26ce
    * - C++ build
      - 3 min 34 s
      - 3 min 49 s
      - 3 min 37 s
+     - 3 min 20 s
    * - Unit tests, OpenSTA reads the committed nets, reduction checks
      - 5 s, 4 s, 17 s
      - 7 s, 4 s, 17 s
      - 10 s, 4 s, 19 s
+     - 10 s, 4 s, 21 s
    * - NLDM with refinement, pin capacitance, typical corner, both kits
      - 2 min 55 s
      - 2 min 25 s
      - 3 min 04 s
+     - 3 min 26 s
    * - signoff sky130hd, spec (the sky130A nets bench alone)
      - 365 s (365 s)
      - 340 s (340 s)
      - 487 s (486 s)
+     - 392 s (317 s)
    * - signoff sky130hd, three faults
      - 939 s
      - 248 s
      - 379 s
+     - 330 s
    * - signoff sky130hd in all
      - 21 min 45 s
      - 9 min 50 s
      - 14 min 27 s
+     - 12 min 03 s
    * - signoff sg13g2, spec (the ihp-sg13g2 nets bench alone)
      - 676 s (676 s)
      - 256 s (255 s)
      - 282 s (281 s)
+     - 243 s (232 s)
    * - signoff sg13g2, two faults
      - 419 s
      - 13 s
      - 43 s
+     - 15 s
    * - signoff sg13g2 in all
      - 18 min 16 s
      - 4 min 30 s
      - 5 min 27 s
+     - 4 min 19 s
    * - .ci/run in all
      - 46 min 57 s
      - 21 min 04 s
      - 27 min 08 s
+     - 23 min 44 s
 
 Every configuration, the main build and each fault's copy, compiles through ccache. The launcher sets CCACHE_BASEDIR to the configuration's own source folder, so every path on a compile line is relative, and no absolute path is compiled in (the unit tests find the project root as their working folder). The cache stays in the user's cache folder, outside the tree that signoff copies. In the run on 6990076 the fault builds of both signoff runs made 341 compiles, 338 of them cache hits. The three misses are the files that the fault patches change (the pi fit, the Liberty writer and the Ceff loop). Two fresh clones of commit 6990076 in /var/tmp, configured and built one after the other with the cache filled by the main build, each hit the cache on all 60 compiles and took 4.7 s and 4.6 s. Before the cache, signoff's clean copy alone took 7 min 17 s. The sky130hd faults now take 248 s, 204 s of them in the nets bench of the Ceff one-step fault.
 
 The held start of section 9.1 shortens the longest transient of the ihp-sg13g2 nets bench from 18.4 ns to 6.2 ns, and the bench from 676 s to 255 s. Against the run on 610be94, every time column of the unseen ihp-sg13g2 rows agreed within 0.064% of the row's full-tree delay (falling) and 0.003% (rising), and the sky130A bench gave the same report and a byte-identical CSV file.
 
-The run on 6d7717a took 6 minutes more than the one on 6990076, within the 55-minute budget. In each signoff run the benches run side by side on the two cores. The sky130A nets bench went from 340 s to 486 s, for 216 rows in place of 180, on many_load nets whose full trees hold 11 and 13 transistor-level receivers. The sky130A pincap bench took 369 s beside it, most of it in the delay-matched check, whose eleven decks run one after another and each load the sky130A models (about 12 s a deck), and the sky130hd faults went from 248 s to 379 s because the rise and fall fault reran that whole bench. The characterisation took 39 s more for one pin capacitance deck per slew of the axis in place of one deck.
+The run on 6d7717a took 6 minutes more than the one on 6990076, and the run on fbf26ce 2 min 40 s more, within the 55-minute budget. The sky130A nets bench took 486 s and 317 s in the two runs against 340 s before, for 216 rows in place of 180, on many_load nets whose full trees hold 11 and 13 transistor-level receivers; in the first run it shared the two cores with the pincap bench for most of its time. On 6d7717a the sky130A pincap bench took 369 s, most of it in the delay-matched check, whose eleven decks run one after another and each load the sky130A models, and the sky130hd faults took 379 s because the rise and fall fault reran that whole bench. On fbf26ce the series route took 75 s and the delay-matched check 206 s as benches of their own, and the faults 330 s. The characterisation runs one pin capacitance deck per slew of the axis in place of one deck, 40 s to 60 s more.
 
 12.1 Budget for the remaining requirements
 ------------------------------------------
@@ -1518,7 +1529,7 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - Scaled from
    * - What exists after playback
      - 21 min
-     - measured, as above (27 min 08 s on 6d7717a, with the many_load nets and the pin capacitance over the slew axis taken from the allotments below)
+     - measured, as above (23 min 44 s on fbf26ce, with the many_load nets and the pin capacitance over the slew axis taken from the allotment below)
    * - Three-state drivers and mux2_4 at the typical corner, with the disable bench
      - 5 min
      - 2 min 25 s for today's 8 arcs, about 18 s an arc, and about 12 more arcs, with a third of that again for signoff's arc checks
@@ -1533,7 +1544,7 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - today's benches (340 s and 255 s for 10 nets per kit), half the nets at each of two corners
    * - many_load nets and the ladder in the nets bench and the Ceff one-step fault
      - 4 min
-     - two more unseen nets per kit (a fifth more rows) and one more instance per case in round 0; the many_load nets and the pin capacitance took 6 min on 6d7717a, 2 min past this allotment and the 1 min margin
+     - two more unseen nets per kit (a fifth more rows) and one more instance per case in round 0; the many_load nets and the pin capacitance took 2 min 40 s of it on fbf26ce, which leaves 1 min 20 s for the ladder
    * - Watch and timed paths
      - 5 min
      - one characterisation of the default sample per compared configuration, and one three-stage path per kit and edge
@@ -1546,4 +1557,4 @@ The nets benches take the largest share (13 min 19 s today, with the one-step fa
 13 Parts not built yet
 =======================
 
-signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list also holds, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (section 9.6), and it would hold every load pin of those nets whose far end misses the bound or that has no H'(s) (section 10.2). None does in this release.
+signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list also holds, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (section 9.6) and every load pin of those nets whose far end misses the bound (54 pin rows, section 10.4), and it would hold every pin that has no H'(s) (section 10.2). None lacks one in this release.

@@ -461,7 +461,6 @@ int main(int argc, char** argv) {
   pincap->add_option("--route", pincap_route, "series (second route), matched (delay-matched check) or both")
       ->capture_default_str();
 
-
   std::vector<fs::path> spef_paths;
   fs::path review_nets = "tests/cases/nets/review";
   auto* review = verify->add_subcommand("review", "H'(s) of every review tree pin against the full tree, ideal ramp");

@@ -21,7 +21,7 @@ namespace {
 constexpr double settle = 500e-12;       // s
 constexpr double rise_start = 100e-12;   // s
 constexpr double integrator = 1e-12;     // F
-constexpr double gain = 1000;            // integrator volts per pC are gain
+constexpr double gain = 1000;            // current into the integrator per ampere sensed
 constexpr double leak = 1e6;             // ohm
 
 std::string probe_id(const PinProbe& probe) { return probe.cell + "/" + probe.pin; }

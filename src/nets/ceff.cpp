@@ -742,7 +742,6 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       row.edge = edge_name(item.edge);
       row.slew = context.settings.slews[s];
       row.pi = slew_pi(context, c, s);
-      row.pin_capacitance = context.loads.at(c).source;
       row.lumped_delay = loop.first_delay();
       row.pi_delay = pi_point[c][s].delay;
       row.charge_pi = loop.charge_pi();
@@ -798,8 +797,7 @@ void set_reference_loads(CeffContext& context, const std::string& source) {
 
 namespace {
 
-// The driver's output slew comes from its own transition table at the input
-// slew and the net's total capacitance with every pin at its reference value.
+// receivers' second part less their first, summed
 double late_extra(const std::vector<double>& early, const std::vector<double>& late) {
   double extra = 0;
   for (std::size_t j = 0; j < early.size(); ++j) extra += late.at(j) - early[j];

@@ -200,7 +200,6 @@ struct CeffRow {
   std::string edge;
   double slew = 0;            // s
   reduce::PiModel pi;
-  std::string pin_capacitance;   // how the receivers' capacitance was taken
   double lumped_delay = 0;    // s, at C1 + C2
   double pi_delay = 0;
   double charge_pi = 0;       // C
