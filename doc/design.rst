@@ -112,7 +112,7 @@ The value is measured at every slew of the pin's own axis, the index_1 of its ce
 
 Liberty defines receiver_capacitance1 as the capacitance of the first part of a transition, up to the delay threshold, and receiver_capacitance2 as that of the rest up to the slew threshold, which are these two figures. OpenSTA 3.1.0 reads the group without a warning and does not check it, and in max analysis it adds the greatest value of rise_capacitance_range to a ``*D_NET``, not rise_capacitance (section 8.4).
 
-The first definition took the charge between the 20% and 80% crossings over 0.6 VDD. That window holds the receiver's own switching, so it overstated the load a driver sees up to its 50% point, by 19% against the delay-matched value of section 4.3 behind sg13g2_ebufn_2 (finding 13 of the design review).
+The first definition took the charge between the 20% and 80% crossings over 0.6 VDD. That window holds the receiver's own switching, so it overstated the load a driver sees up to its 50% point, by 20% against the delay-matched value of section 4.3 behind sg13g2_ebufn_2 (3.540 fF written against 2.959 fF, finding 13 of the design review).
 
 4.1 Values
 ----------
@@ -200,9 +200,9 @@ The pincap study (``loadmodel verify pincap``) checks every written value along 
 4.2 Reference slew
 ------------------
 
-The reference slew is the starting point of the slew axis at 294 ps, chosen with the delay-matched check of section 4.3. There the written value lies within 2.6% of the delay-matched value on both edges of both kits, while at 130.16 ps, the next point down, the rising values were 4.8% (ihp-sg13g2) and 6.9% (sky130A) below it. The reference value is what OpenSTA and the nets bench use wherever the slew at a pin is not estimated, which is behind every driver that has no Liberty yet, and those drivers are the weak ones whose receivers see slews of a few hundred ps. 
+The reference slew is the starting point of the slew axis at 294 ps, chosen with the delay-matched check of section 4.3. There the written value lies within 2.6% of the delay-matched value on both edges of both kits, while at 130.16 ps, the next point down, the rising values were 4.8% (ihp-sg13g2) and 6.9% (sky130A) below it. The reference value is what the nets bench uses wherever the slew at a pin is not estimated, which is behind every driver that has no Liberty yet, and those drivers are the weak ones whose receivers see slews of a few hundred ps. ``loadmodel moments`` and ``loadmodel reduce`` print it too, while OpenSTA takes the greatest value of the range in max analysis (section 8.4).
 
-The tuning nets gave the same answer. On both tuning sets, ``loadmodel verify nets`` with the drivers that have no Liberty (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) was run once with the reference value at 294 ps and once at 130.16 ps, on Liberty files written from the same stage results. On the many_load nets the median error of the Ceff driver delay against the full tree was +0.09% (sky130A) and -0.08% (ihp-sg13g2) at 294 ps, and -0.22% and -1.26% at 130.16 ps, with worst bound ratios of 0.43 and 0.11 against 0.83 and 0.57. Over every tuning net the worst ratios did not move (1.006 and 0.598, both on resistive_2). Behind buf_8 and buf_16, whose slews are estimated, the expected pin slews on the tuning nets ran from 41 ps to 985 ps (median 82 ps) and from 28 ps to 680 ps (median 42 ps). These runs were made while this change was built, before the receivers' second part joined the playback of section 10, which moves no driver delay.
+The tuning nets gave the same answer. On both tuning sets, ``loadmodel verify nets`` with the drivers that have no Liberty (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) was run once with the reference value at 294 ps and once at 130.16 ps, on Liberty files written from the same stage results. On the many_load nets the median error of the Ceff driver delay against the full tree was +0.09% (sky130A) and -0.08% (ihp-sg13g2) at 294 ps, and -0.22% and -1.26% at 130.16 ps, with worst bound ratios of 0.43 and 0.11 against 0.83 and 0.57. Over every tuning net the worst ratios did not move (1.006 and 0.598, both on resistive_2). These runs were made while this change was built, before the receivers' second part joined the playback of section 10, which moves no driver delay. In the tuning runs of section 9 with the slew estimate as built, the expected pin slews behind buf_8 and buf_16 ran from 41 ps to 985 ps (median 82 ps) and from 28 ps to 680 ps (median 42 ps).
 
 4.3 Delay-matched check
 -----------------------
