@@ -19,8 +19,6 @@ namespace {
 constexpr double ramp_start = 100e-12;       // s
 constexpr double written_limit = 0.03;       // of the matched value
 
-std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
-
 std::string format(const char* pattern, double value) {
   char text[64];
   std::snprintf(text, sizeof text, pattern, value);
@@ -161,13 +159,6 @@ Bracket narrow(const Bracket& bracket, double delay_middle, double reference) {
   if (!std::isfinite(delay_middle)) throw std::runtime_error("delay at the bracket middle is not a number");
   if (delay_middle < reference) return {bracket.middle(), bracket.high};
   return {bracket.low, bracket.middle()};
-}
-
-Bracket bisect(const std::function<double(double capacitance)>& delay, double reference, Bracket bracket,
-               std::size_t rounds, const std::string& name) {
-  check_bracket(bracket, delay(bracket.low), delay(bracket.high), reference, name);
-  for (std::size_t round = 0; round < rounds; ++round) bracket = narrow(bracket, delay(bracket.middle()), reference);
-  return bracket;
 }
 
 // ---- decks -----------------------------------------------------------------

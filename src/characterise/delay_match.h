@@ -55,9 +55,6 @@ void check_bracket(const Bracket& bracket, double delay_low, double delay_high, 
 // The half of the bracket that holds the reference, from the delay at its middle
 Bracket narrow(const Bracket& bracket, double delay_middle, double reference);
 
-// check_bracket, then exactly rounds narrowings
-Bracket bisect(const std::function<double(double capacitance)>& delay, double reference, Bracket bracket,
-               std::size_t rounds, const std::string& name);
 
 // ---- decks -----------------------------------------------------------------
 // One driver instance with a lumped capacitor beside the wire

@@ -15,6 +15,8 @@ Edge edge_from_name(const std::string& name) {
   throw std::runtime_error("edge must be rise or fall, not '" + name + "'");
 }
 
+std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+
 namespace {
 
 // the written entry of each load, null for a port without a cell
@@ -53,34 +55,40 @@ std::vector<double> load_pin_capacitances(const rc::Tree& tree,
   return values;
 }
 
-std::vector<double> load_pin_capacitances_at(const rc::Tree& tree,
-                                             const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
-                                             const std::vector<double>& slews, const std::string& liberty_name) {
+namespace {
+
+// each load's value from one of its receiver tables at the slew given for it
+std::vector<double> table_values(const rc::Tree& tree, const std::vector<liberty::PinCapacitanceEntry>& written,
+                                 liberty::SlewTable liberty::PinCapacitanceEntry::*table,
+                                 const std::vector<double>& slews, const std::string& liberty_name) {
   if (slews.size() != tree.loads.size())
     throw std::runtime_error("net " + tree.net + ": " + std::to_string(slews.size()) + " pin slews for " +
                              std::to_string(tree.loads.size()) + " loads");
   const auto entries = load_entries(tree, written, liberty_name);
   std::vector<double> values;
   for (std::size_t j = 0; j < entries.size(); ++j)
-    values.push_back(!entries[j] ? 0.0
-                     : edge == Edge::rise ? entries[j]->rise_table.interpolate(slews[j])
-                                          : entries[j]->fall_table.interpolate(slews[j]));
+    values.push_back(entries[j] ? (entries[j]->*table).interpolate(slews[j]) : 0.0);
   return values;
+}
+
+}  // namespace
+
+std::vector<double> load_pin_capacitances_at(const rc::Tree& tree,
+                                             const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
+                                             const std::vector<double>& slews, const std::string& liberty_name) {
+  return table_values(tree, written,
+                      edge == Edge::rise ? &liberty::PinCapacitanceEntry::rise_table
+                                         : &liberty::PinCapacitanceEntry::fall_table,
+                      slews, liberty_name);
 }
 
 std::vector<double> load_late_capacitances_at(const rc::Tree& tree,
                                               const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
                                               const std::vector<double>& slews, const std::string& liberty_name) {
-  if (slews.size() != tree.loads.size())
-    throw std::runtime_error("net " + tree.net + ": " + std::to_string(slews.size()) + " pin slews for " +
-                             std::to_string(tree.loads.size()) + " loads");
-  const auto entries = load_entries(tree, written, liberty_name);
-  std::vector<double> values;
-  for (std::size_t j = 0; j < entries.size(); ++j)
-    values.push_back(!entries[j] ? 0.0
-                     : edge == Edge::rise ? entries[j]->rise_late_table.interpolate(slews[j])
-                                          : entries[j]->fall_late_table.interpolate(slews[j]));
-  return values;
+  return table_values(tree, written,
+                      edge == Edge::rise ? &liberty::PinCapacitanceEntry::rise_late_table
+                                         : &liberty::PinCapacitanceEntry::fall_late_table,
+                      slews, liberty_name);
 }
 
 double pole_slew_factor(const Thresholds& thresholds, Edge edge) {

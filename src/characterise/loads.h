@@ -15,6 +15,7 @@ namespace loadmodel::characterise {
 
 enum class Edge { rise, fall };
 Edge edge_from_name(const std::string& name);   // rise or fall; anything else is an error
+std::string edge_name(Edge edge);
 
 // One pin capacitance per load of the tree, for a rising or falling net, from
 // a written Liberty. A port with no cell adds none, because the tree holds any

@@ -32,6 +32,7 @@ using characterise::CeffSettings;
 using characterise::Cell;
 using characterise::Corner;
 using characterise::Edge;
+using characterise::edge_name;
 using characterise::Kit;
 using characterise::Thresholds;
 using characterise::deck_setup;
@@ -56,7 +57,6 @@ std::string format(const char* pattern, double value) {
   return text;
 }
 
-std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
 
 char kind_letter(PointKind kind) { return kind == PointKind::pi ? 'p' : kind == PointKind::lumped ? 'l' : 'f'; }
@@ -348,10 +348,16 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
                                      {"half", spice_number(0.5 * vdd)}});
 
       // H'(s) of every load pin that has one, at every slew; they sense the
-      // cell output and load nothing
+      // cell output and load nothing. Receivers at their reference value give
+      // one fit for every slew, so those points share one set.
+      const bool shared = context.loads.at(instance.case_index).pin_slews.empty();
       for (std::size_t s : instance.slews) {
-        const auto& reduction = case_loads(context, instance.case_index, s);
         auto& nodes = pin_nodes[i][s];
+        if (shared && s != instance.slews.front()) {
+          nodes = pin_nodes[i][instance.slews.front()];
+          continue;
+        }
+        const auto& reduction = case_loads(context, instance.case_index, s);
         nodes.assign(tree.loads.size(), "");
         for (std::size_t j = 0; j < tree.loads.size(); ++j) {
           const auto& fit = reduction.transfers.at(j);

@@ -127,6 +127,15 @@ spice::JobResult log_result(const std::string& file, const std::vector<std::stri
   return result;
 }
 
+// The loop of run_delay_match on a delay given as a function: the bracket
+// check, then exactly rounds narrowings
+Bracket bisect(const std::function<double(double capacitance)>& delay, double reference, Bracket bracket,
+               std::size_t rounds, const std::string& name) {
+  check_bracket(bracket, delay(bracket.low), delay(bracket.high), reference, name);
+  for (std::size_t round = 0; round < rounds; ++round) bracket = narrow(bracket, delay(bracket.middle()), reference);
+  return bracket;
+}
+
 // ---- bisection -------------------------------------------------------------
 // 20 ps plus 1.5 kohm times C_x meets 91 ps at exactly 47.3 fF.
 TEST(DelayMatchBisection, ConvergesOnKnownRootInFixedRounds) {

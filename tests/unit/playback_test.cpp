@@ -173,6 +173,30 @@ TEST(PlaybackHand, SingleSectionsMatchTheFullTreeAndTheStateEquations) {
   EXPECT_GT(rows[2].pins[0].full.far_delay / rows[0].pins[0].full.far_delay, 1.2);
 }
 
+// Receivers at their reference value give every slew the same H'(s), so the
+// points of a case share one subcircuit instance; estimated slews get one a slew.
+TEST(PlaybackDeck, ReferenceLoadsShareTheirSubcircuits) {
+  auto context = section_context({{20e-15, 500, 100e-15}}, 1000);
+  context.thresholds = Thresholds{};
+  context.settings.slews = {20e-12, 100e-12};
+  set_reference_loads(context, "reference value, ramp driver");
+  auto count = [](const std::string& deck) {
+    std::size_t found = 0;
+    for (auto at = deck.find("* H'(s) of load pin"); at != std::string::npos; at = deck.find("* H'(s) of load pin", at + 1))
+      ++found;
+    return found;
+  };
+  const std::vector<CeffInstance> instances = {{0, PointKind::pi, {0, 1}, {}}};
+  const auto shared = ceff_jobs(context, instances, "round0");
+  ASSERT_EQ(shared.size(), 1u);
+  EXPECT_EQ(count(shared[0].deck), 1u) << shared[0].deck;
+  EXPECT_EQ(shared[0].points, (std::vector<std::string>{"k0ps0", "k0ps0j0", "k0ps1", "k0ps1j0"}));
+
+  context.loads[0].pin_slews = {{20e-12}, {100e-12}};
+  const auto own = ceff_jobs(context, instances, "round0");
+  EXPECT_EQ(count(own[0].deck), 2u) << own[0].deck;
+}
+
 // The receivers' late capacitance is switched in at the far node's half-swing
 // crossing in every transient of a deck, the first or a later one, on both
 // edges. The driving point must follow the state equations with the same
