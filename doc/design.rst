@@ -1170,7 +1170,7 @@ The crossings are the kit's thresholds from its Liberty header, taken in the dir
 10.1 Decks
 ----------
 
-The round-0 deck of section 9.3 gains, in every pi instance, one subcircuit instance per load pin that has an accepted H'(s), and each subcircuit is defined once per deck. decks/ceff.sp holds the subcircuit instance, the saved pin node and the measurement group of a pin, and the pi and full-tree groups also measure the cell output's slew. Each pin of a pi or full point prints its own ``RESULT`` line (point ``k<case><p|f>s<slew>j<load>``), so a pin that is missing from the log fails the run. A pin whose node is more than 1% of VDD off its starting rail when the measured edge begins fails the run with its deck, point and log, as the cell output does. A load that is a port of the design (no instance and no cell, as in the review trees) gets no receiver and no pin capacitance, because the tree holds any capacitance it has.
+The round-0 deck of section 9.3 gains, in every pi instance, one subcircuit instance per load pin that has an accepted H'(s) at each slew whose estimated pin capacitances differ, and each subcircuit is defined once per deck. Behind a driver whose receivers stand at their reference value every slew has the same fit, so its points share one set of instances. decks/ceff.sp holds the subcircuit instance, the saved pin node and the measurement group of a pin, and the pi and full-tree groups also measure the cell output's slew. Each pin of a pi or full point prints its own ``RESULT`` line (point ``k<case><p|f>s<slew>j<load>``), so a pin that is missing from the log fails the run. A pin whose node is more than 1% of VDD off its starting rail when the measured edge begins fails the run with its deck, point and log, as the cell output does. A load that is a port of the design (no instance and no cell, as in the review trees) gets no receiver and no pin capacitance, because the tree holds any capacitance it has.
 
 A pin with no accepted H'(s) gets no subcircuit and no model figures, only the full tree's. It is printed with both rejection reasons, counted in the bench as pins_without_model, and must stand on signoff/pending under the key of the reduction lists, ``loadmodel:no_transfer:SET/KIT/NET:PIN:EDGE``. No committed net has such a pin.
 
@@ -1255,6 +1255,8 @@ The 54 listed pin rows are of three kinds, and each row on signoff/pending carri
      - 4
      - far slew 1.056
      - the reduced model: the driving point's slew agrees within 0.2%, but H'(s) is fitted with the receivers' first part only, so the pins' own slews are 4% to 5% fast
+
+In the nets benches with the code of commit 7f0172c, where the points of such a driver share their H'(s) instances (section 10.1), every time column of every row stayed within 0.04% of the row's full-tree delay of the figures above (tests/scripts/compare_ceff_csv.py on both kits), the same 54 pins missed, and the sky130A far_slew_ratio and far_delay_ratio read 0.990 and 0.261, the changed time steps of the smaller decks. The other ratios did not move.
 
 The sky130A wire delay row above was 0.961 before the pin capacitance changed. load_2/A now takes 2.069 fF at the reference slew where the 20% to 80% window gave 2.237 fF, and the model's wire delay fell from 32.4 ps to 32.3 ps against 34.3 ps. Before the receivers' second part joined the pi point, with the same pin capacitance, 413 (sky130A) and 371 (ihp-sg13g2) pin rows missed the far-end bound, all but seven on the many_load nets, with worst ratios of 2.61 and 5.99.
 
