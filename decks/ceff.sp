@@ -35,6 +35,12 @@ r{{name}}_charge {{name}}_charge 0 1e15
 c{{name}}_near {{load}} 0 {{c1}}
 r{{name}} {{load}} {{name}}_far {{r}}
 c{{name}}_far {{name}}_far 0 {{c2}}
+*@ ladder
+c{{name}}_near {{load}} 0 {{c1}}
+r{{name}}_first {{load}} {{name}}_middle {{r1}}
+c{{name}}_middle {{name}}_middle 0 {{c2}}
+r{{name}} {{name}}_middle {{name}}_far {{r2}}
+c{{name}}_far {{name}}_far 0 {{c3}}
 *@ late
 * Once the far end has crossed half the swing the receivers draw their
 * second-part capacitance. Its excess over the first part is v({{name}}_late)
@@ -72,6 +78,13 @@ alter c{{name}} = {{capacitance}}
 alter c{{name}}_near = {{c1}}
 alter r{{name}} = {{r}}
 alter c{{name}}_far = {{c2}}
+alter v{{name}}_late = {{extra}}
+*@ ladder_values
+alter c{{name}}_near = {{c1}}
+alter r{{name}}_first = {{r1}}
+alter c{{name}}_middle = {{c2}}
+alter r{{name}} = {{r2}}
+alter c{{name}}_far = {{c3}}
 alter v{{name}}_late = {{extra}}
 *@ transient
 tran {{step}} {{stop}} 0 {{step}}

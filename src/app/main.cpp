@@ -403,7 +403,9 @@ int report_moments(const Paths& paths, const fs::path& spef_file, const std::str
   std::cout << "Driving-point admittance\n"
             << "  y1  " << format("%14.6e", moments.y1 * 1e15) << "  fF\n"
             << "  y2  " << format("%14.6e", moments.y2 * 1e27) << "  fF ps\n"
-            << "  y3  " << format("%14.6e", moments.y3 * 1e39) << "  fF ps^2\n\n";
+            << "  y3  " << format("%14.6e", moments.y3 * 1e39) << "  fF ps^2\n"
+            << "  y4  " << format("%14.6e", moments.y4 * 1e51) << "  fF ps^3\n"
+            << "  y5  " << format("%14.6e", moments.y5 * 1e63) << "  fF ps^4\n\n";
 
   std::cout << "Transfer moments\n"
             << "  " << std::left << std::setw(12) << "pin" << std::setw(28) << "cell" << std::right << std::setw(10)

@@ -59,7 +59,15 @@ std::string format(const char* pattern, double value) {
 
 Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
 
-char kind_letter(PointKind kind) { return kind == PointKind::pi ? 'p' : kind == PointKind::lumped ? 'l' : 'f'; }
+char kind_letter(PointKind kind) {
+  switch (kind) {
+    case PointKind::pi: return 'p';
+    case PointKind::ladder: return 'd';
+    case PointKind::lumped: return 'l';
+    case PointKind::full: return 'f';
+  }
+  return '?';
+}
 
 std::string instance_name(std::size_t case_index, PointKind kind) {
   return "k" + std::to_string(case_index) + kind_letter(kind);
@@ -109,6 +117,22 @@ const reduce::PiModel& slew_pi(const CeffContext& context, std::size_t case_inde
                              format("%g", context.settings.slews.at(slew) * 1e12) + " ps: pi rejected: " + reduction.pi.reason);
   }
   return reduction.pi.model;
+}
+
+// the ladder drives the loop and the playback where it was accepted
+bool ladder_drives(const CeffContext& context, std::size_t case_index, std::size_t slew) {
+  return case_loads(context, case_index, slew).ladder.accepted;
+}
+
+const reduce::Ladder& slew_ladder(const CeffContext& context, std::size_t case_index, std::size_t slew) {
+  const auto& fit = case_loads(context, case_index, slew).ladder;
+  if (!fit.accepted) throw std::runtime_error("Ceff: ladder point of case " + std::to_string(case_index) + " at slew " +
+                                              std::to_string(slew) + ", where the ladder was rejected: " + fit.reason);
+  return fit.model;
+}
+
+PointKind model_kind(const CeffContext& context, std::size_t case_index, std::size_t slew) {
+  return ladder_drives(context, case_index, slew) ? PointKind::ladder : PointKind::pi;
 }
 
 double net_time_constant(const CeffContext& context, const CeffCase& item) {
@@ -174,17 +198,17 @@ std::string status_name(LoopStatus status) {
   return "unknown";
 }
 
-CeffLoop::CeffLoop(const CeffSettings& settings, double first_guess, double charge_pi)
-    : settings_(settings), charge_pi_(charge_pi), guesses_{first_guess} {
+CeffLoop::CeffLoop(const CeffSettings& settings, double first_guess, double charge_model)
+    : settings_(settings), charge_model_(charge_model), guesses_{first_guess} {
   if (!(first_guess > 0) || !std::isfinite(first_guess)) throw std::runtime_error("Ceff loop: first guess is not positive");
-  if (!(charge_pi > 0) || !std::isfinite(charge_pi)) throw std::runtime_error("Ceff loop: pi charge is not positive");
+  if (!(charge_model > 0) || !std::isfinite(charge_model)) throw std::runtime_error("Ceff loop: model charge is not positive");
 }
 
 void CeffLoop::add_round(double charge, double delay) {
   if (status_ != LoopStatus::running) throw std::runtime_error("Ceff loop: a round after the loop stopped");
   if (!(charge > 0) || !std::isfinite(charge)) throw std::runtime_error("Ceff loop: round charge is not positive");
   const double current = guesses_.back();
-  const double next = current * charge_pi_ / charge;
+  const double next = current * charge_model_ / charge;
   change_ = std::fabs(next - current) / next;
   guesses_.push_back(next);
   delays_.push_back(delay);
@@ -239,6 +263,7 @@ PointId parse_point_name(const std::string& name) {
   if (at >= name.size()) throw garbled();
   const char letter = name[at++];
   if (letter == 'p') id.kind = PointKind::pi;
+  else if (letter == 'd') id.kind = PointKind::ladder;
   else if (letter == 'l') id.kind = PointKind::lumped;
   else if (letter == 'f') id.kind = PointKind::full;
   else throw garbled();
@@ -334,27 +359,41 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
     // load
     const auto& tree = net.reduction.tree;
     std::vector<std::string> load_nodes;
-    if (instance.kind == PointKind::pi) {
-      // The pi of the first slew is in the netlist, and each point sets its own.
-      if (instance.slews.empty()) throw std::runtime_error(stage + ": pi instance without a point");
-      const auto& pi = slew_pi(context, instance.case_index, instance.slews.front());
-      text += deck.fragment("pi", {{"name", name}, {"load", name + "_load"}, {"c1", spice_number(pi.c1)},
-                                   {"r", spice_number(pi.r)}, {"c2", spice_number(pi.c2)}});
-      load_nodes = {name + "_load", name + "_far"};
+    if (instance.kind == PointKind::pi || instance.kind == PointKind::ladder) {
+      // The elements of the first slew are in the netlist, and each point
+      // sets its own.
+      if (instance.slews.empty()) throw std::runtime_error(stage + ": model instance without a point");
+      const std::size_t first = instance.slews.front();
+      if (instance.kind == PointKind::pi) {
+        const auto& pi = slew_pi(context, instance.case_index, first);
+        text += deck.fragment("pi", {{"name", name}, {"load", name + "_load"}, {"c1", spice_number(pi.c1)},
+                                     {"r", spice_number(pi.r)}, {"c2", spice_number(pi.c2)}});
+        load_nodes = {name + "_load", name + "_far"};
+      } else {
+        const auto& ladder = slew_ladder(context, instance.case_index, first);
+        text += deck.fragment("ladder", {{"name", name}, {"load", name + "_load"}, {"c1", spice_number(ladder.c1)},
+                                         {"r1", spice_number(ladder.r1)}, {"c2", spice_number(ladder.c2)},
+                                         {"r2", spice_number(ladder.r2)}, {"c3", spice_number(ladder.c3)}});
+        load_nodes = {name + "_load", name + "_middle", name + "_far"};
+      }
       text += deck.fragment("late", {{"name", name},
                                      {"far", name + "_far"},
-                                     {"extra", spice_number(case_loads_late(context, instance.case_index, instance.slews.front()) * 1e15)},
+                                     {"extra", spice_number(case_loads_late(context, instance.case_index, first) * 1e15)},
                                      {"direction", item.edge == Edge::rise ? "1" : "-1"},
                                      {"half", spice_number(0.5 * vdd)}});
 
-      // H'(s) of every load pin that has one, at every slew; they sense the
-      // cell output and load nothing. Receivers at their reference value give
-      // one fit for every slew, so those points share one set.
+      // H'(s) of every load pin that has one, at every slew where this point
+      // is the model point; they sense the cell output and load nothing.
+      // Receivers at their reference value give one fit for every slew, so
+      // those points share one set.
+      std::vector<std::size_t> model_slews;
+      for (std::size_t s : instance.slews)
+        if (model_kind(context, instance.case_index, s) == instance.kind) model_slews.push_back(s);
       const bool shared = context.loads.at(instance.case_index).pin_slews.empty();
-      for (std::size_t s : instance.slews) {
+      for (std::size_t s : model_slews) {
         auto& nodes = pin_nodes[i][s];
-        if (shared && s != instance.slews.front()) {
-          nodes = pin_nodes[i][instance.slews.front()];
+        if (shared && s != model_slews.front()) {
+          nodes = pin_nodes[i][model_slews.front()];
           continue;
         }
         const auto& reduction = case_loads(context, instance.case_index, s);
@@ -501,11 +540,18 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
         }
         if (instance.kind == PointKind::lumped)
           control += deck.fragment("capacitor", {{"name", name}, {"capacitance", spice_number(instance.capacitance[t])}});
+        const std::string extra = spice_number(case_loads_late(context, instance.case_index, slew_index) * 1e15);
         if (instance.kind == PointKind::pi) {
           const auto& pi = slew_pi(context, instance.case_index, slew_index);
           control += deck.fragment("pi_values", {{"name", name}, {"c1", spice_number(pi.c1)}, {"r", spice_number(pi.r)},
-                                                 {"c2", spice_number(pi.c2)},
-                                                 {"extra", spice_number(case_loads_late(context, instance.case_index, slew_index) * 1e15)}});
+                                                 {"c2", spice_number(pi.c2)}, {"extra", extra}});
+        }
+        if (instance.kind == PointKind::ladder) {
+          const auto& ladder = slew_ladder(context, instance.case_index, slew_index);
+          control += deck.fragment("ladder_values", {{"name", name}, {"c1", spice_number(ladder.c1)},
+                                                     {"r1", spice_number(ladder.r1)}, {"c2", spice_number(ladder.c2)},
+                                                     {"r2", spice_number(ladder.r2)}, {"c3", spice_number(ladder.c3)},
+                                                     {"extra", extra}});
         }
 
         const std::string point = point_name(instance.case_index, instance.kind, slew_index);
@@ -527,7 +573,7 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
           continue;
         }
 
-        // pi and full points: output slew, then every load pin
+        // model and full points: output slew, then every load pin
         const bool rising = item.edge == Edge::rise;
         fields["slew_first"] = spice_number((rising ? thresholds.lower_rise : thresholds.upper_fall) * vdd);
         fields["slew_second"] = spice_number((rising ? thresholds.upper_rise : thresholds.lower_fall) * vdd);
@@ -688,12 +734,17 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
     return found->second;
   };
 
-  // round 0: pi, Ceff_0 and full tree
+  // round 0: pi, ladder, Ceff_0 and full tree
   std::vector<CeffInstance> first;
   for (std::size_t c = 0; c < context.cases.size(); ++c) {
     std::vector<double> totals;
-    for (std::size_t s = 0; s < slew_count; ++s) totals.push_back(slew_pi(context, c, s).c1 + slew_pi(context, c, s).c2);
+    std::vector<std::size_t> ladder_slews;
+    for (std::size_t s = 0; s < slew_count; ++s) {
+      totals.push_back(slew_pi(context, c, s).c1 + slew_pi(context, c, s).c2);
+      if (ladder_drives(context, c, s)) ladder_slews.push_back(s);
+    }
     first.push_back({c, PointKind::pi, all_slews, {}});
+    if (!ladder_slews.empty()) first.push_back({c, PointKind::ladder, ladder_slews, {}});
     first.push_back({c, PointKind::lumped, all_slews, totals});
     first.push_back({c, PointKind::full, all_slews, {}});
   }
@@ -702,14 +753,16 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
   const auto round0 = run_stage(first, "round0", nets_open.size());
 
   std::vector<std::vector<CeffLoop>> loops(context.cases.size());
-  std::vector<std::vector<PointFigures>> pi_point(context.cases.size()), full_point(context.cases.size());
+  std::vector<std::vector<PointFigures>> pi_point(context.cases.size()), model_point(context.cases.size()),
+      full_point(context.cases.size());
   for (std::size_t c = 0; c < context.cases.size(); ++c) {
     for (std::size_t s = 0; s < slew_count; ++s) {
       const auto& pi = slew_pi(context, c, s);
       pi_point[c].push_back(figure(round0, point_name(c, PointKind::pi, s)));
+      model_point[c].push_back(figure(round0, point_name(c, model_kind(context, c, s), s)));
       full_point[c].push_back(figure(round0, point_name(c, PointKind::full, s)));
       const auto lumped = figure(round0, point_name(c, PointKind::lumped, s));
-      loops[c].emplace_back(context.settings, pi.c1 + pi.c2, pi_point[c].back().charge);
+      loops[c].emplace_back(context.settings, pi.c1 + pi.c2, model_point[c].back().charge);
       loops[c].back().add_round(lumped.charge, lumped.delay);
     }
   }
@@ -748,18 +801,29 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       row.edge = edge_name(item.edge);
       row.slew = context.settings.slews[s];
       row.pi = slew_pi(context, c, s);
+      const auto& ladder = case_loads(context, c, s).ladder;
+      row.ladder_drives = ladder.accepted;
+      row.ladder = ladder.accepted ? ladder.model : reduce::Ladder{};
+      row.model = ladder.accepted ? "ladder" : "pi: " + ladder.reason;
       row.lumped_delay = loop.first_delay();
       row.pi_delay = pi_point[c][s].delay;
-      row.charge_pi = loop.charge_pi();
+      row.ladder_delay = ladder.accepted ? model_point[c][s].delay : 0.0;
+      row.charge_pi = pi_point[c][s].charge;
+      row.charge_model = loop.charge_model();
       row.ceff = loop.ceff();
       row.iterations = loop.rounds();
       row.final_change = loop.final_change();
       row.limit = context.settings.convergence_limit;
       row.ceff_delay = loop.delay();
       row.full_delay = full_point[c][s].delay;
-      row.ratio = bound_ratio(row.ceff_delay, row.full_delay, context.settings.bound_relative, context.settings.bound_absolute);
+      auto ratio = [&](double model, double full) {
+        return bound_ratio(model, full, context.settings.bound_relative, context.settings.bound_absolute);
+      };
+      row.ratio = ratio(row.ceff_delay, row.full_delay);
+      row.pi_ratio = ratio(row.pi_delay, row.full_delay);
+      row.model_ratio = ratio(model_point[c][s].delay, row.full_delay);
       row.status = loop.status();
-      row.driver_slew = pi_point[c][s].slew;
+      row.driver_slew = model_point[c][s].slew;
       row.full_driver_slew = full_point[c][s].slew;
 
       // far end of every load pin
@@ -773,10 +837,7 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
         if (!fit.accepted) {
           pin.reason = fit.reason();
         } else {
-          pin.model = pin_figure(round0, pin_point_name(c, PointKind::pi, s, j));
-          auto ratio = [&](double model, double full) {
-            return bound_ratio(model, full, context.settings.bound_relative, context.settings.bound_absolute);
-          };
+          pin.model = pin_figure(round0, pin_point_name(c, model_kind(context, c, s), s, j));
           pin.far_delay_ratio = ratio(pin.model.far_delay, pin.full.far_delay);
           pin.far_slew_ratio = ratio(pin.model.far_slew, pin.full.far_slew);
           pin.wire_delay_ratio = ratio(pin.model.wire_delay, pin.full.wire_delay);
@@ -919,6 +980,17 @@ CeffContext ceff_context(const CeffOptions& options) {
 // ---- lists and worst -------------------------------------------------------
 std::string row_key(const CeffRow& row);
 
+std::string miss_trace(const CeffRow& row) {
+  auto offset = [&](double delay) { return format("%+.1f%%", 100 * (delay - row.full_delay) / row.full_delay); };
+  const std::string point = row.ladder_drives ? "ladder" : "pi";
+  const double model_delay = row.ladder_drives ? row.ladder_delay : row.pi_delay;
+  std::string text = "Ceff " + format("%.1f", row.ceff_delay * 1e12) + " ps, full tree " +
+                     format("%.1f", row.full_delay * 1e12) + " ps; the " + point + " point itself is " +
+                     offset(model_delay) + " off (ratio " + format("%.3f", row.model_ratio) + ")";
+  if (row.ladder_drives) text += ", the pi point " + offset(row.pi_delay);
+  return text + (row.model_ratio > 1.0 ? ", traced to the reduced model" : ", traced to Ceff");
+}
+
 std::vector<ListedPin> left_out(const std::vector<CeffRow>& rows) {
   std::vector<ListedPin> listed;
   for (const auto& row : rows) {
@@ -930,16 +1002,18 @@ std::vector<ListedPin> left_out(const std::vector<CeffRow>& rows) {
     else if (row.status == LoopStatus::measurement_fault)
       pin.reason = "measurement fault: converged only after " + std::to_string(row.iterations) + " rounds";
     else
-      pin.reason = "driver delay ratio " + format("%.3f", row.ratio);
+      pin.reason = "driver delay ratio " + format("%.3f", row.ratio) + ": " + miss_trace(row);
     listed.push_back(pin);
   }
   return listed;
 }
 
-Worst worst_ratio(const std::vector<CeffRow>& rows) {
+Worst worst_ratio(const std::vector<CeffRow>& rows) { return worst_of(rows, &CeffRow::ratio); }
+
+Worst worst_of(const std::vector<CeffRow>& rows, double CeffRow::*ratio) {
   Worst worst;
   for (std::size_t i = 0; i < rows.size(); ++i)
-    if (rows[i].ratio > worst.ratio) worst = {rows[i].ratio, i};
+    if (rows[i].*ratio > worst.ratio) worst = {rows[i].*ratio, i};
   return worst;
 }
 
@@ -997,6 +1071,14 @@ BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std:
 // ---- report ----------------------------------------------------------------
 namespace {
 
+// quoted where the text holds a comma or a quote
+std::string csv_field(const std::string& text) {
+  if (text.find_first_of(",\"\n") == std::string::npos) return text;
+  std::string quoted = "\"";
+  for (char c : text) quoted += c == '"' ? std::string("\"\"") : std::string(1, c);
+  return quoted + "\"";
+}
+
 int net_width(const std::vector<CeffRow>& rows) {
   std::size_t width = 3;
   for (const auto& row : rows) width = std::max(width, row.net.size());
@@ -1009,19 +1091,27 @@ void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out) {
   const int width = net_width(rows);
   out << std::left << std::setw(width) << "net" << std::setw(26) << "driver" << std::setw(11) << "arc" << std::setw(5)
       << "edge" << std::right << std::setw(6) << "slew" << std::setw(9) << "C1" << std::setw(9) << "R" << std::setw(9)
-      << "C2" << std::setw(10) << "C1+C2 d" << std::setw(10) << "pi d" << std::setw(9) << "Ceff" << std::setw(4) << "it"
-      << std::setw(10) << "change" << std::setw(8) << "limit" << std::setw(10) << "Ceff d" << std::setw(10) << "full d"
-      << std::setw(8) << "ratio" << "  status\n";
-  for (const auto& row : rows)
+      << "C2" << std::setw(10) << "C1+C2 d" << std::setw(10) << "pi d" << std::setw(10) << "ladder d" << std::setw(9)
+      << "Ceff" << std::setw(4) << "it" << std::setw(10) << "change" << std::setw(8) << "limit" << std::setw(10) << "Ceff d"
+      << std::setw(10) << "full d" << std::setw(8) << "ratio" << "  model   status\n";
+  std::set<std::string> stand_ins;
+  for (const auto& row : rows) {
     out << std::left << std::setw(width) << row.net << std::setw(26) << row.driver << std::setw(11) << row.arc << std::setw(5)
         << row.edge << std::right << std::setw(6) << format("%g", row.slew * 1e12) << std::setw(9)
         << format("%.3f", row.pi.c1 * 1e15) << std::setw(9) << format("%.1f", row.pi.r) << std::setw(9)
         << format("%.3f", row.pi.c2 * 1e15) << std::setw(10) << format("%.3f", row.lumped_delay * 1e12) << std::setw(10)
-        << format("%.3f", row.pi_delay * 1e12) << std::setw(9) << format("%.3f", row.ceff * 1e15) << std::setw(4)
-        << row.iterations << std::setw(10) << format("%.2e", row.final_change) << std::setw(8) << format("%g", row.limit)
-        << std::setw(10) << format("%.3f", row.ceff_delay * 1e12) << std::setw(10) << format("%.3f", row.full_delay * 1e12)
-        << std::setw(8) << format("%.3f", row.ratio) << "  " << status_name(row.status) << "\n";
-  out << "(C1, C2, Ceff in fF, R in ohm, slew and delays in ps; ratio |Ceff d - full d| / max(0.05 full d, 2 ps))\n";
+        << format("%.3f", row.pi_delay * 1e12) << std::setw(10)
+        << (row.ladder_drives ? format("%.3f", row.ladder_delay * 1e12) : std::string("-")) << std::setw(9)
+        << format("%.3f", row.ceff * 1e15) << std::setw(4) << row.iterations << std::setw(10)
+        << format("%.2e", row.final_change) << std::setw(8) << format("%g", row.limit) << std::setw(10)
+        << format("%.3f", row.ceff_delay * 1e12) << std::setw(10) << format("%.3f", row.full_delay * 1e12) << std::setw(8)
+        << format("%.3f", row.ratio) << "  " << std::left << std::setw(8) << (row.ladder_drives ? "ladder" : "pi")
+        << status_name(row.status) << "\n";
+    if (!row.ladder_drives) stand_ins.insert(row.net + " " + row.edge + " at " + format("%g", row.slew * 1e12) + " ps: " + row.model);
+  }
+  out << "(C1, C2, Ceff in fF, R in ohm, slew and delays in ps; the model point, ladder or pi, gives Q_model;\n"
+         " ratio |Ceff d - full d| / max(0.05 full d, 2 ps))\n";
+  for (const auto& line : stand_ins) out << "pi in place of the ladder, " << line << "\n";
 }
 
 void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out) {
@@ -1050,14 +1140,15 @@ void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out) {
       else
         out << "  no H'(s): " << pin.reason << "\n";
     }
-  out << "(slews and delays in ps; drv slew and its full are the cell output's slew at the pi point and in the\n"
-         " full tree, with no bound; each ratio is |pi and H'(s) - full tree| / max(0.05 full tree, 2 ps))\n";
+  out << "(slews and delays in ps; drv slew and its full are the cell output's slew at the model point and in\n"
+         " the full tree, with no bound; each ratio is |model and H'(s) - full tree| / max(0.05 full tree, 2 ps))\n";
 }
 
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
                     const fs::path& file) {
   std::ostringstream text;
-  text << "kit,corner,net,shape,driver,arc,edge,slew_ps,c1_ff,r_ohm,c2_ff,lumped_delay_ps,pi_delay_ps,ceff_ff,iterations,"
+  text << "kit,corner,net,shape,driver,arc,edge,slew_ps,c1_ff,r_ohm,c2_ff,lumped_delay_ps,pi_delay_ps,ladder_delay_ps,model,"
+          "ceff_ff,iterations,"
           "final_change,limit,ceff_delay_ps,full_delay_ps,ratio,status,pin,far_delay_ps,full_far_delay_ps,far_slew_ps,"
           "full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,driver_slew_ps,full_driver_slew_ps\n";
   auto ps = [](double value) { return format("%.6g", value * 1e12); };
@@ -1066,7 +1157,8 @@ void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, co
     head << kit << "," << corner << "," << row.net << "," << row.shape << "," << row.driver << "," << row.arc << ","
          << row.edge << "," << format("%g", row.slew * 1e12) << "," << format("%.6g", row.pi.c1 * 1e15) << ","
          << format("%.6g", row.pi.r) << "," << format("%.6g", row.pi.c2 * 1e15) << "," << ps(row.lumped_delay) << ","
-         << ps(row.pi_delay) << "," << format("%.6g", row.ceff * 1e15) << "," << row.iterations << ","
+         << ps(row.pi_delay) << "," << (row.ladder_drives ? ps(row.ladder_delay) : std::string()) << ","
+         << csv_field(row.model) << "," << format("%.6g", row.ceff * 1e15) << "," << row.iterations << ","
          << format("%.6g", row.final_change) << "," << format("%g", row.limit) << "," << ps(row.ceff_delay) << ","
          << ps(row.full_delay) << "," << format("%.6g", row.ratio) << "," << status_name(row.status) << ",";
 
@@ -1099,12 +1191,17 @@ void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, 
                                {"c1", row.pi.c1},
                                {"r", row.pi.r},
                                {"c2", row.pi.c2},
+                               {"model", row.ladder_drives ? std::string("ladder") : std::string("pi")},
+                               {"ladder", row.ladder_drives ? toml::array{row.ladder.c1, row.ladder.r1, row.ladder.c2,
+                                                                          row.ladder.r2, row.ladder.c3}
+                                                            : toml::array{}},
                                {"ceff", row.ceff},
                                {"iterations", static_cast<int64_t>(row.iterations)},
                                {"final_change", row.final_change},
                                {"limit", row.limit},
                                {"lumped_delay", row.lumped_delay},
                                {"pi_delay", row.pi_delay},
+                               {"ladder_delay", row.ladder_delay},
                                {"ceff_delay", row.ceff_delay},
                                {"full_delay", row.full_delay},
                                {"ratio", row.ratio}});
@@ -1112,7 +1209,8 @@ void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, 
   table.insert("ceff", list);
   std::ostringstream text;
   text << "# Generated by " << command << "\n"
-       << "# Ceff per net, driver arc, output edge and input slew; F, ohm and s. Rows that\n"
+       << "# Ceff per net, driver arc, output edge and input slew; F, ohm and s. The\n"
+       << "# ladder is C1, R1, C2, R2, C3, empty where the pi gave Q_model. Rows that\n"
        << "# missed the bound or did not converge are not written.\n"
        << table << "\n";
   fs::create_directories(file.parent_path());
@@ -1178,6 +1276,16 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
   out << "worst driver delay over every row: " << rows[all.row].net << " " << rows[all.row].driver << " "
       << rows[all.row].edge << " " << format("%g", rows[all.row].slew * 1e12) << " ps, ratio " << format("%.4f", all.ratio)
       << "\n";
+  for (const auto& [name, worst] : {std::pair<const char*, Worst>{"model point (ladder, or pi where it stands in)",
+                                                                  worst_of(rows, &CeffRow::model_ratio)},
+                                    {"pi point", worst_of(rows, &CeffRow::pi_ratio)}}) {
+    const auto& at = rows[worst.row];
+    out << "worst " << name << " against the full tree: " << at.net << " " << at.driver << " " << at.edge << " "
+        << format("%g", at.slew * 1e12) << " ps, ratio " << format("%.4f", worst.ratio) << "\n";
+  }
+  std::size_t stand_ins = 0;
+  for (const auto& row : rows) stand_ins += !row.ladder_drives;
+  out << "rows whose Q_model and playback come from the pi, the ladder rejected: " << stand_ins << " of " << rows.size() << "\n";
   if (figures.excused)
     out << figures.excused << " rows stand on " << options.pending.string() << " by name and are left out of the driver delay\n";
   if (figures.pins_excused)

@@ -25,12 +25,12 @@ namespace loadmodel::nets {
 enum class LoopStatus { running, converged, measurement_fault, not_converged };
 std::string status_name(LoopStatus status);
 
-// Ceff_k+1 = Ceff_k x Q_pi / Q_k, stopped when two successive guesses differ
-// by at most the convergence limit of the latest. guesses[k] is the capacitor
-// of round k; the last guess is the one no run has simulated yet.
+// Ceff_k+1 = Ceff_k x Q_model / Q_k, stopped when two successive guesses
+// differ by at most the convergence limit of the latest. guesses[k] is the
+// capacitor of round k; the last guess is the one no run has simulated yet.
 class CeffLoop {
  public:
-  CeffLoop(const characterise::CeffSettings& settings, double first_guess, double charge_pi);
+  CeffLoop(const characterise::CeffSettings& settings, double first_guess, double charge_model);
 
   // Q_k and the driver delay of the run at guesses[k]
   void add_round(double charge, double delay);
@@ -43,11 +43,11 @@ class CeffLoop {
   double delay() const;                                    // of the last run simulated
   double first_delay() const;                              // at Ceff_0
   double final_change() const { return change_; }
-  double charge_pi() const { return charge_pi_; }
+  double charge_model() const { return charge_model_; }
 
  private:
   characterise::CeffSettings settings_;
-  double charge_pi_;
+  double charge_model_;
   std::vector<double> guesses_;
   std::vector<double> delays_;
   double change_ = 0;
@@ -84,7 +84,9 @@ struct CeffCase {
   characterise::Edge edge = characterise::Edge::rise;
 };
 
-enum class PointKind { pi, lumped, full };
+// The model point is the cell driving the ladder of the net, or the pi where
+// the ladder is rejected; the pi point is simulated beside it either way.
+enum class PointKind { pi, ladder, lumped, full };
 
 // Loads of one case at each input slew: the receivers' capacitance at the
 // slew expected at each pin, or their reference value where the driver has
@@ -126,8 +128,8 @@ struct CeffInstance {
   std::vector<double> capacitance;         // lumped: the capacitor of each point, F
 };
 
-// "k<case><p|l|f>s<slew>", and for a load pin of a pi or full point
-// "k<case><p|f>s<slew>j<load>"
+// "k<case><p|d|l|f>s<slew>" (pi, ladder, lumped, full), and for a load pin
+// of a model or full point "k<case><p|d|f>s<slew>j<load>"
 std::string point_name(std::size_t case_index, PointKind kind, std::size_t slew);
 std::string pin_point_name(std::size_t case_index, PointKind kind, std::size_t slew, std::size_t load);
 
@@ -144,8 +146,9 @@ PointId parse_point_name(const std::string& name);
 // Decks of one stage: the cases, sorted by the time their points need, longest
 // first, are cut into parts of at most deck_instances instances (a case is
 // never split), and transient t takes point t of every instance that has one.
-// A pi point carries the H'(s) subcircuit of every load pin that has one,
-// sensing the cell output, and pi and full points measure every load pin. A
+// A ladder point, or a pi point where no ladder stands for it, carries the
+// H'(s) subcircuit of every load pin that has one, sensing the cell output,
+// and such model points and the full points measure every load pin. A
 // clock point that first stores the opposite level holds every node of its
 // load at that rail through a switch until D turns.
 std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<CeffInstance>& instances,
@@ -156,7 +159,8 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
 // an output more than 1% of vdd off its starting rail when the measured edge
 // begins, or a charge that is not positive is an error naming the deck, point
 // and log.
-// Pi and full points also give the output slew, which must be positive.
+// Pi, ladder and full points also give the output slew, which must be
+// positive.
 struct PointFigures {
   double delay = 0;    // s, input threshold to the cell output's threshold
   double charge = 0;   // C, from the start of the input ramp to the output threshold
@@ -177,8 +181,8 @@ PinTimes pin_times(const spice::PointResult& fields, characterise::Edge edge, do
                    const std::string& point, const std::string& deck, const std::string& log);
 
 // ---- runs ------------------------------------------------------------------
-// Far-end figures of one load pin: the pi point with H'(s) against the full
-// tree. A pin with no H'(s) has full-tree figures only, and its reason.
+// Far-end figures of one load pin: the model point with H'(s) against the
+// full tree. A pin with no H'(s) has full-tree figures only, and its reason.
 struct PinPlayback {
   std::string pin;             // load_name
   bool modelled = false;
@@ -200,9 +204,16 @@ struct CeffRow {
   std::string edge;
   double slew = 0;            // s
   reduce::PiModel pi;
+  reduce::Ladder ladder;      // zero where the pi stands in
+  bool ladder_drives = false;
+  std::string model;          // "ladder", or "pi: " and the ladder's rejection
   double lumped_delay = 0;    // s, at C1 + C2
   double pi_delay = 0;
-  double charge_pi = 0;       // C
+  double ladder_delay = 0;    // zero where the pi stands in
+  double charge_pi = 0;       // C, pi point to its output threshold
+  double charge_model = 0;    // C, Q_model of the loop
+  double pi_ratio = 0;        // pi point's own delay against the full tree
+  double model_ratio = 0;     // model point's own delay against the full tree
   double ceff = 0;            // F
   std::size_t iterations = 0;
   double final_change = 0;
@@ -211,7 +222,7 @@ struct CeffRow {
   double full_delay = 0;
   double ratio = 0;
   LoopStatus status = LoopStatus::running;
-  double driver_slew = 0;          // s, of the pi point, reported with no bound
+  double driver_slew = 0;          // s, of the model point, reported with no bound
   double full_driver_slew = 0;
   std::vector<PinPlayback> pins;   // in the tree's load order
 
@@ -219,8 +230,8 @@ struct CeffRow {
   bool written() const { return status == LoopStatus::converged && ratio <= 1.0; }
 };
 
-// Runs round 0 (pi, Ceff_0 and full tree of every case and slew) and the
-// later rounds until every loop has stopped.
+// Runs round 0 (pi, ladder, Ceff_0 and full tree of every case and slew) and
+// the later rounds until every loop has stopped.
 std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& pool, std::ostream& progress);
 
 // ---- command ---------------------------------------------------------------
@@ -249,16 +260,25 @@ CeffContext ceff_context(const CeffOptions& options);
 // pending list; else 0.
 int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench);
 
-// Rows left out of ceff.toml, keyed loadmodel:ceff:SCOPE:DRIVER:EDGE:SLEWps
+// Rows left out of ceff.toml, keyed loadmodel:ceff:SCOPE:DRIVER:EDGE:SLEWps.
+// A row that misses names its trace.
 inline const std::string ceff_prefix = "loadmodel:ceff:";
 std::vector<ListedPin> left_out(const std::vector<CeffRow>& rows);
 
-// Worst ratio over the rows that ran to a ratio; -1 with none
+// A miss is traced to the reduced model when the model point's own delay
+// misses the bound against the full tree, and to Ceff when it holds.
+std::string miss_trace(const CeffRow& row);
+
+// Worst ratio over the rows that ran to a ratio; -1 with none. The first of
+// equal ones.
 struct Worst {
   double ratio = -1;
   std::size_t row = 0;
 };
 Worst worst_ratio(const std::vector<CeffRow>& rows);
+
+// The same over one ratio of the rows, such as model_ratio or pi_ratio
+Worst worst_of(const std::vector<CeffRow>& rows, double CeffRow::*ratio);
 
 // Load pins whose far-end figures miss the bound, keyed
 // loadmodel:far_end:SCOPE:DRIVER:EDGE:SLEWps:PIN

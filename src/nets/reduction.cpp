@@ -89,6 +89,7 @@ EdgeReduction reduce_edge(const rc::Tree& tree, const std::string& edge_name, co
   edge.pin_capacitance = pin_capacitance;
   edge.moments = rc::compute_moments(tree, pin_capacitance);
   edge.pi = reduce::fit_pi(edge.moments);
+  edge.ladder = reduce::fit_ladder(edge.moments);
   for (const auto& load : edge.moments.loads) edge.transfers.push_back(reduce::fit_transfer(load));
   return edge;
 }
@@ -113,12 +114,20 @@ void print_reduction(const NetReduction& net, std::ostream& out) {
   for (const auto& edge : net.edges) {
     out << "\n  " << (edge.edge.empty() ? "no pin capacitance (the tree holds its own)" : edge.edge + " edge, " + edge.edge + "_capacitance of the loads") << "\n"
         << "    y1 " << format("%13.6e", edge.moments.y1 * 1e15) << " fF    y2 " << format("%13.6e", edge.moments.y2 * 1e27)
-        << " fF ps    y3 " << format("%13.6e", edge.moments.y3 * 1e39) << " fF ps^2\n";
+        << " fF ps    y3 " << format("%13.6e", edge.moments.y3 * 1e39) << " fF ps^2\n"
+        << "    y4 " << format("%13.6e", edge.moments.y4 * 1e51) << " fF ps^3  y5 " << format("%13.6e", edge.moments.y5 * 1e63)
+        << " fF ps^4\n";
     if (edge.pi.accepted)
       out << "    pi C1 " << format("%.4f", edge.pi.model.c1 * 1e15) << " fF (near)   R " << format("%.3f", edge.pi.model.r)
           << " ohm   C2 " << format("%.4f", edge.pi.model.c2 * 1e15) << " fF (far)\n";
     else
       out << "    pi rejected: " << edge.pi.reason << "\n";
+    if (edge.ladder.accepted)
+      out << "    ladder C1 " << format("%.4f", edge.ladder.model.c1 * 1e15) << " fF   R1 " << format("%.3f", edge.ladder.model.r1)
+          << " ohm   C2 " << format("%.4f", edge.ladder.model.c2 * 1e15) << " fF   R2 " << format("%.3f", edge.ladder.model.r2)
+          << " ohm   C3 " << format("%.4f", edge.ladder.model.c3 * 1e15) << " fF\n";
+    else
+      out << "    ladder rejected, the pi stands in: " << edge.ladder.reason << "\n";
 
     for (std::size_t k = 0; k < tree.loads.size(); ++k) {
       const auto& m = edge.moments.loads[k];

@@ -15,6 +15,7 @@
 #include "rc/moments.h"
 #include "rc/tree.h"
 #include "reduce/ac_check.h"
+#include "reduce/ladder.h"
 #include "reduce/pi.h"
 #include "reduce/transfer.h"
 
@@ -25,6 +26,7 @@ struct EdgeReduction {
   std::vector<double> pin_capacitance;    // F, one per load
   rc::Moments moments;
   reduce::PiFit pi;
+  reduce::LadderFit ladder;               // drives Ceff and playback where accepted
   std::vector<reduce::TransferFit> transfers;   // one per load
 };
 
@@ -57,7 +59,8 @@ std::string net_scope(const std::filesystem::path& file, const std::string& kit)
 NetReduction reduce_net(const rc::Tree& tree, const std::string& source, const std::string& scope,
                         const PinSource& pins);
 
-// Moments, pi and every load's H'(s) of one edge with the pin capacitances given
+// Moments, pi, ladder and every load's H'(s) of one edge with the pin
+// capacitances given
 EdgeReduction reduce_edge(const rc::Tree& tree, const std::string& edge_name, const std::vector<double>& pin_capacitance);
 
 // INSTANCE/PIN, or the port name

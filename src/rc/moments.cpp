@@ -29,8 +29,11 @@ Moments compute_moments(const Tree& tree, const std::vector<double>& load_capaci
   const std::size_t count = tree.nodes.size();
   Moments result;
 
-  // admittance, leaves first: each subtree seen through its resistor
-  std::vector<std::array<double, 3>> admittance(count, {0, 0, 0});
+  // admittance, leaves first: each subtree seen through its resistor as
+  // Y / (1 + R Y) = Y - R Y^2 + R^2 Y^3 - R^3 Y^4 + R^4 Y^5, term by term.
+  // The first three orders keep the expressions the pi was fitted with, so
+  // their rounding and every pi stay as they were.
+  std::vector<std::array<double, 5>> admittance(count, std::array<double, 5>{});
   for (std::size_t i = count; i-- > 0;) {
     auto& a = admittance[i];
     a[0] += capacitance[i];
@@ -41,10 +44,16 @@ Moments compute_moments(const Tree& tree, const std::vector<double>& load_capaci
     up[0] += a[0];
     up[1] += a[1] - r * a[0] * a[0];
     up[2] += a[2] - 2 * r * a[0] * a[1] + r * r * a[0] * a[0] * a[0];
+    up[3] += a[3] - r * (2 * a[0] * a[2] + a[1] * a[1]) + 3 * r * r * a[0] * a[0] * a[1] -
+             r * r * r * a[0] * a[0] * a[0] * a[0];
+    up[4] += a[4] - 2 * r * (a[0] * a[3] + a[1] * a[2]) + 3 * r * r * a[0] * (a[0] * a[2] + a[1] * a[1]) -
+             4 * r * r * r * a[0] * a[0] * a[0] * a[1] + r * r * r * r * a[0] * a[0] * a[0] * a[0] * a[0];
   }
   result.y1 = admittance[0][0];
   result.y2 = admittance[0][1];
   result.y3 = admittance[0][2];
+  result.y4 = admittance[0][3];
+  result.y5 = admittance[0][4];
 
   // transfer moments, one order at a time
   std::vector<double> previous(count, 1.0), current(count, 0.0), downstream(count, 0.0);

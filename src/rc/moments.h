@@ -17,11 +17,13 @@ struct TransferMoments {
   double m3 = 0;   // s^3
 };
 
-// Y(s) = y1 s + y2 s^2 + y3 s^3 + ... at the driver
+// Y(s) = y1 s + y2 s^2 + ... + y5 s^5 + ... at the driver
 struct Moments {
   double y1 = 0;   // F
   double y2 = 0;   // F s
   double y3 = 0;   // F s^2
+  double y4 = 0;   // F s^3
+  double y5 = 0;   // F s^4
   std::vector<TransferMoments> loads;   // in the tree's load order
 };
 
@@ -30,7 +32,7 @@ struct Moments {
 // match or a negative value is an error.
 std::vector<double> node_capacitances(const Tree& tree, const std::vector<double>& load_capacitance);
 
-// y1..y3 in one pass from the leaves, m1..m3 of every load in three pairs of
+// y1..y5 in one pass from the leaves, m1..m3 of every load in three pairs of
 // passes (downstream sums, then path sums from the driver).
 Moments compute_moments(const Tree& tree, const std::vector<double>& load_capacitance);
 

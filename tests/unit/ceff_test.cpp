@@ -161,15 +161,72 @@ TEST(CeffBench, WorstInBothOrders) {
   EXPECT_LT(worst_ratio({}).ratio, 0);
 }
 
+// A row whose model point is the ladder, with its own and the pi's delay
+CeffRow traced_row(double ratio, double ladder_delay, double pi_delay, double full_delay) {
+  auto row = row_with(ratio, "nokit/resistive_1");
+  row.ladder_drives = true;
+  row.model = "ladder";
+  row.ceff_delay = 130e-12;
+  row.full_delay = full_delay;
+  row.ladder_delay = ladder_delay;
+  row.pi_delay = pi_delay;
+  row.model_ratio = bound_ratio(ladder_delay, full_delay, 0.05, 2e-12);
+  row.pi_ratio = bound_ratio(pi_delay, full_delay, 0.05, 2e-12);
+  return row;
+}
+
 TEST(CeffBench, MissedRowIsLeftOutWithItsRatio) {
-  const auto missed = row_with(1.0331, "nokit/resistive_1");
+  auto missed = traced_row(1.0331, 101e-12, 108e-12, 100e-12);
   EXPECT_TRUE(missed.misses());
   EXPECT_FALSE(missed.written());
   EXPECT_TRUE(row_with(1.0, "nokit/uniform_line_1").written());
   const auto listed = left_out({row_with(0.5, "nokit/uniform_line_1"), missed});
   ASSERT_EQ(listed.size(), 1u);
   EXPECT_EQ(listed[0].key, "loadmodel:ceff:nokit/resistive_1:cell:rise:100ps");
-  EXPECT_EQ(listed[0].reason, "driver delay ratio 1.033");
+  EXPECT_EQ(listed[0].reason, "driver delay ratio 1.033: Ceff 130.0 ps, full tree 100.0 ps; the ladder point itself is "
+                              "+1.0% off (ratio 0.200), the pi point +8.0%, traced to Ceff");
+}
+
+// The model point at its bound leaves the miss to Ceff, just past it to the
+// reduced model, with the ladder or with the pi standing in.
+TEST(CeffBench, MissTracedJustEitherSideOfTheModelBound) {
+  auto at_bound = traced_row(1.5, 105e-12, 112e-12, 100e-12);
+  EXPECT_NEAR(at_bound.model_ratio, 1.0, 1e-12);
+  at_bound.model_ratio = 1.0;
+  EXPECT_NE(miss_trace(at_bound).find("ladder point itself is +5.0% off (ratio 1.000)"), std::string::npos)
+      << miss_trace(at_bound);
+  EXPECT_NE(miss_trace(at_bound).find("traced to Ceff"), std::string::npos) << miss_trace(at_bound);
+
+  const auto past = traced_row(1.5, 94.99e-12, 112e-12, 100e-12);
+  EXPECT_GT(past.model_ratio, 1.0);
+  EXPECT_NE(miss_trace(past).find("traced to the reduced model"), std::string::npos) << miss_trace(past);
+
+  // the pi standing in is named and traced the same way
+  auto stand_in = traced_row(1.5, 0, 106e-12, 100e-12);
+  stand_in.ladder_drives = false;
+  stand_in.model = "pi: a single section";
+  stand_in.model_ratio = stand_in.pi_ratio;
+  EXPECT_EQ(miss_trace(stand_in), "Ceff 130.0 ps, full tree 100.0 ps; the pi point itself is +6.0% off (ratio 1.200), "
+                                  "traced to the reduced model");
+}
+
+TEST(CeffBench, WorstModelAndPiPointsInBothOrders) {
+  const auto a = traced_row(0.1, 103e-12, 110e-12, 100e-12);   // model 0.6, pi 2.0
+  const auto b = traced_row(0.1, 96e-12, 104e-12, 100e-12);    // model 0.8, pi 0.8
+  for (const bool swapped : {false, true}) {
+    const auto rows = swapped ? std::vector<CeffRow>{b, a} : std::vector<CeffRow>{a, b};
+    const std::size_t at_a = swapped ? 1 : 0, at_b = 1 - at_a;
+    const auto model = worst_of(rows, &CeffRow::model_ratio);
+    EXPECT_NEAR(model.ratio, 0.8, 1e-9);
+    EXPECT_EQ(model.row, at_b);
+    const auto pi = worst_of(rows, &CeffRow::pi_ratio);
+    EXPECT_NEAR(pi.ratio, 2.0, 1e-9);
+    EXPECT_EQ(pi.row, at_a);
+  }
+
+  // the first of equal ones, and none from no rows
+  EXPECT_EQ(worst_of({b, b}, &CeffRow::model_ratio).row, 0u);
+  EXPECT_LT(worst_of({}, &CeffRow::pi_ratio).ratio, 0);
 }
 
 TEST(CeffBench, RowsOnThePendingListAreExcusedOthersCount) {
@@ -586,6 +643,10 @@ TEST(CeffHand, MilliohmNetGivesCeffEqualToC1PlusC2BothEdges) {
     // the charge itself: (C1 + C2) x 0.5 vdd, which a factor of two or a
     // swapped edge would miss
     EXPECT_NEAR(row.charge_pi / (total * 0.5 * 1.2), 1.0, 0.001) << row.edge;
+
+    // one section: the ladder degenerates and the pi gives Q_model
+    EXPECT_FALSE(row.ladder_drives) << row.edge;
+    EXPECT_DOUBLE_EQ(row.charge_model, row.charge_pi) << row.edge;
     EXPECT_EQ(row.status, LoopStatus::converged) << row.edge;
   }
   fs::remove_all(run);

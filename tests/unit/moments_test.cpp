@@ -75,6 +75,8 @@ TEST(Moments, SingleSection) {
   expect_relative(m.y1, total, "y1");
   expect_relative(m.y2, -r * total * total, "y2");
   expect_relative(m.y3, r * r * total * total * total, "y3");
+  expect_relative(m.y4, -r * r * r * std::pow(total, 4), "y4");
+  expect_relative(m.y5, std::pow(r, 4) * std::pow(total, 5), "y5");
   expect_relative(m.loads[0].m1, -r * total, "m1");
   expect_relative(m.loads[0].m2, r * r * total * total, "m2");
   expect_relative(m.loads[0].m3, -r * r * r * total * total * total, "m3");
@@ -88,6 +90,9 @@ TEST(Moments, SingleSection) {
 //   y3 = R sum_k D_k sum_{j>=k} C_j e_j
 //   m1 = -e_N = -R (C N (N + 1) / 2 + N Cp)
 //   m2 = R sum_k sum_{j>=k} C_j e_j
+// Higher orders as path sums, with v0 = 1 at every node and vk = 0 at the
+// driver for k >= 1:
+//   vk(j) = vk(j - 1) - R sum_{i>=j} C_i v(k-1)(i),   y(k+1) = sum_j C_j vk(j)
 TEST(Moments, UniformLineFiniteSums) {
   const double r = 37.5, c = 6.25e-15, pin = 2.2e-15;
   for (int n : {1, 2, 10, 100}) {
@@ -106,23 +111,61 @@ TEST(Moments, UniformLineFiniteSums) {
     }
     const double m1 = -r * (c * n * (n + 1) / 2.0 + n * pin);
 
+    // path sums to v4
+    std::array<std::vector<double>, 5> v;
+    v[0].assign(n + 1, 1.0);
+    for (int k = 1; k <= 4; ++k) {
+      v[k].assign(n + 1, 0.0);
+      for (int j = 1; j <= n; ++j) {
+        double tail = 0;
+        for (int i = j; i <= n; ++i) tail += cap[i] * v[k - 1][i];
+        v[k][j] = v[k][j - 1] - r * tail;
+      }
+    }
+    double y4 = 0, y5 = 0;
+    for (int j = 1; j <= n; ++j) {
+      y4 += cap[j] * v[3][j];
+      y5 += cap[j] * v[4][j];
+    }
+
     const auto m = compute_moments(uniform_line(n, r, c), {pin});
     const std::string at = "N = " + std::to_string(n) + " ";
     expect_relative(m.y1, n * c + pin, at + "y1");
     expect_relative(m.y2, y2, at + "y2");
     expect_relative(m.y3, y3, at + "y3");
+    expect_relative(m.y4, y4, at + "y4");
+    expect_relative(m.y5, y5, at + "y5");
     expect_relative(m.loads[0].m1, m1, at + "m1");
     expect_relative(m.loads[0].m2, m2, at + "m2");
+    expect_relative(m.loads[0].m3, v[3][n], at + "m3");
   }
 }
 
-// With no pin, y2 = -R C^2 N (N + 1) (2N + 1) / 6 in closed form.
+// With no pin, yk = R^(k-1) C^k Pk(N) in closed form:
+//   P2 = -N (N + 1) (2N + 1) / 6
+//   P3 =  N (N + 1) (2N + 1) (2N^2 + 2N + 1) / 30
+//   P4 = -N (N + 1) (2N + 1) (68N^4 + 136N^3 + 133N^2 + 65N + 18) / 2520
+//   P5 =  N (N + 1) (2N + 1) (124N^6 + 372N^5 + 547N^4 + 474N^3 + 265N^2 + 90N + 18) / 11340
+// A quick check of each: at N = 1 every Pk is (-1)^(k-1), the single section,
+// and at N = 2 they run 2, -5, 13, -34, 89, every second Fibonacci number.
 TEST(Moments, UniformLinePolynomial) {
   const double r = 10, c = 1e-15;
   for (int n : {1, 2, 10, 100}) {
+    const double x = n;
+    const double base = x * (x + 1) * (2 * x + 1);
+    const double p2 = -base / 6;
+    const double p3 = base * (2 * x * x + 2 * x + 1) / 30;
+    const double p4 = -base * ((((68 * x + 136) * x + 133) * x + 65) * x + 18) / 2520;
+    const double p5 = base * ((((((124 * x + 372) * x + 547) * x + 474) * x + 265) * x + 90) * x + 18) / 11340;
+
     const auto m = compute_moments(uniform_line(n, r, c), {0.0});
-    expect_relative(m.y2, -r * c * c * n * (n + 1.0) * (2.0 * n + 1) / 6.0, "y2 at N = " + std::to_string(n));
-    expect_relative(m.loads[0].m1, -r * c * n * (n + 1.0) / 2.0, "m1 at N = " + std::to_string(n));
+    const std::string at = " at N = " + std::to_string(n);
+    expect_relative(m.y1, c * x, "y1" + at);
+    expect_relative(m.y2, r * c * c * p2, "y2" + at);
+    expect_relative(m.y3, r * r * std::pow(c, 3) * p3, "y3" + at);
+    expect_relative(m.y4, std::pow(r, 3) * std::pow(c, 4) * p4, "y4" + at);
+    expect_relative(m.y5, std::pow(r, 4) * std::pow(c, 5) * p5, "y5" + at);
+    expect_relative(m.loads[0].m1, -r * c * n * (n + 1.0) / 2.0, "m1" + at);
   }
 }
 
@@ -135,26 +178,36 @@ TEST(Moments, ElmoreHandCheck) {
 }
 
 // ---- two-branch tree -------------------------------------------------------
-// T = Ca + Cb + Cc, P2 = R1 Cb^2 + R2 Cc^2, P3 = R1^2 Cb^3 + R2^2 Cc^3
+// T = Ca + Cb + Cc, Pk = R1^(k-1) Cb^k + R2^(k-1) Cc^k for k = 2..5
 //   y1 = T,  y2 = -(P2 + R0 T^2),  y3 = P3 + 2 R0 T P2 + R0^2 T^3
+//   y4 = -(P4 + R0 (2 T P3 + P2^2) + 3 R0^2 T^2 P2 + R0^3 T^4)
+//   y5 = P5 + 2 R0 (T P4 + P2 P3) + 3 R0^2 T (T P3 + P2^2) + 4 R0^3 T^3 P2 + R0^4 T^5
+// from Y = A / (1 + R0 A) = sum_m (-R0)^m A^(m+1), where
+// A = T s - P2 s^2 + P3 s^3 - P4 s^4 + P5 s^5 is the admittance at node a.
 // Elmore: ea = R0 T, eb = ea + R1 Cb, ec = ea + R2 Cc
 // second order: va = R0 (Ca ea + Cb eb + Cc ec), vb = va + R1 Cb eb, vc = va + R2 Cc ec
 // third order:  wa = -R0 (Ca va + Cb vb + Cc vc), wb = wa - R1 Cb vb, wc = wa - R2 Cc vc
 struct Expected {
-  double y1, y2, y3, m1b, m2b, m3b, m1c, m2c, m3c;
+  double y1, y2, y3, y4, y5, m1b, m2b, m3b, m1c, m2c, m3c;
 };
 
 Expected closed_form(const TwoBranch& t) {
   const double total = t.ca + t.cb + t.cc;
   const double p2 = t.r1 * t.cb * t.cb + t.r2 * t.cc * t.cc;
   const double p3 = t.r1 * t.r1 * t.cb * t.cb * t.cb + t.r2 * t.r2 * t.cc * t.cc * t.cc;
+  const double p4 = std::pow(t.r1, 3) * std::pow(t.cb, 4) + std::pow(t.r2, 3) * std::pow(t.cc, 4);
+  const double p5 = std::pow(t.r1, 4) * std::pow(t.cb, 5) + std::pow(t.r2, 4) * std::pow(t.cc, 5);
   const double ea = t.r0 * total, eb = ea + t.r1 * t.cb, ec = ea + t.r2 * t.cc;
   const double va = t.r0 * (t.ca * ea + t.cb * eb + t.cc * ec);
   const double vb = va + t.r1 * t.cb * eb, vc = va + t.r2 * t.cc * ec;
   const double wa = -t.r0 * (t.ca * va + t.cb * vb + t.cc * vc);
   const double wb = wa - t.r1 * t.cb * vb, wc = wa - t.r2 * t.cc * vc;
+  const double y4 = -(p4 + t.r0 * (2 * total * p3 + p2 * p2) + 3 * t.r0 * t.r0 * total * total * p2 +
+                      std::pow(t.r0, 3) * std::pow(total, 4));
+  const double y5 = p5 + 2 * t.r0 * (total * p4 + p2 * p3) + 3 * t.r0 * t.r0 * total * (total * p3 + p2 * p2) +
+                    4 * std::pow(t.r0, 3) * std::pow(total, 3) * p2 + std::pow(t.r0, 4) * std::pow(total, 5);
   return {total, -(p2 + t.r0 * total * total), p3 + 2 * t.r0 * total * p2 + t.r0 * t.r0 * total * total * total,
-          -eb, vb, wb, -ec, vc, wc};
+          y4, y5, -eb, vb, wb, -ec, vc, wc};
 }
 
 void expect_two_branch(const TwoBranch& tree_values, const std::string& name) {
@@ -163,6 +216,8 @@ void expect_two_branch(const TwoBranch& tree_values, const std::string& name) {
   expect_relative(m.y1, e.y1, name + " y1");
   expect_relative(m.y2, e.y2, name + " y2");
   expect_relative(m.y3, e.y3, name + " y3");
+  expect_relative(m.y4, e.y4, name + " y4");
+  expect_relative(m.y5, e.y5, name + " y5");
   expect_relative(m.loads[0].m1, e.m1b, name + " m1 at b");
   expect_relative(m.loads[0].m2, e.m2b, name + " m2 at b");
   expect_relative(m.loads[0].m3, e.m3b, name + " m3 at b");
@@ -335,10 +390,10 @@ TEST(PinSlews, CapacitanceFromTheReceiverTableAtEachPinsSlew) {
 }
 
 // ---- nodal solution --------------------------------------------------------
-// G v0 = b with the driver at 1 V, then G vk = -C v(k-1). The admittance
-// moments follow from charge: y(k+1) = sum of C_n vk_n over every node.
+// G v0 = b with the driver at 1 V, then G vk = -C v(k-1) up to v4. The
+// admittance moments follow from charge: y(k+1) = sum of C_n vk_n over every node.
 struct Nodal {
-  double y1 = 0, y2 = 0, y3 = 0;
+  double y1 = 0, y2 = 0, y3 = 0, y4 = 0, y5 = 0;
   std::vector<std::array<double, 3>> loads;
 };
 
@@ -365,14 +420,16 @@ Nodal nodal_moments(const Tree& tree, const std::vector<double>& pins) {
   Eigen::SimplicialLDLT<Eigen::SparseMatrix<double>> solver(conductance);
   if (solver.info() != Eigen::Success) throw std::runtime_error("nodal matrix did not factor");
 
-  std::array<Eigen::VectorXd, 4> v;
+  std::array<Eigen::VectorXd, 5> v;
   v[0] = solver.solve(b);
-  for (int k = 1; k <= 3; ++k) v[k] = solver.solve(-(c.array() * v[k - 1].array()).matrix());
+  for (int k = 1; k <= 4; ++k) v[k] = solver.solve(-(c.array() * v[k - 1].array()).matrix());
 
   Nodal result;
   result.y1 = capacitance[0] + c.dot(v[0]);
   result.y2 = c.dot(v[1]);
   result.y3 = c.dot(v[2]);
+  result.y4 = c.dot(v[3]);
+  result.y5 = c.dot(v[4]);
   for (const auto& load : tree.loads) {
     if (load.node == 0) throw std::runtime_error("a load on the driver node has no transfer moments to solve");
     result.loads.push_back({v[1](load.node - 1), v[2](load.node - 1), v[3](load.node - 1)});
@@ -386,6 +443,8 @@ void expect_nodal(const Tree& tree, const std::vector<double>& pins, const std::
   expect_relative(traversal.y1, nodal.y1, name + " y1");
   expect_relative(traversal.y2, nodal.y2, name + " y2");
   expect_relative(traversal.y3, nodal.y3, name + " y3");
+  expect_relative(traversal.y4, nodal.y4, name + " y4");
+  expect_relative(traversal.y5, nodal.y5, name + " y5");
   for (std::size_t k = 0; k < tree.loads.size(); ++k) {
     const std::string pin = name + " " + tree.loads[k].instance + "/" + tree.loads[k].pin;
     expect_relative(traversal.loads[k].m1, nodal.loads[k][0], pin + " m1");

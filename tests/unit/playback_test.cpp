@@ -270,6 +270,230 @@ TEST(PlaybackPin, PinWithNoModelIsListedCountedNotMeasured) {
   EXPECT_TRUE(far_end_left_out(rows).empty());
 }
 
+// ---- two-section ladder ----------------------------------------------------
+// A chain of nodes from the driver: capacitance[k] at node k, resistance[k]
+// from node k - 1 to node k (resistance[0] unused), a port at the last node.
+struct Chain {
+  std::vector<double> capacitance;
+  std::vector<double> resistance;
+};
+
+// The driving point holds half a segment's capacitance, so the state
+// equations have no node without a capacitor.
+Chain uniform_chain(int segments, double resistance, double capacitance) {
+  Chain chain{{0.5 * capacitance / segments}, {0.0}};
+  for (int k = 0; k < segments; ++k) {
+    chain.capacitance.push_back(capacitance / segments);
+    chain.resistance.push_back(resistance / segments);
+  }
+  return chain;
+}
+
+CeffContext chain_context(const std::vector<Chain>& chains, double series_ohms, double slew) {
+  CeffContext context = fixture::linear_context();
+  context.settings.deck_instances = 24;
+  context.settings.slews = {slew};
+  for (std::size_t n = 0; n < chains.size(); ++n) {
+    rc::Tree tree;
+    tree.net = "chain" + std::to_string(n);
+    for (std::size_t k = 0; k < chains[n].capacitance.size(); ++k)
+      tree.nodes.push_back({"n" + std::to_string(k), static_cast<int>(k) - 1, k ? chains[n].resistance[k] : 0.0,
+                            chains[n].capacitance[k]});
+    tree.driver = {"", "in", "", 0};
+    tree.loads = {{"", "out", "", static_cast<int>(tree.nodes.size()) - 1}};
+    CeffNet net;
+    net.scope = "handcheck/chain" + std::to_string(n);
+    net.shape = "chain";
+    net.reduction = reduce_net(tree, "hand.spef", net.scope, {});
+    EdgeReduction only = net.reduction.edges.at(0);
+    net.reduction.edges.clear();
+    for (const char* name : {"rise", "fall"}) {
+      only.edge = name;
+      net.reduction.edges.push_back(only);
+    }
+    context.nets.push_back(net);
+    for (Edge edge : {Edge::rise, Edge::fall}) context.cases.push_back({n, 0, edge});
+  }
+  CeffDriver driver;
+  driver.series_ohms = series_ohms;
+  context.drivers.push_back(driver);
+  set_reference_loads(context, "reference value, ramp driver");
+  return context;
+}
+
+// The second simulation of a chain: its state equations stepped at 0.01 ps
+struct ChainTimes {
+  double driver_delay = 0;   // input 50% to driving point 50%
+  double charge = 0;         // C through the series resistor up to the driving point's 50%, in the edge's direction
+  double far_delay = 0;      // input 50% to the last node's 50%
+  double far_slew = 0;       // last node 20% to 80%
+};
+
+ChainTimes chain_times(const Chain& chain, double series_ohms, double vdd, double start, double ramp, bool rising) {
+  const double step = 0.01e-12;
+  const std::size_t count = chain.capacitance.size();
+  auto input = [&](double t) {
+    const double fraction = std::clamp((t - start) / ramp, 0.0, 1.0);
+    return rising ? fraction * vdd : (1 - fraction) * vdd;
+  };
+
+  // node voltages, then the charge through the series resistor
+  auto derivative = [&](double t, const std::vector<double>& v) {
+    std::vector<double> rate(count + 1, 0.0);
+    const double drive = (input(t) - v[0]) / series_ohms;
+    std::vector<double> current(count, drive);
+    for (std::size_t k = 1; k < count; ++k) {
+      const double through = (v[k - 1] - v[k]) / chain.resistance[k];
+      current[k - 1] -= through;
+      current[k] = through;
+    }
+    for (std::size_t k = 0; k < count; ++k) rate[k] = current[k] / chain.capacitance[k];
+    rate[count] = drive;
+    return rate;
+  };
+
+  std::vector<double> state(count + 1, rising ? 0.0 : vdd);
+  state[count] = 0;
+  double time = start, driver_half = -1, far[3] = {-1, -1, -1};
+  const double levels[3] = {0.2, 0.5, 0.8};
+  ChainTimes times;
+  while (far[rising ? 2 : 0] < 0 || driver_half < 0) {
+    auto shifted = [&](const std::vector<double>& rate, double by) {
+      auto next = state;
+      for (std::size_t k = 0; k <= count; ++k) next[k] += rate[k] * by;
+      return next;
+    };
+    const auto k1 = derivative(time, state);
+    const auto k2 = derivative(time + step / 2, shifted(k1, step / 2));
+    const auto k3 = derivative(time + step / 2, shifted(k2, step / 2));
+    const auto k4 = derivative(time + step, shifted(k3, step));
+    const auto last = state;
+    for (std::size_t k = 0; k <= count; ++k) state[k] += step / 6 * (k1[k] + 2 * k2[k] + 2 * k3[k] + k4[k]);
+    time += step;
+
+    auto crossing = [&](std::size_t node, double level) {
+      return time - step + step * (level - last[node]) / (state[node] - last[node]);
+    };
+    const bool driver_past = rising ? state[0] >= 0.5 * vdd : state[0] <= 0.5 * vdd;
+    if (driver_half < 0 && driver_past) {
+      driver_half = crossing(0, 0.5 * vdd);
+      const double fraction = (0.5 * vdd - last[0]) / (state[0] - last[0]);
+      times.charge = std::fabs(last[count] + fraction * (state[count] - last[count]));
+    }
+    for (int k = 0; k < 3; ++k) {
+      const double level = levels[k] * vdd;
+      const bool past = rising ? state[count - 1] >= level : state[count - 1] <= level;
+      if (far[k] < 0 && past) far[k] = crossing(count - 1, level);
+    }
+    if (time > start + 1e-7) throw std::runtime_error("state equations never crossed");
+  }
+  const double input_half = start + 0.5 * ramp;
+  times.driver_delay = driver_half - input_half;
+  times.far_delay = far[1] - input_half;
+  times.far_slew = std::fabs(far[2] - far[0]);
+  return times;
+}
+
+// A net that is itself a two-section ladder is its own model: the ladder
+// point drives the loop and the playback and must give the full tree and the
+// state equations. A single section beside it has no ladder, and the pi
+// point stands in with its reason.
+TEST(PlaybackHand, TwoSectionLadderIsTheModelPoint) {
+  const Chain ladder{{20e-15, 100e-15, 50e-15}, {0, 500, 300}};
+  const Chain section{{20e-15, 100e-15}, {0, 500}};
+  const double series = 1000;
+  auto context = chain_context({ladder, section}, series, 100e-12);
+  context.thresholds = Thresholds{};
+  const auto rows = run_rows(context, "ladder");
+  ASSERT_EQ(rows.size(), 4u);
+
+  for (std::size_t n = 0; n < rows.size(); ++n) {
+    const auto& row = rows[n];
+    const bool rising = row.edge == "rise";
+    const std::string where = row.net + " " + row.edge;
+    const Chain& chain = n < 2 ? ladder : section;
+    const auto hand = chain_times(chain, series, 1.2, context.settings.edge_start, context.thresholds.full_ramp(100e-12),
+                                  rising);
+    ASSERT_EQ(row.pins.size(), 1u) << where;
+    const auto& pin = row.pins[0];
+    ASSERT_TRUE(pin.modelled) << where << ": " << pin.reason;
+    EXPECT_NEAR(row.full_delay / hand.driver_delay, 1.0, 0.005) << where;
+    EXPECT_NEAR(pin.full.far_delay / hand.far_delay, 1.0, 0.005) << where;
+    EXPECT_NEAR(pin.model.far_delay / hand.far_delay, 1.0, 0.005) << where;
+    EXPECT_NEAR(pin.model.far_slew / hand.far_slew, 1.0, 0.005) << where;
+
+    // Q_model, which a factor of two or a swapped edge would miss
+    EXPECT_NEAR(row.charge_model / hand.charge, 1.0, 0.005) << where;
+    if (n < 2) {
+      EXPECT_TRUE(row.ladder_drives) << where;
+      EXPECT_EQ(row.model, "ladder");
+      EXPECT_NEAR(row.ladder.r2, 300, 300e-6) << where;
+      EXPECT_NEAR(row.ladder_delay / hand.driver_delay, 1.0, 0.005) << where;
+    } else {
+      EXPECT_FALSE(row.ladder_drives) << where;
+      EXPECT_EQ(row.model.rfind("pi: the continued fraction ends at term d", 0), 0u) << row.model;
+      EXPECT_EQ(row.ladder_delay, 0.0);
+      EXPECT_DOUBLE_EQ(row.charge_model, row.charge_pi);
+      EXPECT_NEAR(row.pi_delay / hand.driver_delay, 1.0, 0.005) << where;
+    }
+  }
+}
+
+// A strong driver on a long resistive line (40 segments, 4 kohm, 200 fF,
+// 100 ohm, 20 ps): the pi lets about two thirds more charge out by the
+// driving point's 50% crossing than the line does and is some 30% slow,
+// where the ladder holds both within a few percent.
+TEST(PlaybackHand, LadderHoldsTheDriverDelayOfAResistiveLine) {
+  const Chain line = uniform_chain(40, 4000, 200e-15);
+  const double series = 100;
+  auto context = chain_context({line}, series, 20e-12);
+  context.thresholds = Thresholds{};
+  const auto rows = run_rows(context, "resistive");
+  ASSERT_EQ(rows.size(), 2u);
+  for (const auto& row : rows) {
+    const auto hand = chain_times(line, series, 1.2, context.settings.edge_start, context.thresholds.full_ramp(20e-12),
+                                  row.edge == "rise");
+    ASSERT_TRUE(row.ladder_drives) << row.model;
+    EXPECT_NEAR(row.full_delay / hand.driver_delay, 1.0, 0.005) << row.edge;
+    EXPECT_NEAR(row.ladder_delay / hand.driver_delay, 1.0, 0.03) << row.edge;
+    EXPECT_NEAR(row.charge_model / hand.charge, 1.0, 0.05) << row.edge;
+    EXPECT_GT(row.pi_delay / hand.driver_delay, 1.2) << row.edge;
+    EXPECT_GT(row.charge_pi / hand.charge, 1.5) << row.edge;
+  }
+}
+
+// Where the ladder stands at one slew and not at the other, the ladder point
+// takes the far end of the first and the pi point that of the second, and
+// each point sets its own elements before its transient.
+TEST(PlaybackDeck, LadderAndPiEachCarryTheFarEndWhereTheyAreTheModel) {
+  auto context = chain_context({{{20e-15, 100e-15, 50e-15}, {0, 500, 300}}}, 1000, 20e-12);
+  context.thresholds = Thresholds{};
+  context.settings.slews = {20e-12, 100e-12};
+  set_reference_loads(context, "reference value, ramp driver");
+  ASSERT_TRUE(context.loads[0].at_slew[0].ladder.accepted);
+  context.loads[0].at_slew[1].ladder = reduce::LadderFit{false, true, {}, "a single section"};
+  context.loads[0].late = {3e-15, 4e-15};
+
+  const std::vector<CeffInstance> instances = {{0, PointKind::pi, {0, 1}, {}}, {0, PointKind::ladder, {0}, {}}};
+  const auto jobs = ceff_jobs(context, instances, "round0");
+  ASSERT_EQ(jobs.size(), 1u);
+  const std::string& deck = jobs[0].deck;
+  EXPECT_EQ(jobs[0].points, (std::vector<std::string>{"k0ps0", "k0ds0", "k0ds0j0", "k0ps1", "k0ps1j0"}));
+  EXPECT_NE(deck.find("xk0d_h0s0 k0d_out k0d_h0s0 0 "), std::string::npos) << deck;
+  EXPECT_NE(deck.find("xk0p_h0s1 k0p_out k0p_h0s1 0 "), std::string::npos) << deck;
+  EXPECT_EQ(deck.find("xk0p_h0s0 "), std::string::npos) << deck;
+
+  // the ladder's five elements, its late source at its far node, and its values
+  for (const char* line : {"ck0d_near k0d_load 0 ", "rk0d_first k0d_load k0d_middle ", "ck0d_middle k0d_middle 0 ",
+                           "rk0d k0d_middle k0d_far ", "ck0d_far k0d_far 0 ", "bk0d_late k0d_far 0 ",
+                           "alter rk0d_first = ", "alter vk0d_late = 3\n"})
+    EXPECT_NE(deck.find(line), std::string::npos) << line << "\n" << deck;
+  EXPECT_NE(deck.find("alter vk0p_late = 4\n"), std::string::npos) << deck;
+
+  // a ladder point where the ladder was rejected is an error
+  EXPECT_THROW(ceff_jobs(context, {{0, PointKind::ladder, {1}, {}}}, "round0"), std::runtime_error);
+}
+
 // ---- worst picks and lists -------------------------------------------------
 CeffRow pin_row(const std::string& net, double far_delay, double far_slew, double wire_delay) {
   CeffRow row;
@@ -359,6 +583,29 @@ TEST(PlaybackCsv, OneLinePerPinAndEmptyModelColumnsWithoutHs) {
 }
 
 // ---- point names and pin fields --------------------------------------------
+TEST(PlaybackCsv, LadderDelayAndModelColumns) {
+  auto ladder = pin_row("nokit/a", 0.1, 0.2, 0.3);
+  ladder.ladder_drives = true;
+  ladder.model = "ladder";
+  ladder.pi_delay = 13e-12;
+  ladder.ladder_delay = 12.5e-12;
+  auto pi = pin_row("nokit/b", 0.1, 0.2, 0.3);
+  pi.model = "pi: the continued fraction ends at term d3 (d3 / d1 = 1e-16, at most 1e-09): a single section";
+  pi.pi_delay = 14e-12;
+
+  const fs::path file = fs::temp_directory_path() / ("loadmodel-ladder-" + std::to_string(getpid()) + ".csv");
+  write_ceff_csv({ladder, pi}, "nokit", "typical", file);
+  std::ifstream in(file);
+  std::vector<std::string> lines;
+  for (std::string line; std::getline(in, line);) lines.push_back(line);
+  fs::remove(file);
+  ASSERT_EQ(lines.size(), 3u);
+  EXPECT_NE(lines[0].find(",pi_delay_ps,ladder_delay_ps,model,ceff_ff,"), std::string::npos) << lines[0];
+  EXPECT_NE(lines[1].find(",13,12.5,ladder,"), std::string::npos) << lines[1];
+  EXPECT_NE(lines[2].find(",14,,\"pi: the continued fraction ends at term d3 (d3 / d1 = 1e-16, at most 1e-09): a single "
+                          "section\","), std::string::npos) << lines[2];
+}
+
 TEST(PlaybackPoint, NamesRoundTripAndGarbledNamesFail) {
   const auto id = parse_point_name(pin_point_name(12, PointKind::pi, 2, 7));
   EXPECT_EQ(id.case_index, 12u);
@@ -366,10 +613,13 @@ TEST(PlaybackPoint, NamesRoundTripAndGarbledNamesFail) {
   EXPECT_EQ(id.slew, 2u);
   EXPECT_TRUE(id.pin);
   EXPECT_EQ(id.load, 7u);
+  const auto ladder = parse_point_name(pin_point_name(4, PointKind::ladder, 1, 0));
+  EXPECT_EQ(ladder.kind, PointKind::ladder);
+  EXPECT_EQ(point_name(4, PointKind::ladder, 1), "k4ds1");
   const auto plain = parse_point_name(point_name(3, PointKind::lumped, 0));
   EXPECT_FALSE(plain.pin);
   EXPECT_EQ(plain.kind, PointKind::lumped);
-  for (const char* garbled : {"", "k", "k3", "k3x", "k3ps", "k3psj1", "k3ps1j", "k3ls1j0", "r3ps1", "k3ps1j0x"})
+  for (const char* garbled : {"", "k", "k3", "k3x", "k3ps", "k3psj1", "k3ps1j", "k3ls1j0", "r3ps1", "k3ps1j0x", "k3qs1"})
     EXPECT_THROW(parse_point_name(garbled), std::runtime_error) << garbled;
 }
 
