@@ -3,28 +3,21 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include <algorithm>
 #include <array>
 #include <cmath>
-#include <filesystem>
 #include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
-#include "characterise/loads.h"
-#include "liberty/reader.h"
+#include "committed_nets.h"
 #include "rc/moments.h"
-#include "rc/spef.h"
 #include "rc/tree.h"
 #include "reduce/ladder.h"
-#include "source_root.h"
 
 namespace loadmodel::reduce {
 namespace {
 
-namespace fs = std::filesystem;
-const fs::path root = source_root();
 constexpr double relative = 1e-9;
 
 // y1..y5 in that order
@@ -191,33 +184,12 @@ TEST(Ladder, TwoBranchTreesMatchFiveMoments) {
 }
 
 TEST(Ladder, EveryCommittedNetMatchesFiveMoments) {
-  const std::vector<std::pair<std::string, std::string>> kits = {{"sky130A", "tt_025C_1v80"},
-                                                                  {"ihp-sg13g2", "typ_1p20V_25C"}};
-  int fits = 0;
-  for (const auto& [kit, corner] : kits) {
-    const fs::path lib = root / "liberty" / kit / (corner + ".lib");
-    const auto written = liberty::read_pin_capacitances(lib);
-    for (const char* set : {"tuning", "unseen"}) {
-      std::vector<fs::path> files;
-      for (const auto& entry : fs::directory_iterator(root / "tests" / "cases" / "nets" / set / kit))
-        if (entry.path().extension() == ".spef") files.push_back(entry.path());
-      std::sort(files.begin(), files.end());
-      EXPECT_EQ(files.size(), 12u) << set << " " << kit;
-      for (const auto& file : files) {
-        const auto spef = rc::read_spef(file);
-        const auto tree = rc::build_tree(spef.nets.at(0), spef.delimiter, file.string());
-        for (auto edge : {characterise::Edge::rise, characterise::Edge::fall}) {
-          const auto pins = characterise::load_pin_capacitances(tree, written, edge, lib.string());
-          const std::string where = std::string(set) + "/" + kit + "/" + file.filename().string() +
-                                    (edge == characterise::Edge::rise ? " rise" : " fall");
-          const auto fit = expect_moments_match(tree_moments(tree, pins), where);
-          EXPECT_FALSE(fit.degenerate) << where;
-          ++fits;
-        }
-      }
-    }
+  const auto edges = fixture::committed_edges();
+  for (const auto& edge : edges) {
+    const auto fit = expect_moments_match(tree_moments(edge.tree, edge.pins), edge.where);
+    EXPECT_FALSE(fit.degenerate) << edge.where;
   }
-  EXPECT_EQ(fits, 96);
+  EXPECT_EQ(edges.size(), 96u);
 }
 
 // ---- degeneracy ------------------------------------------------------------

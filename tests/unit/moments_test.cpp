@@ -5,27 +5,23 @@
 
 #include <Eigen/Sparse>
 
-#include <algorithm>
 #include <array>
 #include <cmath>
-#include <filesystem>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "characterise/loads.h"
+#include "committed_nets.h"
 #include "liberty/reader.h"
 #include "rc/moments.h"
 #include "rc/spef.h"
 #include "rc/tree.h"
 #include "reduce/pi.h"
-#include "source_root.h"
 
 namespace loadmodel::rc {
 namespace {
 
-namespace fs = std::filesystem;
-const fs::path root = source_root();
 constexpr double relative = 1e-9;
 
 void expect_relative(double actual, double expected, const std::string& what) {
@@ -459,30 +455,9 @@ TEST(Moments, NodalSolutionOnClosedFormTrees) {
 }
 
 TEST(Moments, NodalSolutionOnEveryCommittedNet) {
-  const std::vector<std::pair<std::string, std::string>> kits = {{"sky130A", "tt_025C_1v80"},
-                                                                  {"ihp-sg13g2", "typ_1p20V_25C"}};
-  int nets = 0;
-  for (const auto& [kit, corner] : kits) {
-    const fs::path lib = root / "liberty" / kit / (corner + ".lib");
-    const auto written = liberty::read_pin_capacitances(lib);
-    for (const char* set : {"tuning", "unseen"}) {
-      std::vector<fs::path> files;
-      for (const auto& entry : fs::directory_iterator(root / "tests" / "cases" / "nets" / set / kit))
-        if (entry.path().extension() == ".spef") files.push_back(entry.path());
-      std::sort(files.begin(), files.end());
-      EXPECT_EQ(files.size(), 12u) << set << " " << kit;
-      for (const auto& file : files) {
-        const auto spef = read_spef(file);
-        const auto tree = build_tree(spef.nets.at(0), spef.delimiter, file.string());
-        for (auto edge : {characterise::Edge::rise, characterise::Edge::fall}) {
-          const auto pins = characterise::load_pin_capacitances(tree, written, edge, lib.string());
-          expect_nodal(tree, pins, file.filename().string() + (edge == characterise::Edge::rise ? " rise" : " fall"));
-        }
-        ++nets;
-      }
-    }
-  }
-  EXPECT_EQ(nets, 48);
+  const auto edges = fixture::committed_edges();
+  for (const auto& edge : edges) expect_nodal(edge.tree, edge.pins, edge.where);
+  EXPECT_EQ(edges.size(), 96u);
 }
 
 }  // namespace

@@ -29,26 +29,48 @@ struct Section {
   double c1, r, c2;
 };
 
-// One RC section per net with a port at the far end, so no receiver and no
-// device model is needed, driven by an ideal ramp through a series resistor.
-CeffContext section_context(const std::vector<Section>& sections, double series_ohms) {
+// A chain of nodes from the driver: capacitance[k] at node k, resistance[k]
+// from node k - 1 to node k (resistance[0] unused), a port at the last node.
+struct Chain {
+  std::vector<double> capacitance;
+  std::vector<double> resistance;
+};
+
+// The driving point holds half a segment's capacitance, so the state
+// equations have no node without a capacitor.
+Chain uniform_chain(int segments, double resistance, double capacitance) {
+  Chain chain{{0.5 * capacitance / segments}, {0.0}};
+  for (int k = 0; k < segments; ++k) {
+    chain.capacitance.push_back(capacitance / segments);
+    chain.resistance.push_back(resistance / segments);
+  }
+  return chain;
+}
+
+// One net of each chain, named NAME0, NAME1 and so on, with a port at its
+// last node, driven by an ideal ramp through a series resistor, so no
+// receiver and no device model is needed.
+CeffContext chain_context(const std::vector<Chain>& chains, double series_ohms, double slew,
+                          const std::string& name = "chain") {
   CeffContext context = fixture::linear_context();
   context.settings.deck_instances = 24;
-
-  for (std::size_t n = 0; n < sections.size(); ++n) {
+  context.settings.slews = {slew};
+  for (std::size_t n = 0; n < chains.size(); ++n) {
     rc::Tree tree;
-    tree.net = "section" + std::to_string(n);
-    tree.nodes = {{"near", -1, 0, sections[n].c1}, {"far", 0, sections[n].r, sections[n].c2}};
+    tree.net = name + std::to_string(n);
+    for (std::size_t k = 0; k < chains[n].capacitance.size(); ++k)
+      tree.nodes.push_back({"n" + std::to_string(k), static_cast<int>(k) - 1, k ? chains[n].resistance[k] : 0.0,
+                            chains[n].capacitance[k]});
     tree.driver = {"", "in", "", 0};
-    tree.loads = {{"", "out", "", 1}};
+    tree.loads = {{"", "out", "", static_cast<int>(tree.nodes.size()) - 1}};
     CeffNet net;
-    net.scope = "handcheck/section" + std::to_string(n);
-    net.shape = "section";
+    net.scope = "handcheck/" + name + std::to_string(n);
+    net.shape = name;
     net.reduction = reduce_net(tree, "hand.spef", net.scope, {});
     EdgeReduction only = net.reduction.edges.at(0);
     net.reduction.edges.clear();
-    for (const char* name : {"rise", "fall"}) {
-      only.edge = name;
+    for (const char* edge : {"rise", "fall"}) {
+      only.edge = edge;
       net.reduction.edges.push_back(only);
     }
     context.nets.push_back(net);
@@ -59,6 +81,12 @@ CeffContext section_context(const std::vector<Section>& sections, double series_
   context.drivers.push_back(driver);
   set_reference_loads(context, "reference value, ramp driver");
   return context;
+}
+
+CeffContext section_context(const std::vector<Section>& sections, double series_ohms) {
+  std::vector<Chain> chains;
+  for (const auto& section : sections) chains.push_back({{section.c1, section.c2}, {0, section.r}});
+  return chain_context(chains, series_ohms, 100e-12, "section");
 }
 
 // The second simulation: state equations of the ramp, series resistor, C1, R
@@ -271,56 +299,6 @@ TEST(PlaybackPin, PinWithNoModelIsListedCountedNotMeasured) {
 }
 
 // ---- two-section ladder ----------------------------------------------------
-// A chain of nodes from the driver: capacitance[k] at node k, resistance[k]
-// from node k - 1 to node k (resistance[0] unused), a port at the last node.
-struct Chain {
-  std::vector<double> capacitance;
-  std::vector<double> resistance;
-};
-
-// The driving point holds half a segment's capacitance, so the state
-// equations have no node without a capacitor.
-Chain uniform_chain(int segments, double resistance, double capacitance) {
-  Chain chain{{0.5 * capacitance / segments}, {0.0}};
-  for (int k = 0; k < segments; ++k) {
-    chain.capacitance.push_back(capacitance / segments);
-    chain.resistance.push_back(resistance / segments);
-  }
-  return chain;
-}
-
-CeffContext chain_context(const std::vector<Chain>& chains, double series_ohms, double slew) {
-  CeffContext context = fixture::linear_context();
-  context.settings.deck_instances = 24;
-  context.settings.slews = {slew};
-  for (std::size_t n = 0; n < chains.size(); ++n) {
-    rc::Tree tree;
-    tree.net = "chain" + std::to_string(n);
-    for (std::size_t k = 0; k < chains[n].capacitance.size(); ++k)
-      tree.nodes.push_back({"n" + std::to_string(k), static_cast<int>(k) - 1, k ? chains[n].resistance[k] : 0.0,
-                            chains[n].capacitance[k]});
-    tree.driver = {"", "in", "", 0};
-    tree.loads = {{"", "out", "", static_cast<int>(tree.nodes.size()) - 1}};
-    CeffNet net;
-    net.scope = "handcheck/chain" + std::to_string(n);
-    net.shape = "chain";
-    net.reduction = reduce_net(tree, "hand.spef", net.scope, {});
-    EdgeReduction only = net.reduction.edges.at(0);
-    net.reduction.edges.clear();
-    for (const char* name : {"rise", "fall"}) {
-      only.edge = name;
-      net.reduction.edges.push_back(only);
-    }
-    context.nets.push_back(net);
-    for (Edge edge : {Edge::rise, Edge::fall}) context.cases.push_back({n, 0, edge});
-  }
-  CeffDriver driver;
-  driver.series_ohms = series_ohms;
-  context.drivers.push_back(driver);
-  set_reference_loads(context, "reference value, ramp driver");
-  return context;
-}
-
 // The second simulation of a chain: its state equations stepped at 0.01 ps
 struct ChainTimes {
   double driver_delay = 0;   // input 50% to driving point 50%
