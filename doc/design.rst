@@ -35,7 +35,7 @@ The stages of one kit and corner are listed below. Each stage writes its results
      - one set of decks per round, each of at most 24 instances
      - ceff.toml, Ceff and driver delay per net, driver arc, edge and slew
 
-This release holds the first cells at the typical corner of each kit, the generated nets with their moments (section 7), their reduction to pi models, far-end transfers H'(s) with their ngspice subcircuits and reduced SPEF (section 8), the effective capacitance of every driver arc on those nets, with its bench against the full tree (section 9), and the playback of each net's pi model and H'(s) driven by the cells themselves, against the full tree at every load pin (section 10). The watch, the Liberty of the remaining drivers and the other corners are not built yet and stand on signoff/pending (section 13).
+This release holds the first cells at the typical corner of each kit, the generated nets with their moments (section 7), their reduction to pi models and two-section ladders, far-end transfers H'(s) with their ngspice subcircuits and reduced SPEF (section 8), the effective capacitance of every driver arc on those nets, with its bench against the full tree (section 9), and the playback of each net's ladder (or pi, where the ladder is rejected) and H'(s) driven by the cells themselves, against the full tree at every load pin (section 10). The watch, the Liberty of the remaining drivers and the other corners are not built yet and stand on signoff/pending (section 13).
 
 2 Kits, corners and cells
 =========================
@@ -487,9 +487,9 @@ The reader does not take min:typ:max triplets, ``*N`` internal-node entries in `
 7.5 Moments
 -----------
 
-The driving-point admittance Y(s) = y1 s + y2 s^2 + y3 s^3 is computed in one pass from the leaves. Each subtree with moments (a1, a2, a3) is seen through its resistor R as (a1, a2 - R a1^2, a3 - 2 R a1 a2 + R^2 a1^3) and added to its parent together with the node's own capacitance. The transfer moments m1, m2 and m3 of every load pin, H(s) = 1 + m1 s + m2 s^2 + m3 s^3, take one pair of passes per order: the downstream sums of C v from the previous order, then the path sums v = v(parent) - R x (downstream sum) from the driver. The Elmore delay is -m1.
+The driving-point admittance Y(s) = y1 s + y2 s^2 + ... + y5 s^5 is computed in one pass from the leaves. Each subtree with admittance moments a1 to a5 is seen through its resistor R as Y / (1 + R Y) = Y - R Y^2 + R^2 Y^3 - R^3 Y^4 + R^4 Y^5, expanded term by term, and added to its parent together with the node's own capacitance. The first three orders keep the expressions (a1, a2 - R a1^2, a3 - 2 R a1 a2 + R^2 a1^3) with which the pi was fitted, so y4 and y5 left every pi unchanged to the last bit. The transfer moments m1, m2 and m3 of every load pin, H(s) = 1 + m1 s + m2 s^2 + m3 s^3, take one pair of passes per order: the downstream sums of C v from the previous order, then the path sums v = v(parent) - R x (downstream sum) from the driver. The Elmore delay is -m1.
 
-The node capacitances are the wire capacitances of the SPEF plus the pin capacitance of each load for the edge in question, read from the written Liberty of the corner: rise_capacitance for a rising net and fall_capacitance for a falling one, the values at the reference slew. The nets benches of sections 9 and 10 take each receiver at the slew expected at its pin instead (section 9). ``loadmodel moments NET.spef --kit KIT --corner CORNER --edge rise|fall`` prints y1 to y3, each pin's capacitance and m1 to m3, and the pin with the largest Elmore delay. It reads liberty/KIT/CORNER.lib unless ``--lib`` names another file.
+The node capacitances are the wire capacitances of the SPEF plus the pin capacitance of each load for the edge in question, read from the written Liberty of the corner: rise_capacitance for a rising net and fall_capacitance for a falling one, the values at the reference slew. The nets benches of sections 9 and 10 take each receiver at the slew expected at its pin instead (section 9). ``loadmodel moments NET.spef --kit KIT --corner CORNER --edge rise|fall`` prints y1 to y5, each pin's capacitance and m1 to m3, and the pin with the largest Elmore delay. It reads liberty/KIT/CORNER.lib unless ``--lib`` names another file.
 
 The traversal is checked by unit tests against the following, each to 1e-9 relative.
 
@@ -499,16 +499,23 @@ The traversal is checked by unit tests against the following, each to 1e-9 relat
    * - Reference
      - Cases
    * - Closed forms
-     - a single RC section with a pin (y1 to y3, m1 to m3); a uniform line of N equal segments with a pin at its end, as finite sums, for N = 1, 2, 10 and 100 (y1 to y3, far-end m1 and m2), and without a pin in polynomial form (y2, m1); three two-branch trees derived in the test, two of them the trees of finding 2 of the design review (y1 to y3, m1 to m3 at both leaves)
+     - a single RC section with a pin (y1 to y5 as yk = (-R)^(k-1) C^k, with C the section and the pin, and m1 to m3); a uniform line of N equal segments with a pin at its end, as finite sums and path sums, for N = 1, 2, 10 and 100 (y1 to y5, far-end m1 to m3), and without a pin in polynomial form (y1 to y5, m1); three two-branch trees derived in the test, two of them the trees of finding 2 of the design review (y1 to y5, m1 to m3 at both leaves)
    * - Nodal solution with Eigen (sparse LDLT of the conductance matrix, repeated solves), in the tests only
-     - every committed net, both edges, y1 to y3 and m1 to m3 of every pin
+     - every committed net, both edges, y1 to y5 and m1 to m3 of every pin (Moments.NodalSolutionOnEveryCommittedNet, in which y1 to y5 differ by at most 2.4e-13 relative)
    * - Hand calculation
      - two segments of 100 ohm and 10 fF with a 5 fF pin give an Elmore delay of 100 x 25 fF + 100 x 15 fF = 4 ps
+
+The polynomial forms of the line without a pin, yk = R^(k-1) C^k Pk(N) with y1 = N C, are listed below.
+
+* P2 = -N (N + 1) (2N + 1) / 6
+* P3 = N (N + 1) (2N + 1) (2N^2 + 2N + 1) / 30
+* P4 = -N (N + 1) (2N + 1) (68N^4 + 136N^3 + 133N^2 + 65N + 18) / 2520
+* P5 = N (N + 1) (2N + 1) (124N^6 + 372N^5 + 547N^4 + 474N^3 + 265N^2 + 90N + 18) / 11340
 
 8 Reduction
 ===========
 
-``loadmodel reduce NET.spef... --kit KIT --corner CORNER`` reduces every net of the named SPEF files or folders. For each edge it computes the moments with the loads' pin capacitance of that edge from the written Liberty (section 7.5), fits the pi model, and fits H'(s) for every load pin. It prints the moments, the pi, and each pin's form, poles and residues or the reasons it has none, and it writes three files for each SPEF under build/reduce/KIT/CORNER/SET/KIT.
+``loadmodel reduce NET.spef... --kit KIT --corner CORNER`` reduces every net of the named SPEF files or folders. For each edge it computes the moments with the loads' pin capacitance of that edge from the written Liberty (section 7.5), fits the pi model and the two-section ladder, and fits H'(s) for every load pin. It prints the moments (y1 to y5), the pi, the ladder or the reason it was rejected (section 8.6), and each pin's form, poles and residues or the reasons it has none, and it writes three files for each SPEF under build/reduce/KIT/CORNER/SET/KIT.
 
 .. list-table::
    :header-rows: 1
@@ -768,10 +775,63 @@ review_3  long   50    486.867     487.425      0.023  728.649    732.712     0.
 
 Every pin has a two-pole, one-zero model. The short pin of review_3, near the root of a long heavy branch, misses the bound at both ramps, and stands on signoff/pending with its ratios as loadmodel:review_playback:review_3:short:10ps and :50ps. The command fails when a pin over the bound has no such row or a row names a pin within it. These figures are not gated until the playback bench drives the nets with the cells.
 
+8.6 Two-section ladder
+----------------------
+
+The two-section ladder (C1 at the driver, R1, C2, R2, then C3 at the far end) matches y1 to y5 of the tree exactly. It is the load the cell drives in the Ceff loop and in the playback (sections 9 and 10), because three moments do not hold the charge that a long resistive line takes before the driver's 50% point. The reduced SPEF and the pi elements are not changed by it.
+
+The fit expands Y(s)/s = y1 + y2 s + ... + y5 s^4 as the continued fraction about s = 0 shown below, on the moments scaled by y1 and tau = -y2 / y1. The k-th scaled moment is yk / (y1 tau^(k-1)), so d0 = d1 = 1.
+
+.. code-block:: text
+
+   Y(s)/s = d0 / (1 + d1 s / (1 + d2 s / (1 + d3 s / (1 + d4 s))))
+
+The fraction cut after its five terms is a ratio of two quadratics in s. It is expanded in Cauer form about s = infinity, a shunt capacitor and a series resistor in turn, into C1, R1, C2, R2 and C3, and the capacitors are scaled back by y1 and the resistors by tau / y1. For an RC tree every term of the fraction is positive, and so is every element.
+
+A fit is rejected, and the reason and the values are printed, in the cases listed below. Where the ladder is rejected at a net, edge and slew, the pi takes its place there (section 9). Each reason has its own unit test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reason
+     - Case in the unit tests
+   * - a moment is not finite
+     - a NaN and an infinity in each of y1 to y5 in turn
+   * - y1 is not positive
+     - y1 = 0
+   * - y2 is not negative
+     - y2 = 0
+   * - the continued fraction ends at term d2 or d3 (the scaled \|d2\| or \|d3\| is at most 1e-9), which leaves a single section or a pi with capacitance at the driver, for which the pi is exact
+     - a single section of 250 ohm and 40 fF with a 3 fF pin (ends at d2), a pi of 20 fF, 500 ohm and 150 fF (ends at d3), and the two limits below
+   * - C1 is negative or not finite
+     - C1 = -2e-12 y1 on the ladder of 20 fF, 500 ohm, 100 fF, 300 ohm and 50 fF
+   * - R1, C2, R2 or C3 is not positive and finite
+     - one element below zero on the same ladder (R1 = -20 ohm, C2 = -10 fF, R2 = -30 ohm, C3 = -10 fF), with y1 still positive and y2 negative
+
+C1 may be zero. A line with no capacitance at the driver gives C1 = 0 up to roundoff of either sign, so a C1 within 1e-12 of y1 of zero, on either side, is taken as zero. The rule is tested just inside and just past its limit on both sides (Ladder.RoundingOfC1JustPastItsLimit). C1 = -0.5e-12 y1 and +0.5e-12 y1 are cleared to zero, -2e-12 y1 is rejected and +2e-12 y1 is kept. A count of moments other than five is an error.
+
+As R1, C2, R2 or C3 goes to zero, the ladder becomes a pi before any element reaches zero. The element rules are therefore tested on sets of moments, and the degeneracy on trees. On the same ladder with R2 = ratio x R1, the scaled \|d3\| reaches 1e-9 at a ratio of 2.666e-3, and with C3 = ratio x C2 at a ratio of 5.070e-3, as it falls with the cube of the first ratio and the fourth power of the second. At 1.01 times the limit the fit is accepted and gives back its moments to 1e-9, and at 0.99 times it is rejected as degenerate (Ladder.DegenerateJustPastItsLimitAsR2Shrinks and Ladder.DegenerateJustPastItsLimitAsC3Shrinks). Just inside the limit the elements are good to only about 0.2%, while the moments still match to 1e-15. Roundoff leaves about 1e-15 on the scaled d3, six decades below the limit. Over the 96 fits of the committed nets the smallest terms are \|d2\| = 2.755e-2 and \|d3\| = 5.966e-3, both on unseen/sky130A/far_heavy_1 rising, six decades above the limit (Ladder.EveryCommittedNetMatchesFiveMoments).
+
+The fit is checked against the following, to 1e-9 relative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Cases
+   * - Hand calculation
+     - C1 20 fF, R1 500 ohm, C2 100 fF, R2 300 ohm and C3 50 fF (45 fF of wire and a 5 fF pin in the tree) give y1 = 1.7e-13 F, y2 = -1.2e-23 F s, y3 = 9.675e-34 F s^2, y4 = -7.8075e-44 F s^3 and y5 = 6.301125e-54 F s^4 in closed form, in the traversal and in the ladder's own moments, and the fit gives back every element (Ladder.TwoSectionHandCheck)
+   * - Trees that are ladders
+     - two equal segments with nothing at the driver, with and without a pin, give C1 = 0 exactly and the segments' R and C, with the pin in C3 (Ladder.TwoSegmentLineIsItsOwnLadder)
+   * - Moment match
+     - the fitted ladder's own y1 to y5 against the tree's, on uniform lines of 2, 3, 10 and 100 segments with and without a pin, the three two-branch trees of section 7.5, and all 96 fits of the committed nets (both sets, both kits, both edges), every one accepted and none degenerate, with a worst mismatch of 2.5e-15
+
 9 Effective capacitance
 =======================
 
-Ceff is found by iteration with the cell itself driving each load. At the pi point the cell drives the C1, R, C2 network of the net, and a zero-volt source at its output pin senses the charge Q_pi delivered from the start of the input ramp to the time the cell output crosses the kit's output threshold (50%). The first guess is Ceff_0 = C1 + C2. In round k the cell drives a capacitor Ceff_k from the same ramp, the same source senses Q_k up to that run's own crossing, and the next guess is Ceff_k+1 = Ceff_k x Q_pi / Q_k, the charges taken in the direction of the edge. A capacitor holds exactly Ceff x 0.5 VDD at its 50% point, so the update lands on its fixed point after one round and the second round confirms it.
+Ceff is found by iteration with the cell itself driving each load. At the model point the cell drives the two-section ladder of the net (section 8.6), or its pi where the ladder is rejected, and a zero-volt source at its output pin senses the charge Q_model delivered from the start of the input ramp to the time the cell output crosses the kit's output threshold (50%). The first guess is Ceff_0 = C1 + C2 of the pi, which equals y1. In round k the cell drives a capacitor Ceff_k from the same ramp, the same source senses Q_k up to that run's own crossing, and the next guess is Ceff_k+1 = Ceff_k x Q_model / Q_k, the charges taken in the direction of the edge. A capacitor holds exactly Ceff x 0.5 VDD at its 50% point, so the update lands on its fixed point after one round and the second round confirms it.
+
+The loop was first driven by the cell on the pi, and on a long resistive line three moments let far too much charge out before the driver's 50% point (design review, finding 14). In the case of that finding, sky130A resistive_2 with sky130_fd_sc_hd__buf_8 falling at 20 ps, the cell driving the pi delivered 66.8 fC by its output's 50% crossing where the full tree took 42.1 fC. In the nets benches of the .ci/run on commit 6d7717a the pi point's own driver delay on the resistive nets was up to 11.7% off the full tree's, and ten Ceff rows stood on signoff/pending. The ladder matches five moments, and on a resistive line behind an ideal ramp it holds the charge and the driver delay within a few percent where the pi does not (section 9.5). The pi point is still simulated in round 0 and reported beside the model point, so that a miss can be traced to the reduced model or to Ceff (section 9.4). The loop's own error, between the Ceff delay and the model point's delay, remains, and the ladder is not meant to remove it.
 
 The loop's rules are listed below.
 
@@ -780,6 +840,8 @@ The loop's rules are listed below.
 
    * - Rule
      - Value
+   * - Model point, which gives Q_model and carries the playback of section 10
+     - the ladder where it is accepted at that net, edge and slew, else the pi, with the ladder's rejection reason in the report
    * - Convergence limit: two successive guesses differ by at most
      - 0.1% of the latest guess
    * - Iteration limit, after which the loop is reported not converged and written nowhere
@@ -793,7 +855,7 @@ The loop's rules are listed below.
    * - Pin capacitance of the loads in the moments
      - each receiver's receiver_capacitance1 of the edge at the slew expected at its pin, or its rise_capacitance or fall_capacitance where the driver has no Liberty
 
-The receivers are taken at the slew they see, estimated without a further simulation. The driver's output slew is read from its own transition table in the written Liberty at the input slew and the net's total capacitance, with every receiver at the mean of its two parts (section 4) at the reference slew, because the two parts share the 20% to 80% window about equally. On the tuning nets behind buf_8 and buf_16, the mean in place of the first part alone moved the worst far-end slew ratio from 1.149 to 1.098 (sky130A) and from 2.04 to 1.91 (ihp-sg13g2), and the ihp-sg13g2 far-end misses from 127 to 91 pin rows, with every driver delay unchanged. Each pin adds its own single-pole slew, the Elmore delay times ln((1 - lower) / (1 - upper)) on a rising edge and ln(upper / lower) on a falling one (ln 4 for both kits' 20% and 80% thresholds), and the two are combined as the square root of the sum of their squares. A pin at the driver therefore sees the driver's slew, and a pin far down a resistive line its own. The moments, the pi and every H'(s) are fitted again for each net, driver arc, edge and slew with these values, and each pi point sets its own elements before its transient. A driver with no Liberty yet (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) takes every receiver at its reference value, and the bench's first lines say which drivers do, with the range and median of the estimated slews of the others. The unit tests PinSlews.* check the estimate at its two limits and the receiver lookup between points, in the last interval and past the end of the axis.
+The receivers are taken at the slew they see, estimated without a further simulation. The driver's output slew is read from its own transition table in the written Liberty at the input slew and the net's total capacitance, with every receiver at the mean of its two parts (section 4) at the reference slew, because the two parts share the 20% to 80% window about equally. On the tuning nets behind buf_8 and buf_16, the mean in place of the first part alone moved the worst far-end slew ratio from 1.149 to 1.098 (sky130A) and from 2.04 to 1.91 (ihp-sg13g2), and the ihp-sg13g2 far-end misses from 127 to 91 pin rows, with every driver delay unchanged. Each pin adds its own single-pole slew, the Elmore delay times ln((1 - lower) / (1 - upper)) on a rising edge and ln(upper / lower) on a falling one (ln 4 for both kits' 20% and 80% thresholds), and the two are combined as the square root of the sum of their squares. A pin at the driver therefore sees the driver's slew, and a pin far down a resistive line its own. The moments, the pi, the ladder and every H'(s) are fitted again for each net, driver arc, edge and slew with these values, and each pi and ladder point sets its own elements before its transient. A driver with no Liberty yet (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) takes every receiver at its reference value, and the bench's first lines say which drivers do, with the range and median of the estimated slews of the others. The unit tests PinSlews.* check the estimate at its two limits and the receiver lookup between points, in the last interval and past the end of the axis.
 
 9.1 Driver arcs
 ---------------
@@ -832,7 +894,7 @@ Every driver of the requirements drives the nets through its data arc, both outp
      - CLK to Q, rising edge
      - RESET_B high on the arc; Q_N open
 
-The flip-flop's input is the CLK ramp, and D is set before the measured clock edge so that Q rises at one point and falls at the other. A rising point starts with RESET_B low at the operating point, so Q and the net start settled at ground, releases it with a 50 ps edge, and takes the measured clock edge 300 ps later with D high. A falling point starts with D high and a 50 ps clock edge that stores the 1, while every node of its load is held at VDD through a switch (the near and far nodes of the pi, the load node of a lumped point, every node of the full tree). The clock falls 300 ps after that edge, D turns low and the switches open 300 ps later, and the measured clock edge begins 300 ps after D, 1.1 ns into the transient whatever the net. Q starts low at the operating point and drives current into the held load until the first clock edge, so the charge integrator of a pi or lumped point is held at 0 V by the same control and that current is never counted. A clocked driver without a clear would store a 0 for its rising points in the same way, held at ground. Every point must find the cell output within 1% of VDD of its starting rail when the measured edge begins, or the run fails with the deck, point and log named.
+The flip-flop's input is the CLK ramp, and D is set before the measured clock edge so that Q rises at one point and falls at the other. A rising point starts with RESET_B low at the operating point, so Q and the net start settled at ground, releases it with a 50 ps edge, and takes the measured clock edge 300 ps later with D high. A falling point starts with D high and a 50 ps clock edge that stores the 1, while every node of its load is held at VDD through a switch (the near and far nodes of the pi, the three nodes of the ladder, the load node of a lumped point, every node of the full tree). The clock falls 300 ps after that edge, D turns low and the switches open 300 ps later, and the measured clock edge begins 300 ps after D, 1.1 ns into the transient whatever the net. Q starts low at the operating point and drives current into the held load until the first clock edge, so the charge integrator of a pi, ladder or lumped point is held at 0 V by the same control and that current is never counted. A clocked driver without a clear would store a 0 for its rising points in the same way, held at ground. Every point must find the cell output within 1% of VDD of its starting rail when the measured edge begins, or the run fails with the deck, point and log named.
 
 The hold switch is an ngspice ``sw`` model, listed below. Its model line is written once in a deck that holds a point, and in no other deck, so the sky130A decks are unchanged by it.
 
@@ -860,20 +922,22 @@ The reference is the cell driving every resistor and capacitor of the SPEF, with
 9.3 Decks
 ---------
 
-decks/ceff.sp holds the deck and a fragment for every repeated line: the label, the sources, the cell, the series resistor of the ideal-ramp driver, the sense source with its charge integrator, the pi and the lumped load, the hold switch and its model, the saved nodes, the ``alter`` lines of each point, the transient and both measurement groups. decks/full_tree.sp holds the resistor, capacitor and receiver fragments of the full tree. The C++ fills in names and values only. The NLDM and pin capacitance decks were moved to the same form, and their decks and the committed Liberty came out byte-identical.
+decks/ceff.sp holds the deck and a fragment for every repeated line: the label, the sources, the cell, the series resistor of the ideal-ramp driver, the sense source with its charge integrator, the pi, the ladder and the lumped load, the hold switch and its model, the saved nodes, the ``alter`` lines of each point, the transient and both measurement groups. decks/full_tree.sp holds the resistor, capacitor and receiver fragments of the full tree. The C++ fills in names and values only. The NLDM and pin capacitance decks were moved to the same form, and their decks and the committed Liberty came out byte-identical.
 
-Round 0 holds, for every net, driver arc and output edge, the pi point, the Ceff_0 point and the full tree, each an instance with its own sources. Each later round holds the Ceff points still open. Every transient takes one input slew of every instance, so a round of three slews is three transients in each deck.
+Round 0 holds, for every net, driver arc and output edge, the pi point, the ladder point, the Ceff_0 point and the full tree, each an instance with its own sources. The ladder instance takes the slews at which the ladder is accepted and is left out where it is rejected at every slew. Its fragment puts C1 at the cell output, R1 to a middle node with C2, and R2 to the far node with C3, which carries the receivers' late source of section 10 as the pi's far node does. Each later round holds the Ceff points still open. Every transient takes one input slew of every instance, so a round of three slews is three transients in each deck.
 
 The sense current is integrated on a 1 pF capacitor through a current-controlled source, and the charge is read as the difference of that capacitor's voltage at the start of the ramp and at the crossing. In a scratch deck of a ramp through 1 kohm into 100 fF at a 20 ps step, ngspice's own ``integ`` measurement between the same times gave 0.4% more charge than the circuit holds, against 2e-5 with the integrator. The largest step is the full input ramp over 10, at most 5 ps. Against a run at 1 ps (the ramp over 100) on the tuning nets uniform_line_1 and resistive_1 of ihp-sg13g2, driven by sg13g2_buf_16 and sg13g2_ebufn_2, the delays agreed within 0.12%, Ceff within 0.66% and the bound ratios within 0.013. A step of 20 ps moved Ceff by up to 4% and the ratios by up to 0.054. Note that these step comparisons were first run on the unseen nets of the same names while the decks were built, and only then repeated on the tuning nets; the settings were not changed between the two.
 
 A point ends a window after its ramp: 0.5 ns plus 1.5 (R + R_drive) C, where R and C are the net's totals with the pin capacitances and R_drive is the cell's ``drive_ohms`` in config/cells, set from the tuning nets (500 ohm for buf_8 and buf_16, 1.5 kohm for mux2_4, 3 kohm for ebufn_2 and dfrbp_1, 4 kohm for ebufn_4). A point whose output has not crossed by then fails the run with its deck, point and log.
 
-A shared transient costs about its instances times the time points of all their edges. In scratch decks of one 3 ns transient of buf_8 instances, each into 100 fF with the edges spread over 90 ps, the analysis took 1.7 s for 10 instances, 12.2 s for 30 and 89 s for 90 (sky130A, typical corner, on this machine). The cases of a round are therefore sorted by the time their points need, longest first, and cut into decks of at most 24 instances, which the two workers take from one queue. A case (its pi, Ceff and full-tree instances) is never split.
+A shared transient costs about its instances times the time points of all their edges. In scratch decks of one 3 ns transient of buf_8 instances, each into 100 fF with the edges spread over 90 ps, the analysis took 1.7 s for 10 instances, 12.2 s for 30 and 89 s for 90 (sky130A, typical corner, on this machine). The cases of a round are therefore sorted by the time their points need, longest first, and cut into decks of at most 24 instances, which the two workers take from one queue. A case (its pi, ladder, Ceff and full-tree instances) is never split.
 
 9.4 Report and bench
 --------------------
 
-``loadmodel ceff NET.spef... --kit KIT --corner CORNER`` prints one row per net, driver arc, edge and slew: C1, R, C2, the delay at C1 + C2, the pi point's own delay, Ceff, the iteration count, the final relative change, the convergence limit, the Ceff delay, the full-tree delay and the bound ratio. ``--csv FILE`` writes the same rows, and the rows that converged within the bound go to build/stage/KIT/CORNER/ceff.toml. A progress line is printed after each deck, with the points done and the nets still iterating.
+``loadmodel ceff NET.spef... --kit KIT --corner CORNER`` prints one row per net, driver arc, edge and slew: C1, R, C2, the delay at C1 + C2, the pi point's own delay, the ladder point's own delay (a dash where the pi stood in), Ceff, the iteration count, the final relative change, the convergence limit, the Ceff delay, the full-tree delay, the bound ratio, the model (ladder or pi) and the status. Below the table, a line for each net, edge and slew at which the pi stood in gives the ladder's rejection reason. At the end the command prints the worst bound ratio over every row, the worst model point and the worst pi point, each point's own delay taken against the full tree as a bound ratio, and the count of rows whose Q_model and playback came from the pi. A progress line is printed after each deck, with the points done and the nets still iterating.
+
+``--csv FILE`` writes the same rows, with two columns after pi_delay_ps: ladder_delay_ps, empty where the pi stood in, and model, which holds "ladder" or "pi: " followed by the rejection reason, quoted. The rows that converged within the bound go to build/stage/KIT/CORNER/ceff.toml. Each holds, beside Ceff and its delays, the pi (c1, r, c2), model ("ladder" or "pi"), ladder (C1, R1, C2, R2 and C3, empty where the pi gave Q_model) and ladder_delay (zero there).
 
 ``loadmodel verify nets --kit KIT --corner CORNER`` runs every net of tests/cases/nets/unseen/KIT, and is run by signoff as the nets bench on that set only. Another folder can be given with ``--nets`` (section 10.2). It prints the figures below, held by ``[[spec]]`` rows at the typical corner of both kits, and the far-end figures of section 10.
 
@@ -895,10 +959,22 @@ A shared transient costs about its instances times the time points of all their 
 
 A row that misses the bound or does not converge is left out of ceff.toml and must stand on signoff/pending by name (``loadmodel:ceff:SET/KIT/NET:DRIVER:EDGE:SLEWps``) with its measured ratio. Such a row is left out of the three figures, and every other row counts, so a row that misses without a pending row fails its spec row. A pending row that names a row the run did not leave out fails the bench.
 
+A row that misses the bound is listed with its ratio, the Ceff and full-tree delays, the model point's own offset from the full tree and its bound ratio, the pi point's offset where the ladder is the model point, and a trace. The miss is traced to the reduced model when the model point's own delay misses the bound against the full tree, and to Ceff when it holds. A ladder row reads, for example, as follows.
+
+.. code-block:: text
+
+   driver delay ratio R: Ceff D ps, full tree F ps; the ladder point itself is +X% off (ratio M), the pi point +Y%, traced to Ceff
+
 9.5 Hand checks and fault
 -------------------------
 
-Two unit tests simulate the loop against a hand figure. On the net tests/cases/ceff/short_pi.spef (C1 20 fF, R 1 milliohm, C2 100 fF and an sg13g2_inv_1 pin), driven by sg13g2_buf_16 at 100 ps, Ceff equals C1 + C2 within 0.1% on both edges, and Q_pi equals (C1 + C2) x 0.5 VDD within 0.1%, which a factor of two in the charge or a swapped edge would miss. With the cell replaced by an ideal ramp through 1 kohm, the loop's Ceff on a pi of 20 fF, 500 ohm and 100 fF equals, within 1% on both edges, the Ceff that the test integrates from the circuit's two state equations (fourth-order Runge-Kutta, 0.01 ps) as the charge through the 1 kohm up to the driver node's 50% point over 0.5 VDD.
+Two unit tests simulate the loop against a hand figure. On the net tests/cases/ceff/short_pi.spef (C1 20 fF, R 1 milliohm, C2 100 fF and an sg13g2_inv_1 pin), driven by sg13g2_buf_16 at 100 ps, Ceff equals C1 + C2 within 0.1% on both edges, and the pi point's charge equals (C1 + C2) x 0.5 VDD within 0.1%, which a factor of two in the charge or a swapped edge would miss. The net is a single section, so the ladder is rejected there and Q_model equals the pi point's charge. With the cell replaced by an ideal ramp through 1 kohm, the loop's Ceff on a pi of 20 fF, 500 ohm and 100 fF equals, within 1% on both edges, the Ceff that the test integrates from the circuit's two state equations (fourth-order Runge-Kutta, 0.01 ps) as the charge through the 1 kohm up to the driver node's 50% point over 0.5 VDD.
+
+Two more tests check the model point in the same way, with chains of RC sections driven by an ideal ramp through a series resistor and the state equations of the same linear circuit. In PlaybackHand.TwoSectionLadderIsTheModelPoint the net is itself the ladder of section 8.6 (20 fF, 500 ohm, 100 fF, 300 ohm, 50 fF), driven through 1 kohm at 100 ps on both edges. The driver delay of the ladder point and of the full tree, the far-end delay of the full tree and of the model, the model's far-end slew and Q_model equal those of the state equations within 0.5%, which a factor of two or a swapped edge in Q_model would miss. A pi of 20 fF, 500 ohm and 100 fF in the same decks has no ladder, and its rows name the pi in its place with the reason that the continued fraction ends early.
+
+PlaybackHand.LadderHoldsTheDriverDelayOfAResistiveLine drives a line of 40 segments, 4 kohm and 200 fF in all (the values of finding 12 of the design review), through 100 ohm at 20 ps. Half a segment's capacitance more sits at the driving point, so that every node of the state equations has a capacitor. The line takes 13.9 fC by the driving point's 50% crossing. The pi lets out 23.0 fC and is 31% slow (4.05 ps against 3.10 ps), while the ladder takes 14.4 fC and is 2.3% fast. The test holds the ladder within 3% of the state equations in delay and 5% in charge, and requires the pi to be more than 20% slow and more than 50% high in charge.
+
+The trace of a missed row is tested on rows with set delays against a full tree of 100 ps (CeffBench.MissTracedJustEitherSideOfTheModelBound). A ladder point at 105 ps, exactly at its bound, leaves the miss to Ceff, one at 94.99 ps, just past it, traces the miss to the reduced model, and a pi standing in is named and traced in the same way. CeffBench.MissedRowIsLeftOutWithItsRatio checks the whole listed reason, CeffBench.WorstModelAndPiPointsInBothOrders picks the worst model and pi points in both orders of the rows, and PlaybackCsv.LadderDelayAndModelColumns checks the two CSV columns, with the quoted reason of a pi standing in.
 
 The stopping rule is tested with injected charges: a change of 0.0999% stops, 0.1001% goes on, the twelfth round without convergence is reported as not converged and listed, and a loop that converges in its fourth round is a measurement fault.
 
@@ -907,7 +983,7 @@ tests/faults/ceff_one_step.patch stops every loop after its first round, so the 
 9.6 Results
 -----------
 
-The figures below are those of the nets benches in the .ci/run on commit 6d7717a (clean clone, empty HOME, two cores), 216 rows a kit: 12 unseen nets, three driver arcs, two edges and three slews. Every loop converged in two rounds, the second confirming the first, so no row is unconverged or a measurement fault. The rounds, the largest final change and the worst bound ratio of each net shape and driver of sky130A are listed below.
+The figures below are those of the nets benches in the .ci/run on commit b10d903 (clean clone, empty HOME, two cores), 216 rows a kit: 12 unseen nets, three driver arcs, two edges and three slews. The ladder was accepted on every row of both kits, so every Q_model and every far-end figure came from the ladder point. Every loop converged in two rounds, the second confirming the first, so no row is unconverged or a measurement fault. The rounds, the largest final change and the worst bound ratio of each net shape and driver of sky130A are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -921,12 +997,12 @@ The figures below are those of the nets benches in the .ci/run on commit 6d7717a
      - buf_8
      - 2
      - 2.6e-04
-     - 0.215
+     - 0.195
    * - uniform_line
      - ebufn_4
      - 2
-     - 3.7e-05
-     - 0.125
+     - 1.8e-04
+     - 0.122
    * - uniform_line
      - mux2_4
      - 2
@@ -935,78 +1011,78 @@ The figures below are those of the nets benches in the .ci/run on commit 6d7717a
    * - branched_tree
      - buf_8
      - 2
-     - 4.8e-05
-     - 0.179
+     - 1.4e-04
+     - 0.174
    * - branched_tree
      - ebufn_4
      - 2
-     - 6.6e-05
-     - 0.088
+     - 3.5e-05
+     - 0.087
    * - branched_tree
      - mux2_4
      - 2
-     - 5.7e-06
+     - 1.1e-04
      - 0.085
    * - near_heavy
      - buf_8
      - 2
-     - 8.9e-06
-     - 0.073
+     - 2.0e-05
+     - 0.045
    * - near_heavy
      - ebufn_4
      - 2
-     - 8.3e-06
+     - 1.0e-05
      - 0.018
    * - near_heavy
      - mux2_4
      - 2
      - 1.9e-05
-     - 0.030
+     - 0.029
    * - far_heavy
      - buf_8
      - 2
-     - 1.6e-04
-     - 0.674
+     - 4.0e-05
+     - 0.666
    * - far_heavy
      - ebufn_4
      - 2
-     - 1.9e-05
-     - 0.314
+     - 2.4e-05
+     - 0.313
    * - far_heavy
      - mux2_4
      - 2
-     - 7.2e-05
+     - 4.3e-05
      - 0.488
    * - resistive
      - buf_8
      - 2
-     - 1.1e-04
-     - 2.274
+     - 1.9e-05
+     - 0.574
    * - resistive
      - ebufn_4
      - 2
-     - 3.0e-05
-     - 0.587
+     - 2.1e-05
+     - 0.251
    * - resistive
      - mux2_4
      - 2
-     - 1.3e-05
-     - 1.180
+     - 7.1e-05
+     - 0.424
    * - many_load
      - buf_8
      - 2
-     - 2.6e-04
+     - 3.8e-04
      - 0.076
    * - many_load
      - ebufn_4
      - 2
-     - 3.7e-04
+     - 1.9e-05
      - 0.085
    * - many_load
      - mux2_4
      - 2
-     - 1.2e-04
-     - 0.261
+     - 2.7e-05
+     - 0.264
 
 The same figures for ihp-sg13g2 are listed below.
 
@@ -1021,12 +1097,12 @@ The same figures for ihp-sg13g2 are listed below.
    * - uniform_line
      - buf_16
      - 2
-     - 2.3e-05
-     - 0.262
+     - 3.5e-05
+     - 0.247
    * - uniform_line
      - ebufn_2
      - 2
-     - 8.9e-06
+     - 7.4e-06
      - 0.056
    * - uniform_line
      - dfrbp_1
@@ -1036,12 +1112,12 @@ The same figures for ihp-sg13g2 are listed below.
    * - branched_tree
      - buf_16
      - 2
-     - 2.7e-05
-     - 0.242
+     - 3.9e-05
+     - 0.232
    * - branched_tree
      - ebufn_2
      - 2
-     - 1.8e-06
+     - 3.5e-06
      - 0.036
    * - branched_tree
      - dfrbp_1
@@ -1051,8 +1127,8 @@ The same figures for ihp-sg13g2 are listed below.
    * - near_heavy
      - buf_16
      - 2
-     - 6.9e-06
-     - 0.206
+     - 1.0e-05
+     - 0.086
    * - near_heavy
      - ebufn_2
      - 2
@@ -1061,55 +1137,55 @@ The same figures for ihp-sg13g2 are listed below.
    * - near_heavy
      - dfrbp_1
      - 2
-     - 2.9e-06
+     - 5.9e-06
      - 0.026
    * - far_heavy
      - buf_16
      - 2
-     - 2.5e-05
-     - 0.363
+     - 1.7e-05
+     - 0.347
    * - far_heavy
      - ebufn_2
      - 2
-     - 8.1e-06
+     - 1.2e-05
      - 0.128
    * - far_heavy
      - dfrbp_1
      - 2
-     - 4.2e-06
+     - 8.7e-06
      - 0.212
    * - resistive
      - buf_16
      - 2
-     - 2.5e-05
-     - 2.302
+     - 4.3e-05
+     - 0.266
    * - resistive
      - ebufn_2
      - 2
-     - 1.6e-05
-     - 0.797
+     - 9.2e-06
+     - 0.304
    * - resistive
      - dfrbp_1
      - 2
-     - 1.4e-05
-     - 0.627
+     - 1.2e-05
+     - 0.457
    * - many_load
      - buf_16
      - 2
-     - 3.9e-05
-     - 0.054
+     - 3.0e-05
+     - 0.053
    * - many_load
      - ebufn_2
-     - 2
-     - 8.0e-04
+     - 1,2
+     - 6.1e-04
      - 0.298
    * - many_load
      - dfrbp_1
      - 2
-     - 7.6e-04
-     - 0.161
+     - 5.6e-05
+     - 0.153
 
-Five rows of each kit miss the bound, all on the resistive nets with the strongest drivers (sky130_fd_sc_hd__buf_8 and mux2_4 on resistive_2; sg13g2_buf_16 on resistive_1 and resistive_2), mostly at 20 ps and 100 ps. On each of them the pi point itself is 4% to 12% off the full tree, which is finding 12 of the design review: three moments of a long resistive line do not hold the driver delay of a strong cell. They are left out of ceff.toml and stand on signoff/pending by name with their ratios. The bench figures are listed below.
+No row of either kit misses the bound, so no Ceff row stands on signoff/pending. The bench figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1117,27 +1193,93 @@ Five rows of each kit miss the bound, all on the resistive nets with the stronge
    * - Figure
      - sky130A
      - ihp-sg13g2
-   * - driver_delay_ratio (rows on signoff/pending left out)
-     - 0.939, resistive_2, buf_8 rising at 100 ps
-     - 0.797, resistive_2, ebufn_2 falling at 20 ps
-   * - worst over every row
-     - 2.274, resistive_2, buf_8 falling at 20 ps
-     - 2.302, resistive_2, buf_16 rising at 20 ps
+   * - driver_delay_ratio, the worst over every row
+     - 0.666, far_heavy_2, buf_8 rising at 20 ps
+     - 0.457, resistive_2, dfrbp_1 rising at 20 ps
+   * - worst model (ladder) point against the full tree
+     - 0.304, resistive_2, buf_8 rising at 20 ps
+     - 0.297, many_load_2, ebufn_2 falling at 20 ps
+   * - worst pi point against the full tree
+     - 2.320, resistive_2, buf_8 falling at 20 ps
+     - 2.343, resistive_2, buf_16 rising at 20 ps
    * - rows left out and listed
-     - 5
-     - 5
+     - 0
+     - 0
    * - unconverged, measurement_faults
      - 0, 0
      - 0, 0
 
-With tests/faults/ceff_one_step.patch planted by signoff in the same run, every loop stopped after round 0 and the sky130A bench gave driver_delay_ratio 35.98 (resistive_2, buf_8 rising at 100 ps, where the delay at C1 + C2 is far above the shielded one) with the listed rows left out, 44.01 over every row, and 131 of its 216 rows missed the bound, so the fault was caught on spec:nets_driver_delay_ratio.
+Before the ladder, with the cell driving the pi, five rows of each kit missed the bound and stood on signoff/pending, all on the resistive nets with the strongest drivers. They are listed below, before from ``loadmodel verify nets`` on a clean clone of commit b40e2a1 and after from the run on b10d903. The offsets are the model points' own driver delays against the full tree.
 
-The many_load nets hold the driver delay on both kits, behind every driver, the strong ones taking their receivers at the expected slew and the weak ones at the reference value (worst ratios in the tables above). Five rows of each kit were already listed before the many_load nets and the new pin capacitance, and their ratios moved by at most 0.007 (sky130A resistive_2, buf_8 rising at 20 ps, 1.211 to 1.216).
+.. list-table::
+   :header-rows: 1
+
+   * - Net, driver, edge and slew
+     - Pi point
+     - Ratio before
+     - Ladder point
+     - Ratio after
+   * - sky130A resistive_2, buf_8 rising, 20 ps
+     - +6.7%
+     - 1.216
+     - -1.52%
+     - 0.574
+   * - sky130A resistive_2, buf_8 falling, 20 ps
+     - +11.6%
+     - 2.274
+     - -0.36%
+     - 0.213
+   * - sky130A resistive_2, buf_8 falling, 100 ps
+     - +8.6%
+     - 1.687
+     - -0.26%
+     - 0.167
+   * - sky130A resistive_2, mux2_4 rising, 20 ps
+     - -4.1%
+     - 1.180
+     - +0.11%
+     - 0.424
+   * - sky130A resistive_2, mux2_4 rising, 100 ps
+     - -3.9%
+     - 1.108
+     - +0.10%
+     - 0.400
+   * - ihp-sg13g2 resistive_1, buf_16 rising, 20 ps
+     - +5.5%
+     - 1.035
+     - -0.19%
+     - 0.230
+   * - ihp-sg13g2 resistive_2, buf_16 rising, 20 ps
+     - +11.7%
+     - 2.302
+     - +0.87%
+     - 0.034
+   * - ihp-sg13g2 resistive_2, buf_16 rising, 100 ps
+     - +6.5%
+     - 1.264
+     - +0.45%
+     - 0.007
+   * - ihp-sg13g2 resistive_2, buf_16 falling, 20 ps
+     - +9.4%
+     - 1.823
+     - +0.59%
+     - 0.057
+   * - ihp-sg13g2 resistive_2, buf_16 falling, 100 ps
+     - +5.7%
+     - 1.095
+     - +0.37%
+     - 0.044
+
+The ladder point's own driver delay was within 1.52% (sky130A) and 1.48% (ihp-sg13g2) of the full tree on every row of both kits, where the pi point was up to 11.6% and 11.7% off on the resistive nets. On the other shapes the two points differ by at most 0.23% (sky130A) and 0.65% (ihp-sg13g2, near_heavy_2 behind buf_16) of the full-tree delay. The Ceff delay still carries the loop's own error, which is largest on sky130A far_heavy_2 behind buf_8 at 20 ps (ratio 0.666). Between the runs on b40e2a1 and b10d903 the pi point's delay moved by at most 0.035% (sky130A) and 0.19% (ihp-sg13g2) of the row's full-tree delay, and the full-tree delay by at most 0.035% and 0.011%, because the round-0 decks now hold four instances a case and the transients share their time points with other instances (tests/scripts/compare_ceff_csv.py on the two CSV files of each kit).
+
+A draw of the project's own generator, ``loadmodel nets --shape resistive --seed 7373`` for both kits, was run through ``loadmodel ceff`` once with the code of b40e2a1 and once with b10d903. These nets are not committed and are not gated. Before the ladder, four rows missed: sky130A resistive_1 with buf_8 falling at 20 ps and 100 ps (ratios 1.463 and 1.082) and ihp-sg13g2 resistive_1 with buf_16 at 20 ps (1.649 rising, 1.285 falling). With the ladder every row held, with worst ratios of 0.428 (sky130A, mux2_4 rising at 20 ps) and 0.400 (ihp-sg13g2, dfrbp_1 rising at 20 ps). On the tuning nets, run the same way, the six rows over the bound with the pi (worst 1.840 and 1.962) all held with the ladder (worst 0.716 and 0.426).
+
+With tests/faults/ceff_one_step.patch planted by signoff in the run on b10d903, every loop stopped after round 0 and the sky130A bench gave driver_delay_ratio 44.01 (resistive_2, buf_8 rising at 20 ps, where the delay at C1 + C2 is far above the shielded one), and 131 of its 216 rows missed the bound, so the fault was caught on spec:nets_driver_delay_ratio. No row stands on signoff/pending, so the figure is the worst over every row.
 
 10 Playback
 ===========
 
-The far end of every net is played back with the cell itself driving the reduced model. The pi point of section 9 (the cell driving C1, R and C2) carries the H'(s) subcircuit of every load pin (section 8.3), whose drive port senses the cell output without loading it. The reference is the full-tree point of the same round-0 deck, in which the cell drives every resistor and capacitor of the net with a transistor-level receiver at each load pin. Both points are measured at every load pin, so no second deck and no copied waveform stands between the two. The figures taken at each pin are listed below.
+The far end of every net is played back with the cell itself driving the reduced model. The model point of section 9 (the cell driving the ladder, or the pi where the ladder is rejected at that net, edge and slew) carries the H'(s) subcircuit of every load pin (section 8.3), whose drive port senses the cell output without loading it. Where the ladder is the model point, the pi point carries no H'(s) and its pins are not measured. The reference is the full-tree point of the same round-0 deck, in which the cell drives every resistor and capacitor of the net with a transistor-level receiver at each load pin. Both points are measured at every load pin, so no second deck and no copied waveform stands between the two. The figures taken at each pin are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1163,14 +1305,16 @@ The far end of every net is played back with the cell itself driving the reduced
      - cell output's 80% crossing
      - none, reported only
 
-A receiver draws more charge after its own 50% crossing than before it, because it switches there. With the first part alone as a linear capacitor, the pi point's output slew on the many_load nets was up to 13% (sky130A) and 30% (ihp-sg13g2) faster than the full tree's, though its delay held. The pi point therefore also carries the receivers' second part, Liberty's receiver_capacitance2 (section 4): once the pi's far node has crossed 50% in the direction of the edge, a behavioural source draws the current of a capacitor equal to the sum over the receivers of receiver_capacitance2 less receiver_capacitance1, each at its expected slew. The charge up to the cell output's own 50% crossing, which the Ceff loop counts, is left as it was, because the far node crosses after the output. The source takes its slope from a 1 fF copy of the far node and not from ngspice's ddt(), which acts only in the first transient of a deck and was seen to leave later points without the extra capacitance. The unit test PlaybackHand.LateCapacitanceActsInEveryTransient holds the driving point of a pi with 60 fF switched in, in the first and in the second transient of one deck on both edges, to the state equations of the same circuit within 0.5%, and a scratch copy built with ddt() failed it by 17% on its second transient.
+A receiver draws more charge after its own 50% crossing than before it, because it switches there. With the first part alone as a linear capacitor, the pi point's output slew on the many_load nets was up to 13% (sky130A) and 30% (ihp-sg13g2) faster than the full tree's, though its delay held. The pi and ladder points therefore also carry the receivers' second part, Liberty's receiver_capacitance2 (section 4). Once the far node (C2 of the pi, C3 of the ladder) has crossed 50% in the direction of the edge, a behavioural source draws the current of a capacitor equal to the sum over the receivers of receiver_capacitance2 less receiver_capacitance1, each at its expected slew. The charge up to the cell output's own 50% crossing, which the Ceff loop counts, is left as it was, because the far node crosses after the output. The source takes its slope from a 1 fF copy of the far node and not from ngspice's ddt(), which acts only in the first transient of a deck and was seen to leave later points without the extra capacitance. The unit test PlaybackHand.LateCapacitanceActsInEveryTransient holds the driving point of a pi with 60 fF switched in, in the first and in the second transient of one deck on both edges, to the state equations of the same circuit within 0.5%, and a scratch copy built with ddt() failed it by 17% on its second transient.
 
-The crossings are the kit's thresholds from its Liberty header, taken in the direction of the output edge (80% before 20% on a falling edge). Each ratio is ``|pi and H'(s) - full tree| / max(0.05 full tree, 2 ps)``. The wire delay is held beside the far-end delay because a far-end bound of 5% of the whole path passes any H'(s) on a net whose wire is short against the cell delay (case 4 of the second review in the design review).
+The crossings are the kit's thresholds from its Liberty header, taken in the direction of the output edge (80% before 20% on a falling edge). Each ratio is ``|model and H'(s) - full tree| / max(0.05 full tree, 2 ps)``. The wire delay is held beside the far-end delay because a far-end bound of 5% of the whole path passes any H'(s) on a net whose wire is short against the cell delay (case 4 of the second review in the design review).
 
 10.1 Decks
 ----------
 
-The round-0 deck of section 9.3 gains, in every pi instance, one subcircuit instance per load pin that has an accepted H'(s) at each slew whose estimated pin capacitances differ, and each subcircuit is defined once per deck. Behind a driver whose receivers stand at their reference value every slew has the same fit, so its points share one set of instances. decks/ceff.sp holds the subcircuit instance, the saved pin node and the measurement group of a pin, and the pi and full-tree groups also measure the cell output's slew. Each pin of a pi or full point prints its own ``RESULT`` line (point ``k<case><p|f>s<slew>j<load>``), so a pin that is missing from the log fails the run. A pin whose node is more than 1% of VDD off its starting rail when the measured edge begins fails the run with its deck, point and log, as the cell output does. A load that is a port of the design (no instance and no cell, as in the review trees) gets no receiver and no pin capacitance, because the tree holds any capacitance it has.
+The round-0 deck of section 9.3 gains, in the instance of every model point, one subcircuit instance per load pin that has an accepted H'(s) at each slew whose estimated pin capacitances differ, and each subcircuit is defined once per deck. The ladder instance carries them at the slews where the ladder is accepted and the pi instance at the others. Behind a driver whose receivers stand at their reference value every slew has the same fit, so its points share one set of instances. decks/ceff.sp holds the subcircuit instance, the saved pin node and the measurement group of a pin, and the pi, ladder and full-tree groups also measure the cell output's slew. Each pin of a model or full point prints its own ``RESULT`` line (point ``k<case><p|d|f>s<slew>j<load>``, with d for the ladder), so a pin that is missing from the log fails the run. A pin whose node is more than 1% of VDD off its starting rail when the measured edge begins fails the run with its deck, point and log, as the cell output does. A load that is a port of the design (no instance and no cell, as in the review trees) gets no receiver and no pin capacitance, because the tree holds any capacitance it has.
+
+In PlaybackDeck.LadderAndPiEachCarryTheFarEndWhereTheyAreTheModel the ladder of a case is accepted at one slew and rejected at the other. The ladder point carries the H'(s) and the pin point of the first slew and the pi point those of the second, each point sets its own elements and late source before its transient, and a ladder point at the rejected slew is an error. PlaybackPoint.NamesRoundTripAndGarbledNamesFail reads back the ladder's point names.
 
 A pin with no accepted H'(s) gets no subcircuit and no model figures, only the full tree's. It is printed with both rejection reasons, counted in the bench as pins_without_model, and must stand on signoff/pending under the key of the reduction lists, ``loadmodel:no_transfer:SET/KIT/NET:PIN:EDGE``. No committed net has such a pin.
 
@@ -1205,12 +1349,12 @@ A load pin whose far end misses the bound must stand on signoff/pending as ``loa
 10.3 Hand check
 ---------------
 
-A unit test plays back two single RC sections (20 fF, 500 ohm, 100 fF and 10 fF, 3 kohm, 80 fF), each with a port at the far end, driven by an ideal ramp of 100 ps through 1 kohm in one deck, on both edges. H'(s) of a single section is its exact one-pole model. For every pin and edge, the far-end delay and slew of the pi and H'(s) point equal the full tree's within 0.5%. Both points' far-end delay and slew, the full tree's driver delay and the pi point's driver slew also equal, within 0.5%, the crossings of the circuit's state equations integrated by fourth-order Runge-Kutta at 0.01 ps. The wire delay equals the far-end delay minus the driver delay within 0.1 ps in both points. The far-end delays of the two nets differ by more than 20%, so a pin taken from the other net fails the test. Two scratch copies of the code, one measuring the pins' slew from 10% instead of the kit's lower threshold and one taking each pin's model figures from the other net, failed it (the first on a negative falling slew, the second by a factor of 1.85). A swapped edge in a pin's measurement would find no crossing after the start and fail the run. A second test replaces the H'(s) of one pin by a rejected fit (m2 just past m1^2 with m3 = m1^3): the deck holds no subcircuit and no model point for it, it is listed under loadmodel:no_transfer with both reasons, and the bench counts it and never fills it in.
+A unit test plays back two single RC sections (20 fF, 500 ohm, 100 fF and 10 fF, 3 kohm, 80 fF), each with a port at the far end, driven by an ideal ramp of 100 ps through 1 kohm in one deck, on both edges. H'(s) of a single section is its exact one-pole model, and a single section has no ladder (section 8.6), so the pi point is the model point. For every pin and edge, the far-end delay and slew of the model point equal the full tree's within 0.5%. Both points' far-end delay and slew, the full tree's driver delay and the model point's driver slew also equal, within 0.5%, the crossings of the circuit's state equations integrated by fourth-order Runge-Kutta at 0.01 ps. The wire delay equals the far-end delay minus the driver delay within 0.1 ps in both points. The far-end delays of the two nets differ by more than 20%, so a pin taken from the other net fails the test. Two scratch copies of the code, one measuring the pins' slew from 10% instead of the kit's lower threshold and one taking each pin's model figures from the other net, failed it (the first on a negative falling slew, the second by a factor of 1.85). A swapped edge in a pin's measurement would find no crossing after the start and fail the run. The far end of a ladder point is checked against the state equations in the same way on a net that is itself a two-section ladder (PlaybackHand.TwoSectionLadderIsTheModelPoint, section 9.5). A further test replaces the H'(s) of one pin by a rejected fit (m2 just past m1^2 with m3 = m1^3): the deck holds no subcircuit and no model point for it, it is listed under loadmodel:no_transfer with both reasons, and the bench counts it and never fills it in.
 
 10.4 Results on the unseen nets
 -------------------------------
 
-The figures below are those of the nets benches in the .ci/run on commit 6d7717a (216 rows and 666 row and pin pairs a kit), with the load pins named on signoff/pending left out. No pin lacks an H'(s).
+The figures below are those of the nets benches in the .ci/run on commit b10d903 (216 rows and 666 row and pin pairs a kit), with the load pins named on signoff/pending left out. Every far-end figure came from the ladder point. No pin lacks an H'(s).
 
 .. list-table::
    :header-rows: 1
@@ -1219,14 +1363,14 @@ The figures below are those of the nets benches in the .ci/run on commit 6d7717a
      - sky130A
      - ihp-sg13g2
    * - far_delay_ratio
-     - 0.258, many_load_1, mux2_4 rising at 20 ps
-     - 0.292, many_load_2, ebufn_2 falling at 20 ps
+     - 0.261, many_load_1, mux2_4 rising at 20 ps
+     - 0.287, many_load_2, ebufn_2 falling at 20 ps
    * - far_slew_ratio
-     - 0.999, many_load_2, buf_8 rising at 20 ps
-     - 0.891, branched_tree_1, buf_16 falling at 20 ps
+     - 0.990, many_load_2, buf_8 rising at 20 ps
+     - 0.905, branched_tree_1, buf_16 rising at 100 ps
    * - wire_delay_ratio
-     - 0.928, branched_tree_1, ebufn_4 rising at 20 ps
-     - 0.709, near_heavy_2, dfrbp_1 falling at 20 ps
+     - 0.928, branched_tree_1, ebufn_4 rising at 100 ps
+     - 0.709, near_heavy_2, dfrbp_1 falling at 500 ps
    * - load pins over the bound, listed by name
      - 50
      - 4
@@ -1245,7 +1389,7 @@ The 54 listed pin rows are of three kinds, and each row on signoff/pending carri
      - Traced to
    * - sky130A many_load_1 and many_load_2, buf_8 rising
      - 47
-     - far slew 1.394
+     - far slew 1.384
      - the receiver capacitance: the receivers' second part at their estimated slews falls short behind the strongest driver, whose far-end slews are 5% to 7% fast
    * - sky130A branched_tree_1, ebufn_4 rising, load_2/A
      - 3
@@ -1253,23 +1397,23 @@ The 54 listed pin rows are of three kinds, and each row on signoff/pending carri
      - the receiver capacitance: the transistor-level inv_1 switches before its own 50% crossing, so its incremental capacitance there exceeds any linear value (design review, section 3, row 5); the wire delay is 32.3 ps against 34.3 ps
    * - ihp-sg13g2 branched_tree_1, buf_16 both edges at 20 ps and 100 ps
      - 4
-     - far slew 1.056
-     - the reduced model: the driving point's slew agrees within 0.2%, but H'(s) is fitted with the receivers' first part only, so the pins' own slews are 4% to 5% fast
+     - far slew 1.066
+     - the reduced model: the driving point's slew agrees within 0.1%, but H'(s) is fitted with the receivers' first part only, so the pins' own slews are 4% to 5% fast
 
 In the nets benches with the code of commit 7f0172c, where the points of such a driver share their H'(s) instances (section 10.1), every time column of every row stayed within 0.04% of the row's full-tree delay of the figures above (tests/scripts/compare_ceff_csv.py on both kits), the same 54 pins missed, and the sky130A far_slew_ratio and far_delay_ratio read 0.990 and 0.261, the changed time steps of the smaller decks. The other ratios did not move.
 
 The sky130A wire delay row above was 0.961 before the pin capacitance changed. load_2/A now takes 2.069 fF at the reference slew where the 20% to 80% window gave 2.237 fF, and the model's wire delay fell from 32.4 ps to 32.3 ps against 34.3 ps. Before the receivers' second part joined the pi point, with the same pin capacitance, 413 (sky130A) and 371 (ihp-sg13g2) pin rows missed the far-end bound, all but seven on the many_load nets, with worst ratios of 2.61 and 5.99.
 
-The far-end delay stays well inside its bound on every shape, including the resistive_2 nets on which the pi point's own driver delay is up to 11.7% off the full tree (section 9.6), because the driver's error is a small part of a far-end delay that includes the whole line.
+With the ladder as the model point the same 54 pins miss as with the pi, and no other. The far-end delay stayed well inside its bound on every shape already with the pi, including the resistive_2 nets on which the pi point's own driver delay is up to 11.7% off the full tree (section 9.6), because the driver's error is a small part of a far-end delay that includes the whole line. Against the run on b40e2a1 (tests/scripts/compare_ceff_csv.py), the model's far-end delay moved by up to 5.9% (sky130A) and 5.3% (ihp-sg13g2) of the row's full-tree driver delay, the most on resistive_2 behind the strongest driver falling at 20 ps, and the worst far-end delay ratio of the resistive rows is 0.076 and 0.077.
 
-The pi point's driver slew, which has no bound, was within 1.3% (sky130A) and 3.4% (ihp-sg13g2) of the full tree's on every shape but the resistive lines and the many_load nets. On the resistive lines it was up to 13.4% off with sky130_fd_sc_hd__buf_8 and 8.6% with sg13g2_buf_16, and on the many_load nets up to 6.5% (buf_8) and 2.8% (buf_16).
+The model point's driver slew, which has no bound, was within 0.4% (sky130A) and 0.6% (ihp-sg13g2) of the full tree's on every shape but the resistive lines and the many_load nets. On the resistive lines it was up to 6.0% off with sky130_fd_sc_hd__buf_8 and 8.6% with sg13g2_buf_16, and on the many_load nets up to 6.5% (buf_8) and 2.8% (buf_16). In the run on 6d7717a, with the pi as the model point, the same figures were 1.3% and 3.4%, 13.4% and 8.6%, and 6.5% and 2.8%.
 
 Case 4 of the second review is seen on the flip-flop. On unseen branched_tree_2 of ihp-sg13g2, sg13g2_dfrbp_1 rising at 500 ps, load_2/B has a far-end delay of 620.6 ps in the full tree, of which the wire is 10.2 ps. The far-end bound there is 31.0 ps, three times the whole wire delay, while the wire row holds the model's 9.43 ps to a ratio of 0.39. On 183 of the 222 dfrbp_1 pin rows of that set the whole wire delay is smaller than the far-end bound. The worst wire ratio of sg13g2_dfrbp_1 was 0.709.
 
 10.5 Histograms
 ---------------
 
-The tables below are the kit summaries written by ``--histograms`` in the same runs: rows per bound-ratio bin for every net shape and figure of the unseen nets. Each shape holds two nets, so 36 Ceff rows, and the far-end figures count one entry per row and load pin. The Ceff rows that stand on signoff/pending are included.
+The tables below are the kit summaries written by ``--histograms`` in the same runs: rows per bound-ratio bin for every net shape and figure of the unseen nets. Each shape holds two nets, so 36 Ceff rows, and the far-end figures count one entry per row and load pin. The far-end pins that stand on signoff/pending are included, and no Ceff row stands there.
 
 The sky130A summary is given below.
 
@@ -1277,26 +1421,30 @@ The sky130A summary is given below.
 
    sky130A, rows per bound-ratio bin
    shape figure                0.0-0.1  0.1-0.2  0.2-0.3  0.3-0.4  0.4-0.5  0.5-0.6  0.6-0.7  0.7-0.8  0.8-0.9  0.9-1.0  above 1.0
-   branched_tree driver_delay       31        5        0        0        0        0        0        0        0        0          0
+   branched_tree driver_delay       28        8        0        0        0        0        0        0        0        0          0
    branched_tree far_delay          90        0        0        0        0        0        0        0        0        0          0
-   branched_tree far_slew           36       24       29        1        0        0        0        0        0        0          0
-   branched_tree wire_delay         43       14       12        6        6        0        0        3        0        6          0
+   branched_tree far_slew           50       28        4        8        0        0        0        0        0        0          0
+   branched_tree wire_delay         36       21       12        6        6        0        0        3        0        3          3
    far_heavy driver_delay            3       10       12        2        5        2        2        0        0        0          0
    far_heavy far_delay              36        0        0        0        0        0        0        0        0        0          0
    far_heavy far_slew               36        0        0        0        0        0        0        0        0        0          0
    far_heavy wire_delay             36        0        0        0        0        0        0        0        0        0          0
+   many_load driver_delay           30        2        4        0        0        0        0        0        0        0          0
+   many_load far_delay             360       29       43        0        0        0        0        0        0        0          0
+   many_load far_slew               24       48       22       61      175       23        7       11        1       13         47
+   many_load wire_delay            372       50       10        0        0        0        0        0        0        0          0
    near_heavy driver_delay          36        0        0        0        0        0        0        0        0        0          0
    near_heavy far_delay             36        0        0        0        0        0        0        0        0        0          0
    near_heavy far_slew              30        6        0        0        0        0        0        0        0        0          0
-   near_heavy wire_delay            18        0        6        6        0        0        6        0        0        0          0
-   resistive driver_delay            0       10        4        4        3        4        2        2        1        1          5
-   resistive far_delay              31        4        1        0        0        0        0        0        0        0          0
+   near_heavy wire_delay            18        3        3        6        0        0        6        0        0        0          0
+   resistive driver_delay            0       19        8        4        3        2        0        0        0        0          0
+   resistive far_delay              36        0        0        0        0        0        0        0        0        0          0
    resistive far_slew               36        0        0        0        0        0        0        0        0        0          0
-   resistive wire_delay             14       10       12        0        0        0        0        0        0        0          0
-   uniform_line driver_delay        20       13        3        0        0        0        0        0        0        0          0
+   resistive wire_delay             25        8        3        0        0        0        0        0        0        0          0
+   uniform_line driver_delay        19       17        0        0        0        0        0        0        0        0          0
    uniform_line far_delay           36        0        0        0        0        0        0        0        0        0          0
-   uniform_line far_slew            18       15        3        0        0        0        0        0        0        0          0
-   uniform_line wire_delay          24        2        4        3        3        0        0        0        0        0          0
+   uniform_line far_slew            18       15        2        1        0        0        0        0        0        0          0
+   uniform_line wire_delay          23        6        1        3        3        0        0        0        0        0          0
 
 The ihp-sg13g2 summary is given below.
 
@@ -1304,26 +1452,30 @@ The ihp-sg13g2 summary is given below.
 
    ihp-sg13g2, rows per bound-ratio bin
    shape figure                0.0-0.1  0.1-0.2  0.2-0.3  0.3-0.4  0.4-0.5  0.5-0.6  0.6-0.7  0.7-0.8  0.8-0.9  0.9-1.0  above 1.0
-   branched_tree driver_delay       22       12        2        0        0        0        0        0        0        0          0
-   branched_tree far_delay          77       13        0        0        0        0        0        0        0        0          0
-   branched_tree far_slew            0        5        4        3       26        4       43        3        2        0          0
-   branched_tree wire_delay          6       25       32       15       12        0        0        0        0        0          0
-   far_heavy driver_delay            9       19        6        2        0        0        0        0        0        0          0
+   branched_tree driver_delay       27        7        2        0        0        0        0        0        0        0          0
+   branched_tree far_delay          90        0        0        0        0        0        0        0        0        0          0
+   branched_tree far_slew           39       21        2        5        3        3        3        3        5        2          4
+   branched_tree wire_delay         30        3        9        9       33        6        0        0        0        0          0
+   far_heavy driver_delay            8       16       10        2        0        0        0        0        0        0          0
    far_heavy far_delay              36        0        0        0        0        0        0        0        0        0          0
    far_heavy far_slew               36        0        0        0        0        0        0        0        0        0          0
    far_heavy wire_delay             36        0        0        0        0        0        0        0        0        0          0
-   near_heavy driver_delay          28        7        1        0        0        0        0        0        0        0          0
+   many_load driver_delay           16       14        6        0        0        0        0        0        0        0          0
+   many_load far_delay             203      178       51        0        0        0        0        0        0        0          0
+   many_load far_slew              131      106       67       51       29       10       29        9        0        0          0
+   many_load wire_delay            394       38        0        0        0        0        0        0        0        0          0
+   near_heavy driver_delay          36        0        0        0        0        0        0        0        0        0          0
    near_heavy far_delay             36        0        0        0        0        0        0        0        0        0          0
-   near_heavy far_slew              24        0        0        9        3        0        0        0        0        0          0
-   near_heavy wire_delay             7        5        0        6        6        6        6        0        0        0          0
-   resistive driver_delay            2        5        6        4        5        4        2        3        0        0          5
-   resistive far_delay              30        6        0        0        0        0        0        0        0        0          0
-   resistive far_slew               27        9        0        0        0        0        0        0        0        0          0
-   resistive wire_delay             27        6        3        0        0        0        0        0        0        0          0
-   uniform_line driver_delay        26        6        4        0        0        0        0        0        0        0          0
+   near_heavy far_slew              24        0        0       12        0        0        0        0        0        0          0
+   near_heavy wire_delay            12        0        0        0       12        0        9        3        0        0          0
+   resistive driver_delay            4       13       13        4        2        0        0        0        0        0          0
+   resistive far_delay              36        0        0        0        0        0        0        0        0        0          0
+   resistive far_slew               18       15        3        0        0        0        0        0        0        0          0
+   resistive wire_delay             18       12        6        0        0        0        0        0        0        0          0
+   uniform_line driver_delay        24        8        4        0        0        0        0        0        0        0          0
    uniform_line far_delay           36        0        0        0        0        0        0        0        0        0          0
-   uniform_line far_slew             0        3       15       15        3        0        0        0        0        0          0
-   uniform_line wire_delay           6       24        0        0        1        5        0        0        0        0          0
+   uniform_line far_slew            24        0        0        1        9        0        2        0        0        0          0
+   uniform_line wire_delay          12        0       18        0        0        3        3        0        0        0          0
 
 10.6 Tuning and review nets
 ---------------------------
@@ -1362,6 +1514,8 @@ The same command was run on the tuning nets (``--nets tests/cases/nets/tuning/KI
 The review trees carry no receivers, so their misses belong to H'(s) at the near-root pins, as in the ideal-ramp playback of section 8.5, where review_3's short pin already stands on signoff/pending.
 
 The tuning misses belong to the receivers. In a scratch deck built from the tuning near_heavy_1 case of sky130A (buf_8 rising at 100 ps), the full tree gave a wire delay of 44.29 ps with the transistor-level inv_1 receiver and 41.87 ps with that receiver replaced by a linear capacitor of its written rise_capacitance (2.237 fF), equal to the pi and H'(s) point's 41.87 ps. On the falling edge the three agreed within 0.04 ps. The charge the receiver draws up to its own 50% crossing is only 5% above the written value on the rising edge, but its incremental capacitance peaks at about 5 fF at the crossing, because inv_1 switches just below 50% of VDD on a rising input. On a falling input it switches after the pin has crossed 50%. A wire delay taken between two 50% crossings follows the incremental capacitance at the crossing, which no linear pin capacitance gives, so a short wire into a receiver that switches before its own 50% point can miss by about 2 ps. The scratch deck is not committed. The ihp-sg13g2 misses are of the same kind, on both edges and only with the weak drivers, whose output slews on that net are 1.6 ns to 2.4 ns. In a scratch deck built from the tuning near_heavy_1 case with sg13g2_ebufn_2 at 100 ps, the sg13g2_inv_1 receiver lengthened the wire delay from 29.15 ps to 32.18 ps rising and from 29.08 ps to 32.35 ps falling, and a linear capacitor of the written pin capacitance gave the model's figures within 0.001 ps. The receiver's charge up to its own 50% crossing over 0.5 VDD was 3.23 fF rising and 3.17 fF falling (written 3.540 fF and 3.408 fF), but its incremental capacitance at that crossing was 10.4 fF and 11.0 fF, because sg13g2_inv_1 switches close to mid-supply on both edges and the pin crosses its switching range slowly. A linear capacitor of about 9 fF gave the full tree's wire delay and made the cell and far-end delays 16 ps to 19 ps too long.
+
+The tuning nets were run again with ``loadmodel ceff`` on the code of b40e2a1, with the pi as the model point, and of b10d903, with the ladder. The far-end figures barely moved. sky130A had 63 pin rows over the bound in both runs (worst far-end slew 1.098 and 1.099, worst wire delay 1.163 and 1.164), and ihp-sg13g2 103 and 104 (worst far-end slew 1.915 and 1.923, worst wire delay 1.945 and 1.950), most of them far-end slew on the many_load nets behind the strongest drivers. The six Ceff rows over the bound with the pi held with the ladder (section 9.6).
 
 11 Verification
 ===============
@@ -1411,7 +1565,7 @@ The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi
 
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise_capacitance and fall_capacitance in the Liberty writer and leaves the ranges and receiver tables alone. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. In the .ci/run on commit 6d7717a it was caught on sky130_fd_sc_hd__inv_1 pin A (2.069 fF rising, 1.646 fF falling at the reference slew) and on sg13g2_nand2_1 pin B (2.905 fF rising, 2.770 fF falling), whose edges lie 4.9% apart. From the next commit on, the pincap bench of both configurations runs the series route alone (``--route series``) and the delay-matched check runs as a bench of its own (``--route matched``), so the fault's rerun of the pincap bench no longer repeats the bisection.
 
-The nets bench of sections 9 and 10 runs in both signoff configurations. Its rows in the .ci/run on commit 6d7717a (clean clone, empty HOME, two cores) are listed below, with the load pins named on signoff/pending left out (section 10.4). Before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606 on sky130hd and 0.7985, 0.1619, 0.8492 and 0.6524 on sg13g2 for the four ratios below.
+The nets bench of sections 9 and 10 runs in both signoff configurations. Its rows in the .ci/run on commit b10d903 (clean clone, empty HOME, two cores) are listed below, with the load pins named on signoff/pending left out (section 10.4). With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
 
 .. list-table::
    :header-rows: 1
@@ -1420,17 +1574,17 @@ The nets bench of sections 9 and 10 runs in both signoff configurations. Its row
      - sky130hd
      - sg13g2
    * - spec nets_driver_delay_ratio (limit 1.0)
-     - 0.9392
-     - 0.7967
+     - 0.6660
+     - 0.4565
    * - spec nets_far_delay_ratio (limit 1.0)
-     - 0.2577
-     - 0.2923
+     - 0.2607
+     - 0.2868
    * - spec nets_far_slew_ratio (limit 1.0)
-     - 0.9985
-     - 0.8912
+     - 0.9900
+     - 0.9052
    * - spec nets_wire_delay_ratio (limit 1.0)
-     - 0.9277
-     - 0.7087
+     - 0.9278
+     - 0.7090
    * - spec nets_unconverged and nets_measurement_faults (limit 0)
      - 0 and 0
      - 0 and 0
@@ -1438,7 +1592,7 @@ The nets bench of sections 9 and 10 runs in both signoff configurations. Its row
      - 0
      - 0
    * - fault ceff_one_step (sky130hd only)
-     - caught, ratio 35.98
+     - caught, ratio 44.01
      - not planted
    * - verdict
      - SIGNOFF OPEN
@@ -1451,7 +1605,7 @@ signoff compares pin capacitance with its own charge over the full swing only wi
 12 Run time
 ===========
 
-CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from two runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. The third ran commit 6d7717a, with the many_load nets, the pin capacitance over the slew axis, the delay-matched check and the receivers' second part in the playback, and the fourth ran commit fbf26ce, where the delay-matched check became a signoff bench of its own. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
+CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from five runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. The third ran commit 6d7717a, with the many_load nets, the pin capacitance over the slew axis, the delay-matched check and the receivers' second part in the playback, the fourth ran commit fbf26ce, where the delay-matched check became a signoff bench of its own, and the fifth ran commit b10d903, with the ladder point of section 9 in round 0. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
 
 .. list-table::
    :header-rows: 1
@@ -1461,62 +1615,75 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 6990076
      - 6d7717a
      - fbf26ce
+     - b10d903
    * - C++ build
      - 3 min 34 s
      - 3 min 49 s
      - 3 min 37 s
      - 3 min 20 s
+     - 2 min 52 s
    * - Unit tests, OpenSTA reads the committed nets, reduction checks
      - 5 s, 4 s, 17 s
      - 7 s, 4 s, 17 s
      - 10 s, 4 s, 19 s
      - 10 s, 4 s, 21 s
+     - 8 s, 3 s, 16 s
    * - NLDM with refinement, pin capacitance, typical corner, both kits
      - 2 min 55 s
      - 2 min 25 s
      - 3 min 04 s
      - 3 min 26 s
+     - 2 min 41 s
    * - signoff sky130hd, spec (the sky130A nets bench alone)
      - 365 s (365 s)
      - 340 s (340 s)
      - 487 s (486 s)
      - 392 s (317 s)
+     - 312 s (253 s)
    * - signoff sky130hd, three faults
      - 939 s
      - 248 s
      - 379 s
      - 330 s
+     - 261 s
    * - signoff sky130hd in all
      - 21 min 45 s
      - 9 min 50 s
      - 14 min 27 s
      - 12 min 03 s
+     - 9 min 34 s
    * - signoff sg13g2, spec (the ihp-sg13g2 nets bench alone)
      - 676 s (676 s)
      - 256 s (255 s)
      - 282 s (281 s)
      - 243 s (232 s)
+     - 213 s (205 s)
    * - signoff sg13g2, two faults
      - 419 s
      - 13 s
      - 43 s
      - 15 s
+     - 13 s
    * - signoff sg13g2 in all
      - 18 min 16 s
      - 4 min 30 s
      - 5 min 27 s
      - 4 min 19 s
+     - 3 min 47 s
    * - .ci/run in all
      - 46 min 57 s
      - 21 min 04 s
      - 27 min 08 s
      - 23 min 44 s
+     - 19 min 22 s
 
 Every configuration, the main build and each fault's copy, compiles through ccache. The launcher sets CCACHE_BASEDIR to the configuration's own source folder, so every path on a compile line is relative, and no absolute path is compiled in (the unit tests find the project root as their working folder). The cache stays in the user's cache folder, outside the tree that signoff copies. In the run on 6990076 the fault builds of both signoff runs made 341 compiles, 338 of them cache hits. The three misses are the files that the fault patches change (the pi fit, the Liberty writer and the Ceff loop). Two fresh clones of commit 6990076 in /var/tmp, configured and built one after the other with the cache filled by the main build, each hit the cache on all 60 compiles and took 4.7 s and 4.6 s. Before the cache, signoff's clean copy alone took 7 min 17 s. The sky130hd faults now take 248 s, 204 s of them in the nets bench of the Ceff one-step fault.
 
 The held start of section 9.1 shortens the longest transient of the ihp-sg13g2 nets bench from 18.4 ns to 6.2 ns, and the bench from 676 s to 255 s. Against the run on 610be94, every time column of the unseen ihp-sg13g2 rows agreed within 0.064% of the row's full-tree delay (falling) and 0.003% (rising), and the sky130A bench gave the same report and a byte-identical CSV file.
 
 The run on 6d7717a took 6 minutes more than the one on 6990076, and the run on fbf26ce 2 min 40 s more, within the 55-minute budget. The sky130A nets bench took 486 s and 317 s in the two runs against 340 s before, for 216 rows in place of 180, on many_load nets whose full trees hold 11 and 13 transistor-level receivers; in the first run it shared the two cores with the pincap bench for most of its time. On 6d7717a the sky130A pincap bench took 369 s, most of it in the delay-matched check, whose eleven decks run one after another and each load the sky130A models, and the sky130hd faults took 379 s because the rise and fall fault reran that whole bench. On fbf26ce the series route took 75 s and the delay-matched check 206 s as benches of their own, and the faults 330 s. The characterisation runs one pin capacitance deck per slew of the axis in place of one deck, 40 s to 60 s more.
+
+The run on b10d903 took 4 min 22 s less than the one on fbf26ce, although round 0 holds a fourth instance, the ladder point, for every case. The nets benches took 253 s and 205 s against 317 s and 232 s. Within the limit of 24 instances a deck, a round-0 deck now holds six cases in place of eight, and a shared transient costs about its instances times the time points of all their edges (section 9.3), which is consistent with the shorter benches. No run of b10d903 with eight-case decks was made to separate this from the load of the machine. The characterisation, which this change does not touch, also ran 45 s faster than on fbf26ce, so part of the difference is the machine.
 
 12.1 Budget for the remaining requirements
 ------------------------------------------
@@ -1531,7 +1698,7 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - Scaled from
    * - What exists after playback
      - 21 min
-     - measured, as above (23 min 44 s on fbf26ce, with the many_load nets and the pin capacitance over the slew axis taken from the allotment below)
+     - measured, as above (23 min 44 s on fbf26ce and 19 min 22 s on b10d903, with the many_load nets, the pin capacitance over the slew axis and the ladder taken from the allotment below)
    * - Three-state drivers and mux2_4 at the typical corner, with the disable bench
      - 5 min
      - 2 min 25 s for today's 8 arcs, about 18 s an arc, and about 12 more arcs, with a third of that again for signoff's arc checks
@@ -1546,7 +1713,7 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - today's benches (340 s and 255 s for 10 nets per kit), half the nets at each of two corners
    * - many_load nets and the ladder in the nets bench and the Ceff one-step fault
      - 4 min
-     - two more unseen nets per kit (a fifth more rows) and one more instance per case in round 0; the many_load nets and the pin capacitance took 2 min 40 s of it on fbf26ce, which leaves 1 min 20 s for the ladder
+     - two more unseen nets per kit (a fifth more rows) and one more instance per case in round 0; the many_load nets and the pin capacitance took 2 min 40 s of it on fbf26ce, and the whole run on b10d903, with the ladder, took 4 min 22 s less than on fbf26ce (section 12), so the ladder used none of its 1 min 20 s
    * - Watch and timed paths
      - 5 min
      - one characterisation of the default sample per compared configuration, and one three-stage path per kit and edge
@@ -1559,4 +1726,4 @@ The nets benches take the largest share (13 min 19 s today, with the one-step fa
 13 Parts not built yet
 =======================
 
-signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list also holds, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (section 9.6) and every load pin of those nets whose far end misses the bound (54 pin rows, section 10.4), and it would hold every pin that has no H'(s) (section 10.2). None lacks one in this release.
+signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list would also hold, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (none in this release, section 9.6), and it holds every load pin of those nets whose far end misses the bound (54 pin rows, section 10.4), and it would hold every pin that has no H'(s) (section 10.2). None lacks one in this release.

@@ -24,7 +24,7 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - sg13g2_buf_16 into a 1 mm line: the Ceff waveform's driver slew was 49% to 59% low, so H'(s) fed from it missed the far-end delay by 6% to 10% and the slew by 17% to 36%.
      - high
      - The far-end figures come from a playback point in which the cell drives the pi network and H'(s) senses its output. Driver slew from Ceff is reported, not gated.
-     - The nets bench rows far_delay_ratio, far_slew_ratio and wire_delay_ratio on the unseen nets of both kits, taken at the round-0 pi point, where the cell drives C1, R and C2 itself and each load pin's H'(s) senses its output (datasheet, section 10). The driver slew of that point and of the full tree is printed with no bound, and no slew of a Ceff run is used. In the runs of section 10.4 the worst far-end delay ratio was 0.203 and the worst far-end slew ratio 0.849.
+     - The nets bench rows far_delay_ratio, far_slew_ratio and wire_delay_ratio on the unseen nets of both kits, taken at the round-0 model point, where the cell drives the two-section ladder of finding 14 itself (the pi where the ladder is rejected) and each load pin's H'(s) senses its output (datasheet, section 10). The driver slew of that point and of the full tree is printed with no bound, and no slew of a Ceff run is used. In the runs of section 10.4 the worst far-end delay ratio was 0.203 and the worst far-end slew ratio 0.849.
    * - 2
      - Trunk with a heavy branch: at the short leaf a2 < 0, and a first-order stand-in missed the delay by 54%.
      - high
@@ -73,13 +73,13 @@ Before design work, the document loadmodel-bench architecture was given, with th
    * - 11
      - A 1 kohm, 150 fF line at a 100 ps input: the first plan's loop, which copied the Ceff run's waveform onto a separate pi, converged 24% low in Ceff and 12.8% low in driver delay, and did not converge on a far-heavy net.
      - high
-     - The charge is sensed with the cell itself driving the pi, and Ceff_k+1 = Ceff_k x Q_pi / Q_k. The driver delay is that of the last Ceff run simulated, so a loop cut after its first step reports the delay at C1 + C2.
+     - The charge is sensed with the cell itself driving the reduced model, the pi at first and the two-section ladder of finding 14 since, and Ceff_k+1 = Ceff_k x Q_model / Q_k. The driver delay is that of the last Ceff run simulated, so a loop cut after its first step reports the delay at C1 + C2.
      - The nets bench rows driver_delay_ratio, unconverged and measurement_faults on the unseen nets of both kits, the hand checks of the datasheet, section 9.5, and the fault ceff_one_step. In the .ci/run on commit 6e2d8e8 every loop of both kits converged in two rounds, and the fault was caught (datasheet, section 9.6).
    * - 12
      - A 4 kohm, 200 fF line at a 20 ps input: buf_8 driving the pi itself was 5.5% slower than the full tree, so no Ceff on that pi can meet 5%.
      - medium
-     - None in the method, which matches three moments. A row that misses is left out of ceff.toml and stands on signoff/pending by name with its ratio, and the unseen set is not changed.
-     - The nets bench, which prints the pi point's own delay beside the Ceff delay. In the .ci/run on commit 6e2d8e8 five rows of each kit missed, all on the resistive unseen nets with the strongest drivers, where the pi point itself was 4% to 12% off the full tree; they stand on signoff/pending with their ratios.
+     - None in the pi, which matches three moments. The two-section ladder of finding 14 now drives the loop, and the pi point is still reported beside it. A row that misses is left out of ceff.toml and stands on signoff/pending by name with its ratio and its trace, and the unseen set is not changed.
+     - The nets bench, which prints the pi point's and the ladder point's own delays beside the Ceff delay, and PlaybackHand.LadderHoldsTheDriverDelayOfAResistiveLine on a line of these values behind an ideal ramp. In the .ci/run on commit 6e2d8e8 five rows of each kit missed, all on the resistive unseen nets with the strongest drivers, where the pi point itself was 4% to 12% off the full tree, and they stood on signoff/pending with their ratios until the ladder drove the loop.
    * - 13
      - A routed ihp-sg13g2 net with 16 inv_1 receivers, driven by sg13g2_ebufn_2: the pin capacitance of the 20% to 80% window (3.540 fF) overstated the delay-matched value (2.984 fF), and 36 of 108 rows on six such nets missed the bound.
      - high
@@ -88,8 +88,8 @@ Before design work, the document loadmodel-bench architecture was given, with th
    * - 14
      - A fresh draw of nets gave four more Ceff misses of the resistive_2 class (ratios 1.80, 1.65, 1.41 and 1.22), where the cell driving the pi lets 66.8 fC out by its 50% point against 42.1 fC into the full tree.
      - high
-     - Ceff and playback drive a two-section ladder fitted to y1 to y5, and the pi stays the written model.
-     - Not built yet. It stands on signoff/pending as loadmodel:ladder, beside the ten loadmodel:ceff rows it is meant to clear.
+     - The cell driving a two-section ladder fitted to y1 to y5 gives Q_model of the Ceff loop and is the point whose output the H'(s) of every load pin senses in the playback. Where the ladder is rejected at a net, edge and slew, the pi stands in with the reason. The pi stays the written model of the reduced SPEF, and its point is still simulated in round 0 and reported beside the ladder point, so a miss is traced to the reduced model or to Ceff (datasheet, sections 8.6, 9 and 10).
+     - The unit tests Ladder.* (the fit, its hand calculation, the five-moment match on every committed net, the degeneracy limit and every rejection), the moments tests of y4 and y5 in closed form and against the nodal solution, PlaybackHand.TwoSectionLadderIsTheModelPoint, PlaybackHand.LadderHoldsTheDriverDelayOfAResistiveLine (the ladder within 3% of the driver delay where the pi is 31% slow) and CeffBench.MissTracedJustEitherSideOfTheModelBound, and the nets benches on the unseen nets of both kits (datasheet, section 9.6). The rows loadmodel:ladder and the ten loadmodel:ceff rows of the resistive nets are gone from signoff/pending, so those rows fail the bench if they miss again. In the .ci/run on commit b10d903 the ladder was accepted on every row, all ten rows held (worst 0.574, sky130A resistive_2, buf_8 rising at 20 ps, where it was 1.216), and driver_delay_ratio over every row was 0.666 (sky130A) and 0.457 (ihp-sg13g2), against 2.274 and 2.302 with the pi. The ladder point was within 1.52% of the full tree on every row. The four resistive rows of a draw with seed 7373 that missed with the pi (1.463, 1.082, 1.649 and 1.285) held with the ladder (datasheet, section 9.6). The draw of this finding was not kept, so its four rows were not run again.
    * - 15
      - A routed flow's SPEF writes ``*CAP`` entries of 0 fF at pin nodes, and the reader refused five of six such nets as holding a non-positive capacitor.
      - medium
@@ -178,7 +178,7 @@ The cases below came up while the reduction, the Ceff loop, the playback and the
    * - 6
      - The first part of the receiver's charge alone, as a linear capacitor, on the unseen many_load nets: the driver delay held, but the pi point's output slew was up to 13% fast on sky130A and 30% fast on ihp-sg13g2 against the full tree, because each receiver switches after its own 50% crossing and draws more charge there (sg13g2_inv_1 A: 2.92 fF up to 50% and 5.88 fF from 50% to 80% at 294 ps). 413 and 371 far-end pin rows missed the slew bound, worst ratios 2.61 and 5.99.
      - high
-     - The second part is measured as well and written as receiver_capacitance2, and the pi point switches it in at its far node's 50% crossing through a behavioural source (datasheet, sections 4 and 10). The misses fell to 53 and 4 rows.
+     - The second part is measured as well and written as receiver_capacitance2, and the model point switches it in at its far node's 50% crossing (C2 of the pi, C3 of the ladder) through a behavioural source (datasheet, sections 4 and 10). The misses fell to 53 and 4 rows.
      - The far_slew_ratio row of the nets bench on the unseen many_load nets, and PlaybackHand.LateCapacitanceActsInEveryTransient.
    * - 7
      - ngspice-45's ``ddt()`` in a B source: the switched capacitor acted in the first transient of a deck and not in the later ones, with or without an ``alter`` between them (a 1 kohm, 100 fF scratch circuit with 100 fF switched in gave a 237 ps slew, then 144 ps, the value without it).
