@@ -4,20 +4,14 @@
 #include "reduce/ladder.h"
 
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
 
 #include "rc/tree.h"
+#include "reduce/number_text.h"
 
 namespace loadmodel::reduce {
 
 namespace {
-
-std::string value(double number) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.6g", number);
-  return text;
-}
 
 LadderFit rejected(std::string reason, bool degenerate = false) {
   LadderFit fit;
@@ -51,12 +45,12 @@ std::array<double, 5> continued_fraction(const std::array<double, 5>& y) {
 }
 
 LadderFit fit_ladder(const std::array<double, 5>& y) {
-  const std::string listed = "y1 " + value(y[0]) + ", y2 " + value(y[1]) + ", y3 " + value(y[2]) + ", y4 " +
-                             value(y[3]) + ", y5 " + value(y[4]);
+  const std::string listed = "y1 " + value_text(y[0]) + ", y2 " + value_text(y[1]) + ", y3 " + value_text(y[2]) + ", y4 " +
+                             value_text(y[3]) + ", y5 " + value_text(y[4]);
   for (double moment : y)
     if (!std::isfinite(moment)) return rejected("a moment is not finite (" + listed + ")");
-  if (!(y[0] > 0)) return rejected("y1 is not positive (y1 = " + value(y[0]) + " F)");
-  if (!(y[1] < 0)) return rejected("y2 is not negative (y2 = " + value(y[1]) + " F s)");
+  if (!(y[0] > 0)) return rejected("y1 is not positive (y1 = " + value_text(y[0]) + " F)");
+  if (!(y[1] < 0)) return rejected("y2 is not negative (y2 = " + value_text(y[1]) + " F s)");
 
   // Scaled to y1 and tau = -y2 / y1 every term starts near one.
   const double capacitance = y[0], tau = -y[1] / y[0];
@@ -68,7 +62,7 @@ LadderFit fit_ladder(const std::array<double, 5>& y) {
   for (std::size_t k : {2u, 3u})
     if (!(std::fabs(d[k]) > ladder_degenerate))
       return rejected("the continued fraction ends at term d" + std::to_string(k) + " (d" + std::to_string(k) +
-                          " / d1 = " + value(d[k]) + ", at most " + value(ladder_degenerate) +
+                          " / d1 = " + value_text(d[k]) + ", at most " + value_text(ladder_degenerate) +
                           "): a single section, for which the pi is exact",
                       true);
 
@@ -97,8 +91,8 @@ LadderFit fit_ladder(const std::array<double, 5>& y) {
   // either sign, so it is cleared on both sides.
   if (std::fabs(c1) <= ladder_rounding) c1 = 0;
   Ladder ladder{c1 * capacitance, r1 * tau / capacitance, c2 * capacitance, r2 * tau / capacitance, c3 * capacitance};
-  const std::string elements = " (C1 " + value(ladder.c1) + " F, R1 " + value(ladder.r1) + " ohm, C2 " +
-                               value(ladder.c2) + " F, R2 " + value(ladder.r2) + " ohm, C3 " + value(ladder.c3) + " F)";
+  const std::string elements = " (C1 " + value_text(ladder.c1) + " F, R1 " + value_text(ladder.r1) + " ohm, C2 " +
+                               value_text(ladder.c2) + " F, R2 " + value_text(ladder.r2) + " ohm, C3 " + value_text(ladder.c3) + " F)";
   if (!(ladder.c1 >= 0) || !std::isfinite(ladder.c1)) return rejected("C1 is negative or not finite" + elements);
   for (const auto& [name, element] : {std::pair<const char*, double>{"R1", ladder.r1},
                                       {"C2", ladder.c2},

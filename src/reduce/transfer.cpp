@@ -4,8 +4,9 @@
 #include "reduce/transfer.h"
 
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
+
+#include "reduce/number_text.h"
 
 namespace loadmodel::reduce {
 
@@ -13,11 +14,7 @@ namespace {
 
 using Complex = std::complex<double>;
 
-std::string value(double number) {
-  char text[40];
-  std::snprintf(text, sizeof text, "%.6g", number);
-  return text;
-}
+std::string value(double number) { return value_text(number); }
 
 std::string value(Complex number) {
   if (number.imag() == 0) return value(number.real());

@@ -14,6 +14,7 @@
 #include "rc/moments.h"
 #include "rc/tree.h"
 #include "reduce/ladder.h"
+#include "test_trees.h"
 
 namespace loadmodel::reduce {
 namespace {
@@ -31,31 +32,10 @@ void expect_relative(double actual, double expected, const std::string& what) {
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // ---- tree builders ---------------------------------------------------------
-rc::Tree make_tree(const std::vector<rc::TreeNode>& nodes, const std::vector<int>& load_nodes) {
-  rc::Tree tree;
-  tree.net = "unit";
-  tree.nodes = nodes;
-  tree.driver = {"driver", "X", "cell", 0};
-  for (std::size_t k = 0; k < load_nodes.size(); ++k)
-    tree.loads.push_back({"load_" + std::to_string(k + 1), "A", "cell", load_nodes[k]});
-  return tree;
-}
-
-// N segments of R with C at the end of each, one load at the far end
-rc::Tree uniform_line(int segments, double resistance, double capacitance) {
-  std::vector<rc::TreeNode> nodes = {{"n0", -1, 0, 0}};
-  for (int k = 1; k <= segments; ++k) nodes.push_back({"n" + std::to_string(k), k - 1, resistance, capacitance});
-  return make_tree(nodes, {segments});
-}
-
-// trunk R0 to node a (Ca), branches R1 to b (Cb) and R2 to c (Cc)
-struct TwoBranch {
-  double r0, ca, r1, cb, r2, cc;
-};
-
-rc::Tree two_branch(const TwoBranch& t) {
-  return make_tree({{"root", -1, 0, 0}, {"a", 0, t.r0, t.ca}, {"b", 1, t.r1, t.cb}, {"c", 1, t.r2, t.cc}}, {2, 3});
-}
+using fixture::make_tree;
+using fixture::TwoBranch;
+using fixture::two_branch;
+using fixture::uniform_line;
 
 // C1 on the driver node, one load at the far end
 rc::Tree ladder_tree(const Ladder& ladder) {
