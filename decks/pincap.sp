@@ -38,6 +38,26 @@ ccharge{{id}} charge{{id}} 0 {{integrator}}
 rcharge{{id}} charge{{id}} 0 {{leak}}
 .save v(pin{{id}}) v(charge{{id}})
 
+*@ pin_ramp_off
+* {{point}}, driver off
+vpin{{id}} pin{{id}} 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {{vdd}} {{fall_start}} {{vdd}} {{fall_end}} 0)
+x{{id}} {{nodes}} {{cell}}
+fcharge{{id}} 0 charge{{id}} vpin{{id}} {{gain}}
+ccharge{{id}} charge{{id}} 0 {{integrator}}
+rcharge{{id}} charge{{id}} 0 {{leak}}
+.save v(pin{{id}}) v(charge{{id}})
+
+*@ pin_series_off
+* {{point}}, driver off
+vsource{{id}} source{{id}} 0 pwl(0 0 {{rise_start}} 0 {{rise_end}} {{vdd}} {{fall_start}} {{vdd}} {{fall_end}} 0)
+vsense{{id}} source{{id}} middle{{id}} 0
+rseries{{id}} middle{{id}} pin{{id}} {{ohms}}
+x{{id}} {{nodes}} {{cell}}
+fcharge{{id}} 0 charge{{id}} vsense{{id}} {{gain}}
+ccharge{{id}} charge{{id}} 0 {{integrator}}
+rcharge{{id}} charge{{id}} 0 {{leak}}
+.save v(pin{{id}}) v(charge{{id}})
+
 *@ transient
 tran {{step}} {{stop}} 0 {{step}}
 *@ charge

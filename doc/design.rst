@@ -25,6 +25,9 @@ The stages of one kit and corner are listed below. Each stage writes its results
    * - NLDM grid and refinement
      - one deck per round, split in two for the two workers
      - nldm.toml, four tables per arc
+   * - Disable arcs
+     - one deck per round, split in two for the two workers
+     - nldm.toml, two delay tables over the slew and two scalar transitions per three_state_disable arc
    * - Pin capacitance
      - one deck per slew of the pins' axes, one transient for every pin that has it
      - pincap.toml, both parts of the charge per pin, edge and slew
@@ -35,7 +38,7 @@ The stages of one kit and corner are listed below. Each stage writes its results
      - one set of decks per round, each of at most 24 instances
      - ceff.toml, Ceff and driver delay per net, driver arc, edge and slew
 
-This release holds the first cells at the typical corner of each kit, the generated nets with their moments (section 7), their reduction to pi models and two-section ladders, far-end transfers H'(s) with their ngspice subcircuits and reduced SPEF (section 8), the effective capacitance of every driver arc on those nets, with its bench against the full tree (section 9), and the playback of each net's ladder (or pi, where the ladder is rejected) and H'(s) driven by the cells themselves, against the full tree at every load pin (section 10). The watch, the Liberty of the remaining drivers and the other corners are not built yet and stand on signoff/pending (section 13).
+This release holds the buffers, the three-state drivers, sky130_fd_sc_hd__mux2_4 and the receivers at the typical corner of each kit (sections 4 and 5), the generated nets with their moments (section 7), their reduction to pi models and two-section ladders, far-end transfers H'(s) with their ngspice subcircuits and reduced SPEF (section 8), the effective capacitance of every driver arc on those nets, with its bench against the full tree (section 9), and the playback of each net's ladder (or pi, where the ladder is rejected) and H'(s) driven by the cells themselves, against the full tree at every load pin (section 10). The watch, the Liberty of sg13g2_dfrbp_1 and the other corners are not built yet and stand on signoff/pending (section 13).
 
 2 Kits, corners and cells
 =========================
@@ -71,12 +74,14 @@ The characterised cells and corners of this release are listed below.
      - Receivers
    * - sky130A
      - tt_025C_1v80
-     - sky130_fd_sc_hd__buf_8
+     - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4
      - sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1
    * - ihp-sg13g2
      - typ_1p20V_25C
-     - sg13g2_buf_16
+     - sg13g2_buf_16, sg13g2_ebufn_2
      - sg13g2_inv_1, sg13g2_nand2_1
+
+sg13g2_dfrbp_1 drives the nets benches of section 9 and has no Liberty yet.
 
 The header attributes (units, input and output thresholds, slew thresholds and slew_derate_from_library) are read from every shipped Liberty of the kit up to its first cell group and must agree across the files: 18 files for sky130A and 6 for ihp-sg13g2. Both kits use 50% delay thresholds, 20% and 80% slew thresholds and a derate of 1. VDD and temperature always come from the corner, so a corner the kit does not ship still gets a whole header.
 
@@ -90,7 +95,7 @@ A point fails the run, with the deck, the point and the log named, when ngspice 
 4 Pin capacitance
 =================
 
-Each input pin is driven by an ideal ramp while the other inputs hold the state of the pin's first arc, and the output carries 0.5 fF, the smallest load of the tables. The charge drawn from the source from the start of the ramp to the pin's own 50% crossing, divided by 0.5 VDD, is the capacitance of that edge. That is the charge a driver must deliver before its own 50% point, the same charge the Ceff loop of section 9 counts. The charge from there on to the slew threshold the edge ends at (80% on a rising edge, 20% on a falling one), over that part of the swing, is the second part, which the receiver draws while it switches and which the playback of section 10 needs for the slew. The source current is integrated on a 1 pF capacitor through a current-controlled source of gain 1000 and read at the crossing by interpolation, so the charge is not cut at the nearest time point. The integrator's 1 Mohm leak keeps its operating point finite under the pin's gate leakage and loses about 0.1% of the charge in 1 ns.
+Each input pin is driven by an ideal ramp while the other inputs hold the first state of the pin's first arc, and the output carries 0.5 fF, the smallest load of the tables. The charge drawn from the source from the start of the ramp to the pin's own 50% crossing, divided by 0.5 VDD, is the capacitance of that edge. That is the charge a driver must deliver before its own 50% point, the same charge the Ceff loop of section 9 counts. The charge from there on to the slew threshold the edge ends at (80% on a rising edge, 20% on a falling one), over that part of the swing, is the second part, which the receiver draws while it switches and which the playback of section 10 needs for the slew. The source current is integrated on a 1 pF capacitor through a current-controlled source of gain 1000 and read at the crossing by interpolation, so the charge is not cut at the nearest time point. The integrator's 1 Mohm leak keeps its operating point finite under the pin's gate leakage and loses about 0.1% of the charge in 1 ns.
 
 The value is measured at every slew of the pin's own axis, the index_1 of its cell's arc from that pin (section 5), with one deck per slew holding every pin whose axis has it. The ramp's 20% to 80% time is the index slew, so it is the input of the NLDM tables. The rising edge comes first and the falling edge follows once the cell has settled, each in a window of the full ramp plus 500 ps, and a crossing outside its own edge's window fails the run. The Liberty attributes of an input pin are listed below.
 
@@ -109,6 +114,26 @@ The value is measured at every slew of the pin's own axis, the index_1 of its ce
      - the value at every slew of the axis, in the pin's receiver_capacitance group (template CELL__PIN__receiver)
    * - receiver_capacitance2_rise, receiver_capacitance2_fall
      - the second part at every slew of the axis, in the same group
+
+The Z pin of a three-state driver is measured the same way with the driver off and nothing else on the pin: TE_B high, and A held low and then high, each state an instance of its own. Each edge takes the larger of the two states, because a bus does not know the level an idle driver's A holds, and the value at the reference slew is written on the output pin as rise_capacitance and fall_capacitance, with ``capacitance`` the larger, as Liberty asks of a three-state pin. The two states differ by a factor of two to four, because A turns on one transistor of the output stage, which joins the inner node of that half of the stack to the pin over part of the swing. The values of the ``loadmodel library`` run at the reference slew are listed below, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - A low, rise / fall
+     - A high, rise / fall
+     - Written rise_capacitance / fall_capacitance
+   * - sky130_fd_sc_hd__ebufn_4 Z
+     - 6.843 / 2.288
+     - 2.222 / 8.722
+     - 6.843 / 8.722
+   * - sg13g2_ebufn_2 Z
+     - 5.476 / 2.520
+     - 2.712 / 6.628
+     - 5.476 / 6.628
+
+signoff does not simulate the capacitance of a three-state output. The pincap study of section 4.1 checks the written values along its second route in both states, at the reference slew alone, since no receiver table is written for Z.
 
 Liberty defines receiver_capacitance1 as the capacitance of the first part of a transition, up to the delay threshold, and receiver_capacitance2 as that of the rest up to the slew threshold, which are these two figures. OpenSTA 3.1.0 reads the group without a warning and does not check it, and in max analysis it adds the greatest value of rise_capacitance_range to a ``*D_NET``, not rise_capacitance (section 8.4).
 
@@ -264,7 +289,7 @@ Every combinational arc gets cell_rise, cell_fall, rise_transition and fall_tran
 
 The grid starts at 8 by 8 geometric points. The slew axis spans 5 ps to 1.5 ns. The load axis spans 0.5 fF to the load at which the slower output edge reaches 1.5 ns with a 1.5 ns input. That load is found from two sweep loads (50 fF and 500 fF) and one secant step. The midpoint of every interval along the first and last row and column is then simulated, and an index point is inserted in every interval where bilinear interpolation misses one of the four tables by more than 2.5% or 1 ps (half the arc bound), worst first, up to 12 points an axis. Index values are rounded to five significant digits and midpoints to six before they are simulated, so the written index is the simulated point.
 
-The grids written by ``make check`` on commit 47f3551 are listed below. The last column is the worst remaining boundary midpoint as a fraction of half the arc bound.
+The grids written by ``loadmodel library`` on the code of commit COMMIT, which are the committed ones, are listed below. The last column is the worst remaining boundary midpoint as a fraction of half the arc bound. A point counts once however many side states it simulates.
 
 .. list-table::
    :header-rows: 1
@@ -272,64 +297,166 @@ The grids written by ``make check`` on commit 47f3551 are listed below. The last
    * - Kit
      - Arc
      - Grid (slew x load)
-     - Last load (fF)
      - Points simulated
      - Worst midpoint
    * - sky130A
      - buf_8 A to X
      - 10 x 8
-     - 1137.8
      - 112
      - 0.96
    * - sky130A
+     - ebufn_4 A to Z
+     - 11 x 8
+     - 122
+     - 0.54
+   * - sky130A
+     - ebufn_4 TE_B to Z, three_state_enable
+     - 9 x 8
+     - 102
+     - 0.98
+   * - sky130A
+     - mux2_4 A0 to X, two side states
+     - 11 x 8
+     - 122
+     - 0.72
+   * - sky130A
+     - mux2_4 A1 to X, two side states
+     - 11 x 8
+     - 122
+     - 0.72
+   * - sky130A
+     - mux2_4 S to X, positive_unate
+     - 9 x 8
+     - 102
+     - 0.84
+   * - sky130A
+     - mux2_4 S to X, negative_unate
+     - 8 x 8
+     - 92
+     - 0.55
+   * - sky130A
      - inv_1 A to Y
      - 10 x 12
-     - 142.3
      - 160
      - 1.17
    * - sky130A
      - nand2_1 A to Y
      - 11 x 12
-     - 142.1
      - 174
      - 0.94
    * - sky130A
      - nand2_1 B to Y
      - 11 x 12
-     - 141.3
      - 174
      - 0.92
    * - ihp-sg13g2
      - buf_16 A to X
      - 8 x 9
-     - 5953.3
      - 102
      - 0.86
    * - ihp-sg13g2
+     - ebufn_2 A to Z
+     - 8 x 8
+     - 92
+     - 0.85
+   * - ihp-sg13g2
+     - ebufn_2 TE_B to Z, three_state_enable
+     - 12 x 12
+     - 188
+     - 1.43
+   * - ihp-sg13g2
      - inv_1 A to Y
      - 8 x 11
-     - 366.1
      - 122
      - 0.98
    * - ihp-sg13g2
      - nand2_1 A to Y
      - 9 x 9
-     - 274.2
      - 113
      - 1.00
    * - ihp-sg13g2
      - nand2_1 B to Y
      - 8 x 9
-     - 273.9
      - 102
      - 0.97
 
-The load axis of sky130_fd_sc_hd__inv_1 reached 12 points with one boundary midpoint still 1.17 times half the arc bound (about 59% of the arc bound itself). It is written all the same, because the arc bound is judged by signoff (section 11), and it is named in section 13.
+Two load axes reached 12 points with a boundary midpoint still over half the arc bound: sky130_fd_sc_hd__inv_1 (1.17 times half the bound, about 59% of the bound itself) and the three_state_enable arc of sg13g2_ebufn_2 (1.43 times, about 72%). They are written all the same, because the arc bound is judged by signoff, whose items on and between grid points pass on both (section 11), and they are named in section 13. The cells of the earlier release moved by at most 0.49% against the tables committed before this one (sg13g2_buf_16), because their points now share transients, and so time steps, with the new instances.
+
+5.1 Side states
+---------------
+
+An arc whose pin switches the output in more than one state of the other inputs lists every such state in config/cells (``sides``). Each state is an instance of its own in the same transients, and each edge of each point takes the state with the larger delay, together with that state's transition. signoff requires a delay to be that of the slowest side state its ``when`` allows, and the arcs carry no ``when``, as in the kit's Liberty. sky130_fd_sc_hd__mux2_4 is written with the kit's structure, listed below. The pin capacitance of A0 and A1 is taken in the first state of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - timing_sense
+     - States simulated
+   * - A0 to X
+     - positive_unate
+     - S low with A1 low, and S low with A1 high
+   * - A1 to X
+     - positive_unate
+     - S high with A0 low, and S high with A0 high
+   * - S to X
+     - positive_unate
+     - A0 low, A1 high
+   * - S to X
+     - negative_unate
+     - A0 high, A1 low
+
+The pick of the slower state is tested with unequal values in both orders for each edge (SlowestState.*).
+
+5.2 Three-state enable
+----------------------
+
+A three_state_enable arc (TE_B to Z, negative_unate) is two instances, one per output edge: A high gives cell_rise and rise_transition, A low gives cell_fall and fall_transition. The output carries the table's load, which starts at the rail opposite to the one it will be driven to (an ``.ic`` at the operating point, with TE_B high), and TE_B falls once. Delay and transition are taken at the kit's thresholds, and the output must end within 1% of the rail it is driven to. The arc gets the grid and refinement above. signoff simulates the enabled output from the other rail in the same way, and its items of both kits pass (section 11).
+
+5.3 Three-state disable
+-----------------------
+
+A three_state_disable arc (TE_B to Z, positive_unate) is timed by current. Z is held by an ideal source 0.2 VDD inside the rail it was driven to (0.36 V and 1.44 V on sky130A, 0.24 V and 0.96 V on ihp-sg13g2), with A low for cell_rise (0 to Z) and A high for cell_fall (1 to Z), which is how Liberty assigns the edges of a disable arc. TE_B rises once, and the delay runs from its 50% crossing to the first time after the ramp starts that the holding source's current falls to 10% of its value before the edge. Because Z is held, neither the pin's own capacitance nor the table's load carries current, so the delay does not depend on the load (design review, second review case 1). The tables are written over input_net_transition alone (template CELL__PIN__disable), and the transitions are scalar, as in the kits' Liberty. They hold the time the same current takes from 80% to 20% of its value before the edge (the slew thresholds applied to the current) at the reference slew of 294 ps. The current before the edge must flow in the direction the driven level gives, and 1 ns after the ramp it must have fallen below 2% of that value, or the run fails.
+
+The enable pin couples current into Z through the output stage while it moves, so the held current does not fall monotonically, and the offset of the held level is set by that. At 0.05 VDD the coupled current kept sg13g2_ebufn_2's 1 to Z current above its 10% level until the end of the ramp over a band of slews, and the delay jumped from 109.6 ps at 130 ps of slew to 70.6 ps at 171 ps. At 0.1 VDD the jump moved to 81 ps of slew (68.2 ps to 50.0 ps between 80 ps and 82 ps). From 0.2 VDD on the delay is continuous over the whole axis, with a kink near 45 ps, and sky130_fd_sc_hd__ebufn_4 was continuous at every offset tried. These sweeps were scratch ngspice runs of the two cells at 48 and 19 slews, made while the decks were built and not kept. The first crossing is taken, not the last, because at a 5 ps slew the coupled current rose back to 10% after the turn-off.
+
+The slew axis starts as the arcs' do (8 geometric points, 5 ps to 1.5 ns). The midpoint of every interval is simulated, and a point is inserted wherever linear interpolation misses either edge's delay by more than half the arc bound, up to 24 points, because a point costs one transient of two small instances. The committed tables are listed below, in ps. The delay of 1 to Z on sky130A turns negative at slow slews, because the output stage turns off before TE_B reaches 50%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Slews, rounds
+     - Worst midpoint
+     - 0 to Z at 5 ps, 294 ps, 1.5 ns
+     - 1 to Z at 5 ps, 294 ps, 1.5 ns
+     - Transitions 0 to Z, 1 to Z
+   * - sky130A
+     - 14, 3
+     - 0.65
+     - 30.1, 76.3, 67.0
+     - 21.0, -3.6, -88.8
+     - 28.3, 109.0
+   * - ihp-sg13g2
+     - 13, 4
+     - 0.96
+     - 30.5, 95.1, 180.5
+     - 16.7, 38.5, 133.4
+     - 37.3, 141.1
+
+5.4 Disable bench
+-----------------
+
+signoff does not simulate three_state_disable entries, so ``loadmodel verify disable`` (the bench ``disable`` of both signoff configurations, spec row disable_delay_ratio, at most 1.0) simulates every written disable table again by a second route, at the axis point in the middle of the axis and at the middle of the interval above it, on both edges. Its deck (decks/disable_check.sp) shares nothing with the characterisation's. Every port of the cell has a source of its own, and the current out of Z is the sum of the other ports' currents by Kirchhoff's current law, not the current of the source that holds Z. Before the edge the two must agree within 1%, which catches a port left out of the sum. The ratio is \|written - second route\| / max(5% of the second route, 2 ps), and disable_delay_ratio is the worst of the kit's entries. The figures of the .ci/run are in section 11.
+
+Both routes were checked against a hand calculation on made-up cells (tests/cases/disable/hand_tribuf.sp) whose drive current falls linearly with TE_B. The current then has 10% left at 90% of the full ramp T, 0.4 T after TE_B's 50% crossing, and passes 80% at 0.2 T and 20% at 0.8 T, so the transition, 0.6 T, equals the slew. Both edges, at 100 ps and 500 ps, and with 0.5 fF or 19 fF of off capacitance on Z, gave those values within 1% (unit tests DisableHand.*), so the load that moved the 10% point of the earlier pull-resistor criterion by about 1.2 ns moves nothing here. The fault tests/faults/disable_edges_exchanged.patch writes each disable arc's 1 to Z table as cell_rise and its 0 to Z table as cell_fall, and the disable bench must fail on it (section 11).
 
 6 Liberty
 =========
 
-``loadmodel characterise`` writes build/lib/KIT/CORNER/loadmodel_KIT__CORNER.lib with the kit's header attributes, operating_conditions, nom_voltage and nom_temperature from the corner, and each cell's area (from the kit's LEF), pins, function and arcs. sky130A cells carry pg_pin groups, as the kit's own library does. ``max_transition`` of an input is the last slew index and ``max_capacitance`` of an output the last load index. No power or leakage groups are written.
+``loadmodel characterise`` writes build/lib/KIT/CORNER/loadmodel_KIT__CORNER.lib with the kit's header attributes, operating_conditions, nom_voltage and nom_temperature from the corner, and each cell's area (from the kit's LEF), pins, function and arcs. sky130A cells carry pg_pin groups, as the kit's own library does. ``max_transition`` of an input is the last slew index and ``max_capacitance`` of an output the last load index, both over the arcs with a load axis. A three-state output carries ``three_state`` with the kit's expression ("(TE_B)" on sky130A, "TE_B" on ihp-sg13g2) and its capacitance with the driver off (section 4). No power or leakage groups are written.
+
+Each arc's tables share a template named after the cell and the related pin (CELL__PIN). A second arc from the same pin takes the sense in its name (sky130_fd_sc_hd__mux2_4__S__negative_unate), and a disable arc's one-axis template is CELL__PIN__disable. The transitions of a disable arc use Liberty's built-in ``scalar`` template. OpenSTA and Yosys read both libraries with no warning in signoff's liberty check, and OpenSTA reports Z of each three-state driver as a tristate pin enabled by !TE_B.
 
 ``make library`` characterises every built cell at every built corner and copies each library to liberty/KIT/CORNER.lib, which is committed. ``make check`` characterises the same afresh, and a rebuilt entry requires the committed files to equal the fresh ones.
 

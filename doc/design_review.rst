@@ -43,8 +43,8 @@ Before design work, the document loadmodel-bench architecture was given, with th
    * - 5
      - sg13g2_ebufn_2 disable delay with a 10 kohm pull grew as 0.105 x R x C_load, where the kits' tables are flat in load.
      - high
-     - The delay is taken where the current delivered through Z falls to 10% of its value before the edge, with a 100 kohm pull.
-     - Not built yet (loadmodel:disable_arcs). Second review case 1 below changes the criterion again.
+     - The delay is taken where the current delivered through Z falls to 10% of its value before the edge, with a 100 kohm pull. Second review case 1 below changed the criterion again, to a held Z.
+     - The disable bench of both kits (datasheet, section 5.4), which simulates every written disable table again at one grid point and one between points, and the hand check DisableHand.LinearTurnOffOnBothEdgesAndLoads, where the delay is the same with 0.5 fF and 19 fF on Z.
    * - 6
      - One deck per arc and edge needs about 380 sky130A model loads, which brought CI to about 65 minutes.
      - high
@@ -118,8 +118,8 @@ A second reading of the architecture and the requirements found four more cases.
    * - 1
      - sg13g2_ebufn_2 disable into 0.5 fF with 100 kohm to ground: the cell's own off capacitance at Z keeps discharging through the sense source after turn-off, so the 10% current point comes about 1.2 ns late, and the error depends on load.
      - high
-     - Z is held by an ideal source slightly off the driven rail and the fall of that source's current is timed, so the pin capacitance supplies no current. The disable bench's reference is simulated the same way.
-     - Not built yet; the rule stands in the row loadmodel:disable_arcs.
+     - Z is held by an ideal source 0.2 VDD inside the driven rail and the fall of that source's current to 10% of its value before the edge is timed, so neither the pin's own capacitance nor the load supplies current, and the table is written over the input slew alone. The offset is 0.2 VDD, not less, because the enable pin's coupled current made the 1 to Z delay of sg13g2_ebufn_2 jump between neighbouring slews at 0.05 and 0.1 VDD (datasheet, section 5.3). The disable bench simulates the same criterion by another route, with the current out of Z summed from the cell's other ports.
+     - Unit tests DisableHand.LinearTurnOffOnBothEdgesAndLoads and DisableHand.BenchRouteOnBothEdges: made-up cells whose drive falls linearly with TE_B give 0.4 of the full ramp on both edges, on both routes and with 0.5 fF or 19 fF of off capacitance on Z, within 1%. The spec row disable_delay_ratio of both signoff configurations, and the fault disable_edges_exchanged (datasheet, sections 5.4 and 11).
    * - 2
      - A landing that breaks the delay threshold only away from the typical VDD passes CI, because the slow and fast files are committed and never rebuilt.
      - high

@@ -16,6 +16,8 @@
 #include <CLI/CLI.hpp>
 
 #include "characterise/delay_match.h"
+#include "characterise/disable.h"
+#include "characterise/disable_check.h"
 #include "characterise/kit.h"
 #include "characterise/nldm.h"
 #include "characterise/pincap.h"
@@ -107,25 +109,33 @@ fs::path characterise_corner(const Paths& paths, const std::string& kit_name, co
   const auto stage = paths.stage(kit.name, corner.name);
   std::cout << "characterise " << kit.name << " " << corner.name << ": " << cells.size() << " cells\n" << std::flush;
 
-  // NLDM
-  const auto arcs = characterise::characterise_nldm(kit, cells, setup, header, settings.grid, pool, std::cout);
-  characterise::save_nldm(stage / "nldm.toml", kit, corner, arcs);
+  // NLDM, then the disable arcs over the slew axis alone
+  const auto thresholds = characterise::Thresholds::from_header(header);
+  auto arcs = characterise::characterise_nldm(kit, cells, setup, header, settings.grid, pool, std::cout);
   for (const auto& arc : arcs)
-    std::cout << "  " << arc.cell << " " << arc.from << ": " << arc.cell_rise.index_1.size() << " x "
+    std::cout << "  " << arc.cell << " " << arc.from << " " << arc.type << " " << arc.sense << ": " << arc.cell_rise.index_1.size() << " x "
               << arc.cell_rise.index_2.size() << " grid, " << arc.simulated << " points, " << arc.rounds
               << " rounds, worst boundary midpoint " << format("%.2f", arc.worst_midpoint_ratio)
               << " of half the arc bound\n";
+  const auto disabled = characterise::characterise_disable(kit, cells, setup, thresholds, settings.grid, settings.disable,
+                                                           settings.pincap.reference_slew, pool, std::cout);
+  for (const auto& arc : disabled)
+    std::cout << "  " << arc.cell << " " << arc.from << " " << arc.type << ": " << arc.disable_rise.index_1.size()
+              << " slews, " << arc.rounds << " rounds, worst midpoint " << format("%.2f", arc.worst_midpoint_ratio)
+              << " of half the arc bound\n";
+  arcs.insert(arcs.end(), disabled.begin(), disabled.end());
+  characterise::save_nldm(stage / "nldm.toml", kit, corner, arcs);
 
   // pin capacitance over each pin's own slew axis
   auto probes = characterise::cell_probes(kit, cells, settings.grid.load_first);
   characterise::set_probe_slews(probes, arcs);
-  const auto thresholds = characterise::Thresholds::from_header(header);
   const auto jobs = characterise::pincap_jobs(setup, thresholds, characterise::PincapRoute::ramp, settings.pincap,
                                               probes, corner.name + "-pincap");
   const auto results = pool.run(jobs, [&](std::size_t done, std::size_t planned) {
     std::cout << "[pincap " << kit.name << " " << corner.name << "] " << done << " of " << planned << " points\n" << std::flush;
   });
-  const auto pins = characterise::pincap_values(characterise::PincapRoute::ramp, thresholds, probes, results, corner.vdd);
+  const auto pins = characterise::merge_off_states(
+      characterise::pincap_values(characterise::PincapRoute::ramp, thresholds, probes, results, corner.vdd));
   characterise::save_pincap(stage / "pincap.toml", kit, corner, pins);
   for (const auto& pin : pins)
     std::cout << "  " << pin.cell << " " << pin.pin << ": rise " << format("%.4f", pin.rise_at(settings.pincap.reference_slew) * 1e15)
@@ -145,8 +155,8 @@ void report_series_route(const characterise::Kit& kit, const characterise::Corne
                          const spice::Pool& pool) {
   const auto jobs = characterise::pincap_jobs(setup, thresholds, characterise::PincapRoute::series, settings.pincap,
                                               probes, corner.name + "-pincap-series");
-  const auto second = characterise::pincap_values(characterise::PincapRoute::series, thresholds, probes, pool.run(jobs),
-                                                  corner.vdd);
+  const auto second = characterise::merge_off_states(
+      characterise::pincap_values(characterise::PincapRoute::series, thresholds, probes, pool.run(jobs), corner.vdd));
 
   // Liberty against the series route: the reference value, the range ends
   // and every table entry of each pin and edge
@@ -185,6 +195,12 @@ void report_series_route(const characterise::Kit& kit, const characterise::Corne
       const double least = *std::min_element(series.begin(), series.end());
       const double greatest = *std::max_element(series.begin(), series.end());
       const double scalar_ratio = compare(edge.scalar, at_reference, name + "_capacitance");
+      if (edge.table->index_1.empty()) {
+        std::cout << "  " << entry.cell << " " << entry.pin << " " << edge.edge << ", driver off: Liberty "
+                  << format("%.4f", edge.scalar * 1e15) << ", series " << format("%.4f", at_reference * 1e15)
+                  << ", ratio " << format("%.3f", scalar_ratio) << "\n";
+        continue;
+      }
       const double least_ratio = compare(edge.range.first, least, name + "_capacitance_range least");
       const double greatest_ratio = compare(edge.range.second, greatest, name + "_capacitance_range greatest");
       double table_ratio = 0;
@@ -229,14 +245,18 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
   const auto written = liberty::read_pin_capacitances(lib);
   const auto all_probes = characterise::cell_probes(kit, cells, settings.grid.load_first);
   std::vector<characterise::PinProbe> probes;
+  // every probe of a pin, so a three-state output takes each of its off states
   for (const auto& entry : written) {
-    const auto probe = std::find_if(all_probes.begin(), all_probes.end(), [&](const characterise::PinProbe& p) {
-      return p.cell == entry.cell && p.pin == entry.pin;
-    });
-    if (probe == all_probes.end())
+    const std::size_t before = probes.size();
+    for (const auto& probe : all_probes) {
+      if (probe.cell != entry.cell || probe.pin != entry.pin) continue;
+      probes.push_back(probe);
+      // a three-state output holds its value at the reference slew alone
+      probes.back().slews = entry.rise_table.index_1.empty() ? std::vector<double>{settings.pincap.reference_slew}
+                                                             : entry.rise_table.index_1;
+    }
+    if (probes.size() == before)
       throw std::runtime_error(lib.string() + ": pin " + entry.cell + "/" + entry.pin + " is not in config/cells/" + kit.name + ".toml");
-    probes.push_back(*probe);
-    probes.back().slews = entry.rise_table.index_1;
     if (entry.fall_table.index_1 != entry.rise_table.index_1)
       throw std::runtime_error(lib.string() + ": " + entry.cell + "/" + entry.pin + " rise and fall tables differ in slews");
   }
@@ -261,6 +281,45 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
       {characterise::Edge::rise, [table = receiver->rise_table](double slew) { return table.interpolate(slew); }},
       {characterise::Edge::fall, [table = receiver->fall_table](double slew) { return table.interpolate(slew); }}};
   characterise::report_delay_match(kit.name, corner.name, bench, results, tables, std::cout);
+  return 0;
+}
+
+// ---- disable bench -----------------------------------------------------------
+// Every written three_state_disable entry again, at the middle slew of its
+// axis and between that and the next, by the other ports' currents
+int verify_disable(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
+                   fs::path run) {
+  const auto kit = characterise::load_kit(paths.root, kit_name);
+  const auto& corner = kit.corner(corner_name);
+  for (const auto& [variable, expected] : {std::pair<const char*, double>{"SIGNOFF_VDD", corner.vdd},
+                                           std::pair<const char*, double>{"SIGNOFF_TEMP", corner.temperature}}) {
+    if (const char* value = std::getenv(variable); value && *value && std::fabs(std::stod(value) - expected) > 1e-9)
+      throw std::runtime_error(std::string(variable) + " is " + value + " but corner " + corner.name + " has " +
+                               format("%g", expected));
+  }
+
+  const auto settings = characterise::load_settings(paths.root);
+  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
+  auto checks = characterise::disable_checks(liberty::read_disable_arcs(lib));
+  if (run.empty()) run = paths.build / "run";
+  const auto setup = characterise::deck_setup(paths.root, kit, corner);
+  const auto thresholds = characterise::Thresholds::from_header(liberty::read_kit_header(kit.liberty_files));
+  const spice::Pool pool(run);
+  const auto results = pool.run({characterise::disable_check_job(setup, kit, cells, thresholds, settings.disable, checks)});
+  characterise::judge_disable_checks(checks, settings.disable, results.at(0));
+
+  std::cout << "disable bench, " << kit.name << " " << corner.name << ", Liberty " << lib.string() << "\n"
+            << "  (ps; ratio |Liberty - other ports' current| / max(" << format("%g", settings.disable.bound_relative * 100)
+            << "%, " << format("%g", settings.disable.bound_absolute * 1e12) << " ps))\n";
+  for (const auto& check : checks)
+    std::cout << "  " << check.cell << " " << check.related_pin << " to " << check.pin << (check.rise ? " 0 to Z" : " 1 to Z")
+              << " at " << format("%.4g", check.slew * 1e12) << " ps (" << (check.on_grid ? "grid point" : "between points")
+              << "): Liberty " << format("%.2f", check.written * 1e12) << ", simulated " << format("%.2f", check.simulated * 1e12)
+              << ", ratio " << format("%.3f", check.ratio) << "\n";
+  const auto& worst = characterise::worst_disable_check(checks);
+  std::cout << "worst: " << worst.cell << " " << worst.related_pin << (worst.rise ? " 0 to Z" : " 1 to Z") << " at "
+            << format("%.4g", worst.slew * 1e12) << " ps\n"
+            << "disable_delay_ratio = " << format("%.4f", worst.ratio) << "\n";
   return 0;
 }
 
@@ -465,6 +524,11 @@ int main(int argc, char** argv) {
 
   std::vector<fs::path> spef_paths;
   fs::path review_nets = "tests/cases/nets/review";
+  auto* disable = verify->add_subcommand("disable", "three_state_disable entries by the other ports' currents");
+  disable->add_option("--kit", kit)->required();
+  disable->add_option("--corner", corner)->required();
+  disable->add_option("--lib", lib, "Liberty to check")->required();
+  disable->add_option("--run", run, "run folder root (default build/run)");
   auto* review = verify->add_subcommand("review", "H'(s) of every review tree pin against the full tree, ideal ramp");
   review->add_option("--nets", review_nets, "folder of review trees")->capture_default_str();
   review->add_option("--run", run, "run folder root (default build/run)");
@@ -577,6 +641,8 @@ int main(int argc, char** argv) {
       }
     } else if (*pincap) {
       return verify_pincap(paths, kit, corner, lib, run, pincap_route);
+    } else if (*disable) {
+      return verify_disable(paths, kit, corner, lib, run);
     } else if (*review) {
       return verify_review(paths, review_nets, run, review_pending);
     } else if (*spef_check) {

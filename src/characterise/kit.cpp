@@ -101,6 +101,24 @@ double lef_area(const fs::path& lef, const std::string& cell) {
   throw std::runtime_error(lef.string() + ": no SIZE for macro " + cell);
 }
 
+// side inputs of one state, each held at 0 or 1
+SideState side_state(const toml::table& table, const std::string& where) {
+  SideState state;
+  for (const auto& [pin, level] : table) {
+    auto value = level.value_exact<int64_t>();
+    if (!value || (*value != 0 && *value != 1))
+      throw std::runtime_error(where + ": side input " + std::string(pin.str()) + " is not 0 or 1");
+    state[std::string(pin.str())] = static_cast<int>(*value);
+  }
+  return state;
+}
+
+SideState side_state(const toml::table& parent, const std::string& key, const std::string& where) {
+  const auto* table = parent[key].as_table();
+  if (!table) throw std::runtime_error(where + ": " + key + " must be a table of side inputs");
+  return side_state(*table, where);
+}
+
 }  // namespace
 
 // ---- expansion -------------------------------------------------------------
@@ -274,16 +292,40 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
       } else if (arc.type == "rising_edge") {
         if (arc.sense != "non_unate") throw std::runtime_error(file.string() + ": clock arc " + arc_name + " must be non_unate");
         if (arc.data.empty()) throw std::runtime_error(file.string() + ": clock arc " + arc_name + " names no data pin");
+      } else if (arc.type == "three_state_enable" || arc.type == "three_state_disable") {
+        // Both kits' three-state drivers are enabled by a low TE_B.
+        const std::string sense = arc.type == "three_state_enable" ? "negative_unate" : "positive_unate";
+        if (arc.sense != sense)
+          throw std::runtime_error(file.string() + ": " + arc.type + " arc " + arc_name + " must be " + sense +
+                                   " (an active-low enable)");
       } else {
         throw std::runtime_error(file.string() + ": arc " + arc_name + " has type " + arc.type);
       }
-      if (const auto* side = (*arc_table)["side"].as_table())
-        for (const auto& [pin, level] : *side) {
-          auto value = level.value<int64_t>();
-          if (!value || (*value != 0 && *value != 1))
-            throw std::runtime_error(file.string() + ": side input " + std::string(pin.str()) + " of " + cell.name + " is not 0 or 1");
-          arc.side[std::string(pin.str())] = static_cast<int>(*value);
+
+      const std::string where = file.string() + ": arc " + arc_name;
+      if (arc.three_state()) {
+        if ((*arc_table)["side"] || (*arc_table)["sides"]) throw std::runtime_error(where + " takes rise and fall states, not side");
+        arc.rise = side_state(*arc_table, "rise", where);
+        arc.fall = side_state(*arc_table, "fall", where);
+        arc.side = arc.rise;
+        arc.sides = {arc.rise, arc.fall};
+      } else {
+        if ((*arc_table)["rise"] || (*arc_table)["fall"]) throw std::runtime_error(where + " takes side states, not rise and fall");
+        if ((*arc_table)["side"] && (*arc_table)["sides"]) throw std::runtime_error(where + " has both side and sides");
+        if (const auto* list = (*arc_table)["sides"].as_array()) {
+          if (list->empty()) throw std::runtime_error(where + ": sides is empty");
+          for (const auto& state : *list) {
+            const auto* state_table = state.as_table();
+            if (!state_table) throw std::runtime_error(where + ": sides must hold tables");
+            arc.sides.push_back(side_state(*state_table, where));
+          }
+        } else {
+          arc.sides.push_back((*arc_table)["side"] ? side_state(*arc_table, "side", where) : SideState{});
         }
+        arc.side = arc.sides.front();
+        if (arc.sides.size() > 1 && arc.type != "combinational")
+          throw std::runtime_error(where + ": only a combinational arc may list several side states");
+      }
       if (!arc.clear.empty() && (!arc.side.count(arc.clear) || arc.side.at(arc.clear) != 1))
         throw std::runtime_error(file.string() + ": clear pin " + arc.clear + " of " + arc_name + " must be held at 1 on the arc");
       cell.arcs.push_back(arc);
@@ -313,9 +355,35 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
     for (const auto& arc : cell.arcs) {
       if (!is_port(arc.from) || (!arc.data.empty() && !is_port(arc.data)))
         throw std::runtime_error(cell.name + ": arc from " + arc.from + " names a pin the netlist lacks");
-      for (const auto& other : cell.inputs)
-        if (other != arc.from && other != arc.data && !arc.side.count(other))
-          throw std::runtime_error(cell.name + ": arc from " + arc.from + " does not hold input " + other);
+      for (const auto& state : arc.sides) {
+        for (const auto& other : cell.inputs)
+          if (other != arc.from && other != arc.data && !state.count(other))
+            throw std::runtime_error(cell.name + ": arc from " + arc.from + " does not hold input " + other);
+        for (const auto& [pin, level] : state)
+          if (pin == arc.from || std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+            throw std::runtime_error(cell.name + ": arc from " + arc.from + " holds " + pin + ", which is not a side input");
+      }
+    }
+
+    // a three-state output: its enable arcs and the state that turns it off
+    const bool enabled_arcs = std::any_of(cell.arcs.begin(), cell.arcs.end(), [](const Arc& arc) { return arc.three_state(); });
+    cell.three_state = (*table)["three_state"].value_or(std::string());
+    if (cell.three_state.empty() != !enabled_arcs)
+      throw std::runtime_error(file.string() + ": cell " + cell.name + " needs three_state exactly when it has three-state arcs");
+    if (enabled_arcs) {
+      const std::string where = file.string() + ": cell " + cell.name;
+      const auto* states = (*table)["off"].as_array();
+      if (!states || states->empty()) throw std::runtime_error(where + ": off must list the states that turn the output off");
+      for (const auto& node : *states) {
+        const auto* state = node.as_table();
+        if (!state) throw std::runtime_error(where + ": off must hold tables of side inputs");
+        cell.off.push_back(side_state(*state, where));
+      }
+      for (const auto& state : cell.off) {
+        for (const auto& input : cell.inputs)
+          if (!state.count(input)) throw std::runtime_error(cell.name + ": off state does not hold input " + input);
+        if (state.size() != cell.inputs.size()) throw std::runtime_error(cell.name + ": off state holds a pin that is not an input");
+      }
     }
     // a Liberty cell's pin capacitance is taken in the state of the pin's first arc
     if (cell.liberty)

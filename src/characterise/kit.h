@@ -56,13 +56,23 @@ struct Kit {
   std::string model_lines(const Corner& corner) const;
 };
 
+using SideState = std::map<std::string, int>;   // side inputs held at 0 or 1
+
+// A combinational arc may list several side states, and the slowest of them
+// is written. A three-state arc names the side state of each output edge it
+// gives, and side is its rise state.
 struct Arc {
   std::string from;
   std::string sense;                   // positive_unate, negative_unate, or non_unate on a clock
-  std::map<std::string, int> side;     // side inputs held at 0 or 1
-  std::string type = "combinational";  // or rising_edge
+  SideState side;                      // the state the nets benches and the pin capacitance take
+  std::vector<SideState> sides;        // combinational: every side state simulated, side first
+  SideState rise;                      // three-state: state of the cell_rise edge
+  SideState fall;                      // three-state: state of the cell_fall edge
+  std::string type = "combinational";  // rising_edge, three_state_enable or three_state_disable
   std::string data;                    // rising_edge: the pin that sets the output before the edge
   std::string clear;                   // rising_edge: an active-low clear, held high on the arc
+
+  bool three_state() const { return type == "three_state_enable" || type == "three_state_disable"; }
 };
 
 struct Cell {
@@ -74,11 +84,15 @@ struct Cell {
   bool liberty = true;                 // false: driven in the nets benches only, no Liberty yet
   double drive_ohms = 0;               // output resistance assumed when timing a window, 0 for the default
   std::vector<std::string> other_outputs;   // left open, such as Q_N
+  std::string three_state;             // Liberty's three_state expression of the output, empty if none
+  std::vector<SideState> off;          // states that turn a three-state output off; the larger capacitance is written
   std::vector<std::string> ports;      // subcircuit order
   std::vector<std::string> inputs;     // signal inputs, subcircuit order
   double area = 0;                     // um2, from the kit's LEF
 
   const Arc& first_arc_from(const std::string& pin) const;
+  // the arc the nets benches drive the cell through
+  const Arc& data_arc() const { return arcs.front(); }
 };
 
 // Expands $PDK_ROOT and other $NAME words from the environment; an unset

@@ -57,17 +57,24 @@ std::vector<double> load_pin_capacitances(const rc::Tree& tree,
 
 namespace {
 
-// each load's value from one of its receiver tables at the slew given for it
+// Each load's value from one of its receiver tables at the slew given for it.
+// A three-state output holds no tables, so its scalar for the edge is taken
+// at every slew, as an STA tool does without a receiver model.
 std::vector<double> table_values(const rc::Tree& tree, const std::vector<liberty::PinCapacitanceEntry>& written,
                                  liberty::SlewTable liberty::PinCapacitanceEntry::*table,
-                                 const std::vector<double>& slews, const std::string& liberty_name) {
+                                 double liberty::PinCapacitanceEntry::*scalar, const std::vector<double>& slews,
+                                 const std::string& liberty_name) {
   if (slews.size() != tree.loads.size())
     throw std::runtime_error("net " + tree.net + ": " + std::to_string(slews.size()) + " pin slews for " +
                              std::to_string(tree.loads.size()) + " loads");
   const auto entries = load_entries(tree, written, liberty_name);
   std::vector<double> values;
-  for (std::size_t j = 0; j < entries.size(); ++j)
-    values.push_back(entries[j] ? (entries[j]->*table).interpolate(slews[j]) : 0.0);
+  for (std::size_t j = 0; j < entries.size(); ++j) {
+    const auto* entry = entries[j];
+    if (!entry) values.push_back(0.0);
+    else if ((entry->*table).index_1.empty()) values.push_back(entry->*scalar);
+    else values.push_back((entry->*table).interpolate(slews[j]));
+  }
   return values;
 }
 
@@ -76,19 +83,22 @@ std::vector<double> table_values(const rc::Tree& tree, const std::vector<liberty
 std::vector<double> load_pin_capacitances_at(const rc::Tree& tree,
                                              const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
                                              const std::vector<double>& slews, const std::string& liberty_name) {
+  const bool rise = edge == Edge::rise;
   return table_values(tree, written,
-                      edge == Edge::rise ? &liberty::PinCapacitanceEntry::rise_table
-                                         : &liberty::PinCapacitanceEntry::fall_table,
-                      slews, liberty_name);
+                      rise ? &liberty::PinCapacitanceEntry::rise_table : &liberty::PinCapacitanceEntry::fall_table,
+                      rise ? &liberty::PinCapacitanceEntry::rise : &liberty::PinCapacitanceEntry::fall, slews,
+                      liberty_name);
 }
 
 std::vector<double> load_late_capacitances_at(const rc::Tree& tree,
                                               const std::vector<liberty::PinCapacitanceEntry>& written, Edge edge,
                                               const std::vector<double>& slews, const std::string& liberty_name) {
+  const bool rise = edge == Edge::rise;
   return table_values(tree, written,
-                      edge == Edge::rise ? &liberty::PinCapacitanceEntry::rise_late_table
-                                         : &liberty::PinCapacitanceEntry::fall_late_table,
-                      slews, liberty_name);
+                      rise ? &liberty::PinCapacitanceEntry::rise_late_table
+                           : &liberty::PinCapacitanceEntry::fall_late_table,
+                      rise ? &liberty::PinCapacitanceEntry::rise : &liberty::PinCapacitanceEntry::fall, slews,
+                      liberty_name);
 }
 
 double pole_slew_factor(const Thresholds& thresholds, Edge edge) {
@@ -112,7 +122,11 @@ reduce::PinCapacitances rising_pin_capacitances(const std::vector<liberty::PinCa
                                                 const std::string& liberty_name) {
   return [written, liberty_name](const rc::Tree& tree) {
     std::vector<double> values;
-    for (const auto* entry : load_entries(tree, written, liberty_name)) values.push_back(entry ? entry->rise_range.second : 0.0);
+    for (const auto* entry : load_entries(tree, written, liberty_name)) {
+      if (!entry) values.push_back(0.0);
+      else if (entry->rise_range.second > 0) values.push_back(entry->rise_range.second);
+      else values.push_back(entry->rise);   // three-state output, no range
+    }
     return values;
   };
 }

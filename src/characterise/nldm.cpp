@@ -8,6 +8,7 @@
 #include <ostream>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 #include "characterise/refine.h"
 #include "spice/template.h"
@@ -24,16 +25,14 @@ constexpr std::size_t max_rounds = 10;
 constexpr double sweep_window = 40e-9;       // s, after the ramp, for the first sweep loads
 constexpr double sweep_step = 10e-12;        // s
 
+// Windows are whole picoseconds, because second edges of two arcs that start
+// 1e-17 s apart stop ngspice with a time step too small.
+constexpr double window_grid = 1e-12;        // s
+
 using Point = std::pair<double, double>;     // slew, load
 using Simulated = std::map<Point, ArcFigures>;
 
 std::string request_id(std::size_t index) { return "r" + std::to_string(index); }
-
-double round_significant(double value, int digits) {
-  if (value == 0) return 0;
-  const double scale = std::pow(10.0, digits - 1 - static_cast<int>(std::floor(std::log10(std::fabs(value)))));
-  return std::round(value * scale) / scale;
-}
 
 double worst_slew(const ArcFigures& figures) { return std::max(figures.rise_transition, figures.fall_transition); }
 
@@ -51,7 +50,7 @@ PointRequest sized_request(std::size_t arc, double slew, double load, double slo
   request.arc = arc;
   request.slew = slew;
   request.load = load;
-  request.window = ramp + 6 * (slope * load + 30e-12) + 300e-12;
+  request.window = std::ceil((ramp + 6 * (slope * load + 30e-12) + 300e-12) / window_grid) * window_grid;
   request.step = std::max(edge / 25, least_step);
   return request;
 }
@@ -79,6 +78,28 @@ Thresholds Thresholds::from_header(const liberty::KitHeader& header) {
 // The table slew times the derate is the time between the slew thresholds.
 double Thresholds::full_ramp(double slew) const { return slew * derate / (upper_rise - lower_rise); }
 
+// ---- instances ---------------------------------------------------------------
+std::vector<ArcInstance> arc_instances(const std::vector<ArcTarget>& arcs) {
+  std::vector<ArcInstance> instances;
+  for (std::size_t k = 0; k < arcs.size(); ++k) {
+    const Arc& arc = arcs[k].arc;
+    if (arc.type == "three_state_enable") {
+      instances.push_back({k, 0, arc.rise, InstanceEdges::rise});
+      instances.push_back({k, 1, arc.fall, InstanceEdges::fall});
+    } else if (arc.type == "combinational") {
+      if (arc.sides.empty()) instances.push_back({k, 0, arc.side, InstanceEdges::both});
+      for (std::size_t j = 0; j < arc.sides.size(); ++j) instances.push_back({k, j, arc.sides[j], InstanceEdges::both});
+    } else {
+      throw std::runtime_error(arc_name(arcs[k]) + ": a " + arc.type + " arc has no NLDM deck");
+    }
+  }
+  return instances;
+}
+
+std::string instance_point(std::size_t request, std::size_t state) {
+  return request_id(request) + (state ? "s" + std::to_string(state) : "");
+}
+
 // ---- decks -----------------------------------------------------------------
 std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const Thresholds& thresholds,
                                   const std::vector<ArcTarget>& arcs, const std::vector<PointRequest>& requests,
@@ -86,18 +107,32 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
   const spice::DeckTemplate deck(setup.decks / "nldm.sp");
   const double vdd = setup.vdd;
   const std::string vdd_text = spice_number(vdd);
+  const auto instances = arc_instances(arcs);
+  auto instance_id = [](const ArcInstance& instance) {
+    return std::to_string(instance.arc) + (instance.state ? "s" + std::to_string(instance.state) : "");
+  };
 
   // instances
-  std::string instances;
-  for (std::size_t k = 0; k < arcs.size(); ++k) {
-    const std::string id = std::to_string(k);
-    const auto& target = arcs[k];
+  std::string instance_lines;
+  for (const auto& instance : instances) {
+    const std::string id = instance_id(instance);
+    const auto& target = arcs[instance.arc];
     const std::map<std::string, std::string> nodes = {{target.arc.from, "in" + id}, {target.cell->output, "out" + id}};
-    instances += deck.fragment("arc", {{"id", id},
-                                       {"arc", arc_name(target)},
-                                       {"output", target.cell->output},
-                                       {"nodes", port_nodes(kit, *target.cell, id, nodes, target.arc.side)},
-                                       {"cell", target.cell->name}});
+    std::map<std::string, std::string> values = {{"id", id},
+                                                 {"arc", arc_name(target)},
+                                                 {"output", target.cell->output},
+                                                 {"nodes", port_nodes(kit, *target.cell, id, nodes, instance.side)},
+                                                 {"cell", target.cell->name}};
+    if (instance.edges == InstanceEdges::both) {
+      instance_lines += deck.fragment("arc", values);
+    } else {
+      // an enabled output starts at the rail opposite to the one it is driven to
+      const bool rise = instance.edges == InstanceEdges::rise;
+      values["vdd"] = vdd_text;
+      values["edge"] = rise ? "rising" : "falling";
+      values["start"] = rise ? "0" : vdd_text;
+      instance_lines += deck.fragment("enable", values);
+    }
   }
 
   // requests of each arc, slowest last
@@ -130,38 +165,59 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
     std::string alters, measures;
     double stop = 0, step = 1;
 
-    for (std::size_t k = 0; k < arcs.size(); ++k) {
-      const std::string id = std::to_string(k);
+    for (const auto& instance : instances) {
+      const std::string id = instance_id(instance);
+      const std::size_t k = instance.arc;
+      const bool both = instance.edges == InstanceEdges::both;
       if (t >= queue[k].size()) {
-        alters += deck.fragment("idle", {{"id", id}});
+        alters += both ? deck.fragment("idle", {{"id", id}}) : deck.fragment("idle_enable", {{"id", id}, {"vdd", vdd_text}});
         continue;
       }
       const std::size_t index = queue[k][t];
       const PointRequest& request = requests[index];
       const double ramp = thresholds.full_ramp(request.slew);
       const double second = edge_start + request.window;
-      const double end = second + request.window;
+      const double end = both ? second + request.window : second;
       stop = std::max(stop, end);
       step = std::min(step, request.step);
 
-      // first edge: input rises; second edge: input falls
-      alters += deck.fragment("drive", {{"id", id},
-                                        {"load", spice_number(request.load)},
-                                        {"vdd", vdd_text},
-                                        {"rise_start", spice_number(edge_start)},
-                                        {"rise_end", spice_number(edge_start + ramp)},
-                                        {"fall_start", spice_number(second)},
-                                        {"fall_end", spice_number(second + ramp)}});
-
-      // Each sense has its own fragment, so a sense without one (non_unate) stops the deck.
       auto edges = levels;
       edges["id"] = id;
-      measures += deck.fragment("measure_" + arcs[k].arc.sense, edges);
-      measures += deck.fragment("result", {{"id", id},
-                                           {"second", spice_number(second)},
-                                           {"end", spice_number(end)},
-                                           {"point", request_id(index)}});
-      ids[t % parts].push_back(request_id(index));
+      if (both) {
+        // first edge: input rises; second edge: input falls
+        alters += deck.fragment("drive", {{"id", id},
+                                          {"load", spice_number(request.load)},
+                                          {"vdd", vdd_text},
+                                          {"rise_start", spice_number(edge_start)},
+                                          {"rise_end", spice_number(edge_start + ramp)},
+                                          {"fall_start", spice_number(second)},
+                                          {"fall_end", spice_number(second + ramp)}});
+
+        // Each sense has its own fragment, so a sense without one (non_unate) stops the deck.
+        measures += deck.fragment("measure_" + arcs[k].arc.sense, edges);
+        measures += deck.fragment("result", {{"id", id},
+                                             {"second", spice_number(second)},
+                                             {"end", spice_number(end)},
+                                             {"point", instance_point(index, instance.state)}});
+      } else {
+        // the enable pin falls once
+        alters += deck.fragment("drive_enable", {{"id", id},
+                                                 {"load", spice_number(request.load)},
+                                                 {"vdd", vdd_text},
+                                                 {"fall_start", spice_number(edge_start)},
+                                                 {"fall_end", spice_number(edge_start + ramp)}});
+        const bool rise = instance.edges == InstanceEdges::rise;
+        const std::string edge = rise ? "rise" : "fall";
+        measures += deck.fragment("measure_enable_" + edge, {{"id", id},
+                                                             {"input_fall", levels.at("input_fall")},
+                                                             {"output_" + edge, levels.at("output_" + edge)},
+                                                             {"lower_" + edge, levels.at("lower_" + edge)},
+                                                             {"upper_" + edge, levels.at("upper_" + edge)}});
+        measures += deck.fragment("result_enable", {{"id", id},
+                                                    {"end", spice_number(end)},
+                                                    {"point", instance_point(index, instance.state)}});
+      }
+      ids[t % parts].push_back(instance_point(index, instance.state));
     }
 
     // The last sample must lie past every settle check.
@@ -181,7 +237,7 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
                                         {"library", setup.library},
                                         {"temperature", spice_number(setup.temperature)},
                                         {"vdd", vdd_text},
-                                        {"instances", instances},
+                                        {"instances", instance_lines},
                                         {"points", controls[part]}});
     jobs.push_back(make_job(setup, setup.corner + "-nldm-" + stage + "-" + std::to_string(part), text, ids[part]));
   }
@@ -193,7 +249,8 @@ ArcFigures point_figures(const ArcTarget& arc, const Thresholds& thresholds, dou
                          const spice::PointResult& fields, const std::string& point, const std::string& log) {
   auto field = [&](const char* name) {
     const auto found = fields.find(name);
-    if (found == fields.end()) throw std::runtime_error("point " + point + " of " + arc_name(arc) + ": no " + name + " (log " + log + ")");
+    if (found == fields.end() || !std::isfinite(found->second))
+      throw std::runtime_error("point " + point + " of " + arc_name(arc) + ": no " + name + " (log " + log + ")");
     return found->second;
   };
   const bool positive = arc.arc.sense == "positive_unate";
@@ -213,6 +270,64 @@ ArcFigures point_figures(const ArcTarget& arc, const Thresholds& thresholds, dou
   return figures;
 }
 
+std::pair<double, double> enable_figures(const ArcTarget& arc, bool rise, const Thresholds& thresholds, double vdd,
+                                         const spice::PointResult& fields, const std::string& point,
+                                         const std::string& log) {
+  auto field = [&](const char* name) {
+    const auto found = fields.find(name);
+    if (found == fields.end() || !std::isfinite(found->second))
+      throw std::runtime_error("point " + point + " of " + arc_name(arc) + ": no " + name + " (log " + log + ")");
+    return found->second;
+  };
+  if (std::fabs(field("v") - (rise ? vdd : 0)) > settle_tolerance * vdd)
+    throw std::runtime_error("point " + point + " of " + arc_name(arc) + ": enabled output did not settle within the window (log " +
+                             log + ")");
+  const double delay = field("d"), transition = field("s") / thresholds.derate;
+  if (!(transition > 0))
+    throw std::runtime_error("point " + point + " of " + arc_name(arc) + ": transition is not positive (log " + log + ")");
+  return {delay, transition};
+}
+
+ArcFigures slowest_state(const std::vector<ArcFigures>& states) {
+  if (states.empty()) throw std::runtime_error("no side state to take the slowest of");
+  ArcFigures slowest = states.front();
+  for (const auto& state : states) {
+    if (state.cell_rise > slowest.cell_rise) slowest.cell_rise = state.cell_rise, slowest.rise_transition = state.rise_transition;
+    if (state.cell_fall > slowest.cell_fall) slowest.cell_fall = state.cell_fall, slowest.fall_transition = state.fall_transition;
+  }
+  return slowest;
+}
+
+ArcFigures request_figures(const std::vector<ArcTarget>& arcs, const std::vector<ArcInstance>& instances,
+                           std::size_t arc, std::size_t request, const Thresholds& thresholds, double vdd,
+                           const std::map<std::string, std::pair<spice::PointResult, std::string>>& points) {
+  const ArcTarget& target = arcs.at(arc);
+  std::vector<ArcFigures> states;
+  ArcFigures enabled;
+  std::size_t edges = 0;
+  for (const auto& instance : instances) {
+    if (instance.arc != arc) continue;
+    const std::string point = instance_point(request, instance.state);
+    const auto found = points.find(point);
+    if (found == points.end()) throw std::runtime_error("point " + point + " of " + arc_name(target) + " has no result");
+    const auto& [fields, log] = found->second;
+    if (instance.edges == InstanceEdges::both) {
+      states.push_back(point_figures(target, thresholds, vdd, fields, point, log));
+    } else if (instance.edges == InstanceEdges::rise) {
+      std::tie(enabled.cell_rise, enabled.rise_transition) = enable_figures(target, true, thresholds, vdd, fields, point, log);
+      ++edges;
+    } else {
+      std::tie(enabled.cell_fall, enabled.fall_transition) = enable_figures(target, false, thresholds, vdd, fields, point, log);
+      ++edges;
+    }
+  }
+  if (edges) {
+    if (edges != 2 || !states.empty()) throw std::runtime_error(arc_name(target) + ": an enable arc needs one rising and one falling state");
+    return enabled;
+  }
+  return slowest_state(states);
+}
+
 // ---- characterisation ------------------------------------------------------
 std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>& cells, const DeckSetup& setup,
                                         const liberty::KitHeader& header, const GridSettings& grid,
@@ -220,7 +335,9 @@ std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>&
   const Thresholds thresholds = Thresholds::from_header(header);
   std::vector<ArcTarget> arcs;
   for (const auto& cell : cells)
-    for (const auto& arc : cell.arcs) arcs.push_back({&cell, arc});
+    for (const auto& arc : cell.arcs)
+      if (arc.type != "three_state_disable") arcs.push_back({&cell, arc});
+  const auto instances = arc_instances(arcs);
 
   // run one stage and sort the figures by request
   auto run_stage = [&](const std::vector<PointRequest>& requests, const std::string& stage) {
@@ -231,12 +348,11 @@ std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>&
       progress << "[nldm " << setup.kit << " " << setup.corner << " " << stage << "] " << done << " of " << planned
                << " points\n" << std::flush;
     });
+    std::map<std::string, std::pair<spice::PointResult, std::string>> points;
     for (const auto& result : results)
-      for (const auto& [point, fields] : result.points) {
-        const std::size_t index = std::stoul(point.substr(1));
-        figures.at(index) = point_figures(arcs[requests[index].arc], thresholds, setup.vdd, fields, point,
-                                          result.log_path.string());
-      }
+      for (const auto& [point, fields] : result.points) points[point] = {fields, result.log_path.string()};
+    for (std::size_t index = 0; index < requests.size(); ++index)
+      figures[index] = request_figures(arcs, instances, requests[index].arc, index, thresholds, setup.vdd, points);
     return figures;
   };
 
@@ -282,6 +398,7 @@ std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>&
     models[k].cell = arcs[k].cell->name;
     models[k].from = arcs[k].arc.from;
     models[k].sense = arcs[k].arc.sense;
+    models[k].type = arcs[k].arc.type;
   }
 
   // grid and boundary midpoints, then refinement

@@ -30,6 +30,19 @@ struct ArcTarget {
   Arc arc;
 };
 
+// One instance of an arc in the decks: a combinational side state gives both
+// output edges, a three_state_enable state the edge named. State 0 of a
+// request prints point "ri", state j > 0 "risj".
+enum class InstanceEdges { both, rise, fall };
+struct ArcInstance {
+  std::size_t arc = 0;
+  std::size_t state = 0;
+  SideState side;
+  InstanceEdges edges = InstanceEdges::both;
+};
+std::vector<ArcInstance> arc_instances(const std::vector<ArcTarget>& arcs);
+std::string instance_point(std::size_t request, std::size_t state);
+
 // One simulated point of one arc. window is the time given to each edge and
 // step the largest time step, both in s.
 struct PointRequest {
@@ -44,10 +57,15 @@ struct ArcModel {
   std::string cell;
   std::string from;
   std::string sense;
+  std::string type = "combinational";
   liberty::Table cell_rise;
   liberty::Table cell_fall;
   liberty::Table rise_transition;
   liberty::Table fall_transition;
+  liberty::SlewTable disable_rise{};        // three_state_disable: 0 to Z delay over slew
+  liberty::SlewTable disable_fall{};        // three_state_disable: 1 to Z delay over slew
+  double disable_rise_transition = 0;       // three_state_disable: scalar, s
+  double disable_fall_transition = 0;
   std::size_t rounds = 0;               // refinement rounds run
   std::size_t simulated = 0;            // points simulated, midpoints included
   double worst_midpoint_ratio = 0;      // left after refinement, 1.0 is half the arc bound
@@ -72,12 +90,29 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
                                   const std::vector<ArcTarget>& arcs, const std::vector<PointRequest>& requests,
                                   const std::string& stage, std::size_t parts);
 
-// Figures of one point from its RESULT fields; checks that the output settled
-// at each rail. Errors name the point and the log.
+// Figures of one combinational state at one point from its RESULT fields;
+// checks that the output settled at each rail. Errors name the point and the
+// log.
 ArcFigures point_figures(const ArcTarget& arc, const Thresholds& thresholds, double vdd,
                          const spice::PointResult& fields, const std::string& point, const std::string& log);
 
-// Sweep, grid and refinement for every arc of the cells.
+// Delay and transition of the one edge of a three_state_enable state; the
+// output must have settled at the rail it was driven to.
+std::pair<double, double> enable_figures(const ArcTarget& arc, bool rise, const Thresholds& thresholds, double vdd,
+                                         const spice::PointResult& fields, const std::string& point,
+                                         const std::string& log);
+
+// The slowest state of each edge, by its delay, with that state's transition
+ArcFigures slowest_state(const std::vector<ArcFigures>& states);
+
+// Figures of one request of one arc from the RESULT fields and log of every
+// instance's point; a point with no result is an error.
+ArcFigures request_figures(const std::vector<ArcTarget>& arcs, const std::vector<ArcInstance>& instances,
+                           std::size_t arc, std::size_t request, const Thresholds& thresholds, double vdd,
+                           const std::map<std::string, std::pair<spice::PointResult, std::string>>& points);
+
+// Sweep, grid and refinement for every arc of the cells but the
+// three_state_disable ones, which have their own decks.
 std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>& cells, const DeckSetup& setup,
                                         const liberty::KitHeader& header, const GridSettings& grid,
                                         const spice::Pool& pool, std::ostream& progress);

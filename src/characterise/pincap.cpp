@@ -24,7 +24,9 @@ constexpr double integrator = 1e-12;     // F
 constexpr double gain = 1000;            // current into the integrator per ampere sensed
 constexpr double leak = 1e6;             // ohm
 
-std::string probe_id(const PinProbe& probe) { return probe.cell + "/" + probe.pin; }
+std::string probe_id(const PinProbe& probe) {
+  return probe.cell + "/" + probe.pin + (probe.state.empty() ? "" : "/" + probe.state);
+}
 
 std::string route_name(PincapRoute route) { return route == PincapRoute::ramp ? "ramp" : "series"; }
 
@@ -73,13 +75,45 @@ std::vector<PinProbe> cell_probes(const Kit& kit, const std::vector<Cell>& cells
       probe.output_load = output_load;
       probes.push_back(probe);
     }
+
+  // a three-state output, driven in each state that turns the driver off
+  for (const auto& cell : cells)
+    for (std::size_t k = 0; k < cell.off.size(); ++k) {
+      PinProbe probe;
+      probe.cell = cell.name;
+      probe.pin = cell.output;
+      probe.state = "off" + std::to_string(k);
+      probe.ports = cell.ports;
+      probe.supplies = kit.supplies;
+      probe.side = cell.off[k];
+      probes.push_back(probe);
+    }
   return probes;
+}
+
+std::vector<PinCapacitance> merge_off_states(const std::vector<PinCapacitance>& values) {
+  std::vector<PinCapacitance> merged;
+  for (const auto& value : values) {
+    auto same = std::find_if(merged.begin(), merged.end(),
+                             [&](const PinCapacitance& each) { return each.cell == value.cell && each.pin == value.pin; });
+    if (same == merged.end()) {
+      merged.push_back(value);
+      continue;
+    }
+    if (same->slews != value.slews) throw std::runtime_error(value.cell + "/" + value.pin + ": off states differ in slews");
+    for (auto member : {&PinCapacitance::rise, &PinCapacitance::fall, &PinCapacitance::rise_late, &PinCapacitance::fall_late})
+      for (std::size_t k = 0; k < value.slews.size(); ++k)
+        ((*same).*member).at(k) = std::max(((*same).*member).at(k), (value.*member).at(k));
+  }
+  return merged;
 }
 
 void set_probe_slews(std::vector<PinProbe>& probes, const std::vector<ArcModel>& arcs) {
   for (auto& probe : probes) {
-    const auto arc = std::find_if(arcs.begin(), arcs.end(),
-                                  [&](const ArcModel& each) { return each.cell == probe.cell && each.from == probe.pin; });
+    // a three-state output takes the axis of its cell's first arc
+    const auto arc = std::find_if(arcs.begin(), arcs.end(), [&](const ArcModel& each) {
+      return each.cell == probe.cell && (probe.output.empty() || each.from == probe.pin) && each.type != "three_state_disable";
+    });
     if (arc == arcs.end()) throw std::runtime_error(probe_id(probe) + ": no NLDM arc from the pin gives its slew axis");
     probe.slews = arc->cell_rise.index_1;
   }
@@ -128,7 +162,8 @@ std::vector<spice::Job> pincap_jobs(const DeckSetup& setup, const Thresholds& th
                                                 {"integrator", spice_number(integrator)},
                                                 {"leak", spice_number(leak)}};
       if (route == PincapRoute::series) pin["ohms"] = spice_number(settings.series_ohms);
-      instances += deck.fragment("pin_" + route_text, pin);
+      if (probe.output.empty()) pin.erase("load");
+      instances += deck.fragment("pin_" + route_text + (probe.output.empty() ? "_off" : ""), pin);
 
       // charge up to the pin's own crossing on each edge
       points += deck.fragment("charge", {{"id", id},

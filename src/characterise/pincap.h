@@ -20,11 +20,14 @@ namespace loadmodel::characterise {
 enum class PincapRoute { ramp, series };
 
 // One measured pin of a cell instance. The other inputs are held in the side
-// state of the pin's first arc and the output carries output_load.
+// state of the pin's first arc and the output carries output_load. A probe
+// with no output measures a three-state output, its inputs in the state that
+// turns the driver off.
 struct PinProbe {
   std::string cell;
   std::string pin;
-  std::string output;
+  std::string output;                  // empty for a three-state output
+  std::string state;                   // names the off state of a three-state output
   std::vector<std::string> ports;      // subcircuit order
   Supplies supplies;                   // the kit's rail pins
   std::map<std::string, int> side;     // inputs held at 0 or 1
@@ -61,11 +64,13 @@ struct PincapTiming {
 PincapTiming pincap_timing(const Thresholds& thresholds, double slew);
 
 // One probe per input of every cell, with the side state of the pin's first
-// arc and output_load on the output. Slews are left for the caller.
+// arc and output_load on the output, then one per three-state output and off
+// state. Slews are left for the caller.
 std::vector<PinProbe> cell_probes(const Kit& kit, const std::vector<Cell>& cells, double output_load);
 
 // The slew axis of each probe's pin: index_1 of its cell's first arc from
-// that pin. A pin with no arc is an error.
+// that pin, or of its cell's first arc for a three-state output. A pin with
+// no arc is an error.
 void set_probe_slews(std::vector<PinProbe>& probes, const std::vector<ArcModel>& arcs);
 
 // One deck per distinct slew over all probes, one transient each, holding
@@ -76,6 +81,11 @@ std::vector<spice::Job> pincap_jobs(const DeckSetup& setup, const Thresholds& th
 
 // Point name of a probe at slew k of its axis: CELL/PIN/sK
 std::string pincap_point(const PinProbe& probe, std::size_t slew);
+
+// One value per cell and pin: the probes of a three-state output's off states
+// are merged into the larger value of each edge and slew. Entries of one pin
+// must share their slews.
+std::vector<PinCapacitance> merge_off_states(const std::vector<PinCapacitance>& values);
 
 // Values of every probe from the results of pincap_jobs, in any order. A
 // missing or garbled figure, a crossing outside its edge's window or a

@@ -42,6 +42,12 @@ std::vector<std::size_t> intervals_to_split(const std::vector<double>& worst_rat
   return misses;
 }
 
+double round_significant(double value, int digits) {
+  if (value == 0) return 0;
+  const double scale = std::pow(10.0, digits - 1 - static_cast<int>(std::floor(std::log10(std::fabs(value)))));
+  return std::round(value * scale) / scale;
+}
+
 std::vector<double> geometric_axis(double first, double last, std::size_t n) {
   if (n < 2 || !std::isfinite(first) || !std::isfinite(last) || !(first > 0) || !(first < last))
     throw std::invalid_argument("geometric_axis: needs n >= 2 and 0 < first < last");

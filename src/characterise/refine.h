@@ -17,6 +17,9 @@ double miss_ratio(double simulated, double interpolated, double relative, double
 std::vector<std::size_t> intervals_to_split(const std::vector<double>& worst_ratio,
                                             std::size_t axis_points, std::size_t max_points);
 
+// value rounded to a number of significant digits, as index points are written
+double round_significant(double value, int digits);
+
 // geometric axis of n points from first to last, both included
 std::vector<double> geometric_axis(double first, double last, std::size_t n);
 

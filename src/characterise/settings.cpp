@@ -61,6 +61,20 @@ Settings load_settings(const std::filesystem::path& project_root) {
   pincap.relative = number(config, "pincap", "relative", file);
   pincap.absolute = number(config, "pincap", "absolute", file);
 
+  auto& disable = settings.disable;
+  disable.hold_offset = number(config, "disable", "hold_offset", file);
+  disable.current_fraction = number(config, "disable", "current_fraction", file);
+  disable.settle_fraction = number(config, "disable", "settle_fraction", file);
+  disable.window = number(config, "disable", "window", file);
+  disable.step_max = number(config, "disable", "step_max", file);
+  disable.max_points = count(config, "disable", "max_points", file);
+  disable.bound_relative = number(config, "disable", "bound_relative", file);
+  disable.bound_absolute = number(config, "disable", "bound_absolute", file);
+  if (disable.max_points < settings.grid.points)
+    throw std::runtime_error(file + ": [disable] max_points must not be below [nldm] points");
+  if (!(disable.hold_offset < 0.5) || !(disable.current_fraction < 1) || !(disable.settle_fraction < disable.current_fraction))
+    throw std::runtime_error(file + ": [disable] needs hold_offset < 0.5 and settle_fraction < current_fraction < 1");
+
   auto& ceff = settings.ceff;
   const auto* slews = config["ceff"]["slews"].as_array();
   if (!slews || slews->empty()) throw std::runtime_error(file + ": [ceff] slews must list input slews");

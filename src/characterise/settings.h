@@ -51,9 +51,24 @@ struct DelayMatchSettings {
   double step = 0;                        // s, largest time step
 };
 
+// three_state_disable: Z is held hold_offset x vdd inside the rail it was
+// driven to, and the delay ends where the holding source's current has fallen
+// to current_fraction of its value before the edge.
+struct DisableSettings {
+  double hold_offset = 0;                 // of vdd
+  double current_fraction = 0;            // of the current before the edge
+  double settle_fraction = 0;             // the current at the window's end must lie below this share
+  double window = 0;                      // s, after the input ramp
+  double step_max = 0;                    // s
+  std::size_t max_points = 0;             // cap of the slew axis after refinement
+  double bound_relative = 0;              // disable bench bound
+  double bound_absolute = 0;              // s
+};
+
 struct Settings {
   GridSettings grid;
   PincapSettings pincap;
+  DisableSettings disable;
   CeffSettings ceff;
   DelayMatchSettings delay_match;
 };

@@ -4,6 +4,7 @@
 #include "characterise/store.h"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <stdexcept>
 
@@ -123,11 +124,26 @@ void save_nldm(const fs::path& file, const Kit& kit, const Corner& corner, const
     toml::table entry{{"cell", arc.cell},
                       {"from", arc.from},
                       {"sense", arc.sense},
+                      {"type", arc.type},
                       {"rounds", static_cast<int64_t>(arc.rounds)},
                       {"simulated", static_cast<int64_t>(arc.simulated)},
-                      {"worst_midpoint_ratio", arc.worst_midpoint_ratio},
-                      {"index_1", to_array(arc.cell_rise.index_1)},
-                      {"index_2", to_array(arc.cell_rise.index_2)}};
+                      {"worst_midpoint_ratio", arc.worst_midpoint_ratio}};
+
+    // disable delays over slew alone
+    if (arc.type == "three_state_disable") {
+      if (arc.disable_fall.index_1 != arc.disable_rise.index_1)
+        throw std::runtime_error(arc.cell + "/" + arc.from + ": disable_rise and disable_fall have different index_1");
+      entry.insert("index_1", to_array(arc.disable_rise.index_1));
+      entry.insert("disable_rise", to_array(arc.disable_rise.values));
+      entry.insert("disable_fall", to_array(arc.disable_fall.values));
+      entry.insert("disable_rise_transition", arc.disable_rise_transition);
+      entry.insert("disable_fall_transition", arc.disable_fall_transition);
+      list.push_back(entry);
+      continue;
+    }
+
+    entry.insert("index_1", to_array(arc.cell_rise.index_1));
+    entry.insert("index_2", to_array(arc.cell_rise.index_2));
     const std::pair<const char*, const liberty::Table*> tables[] = {{"cell_rise", &arc.cell_rise},
                                                                     {"cell_fall", &arc.cell_fall},
                                                                     {"rise_transition", &arc.rise_transition},
@@ -157,10 +173,30 @@ std::vector<ArcModel> load_nldm(const fs::path& file, const Kit& kit, const Corn
     arc.cell = text(*entry, "cell", where);
     arc.from = text(*entry, "from", where);
     arc.sense = text(*entry, "sense", where);
+    const std::string name = where + " " + arc.cell + "/" + arc.from;
+    arc.type = text(*entry, "type", name);
     arc.rounds = static_cast<std::size_t>(number(*entry, "rounds", where));
     arc.simulated = static_cast<std::size_t>(number(*entry, "simulated", where));
     arc.worst_midpoint_ratio = number(*entry, "worst_midpoint_ratio", where);
     const auto index_1 = from_array((*entry)["index_1"], where + " index_1");
+
+    // disable delays over slew alone
+    if (arc.type == "three_state_disable") {
+      for (const auto& [key, target] : {std::pair{"disable_rise", &arc.disable_rise},
+                                        std::pair{"disable_fall", &arc.disable_fall}}) {
+        *target = {index_1, from_array((*entry)[key], name + " " + key)};
+        try {
+          target->validate();
+        } catch (const std::invalid_argument& error) {
+          throw std::runtime_error(name + " " + key + ": " + error.what());
+        }
+      }
+      arc.disable_rise_transition = number(*entry, "disable_rise_transition", name);
+      arc.disable_fall_transition = number(*entry, "disable_fall_transition", name);
+      arcs.push_back(arc);
+      continue;
+    }
+
     const auto index_2 = from_array((*entry)["index_2"], where + " index_2");
     const std::pair<const char*, liberty::Table*> tables[] = {{"cell_rise", &arc.cell_rise},
                                                               {"cell_fall", &arc.cell_fall},
@@ -209,12 +245,23 @@ liberty::LibraryView library_view(const Kit& kit, const Corner& corner, const li
     view.output.name = cell.output;
     view.output.function = cell.function;
     for (const auto& arc : cell.arcs) {
-      const auto model = std::find_if(arcs.begin(), arcs.end(),
-                                      [&](const ArcModel& m) { return m.cell == cell.name && m.from == arc.from; });
-      if (model == arcs.end()) throw std::runtime_error("no NLDM tables for " + cell.name + "/" + arc.from);
+      const auto model = std::find_if(arcs.begin(), arcs.end(), [&](const ArcModel& m) {
+        return m.cell == cell.name && m.from == arc.from && m.type == arc.type && m.sense == arc.sense;
+      });
+      if (model == arcs.end())
+        throw std::runtime_error("no NLDM tables for " + cell.name + "/" + arc.from + " " + arc.type + " " + arc.sense);
       liberty::TimingArc timing;
       timing.related_pin = arc.from;
       timing.timing_sense = arc.sense;
+      timing.timing_type = arc.type;
+      if (timing.disable()) {
+        timing.disable_rise = model->disable_rise;
+        timing.disable_fall = model->disable_fall;
+        timing.disable_rise_transition = model->disable_rise_transition;
+        timing.disable_fall_transition = model->disable_fall_transition;
+        view.output.arcs.push_back(timing);
+        continue;
+      }
       timing.cell_rise = model->cell_rise;
       timing.cell_fall = model->cell_fall;
       timing.rise_transition = model->rise_transition;
@@ -224,6 +271,17 @@ liberty::LibraryView library_view(const Kit& kit, const Corner& corner, const li
       view.output.arcs.push_back(timing);
     }
     view.output.max_capacitance = max_load;
+
+    // a three-state output as a load, measured with the driver off
+    if (!cell.three_state.empty()) {
+      const auto pin = std::find_if(pins.begin(), pins.end(),
+                                    [&](const PinCapacitance& p) { return p.cell == cell.name && p.pin == cell.output; });
+      if (pin == pins.end())
+        throw std::runtime_error("no pin capacitance for the three-state output " + cell.name + "/" + cell.output);
+      view.output.three_state = cell.three_state;
+      view.output.rise_capacitance = pin->rise_at(reference_slew);
+      view.output.fall_capacitance = pin->fall_at(reference_slew);
+    }
 
     for (const auto& input : cell.inputs) {
       const auto pin = std::find_if(pins.begin(), pins.end(),

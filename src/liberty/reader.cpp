@@ -6,6 +6,7 @@
 #include <cmath>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -198,9 +199,12 @@ struct SlewTableState {
   SlewTable table;
 };
 
-struct InputPinState {
+struct PinState {
   PinCapacitanceEntry entry;
   std::string direction;
+  std::string three_state;
+  bool three_state_given = false;
+  bool capacitance = false;
   bool rise = false;
   bool fall = false;
   bool rise_range = false;
@@ -217,7 +221,7 @@ std::pair<double, double> range(const std::string& text, double scale, const std
   return {parse_value(bounds[0], where) * scale, parse_value(bounds[1], where) * scale};
 }
 
-PinCapacitanceEntry finish_input_pin(const InputPinState& state, const std::string& where) {
+PinCapacitanceEntry finish_input_pin(const PinState& state, const std::string& where) {
   std::string missing;
   auto need = [&](bool present, const char* name) {
     if (!present) missing += (missing.empty() ? "" : ", ") + std::string(name);
@@ -255,6 +259,25 @@ PinCapacitanceEntry finish_input_pin(const InputPinState& state, const std::stri
   return entry;
 }
 
+// A three-state output must give each edge, because the scalar capacitance
+// alone would hide which edge it belongs to.
+PinCapacitanceEntry finish_three_state_pin(const PinState& state, const std::string& where) {
+  if (state.three_state.empty()) throw std::runtime_error(where + ": three_state names no expression");
+  if (!state.rise || !state.fall) {
+    std::string missing = !state.rise && !state.fall ? "rise_capacitance, fall_capacitance"
+                          : !state.rise              ? "rise_capacitance"
+                                                     : "fall_capacitance";
+    throw std::runtime_error(where + ": three-state output lacks " + missing +
+                             (state.capacitance ? " (capacitance alone does not do)" : ""));
+  }
+  PinCapacitanceEntry entry;
+  entry.cell = state.entry.cell;
+  entry.pin = state.entry.pin;
+  entry.rise = state.entry.rise;
+  entry.fall = state.entry.fall;
+  return entry;
+}
+
 // ----------------------------------------------------------------------------
 // Transitions
 // ----------------------------------------------------------------------------
@@ -269,6 +292,7 @@ struct TableState {
 
 struct TimingState {
   std::string related_pin;
+  std::string timing_type;
   TableState rise;
   TableState fall;
 };
@@ -288,6 +312,81 @@ Table finish_table(const TableState& state, const std::string& name, const std::
   return state.table;
 }
 
+// ----------------------------------------------------------------------------
+// Disable arcs
+// ----------------------------------------------------------------------------
+
+// Lists are kept as text until the pin closes, because timing_type may follow
+// the tables in its group and only a disable group is read.
+struct RawTable {
+  bool group = false;
+  std::string template_name;
+  std::string index_1;
+  bool index_2 = false;
+  std::vector<std::string> values;
+};
+
+struct RawTemplate {
+  std::string variable_1;
+  std::string variable_2;
+  std::string index_1;
+};
+
+struct DisableState {
+  std::string related_pin;
+  std::string timing_type;
+  RawTable cell_rise;
+  RawTable cell_fall;
+  RawTable rise_transition;
+  RawTable fall_transition;
+};
+
+std::vector<double> raw_values(const RawTable& table, double scale, const std::string& where) {
+  std::vector<double> values;
+  for (const auto& text : table.values)
+    for (const auto& list : arguments(text, where))
+      for (double value : numbers(list, scale, where)) values.push_back(value);
+  return values;
+}
+
+SlewTable finish_disable_table(const RawTable& table, const char* name, const std::map<std::string, RawTemplate>& templates,
+                               double seconds, const std::string& where) {
+  const std::string place = where + " " + name;
+  if (!table.group) throw std::runtime_error(where + ": three_state_disable group lacks " + name);
+
+  // the axis must be input_net_transition alone
+  const auto found = templates.find(table.template_name);
+  if (found == templates.end())
+    throw std::runtime_error(place + ": template " + table.template_name + " is not over input_net_transition");
+  const RawTemplate& shape = found->second;
+  if (shape.variable_1 != "input_net_transition" || !shape.variable_2.empty() || table.index_2)
+    throw std::runtime_error(place + ": template " + table.template_name + " is over " +
+                             (shape.variable_1.empty() ? std::string("no variable") : shape.variable_1) +
+                             (shape.variable_2.empty() && !table.index_2 ? "" : " and a second variable") +
+                             ", not input_net_transition alone");
+
+  const std::string& index = table.index_1.empty() ? shape.index_1 : table.index_1;
+  if (index.empty()) throw std::runtime_error(where + ": three_state_disable group lacks " + name + " index_1");
+  if (table.values.empty()) throw std::runtime_error(where + ": three_state_disable group lacks " + name + " values");
+  SlewTable result{axis(index, seconds, place + " index_1"), raw_values(table, seconds, place + " values")};
+  try {
+    result.validate();
+  } catch (const std::invalid_argument& error) {
+    throw std::runtime_error(place + ": " + error.what());
+  }
+  return result;
+}
+
+double finish_disable_scalar(const RawTable& table, const char* name, double seconds, const std::string& where) {
+  const std::string place = where + " " + name;
+  if (!table.group) throw std::runtime_error(where + ": three_state_disable group lacks " + name);
+  if (table.values.empty()) throw std::runtime_error(where + ": three_state_disable group lacks " + name + " values");
+  const auto values = raw_values(table, seconds, place + " values");
+  if (values.size() != 1 || !table.index_1.empty() || table.index_2)
+    throw std::runtime_error(place + ": holds " + std::to_string(values.size()) + " values, not one scalar");
+  return values.front();
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -300,8 +399,8 @@ std::vector<PinCapacitanceEntry> read_pin_capacitances(const fs::path& file) {
   const double farads = header.farads_per_capacitance_unit();
   const double seconds = header.seconds_per_time_unit();
 
-  std::vector<PinCapacitanceEntry> entries;
-  InputPinState pin;
+  std::vector<PinCapacitanceEntry> entries, three_state_outputs;
+  PinState pin;
   auto where = [&] { return file.string() + ": " + pin.entry.cell + "/" + pin.entry.pin; };
 
   walk(file, text, [&](const Statement& statement, const Stack& stack) {
@@ -316,6 +415,8 @@ std::vector<PinCapacitanceEntry> read_pin_capacitances(const fs::path& file) {
     }
     if (statement.kind == Statement::close && name == "pin") {
       if (pin.direction == "input") entries.push_back(finish_input_pin(pin, where()));
+      if (pin.direction == "output" && pin.three_state_given)
+        three_state_outputs.push_back(finish_three_state_pin(pin, where()));
       return;
     }
 
@@ -324,6 +425,8 @@ std::vector<PinCapacitanceEntry> read_pin_capacitances(const fs::path& file) {
       const std::string place = where() + " " + name;
       if (statement.kind == Statement::simple) {
         if (name == "direction") pin.direction = statement.value;
+        if (name == "three_state") pin.three_state = trim(statement.value), pin.three_state_given = true;
+        if (name == "capacitance") parse_value(statement.value, place), pin.capacitance = true;
         if (name == "rise_capacitance") pin.entry.rise = parse_value(statement.value, place) * farads, pin.rise = true;
         if (name == "fall_capacitance") pin.entry.fall = parse_value(statement.value, place) * farads, pin.fall = true;
       }
@@ -355,6 +458,7 @@ std::vector<PinCapacitanceEntry> read_pin_capacitances(const fs::path& file) {
   });
 
   if (entries.empty()) throw std::runtime_error(file.string() + ": no input pin with capacitance");
+  entries.insert(entries.end(), three_state_outputs.begin(), three_state_outputs.end());
   return entries;
 }
 
@@ -385,7 +489,8 @@ std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
     if (statement.kind == Statement::close && name == "pin") {
       if (direction != "output") return;
       for (const auto& timing : timings)
-        arcs.push_back({cell, pin, timing.related_pin, finish_table(timing.rise, "rise_transition", where(timing)),
+        if (timing.timing_type != "three_state_disable")
+          arcs.push_back({cell, pin, timing.related_pin, finish_table(timing.rise, "rise_transition", where(timing)),
                         finish_table(timing.fall, "fall_transition", where(timing))});
       return;
     }
@@ -399,6 +504,10 @@ std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
     }
     if (statement.kind == Statement::simple && name == "related_pin" && inside(stack, {"pin", "timing"})) {
       timings.back().related_pin = statement.value;
+      return;
+    }
+    if (statement.kind == Statement::simple && name == "timing_type" && inside(stack, {"pin", "timing"})) {
+      timings.back().timing_type = trim(statement.value);
       return;
     }
 
@@ -422,6 +531,85 @@ std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
   });
 
   if (arcs.empty()) throw std::runtime_error(file.string() + ": no timing group with transition tables");
+  return arcs;
+}
+
+std::vector<DisableArc> read_disable_arcs(const fs::path& file) {
+  const std::string text = strip_comments(read_text(file));
+  const double seconds = read_header(file).seconds_per_time_unit();
+
+  std::vector<DisableArc> arcs;
+  std::map<std::string, RawTemplate> templates;
+  std::string template_name, cell, pin;
+  std::vector<DisableState> timings;
+  auto where = [&](const DisableState& timing) {
+    return file.string() + ": " + cell + "/" + pin + " related_pin " + timing.related_pin;
+  };
+
+  walk(file, text, [&](const Statement& statement, const Stack& stack) {
+    const std::string& name = statement.name;
+
+    // templates
+    if (statement.kind == Statement::open && name == "lu_table_template") {
+      template_name = statement.value;
+      templates[template_name] = {};
+      return;
+    }
+    if (inside(stack, {"lu_table_template"})) {
+      RawTemplate& shape = templates[template_name];
+      if (statement.kind == Statement::simple && name == "variable_1") shape.variable_1 = trim(statement.value);
+      if (statement.kind == Statement::simple && name == "variable_2") shape.variable_2 = trim(statement.value);
+      if (statement.kind == Statement::complex && name == "index_1") shape.index_1 = statement.value;
+      return;
+    }
+
+    // pin groups
+    if (statement.kind == Statement::open && name == "pin") {
+      cell = enclosing(stack, "cell");
+      pin = statement.value;
+      timings.clear();
+      return;
+    }
+    if (statement.kind == Statement::close && name == "pin") {
+      for (const auto& timing : timings) {
+        if (timing.timing_type != "three_state_disable") continue;
+        DisableArc arc{cell, pin, timing.related_pin, {}, {}, 0, 0};
+        arc.cell_rise = finish_disable_table(timing.cell_rise, "cell_rise", templates, seconds, where(timing));
+        arc.cell_fall = finish_disable_table(timing.cell_fall, "cell_fall", templates, seconds, where(timing));
+        arc.rise_transition = finish_disable_scalar(timing.rise_transition, "rise_transition", seconds, where(timing));
+        arc.fall_transition = finish_disable_scalar(timing.fall_transition, "fall_transition", seconds, where(timing));
+        arcs.push_back(arc);
+      }
+      return;
+    }
+
+    // timing groups
+    if (statement.kind == Statement::open && name == "timing" && inside(stack, {"pin", "timing"})) {
+      timings.emplace_back();
+      return;
+    }
+    if (statement.kind == Statement::simple && inside(stack, {"pin", "timing"})) {
+      if (name == "related_pin") timings.back().related_pin = statement.value;
+      if (name == "timing_type") timings.back().timing_type = trim(statement.value);
+      return;
+    }
+
+    // delay and transition groups
+    for (const char* kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+      if (!inside(stack, {"pin", "timing", kind})) continue;
+      DisableState& timing = timings.back();
+      RawTable& table = kind == std::string("cell_rise")         ? timing.cell_rise
+                        : kind == std::string("cell_fall")       ? timing.cell_fall
+                        : kind == std::string("rise_transition") ? timing.rise_transition
+                                                                 : timing.fall_transition;
+      if (statement.kind == Statement::open) table.group = true, table.template_name = statement.value;
+      if (statement.kind != Statement::complex) continue;
+      if (name == "index_1") table.index_1 = statement.value;
+      if (name == "index_2") table.index_2 = true;
+      if (name == "values") table.values.push_back(statement.value);
+    }
+  });
+
   return arcs;
 }
 

@@ -28,7 +28,8 @@ struct PinCapacitanceEntry {
 };
 
 // Every input pin of every cell, scaled to SI by the file's time_unit and
-// capacitive_load_unit. An input pin lacking a scalar capacitance, a range or
+// capacitive_load_unit, then every three-state output pin, which holds only
+// rise and fall (its ranges and tables are left empty). An input pin lacking a scalar capacitance, a range or
 // a receiver_capacitance1 or receiver_capacitance2 table, a garbled value, a table that fails
 // validate, an unbalanced group or a missing file is an error naming the file
 // and, where there is one, the cell and pin.
@@ -44,9 +45,28 @@ struct TransitionArc {
   Table fall_transition;
 };
 
-// Every timing group of every output pin, with both transition tables scaled
-// to SI. A timing group lacking one, a garbled or incomplete table or a
-// missing file is an error naming the file, cell, pin and related pin.
+// Every timing group of every output pin but the three_state_disable ones,
+// with both transition tables scaled to SI. A timing group lacking one, a
+// garbled or incomplete table or a missing file is an error naming the file,
+// cell, pin and related pin.
 std::vector<TransitionArc> read_transition_arcs(const std::filesystem::path& file);
+
+// Delays of a three_state_disable group over input_net_transition, in SI:
+// cell_rise for 0 to Z, cell_fall for 1 to Z
+struct DisableArc {
+  std::string cell;
+  std::string pin;
+  std::string related_pin;
+  SlewTable cell_rise;
+  SlewTable cell_fall;
+  double rise_transition = 0;
+  double fall_transition = 0;
+};
+
+// Every three_state_disable group of every output pin. A group lacking a
+// table, a table over another variable than input_net_transition, a garbled
+// value or a missing file is an error naming the file, cell, pin and related
+// pin.
+std::vector<DisableArc> read_disable_arcs(const std::filesystem::path& file);
 
 }  // namespace loadmodel::liberty

@@ -4,8 +4,11 @@
 #include "liberty/writer.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
+#include <map>
 #include <ostream>
+#include <set>
 #include <stdexcept>
 
 namespace loadmodel::liberty {
@@ -24,7 +27,36 @@ std::string list(const std::vector<double>& values, double scale) {
   return text;
 }
 
-std::string template_name(const std::string& cell, const TimingArc& arc) { return cell + "__" + arc.related_pin; }
+// The first 2-D arc of a related pin keeps the plain CELL__PIN name, so the
+// committed libraries stay unchanged. A later arc from the same pin adds its
+// sense, then its type, then a count.
+std::vector<std::string> arc_templates(const CellView& cell) {
+  std::set<std::string> taken;
+  for (const auto& pin : cell.inputs) taken.insert(cell.name + "__" + pin.name + "__receiver");
+
+  std::vector<std::string> names;
+  for (const auto& arc : cell.output.arcs) {
+    const std::string base = cell.name + "__" + arc.related_pin;
+    std::vector<std::string> candidates;
+    if (arc.disable()) {
+      candidates = {base + "__disable"};
+    } else {
+      candidates = {base, base + "__" + arc.timing_sense, base + "__" + arc.timing_type + "__" + arc.timing_sense};
+    }
+    std::string name;
+    for (const auto& candidate : candidates)
+      if (!taken.count(candidate)) {
+        name = candidate;
+        break;
+      }
+    for (int count = 2; name.empty(); ++count)
+      if (!taken.count(candidates.back() + "__" + std::to_string(count)))
+        name = candidates.back() + "__" + std::to_string(count);
+    taken.insert(name);
+    names.push_back(name);
+  }
+  return names;
+}
 
 std::string receiver_template(const std::string& cell, const InputPin& pin) {
   return cell + "__" + pin.name + "__receiver";
@@ -77,11 +109,41 @@ void check_input_pin(const std::string& cell, const InputPin& pin) {
     throw std::runtime_error(where + ": rise and fall receiver tables have different index_1");
 }
 
+void check_output_pin(const std::string& cell, const OutputPin& pin) {
+  const std::string where = cell + "/" + pin.name;
+  if (!pin.three_state.empty()) {
+    if (!(pin.rise_capacitance > 0) || !(pin.fall_capacitance > 0))
+      throw std::runtime_error(where + ": three-state pin capacitance is not positive");
+  } else if (pin.rise_capacitance != 0 || pin.fall_capacitance != 0) {
+    throw std::runtime_error(where + ": pin capacitance given on an output that is not three-state");
+  }
+
+  for (const auto& arc : pin.arcs) {
+    if (!arc.disable()) continue;
+    const std::string place = where + " related_pin " + arc.related_pin + " three_state_disable";
+    for (const auto& [name, table] : {std::pair{"cell_rise", &arc.disable_rise}, std::pair{"cell_fall", &arc.disable_fall}}) {
+      try {
+        table->validate();
+      } catch (const std::invalid_argument& error) {
+        throw std::runtime_error(place + " " + name + ": " + error.what());
+      }
+    }
+    if (!std::isfinite(arc.disable_rise_transition) || !std::isfinite(arc.disable_fall_transition))
+      throw std::runtime_error(place + ": a transition is not finite");
+  }
+}
+
 void write_slew_table(std::ostream& out, const char* group, const std::string& templ, const SlewTable& table,
                       double time_scale, double capacitance_scale) {
   out << "        " << group << " (" << templ << ") {\n"
       << "          index_1 (\"" << list(table.index_1, time_scale) << "\");\n"
       << "          values (\"" << list(table.values, capacitance_scale) << "\");\n"
+      << "        }\n";
+}
+
+void write_scalar(std::ostream& out, const char* group, double value, double scale) {
+  out << "        " << group << " (scalar) {\n"
+      << "          values (\"" << number(value / scale) << "\");\n"
       << "        }\n";
 }
 
@@ -106,9 +168,13 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
   const double time_scale = header.seconds_per_time_unit();
   const double capacitance_scale = header.farads_per_capacitance_unit();
 
-  // ---- input pins ----------------------------------------------------------
-  for (const auto& cell : library.cells)
+  // ---- pins ----------------------------------------------------------------
+  std::map<std::string, std::vector<std::string>> templates;
+  for (const auto& cell : library.cells) {
     for (const auto& pin : cell.inputs) check_input_pin(cell.name, pin);
+    check_output_pin(cell.name, cell.output);
+    templates[cell.name] = arc_templates(cell);
+  }
 
   // ---- header --------------------------------------------------------------
   out << "/*\n";
@@ -145,13 +211,20 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
 
   // ---- templates -----------------------------------------------------------
   for (const auto& cell : library.cells)
-    for (const auto& arc : cell.output.arcs)
-      out << "  lu_table_template (" << template_name(cell.name, arc) << ") {\n"
-          << "    variable_1 : input_net_transition;\n"
-          << "    variable_2 : total_output_net_capacitance;\n"
+    for (std::size_t k = 0; k < cell.output.arcs.size(); ++k) {
+      const TimingArc& arc = cell.output.arcs[k];
+      out << "  lu_table_template (" << templates[cell.name][k] << ") {\n"
+          << "    variable_1 : input_net_transition;\n";
+      if (arc.disable()) {
+        out << "    index_1 (\"" << list(arc.disable_rise.index_1, time_scale) << "\");\n"
+            << "  }\n";
+        continue;
+      }
+      out << "    variable_2 : total_output_net_capacitance;\n"
           << "    index_1 (\"" << list(arc.cell_rise.index_1, time_scale) << "\");\n"
           << "    index_2 (\"" << list(arc.cell_rise.index_2, capacitance_scale) << "\");\n"
           << "  }\n";
+    }
   for (const auto& cell : library.cells)
     for (const auto& pin : cell.inputs)
       out << "  lu_table_template (" << receiver_template(cell.name, pin) << ") {\n"
@@ -200,15 +273,29 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
     const OutputPin& output = cell.output;
     out << "    pin (" << output.name << ") {\n"
         << "      direction : output;\n"
-        << "      function : \"" << output.function << "\";\n"
-        << "      max_capacitance : " << number(output.max_capacitance / capacitance_scale) << ";\n";
+        << "      function : \"" << output.function << "\";\n";
+    if (!output.three_state.empty())
+      out << "      three_state : \"" << output.three_state << "\";\n"
+          << "      capacitance : " << number(std::max(output.rise_capacitance, output.fall_capacitance) / capacitance_scale) << ";\n"
+          << "      rise_capacitance : " << number(output.rise_capacitance / capacitance_scale) << ";\n"
+          << "      fall_capacitance : " << number(output.fall_capacitance / capacitance_scale) << ";\n";
+    out << "      max_capacitance : " << number(output.max_capacitance / capacitance_scale) << ";\n";
     related("      ");
-    for (const auto& arc : output.arcs) {
-      const std::string templ = template_name(cell.name, arc);
+    for (std::size_t k = 0; k < output.arcs.size(); ++k) {
+      const TimingArc& arc = output.arcs[k];
+      const std::string& templ = templates[cell.name][k];
       out << "      timing () {\n"
           << "        related_pin : \"" << arc.related_pin << "\";\n"
           << "        timing_sense : " << arc.timing_sense << ";\n"
           << "        timing_type : " << arc.timing_type << ";\n";
+      if (arc.disable()) {
+        write_slew_table(out, "cell_rise", templ, arc.disable_rise, time_scale, time_scale);
+        write_scalar(out, "rise_transition", arc.disable_rise_transition, time_scale);
+        write_slew_table(out, "cell_fall", templ, arc.disable_fall, time_scale, time_scale);
+        write_scalar(out, "fall_transition", arc.disable_fall_transition, time_scale);
+        out << "      }\n";
+        continue;
+      }
       write_table(out, "cell_rise", templ, arc.cell_rise, time_scale, capacitance_scale);
       write_table(out, "rise_transition", templ, arc.rise_transition, time_scale, capacitance_scale);
       write_table(out, "cell_fall", templ, arc.cell_fall, time_scale, capacitance_scale);

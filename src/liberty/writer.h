@@ -13,6 +13,9 @@
 
 namespace loadmodel::liberty {
 
+// A three_state_disable arc holds its delays over input_net_transition alone
+// (disable_rise for 0 to Z, disable_fall for 1 to Z) and scalar transitions;
+// every other arc holds the four tables over slew and load.
 struct TimingArc {
   std::string related_pin;
   std::string timing_sense;
@@ -21,6 +24,12 @@ struct TimingArc {
   Table cell_fall;
   Table rise_transition;
   Table fall_transition;
+  SlewTable disable_rise{};          // s over s
+  SlewTable disable_fall{};          // s over s
+  double disable_rise_transition = 0;   // s
+  double disable_fall_transition = 0;   // s
+
+  bool disable() const { return timing_type == "three_state_disable"; }
 };
 
 // rise_capacitance and fall_capacitance are the values at the reference slew.
@@ -37,9 +46,14 @@ struct InputPin {
   SlewTable fall_late_table{};   // s, F
 };
 
+// A three-state output names its three_state expression and carries the
+// capacitance measured with the driver off.
 struct OutputPin {
   std::string name;
   std::string function;
+  std::string three_state;
+  double rise_capacitance = 0;   // F, three-state only
+  double fall_capacitance = 0;   // F, three-state only
   double max_capacitance = 0;    // F
   std::vector<TimingArc> arcs;
 };

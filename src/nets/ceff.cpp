@@ -963,7 +963,7 @@ CeffContext ceff_context(const CeffOptions& options) {
   for (const auto& cell : context.cells) {
     if (cell.role != "driver" || (!asked.empty() && !asked.count(cell.name))) continue;
     found.insert(cell.name);
-    for (const auto& arc : cell.arcs) context.drivers.push_back({cell, arc, 0});
+    context.drivers.push_back({cell, cell.data_arc(), 0});
   }
   for (const auto& name : asked)
     if (!found.count(name)) throw std::runtime_error("kit " + kit.name + " has no driver " + name);

@@ -94,7 +94,7 @@ rc::GeneratorSettings load_generator_settings(const fs::path& project_root, cons
   const std::string where = kit_file.string() + ": [nets]";
   const Cell& driver = find_cell(cells, text(kit_config["nets"]["driver"], where + " driver"), where);
   if (driver.role != "driver") throw std::runtime_error(where + ": " + driver.name + " is not a driver");
-  const Arc& arc = driver.arcs.front();
+  const Arc& arc = driver.data_arc();
   settings.driver = {driver.name, driver.output, arc.from, arc.side};
 
   const auto* receivers = kit_config["nets"]["receivers"].as_array();

@@ -442,7 +442,13 @@ CeffContext clock_context(const std::vector<LineNet>& lines, bool with_clear) {
   driver.cell.output = "Q";
   driver.cell.ports = {"CLK", "D", "RESET_B", "Q", "VDD", "VSS"};
   driver.cell.drive_ohms = 3000;
-  driver.arc = {"CLK", "non_unate", {{"RESET_B", 1}}, "rising_edge", "D", with_clear ? "RESET_B" : ""};
+  driver.arc.from = "CLK";
+  driver.arc.sense = "non_unate";
+  driver.arc.side = {{"RESET_B", 1}};
+  driver.arc.sides = {driver.arc.side};
+  driver.arc.type = "rising_edge";
+  driver.arc.data = "D";
+  driver.arc.clear = with_clear ? "RESET_B" : "";
   context.drivers.push_back(driver);
   set_reference_loads(context, "reference value, dff has no Liberty");
   return context;

@@ -253,6 +253,7 @@ TEST(PincapJob, UnconnectedPortFails) {
 
 TEST(PincapJob, SlewAxisFromThePinsOwnArc) {
   std::vector<PinProbe> probes = {probe("nand", "A"), probe("nand", "B")};
+  for (auto& input : probes) input.output = "Y";
   ArcModel a, b;
   a.cell = b.cell = "nand";
   a.from = "A";
@@ -290,6 +291,171 @@ TEST(CellProbes, OneProbePerInputInItsFirstArcState) {
   EXPECT_EQ(probes[1].supplies.power, "VDD");
   EXPECT_EQ(probes[1].side, (std::map<std::string, int>{{"A", 1}}));
   EXPECT_EQ(probes[1].output_load, 0.5e-15);
+}
+
+// ---- three-state outputs ---------------------------------------------------
+Cell tribuf_cell() {
+  Cell cell;
+  cell.name = "tribuf";
+  cell.output = "Z";
+  cell.ports = {"A", "TE_B", "VDD", "VSS", "Z"};
+  cell.inputs = {"A", "TE_B"};
+  cell.three_state = "TE_B";
+  cell.off = {{{"TE_B", 1}, {"A", 0}}};
+  cell.arcs.resize(3);
+  cell.arcs[0].from = "A";
+  cell.arcs[0].side = {{"TE_B", 0}};
+  cell.arcs[1].from = "TE_B";
+  cell.arcs[1].type = "three_state_enable";
+  cell.arcs[1].side = {{"A", 1}};
+  cell.arcs[2].from = "TE_B";
+  cell.arcs[2].type = "three_state_disable";
+  cell.arcs[2].side = {{"A", 0}};
+  return cell;
+}
+
+Cell nand_cell() {
+  Cell cell;
+  cell.name = "nand";
+  cell.output = "Y";
+  cell.ports = {"A", "B", "VDD", "VSS", "Y"};
+  cell.inputs = {"A", "B"};
+  cell.arcs.resize(2);
+  cell.arcs[0].from = "A";
+  cell.arcs[0].side = {{"B", 1}};
+  cell.arcs[1].from = "B";
+  cell.arcs[1].side = {{"A", 1}};
+  return cell;
+}
+
+ArcModel model(const std::string& cell, const std::string& from, const std::string& type, const std::vector<double>& slews) {
+  ArcModel arc;
+  arc.cell = cell;
+  arc.from = from;
+  arc.type = type;
+  arc.cell_rise.index_1 = slews;
+  return arc;
+}
+
+// The output probes follow every input probe of every cell.
+TEST(CellProbes, ThreeStateOutputInItsOffState) {
+  Kit kit;
+  kit.supplies.power = "VDD";
+  kit.supplies.ground = "VSS";
+  const Cell tribuf = tribuf_cell();
+  const auto probes = cell_probes(kit, {tribuf, nand_cell()}, 0.5e-15);
+  ASSERT_EQ(probes.size(), 5u);
+  EXPECT_EQ(probes[1].pin, "TE_B");
+  EXPECT_EQ(probes[1].output, "Z");
+  EXPECT_EQ(probes[1].side, (std::map<std::string, int>{{"A", 1}}));
+  EXPECT_EQ(probes[3].cell, "nand");
+  EXPECT_EQ(probes[3].pin, "B");
+
+  const PinProbe& output = probes[4];
+  EXPECT_EQ(output.cell, "tribuf");
+  EXPECT_EQ(output.pin, "Z");
+  EXPECT_TRUE(output.output.empty());
+  EXPECT_EQ(output.side, tribuf.off.front());
+  EXPECT_EQ(output.state, "off0");
+  EXPECT_EQ(output.ports, tribuf.ports);
+  EXPECT_EQ(output.supplies.ground, "VSS");
+  EXPECT_TRUE(output.slews.empty());
+}
+
+// A disable arc has no 2-D axis, so the output and TE_B skip it.
+TEST(CellProbes, ThreeStateOutputTakesTheFirstArcThatIsNoDisable) {
+  Kit kit;
+  kit.supplies.power = "VDD";
+  kit.supplies.ground = "VSS";
+  const std::vector<double> data_axis = {5e-12, 100e-12}, enable_axis = {5e-12, 50e-12, 100e-12};
+  const std::vector<double> other_axis = {7e-12, 70e-12}, disable_axis = {9e-12, 90e-12};
+
+  auto probes = cell_probes(kit, {tribuf_cell()}, 0.5e-15);
+  set_probe_slews(probes, {model("nand", "A", "combinational", other_axis),
+                           model("tribuf", "TE_B", "three_state_disable", disable_axis),
+                           model("tribuf", "A", "combinational", data_axis),
+                           model("tribuf", "TE_B", "three_state_enable", enable_axis)});
+  ASSERT_EQ(probes.size(), 3u);
+  EXPECT_EQ(probes[0].slews, data_axis);
+  EXPECT_EQ(probes[1].slews, enable_axis);
+  EXPECT_EQ(probes[2].slews, data_axis);
+
+  probes = cell_probes(kit, {tribuf_cell()}, 0.5e-15);
+  set_probe_slews(probes, {model("tribuf", "TE_B", "three_state_disable", disable_axis),
+                           model("tribuf", "TE_B", "three_state_enable", enable_axis),
+                           model("tribuf", "A", "combinational", data_axis)});
+  EXPECT_EQ(probes[2].slews, enable_axis);
+
+  probes = {cell_probes(kit, {tribuf_cell()}, 0.5e-15).back()};
+  EXPECT_THROW(set_probe_slews(probes, {model("tribuf", "TE_B", "three_state_disable", disable_axis),
+                                        model("nand", "A", "combinational", other_axis)}),
+               std::runtime_error);
+}
+
+// The driver is off, so the output carries no load of its own.
+TEST(PincapJob, ThreeStateOutputTakesTheOffFragment) {
+  Kit kit;
+  kit.supplies.power = "VDD";
+  kit.supplies.ground = "VSS";
+  auto probes = cell_probes(kit, {tribuf_cell()}, 0.5e-15);
+  std::vector<PinProbe> output = {probes.back()};
+  output[0].slews = {300e-12};
+
+  std::vector<spice::Job> ramp;
+  ASSERT_NO_THROW(ramp = pincap_jobs(plain_setup(), thresholds(), PincapRoute::ramp, settings(), output, "ramp"));
+  ASSERT_EQ(ramp.size(), 1u);
+  EXPECT_EQ(ramp[0].points, (std::vector<std::string>{"tribuf/Z/off0/s0"}));
+  EXPECT_NE(ramp[0].deck.find("* tribuf/Z/off0/s0, driver off\n"
+                              "vpin0 pin0 0 pwl(0 0 1e-10 0 6e-10 1.8 1.1e-09 1.8 1.6e-09 0)\n"
+                              "x0 vss vdd vdd vss pin0 tribuf\n"
+                              "fcharge0 0 charge0 vpin0 1000\n"),
+            std::string::npos);
+  EXPECT_EQ(ramp[0].deck.find("cout"), std::string::npos);
+
+  std::vector<spice::Job> series;
+  ASSERT_NO_THROW(series = pincap_jobs(plain_setup(), thresholds(), PincapRoute::series, settings(), output, "series"));
+  ASSERT_EQ(series.size(), 1u);
+  EXPECT_NE(series[0].deck.find("* tribuf/Z/off0/s0, driver off\n"
+                                "vsource0 source0 0 pwl(0 0 1e-10 0 6e-10 1.8 1.1e-09 1.8 1.6e-09 0)\n"
+                                "vsense0 source0 middle0 0\n"
+                                "rseries0 middle0 pin0 100\n"
+                                "x0 vss vdd vdd vss pin0 tribuf\n"),
+            std::string::npos);
+  EXPECT_EQ(series[0].deck.find("cout"), std::string::npos);
+}
+
+// ---- off states of a three-state output --------------------------------------
+PinCapacitance off_state(double rise, double fall, double rise_late, double fall_late) {
+  return {"tribuf", "Z", {300e-12}, {rise}, {fall}, {rise_late}, {fall_late}};
+}
+
+// Each edge takes the larger state on its own, in both orders of the states.
+TEST(MergeOffStates, LargerStateOfEachEdgeInBothOrders) {
+  const PinCapacitance first = off_state(5e-15, 2e-15, 3e-15, 1e-15);
+  const PinCapacitance second = off_state(4e-15, 7e-15, 1e-15, 6e-15);
+  for (const auto& order : {std::vector<PinCapacitance>{first, second}, std::vector<PinCapacitance>{second, first}}) {
+    const auto merged = merge_off_states(order);
+    ASSERT_EQ(merged.size(), 1u);
+    EXPECT_EQ(merged[0].rise, std::vector<double>{5e-15});
+    EXPECT_EQ(merged[0].fall, std::vector<double>{7e-15});
+    EXPECT_EQ(merged[0].rise_late, std::vector<double>{3e-15});
+    EXPECT_EQ(merged[0].fall_late, std::vector<double>{6e-15});
+  }
+}
+
+TEST(MergeOffStates, OtherPinsStayApartInOrder) {
+  PinCapacitance input = off_state(1e-15, 1e-15, 1e-15, 1e-15);
+  input.pin = "A";
+  const auto merged = merge_off_states({input, off_state(2e-15, 2e-15, 2e-15, 2e-15)});
+  ASSERT_EQ(merged.size(), 2u);
+  EXPECT_EQ(merged[0].pin, "A");
+  EXPECT_EQ(merged[1].pin, "Z");
+}
+
+TEST(MergeOffStates, StatesOnOtherSlewsFail) {
+  PinCapacitance other = off_state(1e-15, 1e-15, 1e-15, 1e-15);
+  other.slews = {200e-12};
+  EXPECT_THROW(merge_off_states({off_state(2e-15, 2e-15, 2e-15, 2e-15), other}), std::runtime_error);
 }
 
 }  // namespace

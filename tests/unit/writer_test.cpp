@@ -13,10 +13,12 @@
 #include <stdexcept>
 
 #include "characterise/kit.h"
+#include "characterise/loads.h"
 #include "characterise/store.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "source_root.h"
+#include "test_trees.h"
 
 namespace loadmodel::liberty {
 namespace {
@@ -121,6 +123,55 @@ LibraryView two_cell_library() {
     for (auto& pin : cell->inputs) add_late_tables(pin);
   library.name = "unit_two";
   library.cells = {inverter, nand};
+  return library;
+}
+
+// unitebufn drives Z from A, enables it from TE_B low and disables it from
+// TE_B high. unitmux2 has two arcs from S, the second on its own axes.
+LibraryView three_state_library() {
+  LibraryView library = one_cell_library(2e-15, 2e-15);
+  library.name = "unit_three_state";
+
+  CellView buffer;
+  buffer.name = "unitebufn";
+  buffer.area = 11.25;
+  buffer.inputs = {input_pin("A", 2.5e-15, 2.4e-15), input_pin("TE_B", 4.2e-15, 4.6e-15)};
+  buffer.output.name = "Z";
+  buffer.output.function = "(A)";
+  buffer.output.three_state = "(TE_B)";
+  buffer.output.rise_capacitance = 6.5e-15;
+  buffer.output.fall_capacitance = 7.25e-15;
+  buffer.output.max_capacitance = 100e-15;
+  TimingArc enable = timing_arc("TE_B", "negative_unate", 40e-12);
+  enable.timing_type = "three_state_enable";
+  TimingArc disable;
+  disable.related_pin = "TE_B";
+  disable.timing_sense = "positive_unate";
+  disable.timing_type = "three_state_disable";
+  disable.disable_rise = {{5e-12, 200e-12, 1.5e-9}, {31e-12, 44e-12, 120e-12}};
+  disable.disable_fall = {{5e-12, 200e-12, 1.5e-9}, {27e-12, 39e-12, 105e-12}};
+  disable.disable_rise_transition = 15e-12;
+  disable.disable_fall_transition = 12.5e-12;
+  buffer.output.arcs = {timing_arc("A", "positive_unate", 20e-12), enable, disable};
+
+  CellView mux;
+  mux.name = "unitmux2";
+  mux.area = 21.25;
+  mux.inputs = {input_pin("A0", 1.8e-15, 1.9e-15), input_pin("A1", 1.85e-15, 1.95e-15), input_pin("S", 3.4e-15, 3.1e-15)};
+  mux.output.name = "X";
+  mux.output.function = "(A0&!S) | (A1&S)";
+  mux.output.max_capacitance = 100e-15;
+  TimingArc select_low = timing_arc("S", "negative_unate", 60e-12);
+  for (Table* table : {&select_low.cell_rise, &select_low.cell_fall, &select_low.rise_transition,
+                       &select_low.fall_transition}) {
+    table->index_1 = {10e-12, 0.8e-9, 1.5e-9};
+    table->index_2 = {1e-15, 50e-15};
+    table->values.push_back({table->values[1][0] + 5e-12, table->values[1][1] + 5e-12});
+  }
+  mux.output.arcs = {timing_arc("A0", "positive_unate", 30e-12), timing_arc("A1", "positive_unate", 31e-12),
+                     timing_arc("S", "positive_unate", 50e-12), select_low};
+
+  library.cells = {buffer, mux};
   return library;
 }
 
@@ -474,6 +525,344 @@ TEST(Reader, TransitionArcFailures) {
   EXPECT_TRUE(contains(message, "unitnand2/Y related_pin B rise_transition values")) << message;
   EXPECT_TRUE(contains(message, "garbled value")) << message;
   fs::remove(file);
+}
+
+// ---- three-state outputs ---------------------------------------------------
+TEST(Writer, ThreeStateOutputLayout) {
+  const fs::path file = write_file(three_state_library(), "three-state");
+  const std::string text = read_file(file);
+  fs::remove(file);
+
+  const std::string output = pin_group(text, "unitebufn", "Z");
+  EXPECT_EQ(output.substr(0, output.find("      timing () {")),
+            "    pin (Z) {\n"
+            "      direction : output;\n"
+            "      function : \"(A)\";\n"
+            "      three_state : \"(TE_B)\";\n"
+            "      capacitance : 0.00725;\n"
+            "      rise_capacitance : 0.0065;\n"
+            "      fall_capacitance : 0.00725;\n"
+            "      max_capacitance : 0.1;\n");
+  EXPECT_TRUE(contains(output,
+                       "      timing () {\n"
+                       "        related_pin : \"TE_B\";\n"
+                       "        timing_sense : positive_unate;\n"
+                       "        timing_type : three_state_disable;\n"
+                       "        cell_rise (unitebufn__TE_B__disable) {\n"
+                       "          index_1 (\"0.005, 0.2, 1.5\");\n"
+                       "          values (\"0.031, 0.044, 0.12\");\n"
+                       "        }\n"
+                       "        rise_transition (scalar) {\n"
+                       "          values (\"0.015\");\n"
+                       "        }\n"
+                       "        cell_fall (unitebufn__TE_B__disable) {\n"
+                       "          index_1 (\"0.005, 0.2, 1.5\");\n"
+                       "          values (\"0.027, 0.039, 0.105\");\n"
+                       "        }\n"
+                       "        fall_transition (scalar) {\n"
+                       "          values (\"0.0125\");\n"
+                       "        }\n"
+                       "      }\n"))
+      << output;
+  EXPECT_TRUE(contains(output, "        timing_type : three_state_enable;\n"
+                               "        cell_rise (unitebufn__TE_B) {\n"));
+
+  // the disable arc has a 1-D template and no 2-D one
+  EXPECT_TRUE(contains(text,
+                       "  lu_table_template (unitebufn__TE_B__disable) {\n"
+                       "    variable_1 : input_net_transition;\n"
+                       "    index_1 (\"0.005, 0.2, 1.5\");\n"
+                       "  }\n"));
+  EXPECT_EQ(text.find("lu_table_template (unitebufn__TE_B__positive_unate)"), std::string::npos);
+
+  // an output that is not three-state carries no capacitance
+  const std::string mux = pin_group(text, "unitmux2", "X");
+  for (const char* line : {"      capacitance :", "      rise_capacitance :", "      fall_capacitance :", "three_state"})
+    EXPECT_FALSE(contains(mux, line)) << line;
+}
+
+TEST(Writer, TwoArcsFromOnePinHaveTheirOwnTemplates) {
+  const fs::path file = write_file(three_state_library(), "templates");
+  const std::string text = read_file(file);
+  fs::remove(file);
+
+  EXPECT_TRUE(contains(text,
+                       "  lu_table_template (unitmux2__S) {\n"
+                       "    variable_1 : input_net_transition;\n"
+                       "    variable_2 : total_output_net_capacitance;\n"
+                       "    index_1 (\"0.005, 1.5\");\n"
+                       "    index_2 (\"0.0005, 0.1\");\n"
+                       "  }\n"));
+  EXPECT_TRUE(contains(text,
+                       "  lu_table_template (unitmux2__S__negative_unate) {\n"
+                       "    variable_1 : input_net_transition;\n"
+                       "    variable_2 : total_output_net_capacitance;\n"
+                       "    index_1 (\"0.01, 0.8, 1.5\");\n"
+                       "    index_2 (\"0.001, 0.05\");\n"
+                       "  }\n"));
+  const std::string mux = pin_group(text, "unitmux2", "X");
+  const auto second = mux.find("timing_sense : negative_unate;");
+  ASSERT_NE(second, std::string::npos);
+  EXPECT_LT(mux.find("cell_rise (unitmux2__S) {"), second);
+  EXPECT_NE(mux.find("cell_rise (unitmux2__S__negative_unate) {", second), std::string::npos);
+  EXPECT_NE(text.find("lu_table_template (unitebufn__TE_B) {"), std::string::npos);
+
+  // repeated arcs still get one template each
+  LibraryView library = three_state_library();
+  auto& arcs = library.cells[1].output.arcs;
+  arcs.push_back(arcs[2]);
+  arcs.push_back(arcs[2]);
+  arcs.push_back(arcs[2]);
+  std::ostringstream out;
+  write_liberty(library, out);
+  for (const char* name : {"unitmux2__S__positive_unate", "unitmux2__S__combinational__positive_unate",
+                           "unitmux2__S__combinational__positive_unate__2"}) {
+    const std::string opening = "  lu_table_template (" + std::string(name) + ") {\n";
+    const auto first = out.str().find(opening);
+    EXPECT_NE(first, std::string::npos) << name;
+    EXPECT_EQ(out.str().find(opening, first + 1), std::string::npos) << name;
+  }
+}
+
+TEST(Writer, BadThreeStateDataFails) {
+  auto fails = [](const std::function<void(CellView&, CellView&)>& change, const std::string& reason,
+                  const std::string& pin, const std::string& part) {
+    LibraryView library = three_state_library();
+    change(library.cells[0], library.cells[1]);
+    std::ostringstream out;
+    const std::string message = failure([&] { write_liberty(library, out); });
+    EXPECT_TRUE(contains(message, pin)) << reason << ": " << message;
+    EXPECT_TRUE(contains(message, part)) << reason << ": " << message;
+    EXPECT_TRUE(out.str().empty()) << reason;
+  };
+  auto disable = [](CellView& cell) -> TimingArc& { return cell.output.arcs[2]; };
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+
+  fails([](CellView& buffer, CellView&) { buffer.output.rise_capacitance = 0; }, "zero rise", "unitebufn/Z",
+        "not positive");
+  fails([](CellView& buffer, CellView&) { buffer.output.fall_capacitance = -1e-18; }, "negative fall", "unitebufn/Z",
+        "not positive");
+  fails([&](CellView& buffer, CellView&) { buffer.output.fall_capacitance = nan; }, "NaN fall", "unitebufn/Z",
+        "not positive");
+  fails([](CellView&, CellView& mux) { mux.output.rise_capacitance = 2e-15; }, "not three-state", "unitmux2/X",
+        "not three-state");
+  fails([&](CellView& buffer, CellView&) { disable(buffer).disable_rise = {{5e-12}, {31e-12}}; }, "one point",
+        "unitebufn/Z related_pin TE_B", "cell_rise: slew table index_1 has fewer than two points");
+  fails([&](CellView& buffer, CellView&) { disable(buffer).disable_fall.values[1] = nan; }, "NaN delay",
+        "unitebufn/Z related_pin TE_B", "cell_fall: slew table value 1 is not finite");
+  fails([&](CellView& buffer, CellView&) { disable(buffer).disable_fall.values.pop_back(); }, "short delays",
+        "unitebufn/Z related_pin TE_B", "2 values for 3 index_1 points");
+  fails([&](CellView& buffer, CellView&) { disable(buffer).disable_rise_transition = nan; }, "NaN transition",
+        "unitebufn/Z related_pin TE_B", "not finite");
+  fails([&](CellView& buffer, CellView&) {
+    disable(buffer).disable_fall_transition = std::numeric_limits<double>::infinity();
+  }, "infinite transition", "unitebufn/Z related_pin TE_B", "not finite");
+}
+
+// ---- three-state readers ---------------------------------------------------
+TEST(Reader, ThreeStateOutputFollowsTheInputPins) {
+  const LibraryView library = three_state_library();
+  const fs::path file = write_file(library, "three-state-pins");
+  const auto pins = read_pin_capacitances(file);
+  fs::remove(file);
+
+  const char* names[] = {"unitebufn/A", "unitebufn/TE_B", "unitmux2/A0", "unitmux2/A1", "unitmux2/S", "unitebufn/Z"};
+  ASSERT_EQ(pins.size(), 6u);
+  for (std::size_t k = 0; k < pins.size(); ++k) EXPECT_EQ(pins[k].cell + "/" + pins[k].pin, names[k]);
+  expect_near_relative(pins[1].fall, 4.6e-15, "unitebufn/TE_B fall");
+
+  const auto& output = pins.back();
+  expect_near_relative(output.rise, 6.5e-15, "unitebufn/Z rise");
+  expect_near_relative(output.fall, 7.25e-15, "unitebufn/Z fall");
+  EXPECT_EQ(output.rise_range, std::make_pair(0.0, 0.0));
+  EXPECT_EQ(output.fall_range, std::make_pair(0.0, 0.0));
+  for (const SlewTable* table : {&output.rise_table, &output.fall_table, &output.rise_late_table, &output.fall_late_table})
+    EXPECT_TRUE(table->index_1.empty() && table->values.empty());
+}
+
+TEST(Reader, BrokenThreeStateOutputFails) {
+  const fs::path file = write_file(three_state_library(), "three-state-broken");
+  const std::string text = read_file(file);
+  const std::string fall = "      fall_capacitance : 0.00725;";
+  ASSERT_TRUE(contains(text, fall));
+  std::string garbled = text;
+  garbled.replace(garbled.find(fall), fall.size(), "      fall_capacitance : 0.00x725;");
+  const std::string lone_capacitance =
+      without(without(text, "pin (Z)", "      rise_capacitance :"), "pin (Z)", "      fall_capacitance :");
+  std::string empty_expression = text;
+  empty_expression.replace(empty_expression.find("three_state : \"(TE_B)\";"), 22, "three_state : \"\";");
+
+  const struct {
+    const char* name;
+    std::string text;
+    const char* reason;
+  } cases[] = {
+      {"capacitance alone", lone_capacitance, "lacks rise_capacitance, fall_capacitance (capacitance alone"},
+      {"no fall", without(text, "pin (Z)", "      fall_capacitance :"), "lacks fall_capacitance"},
+      {"garbled fall", garbled, "garbled value '0.00x725'"},
+      {"empty expression", empty_expression, "three_state names no expression"},
+  };
+  for (const auto& broken : cases) {
+    std::ofstream(file) << broken.text;
+    const std::string message = failure([&] { read_pin_capacitances(file); });
+    EXPECT_TRUE(contains(message, file.string() + ": unitebufn/Z")) << broken.name << ": " << message;
+    EXPECT_TRUE(contains(message, broken.reason)) << broken.name << ": " << message;
+  }
+  fs::remove(file);
+}
+
+TEST(Reader, TransitionArcsLeaveOutDisableGroups) {
+  const LibraryView library = three_state_library();
+  const fs::path file = write_file(library, "three-state-transitions");
+  const auto arcs = read_transition_arcs(file);
+  fs::remove(file);
+
+  const char* names[] = {"unitebufn/A", "unitebufn/TE_B", "unitmux2/A0", "unitmux2/A1", "unitmux2/S", "unitmux2/S"};
+  ASSERT_EQ(arcs.size(), 6u);
+  for (std::size_t k = 0; k < arcs.size(); ++k) EXPECT_EQ(arcs[k].cell + "/" + arcs[k].related_pin, names[k]);
+  expect_near_relative(arcs[1].rise_transition.values[1][1], library.cells[0].output.arcs[1].rise_transition.values[1][1],
+                       "enable rise_transition");
+  ASSERT_EQ(arcs[5].fall_transition.index_1.size(), 3u);
+  expect_near_relative(arcs[5].fall_transition.values[2][1], 98e-12, "second S arc fall_transition");
+}
+
+// A disable group needs no 2-D transitions, but its text is still checked.
+TEST(Reader, TransitionArcsCheckTheDisableGroupText) {
+  const fs::path file = write_file(three_state_library(), "three-state-transition-text");
+  const std::string text = read_file(file);
+  const std::string group = "timing_type : three_state_disable;";
+
+  std::ofstream(file) << without(without(text, group, "        rise_transition (scalar) {"), group,
+                                 "        fall_transition (scalar) {");
+  EXPECT_EQ(read_transition_arcs(file).size(), 6u);
+
+  std::string garbled = text;
+  garbled.replace(garbled.find("values (\"0.015\");"), 17, "values (\"0.0x15\");");
+  std::ofstream(file) << garbled;
+  const std::string message = failure([&] { read_transition_arcs(file); });
+  EXPECT_TRUE(contains(message, "unitebufn/Z related_pin TE_B rise_transition values")) << message;
+  EXPECT_TRUE(contains(message, "garbled value '0.0x15'")) << message;
+  fs::remove(file);
+}
+
+TEST(Reader, DisableArcsRoundTrip) {
+  const LibraryView library = three_state_library();
+  const fs::path file = write_file(library, "disable");
+  const auto arcs = read_disable_arcs(file);
+  fs::remove(file);
+
+  ASSERT_EQ(arcs.size(), 1u);
+  const TimingArc& written = library.cells[0].output.arcs[2];
+  EXPECT_EQ(arcs[0].cell, "unitebufn");
+  EXPECT_EQ(arcs[0].pin, "Z");
+  EXPECT_EQ(arcs[0].related_pin, "TE_B");
+  expect_table(arcs[0].cell_rise, written.disable_rise, "cell_rise");
+  expect_table(arcs[0].cell_fall, written.disable_fall, "cell_fall");
+  expect_near_relative(arcs[0].rise_transition, 15e-12, "rise_transition");
+  expect_near_relative(arcs[0].fall_transition, 12.5e-12, "fall_transition");
+
+  // a library without three-state cells holds none
+  const fs::path plain = write_file(two_cell_library(), "no-disable");
+  EXPECT_TRUE(read_disable_arcs(plain).empty());
+  fs::remove(plain);
+}
+
+TEST(Reader, DisableIndexComesFromTheTemplateWhenTheGroupHasNone) {
+  const fs::path file = write_file(three_state_library(), "disable-template");
+  const std::string text = read_file(file);
+  const std::string index = "          index_1 (\"0.005, 0.2, 1.5\");\n";
+  std::string edited = text;
+  for (int k = 0; k < 2; ++k) edited.erase(edited.find(index), index.size());
+  std::string moved = edited;
+  const std::string axis = "    index_1 (\"0.005, 0.2, 1.5\");\n";
+  moved.replace(moved.find(axis), axis.size(), "    index_1 (\"0.01, 0.3, 2\");\n");
+  std::ofstream(file) << moved;
+  const auto arcs = read_disable_arcs(file);
+  fs::remove(file);
+
+  ASSERT_EQ(arcs.size(), 1u);
+  expect_table(arcs[0].cell_fall, {{10e-12, 300e-12, 2e-9}, {27e-12, 39e-12, 105e-12}}, "cell_fall");
+}
+
+// Each edit of the disable group must fail naming the file, the arc and what
+// is wrong.
+TEST(Reader, BrokenDisableArcsFail) {
+  EXPECT_THROW(read_disable_arcs(root / "tests/cases/liberty/no_such_file.lib"), std::runtime_error);
+
+  const fs::path file = write_file(three_state_library(), "disable-broken");
+  const std::string text = read_file(file);
+  const std::string group = "timing_type : three_state_disable;";
+  const std::string rise_values = "values (\"0.031, 0.044, 0.12\");";
+  const std::string fall_group = "cell_fall (unitebufn__TE_B__disable) {";
+  const std::string index = "index_1 (\"0.005, 0.2, 1.5\");";
+  const std::string transition = "values (\"0.015\");";
+  auto replaced = [&](const std::string& old, const std::string& replacement) {
+    std::string edited = text;
+    return edited.replace(edited.find(old, edited.find(group)), old.size(), replacement);
+  };
+  std::string no_index = text;
+  for (int k = 0; k < 3; ++k) no_index.erase(no_index.find(index), index.size());
+  std::string garbled_template = text;
+  for (int k = 0; k < 2; ++k) garbled_template.erase(garbled_template.rfind(index), index.size());
+  garbled_template.replace(garbled_template.find(index), index.size(), "index_1 (\"0.005, 0.2, 1.x5\");");
+
+  const struct {
+    const char* name;
+    std::string text;
+    const char* reason;
+  } cases[] = {
+      {"no cell_rise", without(text, group, "        cell_rise ("), "lacks cell_rise"},
+      {"no cell_fall", without(text, group, "        " + fall_group), "lacks cell_fall"},
+      {"no rise_transition", without(text, group, "        rise_transition (scalar) {"), "lacks rise_transition"},
+      {"no fall_transition", without(text, group, "        fall_transition (scalar) {"), "lacks fall_transition"},
+      {"no cell_fall values", without(text, fall_group, "          values ("), "lacks cell_fall values"},
+      {"no transition values", without(text, "rise_transition (scalar) {", "          values ("),
+       "lacks rise_transition values"},
+      {"no index anywhere", no_index, "lacks cell_rise index_1"},
+      {"garbled template index", garbled_template, "cell_rise index_1: garbled value '1.x5'"},
+      {"garbled delay", replaced(rise_values, "values (\"0.031, 0.0x44, 0.12\");"), "garbled value '0.0x44'"},
+      {"garbled index", replaced(index, "index_1 (\"0.005, 0.2x, 1.5\");"), "cell_rise index_1: garbled value '0.2x'"},
+      {"short delays", replaced(rise_values, "values (\"0.031, 0.044\");"), "2 values for 3 index_1 points"},
+      {"falling index", replaced(index, "index_1 (\"0.005, 0.002, 1.5\");"), "not strictly increasing"},
+      {"garbled transition", replaced(transition, "values (\"0.0x15\");"), "rise_transition values: garbled value"},
+      {"two transitions", replaced(transition, "values (\"0.015, 0.02\");"), "holds 2 values, not one scalar"},
+      {"2-D template", replaced(fall_group, "cell_fall (unitebufn__TE_B) {"),
+       "template unitebufn__TE_B is over input_net_transition and a second variable"},
+      {"scalar delay", replaced(fall_group, "cell_fall (scalar) {"), "template scalar is not over input_net_transition"},
+  };
+  for (const auto& broken : cases) {
+    ASSERT_NE(broken.text, text) << broken.name;
+    std::ofstream(file) << broken.text;
+    const std::string message = failure([&] { read_disable_arcs(file); });
+    EXPECT_TRUE(contains(message, file.string() + ": unitebufn/Z related_pin TE_B")) << broken.name << ": " << message;
+    EXPECT_TRUE(contains(message, broken.reason)) << broken.name << ": " << message;
+  }
+  fs::remove(file);
+}
+
+// A three-state output on a net is a load without receiver tables, so it
+// adds its scalar at every slew and no late part.
+TEST(Reader, ThreeStateOutputAsALoadTakesItsScalar) {
+  using characterise::Edge;
+  const fs::path file = write_file(three_state_library(), "three-state-load");
+  const auto written = read_pin_capacitances(file);
+  fs::remove(file);
+
+  rc::Tree tree = fixture::two_branch({500, 60e-15, 100, 12e-15, 1000, 30e-15});
+  tree.loads[0].cell = "unitebufn";
+  tree.loads[1].cell = "unitebufn";
+  tree.loads[1].pin = "Z";
+  const std::vector<double> slews = {50e-12, 700e-12};
+  const auto rise = characterise::load_pin_capacitances_at(tree, written, Edge::rise, slews, "unit.lib");
+  const auto fall = characterise::load_pin_capacitances_at(tree, written, Edge::fall, slews, "unit.lib");
+  const auto fall_late = characterise::load_late_capacitances_at(tree, written, Edge::fall, slews, "unit.lib");
+  const auto ranges = characterise::rising_pin_capacitances(written, "unit.lib")(tree);
+  expect_near_relative(rise[0], 2.5e-15, "A rise");
+  expect_near_relative(rise[1], 6.5e-15, "Z rise");
+  expect_near_relative(fall[1], 7.25e-15, "Z fall");
+  expect_near_relative(fall_late[1], 7.25e-15, "Z late fall");
+  expect_near_relative(ranges[0], 1.05 * 2.5e-15, "A greatest rise");
+  expect_near_relative(ranges[1], 6.5e-15, "Z rise");
 }
 
 // ---- corners the kit does not ship -----------------------------------------
