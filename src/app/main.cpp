@@ -223,6 +223,17 @@ void report_series_route(const characterise::Kit& kit, const characterise::Corne
             << "pincap_error_ratio = " << format("%.4f", worst) << "\n\n";
 }
 
+// ---- signoff's corner --------------------------------------------------------
+// A bench that signoff runs must be at the corner characterised.
+void check_signoff_corner(const characterise::Corner& corner) {
+  for (const auto& [variable, expected] : {std::pair<const char*, double>{"SIGNOFF_VDD", corner.vdd},
+                                           std::pair<const char*, double>{"SIGNOFF_TEMP", corner.temperature}}) {
+    if (const char* value = std::getenv(variable); value && *value && std::fabs(std::stod(value) - expected) > 1e-9)
+      throw std::runtime_error(std::string(variable) + " is " + value + " but corner " + corner.name + " has " +
+                               format("%g", expected));
+  }
+}
+
 // ---- pincap study ----------------------------------------------------------
 // route is series, matched or both
 int verify_pincap(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
@@ -232,13 +243,7 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
   const auto kit = characterise::load_kit(paths.root, kit_name);
   const auto& corner = kit.corner(corner_name);
 
-  // signoff's corner must be the one characterised
-  for (const auto& [variable, expected] : {std::pair<const char*, double>{"SIGNOFF_VDD", corner.vdd},
-                                           std::pair<const char*, double>{"SIGNOFF_TEMP", corner.temperature}}) {
-    if (const char* value = std::getenv(variable); value && *value && std::fabs(std::stod(value) - expected) > 1e-9)
-      throw std::runtime_error(std::string(variable) + " is " + value + " but corner " + corner.name + " has " +
-                               format("%g", expected));
-  }
+  check_signoff_corner(corner);
 
   const auto settings = characterise::load_settings(paths.root);
   const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
@@ -291,12 +296,7 @@ int verify_disable(const Paths& paths, const std::string& kit_name, const std::s
                    fs::path run) {
   const auto kit = characterise::load_kit(paths.root, kit_name);
   const auto& corner = kit.corner(corner_name);
-  for (const auto& [variable, expected] : {std::pair<const char*, double>{"SIGNOFF_VDD", corner.vdd},
-                                           std::pair<const char*, double>{"SIGNOFF_TEMP", corner.temperature}}) {
-    if (const char* value = std::getenv(variable); value && *value && std::fabs(std::stod(value) - expected) > 1e-9)
-      throw std::runtime_error(std::string(variable) + " is " + value + " but corner " + corner.name + " has " +
-                               format("%g", expected));
-  }
+  check_signoff_corner(corner);
 
   const auto settings = characterise::load_settings(paths.root);
   const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));

@@ -119,21 +119,7 @@ std::vector<spice::Job> disable_jobs(const DeckSetup& setup, const Kit& kit, con
                            measures + deck.fragment("cleanup", {});
   }
 
-  std::vector<spice::Job> jobs;
-  for (std::size_t part = 0; part < parts; ++part) {
-    if (ids[part].empty()) continue;
-    const std::string text = deck.deck({{"stage", stage},
-                                        {"kit", setup.kit},
-                                        {"corner", setup.corner},
-                                        {"part", std::to_string(part)},
-                                        {"library", setup.library},
-                                        {"temperature", spice_number(setup.temperature)},
-                                        {"vdd", vdd_text},
-                                        {"instances", instances},
-                                        {"points", controls[part]}});
-    jobs.push_back(make_job(setup, setup.corner + "-disable-" + stage + "-" + std::to_string(part), text, ids[part]));
-  }
-  return jobs;
+  return part_jobs(setup, setup.decks / "disable.sp", "disable", stage, instances, controls, ids);
 }
 
 // ---- results ---------------------------------------------------------------

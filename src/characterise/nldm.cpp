@@ -227,21 +227,7 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
                            measures + deck.fragment("cleanup", {});
   }
 
-  std::vector<spice::Job> jobs;
-  for (std::size_t part = 0; part < parts; ++part) {
-    if (ids[part].empty()) continue;
-    const std::string text = deck.deck({{"stage", stage},
-                                        {"kit", setup.kit},
-                                        {"corner", setup.corner},
-                                        {"part", std::to_string(part)},
-                                        {"library", setup.library},
-                                        {"temperature", spice_number(setup.temperature)},
-                                        {"vdd", vdd_text},
-                                        {"instances", instance_lines},
-                                        {"points", controls[part]}});
-    jobs.push_back(make_job(setup, setup.corner + "-nldm-" + stage + "-" + std::to_string(part), text, ids[part]));
-  }
-  return jobs;
+  return part_jobs(setup, setup.decks / "nldm.sp", "nldm", stage, instance_lines, controls, ids);
 }
 
 // ---- results ---------------------------------------------------------------

@@ -6,6 +6,8 @@
 #include <cstdio>
 #include <stdexcept>
 
+#include "spice/template.h"
+
 namespace loadmodel::characterise {
 
 DeckSetup deck_setup(const std::filesystem::path& project_root, const Kit& kit, const Corner& corner) {
@@ -50,6 +52,29 @@ spice::Job make_job(const DeckSetup& setup, const std::string& name, const std::
   job.environment = setup.environment;
   job.points = points;
   return job;
+}
+
+std::vector<spice::Job> part_jobs(const DeckSetup& setup, const std::filesystem::path& deck_file, const std::string& kind,
+                                  const std::string& stage, const std::string& instances,
+                                  const std::vector<std::string>& controls,
+                                  const std::vector<std::vector<std::string>>& points) {
+  if (controls.size() != points.size()) throw std::runtime_error(kind + " " + stage + ": parts and point lists differ");
+  const spice::DeckTemplate deck(deck_file);
+  std::vector<spice::Job> jobs;
+  for (std::size_t part = 0; part < controls.size(); ++part) {
+    if (points[part].empty()) continue;
+    const std::string text = deck.deck({{"stage", stage},
+                                        {"kit", setup.kit},
+                                        {"corner", setup.corner},
+                                        {"part", std::to_string(part)},
+                                        {"library", setup.library},
+                                        {"temperature", spice_number(setup.temperature)},
+                                        {"vdd", spice_number(setup.vdd)},
+                                        {"instances", instances},
+                                        {"points", controls[part]}});
+    jobs.push_back(make_job(setup, setup.corner + "-" + kind + "-" + stage + "-" + std::to_string(part), text, points[part]));
+  }
+  return jobs;
 }
 
 std::string spice_number(double value) {

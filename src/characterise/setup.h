@@ -36,6 +36,14 @@ std::string port_nodes(const Kit& kit, const Cell& cell, const std::string& inst
 spice::Job make_job(const DeckSetup& setup, const std::string& name, const std::string& deck,
                     const std::vector<std::string>& points);
 
+// One job per part that holds a point, from a deck template whose head takes
+// stage, kit, corner, part, library, temperature, vdd, instances and points.
+// Job names are CORNER-KIND-STAGE-PART.
+std::vector<spice::Job> part_jobs(const DeckSetup& setup, const std::filesystem::path& deck_file, const std::string& kind,
+                                  const std::string& stage, const std::string& instances,
+                                  const std::vector<std::string>& controls,
+                                  const std::vector<std::vector<std::string>>& points);
+
 // SPICE number with enough digits for a deck
 std::string spice_number(double value);
 

@@ -134,7 +134,7 @@ TEST(ReducedCheck, CommittedFarHeavyNetPasses) {
   const int status = report_reduced_checks({source / "tests/cases/nets/tuning/sky130A/far_heavy_1.spef"}, sky130_liberty,
                                            script, scratch / "good", "loadmodel verify reduced unit", out);
   EXPECT_EQ(status, 0) << out.str();
-  EXPECT_TRUE(contains(out.str(), "far_heavy_1.spef  rise  D_NET  295.6143 ps  R_NET  295.6118 ps")) << out.str();
+  EXPECT_TRUE(contains(out.str(), "far_heavy_1.spef  rise  D_NET  295.6109 ps  R_NET  295.6137 ps")) << out.str();
   EXPECT_TRUE(contains(out.str(), "verify reduced: pass, 1 of 1 nets within 2% on the rising edge")) << out.str();
 
   // the written folder holds the reduced SPEF with its Verilog

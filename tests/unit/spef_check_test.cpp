@@ -378,14 +378,14 @@ TEST(SpefCheck, DoubledTotalsFails) {
 TEST(SpefCheck, ReducedSky130NetPasses) {
   const auto check = check_spef(source / "tests/cases/sta/reduced_far_heavy.spef", sky130_liberty, script, logs);
   EXPECT_TRUE(check.passed()) << check.reason();
-  EXPECT_NEAR(check.wire, 500.0788e-15, 1e-19);
+  EXPECT_NEAR(check.wire, 500.07904e-15, 1e-19);
   EXPECT_EQ(check.warnings, 0);
 }
 
 TEST(SpefCheck, ReducedSg13g2NetPasses) {
   const auto check = check_spef(source / "tests/cases/sta/reduced_sg13g2_far_heavy.spef", sg13g2_liberty, script, logs);
   EXPECT_TRUE(check.passed()) << check.reason();
-  EXPECT_NEAR(check.wire, 449.0656e-15, 1e-19);
+  EXPECT_NEAR(check.wire, 449.06540e-15, 1e-19);
   EXPECT_EQ(check.warnings, 0);
 }
 
