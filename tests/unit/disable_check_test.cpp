@@ -9,13 +9,15 @@
 #include <string>
 
 #include "characterise/disable_check.h"
-#include "source_root.h"
+#include "three_state_cells.h"
 
 namespace loadmodel::characterise {
 namespace {
 
 // ---- fixtures --------------------------------------------------------------
-DisableSettings disable_settings() { return {0.05, 0.1, 0.02, 1e-9, 1e-12, 24, 0.05, 2e-12}; }
+using fixture::check_of;
+using fixture::disable_settings;
+using fixture::rail_kit;
 
 liberty::DisableArc written_arc() {
   liberty::DisableArc arc;
@@ -27,59 +29,9 @@ liberty::DisableArc written_arc() {
   return arc;
 }
 
-Cell tribuf_cell() {
-  Cell cell;
-  cell.name = "tribuf";
-  cell.output = "Z";
-  cell.ports = {"A", "TE_B", "VDD", "VSS", "Z"};
-  cell.inputs = {"A", "TE_B"};
-  cell.three_state = "TE_B";
-  cell.off = {{{"TE_B", 1}, {"A", 0}}};
+Cell tribuf_cell() { return fixture::tribuf_cell({fixture::data_arc(), fixture::disable_arc()}); }
 
-  Arc data;
-  data.from = "A";
-  data.sense = "positive_unate";
-  data.side = {{"TE_B", 0}};
-  data.sides = {data.side};
-  Arc disable;
-  disable.from = "TE_B";
-  disable.sense = "positive_unate";
-  disable.type = "three_state_disable";
-  disable.rise = {{"A", 0}};
-  disable.fall = {{"A", 1}};
-  disable.side = disable.rise;
-  disable.sides = {disable.rise, disable.fall};
-  cell.arcs = {data, disable};
-  return cell;
-}
-
-Kit rail_kit() {
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
-  return kit;
-}
-
-DeckSetup check_setup() {
-  DeckSetup setup;
-  setup.kit = "sky130A";
-  setup.corner = "plain";
-  setup.library = "* none";
-  setup.vdd = 1.8;
-  setup.decks = source_root() / "decks";
-  return setup;
-}
-
-DisableCheck check_of(bool rise, double slew, double written = 0) {
-  DisableCheck check;
-  check.cell = "tribuf";
-  check.pin = "Z";
-  check.related_pin = "TE_B";
-  check.rise = rise;
-  check.slew = slew;
-  check.written = written;
-  return check;
-}
+DeckSetup check_setup() { return fixture::plain_setup("sky130A", 1.8); }
 
 spice::PointResult check_fields(double before, double held, double after) {
   return {{"before", before}, {"held", held}, {"input", 70e-12}, {"off", 95e-12}, {"after", after}};

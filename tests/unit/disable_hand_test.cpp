@@ -12,51 +12,23 @@
 #include "characterise/disable.h"
 #include "characterise/disable_check.h"
 #include "source_root.h"
+#include "three_state_cells.h"
 
 namespace loadmodel::characterise {
 namespace {
 
 namespace fs = std::filesystem;
+using fixture::rail_kit;
 
 constexpr double vdd = 1.8;
 
-DisableSettings hand_settings() { return {0.1, 0.1, 0.02, 1e-9, 1e-12, 24, 0.05, 2e-12}; }
+DisableSettings hand_settings() { return fixture::disable_settings(0.1); }
 
-Cell hand_cell(const std::string& name) {
-  Cell cell;
-  cell.name = name;
-  cell.output = "Z";
-  cell.ports = {"A", "TE_B", "VDD", "VSS", "Z"};
-  cell.inputs = {"A", "TE_B"};
-  cell.three_state = "TE_B";
-  cell.off = {{{"TE_B", 1}, {"A", 0}}};
-  Arc arc;
-  arc.from = "TE_B";
-  arc.sense = "positive_unate";
-  arc.type = "three_state_disable";
-  arc.rise = {{"A", 0}};
-  arc.fall = {{"A", 1}};
-  arc.side = arc.rise;
-  arc.sides = {arc.rise, arc.fall};
-  cell.arcs = {arc};
-  return cell;
-}
-
-Kit hand_kit() {
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
-  return kit;
-}
+Cell hand_cell(const std::string& name) { return fixture::tribuf_cell({fixture::disable_arc()}, name); }
 
 DeckSetup hand_setup() {
-  DeckSetup setup;
-  setup.kit = "handcheck";
-  setup.corner = "plain";
-  setup.library = ".include \"" + (source_root() / "tests" / "cases" / "disable" / "hand_tribuf.sp").string() + "\"";
-  setup.vdd = vdd;
-  setup.decks = source_root() / "decks";
-  return setup;
+  const fs::path netlist = source_root() / "tests" / "cases" / "disable" / "hand_tribuf.sp";
+  return fixture::plain_setup("handcheck", vdd, ".include \"" + netlist.string() + "\"");
 }
 
 fs::path run_root(const std::string& name) {
@@ -81,7 +53,7 @@ TEST(DisableHand, LinearTurnOffOnBothEdgesAndLoads) {
 
   const fs::path root = run_root("disable-hand");
   const spice::Pool pool(root);
-  const auto results = pool.run(disable_jobs(hand_setup(), hand_kit(), thresholds, settings, arcs, requests, "hand", 1));
+  const auto results = pool.run(disable_jobs(hand_setup(), rail_kit(), thresholds, settings, arcs, requests, "hand", 1));
   ASSERT_EQ(results.size(), 1u);
   for (std::size_t index = 0; index < requests.size(); ++index) {
     const double ramp = thresholds.full_ramp(requests[index].slew);
@@ -102,20 +74,12 @@ TEST(DisableHand, BenchRouteOnBothEdges) {
   const auto settings = hand_settings();
   const std::vector<Cell> cells = {hand_cell("hand_tribuf_heavy")};
   std::vector<DisableCheck> checks;
-  for (bool rise : {true, false}) {
-    DisableCheck check;
-    check.cell = "hand_tribuf_heavy";
-    check.pin = "Z";
-    check.related_pin = "TE_B";
-    check.rise = rise;
-    check.slew = 300e-12;
-    check.written = 0.4 * thresholds.full_ramp(check.slew);
-    checks.push_back(check);
-  }
+  for (bool rise : {true, false})
+    checks.push_back(fixture::check_of(rise, 300e-12, 0.4 * thresholds.full_ramp(300e-12), "hand_tribuf_heavy"));
 
   const fs::path root = run_root("disable-bench-hand");
   const spice::Pool pool(root);
-  const auto results = pool.run({disable_check_job(hand_setup(), hand_kit(), cells, thresholds, settings, checks)});
+  const auto results = pool.run({disable_check_job(hand_setup(), rail_kit(), cells, thresholds, settings, checks)});
   judge_disable_checks(checks, settings, results.at(0));
   for (const auto& check : checks) {
     EXPECT_NEAR(check.simulated, check.written, 0.01 * check.written) << (check.rise ? "0 to Z" : "1 to Z");

@@ -9,55 +9,19 @@
 #include <string>
 
 #include "characterise/disable.h"
-#include "source_root.h"
+#include "three_state_cells.h"
 
 namespace loadmodel::characterise {
 namespace {
 
 // ---- fixtures --------------------------------------------------------------
-DisableSettings disable_settings() { return {0.05, 0.1, 0.02, 1e-9, 1e-12, 24, 0.05, 2e-12}; }
+using fixture::disable_arc;
+using fixture::disable_settings;
+using fixture::enable_arc;
+using fixture::rail_kit;
+using fixture::tribuf_cell;
 
-Cell tribuf_cell() {
-  Cell cell;
-  cell.name = "tribuf";
-  cell.output = "Z";
-  cell.ports = {"A", "TE_B", "VDD", "VSS", "Z"};
-  cell.inputs = {"A", "TE_B"};
-  cell.three_state = "TE_B";
-  cell.off = {{{"TE_B", 1}, {"A", 0}}};
-  return cell;
-}
-
-Arc three_state_arc(const std::string& type, const std::string& sense, const SideState& rise, const SideState& fall) {
-  Arc arc;
-  arc.from = "TE_B";
-  arc.sense = sense;
-  arc.type = type;
-  arc.rise = rise;
-  arc.fall = fall;
-  arc.side = rise;
-  arc.sides = {rise, fall};
-  return arc;
-}
-
-Arc disable_arc() { return three_state_arc("three_state_disable", "positive_unate", {{"A", 0}}, {{"A", 1}}); }
-
-Kit rail_kit() {
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
-  return kit;
-}
-
-DeckSetup disable_setup() {
-  DeckSetup setup;
-  setup.kit = "sky130A";
-  setup.corner = "plain";
-  setup.library = "* none";
-  setup.vdd = 1.8;
-  setup.decks = source_root() / "decks";
-  return setup;
-}
+DeckSetup disable_setup() { return fixture::plain_setup("sky130A", 1.8); }
 
 // Slew thresholds that differ between the edges and from the turn-off
 // fraction, so a swap shows: 15% to 95% rising and 30% to 70% falling.
@@ -208,7 +172,7 @@ TEST(DisableJobs, TransientsAlternateBetweenParts) {
 
 TEST(DisableJobs, OtherArcOrUnknownRequestFails) {
   const Cell cell = tribuf_cell();
-  Arc enable = three_state_arc("three_state_enable", "negative_unate", {{"A", 1}}, {{"A", 0}});
+  const Arc enable = enable_arc();
   EXPECT_THROW(disable_jobs(disable_setup(), rail_kit(), Thresholds{}, disable_settings(), {{&cell, enable}}, {{0, 1e-10}}, "r0", 1),
                std::runtime_error);
 

@@ -9,11 +9,15 @@
 
 #include "characterise/nldm.h"
 #include "source_root.h"
+#include "three_state_cells.h"
 
 namespace loadmodel::characterise {
 namespace {
 
-const std::filesystem::path root = source_root();
+using fixture::disable_arc;
+using fixture::enable_arc;
+using fixture::rail_kit;
+using fixture::tribuf_cell;
 
 Cell test_cell() {
   Cell cell;
@@ -113,21 +117,14 @@ TEST(Thresholds, RampFromSlewThresholdsAndDerate) {
 // ---- decks -----------------------------------------------------------------
 TEST(NldmJobs, TransientsAlternateBetweenParts) {
   const Cell cell = test_cell();
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
+  const Kit kit = rail_kit();
   const std::vector<ArcTarget> arcs = {{&cell, make_arc("A", "negative_unate", {{"B", 1}})},
                                        {&cell, make_arc("B", "negative_unate", {{"A", 1}})}};
   const std::vector<PointRequest> requests = {{0, 5e-12, 1e-15, 1e-9, 1e-12},
                                               {0, 5e-12, 2e-15, 1e-9, 1e-12},
                                               {0, 1e-9, 1e-15, 3e-9, 1e-11},
                                               {1, 5e-12, 1e-15, 1e-9, 1e-12}};
-  DeckSetup setup;
-  setup.kit = "handcheck";
-  setup.corner = "plain";
-  setup.library = "* none";
-  setup.vdd = 1.2;
-  setup.decks = root / "decks";
+  const DeckSetup setup = fixture::plain_setup("handcheck", 1.2);
 
   const auto jobs = nldm_jobs(setup, kit, {}, arcs, requests, "r0", 2);
   ASSERT_EQ(jobs.size(), 2u);
@@ -145,18 +142,11 @@ TEST(NldmJobs, TransientsAlternateBetweenParts) {
 // Default thresholds at 1.2 V: 0.6 V for delays, 0.24 V and 0.96 V for slews.
 TEST(NldmJobs, OneTransientInFull) {
   const Cell cell = test_cell();
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
+  const Kit kit = rail_kit();
   const std::vector<ArcTarget> arcs = {{&cell, make_arc("A", "negative_unate", {{"B", 1}})},
                                        {&cell, make_arc("B", "positive_unate", {{"A", 0}})}};
   const std::vector<PointRequest> requests = {{0, 0.6e-9, 2e-15, 1e-9, 1e-12}, {1, 0.6e-9, 3e-15, 2e-9, 2e-12}};
-  DeckSetup setup;
-  setup.kit = "handcheck";
-  setup.corner = "plain";
-  setup.library = "* none";
-  setup.vdd = 1.2;
-  setup.decks = root / "decks";
+  const DeckSetup setup = fixture::plain_setup("handcheck", 1.2);
 
   const auto jobs = nldm_jobs(setup, kit, {}, arcs, requests, "r0", 1);
   ASSERT_EQ(jobs.size(), 1u);
@@ -193,51 +183,15 @@ TEST(NldmJobs, OneTransientInFull) {
 
 TEST(NldmJobs, UnknownSenseOrLooseInputFails) {
   const Cell cell = test_cell();
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
+  const Kit kit = rail_kit();
   DeckSetup setup;
-  setup.decks = root / "decks";
+  setup.decks = source_root() / "decks";
   const std::vector<PointRequest> requests = {{0, 5e-12, 1e-15, 1e-9, 1e-12}};
 
   const std::vector<ArcTarget> unknown = {{&cell, make_arc("A", "non_unate", {{"B", 1}})}};
   EXPECT_THROW(nldm_jobs(setup, kit, {}, unknown, requests, "r0", 1), std::runtime_error);
   const std::vector<ArcTarget> loose = {{&cell, make_arc("A", "negative_unate")}};
   EXPECT_THROW(nldm_jobs(setup, kit, {}, loose, requests, "r0", 1), std::runtime_error);
-}
-
-// ---- three-state cells -----------------------------------------------------
-Cell tribuf_cell() {
-  Cell cell;
-  cell.name = "tribuf";
-  cell.output = "Z";
-  cell.ports = {"A", "TE_B", "VDD", "VSS", "Z"};
-  cell.inputs = {"A", "TE_B"};
-  cell.three_state = "TE_B";
-  cell.off = {{{"TE_B", 1}, {"A", 0}}};
-  return cell;
-}
-
-Arc three_state_arc(const std::string& type, const std::string& sense, const SideState& rise, const SideState& fall) {
-  Arc arc;
-  arc.from = "TE_B";
-  arc.sense = sense;
-  arc.type = type;
-  arc.rise = rise;
-  arc.fall = fall;
-  arc.side = rise;
-  arc.sides = {rise, fall};
-  return arc;
-}
-
-Arc enable_arc() { return three_state_arc("three_state_enable", "negative_unate", {{"A", 1}}, {{"A", 0}}); }
-Arc disable_arc() { return three_state_arc("three_state_disable", "positive_unate", {{"A", 0}}, {{"A", 1}}); }
-
-Kit rail_kit() {
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
-  return kit;
 }
 
 // ---- instances -------------------------------------------------------------
@@ -301,15 +255,7 @@ Thresholds uneven_thresholds() {
   return thresholds;
 }
 
-DeckSetup enable_setup() {
-  DeckSetup setup;
-  setup.kit = "sky130A";
-  setup.corner = "plain";
-  setup.library = "* none";
-  setup.vdd = 1.2;
-  setup.decks = root / "decks";
-  return setup;
-}
+DeckSetup enable_setup() { return fixture::plain_setup("sky130A", 1.2); }
 
 // A slew of 0.8 ns over 10% to 90% is a 1 ns ramp from 50 ps.
 TEST(NldmJobs, EnableArcInFull) {

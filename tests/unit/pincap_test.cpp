@@ -10,12 +10,13 @@
 #include <string>
 
 #include "characterise/pincap.h"
-#include "source_root.h"
+#include "three_state_cells.h"
 
 namespace loadmodel::characterise {
 namespace {
 
 namespace fs = std::filesystem;
+using fixture::rail_kit;
 
 PincapSettings settings() { return {130.16e-12, 100, 0.03, 0.05e-15}; }
 
@@ -23,14 +24,9 @@ PincapSettings settings() { return {130.16e-12, 100, 0.03, 0.05e-15}; }
 Thresholds thresholds() { return Thresholds{}; }
 
 DeckSetup plain_setup() {
-  DeckSetup setup;
-  setup.kit = "handcheck";
-  setup.corner = "plain";
-  setup.library = "* no models: linear elements only";
-  setup.vdd = 1.8;
+  DeckSetup setup = fixture::plain_setup("handcheck", 1.8, "* no models: linear elements only");
   setup.temperature = 25;
   setup.spiceinit = "set num_threads=1\n";
-  setup.decks = source_root() / "decks";
   return setup;
 }
 
@@ -267,53 +263,6 @@ TEST(PincapJob, SlewAxisFromThePinsOwnArc) {
   EXPECT_THROW(set_probe_slews(probes, {a}), std::runtime_error);
 }
 
-TEST(CellProbes, OneProbePerInputInItsFirstArcState) {
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
-  Cell cell;
-  cell.name = "nand";
-  cell.output = "Y";
-  cell.ports = {"A", "B", "VDD", "VSS", "Y"};
-  cell.inputs = {"A", "B"};
-  cell.arcs.resize(2);
-  cell.arcs[0].from = "A";
-  cell.arcs[0].side = {{"B", 1}};
-  cell.arcs[1].from = "B";
-  cell.arcs[1].side = {{"A", 1}};
-
-  const auto probes = cell_probes(kit, {cell}, 0.5e-15);
-  ASSERT_EQ(probes.size(), 2u);
-  EXPECT_EQ(probes[1].cell, "nand");
-  EXPECT_EQ(probes[1].pin, "B");
-  EXPECT_EQ(probes[1].output, "Y");
-  EXPECT_EQ(probes[1].ports, cell.ports);
-  EXPECT_EQ(probes[1].supplies.power, "VDD");
-  EXPECT_EQ(probes[1].side, (std::map<std::string, int>{{"A", 1}}));
-  EXPECT_EQ(probes[1].output_load, 0.5e-15);
-}
-
-// ---- three-state outputs ---------------------------------------------------
-Cell tribuf_cell() {
-  Cell cell;
-  cell.name = "tribuf";
-  cell.output = "Z";
-  cell.ports = {"A", "TE_B", "VDD", "VSS", "Z"};
-  cell.inputs = {"A", "TE_B"};
-  cell.three_state = "TE_B";
-  cell.off = {{{"TE_B", 1}, {"A", 0}}};
-  cell.arcs.resize(3);
-  cell.arcs[0].from = "A";
-  cell.arcs[0].side = {{"TE_B", 0}};
-  cell.arcs[1].from = "TE_B";
-  cell.arcs[1].type = "three_state_enable";
-  cell.arcs[1].side = {{"A", 1}};
-  cell.arcs[2].from = "TE_B";
-  cell.arcs[2].type = "three_state_disable";
-  cell.arcs[2].side = {{"A", 0}};
-  return cell;
-}
-
 Cell nand_cell() {
   Cell cell;
   cell.name = "nand";
@@ -328,6 +277,25 @@ Cell nand_cell() {
   return cell;
 }
 
+TEST(CellProbes, OneProbePerInputInItsFirstArcState) {
+  const Kit kit = rail_kit();
+  const Cell cell = nand_cell();
+
+  const auto probes = cell_probes(kit, {cell}, 0.5e-15);
+  ASSERT_EQ(probes.size(), 2u);
+  EXPECT_EQ(probes[1].cell, "nand");
+  EXPECT_EQ(probes[1].pin, "B");
+  EXPECT_EQ(probes[1].output, "Y");
+  EXPECT_EQ(probes[1].ports, cell.ports);
+  EXPECT_EQ(probes[1].supplies.power, "VDD");
+  EXPECT_EQ(probes[1].side, (std::map<std::string, int>{{"A", 1}}));
+  EXPECT_EQ(probes[1].output_load, 0.5e-15);
+}
+
+// ---- three-state outputs ---------------------------------------------------
+// tribuf with its data, enable and disable arcs
+Cell tribuf_cell() { return fixture::tribuf_cell({fixture::data_arc(), fixture::enable_arc(), fixture::disable_arc()}); }
+
 ArcModel model(const std::string& cell, const std::string& from, const std::string& type, const std::vector<double>& slews) {
   ArcModel arc;
   arc.cell = cell;
@@ -339,9 +307,7 @@ ArcModel model(const std::string& cell, const std::string& from, const std::stri
 
 // The output probes follow every input probe of every cell.
 TEST(CellProbes, ThreeStateOutputInItsOffState) {
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
+  const Kit kit = rail_kit();
   const Cell tribuf = tribuf_cell();
   const auto probes = cell_probes(kit, {tribuf, nand_cell()}, 0.5e-15);
   ASSERT_EQ(probes.size(), 5u);
@@ -364,9 +330,7 @@ TEST(CellProbes, ThreeStateOutputInItsOffState) {
 
 // A disable arc has no 2-D axis, so the output and TE_B skip it.
 TEST(CellProbes, ThreeStateOutputTakesTheFirstArcThatIsNoDisable) {
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
+  const Kit kit = rail_kit();
   const std::vector<double> data_axis = {5e-12, 100e-12}, enable_axis = {5e-12, 50e-12, 100e-12};
   const std::vector<double> other_axis = {7e-12, 70e-12}, disable_axis = {9e-12, 90e-12};
 
@@ -394,9 +358,7 @@ TEST(CellProbes, ThreeStateOutputTakesTheFirstArcThatIsNoDisable) {
 
 // The driver is off, so the output carries no load of its own.
 TEST(PincapJob, ThreeStateOutputTakesTheOffFragment) {
-  Kit kit;
-  kit.supplies.power = "VDD";
-  kit.supplies.ground = "VSS";
+  const Kit kit = rail_kit();
   auto probes = cell_probes(kit, {tribuf_cell()}, 0.5e-15);
   std::vector<PinProbe> output = {probes.back()};
   output[0].slews = {300e-12};

@@ -16,11 +16,14 @@
 #include "characterise/store.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "three_state_cells.h"
 
 namespace loadmodel::characterise {
 namespace {
 
 namespace fs = std::filesystem;
+using fixture::contains;
+using fixture::failure;
 
 // ---- fixtures --------------------------------------------------------------
 Kit unit_kit(const std::string& name = "sky130A") {
@@ -148,18 +151,6 @@ std::vector<PinCapacitance> unit_pins() {
 fs::path temporary(const std::string& name, const std::string& extension = ".toml") {
   return fs::temp_directory_path() / ("loadmodel-store-" + std::to_string(getpid()) + "-" + name + extension);
 }
-
-// message of the exception the call throws, empty when it throws none
-std::string failure(const std::function<void()>& call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 const liberty::TimingArc& timing(const liberty::CellView& cell, const std::string& from, const std::string& type,
                                  const std::string& sense) {

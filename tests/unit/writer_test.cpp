@@ -19,11 +19,15 @@
 #include "liberty/writer.h"
 #include "source_root.h"
 #include "test_trees.h"
+#include "three_state_cells.h"
 
 namespace loadmodel::liberty {
 namespace {
 
 namespace fs = std::filesystem;
+using fixture::contains;
+using fixture::failure;
+
 const fs::path root = source_root();
 
 KitHeader sky130_header() {
@@ -189,6 +193,19 @@ std::string read_file(const fs::path& file) {
   return text.str();
 }
 
+// the library written to a file and read back, the file removed again
+template <typename Read>
+auto read_back(const LibraryView& library, const std::string& name, Read read) {
+  const fs::path file = write_file(library, name);
+  const auto entries = read(file);
+  fs::remove(file);
+  return entries;
+}
+
+std::string written_text(const LibraryView& library, const std::string& name) {
+  return read_back(library, name, read_file);
+}
+
 // text of one pin group as the writer lays it out
 std::string pin_group(const std::string& text, const std::string& cell, const std::string& pin) {
   const auto start = text.find("    pin (" + pin + ") {", text.find("  cell (" + cell + ") {"));
@@ -217,18 +234,6 @@ void expect_table(const SlewTable& actual, const SlewTable& expected, const std:
   }
 }
 
-// message of the exception the call throws, empty when it throws none
-std::string failure(const std::function<void()>& call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
 // ---- pin capacitance round trip --------------------------------------------
 TEST(Writer, PinCapacitanceRoundTripInBothOrders) {
   for (auto [rise, fall] : {std::pair{2.0e-15, 3.0e-15}, std::pair{3.0e-15, 2.0e-15}}) {
@@ -244,9 +249,7 @@ TEST(Writer, PinCapacitanceRoundTripInBothOrders) {
 
 TEST(Writer, ReceiverTablesRoundTrip) {
   const LibraryView library = two_cell_library();
-  const fs::path file = write_file(library, "receiver");
-  const auto pins = read_pin_capacitances(file);
-  fs::remove(file);
+  const auto pins = read_back(library, "receiver", read_pin_capacitances);
 
   ASSERT_EQ(pins.size(), 3u);
   std::size_t entry = 0;
@@ -281,18 +284,14 @@ TEST(Writer, ReceiverTablesRoundTrip) {
 }
 
 TEST(Writer, CapacitanceIsTheLargerEdgeInBothOrders) {
-  const fs::path file = write_file(two_cell_library(), "larger");
-  const std::string text = read_file(file);
-  fs::remove(file);
+  const std::string text = written_text(two_cell_library(), "larger");
 
   EXPECT_TRUE(contains(pin_group(text, "unitinv", "A"), "      capacitance : 0.0029;\n"));
   EXPECT_TRUE(contains(pin_group(text, "unitnand2", "A"), "      capacitance : 0.0032;\n"));
 }
 
 TEST(Writer, InputPinLayout) {
-  const fs::path file = write_file(two_cell_library(), "layout");
-  const std::string text = read_file(file);
-  fs::remove(file);
+  const std::string text = written_text(two_cell_library(), "layout");
 
   EXPECT_EQ(pin_group(text, "unitinv", "A"),
             "    pin (A) {\n"
@@ -471,9 +470,7 @@ TEST(Reader, ContinuedValuesLinesAreRead) {
 // ---- transition reader -----------------------------------------------------
 TEST(Reader, TransitionArcsRoundTrip) {
   const LibraryView library = two_cell_library();
-  const fs::path file = write_file(library, "transition");
-  const auto arcs = read_transition_arcs(file);
-  fs::remove(file);
+  const auto arcs = read_back(library, "transition", read_transition_arcs);
 
   ASSERT_EQ(arcs.size(), 3u);
   std::size_t entry = 0;
@@ -529,9 +526,7 @@ TEST(Reader, TransitionArcFailures) {
 
 // ---- three-state outputs ---------------------------------------------------
 TEST(Writer, ThreeStateOutputLayout) {
-  const fs::path file = write_file(three_state_library(), "three-state");
-  const std::string text = read_file(file);
-  fs::remove(file);
+  const std::string text = written_text(three_state_library(), "three-state");
 
   const std::string output = pin_group(text, "unitebufn", "Z");
   EXPECT_EQ(output.substr(0, output.find("      timing () {")),
@@ -582,9 +577,7 @@ TEST(Writer, ThreeStateOutputLayout) {
 }
 
 TEST(Writer, TwoArcsFromOnePinHaveTheirOwnTemplates) {
-  const fs::path file = write_file(three_state_library(), "templates");
-  const std::string text = read_file(file);
-  fs::remove(file);
+  const std::string text = written_text(three_state_library(), "templates");
 
   EXPECT_TRUE(contains(text,
                        "  lu_table_template (unitmux2__S) {\n"
@@ -662,9 +655,7 @@ TEST(Writer, BadThreeStateDataFails) {
 // ---- three-state readers ---------------------------------------------------
 TEST(Reader, ThreeStateOutputFollowsTheInputPins) {
   const LibraryView library = three_state_library();
-  const fs::path file = write_file(library, "three-state-pins");
-  const auto pins = read_pin_capacitances(file);
-  fs::remove(file);
+  const auto pins = read_back(library, "three-state-pins", read_pin_capacitances);
 
   const char* names[] = {"unitebufn/A", "unitebufn/TE_B", "unitmux2/A0", "unitmux2/A1", "unitmux2/S", "unitebufn/Z"};
   ASSERT_EQ(pins.size(), 6u);
@@ -713,9 +704,7 @@ TEST(Reader, BrokenThreeStateOutputFails) {
 
 TEST(Reader, TransitionArcsLeaveOutDisableGroups) {
   const LibraryView library = three_state_library();
-  const fs::path file = write_file(library, "three-state-transitions");
-  const auto arcs = read_transition_arcs(file);
-  fs::remove(file);
+  const auto arcs = read_back(library, "three-state-transitions", read_transition_arcs);
 
   const char* names[] = {"unitebufn/A", "unitebufn/TE_B", "unitmux2/A0", "unitmux2/A1", "unitmux2/S", "unitmux2/S"};
   ASSERT_EQ(arcs.size(), 6u);
@@ -747,9 +736,7 @@ TEST(Reader, TransitionArcsCheckTheDisableGroupText) {
 
 TEST(Reader, DisableArcsRoundTrip) {
   const LibraryView library = three_state_library();
-  const fs::path file = write_file(library, "disable");
-  const auto arcs = read_disable_arcs(file);
-  fs::remove(file);
+  const auto arcs = read_back(library, "disable", read_disable_arcs);
 
   ASSERT_EQ(arcs.size(), 1u);
   const TimingArc& written = library.cells[0].output.arcs[2];
@@ -762,9 +749,7 @@ TEST(Reader, DisableArcsRoundTrip) {
   expect_near_relative(arcs[0].fall_transition, 12.5e-12, "fall_transition");
 
   // a library without three-state cells holds none
-  const fs::path plain = write_file(two_cell_library(), "no-disable");
-  EXPECT_TRUE(read_disable_arcs(plain).empty());
-  fs::remove(plain);
+  EXPECT_TRUE(read_back(two_cell_library(), "no-disable", read_disable_arcs).empty());
 }
 
 TEST(Reader, DisableIndexComesFromTheTemplateWhenTheGroupHasNone) {
@@ -844,9 +829,7 @@ TEST(Reader, BrokenDisableArcsFail) {
 // adds its scalar at every slew and no late part.
 TEST(Reader, ThreeStateOutputAsALoadTakesItsScalar) {
   using characterise::Edge;
-  const fs::path file = write_file(three_state_library(), "three-state-load");
-  const auto written = read_pin_capacitances(file);
-  fs::remove(file);
+  const auto written = read_back(three_state_library(), "three-state-load", read_pin_capacitances);
 
   rc::Tree tree = fixture::two_branch({500, 60e-15, 100, 12e-15, 1000, 30e-15});
   tree.loads[0].cell = "unitebufn";
