@@ -281,9 +281,9 @@ The pincap study (``loadmodel verify pincap``) checks every written value along 
 4.2 Reference slew
 ------------------
 
-The reference slew is the starting point of the slew axis at 294 ps, chosen with the delay-matched check of section 4.3. There the written value lies within 2.6% of the delay-matched value on both edges of both kits, while at 130.16 ps, the next point down, the rising values were 4.8% (ihp-sg13g2) and 6.9% (sky130A) below it. The reference value is what the nets bench uses wherever the slew at a pin is not estimated, which is behind every driver that has no Liberty yet, and those drivers are the weak ones whose receivers see slews of a few hundred ps. ``loadmodel moments`` and ``loadmodel reduce`` print it too, while OpenSTA takes the greatest value of the range in max analysis (section 8.4).
+The reference slew is the starting point of the slew axis at 294 ps, chosen with the delay-matched check of section 4.3. There the written value lies within 2.6% of the delay-matched value on both edges of both kits, while at 130.16 ps, the next point down, the rising values were 4.8% (ihp-sg13g2) and 6.9% (sky130A) below it. The reference value is what the nets bench uses wherever the slew at a pin is not estimated, which is behind every driver that has no Liberty yet, and those drivers were the weak ones whose receivers see slews of a few hundred ps. Since commit 5f8a0b7 only sg13g2_dfrbp_1 has none. ``loadmodel moments`` and ``loadmodel reduce`` print it too, while OpenSTA takes the greatest value of the range in max analysis (section 8.4).
 
-The tuning nets gave the same answer. On both tuning sets, ``loadmodel verify nets`` with the drivers that have no Liberty (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) was run once with the reference value at 294 ps and once at 130.16 ps, on Liberty files written from the same stage results. On the many_load nets the median error of the Ceff driver delay against the full tree was +0.09% (sky130A) and -0.08% (ihp-sg13g2) at 294 ps, and -0.22% and -1.26% at 130.16 ps, with worst bound ratios of 0.43 and 0.11 against 0.83 and 0.57. Over every tuning net the worst ratios did not move (1.006 and 0.598, both on resistive_2). These runs were made while this change was built, before the receivers' second part joined the playback of section 10, which moves no driver delay. In the tuning runs of section 9 with the slew estimate as built, the expected pin slews behind buf_8 and buf_16 ran from 41 ps to 985 ps (median 82 ps) and from 28 ps to 680 ps (median 42 ps).
+The tuning nets gave the same answer. On both tuning sets, ``loadmodel verify nets`` with the drivers that had no Liberty then (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) was run once with the reference value at 294 ps and once at 130.16 ps, on Liberty files written from the same stage results. On the many_load nets the median error of the Ceff driver delay against the full tree was +0.09% (sky130A) and -0.08% (ihp-sg13g2) at 294 ps, and -0.22% and -1.26% at 130.16 ps, with worst bound ratios of 0.43 and 0.11 against 0.83 and 0.57. Over every tuning net the worst ratios did not move (1.006 and 0.598, both on resistive_2). These runs were made while this change was built, before the receivers' second part joined the playback of section 10, which moves no driver delay. In the tuning runs of section 9 with the slew estimate as built, the expected pin slews behind buf_8 and buf_16 ran from 41 ps to 985 ps (median 82 ps) and from 28 ps to 680 ps (median 42 ps).
 
 4.3 Delay-matched check
 -----------------------

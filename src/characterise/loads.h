@@ -50,7 +50,8 @@ double pole_slew_factor(const Thresholds& thresholds, Edge edge);
 std::vector<double> expected_pin_slews(double driver_slew, const std::vector<double>& elmore, double pole_factor);
 
 // The greatest value of each load's rise_capacitance_range, which OpenSTA
-// adds to a *D_NET in max analysis, so the reduced SPEF takes it too
+// adds to a *D_NET in max analysis, so the reduced SPEF takes it too; a
+// three-state output, which has no range, gives its rise_capacitance
 reduce::PinCapacitances rising_pin_capacitances(const std::vector<liberty::PinCapacitanceEntry>& written,
                                                 const std::string& liberty_name);
 
