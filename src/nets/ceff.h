@@ -111,14 +111,18 @@ struct CeffContext {
   std::vector<CaseLoads> loads;            // one per case
 };
 
-// Every case at every slew of the context's settings, from the written
-// Liberty's receiver tables and its drivers' transition tables. A driver
-// without a transition table takes every receiver at the reference slew.
-void set_case_loads(CeffContext& context, const std::filesystem::path& lib, double reference_slew);
+// The loads of a case at one slew, and its receivers' second part less their
+// first, summed; an index out of range is an error
+const EdgeReduction& edge_reduction(const CeffNet& net, characterise::Edge edge);
+const EdgeReduction& case_loads(const CeffContext& context, std::size_t case_index, std::size_t slew);
+double case_loads_late(const CeffContext& context, std::size_t case_index, std::size_t slew);
 
-// Every case at the reference value of its edge, as the written
-// rise_capacitance and fall_capacitance give it
-void set_reference_loads(CeffContext& context, const std::string& source);
+// The model point's reduced load at one slew: the ladder where it was
+// accepted, else the pi. A pi that was rejected is an error.
+const reduce::PiModel& slew_pi(const CeffContext& context, std::size_t case_index, std::size_t slew);
+bool ladder_drives(const CeffContext& context, std::size_t case_index, std::size_t slew);
+const reduce::Ladder& slew_ladder(const CeffContext& context, std::size_t case_index, std::size_t slew);
+PointKind model_kind(const CeffContext& context, std::size_t case_index, std::size_t slew);
 
 // One instance of a deck and the points it takes, one per transient
 struct CeffInstance {
@@ -128,7 +132,12 @@ struct CeffInstance {
   std::vector<double> capacitance;         // lumped: the capacitor of each point, F
 };
 
-// "k<case><p|d|l|f>s<slew>" (pi, ladder, lumped, full), and for a load pin
+// "k<case><p|d|l|f>" (pi, ladder, lumped, full), the prefix of every element
+// and node of an instance
+char kind_letter(PointKind kind);
+std::string instance_name(std::size_t case_index, PointKind kind);
+
+// "k<case><p|d|l|f>s<slew>", and for a load pin
 // of a model or full point "k<case><p|d|f>s<slew>j<load>"
 std::string point_name(std::size_t case_index, PointKind kind, std::size_t slew);
 std::string pin_point_name(std::size_t case_index, PointKind kind, std::size_t slew, std::size_t load);
@@ -142,17 +151,6 @@ struct PointId {
 };
 // Throws for a name that is not one of the above
 PointId parse_point_name(const std::string& name);
-
-// Decks of one stage: the cases, sorted by the time their points need, longest
-// first, are cut into parts of at most deck_instances instances (a case is
-// never split), and transient t takes point t of every instance that has one.
-// A ladder point, or a pi point where no ladder stands for it, carries the
-// H'(s) subcircuit of every load pin that has one, sensing the cell output,
-// and such model points and the full points measure every load pin. A
-// clock point that first stores the opposite level holds every node of its
-// load at that rail through a switch until D turns.
-std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<CeffInstance>& instances,
-                                  const std::string& stage);
 
 // Delay and, where charged, charge of one point, the charge taken in the
 // direction of the output edge. A missing field, a delay that is not finite,
@@ -259,61 +257,5 @@ CeffContext ceff_context(const CeffOptions& options);
 // out has no pending row, and when the pins with no H'(s) disagree with the
 // pending list; else 0.
 int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench);
-
-// Rows left out of ceff.toml, keyed loadmodel:ceff:SCOPE:DRIVER:EDGE:SLEWps.
-// A row that misses names its trace.
-inline const std::string ceff_prefix = "loadmodel:ceff:";
-std::vector<ListedPin> left_out(const std::vector<CeffRow>& rows);
-
-// A miss is traced to the reduced model when the model point's own delay
-// misses the bound against the full tree, and to Ceff when it holds.
-std::string miss_trace(const CeffRow& row);
-
-// Worst ratio over the rows that ran to a ratio; -1 with none. The first of
-// equal ones.
-struct Worst {
-  double ratio = -1;
-  std::size_t row = 0;
-};
-Worst worst_ratio(const std::vector<CeffRow>& rows);
-
-// The same over one ratio of the rows, such as model_ratio or pi_ratio
-Worst worst_of(const std::vector<CeffRow>& rows, double CeffRow::*ratio);
-
-// Load pins whose far-end figures miss the bound, keyed
-// loadmodel:far_end:SCOPE:DRIVER:EDGE:SLEWps:PIN
-inline const std::string far_end_prefix = "loadmodel:far_end:";
-std::vector<ListedPin> far_end_left_out(const std::vector<CeffRow>& rows);
-
-// Worst pin figure over the rows; -1 with none
-struct WorstPin {
-  double ratio = -1;
-  std::size_t row = 0;
-  std::size_t pin = 0;
-};
-
-// The nets bench: rows named on the pending list (left out and listed with
-// their ratio) are excused; every other row counts. Ceff rows and pins are
-// excused on their own lists. Pins with no H'(s) are counted, not measured.
-struct BenchFigures {
-  Worst worst;                   // driver_delay_ratio
-  std::size_t unconverged = 0;
-  std::size_t measurement_faults = 0;
-  std::size_t excused = 0;
-  WorstPin far_delay;            // far_delay_ratio
-  WorstPin far_slew;             // far_slew_ratio
-  WorstPin wire_delay;           // wire_delay_ratio
-  std::size_t pins_excused = 0;
-  std::size_t pins_without_model = 0;   // row and pin pairs
-};
-BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys,
-                           const std::set<std::string>& far_end_keys = {});
-
-void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out);
-void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out);
-void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
-                    const std::filesystem::path& file);
-void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
-                      const std::string& command, const std::filesystem::path& file);
 
 }  // namespace loadmodel::nets

@@ -12,6 +12,9 @@
 
 #include "ceff_fixture.h"
 #include "nets/ceff.h"
+#include "nets/ceff_deck.h"
+#include "nets/ceff_report.h"
+#include "nets/receiver_loads.h"
 #include "source_root.h"
 
 namespace loadmodel::nets {

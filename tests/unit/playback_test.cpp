@@ -15,6 +15,9 @@
 
 #include "ceff_fixture.h"
 #include "nets/ceff.h"
+#include "nets/ceff_deck.h"
+#include "nets/ceff_report.h"
+#include "nets/receiver_loads.h"
 
 namespace loadmodel::nets {
 
