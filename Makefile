@@ -31,7 +31,9 @@ library: build
 	$(LOADMODEL) library --copy
 
 # ---- nets --------------------------------------------------------------------
-# Tuning set from seed 1, unseen set from seed 2, two nets of each shape.
+# Tuning set from seed 1, unseen set from seed 2, two nets of each shape. The
+# draws set holds only the nets of a review draw on which a row missed, so it
+# is written by hand from the draw's command line in each file's header.
 nets: build
 	@for kit in $(NET_KITS); do for shape in $(SHAPES); do \
 	  $(LOADMODEL) nets --kit $$kit --shape $$shape --seed 1 --out tests/cases/nets/tuning/$$kit || exit 1; \
@@ -51,23 +53,23 @@ check: build
 	@echo "==== unit tests, $$(date -u +%T)"
 	ctest --test-dir $(BUILD) --output-on-failure -j2
 	@echo "==== OpenSTA reads the committed nets, $$(date -u +%T)"
-	$(LOADMODEL) verify spef --kit sky130A --corner tt_025C_1v80 tests/cases/nets/tuning/sky130A tests/cases/nets/unseen/sky130A
-	$(LOADMODEL) verify spef --kit ihp-sg13g2 --corner typ_1p20V_25C tests/cases/nets/tuning/ihp-sg13g2 tests/cases/nets/unseen/ihp-sg13g2
+	$(LOADMODEL) verify spef --kit sky130A --corner tt_025C_1v80 tests/cases/nets/tuning/sky130A tests/cases/nets/unseen/sky130A tests/cases/nets/draws/sky130A
+	$(LOADMODEL) verify spef --kit ihp-sg13g2 --corner typ_1p20V_25C tests/cases/nets/tuning/ihp-sg13g2 tests/cases/nets/unseen/ihp-sg13g2 tests/cases/nets/draws/ihp-sg13g2
 	@echo "==== reduction: pi, H'(s) with its AC check, reduced SPEF, $$(date -u +%T)"
 	@for pair in sky130A:tt_025C_1v80 ihp-sg13g2:typ_1p20V_25C; do kit=$${pair%%:*}; corner=$${pair#*:}; \
 	  report=build/reduce-$$kit.txt; \
-	  echo "$(LOADMODEL) reduce tests/cases/nets/tuning/$$kit tests/cases/nets/unseen/$$kit --kit $$kit --corner $$corner --ac --pending signoff/pending"; \
-	  $(LOADMODEL) reduce tests/cases/nets/tuning/$$kit tests/cases/nets/unseen/$$kit --kit $$kit --corner $$corner \
+	  echo "$(LOADMODEL) reduce tests/cases/nets/tuning/$$kit tests/cases/nets/unseen/$$kit tests/cases/nets/draws/$$kit --kit $$kit --corner $$corner --ac --pending signoff/pending"; \
+	  $(LOADMODEL) reduce tests/cases/nets/tuning/$$kit tests/cases/nets/unseen/$$kit tests/cases/nets/draws/$$kit --kit $$kit --corner $$corner \
 	    --ac --pending signoff/pending > $$report 2>&1 || { cat $$report; exit 1; }; \
 	  grep -E '^(reduce|pending|ac_worst|  no model|  loadmodel)' $$report; \
 	done
 	$(LOADMODEL) reduce tests/cases/nets/review --no-pins --ac --pending signoff/pending > build/reduce-review.txt 2>&1 || { cat build/reduce-review.txt; exit 1; }
 	@grep -E '^(reduce|pending|ac_worst|  no model|  loadmodel)' build/reduce-review.txt
 	$(LOADMODEL) verify review --pending signoff/pending
-	$(LOADMODEL) verify spef --kit sky130A --corner tt_025C_1v80 build/reduce/sky130A/tt_025C_1v80/tuning/sky130A build/reduce/sky130A/tt_025C_1v80/unseen/sky130A
-	$(LOADMODEL) verify spef --kit ihp-sg13g2 --corner typ_1p20V_25C build/reduce/ihp-sg13g2/typ_1p20V_25C/tuning/ihp-sg13g2 build/reduce/ihp-sg13g2/typ_1p20V_25C/unseen/ihp-sg13g2
-	$(LOADMODEL) verify reduced --kit sky130A --corner tt_025C_1v80 tests/cases/nets/tuning/sky130A tests/cases/nets/unseen/sky130A
-	$(LOADMODEL) verify reduced --kit ihp-sg13g2 --corner typ_1p20V_25C tests/cases/nets/tuning/ihp-sg13g2 tests/cases/nets/unseen/ihp-sg13g2
+	$(LOADMODEL) verify spef --kit sky130A --corner tt_025C_1v80 build/reduce/sky130A/tt_025C_1v80/tuning/sky130A build/reduce/sky130A/tt_025C_1v80/unseen/sky130A build/reduce/sky130A/tt_025C_1v80/draws/sky130A
+	$(LOADMODEL) verify spef --kit ihp-sg13g2 --corner typ_1p20V_25C build/reduce/ihp-sg13g2/typ_1p20V_25C/tuning/ihp-sg13g2 build/reduce/ihp-sg13g2/typ_1p20V_25C/unseen/ihp-sg13g2 build/reduce/ihp-sg13g2/typ_1p20V_25C/draws/ihp-sg13g2
+	$(LOADMODEL) verify reduced --kit sky130A --corner tt_025C_1v80 tests/cases/nets/tuning/sky130A tests/cases/nets/unseen/sky130A tests/cases/nets/draws/sky130A
+	$(LOADMODEL) verify reduced --kit ihp-sg13g2 --corner typ_1p20V_25C tests/cases/nets/tuning/ihp-sg13g2 tests/cases/nets/unseen/ihp-sg13g2 tests/cases/nets/draws/ihp-sg13g2
 	@echo "==== characterisation, $$(date -u +%T)"
 	$(LOADMODEL) library
 	@ccache --zero-stats > /dev/null

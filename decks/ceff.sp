@@ -86,6 +86,8 @@ alter c{{name}}_middle = {{c2}}
 alter r{{name}} = {{r2}}
 alter c{{name}}_far = {{c3}}
 alter v{{name}}_late = {{extra}}
+*@ late_value
+alter v{{name}}_late = {{extra}}
 *@ transient
 tran {{step}} {{stop}} 0 {{step}}
 *@ measure_delay

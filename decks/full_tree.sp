@@ -7,3 +7,6 @@ r{{name}} {{from}} {{to}} {{value}}
 c{{name}} {{node}} 0 {{value}}
 *@ receiver
 x{{name}} {{nodes}} {{cell}}
+*@ linear_receiver
+* receiver of the trace points: its written capacitance at the pin's slew
+c{{name}} {{node}} 0 {{value}}

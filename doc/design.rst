@@ -660,6 +660,22 @@ ihp-sg13g2  unseen  many_load_1      2     119          87.6     9.1     13
 ihp-sg13g2  unseen  many_load_2      2     146          107.1    11.2    11
 ==========  ======  ===============  ====  ===========  =======  ======  =====
 
+Each review draws a further set with a new seed and runs it through the nets bench, because two nets of a shape are a small sample. The nets of the draw on which any row misses are committed as the draws set, tests/cases/nets/draws/KIT, under their seed (draw7373_many_load_2 is the second many_load net of seed 7373), and stay there until they pass. They are written by ``loadmodel nets --prefix drawSEED_``, whose command line stands in each file's header, and a unit test regenerates every file of the set byte for byte. The nets bench runs them beside the unseen set, their rows count in its figures and their misses stand on signoff/pending. They are known misses, so the project may work on them, and they do not join the unseen set, whose nets stay as drawn.
+
+The draw with seed 7373 was run for every shape on both kits with ``loadmodel verify nets --nets DIR`` on commit 233de45 (12 nets a kit). No Ceff row missed. The nets on which a far-end pin row missed are listed below, and the other nets of the draw are not committed.
+
+==========  ========================  ===========  =======  ======  =====  ========================
+Kit         Net                       Length (um)  R (ohm)  C (fF)  Loads  Far-end pin rows over
+==========  ========================  ===========  =======  ======  =====  ========================
+sky130A     draw7373_many_load_1      197          175.9    16.4    19     114
+sky130A     draw7373_many_load_2      331          295.5    27.3    24     148
+sky130A     draw7373_near_heavy_2     964          860.7    533.7   1      3
+ihp-sg13g2  draw7373_branched_tree_1  1386         972.2    109.9   2      2
+ihp-sg13g2  draw7373_many_load_1      197          152.4    14.6    19     56
+ihp-sg13g2  draw7373_many_load_2      331          243.4    25.4    24     173
+ihp-sg13g2  draw7373_near_heavy_2     964          498.4    548.1   1      6
+==========  ========================  ===========  =======  ======  =====  ========================
+
 7.4 Reading SPEF
 ----------------
 
@@ -1527,9 +1543,9 @@ A pin with no accepted H'(s) gets no subcircuit and no model figures, only the f
      - none
      - load pins and edges with no H'(s), listed by name
 
-A load pin whose far end misses the bound must stand on signoff/pending as ``loadmodel:far_end:SET/KIT/NET:DRIVER:EDGE:SLEWps:PIN`` with its three ratios, and is then left out of the three figures. A pin that misses without a row counts, so it fails its spec row, and a row that names a pin this run does not leave out fails the bench. The scope is SET/KIT/NET for the committed sets and KIT/FOLDER/NET for a net in any other folder, as in the reduction lists. The Ceff rows of section 9 are keyed by the same scope (``loadmodel:ceff:unseen/KIT/NET:...``), so the tuning and unseen nets of one name cannot be taken for each other.
+A net, driver arc, edge and slew on which any load pin's far end misses the bound must stand on signoff/pending as ``loadmodel:far_end:SET/KIT/NET:DRIVER:EDGE:SLEWps``, with the number of its pins that miss, the worst ratio of each figure over its pins and its measured trace (section 10.7). Every load pin of a listed row is then left out of the three figures. A row that misses without a pending row counts, so it fails its spec row, and a pending row that names a row this run does not leave out fails the bench. The scope is SET/KIT/NET for the committed sets and KIT/FOLDER/NET for a net in any other folder, as in the reduction lists. The Ceff rows of section 9 are keyed by the same scope (``loadmodel:ceff:unseen/KIT/NET:...``), so the tuning and unseen nets of one name cannot be taken for each other.
 
-``--nets DIR`` runs every SPEF of a folder the same way (the unseen set of the kit is the default), so an integrator's extracted nets can be tried. ``--csv FILE`` writes one line per row and load pin, with the columns of section 9.4 followed by pin, far_delay_ps, full_far_delay_ps, far_slew_ps, full_far_slew_ps, wire_delay_ps, full_wire_delay_ps, driver_slew_ps and full_driver_slew_ps. The model columns of a pin with no H'(s) are left empty. ``--histograms DIR`` bins the ratio of every row and pin measured, listed ones included, per kit, net shape and figure, into ten bins of 0.1 up to 1.0 and one bin above. A ratio of exactly 1.0 is at the bound and falls in the last bin below it. It writes a text table and a gnuplot PNG (plots/histogram.gp, Debian gnuplot-nox) per kit and shape, and a summary per kit. A gnuplot that fails or leaves no PNG fails the command. The signoff benches write them under build/signoff, and no PNG is committed.
+``--nets DIR`` runs every SPEF of a folder the same way, and may be given more than once. The unseen and draws sets of the kit are the default, and signoff's bench names both. An integrator's extracted nets can be tried the same way. ``--csv FILE`` writes one line per row and load pin, with the columns of section 9.4 followed by pin, far_delay_ps, full_far_delay_ps, far_slew_ps, full_far_slew_ps, wire_delay_ps, full_wire_delay_ps, driver_slew_ps and full_driver_slew_ps, and then the trace columns of section 10.7. The model columns of a pin with no H'(s) are left empty, and so are the trace columns of a pin whose row was not traced. ``--histograms DIR`` bins the ratio of every row and pin measured, listed ones included, per kit, net shape and figure, into ten bins of 0.1 up to 1.0 and one bin above. A ratio of exactly 1.0 is at the bound and falls in the last bin below it. It writes a text table and a gnuplot PNG (plots/histogram.gp, Debian gnuplot-nox) per kit and shape, and a summary per kit. A gnuplot that fails or leaves no PNG fails the command. The signoff benches write them under build/signoff, and no PNG is committed.
 
 10.3 Hand check
 ---------------

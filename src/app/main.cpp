@@ -325,19 +325,21 @@ int verify_disable(const Paths& paths, const std::string& kit_name, const std::s
 
 // ---- nets ------------------------------------------------------------------
 void generate(const Paths& paths, const std::string& kit_name, const std::string& shape_name, std::uint64_t seed,
-              int count, const fs::path& out) {
+              int count, const std::string& prefix, const fs::path& out) {
   const auto kit = characterise::load_kit(paths.root, kit_name);
   const auto cells = characterise::load_cells(paths.root, kit);
   const auto settings = nets::load_generator_settings(paths.root, kit, cells);
   const auto shape = rc::shape_from_name(shape_name);
   const std::string command = "loadmodel nets --kit " + kit.name + " --shape " + shape_name + " --seed " +
-                              std::to_string(seed) + " --count " + std::to_string(count) + " --out " + out.string();
+                              std::to_string(seed) + " --count " + std::to_string(count) +
+                              (prefix.empty() ? std::string() : " --prefix " + prefix) + " --out " + out.string();
   fs::create_directories(out);
   for (const auto& net : rc::generate_nets(settings, shape, seed, count, command)) {
-    spice::write_text(out / (net.name + ".spef"), rc::spef_text(net.spef));
-    spice::write_text(out / (net.name + ".v"), net.verilog);
+    const std::string file = prefix + net.name;
+    spice::write_text(out / (file + ".spef"), rc::spef_text(net.spef));
+    spice::write_text(out / (file + ".v"), net.verilog);
     const auto& wire = net.spef.nets.front();
-    std::cout << (out / (net.name + ".spef")).string() << ": " << format("%.0f", net.length) << " um, "
+    std::cout << (out / (file + ".spef")).string() << ": " << format("%.0f", net.length) << " um, "
               << format("%.3f", wire.total_resistance()) << " ohm, " << format("%.4f", wire.total_capacitance() * 1e15)
               << " fF, " << wire.resistors.size() << " resistors\n";
   }
@@ -561,8 +563,9 @@ int main(int argc, char** argv) {
   };
   auto* nets_bench = verify->add_subcommand("nets", "Ceff, far-end and wire delay against the full tree on a folder of nets");
   add_ceff_options(nets_bench, nets_options, "pending list; rows named there are left out of the figures");
-  fs::path bench_nets;
-  nets_bench->add_option("--nets", bench_nets, "folder of SPEF nets (default tests/cases/nets/unseen/KIT)");
+  std::vector<fs::path> bench_nets;
+  nets_bench->add_option("--nets", bench_nets,
+                         "folder of SPEF nets, repeatable (default tests/cases/nets/unseen/KIT and tests/cases/nets/draws/KIT)");
 
   auto* ceff = app.add_subcommand("ceff", "effective capacitance of every driver arc on nets, with the full tree");
   ceff->add_option("paths", ceff_options.paths, "SPEF files or folders of them")->required();
@@ -577,7 +580,9 @@ int main(int argc, char** argv) {
   nets->add_option("--shape", shape, "uniform_line, branched_tree, near_heavy, far_heavy, resistive or many_load")->required();
   nets->add_option("--seed", seed)->required();
   nets->add_option("--count", count, "nets of the shape")->capture_default_str();
-  nets->add_option("--out", out, "folder for SHAPE_K.spef and SHAPE_K.v")->required();
+  std::string prefix;
+  nets->add_option("--prefix", prefix, "put before each file name, as draw7373_ for a review draw");
+  nets->add_option("--out", out, "folder for PREFIXSHAPE_K.spef and PREFIXSHAPE_K.v")->required();
 
   auto* nets_review = app.add_subcommand("nets-review", "write the design review's three H'(s) trees as SPEF");
   nets_review->add_option("--out", out, "folder for review_K.spef")->required();
@@ -658,7 +663,7 @@ int main(int argc, char** argv) {
       return sta::report_reduced_checks(reduced_paths, lib, paths.root / "sta" / "driver_delay.tcl",
                                                  paths.build / "sta" / "reduced" / config.name, command, std::cout);
     } else if (*nets) {
-      generate(paths, kit, shape, seed, count, out);
+      generate(paths, kit, shape, seed, count, prefix, out);
     } else if (*nets_review) {
       generate_review(out);
     } else if (*reduce) {
@@ -680,7 +685,9 @@ int main(int argc, char** argv) {
       if (*ceff) {
         options.stage = paths.stage(options.kit, options.corner);
       } else {
-        options.paths = {bench_nets.empty() ? paths.root / "tests" / "cases" / "nets" / "unseen" / options.kit : bench_nets};
+        const fs::path sets = paths.root / "tests" / "cases" / "nets";
+        options.paths = bench_nets.empty() ? std::vector<fs::path>{sets / "unseen" / options.kit, sets / "draws" / options.kit}
+                                           : bench_nets;
       }
       return nets::run_ceff_command(options, std::cout, nets_bench->parsed());
     }

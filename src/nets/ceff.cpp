@@ -7,6 +7,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <ostream>
 #include <set>
 #include <stdexcept>
@@ -17,6 +18,7 @@
 #include "nets/ceff_report.h"
 #include "nets/histogram.h"
 #include "nets/receiver_loads.h"
+#include "nets/trace.h"
 #include "rc/spef.h"
 #include "spice/files.h"
 
@@ -107,8 +109,14 @@ char kind_letter(PointKind kind) {
     case PointKind::ladder: return 'd';
     case PointKind::lumped: return 'l';
     case PointKind::full: return 'f';
+    case PointKind::linear: return 'c';
+    case PointKind::two_part: return 't';
   }
   return '?';
+}
+
+bool charged(PointKind kind) {
+  return kind == PointKind::pi || kind == PointKind::ladder || kind == PointKind::lumped;
 }
 
 std::string instance_name(std::size_t case_index, PointKind kind) {
@@ -141,6 +149,8 @@ PointId parse_point_name(const std::string& name) {
   else if (letter == 'd') id.kind = PointKind::ladder;
   else if (letter == 'l') id.kind = PointKind::lumped;
   else if (letter == 'f') id.kind = PointKind::full;
+  else if (letter == 'c') id.kind = PointKind::linear;
+  else if (letter == 't') id.kind = PointKind::two_part;
   else throw garbled();
   if (at >= name.size() || name[at++] != 's') throw garbled();
   id.slew = number(at);
@@ -171,6 +181,15 @@ double case_loads_late(const CeffContext& context, std::size_t case_index, std::
   const auto& late = context.loads[case_index].late;
   if (slew >= late.size()) throw std::runtime_error("Ceff: case " + std::to_string(case_index) + " has no late capacitance at slew " + std::to_string(slew));
   return late[slew];
+}
+
+double pin_late(const CeffContext& context, std::size_t case_index, std::size_t slew, std::size_t load) {
+  case_loads(context, case_index, slew);
+  const auto& late = context.loads[case_index].pin_late;
+  if (slew >= late.size() || load >= late[slew].size())
+    throw std::runtime_error("Ceff: case " + std::to_string(case_index) + " has no late capacitance of load " +
+                             std::to_string(load) + " at slew " + std::to_string(slew));
+  return late[slew][load];
 }
 
 const reduce::PiModel& slew_pi(const CeffContext& context, std::size_t case_index, std::size_t slew) {
@@ -250,7 +269,7 @@ PointFigures point_figures(const spice::PointResult& fields, Edge edge, PointKin
     figures.slew = field("slew");
     if (!(figures.slew > 0) || !std::isfinite(figures.slew)) field.fail("has no positive output slew");
   }
-  if (kind == PointKind::full) return figures;
+  if (!charged(kind)) return figures;
   figures.charge = (edge == Edge::rise ? 1.0 : -1.0) * (field("charge_end") - field("charge_start")) * charge_integrator;
   if (!(figures.charge > 0) || !std::isfinite(figures.charge))
     field.fail("delivered no charge in the direction of its " + edge_name(edge) + " edge");
@@ -270,50 +289,62 @@ PinTimes pin_times(const spice::PointResult& fields, Edge edge, double vdd, cons
   return times;
 }
 
+double FigureRatios::worst() const { return std::max({far_delay, far_slew, wire_delay}); }
+
+FigureRatios figure_ratios(const PinTimes& model, const PinTimes& reference, double relative, double absolute) {
+  return {bound_ratio(model.far_delay, reference.far_delay, relative, absolute),
+          bound_ratio(model.far_slew, reference.far_slew, relative, absolute),
+          bound_ratio(model.wire_delay, reference.wire_delay, relative, absolute)};
+}
+
 double PinPlayback::worst() const {
   return modelled ? std::max({far_delay_ratio, far_slew_ratio, wire_delay_ratio}) : 0.0;
 }
 
+std::size_t CeffRow::far_end_misses() const {
+  return static_cast<std::size_t>(std::count_if(pins.begin(), pins.end(), [](const PinPlayback& pin) { return pin.misses(); }));
+}
+
 // ---- runs ------------------------------------------------------------------
+const PointFigures& StageFigures::point(const std::string& name) const {
+  const auto found = points.find(name);
+  if (found == points.end()) throw std::runtime_error("Ceff: no result for point " + name);
+  return found->second;
+}
+
+const PinTimes& StageFigures::pin(const std::string& name) const {
+  const auto found = pins.find(name);
+  if (found == pins.end()) throw std::runtime_error("Ceff: no result for pin point " + name);
+  return found->second;
+}
+
+StageFigures run_stage(const CeffContext& context, const spice::Pool& pool, const std::vector<CeffInstance>& instances,
+                       const std::string& stage, const std::string& note, std::ostream& progress) {
+  const auto jobs = ceff_jobs(context, instances, stage);
+  const auto results = pool.run(jobs, [&](std::size_t done, std::size_t planned) {
+    progress << "[ceff " << context.setup.kit << " " << context.setup.corner << " " << stage << "] " << done << " of "
+             << planned << " points, " << note << "\n" << std::flush;
+  });
+  StageFigures figures;
+  for (const auto& result : results)
+    for (const auto& [point, fields] : result.points) {
+      const PointId id = parse_point_name(point);
+      const Edge edge = context.cases.at(id.case_index).edge;
+      if (id.pin)
+        figures.pins[point] = pin_times(fields, edge, context.setup.vdd, point, result.deck_path.string(),
+                                        result.log_path.string());
+      else
+        figures.points[point] = point_figures(fields, edge, id.kind, context.setup.vdd, point,
+                                              result.deck_path.string(), result.log_path.string());
+    }
+  return figures;
+}
+
 std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& pool, std::ostream& progress) {
-  struct StageFigures {
-    std::map<std::string, PointFigures> points;
-    std::map<std::string, PinTimes> pins;
-  };
   const std::size_t slew_count = context.settings.slews.size();
   std::vector<std::size_t> all_slews(slew_count);
   for (std::size_t s = 0; s < slew_count; ++s) all_slews[s] = s;
-
-  auto run_stage = [&](const std::vector<CeffInstance>& instances, const std::string& stage, std::size_t iterating) {
-    const auto jobs = ceff_jobs(context, instances, stage);
-    const auto results = pool.run(jobs, [&](std::size_t done, std::size_t planned) {
-      progress << "[ceff " << context.setup.kit << " " << context.setup.corner << " " << stage << "] " << done << " of "
-               << planned << " points, " << iterating << " nets still iterating\n" << std::flush;
-    });
-    StageFigures figures;
-    for (const auto& result : results)
-      for (const auto& [point, fields] : result.points) {
-        const PointId id = parse_point_name(point);
-        const Edge edge = context.cases.at(id.case_index).edge;
-        if (id.pin)
-          figures.pins[point] = pin_times(fields, edge, context.setup.vdd, point, result.deck_path.string(),
-                                          result.log_path.string());
-        else
-          figures.points[point] = point_figures(fields, edge, id.kind, context.setup.vdd, point,
-                                                result.deck_path.string(), result.log_path.string());
-      }
-    return figures;
-  };
-  auto figure = [](const StageFigures& figures, const std::string& point) {
-    const auto found = figures.points.find(point);
-    if (found == figures.points.end()) throw std::runtime_error("Ceff: no result for point " + point);
-    return found->second;
-  };
-  auto pin_figure = [](const StageFigures& figures, const std::string& point) {
-    const auto found = figures.pins.find(point);
-    if (found == figures.pins.end()) throw std::runtime_error("Ceff: no result for pin point " + point);
-    return found->second;
-  };
+  auto iterating = [](std::size_t nets) { return std::to_string(nets) + " nets still iterating"; };
 
   // round 0: pi, ladder, Ceff_0 and full tree
   std::vector<CeffInstance> first;
@@ -331,7 +362,7 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
   }
   std::set<std::size_t> nets_open;
   for (const auto& item : context.cases) nets_open.insert(item.net);
-  const auto round0 = run_stage(first, "round0", nets_open.size());
+  const auto round0 = run_stage(context, pool, first, "round0", iterating(nets_open.size()), progress);
 
   std::vector<std::vector<CeffLoop>> loops(context.cases.size());
   std::vector<std::vector<PointFigures>> pi_point(context.cases.size()), model_point(context.cases.size()),
@@ -339,10 +370,10 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
   for (std::size_t c = 0; c < context.cases.size(); ++c) {
     for (std::size_t s = 0; s < slew_count; ++s) {
       const auto& pi = slew_pi(context, c, s);
-      pi_point[c].push_back(figure(round0, point_name(c, PointKind::pi, s)));
-      model_point[c].push_back(figure(round0, point_name(c, model_kind(context, c, s), s)));
-      full_point[c].push_back(figure(round0, point_name(c, PointKind::full, s)));
-      const auto lumped = figure(round0, point_name(c, PointKind::lumped, s));
+      pi_point[c].push_back(round0.point(point_name(c, PointKind::pi, s)));
+      model_point[c].push_back(round0.point(point_name(c, model_kind(context, c, s), s)));
+      full_point[c].push_back(round0.point(point_name(c, PointKind::full, s)));
+      const auto lumped = round0.point(point_name(c, PointKind::lumped, s));
       loops[c].emplace_back(context.settings, pi.c1 + pi.c2, model_point[c].back().charge);
       loops[c].back().add_round(lumped.charge, lumped.delay);
     }
@@ -359,10 +390,10 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       if (!instance.slews.empty()) open.push_back(instance), nets_open.insert(context.cases[c].net);
     }
     if (open.empty()) break;
-    const auto figures = run_stage(open, "round" + std::to_string(round), nets_open.size());
+    const auto figures = run_stage(context, pool, open, "round" + std::to_string(round), iterating(nets_open.size()), progress);
     for (const auto& instance : open)
       for (std::size_t s : instance.slews) {
-        const auto point = figure(figures, point_name(instance.case_index, PointKind::lumped, s));
+        const auto point = figures.point(point_name(instance.case_index, PointKind::lumped, s));
         loops[instance.case_index][s].add_round(point.charge, point.delay);
       }
   }
@@ -375,6 +406,8 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
     for (std::size_t s = 0; s < slew_count; ++s) {
       const CeffLoop& loop = loops[c][s];
       CeffRow row;
+      row.case_index = c;
+      row.slew_index = s;
       row.net = net.scope;
       row.shape = net.shape;
       row.driver = driver.name();
@@ -412,13 +445,13 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       for (std::size_t j = 0; j < net.reduction.tree.loads.size(); ++j) {
         PinPlayback pin;
         pin.pin = load_name(net.reduction.tree.loads[j]);
-        pin.full = pin_figure(round0, pin_point_name(c, PointKind::full, s, j));
+        pin.full = round0.pin(pin_point_name(c, PointKind::full, s, j));
         const auto& fit = reduction.transfers.at(j);
         pin.modelled = fit.accepted;
         if (!fit.accepted) {
           pin.reason = fit.reason();
         } else {
-          pin.model = pin_figure(round0, pin_point_name(c, model_kind(context, c, s), s, j));
+          pin.model = round0.pin(pin_point_name(c, model_kind(context, c, s), s, j));
           pin.far_delay_ratio = ratio(pin.model.far_delay, pin.full.far_delay);
           pin.far_slew_ratio = ratio(pin.model.far_slew, pin.full.far_slew);
           pin.wire_delay_ratio = ratio(pin.model.wire_delay, pin.full.wire_delay);
@@ -428,10 +461,24 @@ std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& poo
       rows.push_back(row);
     }
   }
+  run_trace(context, pool, rows, progress);
   return rows;
 }
 
 // ---- context ---------------------------------------------------------------
+std::string net_shape(const std::string& stem) {
+  auto digits = [](const std::string& text) {
+    return !text.empty() && text.find_first_not_of("0123456789") == std::string::npos;
+  };
+  std::string shape = stem;
+  const auto first = shape.find('_');
+  if (shape.rfind("draw", 0) == 0 && first != std::string::npos && digits(shape.substr(4, first - 4)))
+    shape = shape.substr(first + 1);
+  const auto last = shape.find_last_of('_');
+  if (last != std::string::npos && digits(shape.substr(last + 1))) shape = shape.substr(0, last);
+  return shape;
+}
+
 CeffContext ceff_context(const CeffOptions& options) {
   CeffContext context;
   context.kit = load_kit(options.root, options.kit);
@@ -451,12 +498,8 @@ CeffContext ceff_context(const CeffOptions& options) {
     if (spef.nets.size() != 1) throw std::runtime_error(file.string() + " holds " + std::to_string(spef.nets.size()) + " nets, not one");
     const auto tree = rc::build_tree(spef.nets.front(), spef.delimiter, file.string());
     CeffNet net;
-    const std::string stem = file.stem().string();
     net.scope = net_scope(file, kit.name);
-    const auto underscore = stem.find_last_of('_');
-    net.shape = underscore != std::string::npos && stem.find_first_not_of("0123456789", underscore + 1) == std::string::npos
-                    ? stem.substr(0, underscore)
-                    : stem;
+    net.shape = net_shape(file.stem().string());
     net.reduction = reduce_net(tree, file.string(), net.scope, pins);
     for (const auto& edge : net.reduction.edges)
       if (!edge.pi.accepted) throw std::runtime_error(file.string() + ", " + edge.edge + " edge: pi rejected: " + edge.pi.reason);
@@ -485,6 +528,45 @@ CeffContext ceff_context(const CeffOptions& options) {
 
 
 // ---- command ---------------------------------------------------------------
+namespace {
+
+// counts of the far-end misses by trace, and the worst of both trace points
+void print_trace_summary(const std::vector<CeffRow>& rows, std::ostream& out) {
+  std::size_t missing_rows = 0, missing_pins = 0;
+  std::map<TracePart, std::pair<std::size_t, std::size_t>> by_part;   // rows, pins
+  FigureRatios linear, two_part;
+  auto raise = [](FigureRatios& worst, const FigureRatios& each) {
+    worst = {std::max(worst.far_delay, each.far_delay), std::max(worst.far_slew, each.far_slew),
+             std::max(worst.wire_delay, each.wire_delay)};
+  };
+  for (const auto& row : rows) {
+    if (!row.far_end_misses()) continue;
+    const RowTrace trace = row_trace(row);
+    ++missing_rows;
+    missing_pins += trace.missing;
+    ++by_part[trace.part].first;
+    raise(linear, trace.linear);
+    raise(two_part, trace.two_part);
+    for (const auto& pin : row.pins)
+      if (pin.misses()) ++by_part[larger_part(pin.trace.reduction.worst(), pin.trace.receiver.worst())].second;
+  }
+  out << "far-end trace: " << missing_rows << " rows miss on " << missing_pins << " pins";
+  if (!missing_rows) {
+    out << ", nothing traced\n";
+    return;
+  }
+  for (TracePart part : {TracePart::receiver, TracePart::reduction})
+    out << "; traced to the " << part_name(part) << ": " << by_part[part].first << " rows, " << by_part[part].second
+        << " pins";
+  out << "\n";
+  for (const auto& [name, worst] : {std::pair<const char*, FigureRatios>{"linear", linear}, {"two-part", two_part}})
+    out << "worst " << name << " trace point against the transistor receivers over the traced rows: far delay "
+        << format("%.4f", worst.far_delay) << ", far slew " << format("%.4f", worst.far_slew) << ", wire delay "
+        << format("%.4f", worst.wire_delay) << "\n";
+}
+
+}  // namespace
+
 int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) {
   const CeffContext context = ceff_context(options);
   out << "ceff " << options.kit << " " << options.corner << ": " << context.nets.size() << " nets, "
@@ -514,6 +596,10 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
   print_ceff_table(rows, out);
   out << "\n";
   print_playback_table(rows, out);
+  if (std::any_of(rows.begin(), rows.end(), [](const CeffRow& row) { return row.far_end_misses() > 0; })) {
+    out << "\nfar-end trace of the rows that miss, every modelled pin:\n";
+    print_trace_table(rows, out);
+  }
   if (!options.csv.empty()) write_ceff_csv(rows, options.kit, options.corner, options.csv);
   if (!options.stage.empty()) write_ceff_stage(rows, options.kit, options.corner, options.command, options.stage / "ceff.toml");
 
@@ -523,9 +609,10 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
   for (const auto& pin : listed) out << "\n  " << pin.key << "  " << pin.reason;
   out << (listed.empty() ? " none\n" : "\n");
   const auto far_listed = far_end_left_out(rows);
-  out << "load pins whose far end misses the bound:";
+  out << "rows whose far end misses the bound:";
   for (const auto& pin : far_listed) out << "\n  " << pin.key << "  " << pin.reason;
   out << (far_listed.empty() ? " none\n" : "\n");
+  print_trace_summary(rows, out);
   std::vector<ListedPin> missing;
   std::vector<std::string> scopes;
   for (const auto& net : context.nets) {
@@ -556,7 +643,8 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
   if (figures.excused)
     out << figures.excused << " rows stand on " << options.pending.string() << " by name and are left out of the driver delay\n";
   if (figures.pins_excused)
-    out << figures.pins_excused << " pins stand on " << options.pending.string() << " by name and are left out of the far-end figures\n";
+    out << figures.pins_excused << " pins belong to far-end rows that stand on " << options.pending.string()
+        << " by name and are left out of the far-end figures\n";
   if (figures.worst.ratio >= 0) {
     const auto& at = rows[figures.worst.row];
     out << "worst driver delay counted: " << at.net << " " << at.driver << " " << at.edge << " "

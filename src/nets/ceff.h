@@ -86,7 +86,13 @@ struct CeffCase {
 
 // The model point is the cell driving the ladder of the net, or the pi where
 // the ladder is rejected; the pi point is simulated beside it either way.
-enum class PointKind { pi, ladder, lumped, full };
+// The two trace points are the full tree with each receiver replaced by its
+// written linear capacitance (linear), or by receiver_capacitance1 switched
+// to receiver_capacitance2 at the pin's own 50% crossing (two_part).
+enum class PointKind { pi, ladder, lumped, full, linear, two_part };
+
+// pi, ladder and lumped points measure the charge the cell delivers
+bool charged(PointKind kind);
 
 // Loads of one case at each input slew: the receivers' capacitance at the
 // slew expected at each pin, or their reference value where the driver has
@@ -94,6 +100,7 @@ enum class PointKind { pi, ladder, lumped, full };
 struct CaseLoads {
   std::vector<EdgeReduction> at_slew;        // one per settings slew
   std::vector<double> late;                  // F per slew, receivers' second part less their first, summed
+  std::vector<std::vector<double>> pin_late;   // the same per slew and load; a port adds none
   std::vector<std::vector<double>> pin_slews;   // per slew and load, s; empty with reference values
   std::string source;                        // how the pin capacitances were taken, for the report
 };
@@ -116,6 +123,7 @@ struct CeffContext {
 const EdgeReduction& edge_reduction(const CeffNet& net, characterise::Edge edge);
 const EdgeReduction& case_loads(const CeffContext& context, std::size_t case_index, std::size_t slew);
 double case_loads_late(const CeffContext& context, std::size_t case_index, std::size_t slew);
+double pin_late(const CeffContext& context, std::size_t case_index, std::size_t slew, std::size_t load);
 
 // The model point's reduced load at one slew: the ladder where it was
 // accepted, else the pi. A pi that was rejected is an error.
@@ -132,13 +140,13 @@ struct CeffInstance {
   std::vector<double> capacitance;         // lumped: the capacitor of each point, F
 };
 
-// "k<case><p|d|l|f>" (pi, ladder, lumped, full), the prefix of every element
-// and node of an instance
+// "k<case><p|d|l|f|c|t>" (pi, ladder, lumped, full, linear, two_part), the
+// prefix of every element and node of an instance
 char kind_letter(PointKind kind);
 std::string instance_name(std::size_t case_index, PointKind kind);
 
-// "k<case><p|d|l|f>s<slew>", and for a load pin
-// of a model or full point "k<case><p|d|f>s<slew>j<load>"
+// "k<case><p|d|l|f|c|t>s<slew>", and for a load pin of any point but a
+// lumped one "k<case><p|d|f|c|t>s<slew>j<load>"
 std::string point_name(std::size_t case_index, PointKind kind, std::size_t slew);
 std::string pin_point_name(std::size_t case_index, PointKind kind, std::size_t slew, std::size_t load);
 
@@ -181,6 +189,30 @@ PinTimes pin_times(const spice::PointResult& fields, characterise::Edge edge, do
 // ---- runs ------------------------------------------------------------------
 // Far-end figures of one load pin: the model point with H'(s) against the
 // full tree. A pin with no H'(s) has full-tree figures only, and its reason.
+// Bound ratios of the three far-end figures of one pin against a reference
+struct FigureRatios {
+  double far_delay = 0;
+  double far_slew = 0;
+  double wire_delay = 0;
+
+  double worst() const;
+};
+FigureRatios figure_ratios(const PinTimes& model, const PinTimes& reference, double relative, double absolute);
+
+// The trace points of a pin whose row misses at the far end. The model point
+// carries the receivers' second part as well as their first, so it is split
+// at the two-part point: the reduction part is the model point against the
+// two-part point, and the receiver part the two-part point against the
+// transistor receivers. The linear point shows what the written linear
+// capacitance alone reaches.
+struct PinTrace {
+  PinTimes linear;
+  PinTimes two_part;
+  FigureRatios reduction;
+  FigureRatios receiver;
+  FigureRatios linear_ratio;   // linear point against the transistor receivers
+};
+
 struct PinPlayback {
   std::string pin;             // load_name
   bool modelled = false;
@@ -190,11 +222,16 @@ struct PinPlayback {
   double far_delay_ratio = 0;
   double far_slew_ratio = 0;
   double wire_delay_ratio = 0;
+  bool traced = false;
+  PinTrace trace;
 
   double worst() const;        // of the three ratios; 0 when not modelled
+  bool misses() const { return modelled && worst() > 1.0; }
 };
 
 struct CeffRow {
+  std::size_t case_index = 0;
+  std::size_t slew_index = 0;
   std::string net;            // scope
   std::string shape;
   std::string driver;
@@ -225,11 +262,28 @@ struct CeffRow {
   std::vector<PinPlayback> pins;   // in the tree's load order
 
   bool misses() const { return status == LoopStatus::converged && ratio > 1.0; }
+  std::size_t far_end_misses() const;   // load pins whose far end misses the bound
   bool written() const { return status == LoopStatus::converged && ratio <= 1.0; }
 };
 
-// Runs round 0 (pi, ladder, Ceff_0 and full tree of every case and slew) and
-// the later rounds until every loop has stopped.
+// Figures of one stage by point name
+struct StageFigures {
+  std::map<std::string, PointFigures> points;
+  std::map<std::string, PinTimes> pins;
+
+  // a point with no result is an error
+  const PointFigures& point(const std::string& name) const;
+  const PinTimes& pin(const std::string& name) const;
+};
+
+// Runs the decks of one stage and reads every point; the note ends each
+// progress line
+StageFigures run_stage(const CeffContext& context, const spice::Pool& pool, const std::vector<CeffInstance>& instances,
+                       const std::string& stage, const std::string& note, std::ostream& progress);
+
+// Runs round 0 (pi, ladder, Ceff_0 and full tree of every case and slew),
+// the later rounds until every loop has stopped, and the trace pass of the
+// rows that miss at the far end.
 std::vector<CeffRow> run_ceff(const CeffContext& context, const spice::Pool& pool, std::ostream& progress);
 
 // ---- command ---------------------------------------------------------------
@@ -248,14 +302,18 @@ struct CeffOptions {
   std::string command;                        // as typed, for the file headers
 };
 
+// The shape of a net file's stem: uniform_line_2 and draw7373_uniform_line_2
+// are both uniform_line
+std::string net_shape(const std::string& stem);
+
 // Context for the nets of the options, with the kit's driver arcs
 CeffContext ceff_context(const CeffOptions& options);
 
 // The tables, then the CSV, ceff.toml, the histograms and the pending
 // comparison as asked. Returns 1 when a Ceff or far-end pending row names a
-// row this run does not leave out, outside the bench when a row or pin left
-// out has no pending row, and when the pins with no H'(s) disagree with the
-// pending list; else 0.
+// row this run does not leave out, outside the bench when a row left out has
+// no pending row, and when the pins with no H'(s) disagree with the pending
+// list; else 0.
 int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench);
 
 }  // namespace loadmodel::nets

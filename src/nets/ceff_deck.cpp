@@ -172,9 +172,9 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
       text += deck.fragment("series_driver", {{"name", name + "_drive"}, {"input", name + "_in"}, {"output", name + "_out"},
                                               {"ohms", spice_number(driver.series_ohms)}});
     }
-    const bool charged = instance.kind != PointKind::full;
+    const bool charging = charged(instance.kind);
     text += deck.fragment("sense", {{"name", name + "_sense"}, {"output", name + "_out"}, {"load", name + "_load"}});
-    if (charged) text += deck.fragment("charge", {{"name", name + "_sense"}, {"integrator", spice_number(charge_integrator)}});
+    if (charging) text += deck.fragment("charge", {{"name", name + "_sense"}, {"integrator", spice_number(charge_integrator)}});
 
     // load
     const auto& tree = net.reduction.tree;
@@ -257,6 +257,26 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
 
         // a port of the design has no receiver
         if (load.instance.empty() && load.cell.empty()) continue;
+        const std::string pin_node = node(static_cast<std::size_t>(load.node));
+
+        // trace points: the written receiver tables in place of the cell, at
+        // the first slew of the instance; each point sets its own
+        if (instance.kind != PointKind::full) {
+          if (instance.slews.empty()) throw std::runtime_error(stage + ": trace instance without a point");
+          const std::size_t first = instance.slews.front();
+          const std::string receiver_name = name + "_x" + std::to_string(j);
+          text += tree_deck.fragment("linear_receiver",
+                                     {{"name", receiver_name},
+                                      {"node", pin_node},
+                                      {"value", spice_number(case_loads(context, instance.case_index, first).pin_capacitance.at(j))}});
+          if (instance.kind == PointKind::two_part)
+            text += deck.fragment("late", {{"name", receiver_name},
+                                           {"far", pin_node},
+                                           {"extra", spice_number(pin_late(context, instance.case_index, first, j) * 1e15)},
+                                           {"direction", item.edge == Edge::rise ? "1" : "-1"},
+                                           {"half", spice_number(0.5 * vdd)}});
+          continue;
+        }
         const auto receiver = std::find_if(context.cells.begin(), context.cells.end(),
                                            [&](const Cell& cell) { return cell.name == load.cell; });
         if (receiver == context.cells.end())
@@ -284,11 +304,11 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
                                        {"node", load_nodes[k]},
                                        {"rail", item.edge == Edge::fall ? "vdd" : "vss"},
                                        {"control", name + "_hold"}});
-      if (charged)
+      if (charging)
         text += deck.fragment("hold", {{"name", name + "_sense_hold"}, {"node", name + "_sense_charge"}, {"rail", "0"},
                                        {"control", name + "_hold"}});
     }
-    if (charged) text += deck.fragment("save_charge", {{"input", name + "_in"}, {"output", name + "_out"}, {"sense", name + "_sense"}});
+    if (charging) text += deck.fragment("save_charge", {{"input", name + "_in"}, {"output", name + "_out"}, {"sense", name + "_sense"}});
     else text += deck.fragment("save", {{"input", name + "_in"}, {"output", name + "_out"}});
     std::set<std::string> saved;
     for (const auto& [slew, nodes] : pin_nodes[i])
@@ -366,6 +386,19 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
           control += deck.fragment("pi_values", {{"name", name}, {"c1", spice_number(pi.c1)}, {"r", spice_number(pi.r)},
                                                  {"c2", spice_number(pi.c2)}, {"extra", extra}});
         }
+        if (instance.kind == PointKind::linear || instance.kind == PointKind::two_part) {
+          const auto& net = context.nets.at(item.net);
+          const auto& loads = case_loads(context, instance.case_index, slew_index);
+          for (std::size_t j = 0; j < net.reduction.tree.loads.size(); ++j) {
+            const auto& load = net.reduction.tree.loads[j];
+            if (load.instance.empty() && load.cell.empty()) continue;
+            const std::string receiver_name = name + "_x" + std::to_string(j);
+            control += deck.fragment("capacitor", {{"name", receiver_name}, {"capacitance", spice_number(loads.pin_capacitance.at(j))}});
+            if (instance.kind == PointKind::two_part)
+              control += deck.fragment("late_value", {{"name", receiver_name},
+                                                      {"extra", spice_number(pin_late(context, instance.case_index, slew_index, j) * 1e15)}});
+          }
+        }
         if (instance.kind == PointKind::ladder) {
           const auto& ladder = slew_ladder(context, instance.case_index, slew_index);
           control += deck.fragment("ladder_values", {{"name", name}, {"c1", spice_number(ladder.c1)},
@@ -393,11 +426,11 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
           continue;
         }
 
-        // model and full points: output slew, then every load pin
+        // model, full and trace points: output slew, then every load pin
         const bool rising = item.edge == Edge::rise;
         fields["slew_first"] = spice_number((rising ? thresholds.lower_rise : thresholds.upper_fall) * vdd);
         fields["slew_second"] = spice_number((rising ? thresholds.upper_rise : thresholds.lower_fall) * vdd);
-        if (instance.kind == PointKind::full) {
+        if (!charged(instance.kind)) {
           measures += deck.fragment("measure_delay", fields);
         } else {
           fields["sense"] = name + "_sense";

@@ -12,6 +12,7 @@
 
 #include <toml++/toml.hpp>
 
+#include "nets/trace.h"
 #include "spice/files.h"
 
 namespace fs = std::filesystem;
@@ -70,18 +71,26 @@ std::string row_key(const CeffRow& row) {
   return ceff_prefix + row.net + ":" + row.driver + ":" + row.edge + ":" + format("%g", row.slew * 1e12) + "ps";
 }
 
-std::string far_end_key(const CeffRow& row, const PinPlayback& pin) {
-  return far_end_prefix + row.net + ":" + row.driver + ":" + row.edge + ":" + format("%g", row.slew * 1e12) + "ps:" + pin.pin;
+std::string far_end_key(const CeffRow& row) {
+  return far_end_prefix + row.net + ":" + row.driver + ":" + row.edge + ":" + format("%g", row.slew * 1e12) + "ps";
+}
+
+std::string far_end_reason(const CeffRow& row) {
+  const RowTrace trace = row_trace(row);
+  auto three = [](const FigureRatios& ratios) {
+    return format("%.3f", ratios.far_delay) + ", " + format("%.3f", ratios.far_slew) + ", " + format("%.3f", ratios.wire_delay);
+  };
+  return std::to_string(trace.missing) + " of " + std::to_string(trace.pins) +
+         " pins miss, worst far delay, far slew and wire delay ratio " + three(trace.model) + "; reduction part " +
+         format("%.3f", trace.reduction) + ", receiver part " + format("%.3f", trace.receiver) + ", traced to the " +
+         part_name(trace.part) + "; two-part receivers " + three(trace.two_part) + ", linear receivers " +
+         three(trace.linear);
 }
 
 std::vector<ListedPin> far_end_left_out(const std::vector<CeffRow>& rows) {
   std::vector<ListedPin> listed;
   for (const auto& row : rows)
-    for (const auto& pin : row.pins)
-      if (pin.modelled && pin.worst() > 1.0)
-        listed.push_back({far_end_key(row, pin), "far delay ratio " + format("%.3f", pin.far_delay_ratio) +
-                                                     ", far slew ratio " + format("%.3f", pin.far_slew_ratio) +
-                                                     ", wire delay ratio " + format("%.3f", pin.wire_delay_ratio)});
+    if (row.far_end_misses()) listed.push_back({far_end_key(row), far_end_reason(row)});
   return listed;
 }
 
@@ -89,14 +98,15 @@ BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std:
                            const std::set<std::string>& far_end_keys) {
   BenchFigures figures;
   for (std::size_t i = 0; i < rows.size(); ++i) {
-    // far end, on its own list
+    // far end, on its own list by row
+    const bool far_end_listed = far_end_keys.count(far_end_key(rows[i])) > 0;
     for (std::size_t k = 0; k < rows[i].pins.size(); ++k) {
       const auto& pin = rows[i].pins[k];
       if (!pin.modelled) {
         ++figures.pins_without_model;
         continue;
       }
-      if (far_end_keys.count(far_end_key(rows[i], pin))) {
+      if (far_end_listed) {
         ++figures.pins_excused;
         continue;
       }
@@ -193,13 +203,46 @@ void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out) {
          " the full tree, with no bound; each ratio is |model and H'(s) - full tree| / max(0.05 full tree, 2 ps))\n";
 }
 
+void print_trace_table(const std::vector<CeffRow>& rows, std::ostream& out) {
+  const int width = net_width(rows);
+  out << std::left << std::setw(width) << "net" << std::setw(26) << "driver" << std::setw(5) << "edge" << std::right
+      << std::setw(6) << "slew" << "  " << std::left << std::setw(14) << "pin" << std::right << std::setw(9) << "lin d"
+      << std::setw(9) << "lin s" << std::setw(9) << "lin w" << std::setw(9) << "two d" << std::setw(9) << "two s"
+      << std::setw(9) << "two w" << std::setw(7) << "red d" << std::setw(7) << "red s" << std::setw(7) << "red w"
+      << std::setw(7) << "rcv d" << std::setw(7) << "rcv s" << std::setw(7) << "rcv w" << std::setw(7) << "lin d"
+      << std::setw(7) << "lin s" << std::setw(7) << "lin w" << "  trace\n";
+  for (const auto& row : rows)
+    for (const auto& pin : row.pins) {
+      if (!pin.traced) continue;
+      const auto& trace = pin.trace;
+      out << std::left << std::setw(width) << row.net << std::setw(26) << row.driver << std::setw(5) << row.edge << std::right
+          << std::setw(6) << format("%g", row.slew * 1e12) << "  " << std::left << std::setw(14) << pin.pin << std::right;
+      for (const auto* times : {&trace.linear, &trace.two_part})
+        out << std::setw(9) << format("%.3f", times->far_delay * 1e12) << std::setw(9) << format("%.3f", times->far_slew * 1e12)
+            << std::setw(9) << format("%.3f", times->wire_delay * 1e12);
+      for (const auto* ratios : {&trace.reduction, &trace.receiver, &trace.linear_ratio})
+        out << std::setw(7) << format("%.3f", ratios->far_delay) << std::setw(7) << format("%.3f", ratios->far_slew)
+            << std::setw(7) << format("%.3f", ratios->wire_delay);
+      out << "  " << part_name(larger_part(trace.reduction.worst(), trace.receiver.worst())) << (pin.misses() ? "" : ", holds")
+          << "\n";
+    }
+  out << "(far delay, far slew and wire delay in ps of the linear (lin) and two-part (two) trace points; red is the\n"
+         " model point against the two-part point, rcv the two-part point against the transistor receivers, and the\n"
+         " last three the linear point against the transistor receivers, each as a bound ratio; trace is the larger\n"
+         " of red and rcv)\n";
+}
+
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
                     const fs::path& file) {
   std::ostringstream text;
   text << "kit,corner,net,shape,driver,arc,edge,slew_ps,c1_ff,r_ohm,c2_ff,lumped_delay_ps,pi_delay_ps,ladder_delay_ps,model,"
           "ceff_ff,iterations,"
           "final_change,limit,ceff_delay_ps,full_delay_ps,ratio,status,pin,far_delay_ps,full_far_delay_ps,far_slew_ps,"
-          "full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,driver_slew_ps,full_driver_slew_ps\n";
+          "full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,driver_slew_ps,full_driver_slew_ps,linear_far_delay_ps,"
+          "linear_far_slew_ps,linear_wire_delay_ps,two_part_far_delay_ps,two_part_far_slew_ps,two_part_wire_delay_ps,"
+          "reduction_far_delay_part,reduction_far_slew_part,reduction_wire_delay_part,receiver_far_delay_part,"
+          "receiver_far_slew_part,receiver_wire_delay_part,linear_far_delay_ratio,linear_far_slew_ratio,"
+          "linear_wire_delay_ratio,trace\n";
   auto ps = [](double value) { return format("%.6g", value * 1e12); };
   for (const auto& row : rows) {
     std::ostringstream head;
@@ -211,14 +254,28 @@ void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, co
          << format("%.6g", row.final_change) << "," << format("%g", row.limit) << "," << ps(row.ceff_delay) << ","
          << ps(row.full_delay) << "," << format("%.6g", row.ratio) << "," << status_name(row.status) << ",";
 
-    // one line per load pin; a pin with no H'(s) leaves its model columns empty
-    const std::string slews = ps(row.driver_slew) + "," + ps(row.full_driver_slew) + "\n";
-    if (row.pins.empty()) text << head.str() << ",,,,,,," << slews;
+    // One line per load pin. A pin with no H'(s) leaves its model columns
+    // empty, and a pin with no trace its trace columns.
+    const std::string slews = ps(row.driver_slew) + "," + ps(row.full_driver_slew);
+    const std::string untraced = std::string(15, ',') + "\n";
+    if (row.pins.empty()) text << head.str() << ",,,,,,," << slews << "," << untraced;
     for (const auto& pin : row.pins) {
       auto model = [&](double value) { return pin.modelled ? ps(value) : std::string(); };
       text << head.str() << pin.pin << "," << model(pin.model.far_delay) << "," << ps(pin.full.far_delay) << ","
            << model(pin.model.far_slew) << "," << ps(pin.full.far_slew) << "," << model(pin.model.wire_delay) << ","
-           << ps(pin.full.wire_delay) << "," << slews;
+           << ps(pin.full.wire_delay) << "," << slews << ",";
+      if (!pin.traced) {
+        text << untraced;
+        continue;
+      }
+      const auto& trace = pin.trace;
+      auto ratios = [](const FigureRatios& each) {
+        return format("%.6g", each.far_delay) + "," + format("%.6g", each.far_slew) + "," + format("%.6g", each.wire_delay);
+      };
+      text << ps(trace.linear.far_delay) << "," << ps(trace.linear.far_slew) << "," << ps(trace.linear.wire_delay) << ","
+           << ps(trace.two_part.far_delay) << "," << ps(trace.two_part.far_slew) << "," << ps(trace.two_part.wire_delay)
+           << "," << ratios(trace.reduction) << "," << ratios(trace.receiver) << "," << ratios(trace.linear_ratio) << ","
+           << part_name(larger_part(trace.reduction.worst(), trace.receiver.worst())) << "\n";
     }
   }
   if (file.has_parent_path()) fs::create_directories(file.parent_path());

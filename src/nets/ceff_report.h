@@ -36,11 +36,14 @@ Worst worst_ratio(const std::vector<CeffRow>& rows);
 // The same over one ratio of the rows, such as model_ratio or pi_ratio
 Worst worst_of(const std::vector<CeffRow>& rows, double CeffRow::*ratio);
 
-// Load pins whose far-end figures miss the bound, keyed
-// loadmodel:far_end:SCOPE:DRIVER:EDGE:SLEWps:PIN
+// Rows with a load pin whose far end misses the bound, keyed
+// loadmodel:far_end:SCOPE:DRIVER:EDGE:SLEWps. The reason gives the pins that
+// miss, the worst ratio of each figure and the measured trace; a row that
+// misses without a trace is an error.
 inline const std::string far_end_prefix = "loadmodel:far_end:";
 std::vector<ListedPin> far_end_left_out(const std::vector<CeffRow>& rows);
-std::string far_end_key(const CeffRow& row, const PinPlayback& pin);
+std::string far_end_key(const CeffRow& row);
+std::string far_end_reason(const CeffRow& row);
 
 // Worst pin figure over the rows; -1 with none
 struct WorstPin {
@@ -50,8 +53,9 @@ struct WorstPin {
 };
 
 // The nets bench: rows named on the pending list (left out and listed with
-// their ratio) are excused; every other row counts. Ceff rows and pins are
-// excused on their own lists. Pins with no H'(s) are counted, not measured.
+// their ratio) are excused; every other row counts. Ceff rows are excused on
+// their own list, and every pin of a row on the far-end list. Pins with no
+// H'(s) are counted, not measured.
 struct BenchFigures {
   Worst worst;                   // driver_delay_ratio
   std::size_t unconverged = 0;
@@ -68,6 +72,7 @@ BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std:
 
 void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out);
 void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out);
+void print_trace_table(const std::vector<CeffRow>& rows, std::ostream& out);   // traced pins only
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
                     const std::filesystem::path& file);
 void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,

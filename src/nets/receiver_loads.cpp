@@ -23,6 +23,8 @@ void set_reference_loads(CeffContext& context, const std::string& source) {
     CaseLoads loads;
     loads.at_slew.assign(context.settings.slews.size(), edge_reduction(context.nets.at(item.net), item.edge));
     loads.late.assign(context.settings.slews.size(), 0.0);
+    loads.pin_late.assign(context.settings.slews.size(),
+                          std::vector<double>(context.nets.at(item.net).reduction.tree.loads.size(), 0.0));
     loads.source = source;
     context.loads.push_back(std::move(loads));
   }
@@ -30,11 +32,17 @@ void set_reference_loads(CeffContext& context, const std::string& source) {
 
 namespace {
 
-// receivers' second part less their first, summed
-double late_extra(const std::vector<double>& early, const std::vector<double>& late) {
-  double extra = 0;
-  for (std::size_t j = 0; j < early.size(); ++j) extra += late.at(j) - early[j];
-  return extra;
+// receivers' second part less their first, per load and summed
+std::vector<double> late_parts(const std::vector<double>& early, const std::vector<double>& late) {
+  std::vector<double> parts;
+  for (std::size_t j = 0; j < early.size(); ++j) parts.push_back(late.at(j) - early[j]);
+  return parts;
+}
+
+double sum(const std::vector<double>& values) {
+  double total = 0;
+  for (double value : values) total += value;
+  return total;
 }
 
 CaseLoads estimate_loads(const CeffContext& context, const CeffCase& item,
@@ -50,14 +58,16 @@ CaseLoads estimate_loads(const CeffContext& context, const CeffCase& item,
     return !driver.ramp() && each.cell == driver.cell.name && each.related_pin == driver.arc.from;
   });
   const std::vector<double> at_reference(tree.loads.size(), reference_slew);
-  const double reference_extra = late_extra(reference.pin_capacitance,
-                                            characterise::load_late_capacitances_at(tree, written, item.edge, at_reference,
-                                                                                    liberty_name));
+  const auto reference_parts = late_parts(reference.pin_capacitance,
+                                          characterise::load_late_capacitances_at(tree, written, item.edge, at_reference,
+                                                                                  liberty_name));
+  const double reference_extra = sum(reference_parts);
   if (arc == transitions.end()) {
     loads.source = "reference value, " + driver.name() + " has no arc from " + (driver.ramp() ? std::string("its ramp") : driver.arc.from) +
                    " in " + liberty_name;
     loads.at_slew.assign(context.settings.slews.size(), reference);
     loads.late.assign(context.settings.slews.size(), reference_extra);
+    loads.pin_late.assign(context.settings.slews.size(), reference_parts);
     return loads;
   }
 
@@ -74,8 +84,9 @@ CaseLoads estimate_loads(const CeffContext& context, const CeffCase& item,
     const auto pin_slews = characterise::expected_pin_slews(driver_slew, elmore, factor);
     const auto capacitance = characterise::load_pin_capacitances_at(tree, written, item.edge, pin_slews, liberty_name);
     loads.at_slew.push_back(reduce_edge(tree, edge_name(item.edge), capacitance));
-    loads.late.push_back(late_extra(capacitance, characterise::load_late_capacitances_at(tree, written, item.edge,
-                                                                                          pin_slews, liberty_name)));
+    loads.pin_late.push_back(late_parts(capacitance, characterise::load_late_capacitances_at(tree, written, item.edge,
+                                                                                             pin_slews, liberty_name)));
+    loads.late.push_back(sum(loads.pin_late.back()));
     loads.pin_slews.push_back(pin_slews);
   }
   return loads;

@@ -92,7 +92,7 @@ TEST_F(AcCheckRun, FourFormsPass) {
 TEST_F(AcCheckRun, CommittedNetsPass) {
   std::vector<NamedTransfer> transfers;
   std::size_t rejected = 0;
-  for (const char* set : {"tuning", "unseen"})
+  for (const char* set : {"tuning", "unseen", "draws"})
     for (const char* kit : {"sky130A", "ihp-sg13g2"})
       for (const auto& file : fs::directory_iterator(root / "tests/cases/nets" / set / kit)) {
         if (file.path().extension() != ".spef") continue;

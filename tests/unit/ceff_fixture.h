@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <string>
 
 #include "nets/ceff.h"
 #include "source_root.h"
@@ -41,6 +42,21 @@ inline CeffContext linear_context() {
   context.setup.decks = source_root() / "decks";
   context.settings = loop_settings();
   return context;
+}
+
+// A tree with no pin capacitance, reduced once and taken for both edges
+inline CeffNet both_edges_net(const rc::Tree& tree, const std::string& scope, const std::string& shape) {
+  CeffNet net;
+  net.scope = scope;
+  net.shape = shape;
+  net.reduction = reduce_net(tree, "hand.spef", net.scope, {});
+  EdgeReduction only = net.reduction.edges.at(0);
+  net.reduction.edges.clear();
+  for (const char* edge : {"rise", "fall"}) {
+    only.edge = edge;
+    net.reduction.edges.push_back(only);
+  }
+  return net;
 }
 
 }  // namespace loadmodel::nets::fixture

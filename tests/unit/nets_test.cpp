@@ -192,6 +192,37 @@ TEST(Nets, CommittedSetsRegenerateExactly) {
   EXPECT_EQ(files, 96);
 }
 
+// Only the draw's nets on which a row missed are committed, each under its
+// seed and with the command that wrote the whole draw.
+TEST(Nets, DrawsSetRegeneratesExactly) {
+  int files = 0;
+  for (const auto& name : kits) {
+    const Kit kit = load_kit(root, name);
+    const auto settings = load_generator_settings(root, kit, load_cells(root, kit));
+    const std::string out = set_folder("draws", name);
+    for (const auto& entry : fs::directory_iterator(root / out)) {
+      if (entry.path().extension() != ".spef") continue;
+      std::smatch match;
+      const std::string stem = entry.path().stem().string();
+      ASSERT_TRUE(std::regex_match(stem, match, std::regex(R"(draw(\d+)_([a-z_]+)_(\d+))"))) << stem;
+      const int seed = std::stoi(match[1]);
+      const std::string shape = match[2];
+      const std::size_t index = std::stoul(match[3]);
+      const std::string prefix = "draw" + std::string(match[1]) + "_";
+      const std::string command = "loadmodel nets --kit " + name + " --shape " + shape + " --seed " + std::to_string(seed) +
+                                  " --count 2 --prefix " + prefix + " --out " + out;
+      const auto nets = rc::generate_nets(settings, rc::shape_from_name(shape), seed, 2, command);
+      ASSERT_GE(nets.size(), index) << stem;
+      const auto& net = nets[index - 1];
+      EXPECT_EQ(prefix + net.name, stem);
+      EXPECT_EQ(rc::spef_text(net.spef), read_text(entry.path())) << stem;
+      EXPECT_EQ(net.verilog, read_text(root / out / (stem + ".v"))) << stem;
+      files += 2;
+    }
+  }
+  EXPECT_EQ(files, 14);
+}
+
 TEST(Nets, SeedsGiveDifferentNets) {
   const Kit kit = load_kit(root, "sky130A");
   const auto settings = load_generator_settings(root, kit, load_cells(root, kit));

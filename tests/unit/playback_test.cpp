@@ -66,17 +66,7 @@ CeffContext chain_context(const std::vector<Chain>& chains, double series_ohms, 
                             chains[n].capacitance[k]});
     tree.driver = {"", "in", "", 0};
     tree.loads = {{"", "out", "", static_cast<int>(tree.nodes.size()) - 1}};
-    CeffNet net;
-    net.scope = "handcheck/" + name + std::to_string(n);
-    net.shape = name;
-    net.reduction = reduce_net(tree, "hand.spef", net.scope, {});
-    EdgeReduction only = net.reduction.edges.at(0);
-    net.reduction.edges.clear();
-    for (const char* edge : {"rise", "fall"}) {
-      only.edge = edge;
-      net.reduction.edges.push_back(only);
-    }
-    context.nets.push_back(net);
+    context.nets.push_back(fixture::both_edges_net(tree, "handcheck/" + name + std::to_string(n), name));
     for (Edge edge : {Edge::rise, Edge::fall}) context.cases.push_back({n, 0, edge});
   }
   CeffDriver driver;
@@ -522,16 +512,24 @@ TEST(PlaybackBench, WorstOfEachFigureInBothOrders) {
 
 TEST(PlaybackBench, MissJustPastTheBoundIsListedAndExcusedByItsRow) {
   const auto at_bound = pin_row("nokit/a", 1.0, 1.0, 1.0);
-  const auto past = pin_row("nokit/b", 0.5, 0.5, 1.0001);
+  auto past = pin_row("nokit/b", 0.5, 0.5, 1.0001);
+  past.pins[0].traced = true;
+  past.pins[0].trace.reduction = {0.1, 0.1, 0.2};
+  past.pins[0].trace.receiver = {0.4, 0.4, 0.9};
+  past.pins.push_back(past.pins[0]);
+  past.pins[1].pin = "x2/A";
+  past.pins[1].wire_delay_ratio = 0.3;
   EXPECT_DOUBLE_EQ(at_bound.pins[0].worst(), 1.0);
   const auto listed = far_end_left_out({at_bound, past});
   ASSERT_EQ(listed.size(), 1u);
-  EXPECT_EQ(listed[0].key, "loadmodel:far_end:nokit/b:cell:fall:20ps:x1/A");
-  EXPECT_EQ(listed[0].reason, "far delay ratio 0.500, far slew ratio 0.500, wire delay ratio 1.000");
+  EXPECT_EQ(listed[0].key, "loadmodel:far_end:nokit/b:cell:fall:20ps");
+  EXPECT_EQ(listed[0].reason.rfind("1 of 2 pins miss, worst far delay, far slew and wire delay ratio 0.500, 0.500, 1.000; ", 0), 0u)
+      << listed[0].reason;
 
-  const std::string pending = "loadmodel:far_end:nokit/b:cell:fall:20ps:x1/A   wire delay ratio 1.000\n";
+  // a listed row excuses every pin of its row
+  const std::string pending = "loadmodel:far_end:nokit/b:cell:fall:20ps   1 of 2 pins miss\n";
   const auto figures = bench_figures({at_bound, past}, {}, pending_keys(far_end_prefix, pending));
-  EXPECT_EQ(figures.pins_excused, 1u);
+  EXPECT_EQ(figures.pins_excused, 2u);
   EXPECT_DOUBLE_EQ(figures.wire_delay.ratio, 1.0);
   EXPECT_EQ(figures.wire_delay.row, 0u);
   EXPECT_DOUBLE_EQ(bench_figures({at_bound, past}, {}, {}).wire_delay.ratio, 1.0001);
@@ -556,11 +554,13 @@ TEST(PlaybackCsv, OneLinePerPinAndEmptyModelColumnsWithoutHs) {
   for (std::string line; std::getline(in, line);) lines.push_back(line);
   fs::remove(file);
   ASSERT_EQ(lines.size(), 3u);
-  const std::string tail = "pin,far_delay_ps,full_far_delay_ps,far_slew_ps,full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,"
-                           "driver_slew_ps,full_driver_slew_ps";
-  EXPECT_EQ(lines[0].substr(lines[0].size() - tail.size()), tail);
-  EXPECT_NE(lines[1].find(",x1/A,50,51,40,41,10,11,30,31"), std::string::npos) << lines[1];
-  EXPECT_NE(lines[2].find(",x2/A,,51,,41,,11,30,31"), std::string::npos) << lines[2];
+  const std::string columns = "pin,far_delay_ps,full_far_delay_ps,far_slew_ps,full_far_slew_ps,wire_delay_ps,full_wire_delay_ps,"
+                              "driver_slew_ps,full_driver_slew_ps,linear_far_delay_ps,";
+  EXPECT_NE(lines[0].find(columns), std::string::npos) << lines[0];
+  const std::string untraced(16, ',');
+  EXPECT_NE(lines[1].find(",x1/A,50,51,40,41,10,11,30,31" + untraced), std::string::npos) << lines[1];
+  EXPECT_NE(lines[2].find(",x2/A,,51,,41,,11,30,31" + untraced), std::string::npos) << lines[2];
+  for (const auto& line : lines) EXPECT_EQ(std::count(line.begin(), line.end(), ','), std::count(lines[0].begin(), lines[0].end(), ','));
 }
 
 // ---- point names and pin fields --------------------------------------------

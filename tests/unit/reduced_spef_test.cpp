@@ -166,7 +166,7 @@ struct KitLiberty {
 
 std::vector<fs::path> committed_nets(const std::string& kit) {
   std::vector<fs::path> files;
-  for (const std::string set : {"tuning", "unseen"})
+  for (const std::string set : {"tuning", "unseen", "draws"})
     for (const auto& entry : fs::directory_iterator(root / "tests/cases/nets" / set / kit))
       if (entry.path().extension() == ".spef") files.push_back(entry.path());
   std::sort(files.begin(), files.end());
@@ -185,7 +185,7 @@ void expect_committed(const KitLiberty& kit) {
   const fs::path liberty = root / "liberty" / kit.kit / (kit.corner + ".lib");
   const auto written = liberty::read_pin_capacitances(liberty);
   const auto files = committed_nets(kit.kit);
-  ASSERT_EQ(files.size(), 24u);
+  ASSERT_EQ(files.size(), kit.kit == "sky130A" ? 27u : 28u);
   for (const auto& file : files) {
     SCOPED_TRACE(file.string());
     const auto full = rc::read_spef(file);
