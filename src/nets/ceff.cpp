@@ -7,7 +7,6 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <map>
 #include <ostream>
 #include <set>
 #include <stdexcept>
@@ -218,7 +217,6 @@ PointKind model_kind(const CeffContext& context, std::size_t case_index, std::si
   return ladder_drives(context, case_index, slew) ? PointKind::ladder : PointKind::pi;
 }
 
-
 // ---- results ---------------------------------------------------------------
 namespace {
 
@@ -295,6 +293,10 @@ FigureRatios figure_ratios(const PinTimes& model, const PinTimes& reference, dou
   return {bound_ratio(model.far_delay, reference.far_delay, relative, absolute),
           bound_ratio(model.far_slew, reference.far_slew, relative, absolute),
           bound_ratio(model.wire_delay, reference.wire_delay, relative, absolute)};
+}
+
+FigureRatios larger_each(const FigureRatios& a, const FigureRatios& b) {
+  return {std::max(a.far_delay, b.far_delay), std::max(a.far_slew, b.far_slew), std::max(a.wire_delay, b.wire_delay)};
 }
 
 double PinPlayback::worst() const {
@@ -526,47 +528,7 @@ CeffContext ceff_context(const CeffOptions& options) {
   return context;
 }
 
-
 // ---- command ---------------------------------------------------------------
-namespace {
-
-// counts of the far-end misses by trace, and the worst of both trace points
-void print_trace_summary(const std::vector<CeffRow>& rows, std::ostream& out) {
-  std::size_t missing_rows = 0, missing_pins = 0;
-  std::map<TracePart, std::pair<std::size_t, std::size_t>> by_part;   // rows, pins
-  FigureRatios linear, two_part;
-  auto raise = [](FigureRatios& worst, const FigureRatios& each) {
-    worst = {std::max(worst.far_delay, each.far_delay), std::max(worst.far_slew, each.far_slew),
-             std::max(worst.wire_delay, each.wire_delay)};
-  };
-  for (const auto& row : rows) {
-    if (!row.far_end_misses()) continue;
-    const RowTrace trace = row_trace(row);
-    ++missing_rows;
-    missing_pins += trace.missing;
-    ++by_part[trace.part].first;
-    raise(linear, trace.linear);
-    raise(two_part, trace.two_part);
-    for (const auto& pin : row.pins)
-      if (pin.misses()) ++by_part[larger_part(pin.trace.reduction.worst(), pin.trace.receiver.worst())].second;
-  }
-  out << "far-end trace: " << missing_rows << " rows miss on " << missing_pins << " pins";
-  if (!missing_rows) {
-    out << ", nothing traced\n";
-    return;
-  }
-  for (TracePart part : {TracePart::receiver, TracePart::reduction})
-    out << "; traced to the " << part_name(part) << ": " << by_part[part].first << " rows, " << by_part[part].second
-        << " pins";
-  out << "\n";
-  for (const auto& [name, worst] : {std::pair<const char*, FigureRatios>{"linear", linear}, {"two-part", two_part}})
-    out << "worst " << name << " trace point against the transistor receivers over the traced rows: far delay "
-        << format("%.4f", worst.far_delay) << ", far slew " << format("%.4f", worst.far_slew) << ", wire delay "
-        << format("%.4f", worst.wire_delay) << "\n";
-}
-
-}  // namespace
-
 int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) {
   const CeffContext context = ceff_context(options);
   out << "ceff " << options.kit << " " << options.corner << ": " << context.nets.size() << " nets, "
@@ -698,21 +660,14 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
   int status = 0;
   for (const auto& [prefix, list] : {std::pair<std::string, const std::vector<ListedPin>*>{ceff_prefix, &listed},
                                      {far_end_prefix, &far_listed}}) {
-    const auto keys = pending_keys(prefix, pending_text);
-    std::set<std::string> covered(scopes.begin(), scopes.end()), wanted;
-    std::size_t unlisted = 0, stale = 0;
-    for (const auto& pin : *list) {
-      wanted.insert(pin.key);
-      if (!keys.count(pin.key)) out << "  " << pin.key << " has no pending row (" << pin.reason << ")\n", ++unlisted;
-    }
-    for (const auto& key : keys) {
-      const std::string rest = key.substr(prefix.size());
-      if (covered.count(rest.substr(0, rest.find(':'))) && !wanted.count(key))
-        out << "  " << key << " stands, but this run leaves out no such row\n", ++stale;
-    }
-    out << "pending " << prefix << ": " << list->size() << " left out, " << unlisted << " not listed, " << stale
-        << " listed but not left out, against " << options.pending.string() << "\n";
-    if (stale || (unlisted && !bench)) status = 1;
+    const RowComparison comparison = compare_rows(prefix, *list, scopes, pending_text);
+    for (const auto& row : comparison.unlisted) out << "  " << row.key << " has no pending row (" << row.reason << ")\n";
+    for (const auto& key : comparison.stale) out << "  " << key << " stands, but this run leaves out no such row\n";
+    for (const auto& key : comparison.garbled) out << "  " << key << " is not " << prefix << "SCOPE:DRIVER:EDGE:SLEWps\n";
+    out << "pending " << prefix << ": " << list->size() << " left out, " << comparison.unlisted.size() << " not listed, "
+        << comparison.stale.size() << " listed but not left out, " << comparison.garbled.size() << " garbled, against "
+        << options.pending.string() << "\n";
+    if (comparison.fails(bench)) status = 1;
   }
   const auto problems = compare_pending(no_transfer_prefix, missing, scopes, pending_text);
   for (const auto& problem : problems) out << "  " << problem << "\n";
@@ -723,4 +678,3 @@ int run_ceff_command(const CeffOptions& options, std::ostream& out, bool bench) 
 }
 
 }  // namespace loadmodel::nets
-

@@ -98,11 +98,11 @@ bool charged(PointKind kind);
 // slew expected at each pin, or their reference value where the driver has
 // no Liberty to estimate its output slew from.
 struct CaseLoads {
-  std::vector<EdgeReduction> at_slew;        // one per settings slew
-  std::vector<double> late;                  // F per slew, receivers' second part less their first, summed
-  std::vector<std::vector<double>> pin_late;   // the same per slew and load; a port adds none
+  std::vector<EdgeReduction> at_slew;           // one per settings slew
+  std::vector<double> late;                     // F per slew, receivers' second part less their first, summed
+  std::vector<std::vector<double>> pin_late;    // the same per slew and load; a port adds none
   std::vector<std::vector<double>> pin_slews;   // per slew and load, s; empty with reference values
-  std::string source;                        // how the pin capacitances were taken, for the report
+  std::string source;                           // how the pin capacitances were taken, for the report
 };
 
 // What a deck needs beyond its instances
@@ -118,9 +118,11 @@ struct CeffContext {
   std::vector<CaseLoads> loads;            // one per case
 };
 
-// The loads of a case at one slew, and its receivers' second part less their
-// first, summed; an index out of range is an error
+// A net's reduction for one edge; an edge it lacks is an error
 const EdgeReduction& edge_reduction(const CeffNet& net, characterise::Edge edge);
+
+// The loads of a case at one slew, and its receivers' second part less their
+// first, summed and per load; an index out of range is an error
 const EdgeReduction& case_loads(const CeffContext& context, std::size_t case_index, std::size_t slew);
 double case_loads_late(const CeffContext& context, std::size_t case_index, std::size_t slew);
 double pin_late(const CeffContext& context, std::size_t case_index, std::size_t slew, std::size_t load);
@@ -187,8 +189,6 @@ PinTimes pin_times(const spice::PointResult& fields, characterise::Edge edge, do
                    const std::string& point, const std::string& deck, const std::string& log);
 
 // ---- runs ------------------------------------------------------------------
-// Far-end figures of one load pin: the model point with H'(s) against the
-// full tree. A pin with no H'(s) has full-tree figures only, and its reason.
 // Bound ratios of the three far-end figures of one pin against a reference
 struct FigureRatios {
   double far_delay = 0;
@@ -198,6 +198,9 @@ struct FigureRatios {
   double worst() const;
 };
 FigureRatios figure_ratios(const PinTimes& model, const PinTimes& reference, double relative, double absolute);
+
+// The larger of each figure
+FigureRatios larger_each(const FigureRatios& a, const FigureRatios& b);
 
 // The trace points of a pin whose row misses at the far end. The model point
 // carries the receivers' second part as well as their first, so it is split
@@ -213,6 +216,8 @@ struct PinTrace {
   FigureRatios linear_ratio;   // linear point against the transistor receivers
 };
 
+// Far-end figures of one load pin: the model point with H'(s) against the
+// full tree. A pin with no H'(s) has full-tree figures only, and its reason.
 struct PinPlayback {
   std::string pin;             // load_name
   bool modelled = false;

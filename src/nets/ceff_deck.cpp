@@ -45,7 +45,6 @@ Edge input_edge(const CeffDriver& driver, Edge output) {
   return output;
 }
 
-
 double net_time_constant(const CeffContext& context, const CeffCase& item) {
   const auto& net = context.nets.at(item.net);
   double capacitance = net.reduction.tree.total_capacitance();

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <iomanip>
+#include <map>
 #include <ostream>
 #include <set>
 #include <sstream>
@@ -92,6 +93,39 @@ std::vector<ListedPin> far_end_left_out(const std::vector<CeffRow>& rows) {
   for (const auto& row : rows)
     if (row.far_end_misses()) listed.push_back({far_end_key(row), far_end_reason(row)});
   return listed;
+}
+
+bool row_key_fields(const std::string& rest) {
+  std::vector<std::string> fields;
+  std::istringstream parts(rest);
+  for (std::string field; std::getline(parts, field, ':');) fields.push_back(field);
+  if (fields.size() != 4 || rest.back() == ':') return false;
+  const std::string& slew = fields[3];
+  const bool picoseconds = slew.size() > 2 && slew.compare(slew.size() - 2, 2, "ps") == 0 &&
+                           slew.find_first_not_of("0123456789.", 0) == slew.size() - 2;
+  return fields[0].find('/') != std::string::npos && !fields[1].empty() && (fields[2] == "rise" || fields[2] == "fall") &&
+         picoseconds;
+}
+
+RowComparison compare_rows(const std::string& prefix, const std::vector<ListedPin>& left_out,
+                           const std::vector<std::string>& scopes, const std::string& pending_text) {
+  const auto keys = pending_keys(prefix, pending_text);
+  const std::set<std::string> covered(scopes.begin(), scopes.end());
+  std::set<std::string> wanted;
+  RowComparison comparison;
+  for (const auto& row : left_out) {
+    wanted.insert(row.key);
+    if (!keys.count(row.key)) comparison.unlisted.push_back(row);
+  }
+  for (const auto& key : keys) {
+    const std::string rest = key.substr(prefix.size());
+    if (!row_key_fields(rest)) {
+      comparison.garbled.push_back(key);
+      continue;
+    }
+    if (covered.count(rest.substr(0, rest.find(':'))) && !wanted.count(key)) comparison.stale.push_back(key);
+  }
+  return comparison;
 }
 
 BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std::string>& pending_keys,
@@ -230,6 +264,36 @@ void print_trace_table(const std::vector<CeffRow>& rows, std::ostream& out) {
          " model point against the two-part point, rcv the two-part point against the transistor receivers, and the\n"
          " last three the linear point against the transistor receivers, each as a bound ratio; trace is the larger\n"
          " of red and rcv)\n";
+}
+
+void print_trace_summary(const std::vector<CeffRow>& rows, std::ostream& out) {
+  std::size_t missing_rows = 0, missing_pins = 0;
+  std::map<TracePart, std::pair<std::size_t, std::size_t>> by_part;   // rows, pins
+  FigureRatios linear, two_part;
+  for (const auto& row : rows) {
+    if (!row.far_end_misses()) continue;
+    const RowTrace trace = row_trace(row);
+    ++missing_rows;
+    missing_pins += trace.missing;
+    ++by_part[trace.part].first;
+    linear = larger_each(linear, trace.linear);
+    two_part = larger_each(two_part, trace.two_part);
+    for (const auto& pin : row.pins)
+      if (pin.misses()) ++by_part[larger_part(pin.trace.reduction.worst(), pin.trace.receiver.worst())].second;
+  }
+  out << "far-end trace: " << missing_rows << " rows miss on " << missing_pins << " pins";
+  if (!missing_rows) {
+    out << ", nothing traced\n";
+    return;
+  }
+  for (TracePart part : {TracePart::receiver, TracePart::reduction})
+    out << "; traced to the " << part_name(part) << ": " << by_part[part].first << " rows, " << by_part[part].second
+        << " pins";
+  out << "\n";
+  for (const auto& [name, worst] : {std::pair<const char*, FigureRatios>{"linear", linear}, {"two-part", two_part}})
+    out << "worst " << name << " trace point against the transistor receivers over the traced rows: far delay "
+        << format("%.4f", worst.far_delay) << ", far slew " << format("%.4f", worst.far_slew) << ", wire delay "
+        << format("%.4f", worst.wire_delay) << "\n";
 }
 
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,

@@ -45,6 +45,26 @@ std::vector<ListedPin> far_end_left_out(const std::vector<CeffRow>& rows);
 std::string far_end_key(const CeffRow& row);
 std::string far_end_reason(const CeffRow& row);
 
+// The rows left out against the pending rows of one prefix, for the net
+// scopes of this run: rows with no pending row, pending rows of these scopes
+// that name no row left out, and pending keys that are not
+// SCOPE:DRIVER:EDGE:SLEWps, of any scope. A row with no pending row counts in
+// the bench figures, so it fails the run only outside the bench; a stale or
+// garbled pending row fails every run.
+struct RowComparison {
+  std::vector<ListedPin> unlisted;
+  std::vector<std::string> stale;
+  std::vector<std::string> garbled;
+
+  bool fails(bool bench) const { return !stale.empty() || !garbled.empty() || (!unlisted.empty() && !bench); }
+};
+
+// A key after its prefix holds a scope with a folder, a driver, rise or
+// fall, and a slew in ps
+bool row_key_fields(const std::string& rest);
+RowComparison compare_rows(const std::string& prefix, const std::vector<ListedPin>& left_out,
+                           const std::vector<std::string>& scopes, const std::string& pending_text);
+
 // Worst pin figure over the rows; -1 with none
 struct WorstPin {
   double ratio = -1;
@@ -73,6 +93,11 @@ BenchFigures bench_figures(const std::vector<CeffRow>& rows, const std::set<std:
 void print_ceff_table(const std::vector<CeffRow>& rows, std::ostream& out);
 void print_playback_table(const std::vector<CeffRow>& rows, std::ostream& out);
 void print_trace_table(const std::vector<CeffRow>& rows, std::ostream& out);   // traced pins only
+
+// The rows and pins that miss at the far end, how many of each are traced to
+// the receivers and to the reduction, and the worst ratio of each figure of
+// both trace points against the transistor receivers
+void print_trace_summary(const std::vector<CeffRow>& rows, std::ostream& out);
 void write_ceff_csv(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,
                     const std::filesystem::path& file);
 void write_ceff_stage(const std::vector<CeffRow>& rows, const std::string& kit, const std::string& corner,

@@ -10,14 +10,6 @@
 
 namespace loadmodel::nets {
 
-namespace {
-
-FigureRatios larger(const FigureRatios& a, const FigureRatios& b) {
-  return {std::max(a.far_delay, b.far_delay), std::max(a.far_slew, b.far_slew), std::max(a.wire_delay, b.wire_delay)};
-}
-
-}  // namespace
-
 std::string part_name(TracePart part) { return part == TracePart::reduction ? "reduction" : "receiver"; }
 
 TracePart larger_part(double reduction, double receiver) {
@@ -71,15 +63,15 @@ RowTrace row_trace(const CeffRow& row) {
   for (const auto& pin : row.pins) {
     if (!pin.modelled) continue;
     ++trace.pins;
-    trace.model = larger(trace.model, {pin.far_delay_ratio, pin.far_slew_ratio, pin.wire_delay_ratio});
+    trace.model = larger_each(trace.model, {pin.far_delay_ratio, pin.far_slew_ratio, pin.wire_delay_ratio});
     if (!pin.traced) {
       if (pin.misses())
         throw std::runtime_error(row.net + " " + row.driver + " " + row.edge + ": pin " + pin.pin +
                                  " misses at the far end and has no trace");
       continue;
     }
-    trace.linear = larger(trace.linear, pin.trace.linear_ratio);
-    trace.two_part = larger(trace.two_part, pin.trace.receiver);
+    trace.linear = larger_each(trace.linear, pin.trace.linear_ratio);
+    trace.two_part = larger_each(trace.two_part, pin.trace.receiver);
     if (!pin.misses()) continue;
     ++trace.missing;
     trace.reduction = std::max(trace.reduction, pin.trace.reduction.worst());

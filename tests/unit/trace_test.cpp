@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstddef>
 #include <filesystem>
 #include <sstream>
 #include <stdexcept>
@@ -26,6 +27,7 @@ namespace {
 
 namespace fs = std::filesystem;
 using characterise::Edge;
+using characterise::edge_name;
 using characterise::Thresholds;
 
 constexpr double vdd = 1.2;
@@ -126,6 +128,114 @@ TEST(Trace, ListedJustPastOneAndNotJustBelow) {
   EXPECT_EQ(trace_instances({below, past}).size(), 2u);
 }
 
+// A row that newly misses and a listed row that now holds, each alone and
+// together; a pending row of a net this run does not hold is not judged.
+TEST(Trace, PendingComparisonOfFarEndRows) {
+  auto below = trace_row({traced_pin("x1/A", 0.999, 0.2, 0.9)});
+  auto past = trace_row({traced_pin("x1/A", 1.001, 0.2, 0.9)});
+  past.net = "draws/nokit/draw7373_many_load_2";
+  const auto listed = far_end_left_out({below, past});
+  const std::vector<std::string> scopes = {below.net, past.net};
+  const std::string past_row = "loadmodel:far_end:draws/nokit/draw7373_many_load_2:cell:rise:20ps  1 of 1 pins miss\n";
+  const std::string below_row = "loadmodel:far_end:draws/nokit/draw7373_many_load_1:cell:rise:20ps  1 of 1 pins miss\n";
+  const std::string elsewhere = "loadmodel:far_end:unseen/nokit/many_load_1:cell:rise:20ps  1 of 1 pins miss\n";
+
+  const auto held = compare_rows(far_end_prefix, listed, scopes, past_row + elsewhere);
+  EXPECT_TRUE(held.unlisted.empty());
+  EXPECT_TRUE(held.stale.empty());
+  EXPECT_FALSE(held.fails(true));
+  EXPECT_FALSE(held.fails(false));
+
+  const auto new_miss = compare_rows(far_end_prefix, listed, scopes, "");
+  ASSERT_EQ(new_miss.unlisted.size(), 1u);
+  EXPECT_EQ(new_miss.unlisted[0].key, far_end_key(past));
+  EXPECT_FALSE(new_miss.fails(true)) << "the bench counts the row, so its spec row fails instead";
+  EXPECT_TRUE(new_miss.fails(false));
+
+  const auto now_holds = compare_rows(far_end_prefix, listed, scopes, past_row + below_row);
+  EXPECT_TRUE(now_holds.unlisted.empty());
+  ASSERT_EQ(now_holds.stale.size(), 1u);
+  EXPECT_EQ(now_holds.stale[0], far_end_key(below));
+  EXPECT_TRUE(now_holds.fails(true));
+
+  const auto both = compare_rows(far_end_prefix, listed, scopes, below_row);
+  EXPECT_EQ(both.unlisted.size(), 1u);
+  EXPECT_EQ(both.stale.size(), 1u);
+  EXPECT_TRUE(both.fails(true));
+
+  // a garbled key fails whatever scope it names
+  for (const std::string key : {"unseen/nokit/many_load_1:cell:rise:20ps:x1/A", "unseen/nokit/many_load_1:cell:up:20ps",
+                                "unseen/nokit/many_load_1:cell:rise:20", "many_load_1:cell:rise:20ps",
+                                "unseen/nokit/many_load_1::rise:20ps", "unseen/nokit/many_load_1:cell:rise:20ps:"}) {
+    const auto garbled = compare_rows(far_end_prefix, listed, scopes, past_row + far_end_prefix + key + "  row\n");
+    EXPECT_EQ(garbled.garbled.size(), 1u) << key;
+    EXPECT_TRUE(garbled.fails(true)) << key;
+  }
+  EXPECT_TRUE(row_key_fields("unseen/nokit/many_load_1:cell:fall:1500ps"));
+  EXPECT_TRUE(row_key_fields("unseen/nokit/many_load_1:cell:fall:0.5ps"));
+}
+
+// One row traced to each part, in both orders, and a row that holds
+TEST(Trace, SummaryCountsRowsAndPinsByPart) {
+  auto reduction_row = trace_row({traced_pin("x1/A", 1.6, 1.5, 0.4), traced_pin("x2/A", 1.2, 0.9, 0.3)});
+  auto receiver_row = trace_row({traced_pin("x1/A", 2.2, 0.3, 2.1)});
+  const auto holding = trace_row({traced_pin("x1/A", 0.5, 0.1, 0.4)});
+  for (const bool swapped : {false, true}) {
+    std::ostringstream out;
+    print_trace_summary(swapped ? std::vector<CeffRow>{receiver_row, holding, reduction_row}
+                                : std::vector<CeffRow>{reduction_row, holding, receiver_row},
+                        out);
+    const std::string text = out.str();
+    EXPECT_NE(text.find("far-end trace: 2 rows miss on 3 pins; traced to the receiver: 1 rows, 1 pins; traced to the "
+                        "reduction: 1 rows, 2 pins\n"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("worst two-part trace point against the transistor receivers over the traced rows: far delay "
+                        "0.0200, far slew 2.1000, wire delay 0.0300"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("worst linear trace point against the transistor receivers over the traced rows: far delay "
+                        "0.0400, far slew 4.4000, wire delay 0.0600"),
+              std::string::npos)
+        << text;
+  }
+  std::ostringstream none;
+  print_trace_summary({holding}, none);
+  EXPECT_EQ(none.str(), "far-end trace: 0 rows miss on 0 pins, nothing traced\n");
+}
+
+// A traced pin fills the sixteen trace columns in their order, and a row
+// with no load pin keeps the header's field count
+TEST(Trace, CsvTraceColumns) {
+  auto row = trace_row({traced_pin("x1/A", 1.5, 0.2, 1.4)});
+  auto& trace = row.pins[0].trace;
+  trace.linear.far_delay = 10e-12;
+  trace.linear.far_slew = 20e-12;
+  trace.linear.wire_delay = 3e-12;
+  trace.two_part.far_delay = 11e-12;
+  trace.two_part.far_slew = 22e-12;
+  trace.two_part.wire_delay = 4e-12;
+  auto bare = trace_row({});
+  bare.net = "draws/nokit/draw7373_many_load_2";
+  const fs::path file = fs::temp_directory_path() / ("loadmodel-trace-" + std::to_string(getpid()) + ".csv");
+  write_ceff_csv({row, bare}, "nokit", "typical", file);
+  const std::string text = spice::read_text(file);
+  fs::remove(file);
+  std::istringstream lines(text);
+  std::vector<std::string> line(3);
+  for (auto& each : line) ASSERT_TRUE(std::getline(lines, each));
+  for (const auto& each : line) EXPECT_EQ(std::count(each.begin(), each.end(), ','), std::count(line[0].begin(), line[0].end(), ','));
+  const std::string columns = "linear_far_delay_ps,linear_far_slew_ps,linear_wire_delay_ps,two_part_far_delay_ps,two_part_far_slew_ps,"
+                              "two_part_wire_delay_ps,reduction_far_delay_part,reduction_far_slew_part,"
+                              "reduction_wire_delay_part,receiver_far_delay_part,receiver_far_slew_part,"
+                              "receiver_wire_delay_part,linear_far_delay_ratio,linear_far_slew_ratio,linear_wire_delay_ratio,"
+                              "trace";
+  EXPECT_EQ(line[0].substr(line[0].size() - columns.size()), columns);
+  const std::string values = ",10,20,3,11,22,4,0.05,0.2,0.01,0.02,1.4,0.03,0.04,3,0.06,receiver";
+  EXPECT_EQ(line[1].substr(line[1].size() - values.size()), values) << line[1];
+  EXPECT_EQ(line[2].substr(line[2].size() - 16), std::string(16, ',')) << line[2];
+}
+
 TEST(Trace, InstancesTakeTheSlewsOfTheRowsThatMiss) {
   std::vector<CeffRow> rows;
   for (std::size_t s = 0; s < 3; ++s) {
@@ -176,18 +286,22 @@ TEST(Trace, MissingOrGarbledTraceFails) {
 // A chain of resistors from the driver with a load at its end: a port with
 // the tree's own capacitance, or a receiver whose capacitance the trace
 // points take from the case loads.
-CeffContext chain_context(bool receiver, double slew) {
-  CeffContext context = fixture::linear_context();
-  context.thresholds = Thresholds{};
-  context.settings.slews = {slew};
+rc::Tree chain_tree(bool receiver, double end_capacitance) {
   rc::Tree tree;
   tree.net = "trace";
-  const std::vector<double> capacitance = {5e-15, 10e-15, 10e-15, receiver ? 0.0 : 15e-15};
+  const std::vector<double> capacitance = {5e-15, 10e-15, 10e-15, end_capacitance};
   for (std::size_t k = 0; k < capacitance.size(); ++k)
     tree.nodes.push_back({"n" + std::to_string(k), static_cast<int>(k) - 1, k ? 400.0 : 0.0, capacitance[k]});
   tree.driver = {"", "in", "", 0};
   tree.loads = {receiver ? rc::TreePin{"r1", "A", "nokit_receiver", 3} : rc::TreePin{"", "out", "", 3}};
-  context.nets.push_back(fixture::both_edges_net(tree, "handcheck/trace", "trace"));
+  return tree;
+}
+
+CeffContext chain_context(bool receiver, double slew) {
+  CeffContext context = fixture::linear_context();
+  context.thresholds = Thresholds{};
+  context.settings.slews = {slew};
+  context.nets.push_back(fixture::both_edges_net(chain_tree(receiver, receiver ? 0.0 : 15e-15), "handcheck/trace", "trace"));
   CeffDriver driver;
   driver.series_ohms = 800;
   context.drivers.push_back(driver);
@@ -230,9 +344,64 @@ TEST(TraceHand, PortLoadsGiveTheReferenceAtTheLinearPoint) {
   }
 }
 
+// A receiver net whose linear capacitance differs with the edge and the
+// slew, beside a net of ports for each edge and slew that holds the same
+// capacitance in its tree. Each linear point must match the port net of its
+// own edge and slew, so a value taken from another case or slew fails. The
+// two-part point carries a second part at the second slew only.
+TEST(TraceHand, EachPointTakesItsOwnCaseAndSlew) {
+  const double values[2][2] = {{10e-15, 20e-15}, {30e-15, 40e-15}};   // edge, slew
+  const Edge edges[2] = {Edge::rise, Edge::fall};
+  CeffContext context = fixture::linear_context();
+  context.thresholds = Thresholds{};
+  context.settings.slews = {50e-12, 100e-12};
+  context.settings.deck_instances = 24;
+  context.nets.push_back(fixture::both_edges_net(chain_tree(true, 0.0), "handcheck/receiver", "trace"));
+  for (std::size_t e = 0; e < 2; ++e)
+    for (std::size_t s = 0; s < 2; ++s)
+      context.nets.push_back(fixture::both_edges_net(chain_tree(false, values[e][s]),
+                                                     "handcheck/port" + std::to_string(2 * e + s), "trace"));
+  CeffDriver driver;
+  driver.series_ohms = 800;
+  context.drivers.push_back(driver);
+  for (std::size_t e = 0; e < 2; ++e) context.cases.push_back({0, 0, edges[e]});
+  for (std::size_t e = 0; e < 2; ++e)
+    for (std::size_t s = 0; s < 2; ++s) context.cases.push_back({1 + 2 * e + s, 0, edges[e]});
+  set_reference_loads(context, "reference value, ramp driver");
+  for (std::size_t e = 0; e < 2; ++e) {
+    for (std::size_t s = 0; s < 2; ++s) context.loads[e].at_slew[s].pin_capacitance = {values[e][s]};
+    context.loads[e].pin_late = {{0.0}, {values[e][1]}};
+  }
+
+  std::vector<CeffInstance> instances;
+  for (std::size_t c = 0; c < 2; ++c) {
+    instances.push_back({c, PointKind::linear, {0, 1}, {}});
+    instances.push_back({c, PointKind::two_part, {0, 1}, {}});
+  }
+  for (std::size_t c = 2; c < context.cases.size(); ++c) instances.push_back({c, PointKind::full, {0, 1}, {}});
+  const fs::path root = run_root("indexing");
+  std::ostringstream progress;
+  const auto figures = run_stage(context, spice::Pool(root), instances, "trace", "hand check", progress);
+  fs::remove_all(root);
+
+  for (std::size_t e = 0; e < 2; ++e)
+    for (std::size_t s = 0; s < 2; ++s) {
+      const std::string where = edge_name(edges[e]) + " at slew " + std::to_string(s);
+      const auto& linear = figures.pin(pin_point_name(e, PointKind::linear, s, 0));
+      expect_same(linear, figures.pin(pin_point_name(2 + 2 * e + s, PointKind::full, s, 0)), where);
+      const auto& other = figures.pin(pin_point_name(2 + 2 * e + (1 - s), PointKind::full, s, 0));
+      EXPECT_GT(std::fabs(linear.far_delay - other.far_delay), 0.1e-12) << where;
+      const auto& two_part = figures.pin(pin_point_name(e, PointKind::two_part, s, 0));
+      if (s == 0)
+        expect_same(two_part, linear, where);
+      else
+        EXPECT_GT(two_part.far_slew, 1.1 * linear.far_slew) << where;
+    }
+}
+
 // receiver_capacitance2 equal to receiver_capacitance1 leaves the two-part
 // point on the linear one; twice it slows the far slew on both edges.
-TEST(TraceHand, TwoPartWithEqualTablesIsTheLinearPoint) {
+TEST(TraceHand, TwoPartWithEqualTablesIsTheLinearPointAndTwiceIsSlower) {
   auto context = chain_context(true, 50e-12);
   const double first = 15e-15;
   for (auto& loads : context.loads) {
@@ -250,6 +419,7 @@ TEST(TraceHand, TwoPartWithEqualTablesIsTheLinearPoint) {
     const auto& linear = doubled.pin(pin_point_name(c, PointKind::linear, 0, 0));
     const auto& two_part = doubled.pin(pin_point_name(c, PointKind::two_part, 0, 0));
     EXPECT_GT(two_part.far_slew, 1.2 * linear.far_slew) << "case " << c;
+    EXPECT_LT(two_part.far_slew, 2.0 * linear.far_slew) << "case " << c << ": the second part acts from 50% on only";
   }
 }
 
@@ -329,7 +499,7 @@ TEST(TraceHand, PassTracesARowMadeToMiss) {
   ASSERT_EQ(rows.size(), 2u);
   for (const auto& row : rows) EXPECT_FALSE(row.pins.at(0).traced) << row.edge;
 
-  const auto honest = rows[1].pins[0];
+  const auto measured = rows[1].pins[0];
   rows[1].pins[0].far_slew_ratio = 1.5;
   run_trace(context, pool, rows, progress);
   fs::remove_all(root);
@@ -337,9 +507,9 @@ TEST(TraceHand, PassTracesARowMadeToMiss) {
   const auto& pin = rows[1].pins[0];
   ASSERT_TRUE(pin.traced);
   EXPECT_LT(pin.trace.receiver.worst(), 0.005);
-  EXPECT_NEAR(pin.trace.reduction.far_delay, honest.far_delay_ratio, 0.005);
-  EXPECT_NEAR(pin.trace.reduction.far_slew, honest.far_slew_ratio, 0.005);
-  EXPECT_NEAR(pin.trace.reduction.wire_delay, honest.wire_delay_ratio, 0.005);
+  EXPECT_NEAR(pin.trace.reduction.far_delay, measured.far_delay_ratio, 0.005);
+  EXPECT_NEAR(pin.trace.reduction.far_slew, measured.far_slew_ratio, 0.005);
+  EXPECT_NEAR(pin.trace.reduction.wire_delay, measured.wire_delay_ratio, 0.005);
   expect_same(pin.trace.linear, pin.full, "linear point against the tree");
   expect_same(pin.trace.two_part, pin.full, "two-part point against the tree");
   EXPECT_LT(pin.trace.linear_ratio.worst(), 0.005);
