@@ -1123,9 +1123,9 @@ The reference is the cell driving every resistor and capacitor of the SPEF, with
 9.3 Decks
 ---------
 
-decks/ceff.sp holds the deck and a fragment for every repeated line: the label, the sources, the cell, the series resistor of the ideal-ramp driver, the sense source with its charge integrator, the pi, the ladder and the lumped load, the hold switch and its model, the saved nodes, the ``alter`` lines of each point, the transient and both measurement groups. decks/full_tree.sp holds the resistor, capacitor and receiver fragments of the full tree. The C++ fills in names and values only. The NLDM and pin capacitance decks were moved to the same form, and their decks and the committed Liberty came out byte-identical.
+decks/ceff.sp holds the deck and a fragment for every repeated line: the label, the sources, the cell, the series resistor of the ideal-ramp driver, the sense source with its charge integrator, the pi, the ladder and the lumped load, the hold switch and its model, the saved nodes, the ``alter`` lines of each point, the transient and both measurement groups. decks/full_tree.sp holds the resistor, capacitor and receiver fragments of the full tree, and the linear receiver of the trace points. The C++ fills in names and values only. The NLDM and pin capacitance decks were moved to the same form, and their decks and the committed Liberty came out byte-identical.
 
-Round 0 holds, for every net, driver arc and output edge, the pi point, the ladder point, the Ceff_0 point and the full tree, each an instance with its own sources. The ladder instance takes the slews at which the ladder is accepted and is left out where it is rejected at every slew. Its fragment puts C1 at the cell output, R1 to a middle node with C2, and R2 to the far node with C3, which carries the receivers' late source of section 10 as the pi's far node does. Each later round holds the Ceff points still open. Every transient takes one input slew of every instance, so a round of three slews is three transients in each deck.
+Round 0 holds, for every net, driver arc and output edge, the pi point, the ladder point, the Ceff_0 point and the full tree, each an instance with its own sources. The ladder instance takes the slews at which the ladder is accepted and is left out where it is rejected at every slew. Its fragment puts C1 at the cell output, R1 to a middle node with C2, and R2 to the far node with C3, which carries the receivers' late source of section 10 as the pi's far node does. Each later round holds the Ceff points still open. After the last round, the trace stage of section 10.7 holds the linear and two-part points of every row that misses at the far end, and runs only where one does. Every transient takes one input slew of every instance, so a round of three slews is three transients in each deck.
 
 The sense current is integrated on a 1 pF capacitor through a current-controlled source, and the charge is read as the difference of that capacitor's voltage at the start of the ramp and at the crossing. In a scratch deck of a ramp through 1 kohm into 100 fF at a 20 ps step, ngspice's own ``integ`` measurement between the same times gave 0.4% more charge than the circuit holds, against 2e-5 with the integrator. The largest step is the full input ramp over 10, at most 5 ps. Against a run at 1 ps (the ramp over 100) on the tuning nets uniform_line_1 and resistive_1 of ihp-sg13g2, driven by sg13g2_buf_16 and sg13g2_ebufn_2, the delays agreed within 0.12%, Ceff within 0.66% and the bound ratios within 0.013. A step of 20 ps moved Ceff by up to 4% and the ratios by up to 0.054. Note that these step comparisons were first run on the unseen nets of the same names while the decks were built, and only then repeated on the tuning nets; the settings were not changed between the two.
 
@@ -1543,81 +1543,173 @@ A pin with no accepted H'(s) gets no subcircuit and no model figures, only the f
      - none
      - load pins and edges with no H'(s), listed by name
 
-A net, driver arc, edge and slew on which any load pin's far end misses the bound must stand on signoff/pending as ``loadmodel:far_end:SET/KIT/NET:DRIVER:EDGE:SLEWps``, with the number of its pins that miss, the worst ratio of each figure over its pins and its measured trace (section 10.7). Every load pin of a listed row is then left out of the three figures. A row that misses without a pending row counts, so it fails its spec row, and a pending row that names a row this run does not leave out fails the bench. The scope is SET/KIT/NET for the committed sets and KIT/FOLDER/NET for a net in any other folder, as in the reduction lists. The Ceff rows of section 9 are keyed by the same scope (``loadmodel:ceff:unseen/KIT/NET:...``), so the tuning and unseen nets of one name cannot be taken for each other.
+A net, driver arc, edge and slew on which any load pin's far end misses the bound must stand on signoff/pending as ``loadmodel:far_end:SET/KIT/NET:DRIVER:EDGE:SLEWps``, with the number of its pins that miss, the worst ratio of each figure over its pins and its measured trace (section 10.7). Every load pin of a listed row is then left out of the three figures. A row that misses without a pending row counts, so it fails its spec row, and a pending row that names a row this run does not leave out fails the bench (Trace.PendingComparisonOfFarEndRows). The scope is SET/KIT/NET for the committed sets and KIT/FOLDER/NET for a net in any other folder, as in the reduction lists. The Ceff rows of section 9 are keyed by the same scope (``loadmodel:ceff:unseen/KIT/NET:...``), so the tuning and unseen nets of one name cannot be taken for each other.
 
-``--nets DIR`` runs every SPEF of a folder the same way, and may be given more than once. The unseen and draws sets of the kit are the default, and signoff's bench names both. An integrator's extracted nets can be tried the same way. ``--csv FILE`` writes one line per row and load pin, with the columns of section 9.4 followed by pin, far_delay_ps, full_far_delay_ps, far_slew_ps, full_far_slew_ps, wire_delay_ps, full_wire_delay_ps, driver_slew_ps and full_driver_slew_ps, and then the trace columns of section 10.7. The model columns of a pin with no H'(s) are left empty, and so are the trace columns of a pin whose row was not traced. ``--histograms DIR`` bins the ratio of every row and pin measured, listed ones included, per kit, net shape and figure, into ten bins of 0.1 up to 1.0 and one bin above. A ratio of exactly 1.0 is at the bound and falls in the last bin below it. It writes a text table and a gnuplot PNG (plots/histogram.gp, Debian gnuplot-nox) per kit and shape, and a summary per kit. A gnuplot that fails or leaves no PNG fails the command. The signoff benches write them under build/signoff, and no PNG is committed.
+``--nets DIR`` runs every SPEF of a folder the same way, and may be given more than once. The unseen and draws sets of the kit are the default, and signoff's bench names both. An integrator's extracted nets can be tried the same way. ``--csv FILE`` writes one line per row and load pin, with the columns of section 9.4 followed by pin, far_delay_ps, full_far_delay_ps, far_slew_ps, full_far_slew_ps, wire_delay_ps, full_wire_delay_ps, driver_slew_ps and full_driver_slew_ps, and then the trace columns of section 10.7. The model columns of a pin with no H'(s) are left empty, and so are the trace columns of a pin that was not traced (a pin of a row that holds, or a pin with no H'(s)). ``--histograms DIR`` bins the ratio of every row and pin measured, listed ones included, per kit, net shape and figure, into ten bins of 0.1 up to 1.0 and one bin above. A ratio of exactly 1.0 is at the bound and falls in the last bin below it. It writes a text table and a gnuplot PNG (plots/histogram.gp, Debian gnuplot-nox) per kit and shape, and a summary per kit. A gnuplot that fails or leaves no PNG fails the command. The signoff benches write them under build/signoff, and no PNG is committed.
 
 10.3 Hand check
 ---------------
 
 A unit test plays back two single RC sections (20 fF, 500 ohm, 100 fF and 10 fF, 3 kohm, 80 fF), each with a port at the far end, driven by an ideal ramp of 100 ps through 1 kohm in one deck, on both edges. H'(s) of a single section is its exact one-pole model, and a single section has no ladder (section 8.6), so the pi point is the model point. For every pin and edge, the far-end delay and slew of the model point equal the full tree's within 0.5%. Both points' far-end delay and slew, the full tree's driver delay and the model point's driver slew also equal, within 0.5%, the crossings of the circuit's state equations integrated by fourth-order Runge-Kutta at 0.01 ps. The wire delay equals the far-end delay minus the driver delay within 0.1 ps in both points. The far-end delays of the two nets differ by more than 20%, so a pin taken from the other net fails the test. Two scratch copies of the code, one measuring the pins' slew from 10% instead of the kit's lower threshold and one taking each pin's model figures from the other net, failed it (the first on a negative falling slew, the second by a factor of 1.85). A swapped edge in a pin's measurement would find no crossing after the start and fail the run. The far end of a ladder point is checked against the state equations in the same way on a net that is itself a two-section ladder (PlaybackHand.TwoSectionLadderIsTheModelPoint, section 9.5). A further test replaces the H'(s) of one pin by a rejected fit (m2 just past m1^2 with m3 = m1^3): the deck holds no subcircuit and no model point for it, it is listed under loadmodel:no_transfer with both reasons, and the bench counts it and never fills it in.
 
-10.4 Results on the unseen nets
--------------------------------
+10.4 Results on the unseen and draws nets
+-----------------------------------------
 
-The figures below are those of the nets benches in the .ci/run on commit 5e44a35 (216 rows and 666 row and pin pairs a kit), with the load pins named on signoff/pending left out. Every far-end figure came from the ladder point. No pin lacks an H'(s). From this commit on, sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4 and sg13g2_ebufn_2 have Liberty, so their receivers take the slew expected at each pin (section 9) in place of the reference value. The run on b10d903, before that, is given beside it.
+The figures below are those of the nets benches in the .ci/run on commit 670e2f3, on the unseen set and the draws set of section 7.3 (15 nets and 270 rows on sky130A, 16 nets and 288 rows on ihp-sg13g2), with the rows named on signoff/pending left out. Every far-end figure came from the ladder point, and no pin lacks an H'(s). The run on 5e44a35, on the unseen set alone and with the far-end misses listed per pin, is given beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - sky130A, 670e2f3
+     - ihp-sg13g2, 670e2f3
      - sky130A, 5e44a35
      - ihp-sg13g2, 5e44a35
-     - sky130A, b10d903
-     - ihp-sg13g2, b10d903
    * - far_delay_ratio
-     - 0.146, many_load_1, ebufn_4 rising at 20 ps
+     - 0.481, draw7373_many_load_1, ebufn_4 rising at 20 ps
      - 0.152, many_load_2, dfrbp_1 falling at 20 ps
-     - 0.261
-     - 0.287
+     - 0.146
+     - 0.152
    * - far_slew_ratio
      - 0.998, many_load_2, ebufn_4 falling at 500 ps
-     - 0.905, branched_tree_1, buf_16 rising at 100 ps
-     - 0.990
+     - 0.926, draw7373_branched_tree_1, buf_16 falling at 500 ps
+     - 0.998
      - 0.905
    * - wire_delay_ratio
      - 0.962, branched_tree_1, ebufn_4 rising at 20 ps
-     - 0.709, near_heavy_2, dfrbp_1 falling at 500 ps
-     - 0.928
+     - 0.847, draw7373_near_heavy_2, dfrbp_1 rising at 500 ps
+     - 0.962
      - 0.709
-   * - load pins over the bound, listed by name
-     - 94
-     - 76
-     - 50
-     - 4
+   * - far-end pin rows measured
+     - 1458
+     - 1494
+     - 666
+     - 666
+   * - far-end pin rows over the bound
+     - 356, on 26 listed rows
+     - 307, on 34 listed rows
+     - 94 (listed per pin)
+     - 76 (listed per pin)
    * - pins_without_model
      - 0
      - 0
      - 0
      - 0
 
-The 170 listed pin rows are of four kinds, and each row on signoff/pending carries its ratio and its trace. The three rows of sky130A branched_tree_1 behind ebufn_4 rising (wire delay 1.004 on load_2/A) pass now and left the list.
+Every row that missed was traced to the receivers (section 10.7). The listed rows fall into the groups below, with the worst ratio of the model point against the transistor receivers, the worst parts over the pins that miss, and the worst ratio of the linear point.
 
 .. list-table::
    :header-rows: 1
 
-   * - Kit, net and driver
-     - Pin rows
-     - Worst ratio
-     - Traced to
-   * - sky130A many_load_1 and many_load_2, buf_8 rising
-     - 47
+   * - Kit, net, driver and edge
+     - Rows (slews, ps)
+     - Pins over
+     - Worst model ratio
+     - Reduction part
+     - Receiver part
+     - Linear point
+   * - sky130A unseen many_load_1, buf_8 rising
+     - 3 (20, 100, 500)
+     - 39
      - far slew 1.384
-     - the receiver capacitance: the receivers' second part at their estimated slews falls short behind the strongest driver, whose far-end slews are 5% to 7% fast
-   * - sky130A many_load_1 and many_load_2, ebufn_4 falling
-     - 47
-     - far slew 1.222
-     - the receiver capacitance, as above: the model's driver slew is 4.8% to 5.6% fast, and the far end follows it
-   * - ihp-sg13g2 many_load_1 and many_load_2, ebufn_2 falling
+     - 0.134
+     - 1.308
+     - 2.563
+   * - sky130A unseen many_load_1, ebufn_4 falling
+     - 3 (20, 100, 500)
+     - 37
+     - far slew 1.226
+     - 0.037
+     - 1.191
+     - 2.542
+   * - sky130A unseen many_load_2, buf_8 rising
+     - 1 (20)
+     - 8
+     - far slew 1.032
+     - 0.114
+     - 0.926
+     - 2.212
+   * - sky130A unseen many_load_2, ebufn_4 falling
+     - 1 (20)
+     - 8
+     - far slew 1.059
+     - 0.037
+     - 1.024
+     - 2.228
+   * - sky130A draw7373_many_load_1, ebufn_4 and mux2_4 falling
+     - 6 (20, 100, 500 each)
+     - 114
+     - far slew 1.553
+     - 0.078
+     - 1.509
+     - 3.354
+   * - sky130A draw7373_many_load_2, ebufn_4 falling and rising, mux2_4 falling
+     - 9
+     - 147
+     - far slew 1.484, wire delay 1.135
+     - 0.160
+     - 1.342
+     - 3.195
+   * - sky130A draw7373_near_heavy_2, mux2_4 rising
+     - 3 (20, 100, 500)
+     - 3
+     - wire delay 1.230
+     - 0.009
+     - 1.239
+     - 1.230
+   * - ihp-sg13g2 unseen branched_tree_1, buf_16 both edges
+     - 4 (20, 100)
+     - 4
+     - far slew 1.085
+     - 0.451
+     - 0.768
+     - 1.134
+   * - ihp-sg13g2 unseen many_load_1 and many_load_2, ebufn_2 falling
+     - 6 (20, 100, 500 each)
      - 72
      - far slew 1.204
-     - the receiver capacitance, as above: the model's driver slew is 5.0% to 6.0% fast
-   * - ihp-sg13g2 branched_tree_1, buf_16 both edges at 20 ps and 100 ps
-     - 4
-     - far slew 1.066
-     - the reduced model: the driving point's slew agrees within 0.1%, but H'(s) is fitted with the receivers' first part only, so the pins' own slews are 4% to 5% fast
+     - 0.104
+     - 1.172
+     - 6.045
+   * - ihp-sg13g2 draw7373_branched_tree_1, buf_16 falling
+     - 2 (20, 100)
+     - 2
+     - far slew 1.100
+     - 0.452
+     - 0.663
+     - 1.133
+   * - ihp-sg13g2 draw7373_many_load_1, buf_16 both edges
+     - 4 (20, 100, 500 rising, 500 falling)
+     - 51
+     - far slew 1.471
+     - 0.130
+     - 1.350
+     - 2.755
+   * - ihp-sg13g2 draw7373_many_load_2, buf_16 both edges
+     - 6 (20, 100, 500 each)
+     - 128
+     - far slew 2.830
+     - 0.528
+     - 2.310
+     - 4.147
+   * - ihp-sg13g2 draw7373_many_load_2, ebufn_2 and dfrbp_1 rising
+     - 6 (20, 100, 500 each)
+     - 44
+     - wire delay 1.174
+     - 0.289
+     - 0.983
+     - 5.438
+   * - ihp-sg13g2 draw7373_near_heavy_2, ebufn_2 and dfrbp_1 falling
+     - 6 (20, 100, 500 each)
+     - 6
+     - wire delay 1.418
+     - 0.091
+     - 1.415
+     - 1.418
 
-The new rows of the three-state drivers came with their Liberty, not with a change of the load models. Behind ebufn_4 and ebufn_2 the expected pin slews run from 78 ps to 3.24 ns (median 215 ps) and from 167 ps to 2.54 ns (median 277 ps). With the reference value, taken at 294 ps, the same pins passed. Their traces are by reasoning, from the driver slew of the model point against the full tree's, and none was simulated with the receivers replaced by linear capacitors.
+Over the traced rows, the worst ratio of each figure against the transistor receivers was as follows. On sky130A the two-part point reached far-end delay 0.445, far-end slew 1.509 and wire delay 1.239, where the linear point reached 0.449, 3.354 and 1.230. On ihp-sg13g2 the two-part point reached 0.426, 2.310 and 1.415, and the linear point 0.451, 6.045 and 1.418. The written two-part receiver tables thus more than halve the far-end slew error of the plain linear capacitance, and leave the wire delay of the single-receiver near_heavy nets, where the receiver switches before its own 50% point (section 10.6), where it was. On 17 of the 60 rows neither part alone exceeds the bound, and the two parts add up to the miss (among them every branched_tree row behind buf_16, with reduction parts of 0.31 to 0.45). No row is traced to the reduction, and the largest reduction part is 0.528.
+
+The rows of 5e44a35 were traced by reasoning, one row per pin. The measurement agrees with the three receiver rows of that list and not with the fourth: the four pin rows of ihp-sg13g2 branched_tree_1 behind buf_16, given then as the reduced model's, have reduction parts of 0.31 to 0.45 and receiver parts of 0.61 to 0.77. Two pins of sky130A many_load_1 behind ebufn_4 falling at 500 ps, listed then at 1.010 and 1.012, now hold at 0.995 and 0.997 and are not listed. Nothing in their nets or models changed, but the round-0 decks are cut into parts of 24 instances over a different set of cases once the draws set joins, and every instance of a transient shares its time points. Against a bench run on 233de45 (tests/scripts/compare_ceff_csv.py on the unseen rows of both runs), every time column of every unseen sky130A row stayed within 0.042% of the row's full-tree delay. On ihp-sg13g2 every column stayed within 0.097% but the model point's driver slew and far-end slew of sg13g2_ebufn_2 on many_load_1 rising at 100 ps, which moved from 282.34 ps to 282.81 ps (0.208% of the row's full-tree delay, past the script's 0.1%). A figure near the bound can therefore cross it when the set of nets changes, by about 0.02 in ratio on the pins seen here (ihp-sg13g2 branched_tree_1 behind buf_16 moved from 1.066 to 1.084).
 
 In the nets benches with the code of commit 7f0172c, where the points of such a driver share their H'(s) instances (section 10.1), every time column of every row stayed within 0.04% of the row's full-tree delay of the figures of b10d903 (tests/scripts/compare_ceff_csv.py on both kits), the same 54 pins missed, and the sky130A far_slew_ratio and far_delay_ratio read 0.990 and 0.261, the changed time steps of the smaller decks. The other ratios did not move.
 
@@ -1632,7 +1724,7 @@ Case 4 of the second review is seen on the flip-flop. On unseen branched_tree_2 
 10.5 Histograms
 ---------------
 
-The tables below are the kit summaries written by ``--histograms`` in the same runs: rows per bound-ratio bin for every net shape and figure of the unseen nets. Each shape holds two nets, so 36 Ceff rows, and the far-end figures count one entry per row and load pin. The far-end pins that stand on signoff/pending are included, and no Ceff row stands there.
+The tables below are the kit summaries written by ``--histograms`` in the same runs: rows per bound-ratio bin for every net shape and figure of the unseen and draws nets. A draw net counts under its shape, so branched_tree, near_heavy and many_load hold more rows than the other shapes. The far-end figures count one entry per row and load pin, and the pins of the rows that stand on signoff/pending are included. No Ceff row stands there.
 
 The sky130A summary is given below.
 
@@ -1642,28 +1734,28 @@ The sky130A summary is given below.
    shape figure                0.0-0.1  0.1-0.2  0.2-0.3  0.3-0.4  0.4-0.5  0.5-0.6  0.6-0.7  0.7-0.8  0.8-0.9  0.9-1.0  above 1.0
    branched_tree driver_delay       28        8        0        0        0        0        0        0        0        0          0
    branched_tree far_delay          90        0        0        0        0        0        0        0        0        0          0
-   branched_tree far_slew           50       28        4        8        0        0        0        0        0        0          0
-   branched_tree wire_delay         36       21       12        6        6        0        0        3        0        3          3
-   far_heavy driver_delay            3       10       12        2        5        2        2        0        0        0          0
+   branched_tree far_slew           45       30        7        8        0        0        0        0        0        0          0
+   branched_tree wire_delay         36       21       12        6        6        0        3        0        3        3          0
+   far_heavy driver_delay            3       10       13        1        5        2        2        0        0        0          0
    far_heavy far_delay              36        0        0        0        0        0        0        0        0        0          0
    far_heavy far_slew               36        0        0        0        0        0        0        0        0        0          0
    far_heavy wire_delay             36        0        0        0        0        0        0        0        0        0          0
-   many_load driver_delay           30        2        4        0        0        0        0        0        0        0          0
-   many_load far_delay             360       29       43        0        0        0        0        0        0        0          0
-   many_load far_slew               24       48       22       61      175       23        7       11        1       13         47
-   many_load wire_delay            372       50       10        0        0        0        0        0        0        0          0
-   near_heavy driver_delay          36        0        0        0        0        0        0        0        0        0          0
-   near_heavy far_delay             36        0        0        0        0        0        0        0        0        0          0
-   near_heavy far_slew              30        6        0        0        0        0        0        0        0        0          0
-   near_heavy wire_delay            18        3        3        6        0        0        6        0        0        0          0
+   many_load driver_delay           64        2        1        4        1        0        0        0        0        0          0
+   many_load far_delay             915      162        2       58       69        0        0        0        0        0          0
+   many_load far_slew              252       78       21       28      107       94       44       73       56      124        329
+   many_load wire_delay            629      316       51       32       57       25        3       27       24       18         24
+   near_heavy driver_delay          54        0        0        0        0        0        0        0        0        0          0
+   near_heavy far_delay             54        0        0        0        0        0        0        0        0        0          0
+   near_heavy far_slew              48        6        0        0        0        0        0        0        0        0          0
+   near_heavy wire_delay            18       12        3        6        0        3        3        6        0        0          3
    resistive driver_delay            0       19        8        4        3        2        0        0        0        0          0
    resistive far_delay              36        0        0        0        0        0        0        0        0        0          0
    resistive far_slew               36        0        0        0        0        0        0        0        0        0          0
-   resistive wire_delay             25        8        3        0        0        0        0        0        0        0          0
+   resistive wire_delay             25       11        0        0        0        0        0        0        0        0          0
    uniform_line driver_delay        19       17        0        0        0        0        0        0        0        0          0
    uniform_line far_delay           36        0        0        0        0        0        0        0        0        0          0
-   uniform_line far_slew            18       15        2        1        0        0        0        0        0        0          0
-   uniform_line wire_delay          23        6        1        3        3        0        0        0        0        0          0
+   uniform_line far_slew            18       12        5        1        0        0        0        0        0        0          0
+   uniform_line wire_delay          23        4        3        3        3        0        0        0        0        0          0
 
 The ihp-sg13g2 summary is given below.
 
@@ -1671,30 +1763,30 @@ The ihp-sg13g2 summary is given below.
 
    ihp-sg13g2, rows per bound-ratio bin
    shape figure                0.0-0.1  0.1-0.2  0.2-0.3  0.3-0.4  0.4-0.5  0.5-0.6  0.6-0.7  0.7-0.8  0.8-0.9  0.9-1.0  above 1.0
-   branched_tree driver_delay       27        7        2        0        0        0        0        0        0        0          0
-   branched_tree far_delay          90        0        0        0        0        0        0        0        0        0          0
-   branched_tree far_slew           39       21        2        5        3        3        3        3        5        2          4
-   branched_tree wire_delay         30        3        9        9       33        6        0        0        0        0          0
+   branched_tree driver_delay       39       11        4        0        0        0        0        0        0        0          0
+   branched_tree far_delay         126        0        0        0        0        0        0        0        0        0          0
+   branched_tree far_slew           51       33        2        9        5        3        3        4        8        2          6
+   branched_tree wire_delay         38        7       12       12       36       15        6        0        0        0          0
    far_heavy driver_delay            8       16       10        2        0        0        0        0        0        0          0
    far_heavy far_delay              36        0        0        0        0        0        0        0        0        0          0
    far_heavy far_slew               36        0        0        0        0        0        0        0        0        0          0
    far_heavy wire_delay             36        0        0        0        0        0        0        0        0        0          0
-   many_load driver_delay           16       14        6        0        0        0        0        0        0        0          0
-   many_load far_delay             203      178       51        0        0        0        0        0        0        0          0
-   many_load far_slew              131      106       67       51       29       10       29        9        0        0          0
-   many_load wire_delay            394       38        0        0        0        0        0        0        0        0          0
-   near_heavy driver_delay          36        0        0        0        0        0        0        0        0        0          0
-   near_heavy far_delay             36        0        0        0        0        0        0        0        0        0          0
-   near_heavy far_slew              24        0        0       12        0        0        0        0        0        0          0
-   near_heavy wire_delay            12        0        0        0       12        0        9        3        0        0          0
-   resistive driver_delay            4       13       13        4        2        0        0        0        0        0          0
+   many_load driver_delay           57       12        1        2        0        0        0        0        0        0          0
+   many_load far_delay             907      227        2       34       36        0        0        0        0        0          0
+   many_load far_slew              325       54      179      101      158       40       44       27       13       14        251
+   many_load wire_delay            698      184       60       32       13       62       43       24       18       28         44
+   near_heavy driver_delay          54        0        0        0        0        0        0        0        0        0          0
+   near_heavy far_delay             54        0        0        0        0        0        0        0        0        0          0
+   near_heavy far_slew              36        0        1       17        0        0        0        0        0        0          0
+   near_heavy wire_delay            15        3        0        6        6        6        3        3        6        0          6
+   resistive driver_delay            4       14       12        4        2        0        0        0        0        0          0
    resistive far_delay              36        0        0        0        0        0        0        0        0        0          0
-   resistive far_slew               18       15        3        0        0        0        0        0        0        0          0
-   resistive wire_delay             18       12        6        0        0        0        0        0        0        0          0
+   resistive far_slew               21       12        3        0        0        0        0        0        0        0          0
+   resistive wire_delay             21       12        3        0        0        0        0        0        0        0          0
    uniform_line driver_delay        24        8        4        0        0        0        0        0        0        0          0
    uniform_line far_delay           36        0        0        0        0        0        0        0        0        0          0
    uniform_line far_slew            24        0        0        1        9        0        2        0        0        0          0
-   uniform_line wire_delay          12        0       18        0        0        3        3        0        0        0          0
+   uniform_line wire_delay          12        0       18        0        0        6        0        0        0        0          0
 
 10.6 Tuning and review nets
 ---------------------------
@@ -1736,10 +1828,64 @@ The tuning misses belong to the receivers. In a scratch deck built from the tuni
 
 The tuning nets were run again with ``loadmodel ceff`` on the code of b40e2a1, with the pi as the model point, and of b10d903, with the ladder. The far-end figures barely moved. sky130A had 63 pin rows over the bound in both runs (worst far-end slew 1.098 and 1.099, worst wire delay 1.163 and 1.164), and ihp-sg13g2 103 and 104 (worst far-end slew 1.915 and 1.923, worst wire delay 1.945 and 1.950), most of them far-end slew on the many_load nets behind the strongest drivers. The six Ceff rows over the bound with the pi held with the ladder (section 9.6).
 
+10.7 Tracing a far-end miss
+---------------------------
+
+A transistor-level receiver's input capacitance is not linear. The incremental capacitance of sg13g2_inv_1 peaks near its own 50% crossing at about three times its average, so on nets where the receivers carry most of the load the receivers, and not the reduction, can set the far-end error. A miss is therefore traced by measurement. After the Ceff loops, every net, driver arc, edge and slew on which any modelled load pin misses one of the three far-end figures gets two more full-tree points, in a trace deck of their own (stage ``trace``, cut into parts like the other stages). Both points keep the cell, the ramp and every resistor and capacitor of the full tree, and only the receivers are replaced, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Name
+     - Each receiver replaced by
+   * - linear
+     - ``k<case>cs<slew>``
+     - a capacitor of its written receiver_capacitance1 at the slew expected at its pin, the value the reduction takes (section 9)
+   * - two-part
+     - ``k<case>ts<slew>``
+     - the same capacitor, and the late source of the model point (section 10) at the pin itself, which adds receiver_capacitance2 less receiver_capacitance1 once the pin has crossed its own 50% point
+
+The model point carries both parts of the receivers, the first in the ladder and in every H'(s), the second as the summed late source at its far node. The circuit it reduces is therefore the two-part point. The reduction part of a pin's figure is the model point against the two-part point, and the receiver part the two-part point against the transistor receivers, each as a bound ratio. A pin's trace, and a row's, is the larger of the worst reduction part and the worst receiver part over its pins that miss, the receiver where they are equal. The linear point is reported against the transistor receivers as what the plain written capacitance reaches. The split was first taken at the linear point. That put the model point's own second-part source into the reduction part. In a bench run of that version (the working tree before commit 174f363, which took the split to the two-part point), twelve rows of ihp-sg13g2 were traced to the reduction by the difference between two large parts. Six of them are the unseen many_load nets behind sg13g2_ebufn_2 falling, whose model points missed by 1.01 to 1.20 with reduction parts of 6.1 to 7.2 against receiver parts of 5.6 to 6.1. Split at the two-part point, the same six rows have reduction parts of 0.06 to 0.10 and receiver parts of 0.95 to 1.17.
+
+The report prints, after the playback table, one line per modelled pin of every traced row with the three figures of both trace points, the reduction and receiver parts of each figure, the linear point's ratios and the pin's trace. The CSV adds the same columns: linear_far_delay_ps, linear_far_slew_ps, linear_wire_delay_ps, two_part_far_delay_ps, two_part_far_slew_ps, two_part_wire_delay_ps, reduction_far_delay_part, reduction_far_slew_part, reduction_wire_delay_part, receiver_far_delay_part, receiver_far_slew_part, receiver_wire_delay_part, linear_far_delay_ratio, linear_far_slew_ratio, linear_wire_delay_ratio and trace. A summary line gives the rows and pins that miss, how many of each are traced to the receivers and to the reduction, and the worst ratio of each figure of both trace points against the transistor receivers. A row that misses with a pin left untraced, and a trace point missing from the log, fail the run.
+
+The hand checks below run in the unit tests (TraceHand.*), through the same decks on nets of resistors and capacitors behind an ideal ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - loads that are ports with fixed capacitors, linear point against the full tree, both edges
+     - 0.01 ps
+     - pass
+   * - a receiver whose linear capacitance differs with the edge and the slew (10, 20, 30 and 40 fF), linear point against a net of ports holding the same capacitance, for each edge and slew in one deck, and the two-part point with a second part at one slew only
+     - 0.01 ps
+     - pass, and the port net of the other slew differs by more than 0.1 ps
+   * - receiver_capacitance2 equal to receiver_capacitance1, two-part point against linear point, both edges
+     - 0.01 ps
+     - pass
+   * - receiver_capacitance2 twice receiver_capacitance1, two-part far-end slew against the linear point's
+     - more than 1.2 and less than 2 times
+     - pass
+   * - the two-part element alone (tests/cases/trace/two_part_element.sp, built from the decks' own fragments) behind 1 kohm from an ideal step, with C2 = 2 C1 = 20 fF: time to 50% against R C1 ln 2, and 50% to 80% (20% falling) against R C2 ln 2.5, both edges
+     - 1%
+     - pass
+   * - a row of a net of ports made to miss, through the whole pass: receiver part and linear ratio, and the reduction part against the model point's own ratios
+     - 0.005
+     - pass
+   * - receiver_capacitance2 twice receiver_capacitance1, two-part point's far-end delay against the linear point's
+     - 0.01 ps
+     - miss, 0.088 ps on both edges
+
+The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSecondPartKeepsTheHalfCrossing. The second part switches in at the first time point past the pin's own 50% crossing, so the step that contains the crossing is integrated with it, and the crossing moves by a fraction of that step (0.088 ps at the hand check's 1 ps). The model point's late source behaves the same way at its far node. The test fails when the row goes while the miss stands, and when the row stands while the check holds.
+
 11 Verification
 ===============
 
-``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit 5e44a35 (two cores, empty HOME, clean clone) are listed below. The worst arc item is the larger of the delay and slew ratios, \|table - ngspice\| / max(5%, 2 ps), on and between grid points.
+``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit 5e44a35 (two cores, empty HOME, clean clone) are listed below. The .ci/run on commit 670e2f3 under the same conditions gave the same verdicts, kit medians, pincap, delay-matched and disable figures and fault ratios, because neither the characterisation nor the Liberty changed (its rebuilt item passed). Its arc items all passed or stood open as below, and their worst ratios were not read again. The worst arc item is the larger of the delay and slew ratios, \|table - ngspice\| / max(5%, 2 ps), on and between grid points.
 
 .. list-table::
    :header-rows: 1
@@ -1792,7 +1938,7 @@ The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi
 
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise_capacitance and fall_capacitance in the Liberty writer and leaves the ranges and receiver tables alone. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. In the .ci/run on commit 6d7717a it was caught on sky130_fd_sc_hd__inv_1 pin A (2.069 fF rising, 1.646 fF falling at the reference slew) and on sg13g2_nand2_1 pin B (2.905 fF rising, 2.770 fF falling), whose edges lie 4.9% apart. From the next commit on, the pincap bench of both configurations runs the series route alone (``--route series``) and the delay-matched check runs as a bench of its own (``--route matched``), so the fault's rerun of the pincap bench no longer repeats the bisection.
 
-The nets bench of sections 9 and 10 runs in both signoff configurations. Its rows in the .ci/run on commit 5e44a35 (clean clone, empty HOME, two cores) are listed below, with the load pins named on signoff/pending left out (section 10.4). On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
+The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit 670e2f3 (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
 
 .. list-table::
    :header-rows: 1
@@ -1804,14 +1950,17 @@ The nets bench of sections 9 and 10 runs in both signoff configurations. Its row
      - 0.6660
      - 0.4564
    * - spec nets_far_delay_ratio (limit 1.0)
-     - 0.1456
+     - 0.4807
      - 0.1524
    * - spec nets_far_slew_ratio (limit 1.0)
-     - 0.9984
-     - 0.9052
+     - 0.9983
+     - 0.9260
    * - spec nets_wire_delay_ratio (limit 1.0)
      - 0.9616
-     - 0.7090
+     - 0.8474
+   * - far-end rows on signoff/pending (pins left out)
+     - 26 (433)
+     - 34 (454)
    * - spec nets_unconverged and nets_measurement_faults (limit 0)
      - 0 and 0
      - 0 and 0
@@ -1825,14 +1974,14 @@ The nets bench of sections 9 and 10 runs in both signoff configurations. Its row
      - SIGNOFF PASS
      - SIGNOFF OPEN
 
-``make check`` first runs tests/scripts/check_layers.sh on src, which fails when a file includes a header of its own layer's sibling or of a layer above it (rc, spice and liberty at the bottom, then reduce, characterise, nets and sta, watch and app), when an include names no folder or an unknown one, and when a file lies in no known layer. Its test, Layers.CheckLayers, runs it on the planted trees of tests/cases/layers, among them an upward include of the kind that src/reduce/reduced_spef.cpp held before the reduced SPEF writer took its pin capacitances from its caller. The Ceff CSV comparison of section 9.1 has its own test, CeffCsv.Compare, with a difference just inside and just past 0.1% on either edge, the worst row picked in both orders, and missing, repeated, garbled and empty input.
+``make check`` first runs tests/scripts/check_layers.sh on src, which fails when a file includes a header of its own layer's sibling or of a layer above it (rc, spice and liberty at the bottom, then reduce, characterise, nets and sta, watch and app), when an include names no folder or an unknown one, and when a file lies in no known layer. Its test, Layers.CheckLayers, runs it on the planted trees of tests/cases/layers, among them an upward include of the kind that src/reduce/reduced_spef.cpp held before the reduced SPEF writer took its pin capacitances from its caller. The Ceff code in src/nets is split by concern: the loop, the runs and the command in ceff.cpp, the deck building in ceff_deck.cpp, the receiver loads of each case in receiver_loads.cpp, the lists, bench figures, tables and CSV in ceff_report.cpp, and the trace pass in trace.cpp. The split alone (commit 68044de) was run through the nets bench of both kits on the unseen sets and compared with a run of 233de45 by tests/scripts/compare_ceff_csv.py and by cmp, and both CSV files came out byte-identical. The Ceff CSV comparison of section 9.1 has its own test, CeffCsv.Compare, with a difference just inside and just past 0.1% on either edge, the worst row picked in both orders, and missing, repeated, garbled and empty input.
 
 signoff compares pin capacitance with its own charge over the full swing only within a factor of 1.35 and does not simulate receiver_capacitance, so the per-edge values and the receiver tables rest on the pincap study, the delay-matched check and the hand check of section 4. The kit tables' histograms per arc class are not built yet.
 
 12 Run time
 ===========
 
-CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from six runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. The third ran commit 6d7717a, with the many_load nets, the pin capacitance over the slew axis, the delay-matched check and the receivers' second part in the playback, the fourth ran commit fbf26ce, where the delay-matched check became a signoff bench of its own, the fifth ran commit b10d903, with the ladder point of section 9 in round 0, and the sixth ran commit 5e44a35, with the three-state drivers, mux2_4, the disable bench and its fault. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
+CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from seven runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. The third ran commit 6d7717a, with the many_load nets, the pin capacitance over the slew axis, the delay-matched check and the receivers' second part in the playback, the fourth ran commit fbf26ce, where the delay-matched check became a signoff bench of its own, the fifth ran commit b10d903, with the ladder point of section 9 in round 0, the sixth ran commit 5e44a35, with the three-state drivers, mux2_4, the disable bench and its fault, and the seventh ran commit 670e2f3, with the draws set in the nets bench and the trace pass. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
 
 .. list-table::
    :header-rows: 1
@@ -1844,6 +1993,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - fbf26ce
      - b10d903
      - 5e44a35
+     - 670e2f3
    * - C++ build
      - 3 min 34 s
      - 3 min 49 s
@@ -1851,6 +2001,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 3 min 20 s
      - 2 min 52 s
      - 3 min 02 s
+     - 3 min 09 s
    * - Unit tests, OpenSTA reads the committed nets, reduction checks
      - 5 s, 4 s, 17 s
      - 7 s, 4 s, 17 s
@@ -1858,6 +2009,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 10 s, 4 s, 21 s
      - 8 s, 3 s, 16 s
      - 7 s, 3 s, 11 s
+     - 10 s, 4 s, 19 s
    * - NLDM with refinement, pin capacitance, typical corner, both kits
      - 2 min 55 s
      - 2 min 25 s
@@ -1865,6 +2017,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 3 min 26 s
      - 2 min 41 s
      - 11 min 06 s
+     - 11 min 07 s
    * - signoff sky130hd, spec (the sky130A nets bench alone)
      - 365 s (365 s)
      - 340 s (340 s)
@@ -1872,6 +2025,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 392 s (317 s)
      - 312 s (253 s)
      - 334 s (not timed alone)
+     - 493 s (398 s)
    * - signoff sky130hd, three faults
      - 939 s
      - 248 s
@@ -1879,6 +2033,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 330 s
      - 261 s
      - 241 s, four faults
+     - 485 s, four faults
    * - signoff sky130hd in all
      - 21 min 45 s
      - 9 min 50 s
@@ -1886,6 +2041,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 12 min 03 s
      - 9 min 34 s
      - 9 min 36 s
+     - 16 min 20 s
    * - signoff sg13g2, spec (the ihp-sg13g2 nets bench alone)
      - 676 s (676 s)
      - 256 s (255 s)
@@ -1893,6 +2049,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 243 s (232 s)
      - 213 s (205 s)
      - 203 s (not timed alone)
+     - 412 s (390 s)
    * - signoff sg13g2, two faults
      - 419 s
      - 13 s
@@ -1900,6 +2057,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 15 s
      - 13 s
      - 18 s, three faults
+     - 26 s, three faults
    * - signoff sg13g2 in all
      - 18 min 16 s
      - 4 min 30 s
@@ -1907,6 +2065,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 4 min 19 s
      - 3 min 47 s
      - 3 min 42 s
+     - 7 min 18 s
    * - .ci/run in all
      - 46 min 57 s
      - 21 min 04 s
@@ -1914,6 +2073,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
      - 23 min 44 s
      - 19 min 22 s
      - 27 min 47 s
+     - 38 min 28 s
 
 Every configuration, the main build and each fault's copy, compiles through ccache. The launcher sets CCACHE_BASEDIR to the configuration's own source folder, so every path on a compile line is relative, and no absolute path is compiled in (the unit tests find the project root as their working folder). The cache stays in the user's cache folder, outside the tree that signoff copies. In the run on 6990076 the fault builds of both signoff runs made 341 compiles, 338 of them cache hits. The three misses are the files that the fault patches change (the pi fit, the Liberty writer and the Ceff loop). Two fresh clones of commit 6990076 in /var/tmp, configured and built one after the other with the cache filled by the main build, each hit the cache on all 60 compiles and took 4.7 s and 4.6 s. Before the cache, signoff's clean copy alone took 7 min 17 s. The sky130hd faults now take 248 s, 204 s of them in the nets bench of the Ceff one-step fault.
 
@@ -1924,6 +2084,8 @@ The run on 6d7717a took 6 minutes more than the one on 6990076, and the run on f
 The run on b10d903 took 4 min 22 s less than the one on fbf26ce, although round 0 holds a fourth instance, the ladder point, for every case. The nets benches took 253 s and 205 s against 317 s and 232 s. Within the limit of 24 instances a deck, a round-0 deck now holds six cases in place of eight, and a shared transient costs about its instances times the time points of all their edges (section 9.3), which is consistent with the shorter benches. No run of b10d903 with eight-case decks was made to separate this from the load of the machine. The characterisation, which this change does not touch, also ran 45 s faster than on fbf26ce, so part of the difference is the machine.
 
 The run on 5e44a35 took 27 min 47 s, 8 min 25 s more than the one on b10d903, nearly all of it in the characterisation (11 min 06 s against 2 min 41 s). ihp-sg13g2 took about 3 min 12 s and sky130A about 7 min 54 s, read from the times of the run logs, of which the sky130A NLDM rounds took about 6 min 40 s, its disable decks 21 s and its pin capacitance 53 s. An NLDM transient solves every instance of its deck, and the sky130A decks now hold 13 instances in place of 4 (two per side state of mux2_4 A0 and A1, two for each enable arc), with mux2_4 and ebufn_4 several times the transistors of the receivers. signoff sky130hd took 9 min 36 s against 9 min 34 s, and sg13g2 3 min 42 s against 3 min 47 s, with the disable benches and the four sky130hd faults (the disable fault among them) in 241 s against 261 s for three.
+
+The run on 670e2f3 took 38 min 28 s, 10 min 41 s more than the one on 5e44a35, all of it in the two nets benches and the Ceff one-step fault, which runs the sky130A bench again. The sky130A bench took 398 s against 253 s on b10d903, the last run that timed it alone, for three more nets (19 and 24 receivers on the two many_load draws) and its trace deck, and the one-step fault took about 7 min 20 s. The ihp-sg13g2 bench took 390 s against 205 s, for four more nets. The characterisation and the other signoff checks, which this change does not touch, took the same time as on 5e44a35 within 2 s. The estimate of loadmodel-bench architecture, section 10, was about 27 s (sky130A) and 15 s (ihp-sg13g2) a draw net and under a minute a kit for the trace pass. Against those older runs the benches grew by 48 s (sky130A) and 46 s (ihp-sg13g2) a draw net, trace pass included, though part of that may belong to the drivers' own Liberty of 5e44a35, whose benches were not timed alone. Both many_load draws of each kit are larger than the unseen many_load nets (11 and 13 receivers). The trace deck was not timed apart from its bench.
 
 12.1 Budget for the remaining requirements
 ------------------------------------------
@@ -1961,11 +2123,11 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - 1 min
      -
 
-With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3 min 25 s past the 55-minute budget and inside the 60-minute limit of CI. The cuts proposed, in the order of the budget's rule, are the deck cache below and a cheaper NLDM deck for sky130A: its rounds now cost 6 min 40 s because every transient solves all 13 instances with the time step of the fastest point, and a deck per cell, which costs a model load each, is to be measured against that before the flip-flop adds its arcs. The nets benches take the largest share (13 min 19 s on b10d903, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound.
+With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3 min 25 s past the 55-minute budget and inside the 60-minute limit of CI. The draws set and the trace pass, which the table does not allot, added 10 min 41 s on 670e2f3 (section 12), so the allotments now add up to about 69 minutes, past the 60-minute limit once the flip-flop, the corners and the watch are built. The whole run is 38 min 28 s today. The cuts proposed, in the order of the budget's rule, are the deck cache below and a cheaper NLDM deck for sky130A: its rounds now cost 6 min 40 s because every transient solves all 13 instances with the time step of the fastest point, and a deck per cell, which costs a model load each, is to be measured against that before the flip-flop adds its arcs. The nets benches take the largest share (13 min 19 s on b10d903, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound. The Ceff one-step fault now repeats about 7 minutes of round-0 decks that the spec bench has just simulated, which makes the deck cache the first cut. The draws set is the second: its nets count in the figures like the unseen ones, and its share is read at each review, as loadmodel-bench architecture, section 10, asks.
 
 13 Parts not built yet
 =======================
 
-signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list would also hold, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (none in this release, section 9.6), and it holds every load pin of those nets whose far end misses the bound (170 pin rows, section 10.4), and it would hold every pin that has no H'(s) (section 10.2). None lacks one in this release.
+signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list would also hold, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (none in this release, section 9.6), and it holds every net, driver arc, edge and slew of the unseen and draws nets on which a load pin's far end misses the bound, with its measured trace (60 rows, section 10.4), and it would hold every pin that has no H'(s) (section 10.2). None lacks one in this release.
 
-One row of this release stands for an item that signoff fails against the design rather than for a part not built. The fall_capacitance of sg13g2_ebufn_2 pin A, 2.417 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.298 fF), past its factor of 1.35, and the item stands under a row that starts with ``tool:``. The pincap bench's series route holds the written value (section 4.1). Two load axes end with a boundary midpoint over half the arc bound (section 5): sky130_fd_sc_hd__inv_1 A to Y and the three_state_enable arc of sg13g2_ebufn_2. signoff's arc items pass on both, so they are not listed, and they are named here.
+One row stands for a hand check that misses its limit, loadmodel:test:TraceHand.DoubledSecondPartKeepsTheHalfCrossing (section 10.7). One row of this release stands for an item that signoff fails against the design rather than for a part not built. The fall_capacitance of sg13g2_ebufn_2 pin A, 2.417 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.298 fF), past its factor of 1.35, and the item stands under a row that starts with ``tool:``. The pincap bench's series route holds the written value (section 4.1). Two load axes end with a boundary midpoint over half the arc bound (section 5): sky130_fd_sc_hd__inv_1 A to Y and the three_state_enable arc of sg13g2_ebufn_2. signoff's arc items pass on both, so they are not listed, and they are named here.

@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Findings 13 to 16 came later, from a review that measured the project as built, on routed nets, on a fresh draw of nets and on two cores. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Findings 13 to 16 came later, from a review that measured the project as built, on routed nets, on a fresh draw of nets and on two cores, and findings 17 and 18 from the review after the pin capacitance, on a draw with seed 7373 and on routed nets. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - sg13g2_buf_16 into a 1 mm line: the Ceff waveform's driver slew was 49% to 59% low, so H'(s) fed from it missed the far-end delay by 6% to 10% and the slew by 17% to 36%.
      - high
      - The far-end figures come from a playback point in which the cell drives the pi network and H'(s) senses its output. Driver slew from Ceff is reported, not gated.
-     - The nets bench rows far_delay_ratio, far_slew_ratio and wire_delay_ratio on the unseen nets of both kits, taken at the round-0 model point, where the cell drives the two-section ladder of finding 14 itself (the pi where the ladder is rejected) and each load pin's H'(s) senses its output (datasheet, section 10). The driver slew of that point and of the full tree is printed with no bound, and no slew of a Ceff run is used. In the runs of section 10.4 the worst far-end delay ratio was 0.203 and the worst far-end slew ratio 0.849.
+     - The nets bench rows far_delay_ratio, far_slew_ratio and wire_delay_ratio on the unseen and draws nets of both kits, taken at the round-0 model point, where the cell drives the two-section ladder of finding 14 itself (the pi where the ladder is rejected) and each load pin's H'(s) senses its output (datasheet, section 10). The driver slew of that point and of the full tree is printed with no bound, and no slew of a Ceff run is used. In the .ci/run on commit 670e2f3 (datasheet, section 10.4) the worst far-end delay ratio counted was 0.481 (sky130A) and 0.152 (ihp-sg13g2), and the worst far-end slew ratio counted 0.998 and 0.926, with the rows that miss listed with their measured traces (finding 17).
    * - 2
      - Trunk with a heavy branch: at the short leaf a2 < 0, and a first-order stand-in missed the delay by 54%.
      - high
@@ -100,6 +100,16 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - high
      - Every build compiles through ccache with paths relative to its own source folder, so a fault's copy recompiles only what its patch touches. The flip-flop's falling points start from a load held at VDD through switches (datasheet, section 9.1). A fixed CI sample is budgeted for the remaining requirements (datasheet, section 12).
      - The .ci/run on commit 6990076, on a clean clone with an empty HOME held to two cores, took 21 min 04 s against 46 min 57 s for commit 610be94 under the same conditions: the five faults 261 s against 1358 s, with 338 of 341 compiles of the fault builds served by ccache, and the ihp-sg13g2 nets bench 255 s against 676 s, its longest transient 6.2 ns against 18.4 ns (datasheet, section 12). The held start was compared with the old wait on the tuning nets, where every falling row agreed within 0.078% of its full-tree delay (datasheet, section 9.1), and the unit tests CeffHold.* check the switches, their control and the start that no longer depends on the net. The budget for the remaining requirements is section 12.1 of the datasheet.
+   * - 17
+     - A routed ihp-sg13g2 net with 16 sg13g2_inv_1 on 26 fF of wire, sg13g2_buf_16 rising at 20 ps: the driver delay held, but the far-end slew at the worst pin was 33.0 ps with linear receivers against 51.0 ps with transistor-level ones (7.07 times the bound). At the review, on commit b40e2a1, the draw with seed 7373 missed on 42 (sky130A) and 234 (ihp-sg13g2) of 990 far-end pin rows, where the committed unseen set had shown 4 on ihp-sg13g2, and each listed row carried a trace written by reasoning. Run again on 233de45, after the three-state drivers had their own Liberty and their receivers the slews expected behind them, the same draw missed on 265 and 237 pin rows (datasheet, section 7.3).
+     - high
+     - None in a receiver model that Liberty can hold. Every net, driver arc, edge and slew on which a far-end figure misses gets two more full-tree points in a trace deck, the receivers as their written linear capacitance and as receiver_capacitance1 switched to receiver_capacitance2 at each pin's own 50% crossing. The error is split at the two-part point, which is the circuit the model point reduces, into a reduction part and a receiver part, and the row is traced to the larger. The rows stand on signoff/pending per net, driver arc, edge and slew, with the pins that miss, the worst ratio of each figure and the measured trace (datasheet, section 10.7).
+     - The hand checks TraceHand.* (ports give the reference at the linear point within 0.01 ps, each trace point takes the capacitance of its own edge and slew, equal tables give the linear point at the two-part point within 0.01 ps, the two-part element behind one resistor takes R C1 ln 2 and R C2 ln 2.5 within 1% on both edges, and a row made to miss through the whole pass), Trace.* (the trace pick with unequal parts in both orders, the listing just below and just past 1.0, the pending comparison on a row that newly misses and on a listed row that now holds, a missing or garbled trace result), and the nets benches on the unseen and draws sets. In the .ci/run on commit 670e2f3, 26 rows on 356 pins (sky130A) and 34 rows on 307 pins (ihp-sg13g2) missed, every one traced to the receivers, with reduction parts of at most 0.528. Over the traced rows the two-part point reached far-end slew ratios of 1.509 and 2.310 where the linear point reached 3.354 and 6.045 (datasheet, section 10.4). The hand check that the second part leaves the pin's 50% crossing in place misses by 0.088 ps at a 1 ps step and stands on signoff/pending.
+   * - 18
+     - A draw net with twelve missing pins joining the unseen set, and staying until it passes, would be tuned on, since making it pass needs a change chosen from its own results. Dropping the draw's passing nets also chose the set by outcome.
+     - high
+     - The draw's failing nets form a third set, tests/cases/nets/draws/KIT, named after their seed and written by ``loadmodel nets --prefix drawSEED_`` with the command line in each header. The nets bench runs it beside the unseen set, its rows count in the figures, its misses stand on signoff/pending, and work on it is allowed. The unseen set is not changed (datasheet, section 7.3).
+     - Nets.DrawsSetRegeneratesExactly, which regenerates every file of the set from the seed and shape of its name, and the nets bench of both signoff configurations on the draws set. The seed 7373 draw, run on commit 233de45, left three nets of sky130A and four of ihp-sg13g2 with a far-end miss, and no Ceff miss. In the .ci/run on commit 670e2f3 their 18 rows (sky130A) and 24 rows (ihp-sg13g2) on signoff/pending are the misses of those nets.
 
 2 Second review
 ===============
