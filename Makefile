@@ -32,8 +32,9 @@ library: build
 
 # ---- nets --------------------------------------------------------------------
 # Tuning set from seed 1, unseen set from seed 2, two nets of each shape. The
-# draws set holds only the nets of a review draw on which a row missed, so it
-# is written by hand from the draw's command line in each file's header.
+# draws set holds only the nets of a review draw on which a row missed, so
+# this target leaves it alone; each of its files names the loadmodel nets
+# command that wrote it.
 nets: build
 	@for kit in $(NET_KITS); do for shape in $(SHAPES); do \
 	  $(LOADMODEL) nets --kit $$kit --shape $$shape --seed 1 --out tests/cases/nets/tuning/$$kit || exit 1; \

@@ -28,7 +28,7 @@ std::vector<const liberty::PinCapacitanceEntry*> load_entries(const rc::Tree& tr
     const std::string name = load.instance.empty() ? load.pin : load.instance + "/" + load.pin;
 
     // a port holds what the tree gives it
-    if (load.instance.empty() && load.cell.empty()) {
+    if (load.port()) {
       entries.push_back(nullptr);
       continue;
     }

@@ -28,6 +28,9 @@ constexpr double hold_closed = 1.0;      // V, control of a closed hold switch; 
 
 Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
 
+// the receiver, or its trace capacitor, at load j of an instance
+std::string receiver_instance(const std::string& name, std::size_t load) { return name + "_x" + std::to_string(load); }
+
 bool is_clock(const CeffDriver& driver) { return !driver.ramp() && driver.arc.type == "rising_edge"; }
 
 // a rising clock point whose output is cleared at the operating point
@@ -255,7 +258,7 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
         const auto& load = tree.loads[j];
 
         // a port of the design has no receiver
-        if (load.instance.empty() && load.cell.empty()) continue;
+        if (load.port()) continue;
         const std::string pin_node = node(static_cast<std::size_t>(load.node));
 
         // trace points: the written receiver tables in place of the cell, at
@@ -263,7 +266,7 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
         if (instance.kind != PointKind::full) {
           if (instance.slews.empty()) throw std::runtime_error(stage + ": trace instance without a point");
           const std::size_t first = instance.slews.front();
-          const std::string receiver_name = name + "_x" + std::to_string(j);
+          const std::string receiver_name = receiver_instance(name, j);
           text += tree_deck.fragment("linear_receiver",
                                      {{"name", receiver_name},
                                       {"node", pin_node},
@@ -280,7 +283,7 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
                                            [&](const Cell& cell) { return cell.name == load.cell; });
         if (receiver == context.cells.end())
           throw std::runtime_error(net.scope + ": load " + load_name(load) + " is a " + load.cell + ", which config/cells does not list");
-        const std::string receiver_name = name + "_x" + std::to_string(j);
+        const std::string receiver_name = receiver_instance(name, j);
         const auto& arc = receiver->first_arc_from(load.pin);
         std::map<std::string, std::string> nodes{{load.pin, node(static_cast<std::size_t>(load.node))},
                                                  {receiver->output, receiver_name + "_out"}};
@@ -390,8 +393,8 @@ std::vector<spice::Job> ceff_jobs(const CeffContext& context, const std::vector<
           const auto& loads = case_loads(context, instance.case_index, slew_index);
           for (std::size_t j = 0; j < net.reduction.tree.loads.size(); ++j) {
             const auto& load = net.reduction.tree.loads[j];
-            if (load.instance.empty() && load.cell.empty()) continue;
-            const std::string receiver_name = name + "_x" + std::to_string(j);
+            if (load.port()) continue;
+            const std::string receiver_name = receiver_instance(name, j);
             control += deck.fragment("capacitor", {{"name", receiver_name}, {"capacitance", spice_number(loads.pin_capacitance.at(j))}});
             if (instance.kind == PointKind::two_part)
               control += deck.fragment("late_value", {{"name", receiver_name},

@@ -22,6 +22,9 @@ struct TreePin {
   std::string pin;           // pin name, or the port name
   std::string cell;
   int node = 0;
+
+  // a port of the design, with no receiver cell
+  bool port() const { return instance.empty() && cell.empty(); }
 };
 
 // nodes[0] is the driver pin and every parent comes before its children.
