@@ -154,6 +154,31 @@ const Arc& Cell::first_arc_from(const std::string& pin) const {
   throw std::runtime_error("cell " + name + " has no arc from pin " + pin);
 }
 
+std::vector<std::string> Cell::outputs() const {
+  std::vector<std::string> pins = {output};
+  pins.insert(pins.end(), other_outputs.begin(), other_outputs.end());
+  return pins;
+}
+
+std::string Cell::function_of(const std::string& output_pin) const {
+  if (output_pin == output) return function;
+  const auto found = functions.find(output_pin);
+  if (found == functions.end()) throw std::runtime_error("cell " + name + " gives no function for output " + output_pin);
+  return found->second;
+}
+
+const SideState& Cell::pincap_state(const std::string& pin) const {
+  const auto held = pin_states.find(pin);
+  if (held != pin_states.end()) return held->second;
+  return first_arc_from(pin).side;
+}
+
+std::string FlipFlop::clear_pin() const {
+  if (clear.empty()) return "";
+  if (clear.size() < 2 || clear.front() != '!') throw std::runtime_error("ff clear '" + clear + "' is not an active-low pin (!PIN)");
+  return clear.substr(1);
+}
+
 std::vector<Cell> liberty_cells(const std::vector<Cell>& cells) {
   std::vector<Cell> written;
   for (const auto& cell : cells)
@@ -281,6 +306,7 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
       arc.from = required_string(*arc_table, "from", file);
       arc.sense = required_string(*arc_table, "sense", file);
       arc.type = (*arc_table)["type"].value_or(std::string("combinational"));
+      arc.to = (*arc_table)["to"].value_or(cell.output);
       arc.data = (*arc_table)["data"].value_or(std::string());
       arc.clear = (*arc_table)["clear"].value_or(std::string());
       const std::string arc_name = cell.name + "/" + arc.from;
@@ -292,6 +318,11 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
       } else if (arc.type == "rising_edge") {
         if (arc.sense != "non_unate") throw std::runtime_error(file.string() + ": clock arc " + arc_name + " must be non_unate");
         if (arc.data.empty()) throw std::runtime_error(file.string() + ": clock arc " + arc_name + " names no data pin");
+      } else if (arc.type == "clear" || arc.type == "preset") {
+        if (arc.sense != "positive_unate" && arc.sense != "negative_unate")
+          throw std::runtime_error(file.string() + ": " + arc.type + " arc " + arc_name + " has sense " + arc.sense);
+        if (!arc.data.empty() || !arc.clear.empty())
+          throw std::runtime_error(file.string() + ": " + arc.type + " arc " + arc_name + " names a data or clear pin");
       } else if (arc.type == "three_state_enable" || arc.type == "three_state_disable") {
         // Both kits' three-state drivers are enabled by a low TE_B.
         const std::string sense = arc.type == "three_state_enable" ? "negative_unate" : "positive_unate";
@@ -340,12 +371,41 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
         if (!pin) throw std::runtime_error(file.string() + ": other_outputs of " + cell.name + " must be pin names");
         cell.other_outputs.push_back(*pin);
       }
+    if (const auto* functions = (*table)["functions"].as_table())
+      for (const auto& [pin, function] : *functions) {
+        auto text = function.value<std::string>();
+        if (!text || text->empty()) throw std::runtime_error(file.string() + ": functions of " + cell.name + " must be strings");
+        cell.functions[std::string(pin.str())] = *text;
+      }
+    if (const auto* ff = (*table)["ff"].as_table()) {
+      const fs::path where = file.string() + ": ff of " + cell.name;
+      cell.ff.state = required_string(*ff, "state", where);
+      cell.ff.inverted_state = required_string(*ff, "inverted_state", where);
+      cell.ff.next_state = required_string(*ff, "next_state", where);
+      cell.ff.clocked_on = required_string(*ff, "clocked_on", where);
+      cell.ff.clear = (*ff)["clear"].value_or(std::string());
+      cell.ff.clear_pin();
+    }
+    if (const auto* states = (*table)["pin_states"].as_table())
+      for (const auto& [pin, state] : *states) {
+        const auto* held = state.as_table();
+        if (!held) throw std::runtime_error(file.string() + ": pin_states of " + cell.name + " must hold tables of side inputs");
+        cell.pin_states[std::string(pin.str())] = side_state(*held, file.string() + ": pin_states of " + cell.name);
+      }
 
     cell.ports = subckt_ports(kit.netlist, cell.name);
     auto is_port = [&](const std::string& pin) { return std::find(cell.ports.begin(), cell.ports.end(), pin) != cell.ports.end(); };
     if (!is_port(cell.output)) throw std::runtime_error(cell.name + ": output " + cell.output + " is not a port of the netlist");
     for (const auto& other : cell.other_outputs)
       if (!is_port(other)) throw std::runtime_error(cell.name + ": output " + other + " is not a port of the netlist");
+    for (const auto& [pin, function] : cell.functions)
+      if (std::find(cell.other_outputs.begin(), cell.other_outputs.end(), pin) == cell.other_outputs.end())
+        throw std::runtime_error(cell.name + ": functions names " + pin + ", which is not one of its other outputs");
+    for (const auto& arc : cell.arcs) {
+      const auto outputs = cell.outputs();
+      if (std::find(outputs.begin(), outputs.end(), arc.to) == outputs.end())
+        throw std::runtime_error(cell.name + ": arc from " + arc.from + " drives " + arc.to + ", which is not an output");
+    }
     for (const auto& port : cell.ports)
       if (!supply_pins.count(port) && port != cell.output &&
           std::find(cell.other_outputs.begin(), cell.other_outputs.end(), port) == cell.other_outputs.end())
@@ -385,9 +445,29 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
         if (state.size() != cell.inputs.size()) throw std::runtime_error(cell.name + ": off state holds a pin that is not an input");
       }
     }
-    // a Liberty cell's pin capacitance is taken in the state of the pin's first arc
-    if (cell.liberty)
-      for (const auto& input : cell.inputs) cell.first_arc_from(input);
+    // a flip-flop's pins are inputs
+    if (cell.ff.present())
+      for (const auto& pin : {cell.ff.next_state, cell.ff.clocked_on, cell.ff.clear_pin()})
+        if (!pin.empty() && std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+          throw std::runtime_error(cell.name + ": ff names " + pin + ", which is not an input");
+
+    // held inputs of a pin capacitance state given apart from the arcs
+    for (const auto& [pin, state] : cell.pin_states) {
+      if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+        throw std::runtime_error(cell.name + ": pin_states names " + pin + ", which is not an input");
+      for (const auto& other : cell.inputs)
+        if (other != pin && !state.count(other))
+          throw std::runtime_error(cell.name + ": pin_states of " + pin + " does not hold input " + other);
+      if (state.count(pin) || state.size() + 1 != cell.inputs.size())
+        throw std::runtime_error(cell.name + ": pin_states of " + pin + " holds a pin that is not a side input");
+    }
+
+    // a Liberty cell's pin capacitance is taken in a held state of every input,
+    // and each of its other outputs has a function
+    if (cell.liberty) {
+      for (const auto& input : cell.inputs) cell.pincap_state(input);
+      for (const auto& other : cell.other_outputs) cell.function_of(other);
+    }
     cell.area = lef_area(kit.lef, cell.name);
     cells.push_back(cell);
   }

@@ -68,11 +68,24 @@ struct Arc {
   std::vector<SideState> sides;        // combinational: every side state simulated, side first
   SideState rise;                      // three-state: state of the cell_rise edge
   SideState fall;                      // three-state: state of the cell_fall edge
-  std::string type = "combinational";  // rising_edge, three_state_enable or three_state_disable
+  std::string type = "combinational";  // rising_edge, clear, preset, three_state_enable or three_state_disable
+  std::string to;                      // output pin, the cell's output unless the arc names another
   std::string data;                    // rising_edge: the pin that sets the output before the edge
   std::string clear;                   // rising_edge: an active-low clear, held high on the arc
 
   bool three_state() const { return type == "three_state_enable" || type == "three_state_disable"; }
+};
+
+// Liberty's ff group of a flip-flop. clear is written as Liberty's
+// expression of an active-low pin (!RESET_B).
+struct FlipFlop {
+  std::string state;                   // IQ
+  std::string inverted_state;          // IQN
+  std::string next_state;              // the data pin
+  std::string clocked_on;              // the clock pin, rising edge
+  std::string clear;                   // !PIN, empty for none
+  bool present() const { return !next_state.empty(); }
+  std::string clear_pin() const;       // PIN of !PIN, empty for none
 };
 
 struct Cell {
@@ -84,6 +97,9 @@ struct Cell {
   bool liberty = true;                 // false: driven in the nets benches only, no Liberty yet
   double drive_ohms = 0;               // output resistance assumed when timing a window, 0 for the default
   std::vector<std::string> other_outputs;   // left open, such as Q_N
+  std::map<std::string, std::string> functions;   // Liberty function of each other output
+  FlipFlop ff;
+  std::map<std::string, SideState> pin_states;    // held inputs for the pin capacitance of a pin, where its first arc gives none
   std::string three_state;             // Liberty's three_state expression of the output, empty if none
   std::vector<SideState> off;          // states that turn a three-state output off; the larger capacitance is written
   std::vector<std::string> ports;      // subcircuit order
@@ -91,6 +107,11 @@ struct Cell {
   double area = 0;                     // um2, from the kit's LEF
 
   const Arc& first_arc_from(const std::string& pin) const;
+  // the output first, then the other outputs
+  std::vector<std::string> outputs() const;
+  std::string function_of(const std::string& output_pin) const;
+  // the held state in which an input's pin capacitance is measured
+  const SideState& pincap_state(const std::string& pin) const;
   // the arc the nets benches drive the cell through
   const Arc& data_arc() const { return arcs.front(); }
 };

@@ -53,9 +53,12 @@ struct PointRequest {
   double step = 0;
 };
 
+// A clear arc holds only its falling tables and a preset arc only its rising
+// ones; the tables of the other edge are left empty.
 struct ArcModel {
   std::string cell;
   std::string from;
+  std::string to;                       // output pin
   std::string sense;
   std::string type = "combinational";
   liberty::Table cell_rise;

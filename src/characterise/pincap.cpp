@@ -37,7 +37,9 @@ std::string probe_nodes(const PinProbe& probe, const std::string& id) {
   Cell cell;
   cell.name = probe.cell;
   cell.ports = probe.ports;
-  return port_nodes(kit, cell, id, {{probe.pin, "pin" + id}, {probe.output, "out" + id}}, probe.side);
+  std::map<std::string, std::string> nodes = {{probe.pin, "pin" + id}, {probe.output, "out" + id}};
+  for (const auto& other : probe.open) nodes[other] = "open" + id + "_" + other;
+  return port_nodes(kit, cell, id, nodes, probe.side);
 }
 
 double value_at(const std::vector<double>& slews, const std::vector<double>& values, double slew,
@@ -69,9 +71,12 @@ std::vector<PinProbe> cell_probes(const Kit& kit, const std::vector<Cell>& cells
       probe.cell = cell.name;
       probe.pin = pin;
       probe.output = cell.output;
+      probe.open = cell.other_outputs;
       probe.ports = cell.ports;
       probe.supplies = kit.supplies;
-      probe.side = cell.first_arc_from(pin).side;
+      probe.side = cell.pincap_state(pin);
+      const bool own_arc = std::any_of(cell.arcs.begin(), cell.arcs.end(), [&](const Arc& arc) { return arc.from == pin; });
+      if (!own_arc) probe.axis_from = cell.arcs.front().from;
       probe.output_load = output_load;
       probes.push_back(probe);
     }
@@ -111,10 +116,11 @@ std::vector<PinCapacitance> merge_off_states(const std::vector<PinCapacitance>& 
 void set_probe_slews(std::vector<PinProbe>& probes, const std::vector<ArcModel>& arcs) {
   for (auto& probe : probes) {
     // a three-state output takes the axis of its cell's first arc
+    const std::string& from = probe.axis_from.empty() ? probe.pin : probe.axis_from;
     const auto arc = std::find_if(arcs.begin(), arcs.end(), [&](const ArcModel& each) {
-      return each.cell == probe.cell && (probe.output.empty() || each.from == probe.pin) && each.type != "three_state_disable";
+      return each.cell == probe.cell && (probe.output.empty() || each.from == from) && each.type != "three_state_disable";
     });
-    if (arc == arcs.end()) throw std::runtime_error(probe_id(probe) + ": no NLDM arc from the pin gives its slew axis");
+    if (arc == arcs.end()) throw std::runtime_error(probe_id(probe) + ": no NLDM arc from " + from + " gives its slew axis");
     probe.slews = arc->cell_rise.index_1;
   }
 }

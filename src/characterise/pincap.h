@@ -27,6 +27,8 @@ struct PinProbe {
   std::string cell;
   std::string pin;
   std::string output;                  // empty for a three-state output
+  std::vector<std::string> open;       // other outputs, left open
+  std::string axis_from;               // the pin whose arc gives the slew axis, where not the pin itself
   std::string state;                   // names the off state of a three-state output
   std::vector<std::string> ports;      // subcircuit order
   Supplies supplies;                   // the kit's rail pins
@@ -63,14 +65,14 @@ struct PincapTiming {
 };
 PincapTiming pincap_timing(const Thresholds& thresholds, double slew);
 
-// One probe per input of every cell, with the side state of the pin's first
-// arc and output_load on the output, then one per three-state output and off
+// One probe per input of every cell, with the pin's held state (its first
+// arc's side state unless the cell names one) and output_load on the output, then one per three-state output and off
 // state. Slews are left for the caller.
 std::vector<PinProbe> cell_probes(const Kit& kit, const std::vector<Cell>& cells, double output_load);
 
 // The slew axis of each probe's pin: index_1 of its cell's first arc from
-// that pin, or of its cell's first arc for a three-state output. A pin with
-// no arc is an error.
+// that pin (or from axis_from), or of its cell's first arc for a three-state
+// output. A pin with no such arc is an error.
 void set_probe_slews(std::vector<PinProbe>& probes, const std::vector<ArcModel>& arcs);
 
 // One deck per distinct slew over all probes, one transient each, holding
