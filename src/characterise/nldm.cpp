@@ -21,9 +21,18 @@ constexpr double edge_start = 50e-12;        // s, first input edge
 constexpr double settle_tolerance = 0.01;    // of vdd, at the end of each edge
 constexpr double least_step = 0.05e-12;      // s
 constexpr double least_edge = 5e-12;         // s, fastest output edge expected
+
+// A flip-flop's outputs switch no faster than about 14 ps at the smallest
+// load, and its points hold two clock cycles, so its step is at least 1 ps.
+constexpr double least_clocked_edge = 25e-12;   // s
 constexpr std::size_t max_rounds = 10;
 constexpr double sweep_window = 40e-9;       // s, after the ramp, for the first sweep loads
 constexpr double sweep_step = 10e-12;        // s
+
+// A flip-flop point starts cleared or with a level stored by a fast clock
+// edge; its own edges follow these fast edges after a gap.
+constexpr double fast_ramp = 50e-12;         // s
+constexpr double clock_gap = 300e-12;        // s
 
 // Windows are whole picoseconds, because second edges of two arcs that start
 // 1e-17 s apart stop ngspice with a time step too small.
@@ -36,16 +45,38 @@ std::string request_id(std::size_t index) { return "r" + std::to_string(index); 
 
 double worst_slew(const ArcFigures& figures) { return std::max(figures.rise_transition, figures.fall_transition); }
 
-std::string arc_name(const ArcTarget& target) { return target.cell->name + "/" + target.arc.from; }
+std::string arc_name(const ArcTarget& target) {
+  const std::string name = target.cell->name + "/" + target.arc.from;
+  return target.arc.to == target.cell->output || target.arc.to.empty() ? name : name + " to " + target.arc.to;
+}
+
+// Whether the output rises on the first of the two edges of a point: the
+// input's rising edge for a combinational arc, the first clock edge after
+// the clear for a clocked one.
+bool first_edge_rises(const ArcTarget& target) {
+  if (target.arc.type == "rising_edge") {
+    const Cell& cell = *target.cell;
+    if (!cell.ff.present()) throw std::runtime_error(arc_name(target) + ": a clocked arc needs the cell's ff group");
+    const std::string function = cell.function_of(target.arc.to);
+    if (function != cell.ff.state && function != cell.ff.inverted_state)
+      throw std::runtime_error(arc_name(target) + ": output function " + function + " is neither ff state");
+    return function == cell.ff.state;
+  }
+  return target.arc.sense == "positive_unate";
+}
+
+bool reset_arc(const Arc& arc) { return arc.type == "clear" || arc.type == "preset"; }
+bool sequential_arc(const Arc& arc) { return arc.type == "rising_edge" || reset_arc(arc); }
 
 // slope is the output slew per farad of load, from the sweep
-PointRequest sized_request(std::size_t arc, double slew, double load, double slope, const Thresholds& thresholds) {
+PointRequest sized_request(std::size_t arc, double slew, double load, double slope, double least,
+                           const Thresholds& thresholds) {
   // The ramp corners are breakpoints, so the step only has to follow the
   // output edge, which is no faster than the load term or a tenth of the ramp.
   // The window ends six load time constants after the ramp; a point that has
   // not settled by then fails its settle check.
   const double ramp = thresholds.full_ramp(slew);
-  const double edge = std::max({slope * load, 0.1 * ramp, least_edge});
+  const double edge = std::max({slope * load, 0.1 * ramp, least});
   PointRequest request;
   request.arc = arc;
   request.slew = slew;
@@ -89,6 +120,11 @@ std::vector<ArcInstance> arc_instances(const std::vector<ArcTarget>& arcs) {
     } else if (arc.type == "combinational") {
       if (arc.sides.empty()) instances.push_back({k, 0, arc.side, InstanceEdges::both});
       for (std::size_t j = 0; j < arc.sides.size(); ++j) instances.push_back({k, j, arc.sides[j], InstanceEdges::both});
+    } else if (arc.type == "rising_edge") {
+      instances.push_back({k, 0, arc.side, InstanceEdges::both});
+    } else if (reset_arc(arc)) {
+      // an active-low clear or preset pin falls, so the sense gives the output edge
+      instances.push_back({k, 0, arc.side, arc.sense == "positive_unate" ? InstanceEdges::fall : InstanceEdges::rise});
     } else {
       throw std::runtime_error(arc_name(arcs[k]) + ": a " + arc.type + " arc has no NLDM deck");
     }
@@ -107,127 +143,222 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
   const spice::DeckTemplate deck(setup.decks / "nldm.sp");
   const double vdd = setup.vdd;
   const std::string vdd_text = spice_number(vdd);
-  const auto instances = arc_instances(arcs);
+  const auto all_instances = arc_instances(arcs);
   auto instance_id = [](const ArcInstance& instance) {
     return std::to_string(instance.arc) + (instance.state ? "s" + std::to_string(instance.state) : "");
   };
 
-  // instances
-  std::string instance_lines;
-  for (const auto& instance : instances) {
-    const std::string id = instance_id(instance);
-    const auto& target = arcs[instance.arc];
-    const std::map<std::string, std::string> nodes = {{target.arc.from, "in" + id}, {target.cell->output, "out" + id}};
-    std::map<std::string, std::string> values = {{"id", id},
-                                                 {"arc", arc_name(target)},
-                                                 {"output", target.cell->output},
-                                                 {"nodes", port_nodes(kit, *target.cell, id, nodes, instance.side)},
-                                                 {"cell", target.cell->name}};
-    if (instance.edges == InstanceEdges::both) {
-      instance_lines += deck.fragment("arc", values);
-    } else {
-      // an enabled output starts at the rail opposite to the one it is driven to
-      const bool rise = instance.edges == InstanceEdges::rise;
-      values["vdd"] = vdd_text;
-      values["edge"] = rise ? "rising" : "falling";
-      values["start"] = rise ? "0" : vdd_text;
-      instance_lines += deck.fragment("enable", values);
-    }
-  }
+  // A flip-flop's points run in decks of their own, because its transients
+  // are several times longer than a gate's and a shared transient takes the
+  // smallest step of all its instances.
+  std::vector<spice::Job> jobs;
+  for (const bool sequential : {false, true}) {
+    std::vector<ArcInstance> instances;
+    for (const auto& instance : all_instances)
+      if (sequential_arc(arcs[instance.arc].arc) == sequential) instances.push_back(instance);
+    if (instances.empty()) continue;
 
-  // requests of each arc, slowest last
-  std::vector<std::vector<std::size_t>> queue(arcs.size());
-  for (std::size_t index = 0; index < requests.size(); ++index) {
-    if (requests[index].arc >= arcs.size()) throw std::runtime_error(stage + ": request for an unknown arc");
-    queue[requests[index].arc].push_back(index);
-  }
-  std::size_t transients = 0;
-  for (auto& list : queue) {
-    std::stable_sort(list.begin(), list.end(), [&](std::size_t a, std::size_t b) {
-      return std::make_pair(requests[a].slew, requests[a].load) < std::make_pair(requests[b].slew, requests[b].load);
-    });
-    transients = std::max(transients, list.size());
-  }
-
-  // measurement levels
-  const std::map<std::string, std::string> levels = {{"input_rise", spice_number(vdd * thresholds.input_rise)},
-                                                      {"input_fall", spice_number(vdd * thresholds.input_fall)},
-                                                      {"output_rise", spice_number(vdd * thresholds.output_rise)},
-                                                      {"output_fall", spice_number(vdd * thresholds.output_fall)},
-                                                      {"lower_rise", spice_number(vdd * thresholds.lower_rise)},
-                                                      {"upper_rise", spice_number(vdd * thresholds.upper_rise)},
-                                                      {"lower_fall", spice_number(vdd * thresholds.lower_fall)},
-                                                      {"upper_fall", spice_number(vdd * thresholds.upper_fall)}};
-
-  std::vector<std::string> controls(parts);
-  std::vector<std::vector<std::string>> ids(parts);
-  for (std::size_t t = 0; t < transients; ++t) {
-    std::string alters, measures;
-    double stop = 0, step = 1;
-
+    // instances
+    std::string instance_lines;
+    bool held = false;
     for (const auto& instance : instances) {
       const std::string id = instance_id(instance);
-      const std::size_t k = instance.arc;
-      const bool both = instance.edges == InstanceEdges::both;
-      if (t >= queue[k].size()) {
-        alters += both ? deck.fragment("idle", {{"id", id}}) : deck.fragment("idle_enable", {{"id", id}, {"vdd", vdd_text}});
-        continue;
+      const auto& target = arcs[instance.arc];
+      const Arc& arc = target.arc;
+      const std::string output = arc.to.empty() ? target.cell->output : arc.to;
+      std::map<std::string, std::string> nodes = {{arc.from, "in" + id}, {output, "out" + id}};
+      for (const auto& other : target.cell->outputs())
+        if (other != output) nodes[other] = "open" + id + "_" + other;
+      if (arc.type == "rising_edge") {
+        nodes[arc.data] = "data" + id;
+        if (!arc.clear.empty()) nodes[arc.clear] = "clear" + id;
+      } else if (reset_arc(arc)) {
+        nodes[target.cell->ff.clocked_on] = "clock" + id;
       }
-      const std::size_t index = queue[k][t];
-      const PointRequest& request = requests[index];
-      const double ramp = thresholds.full_ramp(request.slew);
-      const double second = edge_start + request.window;
-      const double end = both ? second + request.window : second;
-      stop = std::max(stop, end);
-      step = std::min(step, request.step);
-
-      auto edges = levels;
-      edges["id"] = id;
-      if (both) {
-        // first edge: input rises; second edge: input falls
-        alters += deck.fragment("drive", {{"id", id},
-                                          {"load", spice_number(request.load)},
-                                          {"vdd", vdd_text},
-                                          {"rise_start", spice_number(edge_start)},
-                                          {"rise_end", spice_number(edge_start + ramp)},
-                                          {"fall_start", spice_number(second)},
-                                          {"fall_end", spice_number(second + ramp)}});
-
-        // Each sense has its own fragment, so a sense without one (non_unate) stops the deck.
-        measures += deck.fragment("measure_" + arcs[k].arc.sense, edges);
-        measures += deck.fragment("result", {{"id", id},
-                                             {"second", spice_number(second)},
-                                             {"end", spice_number(end)},
-                                             {"point", instance_point(index, instance.state)}});
+      std::map<std::string, std::string> values = {{"id", id},
+                                                   {"arc", arc_name(target)},
+                                                   {"output", output},
+                                                   {"nodes", port_nodes(kit, *target.cell, id, nodes, instance.side)},
+                                                   {"cell", target.cell->name}};
+      if (arc.type == "rising_edge") {
+        if (arc.clear.empty()) throw std::runtime_error(arc_name(target) + ": a clocked arc starts cleared and needs its clear pin");
+        instance_lines += deck.fragment("clocked", values);
+      } else if (reset_arc(arc)) {
+        // the output is held at the rail the stored level gives until the switch opens
+        values["vdd"] = vdd_text;
+        values["rail"] = instance.edges == InstanceEdges::fall ? "vdd" : "vss";
+        instance_lines += deck.fragment("reset", values);
+        held = true;
+      } else if (instance.edges == InstanceEdges::both) {
+        instance_lines += deck.fragment("arc", values);
       } else {
-        // the enable pin falls once
-        alters += deck.fragment("drive_enable", {{"id", id},
-                                                 {"load", spice_number(request.load)},
-                                                 {"vdd", vdd_text},
-                                                 {"fall_start", spice_number(edge_start)},
-                                                 {"fall_end", spice_number(edge_start + ramp)}});
+        // an enabled output starts at the rail opposite to the one it is driven to
         const bool rise = instance.edges == InstanceEdges::rise;
-        const std::string edge = rise ? "rise" : "fall";
-        measures += deck.fragment("measure_enable_" + edge, {{"id", id},
-                                                             {"input_fall", levels.at("input_fall")},
-                                                             {"output_" + edge, levels.at("output_" + edge)},
-                                                             {"lower_" + edge, levels.at("lower_" + edge)},
-                                                             {"upper_" + edge, levels.at("upper_" + edge)}});
-        measures += deck.fragment("result_enable", {{"id", id},
-                                                    {"end", spice_number(end)},
-                                                    {"point", instance_point(index, instance.state)}});
+        values["vdd"] = vdd_text;
+        values["edge"] = rise ? "rising" : "falling";
+        values["start"] = rise ? "0" : vdd_text;
+        instance_lines += deck.fragment("enable", values);
       }
-      ids[t % parts].push_back(instance_point(index, instance.state));
+    }
+    if (held) instance_lines += deck.fragment("hold_model", {});
+
+    // requests of each arc of the group, slowest last
+    std::vector<std::vector<std::size_t>> queue(arcs.size());
+    for (std::size_t index = 0; index < requests.size(); ++index) {
+      if (requests[index].arc >= arcs.size()) throw std::runtime_error(stage + ": request for an unknown arc");
+      if (sequential_arc(arcs[requests[index].arc].arc) == sequential) queue[requests[index].arc].push_back(index);
+    }
+    std::size_t transients = 0;
+    for (auto& list : queue) {
+      std::stable_sort(list.begin(), list.end(), [&](std::size_t a, std::size_t b) {
+        return std::make_pair(requests[a].slew, requests[a].load) < std::make_pair(requests[b].slew, requests[b].load);
+      });
+      transients = std::max(transients, list.size());
     }
 
-    // The last sample must lie past every settle check.
-    stop += 2 * step;
-    controls[t % parts] += alters +
-                           deck.fragment("transient", {{"step", spice_number(step)}, {"stop", spice_number(stop)}}) +
-                           measures + deck.fragment("cleanup", {});
-  }
+    // measurement levels
+    const std::map<std::string, std::string> levels = {{"input_rise", spice_number(vdd * thresholds.input_rise)},
+                                                        {"input_fall", spice_number(vdd * thresholds.input_fall)},
+                                                        {"output_rise", spice_number(vdd * thresholds.output_rise)},
+                                                        {"output_fall", spice_number(vdd * thresholds.output_fall)},
+                                                        {"lower_rise", spice_number(vdd * thresholds.lower_rise)},
+                                                        {"upper_rise", spice_number(vdd * thresholds.upper_rise)},
+                                                        {"lower_fall", spice_number(vdd * thresholds.lower_fall)},
+                                                        {"upper_fall", spice_number(vdd * thresholds.upper_fall)}};
 
-  return part_jobs(setup, setup.decks / "nldm.sp", "nldm", stage, instance_lines, controls, ids);
+    std::vector<std::string> controls(parts);
+    std::vector<std::vector<std::string>> ids(parts);
+    for (std::size_t t = 0; t < transients; ++t) {
+      std::string alters, measures;
+      double stop = 0, step = 1;
+
+      for (const auto& instance : instances) {
+        const std::string id = instance_id(instance);
+        const std::size_t k = instance.arc;
+        const Arc& arc = arcs[k].arc;
+        const bool both = instance.edges == InstanceEdges::both;
+        const bool clocked = arc.type == "rising_edge", reset = reset_arc(arc);
+        if (t >= queue[k].size()) {
+          if (clocked) alters += deck.fragment("idle_clocked", {{"id", id}});
+          else if (reset) alters += deck.fragment("idle_reset", {{"id", id}, {"vdd", vdd_text}});
+          else alters += both ? deck.fragment("idle", {{"id", id}}) : deck.fragment("idle_enable", {{"id", id}, {"vdd", vdd_text}});
+          continue;
+        }
+        const std::size_t index = queue[k][t];
+        const PointRequest& request = requests[index];
+        const double ramp = thresholds.full_ramp(request.slew);
+        const std::string point = instance_point(index, instance.state);
+        auto edges = levels;
+        edges["id"] = id;
+
+        if (clocked) {
+          // cleared, released, then two measured clock edges: D high, then low
+          const double rise_start = edge_start + fast_ramp + clock_gap;
+          const double second = rise_start + request.window;
+          const double second_start = second + fast_ramp + clock_gap;
+          const double end = second_start + request.window;
+          stop = std::max(stop, end);
+          step = std::min(step, request.step);
+          alters += deck.fragment("drive_clocked", {{"id", id},
+                                                    {"load", spice_number(request.load)},
+                                                    {"vdd", vdd_text},
+                                                    {"release_start", spice_number(edge_start)},
+                                                    {"release_end", spice_number(edge_start + fast_ramp)},
+                                                    {"rise_start", spice_number(rise_start)},
+                                                    {"rise_end", spice_number(rise_start + ramp)},
+                                                    {"back_start", spice_number(second)},
+                                                    {"back_end", spice_number(second + fast_ramp)},
+                                                    {"data_start", spice_number(second)},
+                                                    {"data_end", spice_number(second + fast_ramp)},
+                                                    {"second_start", spice_number(second_start)},
+                                                    {"second_end", spice_number(second_start + ramp)}});
+          // both measured edges are clock rises
+          auto clock_edges = edges;
+          clock_edges.erase("input_fall");
+          measures += deck.fragment(first_edge_rises(arcs[k]) ? "measure_clock_rise_first" : "measure_clock_fall_first", clock_edges);
+          measures += deck.fragment("result", {{"id", id}, {"second", spice_number(second)}, {"end", spice_number(end)}, {"point", point}});
+        } else if (reset) {
+          // a fast clock edge stores the level, the hold opens, then the pin falls
+          const double clock_back = edge_start + fast_ramp + clock_gap;
+          const double open_start = clock_back + fast_ramp + clock_gap;
+          const double fall_start = open_start + fast_ramp + clock_gap;
+          const double end = fall_start + request.window;
+          stop = std::max(stop, end);
+          step = std::min(step, request.step);
+          alters += deck.fragment("drive_reset", {{"id", id},
+                                                  {"load", spice_number(request.load)},
+                                                  {"vdd", vdd_text},
+                                                  {"clock_start", spice_number(edge_start)},
+                                                  {"clock_end", spice_number(edge_start + fast_ramp)},
+                                                  {"clock_back_start", spice_number(clock_back)},
+                                                  {"clock_back_end", spice_number(clock_back + fast_ramp)},
+                                                  {"open_start", spice_number(open_start)},
+                                                  {"open_end", spice_number(open_start + fast_ramp)},
+                                                  {"fall_start", spice_number(fall_start)},
+                                                  {"fall_end", spice_number(fall_start + ramp)}});
+          const std::string edge = instance.edges == InstanceEdges::rise ? "rise" : "fall";
+          measures += deck.fragment("measure_enable_" + edge, {{"id", id},
+                                                               {"input_fall", levels.at("input_fall")},
+                                                               {"output_" + edge, levels.at("output_" + edge)},
+                                                               {"lower_" + edge, levels.at("lower_" + edge)},
+                                                               {"upper_" + edge, levels.at("upper_" + edge)}});
+          measures += deck.fragment("result_reset", {{"id", id},
+                                                     {"start", spice_number(fall_start)},
+                                                     {"end", spice_number(end)},
+                                                     {"point", point}});
+        } else if (both) {
+          const double second = edge_start + request.window;
+          const double end = second + request.window;
+          stop = std::max(stop, end);
+          step = std::min(step, request.step);
+
+          // first edge: input rises; second edge: input falls
+          alters += deck.fragment("drive", {{"id", id},
+                                            {"load", spice_number(request.load)},
+                                            {"vdd", vdd_text},
+                                            {"rise_start", spice_number(edge_start)},
+                                            {"rise_end", spice_number(edge_start + ramp)},
+                                            {"fall_start", spice_number(second)},
+                                            {"fall_end", spice_number(second + ramp)}});
+
+          // Each sense has its own fragment, so a sense without one (non_unate) stops the deck.
+          measures += deck.fragment("measure_" + arc.sense, edges);
+          measures += deck.fragment("result", {{"id", id}, {"second", spice_number(second)}, {"end", spice_number(end)}, {"point", point}});
+        } else {
+          const double end = edge_start + request.window;
+          stop = std::max(stop, end);
+          step = std::min(step, request.step);
+
+          // the enable pin falls once
+          alters += deck.fragment("drive_enable", {{"id", id},
+                                                   {"load", spice_number(request.load)},
+                                                   {"vdd", vdd_text},
+                                                   {"fall_start", spice_number(edge_start)},
+                                                   {"fall_end", spice_number(edge_start + ramp)}});
+          const bool rise = instance.edges == InstanceEdges::rise;
+          const std::string edge = rise ? "rise" : "fall";
+          measures += deck.fragment("measure_enable_" + edge, {{"id", id},
+                                                               {"input_fall", levels.at("input_fall")},
+                                                               {"output_" + edge, levels.at("output_" + edge)},
+                                                               {"lower_" + edge, levels.at("lower_" + edge)},
+                                                               {"upper_" + edge, levels.at("upper_" + edge)}});
+          measures += deck.fragment("result_enable", {{"id", id}, {"end", spice_number(end)}, {"point", point}});
+        }
+        ids[t % parts].push_back(point);
+      }
+
+      // The last sample must lie past every settle check.
+      stop += 2 * step;
+      controls[t % parts] += alters +
+                             deck.fragment("transient", {{"step", spice_number(step)}, {"stop", spice_number(stop)}}) +
+                             measures + deck.fragment("cleanup", {});
+    }
+
+    const auto group = part_jobs(setup, setup.decks / "nldm.sp", sequential ? "nldm-flipflop" : "nldm", stage, instance_lines,
+                                 controls, ids);
+    jobs.insert(jobs.end(), group.begin(), group.end());
+  }
+  return jobs;
 }
 
 // ---- results ---------------------------------------------------------------
@@ -239,7 +370,7 @@ ArcFigures point_figures(const ArcTarget& arc, const Thresholds& thresholds, dou
       throw std::runtime_error("point " + point + " of " + arc_name(arc) + ": no " + name + " (log " + log + ")");
     return found->second;
   };
-  const bool positive = arc.arc.sense == "positive_unate";
+  const bool positive = first_edge_rises(arc);
 
   // settled at each rail
   const double first_rail = positive ? vdd : 0, second_rail = positive ? 0 : vdd;
@@ -274,6 +405,16 @@ std::pair<double, double> enable_figures(const ArcTarget& arc, bool rise, const 
   return {delay, transition};
 }
 
+void check_start(const ArcTarget& arc, bool rise, double vdd, const spice::PointResult& fields, const std::string& point,
+                 const std::string& log) {
+  const auto found = fields.find("v0");
+  if (found == fields.end() || !std::isfinite(found->second))
+    throw std::runtime_error("point " + point + " of " + arc_name(arc) + ": no v0 (log " + log + ")");
+  if (std::fabs(found->second - (rise ? 0 : vdd)) > settle_tolerance * vdd)
+    throw std::runtime_error("point " + point + " of " + arc_name(arc) + ": output not at its starting rail when the edge begins (log " +
+                             log + ")");
+}
+
 ArcFigures slowest_state(const std::vector<ArcFigures>& states) {
   if (states.empty()) throw std::runtime_error("no side state to take the slowest of");
   ArcFigures slowest = states.front();
@@ -299,16 +440,19 @@ ArcFigures request_figures(const std::vector<ArcTarget>& arcs, const std::vector
     const auto& [fields, log] = found->second;
     if (instance.edges == InstanceEdges::both) {
       states.push_back(point_figures(target, thresholds, vdd, fields, point, log));
-    } else if (instance.edges == InstanceEdges::rise) {
-      std::tie(enabled.cell_rise, enabled.rise_transition) = enable_figures(target, true, thresholds, vdd, fields, point, log);
-      ++edges;
     } else {
-      std::tie(enabled.cell_fall, enabled.fall_transition) = enable_figures(target, false, thresholds, vdd, fields, point, log);
+      const bool rise = instance.edges == InstanceEdges::rise;
+      if (reset_arc(target.arc)) check_start(target, rise, vdd, fields, point, log);
+      const auto figures = enable_figures(target, rise, thresholds, vdd, fields, point, log);
+      if (rise) std::tie(enabled.cell_rise, enabled.rise_transition) = figures;
+      else std::tie(enabled.cell_fall, enabled.fall_transition) = figures;
       ++edges;
     }
   }
   if (edges) {
-    if (edges != 2 || !states.empty()) throw std::runtime_error(arc_name(target) + ": an enable arc needs one rising and one falling state");
+    const std::size_t expected = target.arc.type == "three_state_enable" ? 2 : 1;
+    if (edges != expected || !states.empty())
+      throw std::runtime_error(arc_name(target) + ": an enable arc needs one rising and one falling state, a clear or preset arc one state");
     return enabled;
   }
   return slowest_state(states);
@@ -385,6 +529,7 @@ std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>&
     models[k].from = arcs[k].arc.from;
     models[k].sense = arcs[k].arc.sense;
     models[k].type = arcs[k].arc.type;
+    models[k].to = arcs[k].arc.to.empty() ? arcs[k].cell->output : arcs[k].arc.to;
   }
 
   // grid and boundary midpoints, then refinement
@@ -418,7 +563,10 @@ std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>&
       for (double slew : midpoints(slews[k])) needed.insert({slew, loads[k].front()}), needed.insert({slew, loads[k].back()});
       for (double load : midpoints(loads[k])) needed.insert({slews[k].front(), load}), needed.insert({slews[k].back(), load});
       for (const auto& point : needed)
-        if (!simulated[k].count(point)) requests.push_back(sized_request(k, point.first, point.second, slopes[k], thresholds));
+        if (!simulated[k].count(point)) {
+          const double least = sequential_arc(arcs[k].arc) ? least_clocked_edge : least_edge;
+          requests.push_back(sized_request(k, point.first, point.second, slopes[k], least, thresholds));
+        }
     }
     const auto figures = run_stage(requests, "r" + std::to_string(round));
     for (std::size_t index = 0; index < requests.size(); ++index)
@@ -467,6 +615,11 @@ std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>&
     models[k].rise_transition = table_of(slews[k], loads[k], simulated[k], &ArcFigures::rise_transition);
     models[k].fall_transition = table_of(slews[k], loads[k], simulated[k], &ArcFigures::fall_transition);
     models[k].simulated = simulated[k].size();
+    if (arcs[k].arc.type == "clear" || arcs[k].arc.type == "preset") {
+      const bool rise = arcs[k].arc.sense == "negative_unate";
+      (rise ? models[k].cell_fall : models[k].cell_rise) = {};
+      (rise ? models[k].fall_transition : models[k].rise_transition) = {};
+    }
   }
   return models;
 }

@@ -69,6 +69,9 @@ struct ArcModel {
   liberty::SlewTable disable_fall{};        // three_state_disable: 1 to Z delay over slew
   double disable_rise_transition = 0;       // three_state_disable: scalar, s
   double disable_fall_transition = 0;
+  // cell_rise, or cell_fall where an arc has no rising edge; both share the axes
+  const liberty::Table& delay_table() const { return cell_rise.values.empty() ? cell_fall : cell_rise; }
+
   std::size_t rounds = 0;               // refinement rounds run
   std::size_t simulated = 0;            // points simulated, midpoints included
   double worst_midpoint_ratio = 0;      // left after refinement, 1.0 is half the arc bound
@@ -104,6 +107,11 @@ ArcFigures point_figures(const ArcTarget& arc, const Thresholds& thresholds, dou
 std::pair<double, double> enable_figures(const ArcTarget& arc, bool rise, const Thresholds& thresholds, double vdd,
                                          const spice::PointResult& fields, const std::string& point,
                                          const std::string& log);
+
+// The output of a clear or preset point must stand at the rail opposite to
+// its edge when the edge begins (v0).
+void check_start(const ArcTarget& arc, bool rise, double vdd, const spice::PointResult& fields, const std::string& point,
+                 const std::string& log);
 
 // The slowest state of each edge, by its delay, with that state's transition
 ArcFigures slowest_state(const std::vector<ArcFigures>& states);

@@ -121,7 +121,7 @@ void set_probe_slews(std::vector<PinProbe>& probes, const std::vector<ArcModel>&
       return each.cell == probe.cell && (probe.output.empty() || each.from == from) && each.type != "three_state_disable";
     });
     if (arc == arcs.end()) throw std::runtime_error(probe_id(probe) + ": no NLDM arc from " + from + " gives its slew axis");
-    probe.slews = arc->cell_rise.index_1;
+    probe.slews = arc->delay_table().index_1;
   }
 }
 
