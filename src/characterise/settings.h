@@ -65,12 +65,30 @@ struct DisableSettings {
   double bound_absolute = 0;              // s
 };
 
+// Flip-flop constraints by bisection on the offset, one round per deck. Q is
+// judged at push_out times the reference delay after the capturing edge and
+// at a stop time settle after the later of that and the constrained edge.
+struct ConstraintSettings {
+  double window = 0;                      // s, offsets searched from -window to +window
+  double relative = 0;                    // bracket closes at this share of |working end|
+  double floor = 0;                       // s, least bracket
+  std::size_t rounds = 0;                 // round 0 included
+  double short_fraction = 0;              // of |value|, the short check towards the failing end
+  double push_out = 0;                    // times the reference delay
+  double rail_fraction = 0;               // of vdd, at the stop time
+  double settle = 0;                      // s
+  double step = 0;                        // s, largest time step
+  double sweep_step = 0;                  // s, second route
+  double sweep_span = 0;                  // s, second route, centred on the written value
+};
+
 struct Settings {
   GridSettings grid;
   PincapSettings pincap;
   DisableSettings disable;
   CeffSettings ceff;
   DelayMatchSettings delay_match;
+  ConstraintSettings constraint;
 };
 
 // config/grid.toml; every key is required
