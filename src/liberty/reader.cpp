@@ -3,13 +3,16 @@
 // ----------------------------------------------------------------------------
 #include "liberty/reader.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <functional>
 #include <map>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "liberty/header.h"
 
@@ -40,6 +43,12 @@ std::string read_text(const fs::path& file) {
   return buffer.str();
 }
 
+std::string trim(const std::string& text) {
+  const auto first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return "";
+  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
+}
+
 std::string strip_comments(const std::string& text) {
   std::string result;
   for (std::size_t i = 0; i < text.size(); ++i) {
@@ -54,22 +63,52 @@ std::string strip_comments(const std::string& text) {
   return result;
 }
 
+// true when the innermost groups are the given kinds, innermost last
+bool inside(const Stack& stack, std::initializer_list<const char*> kinds) {
+  if (stack.size() < kinds.size()) return false;
+  auto group = stack.end() - static_cast<std::ptrdiff_t>(kinds.size());
+  for (const char* kind : kinds)
+    if ((group++)->first != kind) return false;
+  return true;
+}
+
+bool holds(const Stack& stack, const std::string& kind) {
+  return std::any_of(stack.begin(), stack.end(), [&](const auto& group) { return group.first == kind; });
+}
+
+// argument of the innermost group of the kind, empty when there is none
+std::string enclosing(const Stack& stack, const std::string& kind) {
+  for (auto group = stack.rbegin(); group != stack.rend(); ++group)
+    if (group->first == kind) return group->second;
+  return "";
+}
+
 // Splits the text at braces and semicolons and hands every group opening,
 // group closing and attribute to visit along with the groups around it. A
 // closing is visited before its group leaves the stack.
+//
+// A missing or extra brace shows as a cell, pin, timing or ff group inside
+// one of its own kind, or as a cell or pin outside its parent, so it is
+// caught there and named by the pin where the count went wrong.
 void walk(const fs::path& file, const std::string& text,
           const std::function<void(const Statement&, const Stack&)>& visit) {
   const std::regex group(R"re(^\s*([A-Za-z_][A-Za-z_0-9]*)\s*\(\s*"?([^")]*)"?\s*\)\s*\{)re");
   const std::regex simple(R"re(^\s*([A-Za-z_][A-Za-z_0-9]*)\s*:\s*"?([^";]*)"?\s*;)re");
   const std::regex complex(R"re(^\s*([A-Za-z_][A-Za-z_0-9]*)\s*\()re");
   Stack stack;
+  std::string last;   // the latest cell or cell/pin opened
+  auto where = [&] {
+    const std::string cell = enclosing(stack, "cell"), pin = enclosing(stack, "pin");
+    if (holds(stack, "cell")) return file.string() + ": " + cell + (holds(stack, "pin") ? "/" + pin : "");
+    return file.string() + (last.empty() ? "" : ": after " + last);
+  };
 
   std::size_t position = 0;
   while (position < text.size()) {
     const auto next = text.find_first_of("{};", position);
     if (next == std::string::npos) {
       if (text.find_first_not_of(" \t\r\n", position) != std::string::npos)
-        throw std::runtime_error(file.string() + ": text after the last statement");
+        throw std::runtime_error(where() + ": text after the last statement");
       break;
     }
     const std::string statement = text.substr(position, next - position + 1);
@@ -78,11 +117,21 @@ void walk(const fs::path& file, const std::string& text,
 
     if (text[next] == '{') {
       if (!std::regex_search(statement, match, group))
-        throw std::runtime_error(file.string() + ": garbled group '" + statement + "'");
-      stack.emplace_back(match[1], match[2]);
-      visit({Statement::open, match[1], match[2]}, stack);
+        throw std::runtime_error(where() + ": garbled group '" + trim(statement) + "'");
+      const std::string kind = match[1], argument = match[2];
+      for (const char* single : {"cell", "pin", "timing", "ff"})
+        if (kind == single && holds(stack, kind))
+          throw std::runtime_error(where() + ": group " + kind + " (" + argument + ") opens inside another " + kind +
+                                   ", so a '}' is missing before it");
+      if ((kind == "cell" && !inside(stack, {"library"})) || (kind == "pin" && !holds(stack, "cell")))
+        throw std::runtime_error(where() + ": group " + kind + " (" + argument + ") lies outside its " +
+                                 (kind == "cell" ? "library" : "cell") + ", so a '}' before it is one too many");
+      stack.emplace_back(kind, argument);
+      if (kind == "cell") last = argument;
+      if (kind == "pin") last = enclosing(stack, "cell") + "/" + argument;
+      visit({Statement::open, kind, argument}, stack);
     } else if (text[next] == '}') {
-      if (stack.empty()) throw std::runtime_error(file.string() + ": unbalanced '}'");
+      if (stack.empty()) throw std::runtime_error(where() + ": unbalanced '}'");
       visit({Statement::close, stack.back().first, stack.back().second}, stack);
       stack.pop_back();
     } else if (std::regex_search(statement, match, simple)) {
@@ -97,23 +146,7 @@ void walk(const fs::path& file, const std::string& text,
         visit({Statement::complex, match[1], statement.substr(start, end - start)}, stack);
     }
   }
-  if (!stack.empty()) throw std::runtime_error(file.string() + ": group " + stack.back().first + " is not closed");
-}
-
-// true when the innermost groups are the given kinds, innermost last
-bool inside(const Stack& stack, std::initializer_list<const char*> kinds) {
-  if (stack.size() < kinds.size()) return false;
-  auto group = stack.end() - static_cast<std::ptrdiff_t>(kinds.size());
-  for (const char* kind : kinds)
-    if ((group++)->first != kind) return false;
-  return true;
-}
-
-// argument of the innermost group of the kind, empty when there is none
-std::string enclosing(const Stack& stack, const std::string& kind) {
-  for (auto group = stack.rbegin(); group != stack.rend(); ++group)
-    if (group->first == kind) return group->second;
-  return "";
+  if (!stack.empty()) throw std::runtime_error(where() + ": group " + stack.back().first + " is not closed");
 }
 
 // ----------------------------------------------------------------------------
@@ -131,12 +164,6 @@ double parse_value(const std::string& text, const std::string& where) {
   if (text.empty() || used != text.size() || !std::isfinite(value))
     throw std::runtime_error(where + ": garbled value '" + text + "'");
   return value;
-}
-
-std::string trim(const std::string& text) {
-  const auto first = text.find_first_not_of(" \t\r\n");
-  if (first == std::string::npos) return "";
-  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
 }
 
 // Arguments of a complex attribute. A quoted string is one argument and
@@ -313,16 +340,16 @@ Table finish_table(const TableState& state, const std::string& name, const std::
 }
 
 // ----------------------------------------------------------------------------
-// Disable arcs
+// Templates and raw tables
 // ----------------------------------------------------------------------------
 
 // Lists are kept as text until the pin closes, because timing_type may follow
-// the tables in its group and only a disable group is read.
+// the tables in its group and only some groups are read.
 struct RawTable {
   bool group = false;
   std::string template_name;
   std::string index_1;
-  bool index_2 = false;
+  std::string index_2;
   std::vector<std::string> values;
 };
 
@@ -330,16 +357,61 @@ struct RawTemplate {
   std::string variable_1;
   std::string variable_2;
   std::string index_1;
+  std::string index_2;
 };
 
-struct DisableState {
+using Templates = std::map<std::string, RawTemplate>;
+
+// One timing group, its tables by group name (cell_rise, rise_constraint)
+struct RawTiming {
   std::string related_pin;
   std::string timing_type;
-  RawTable cell_rise;
-  RawTable cell_fall;
-  RawTable rise_transition;
-  RawTable fall_transition;
+  std::map<std::string, RawTable> tables;
+
+  const RawTable& table(const std::string& name) const {
+    static const RawTable none;
+    const auto found = tables.find(name);
+    return found == tables.end() ? none : found->second;
+  }
 };
+
+// Takes the statement when it belongs to an lu_table_template group.
+bool take_template(const Statement& statement, const Stack& stack, Templates& templates) {
+  if (statement.kind == Statement::open && statement.name == "lu_table_template") {
+    templates[statement.value] = {};
+    return true;
+  }
+  if (!inside(stack, {"lu_table_template"})) return false;
+  RawTemplate& shape = templates[stack.back().second];
+  if (statement.kind == Statement::simple && statement.name == "variable_1") shape.variable_1 = trim(statement.value);
+  if (statement.kind == Statement::simple && statement.name == "variable_2") shape.variable_2 = trim(statement.value);
+  if (statement.kind == Statement::complex && statement.name == "index_1") shape.index_1 = statement.value;
+  if (statement.kind == Statement::complex && statement.name == "index_2") shape.index_2 = statement.value;
+  return true;
+}
+
+// Takes the statement when it belongs to a timing group of a pin or to one of
+// its tables.
+bool take_timing(const Statement& statement, const Stack& stack, std::vector<RawTiming>& timings) {
+  if (statement.kind == Statement::open && statement.name == "timing" && inside(stack, {"pin", "timing"})) {
+    timings.emplace_back();
+    return true;
+  }
+  if (inside(stack, {"pin", "timing"})) {
+    if (statement.kind == Statement::simple && statement.name == "related_pin") timings.back().related_pin = trim(statement.value);
+    if (statement.kind == Statement::simple && statement.name == "timing_type") timings.back().timing_type = trim(statement.value);
+    return true;
+  }
+  if (stack.size() < 3 || !inside(stack, {"pin", "timing", stack.back().first.c_str()})) return false;
+
+  RawTable& table = timings.back().tables[stack.back().first];
+  if (statement.kind == Statement::open) table.group = true, table.template_name = statement.value;
+  if (statement.kind != Statement::complex) return true;
+  if (statement.name == "index_1") table.index_1 = statement.value;
+  if (statement.name == "index_2") table.index_2 = statement.value;
+  if (statement.name == "values") table.values.push_back(statement.value);
+  return true;
+}
 
 std::vector<double> raw_values(const RawTable& table, double scale, const std::string& where) {
   std::vector<double> values;
@@ -349,26 +421,73 @@ std::vector<double> raw_values(const RawTable& table, double scale, const std::s
   return values;
 }
 
-SlewTable finish_disable_table(const RawTable& table, const char* name, const std::map<std::string, RawTemplate>& templates,
-                               double seconds, const std::string& where) {
-  const std::string place = where + " " + name;
-  if (!table.group) throw std::runtime_error(where + ": three_state_disable group lacks " + name);
+// one row for each quoted list
+std::vector<std::vector<double>> raw_rows(const RawTable& table, double scale, const std::string& where) {
+  std::vector<std::vector<double>> rows;
+  for (const auto& text : table.values)
+    for (const auto& list : arguments(text, where)) rows.push_back(numbers(list, scale, where));
+  return rows;
+}
 
-  // the axis must be input_net_transition alone
+// The table's template, which must be over variable_1 alone or, when
+// variable_2 is given, over both in that order.
+const RawTemplate& table_template(const RawTable& table, const std::string& variable_1, const std::string& variable_2,
+                                  const Templates& templates, const std::string& place) {
+  const std::string wanted = variable_2.empty() ? variable_1 : variable_1 + " and " + variable_2;
   const auto found = templates.find(table.template_name);
   if (found == templates.end())
-    throw std::runtime_error(place + ": template " + table.template_name + " is not over input_net_transition");
+    throw std::runtime_error(place + ": template " + table.template_name + " is not over " + wanted);
   const RawTemplate& shape = found->second;
-  if (shape.variable_1 != "input_net_transition" || !shape.variable_2.empty() || table.index_2)
-    throw std::runtime_error(place + ": template " + table.template_name + " is over " +
-                             (shape.variable_1.empty() ? std::string("no variable") : shape.variable_1) +
-                             (shape.variable_2.empty() && !table.index_2 ? "" : " and a second variable") +
-                             ", not input_net_transition alone");
+  auto named = [](const std::string& variable, const char* none) { return variable.empty() ? std::string(none) : variable; };
+
+  if (variable_2.empty()) {
+    if (shape.variable_1 != variable_1 || !shape.variable_2.empty() || !table.index_2.empty())
+      throw std::runtime_error(place + ": template " + table.template_name + " is over " + named(shape.variable_1, "no variable") +
+                               (shape.variable_2.empty() && table.index_2.empty() ? "" : " and a second variable") +
+                               ", not " + wanted + " alone");
+  } else if (shape.variable_1 != variable_1 || shape.variable_2 != variable_2) {
+    throw std::runtime_error(place + ": template " + table.template_name + " is over " + named(shape.variable_1, "no variable") +
+                             " and " + named(shape.variable_2, "no second variable") + ", not " + wanted);
+  }
+  return shape;
+}
+
+// A table over one time axis with time values. An index the group does not
+// give comes from its template.
+SlewTable finish_slew_table(const RawTable& table, const std::string& name, const std::string& group,
+                            const std::string& variable, const Templates& templates, double seconds,
+                            const std::string& where) {
+  const std::string place = where + " " + name;
+  if (!table.group) throw std::runtime_error(where + ": " + group + " group lacks " + name);
+  const RawTemplate& shape = table_template(table, variable, "", templates, place);
 
   const std::string& index = table.index_1.empty() ? shape.index_1 : table.index_1;
-  if (index.empty()) throw std::runtime_error(where + ": three_state_disable group lacks " + name + " index_1");
-  if (table.values.empty()) throw std::runtime_error(where + ": three_state_disable group lacks " + name + " values");
+  if (index.empty()) throw std::runtime_error(where + ": " + group + " group lacks " + name + " index_1");
+  if (table.values.empty()) throw std::runtime_error(where + ": " + group + " group lacks " + name + " values");
   SlewTable result{axis(index, seconds, place + " index_1"), raw_values(table, seconds, place + " values")};
+  try {
+    result.validate();
+  } catch (const std::invalid_argument& error) {
+    throw std::runtime_error(place + ": " + error.what());
+  }
+  return result;
+}
+
+// A table over two time axes with time values, as a constraint holds it
+Table finish_time_grid(const RawTable& table, const std::string& name, const std::string& group,
+                       const std::string& variable_1, const std::string& variable_2, const Templates& templates,
+                       double seconds, const std::string& where) {
+  const std::string place = where + " " + name;
+  if (!table.group) throw std::runtime_error(where + ": " + group + " group lacks " + name);
+  const RawTemplate& shape = table_template(table, variable_1, variable_2, templates, place);
+
+  const std::string& index_1 = table.index_1.empty() ? shape.index_1 : table.index_1;
+  const std::string& index_2 = table.index_2.empty() ? shape.index_2 : table.index_2;
+  if (index_1.empty()) throw std::runtime_error(where + ": " + group + " group lacks " + name + " index_1");
+  if (index_2.empty()) throw std::runtime_error(where + ": " + group + " group lacks " + name + " index_2");
+  if (table.values.empty()) throw std::runtime_error(where + ": " + group + " group lacks " + name + " values");
+  Table result{axis(index_1, seconds, place + " index_1"), axis(index_2, seconds, place + " index_2"),
+               raw_rows(table, seconds, place + " values")};
   try {
     result.validate();
   } catch (const std::invalid_argument& error) {
@@ -382,9 +501,46 @@ double finish_disable_scalar(const RawTable& table, const char* name, double sec
   if (!table.group) throw std::runtime_error(where + ": three_state_disable group lacks " + name);
   if (table.values.empty()) throw std::runtime_error(where + ": three_state_disable group lacks " + name + " values");
   const auto values = raw_values(table, seconds, place + " values");
-  if (values.size() != 1 || !table.index_1.empty() || table.index_2)
+  if (values.size() != 1 || !table.index_1.empty() || !table.index_2.empty())
     throw std::runtime_error(place + ": holds " + std::to_string(values.size()) + " values, not one scalar");
   return values.front();
+}
+
+// ----------------------------------------------------------------------------
+// Constraints and flip-flops
+// ----------------------------------------------------------------------------
+
+const std::set<std::string> constraint_types = {"setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                                                "min_pulse_width"};
+
+ConstraintEntry finish_constraint(const std::string& cell, const std::string& pin, const RawTiming& timing,
+                                  const Templates& templates, double seconds, const std::string& where) {
+  if (timing.related_pin.empty()) throw std::runtime_error(where + ": timing group names no related_pin");
+  if (!constraint_types.count(timing.timing_type))
+    throw std::runtime_error(where + ": timing_type '" + timing.timing_type + "' is not a constraint");
+  const RawTable& rise = timing.table("rise_constraint");
+  const RawTable& fall = timing.table("fall_constraint");
+  if (!rise.group && !fall.group)
+    throw std::runtime_error(where + ": " + timing.timing_type + " group lacks rise_constraint and fall_constraint");
+
+  ConstraintEntry entry{cell, pin, timing.related_pin, timing.timing_type, {}, {}, {}, {}};
+  const bool pulse = timing.timing_type == "min_pulse_width";
+  for (const auto& [name, raw, grid, slew] : {std::tuple{"rise_constraint", &rise, &entry.rise, &entry.rise_pulse},
+                                              std::tuple{"fall_constraint", &fall, &entry.fall, &entry.fall_pulse}}) {
+    if (!raw->group) continue;
+    if (pulse)
+      *slew = finish_slew_table(*raw, name, timing.timing_type, "constrained_pin_transition", templates, seconds, where);
+    else
+      *grid = finish_time_grid(*raw, name, timing.timing_type, "constrained_pin_transition", "related_pin_transition",
+                               templates, seconds, where);
+  }
+  return entry;
+}
+
+// a state variable of the ff group: a name such as IQ
+bool state_name(const std::string& text) {
+  static const std::regex name(R"re([A-Za-z_][A-Za-z_0-9]*)re");
+  return std::regex_match(text, name);
 }
 
 }  // namespace
@@ -427,6 +583,11 @@ std::vector<PinCapacitanceEntry> read_pin_capacitances(const fs::path& file) {
         if (name == "direction") pin.direction = statement.value;
         if (name == "three_state") pin.three_state = trim(statement.value), pin.three_state_given = true;
         if (name == "capacitance") parse_value(statement.value, place), pin.capacitance = true;
+        if (name == "clock") {
+          const std::string value = trim(statement.value);
+          if (value != "true" && value != "false") throw std::runtime_error(place + ": garbled value '" + value + "'");
+          pin.entry.clock = value == "true";
+        }
         if (name == "rise_capacitance") pin.entry.rise = parse_value(statement.value, place) * farads, pin.rise = true;
         if (name == "fall_capacitance") pin.entry.fall = parse_value(statement.value, place) * farads, pin.fall = true;
       }
@@ -488,10 +649,16 @@ std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
     }
     if (statement.kind == Statement::close && name == "pin") {
       if (direction != "output") return;
-      for (const auto& timing : timings)
-        if (timing.timing_type != "three_state_disable")
-          arcs.push_back({cell, pin, timing.related_pin, finish_table(timing.rise, "rise_transition", where(timing)),
-                        finish_table(timing.fall, "fall_transition", where(timing))});
+      for (const auto& timing : timings) {
+        if (timing.timing_type == "three_state_disable") continue;
+        TransitionArc arc{cell, pin, timing.related_pin, {}, {}, timing.timing_type.empty() ? "combinational" : timing.timing_type};
+        const bool rising = arc.timing_type != "clear", falling = arc.timing_type != "preset";
+        if (!rising && timing.rise.group) throw std::runtime_error(where(timing) + ": a clear group holds rise_transition");
+        if (!falling && timing.fall.group) throw std::runtime_error(where(timing) + ": a preset group holds fall_transition");
+        if (rising) arc.rise_transition = finish_table(timing.rise, "rise_transition", where(timing));
+        if (falling) arc.fall_transition = finish_table(timing.fall, "fall_transition", where(timing));
+        arcs.push_back(arc);
+      }
       return;
     }
     if (statement.kind == Statement::simple && name == "direction" && inside(stack, {"pin"}))
@@ -539,78 +706,112 @@ std::vector<DisableArc> read_disable_arcs(const fs::path& file) {
   const double seconds = read_header(file).seconds_per_time_unit();
 
   std::vector<DisableArc> arcs;
-  std::map<std::string, RawTemplate> templates;
-  std::string template_name, cell, pin;
-  std::vector<DisableState> timings;
-  auto where = [&](const DisableState& timing) {
+  Templates templates;
+  std::string cell, pin;
+  std::vector<RawTiming> timings;
+  auto where = [&](const RawTiming& timing) {
     return file.string() + ": " + cell + "/" + pin + " related_pin " + timing.related_pin;
   };
 
   walk(file, text, [&](const Statement& statement, const Stack& stack) {
-    const std::string& name = statement.name;
-
-    // templates
-    if (statement.kind == Statement::open && name == "lu_table_template") {
-      template_name = statement.value;
-      templates[template_name] = {};
-      return;
-    }
-    if (inside(stack, {"lu_table_template"})) {
-      RawTemplate& shape = templates[template_name];
-      if (statement.kind == Statement::simple && name == "variable_1") shape.variable_1 = trim(statement.value);
-      if (statement.kind == Statement::simple && name == "variable_2") shape.variable_2 = trim(statement.value);
-      if (statement.kind == Statement::complex && name == "index_1") shape.index_1 = statement.value;
-      return;
-    }
+    if (take_template(statement, stack, templates) || take_timing(statement, stack, timings)) return;
 
     // pin groups
-    if (statement.kind == Statement::open && name == "pin") {
+    if (statement.kind == Statement::open && statement.name == "pin") {
       cell = enclosing(stack, "cell");
       pin = statement.value;
       timings.clear();
       return;
     }
-    if (statement.kind == Statement::close && name == "pin") {
-      for (const auto& timing : timings) {
-        if (timing.timing_type != "three_state_disable") continue;
-        DisableArc arc{cell, pin, timing.related_pin, {}, {}, 0, 0};
-        arc.cell_rise = finish_disable_table(timing.cell_rise, "cell_rise", templates, seconds, where(timing));
-        arc.cell_fall = finish_disable_table(timing.cell_fall, "cell_fall", templates, seconds, where(timing));
-        arc.rise_transition = finish_disable_scalar(timing.rise_transition, "rise_transition", seconds, where(timing));
-        arc.fall_transition = finish_disable_scalar(timing.fall_transition, "fall_transition", seconds, where(timing));
-        arcs.push_back(arc);
-      }
-      return;
-    }
-
-    // timing groups
-    if (statement.kind == Statement::open && name == "timing" && inside(stack, {"pin", "timing"})) {
-      timings.emplace_back();
-      return;
-    }
-    if (statement.kind == Statement::simple && inside(stack, {"pin", "timing"})) {
-      if (name == "related_pin") timings.back().related_pin = statement.value;
-      if (name == "timing_type") timings.back().timing_type = trim(statement.value);
-      return;
-    }
-
-    // delay and transition groups
-    for (const char* kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
-      if (!inside(stack, {"pin", "timing", kind})) continue;
-      DisableState& timing = timings.back();
-      RawTable& table = kind == std::string("cell_rise")         ? timing.cell_rise
-                        : kind == std::string("cell_fall")       ? timing.cell_fall
-                        : kind == std::string("rise_transition") ? timing.rise_transition
-                                                                 : timing.fall_transition;
-      if (statement.kind == Statement::open) table.group = true, table.template_name = statement.value;
-      if (statement.kind != Statement::complex) continue;
-      if (name == "index_1") table.index_1 = statement.value;
-      if (name == "index_2") table.index_2 = true;
-      if (name == "values") table.values.push_back(statement.value);
+    if (statement.kind != Statement::close || statement.name != "pin") return;
+    for (const auto& timing : timings) {
+      if (timing.timing_type != "three_state_disable") continue;
+      const std::string group = "three_state_disable";
+      DisableArc arc{cell, pin, timing.related_pin, {}, {}, 0, 0};
+      arc.cell_rise = finish_slew_table(timing.table("cell_rise"), "cell_rise", group, "input_net_transition", templates,
+                                        seconds, where(timing));
+      arc.cell_fall = finish_slew_table(timing.table("cell_fall"), "cell_fall", group, "input_net_transition", templates,
+                                        seconds, where(timing));
+      arc.rise_transition = finish_disable_scalar(timing.table("rise_transition"), "rise_transition", seconds, where(timing));
+      arc.fall_transition = finish_disable_scalar(timing.table("fall_transition"), "fall_transition", seconds, where(timing));
+      arcs.push_back(arc);
     }
   });
 
   return arcs;
+}
+
+std::vector<ConstraintEntry> read_constraint_arcs(const fs::path& file) {
+  const std::string text = strip_comments(read_text(file));
+  const double seconds = read_header(file).seconds_per_time_unit();
+
+  std::vector<ConstraintEntry> entries;
+  Templates templates;
+  std::string cell, pin, direction;
+  std::vector<RawTiming> timings;
+
+  walk(file, text, [&](const Statement& statement, const Stack& stack) {
+    if (take_template(statement, stack, templates) || take_timing(statement, stack, timings)) return;
+
+    // pin groups
+    if (statement.kind == Statement::open && statement.name == "pin") {
+      cell = enclosing(stack, "cell");
+      pin = statement.value;
+      direction.clear();
+      timings.clear();
+      return;
+    }
+    if (statement.kind == Statement::simple && statement.name == "direction" && inside(stack, {"pin"}))
+      direction = trim(statement.value);
+    if (statement.kind != Statement::close || statement.name != "pin" || direction != "input") return;
+    for (const auto& timing : timings)
+      entries.push_back(finish_constraint(cell, pin, timing, templates, seconds,
+                                          file.string() + ": " + cell + "/" + pin + " related_pin " + timing.related_pin));
+  });
+
+  return entries;
+}
+
+std::vector<FlipFlopEntry> read_flip_flops(const fs::path& file) {
+  const std::string text = strip_comments(read_text(file));
+  read_header(file);
+
+  std::vector<FlipFlopEntry> entries;
+  FlipFlopEntry ff;
+  auto where = [&] { return file.string() + ": " + ff.cell + " ff"; };
+
+  walk(file, text, [&](const Statement& statement, const Stack& stack) {
+    if (statement.kind == Statement::open && statement.name == "ff") {
+      ff = {};
+      ff.cell = enclosing(stack, "cell");
+      if (!inside(stack, {"cell", "ff"})) throw std::runtime_error(where() + ": group lies outside a cell");
+      if (!entries.empty() && entries.back().cell == ff.cell)
+        throw std::runtime_error(where() + ": a second ff group in the cell");
+      const auto comma = statement.value.find(',');
+      ff.state = trim(statement.value.substr(0, comma));
+      ff.inverted_state = comma == std::string::npos ? "" : trim(statement.value.substr(comma + 1));
+      if (!state_name(ff.state) || !state_name(ff.inverted_state))
+        throw std::runtime_error(where() + ": garbled state names '" + statement.value + "', not a state and its inverse");
+      return;
+    }
+    if (!inside(stack, {"cell", "ff"})) return;
+
+    if (statement.kind == Statement::simple) {
+      const std::string value = trim(statement.value);
+      if (statement.name == "clear") ff.clear = value;
+      else if (statement.name == "clocked_on") ff.clocked_on = value;
+      else if (statement.name == "next_state") ff.next_state = value;
+      else throw std::runtime_error(where() + ": attribute " + statement.name + " is not read");
+      if (value.empty()) throw std::runtime_error(where() + ": " + statement.name + " is empty");
+    }
+    if (statement.kind == Statement::close) {
+      if (ff.next_state.empty()) throw std::runtime_error(where() + ": group lacks next_state");
+      if (ff.clocked_on.empty()) throw std::runtime_error(where() + ": group lacks clocked_on");
+      entries.push_back(ff);
+    }
+  });
+
+  return entries;
 }
 
 }  // namespace loadmodel::liberty

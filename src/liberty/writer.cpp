@@ -10,6 +10,7 @@
 #include <ostream>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 namespace loadmodel::liberty {
 
@@ -27,39 +28,81 @@ std::string list(const std::vector<double>& values, double scale) {
   return text;
 }
 
-// The first 2-D arc of a related pin keeps the plain CELL__PIN name, so the
-// committed libraries stay unchanged. A later arc from the same pin adds its
-// sense, then its type, then a count.
-std::vector<std::string> arc_templates(const CellView& cell) {
-  std::set<std::string> taken;
-  for (const auto& pin : cell.inputs) taken.insert(cell.name + "__" + pin.name + "__receiver");
+const std::set<std::string> arc_types = {"combinational", "three_state_enable", "three_state_disable", "rising_edge",
+                                         "clear", "preset"};
+const std::set<std::string> constraint_types = {"setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                                                "min_pulse_width"};
 
-  std::vector<std::string> names;
-  for (const auto& arc : cell.output.arcs) {
-    const std::string base = cell.name + "__" + arc.related_pin;
-    std::vector<std::string> candidates;
-    if (arc.disable()) {
-      candidates = {base + "__disable"};
-    } else {
-      candidates = {base, base + "__" + arc.timing_sense, base + "__" + arc.timing_type + "__" + arc.timing_sense};
-    }
-    std::string name;
-    for (const auto& candidate : candidates)
-      if (!taken.count(candidate)) {
-        name = candidate;
-        break;
+bool empty(const Table& table) { return table.index_1.empty() && table.index_2.empty() && table.values.empty(); }
+bool empty(const SlewTable& table) { return table.index_1.empty() && table.values.empty(); }
+
+// A clear arc has no cell_rise, so its template takes the axes of cell_fall.
+const Table& template_axes(const TimingArc& arc) { return arc.timing_type == "clear" ? arc.cell_fall : arc.cell_rise; }
+
+std::string receiver_template(const std::string& cell, const InputPin& pin) {
+  return cell + "__" + pin.name + "__receiver";
+}
+
+std::string constraint_template(const std::string& cell, const InputPin& pin, const ConstraintArc& constraint) {
+  return cell + "__" + pin.name + "__" + constraint.timing_type;
+}
+
+// The first 2-D arc of a related pin keeps the plain CELL__PIN name, so the
+// committed libraries stay unchanged. A later arc from the same pin, on the
+// same output or another, adds its sense, then its type, then a count.
+std::vector<std::vector<std::string>> arc_templates(const CellView& cell) {
+  std::set<std::string> taken;
+  for (const auto& pin : cell.inputs) {
+    taken.insert(receiver_template(cell.name, pin));
+    for (const auto& constraint : pin.constraints) taken.insert(constraint_template(cell.name, pin, constraint));
+  }
+
+  std::vector<std::vector<std::string>> names;
+  for (const auto& output : cell.outputs) {
+    names.emplace_back();
+    for (const auto& arc : output.arcs) {
+      const std::string base = cell.name + "__" + arc.related_pin;
+      std::vector<std::string> candidates;
+      if (arc.disable()) {
+        candidates = {base + "__disable"};
+      } else {
+        candidates = {base, base + "__" + arc.timing_sense, base + "__" + arc.timing_type + "__" + arc.timing_sense};
       }
-    for (int count = 2; name.empty(); ++count)
-      if (!taken.count(candidates.back() + "__" + std::to_string(count)))
-        name = candidates.back() + "__" + std::to_string(count);
-    taken.insert(name);
-    names.push_back(name);
+      std::string name;
+      for (const auto& candidate : candidates)
+        if (!taken.count(candidate)) {
+          name = candidate;
+          break;
+        }
+      for (int count = 2; name.empty(); ++count)
+        if (!taken.count(candidates.back() + "__" + std::to_string(count)))
+          name = candidates.back() + "__" + std::to_string(count);
+      taken.insert(name);
+      names.back().push_back(name);
+    }
   }
   return names;
 }
 
-std::string receiver_template(const std::string& cell, const InputPin& pin) {
-  return cell + "__" + pin.name + "__receiver";
+// Template names carry the cell name, so they clash only for a repeated cell
+// or for names that run into each other at a double underscore (cell a with
+// pin b__c against cell a__b with pin c).
+void check_unique_templates(const LibraryView& library,
+                            const std::map<std::string, std::vector<std::vector<std::string>>>& templates) {
+  std::map<std::string, std::string> owner;
+  auto claim = [&](const std::string& name, const std::string& cell) {
+    const auto [found, fresh] = owner.emplace(name, cell);
+    if (!fresh)
+      throw std::runtime_error("template " + name + " of cell " + cell + " is also a template of cell " + found->second);
+  };
+  for (const auto& cell : library.cells) {
+    for (const auto& output : templates.at(cell.name))
+      for (const auto& name : output) claim(name, cell.name);
+    for (const auto& pin : cell.inputs) {
+      claim(receiver_template(cell.name, pin), cell.name);
+      for (const auto& constraint : pin.constraints) claim(constraint_template(cell.name, pin, constraint), cell.name);
+    }
+  }
 }
 
 std::string range(const SlewTable& table, double scale) {
@@ -107,6 +150,75 @@ void check_input_pin(const std::string& cell, const InputPin& pin) {
 
   if (pin.rise_table.index_1 != pin.fall_table.index_1)
     throw std::runtime_error(where + ": rise and fall receiver tables have different index_1");
+
+  // constraint groups
+  std::set<std::string> types;
+  for (const auto& constraint : pin.constraints) {
+    const std::string place = where + " related_pin " + constraint.related_pin + " " + constraint.timing_type;
+    if (!constraint_types.count(constraint.timing_type))
+      throw std::runtime_error(place + ": not a constraint timing_type");
+    if (!types.insert(constraint.timing_type).second)
+      throw std::runtime_error(place + ": a second group of this timing_type on the pin");
+    if (constraint.pulse() && constraint.related_pin != pin.name)
+      throw std::runtime_error(place + ": min_pulse_width must name the pin itself as related_pin");
+
+    bool given = false;
+    for (const auto& [name, table, pulse] : {std::tuple{"rise_constraint", &constraint.rise_constraint, &constraint.rise_pulse},
+                                             std::tuple{"fall_constraint", &constraint.fall_constraint, &constraint.fall_pulse}}) {
+      const bool two_axes = !empty(*table), one_axis = !empty(*pulse);
+      if (constraint.pulse() ? two_axes : one_axis)
+        throw std::runtime_error(place + " " + name + ": a table over " + (constraint.pulse() ? "two axes" : "one axis") +
+                                 ", which " + constraint.timing_type + " does not take");
+      try {
+        if (two_axes) table->validate();
+        if (one_axis) pulse->validate();
+      } catch (const std::invalid_argument& error) {
+        throw std::runtime_error(place + " " + name + ": " + error.what());
+      }
+      given = given || two_axes || one_axis;
+    }
+    if (!given) throw std::runtime_error(place + ": neither rise_constraint nor fall_constraint is given");
+  }
+}
+
+// A clear arc gives only the falling edge and a preset arc only the rising
+// one, and every other 2-D arc both.
+void check_arc_tables(const TimingArc& arc, const std::string& place) {
+  if (arc.timing_type == "rising_edge" && arc.timing_sense != "non_unate")
+    throw std::runtime_error(place + ": a rising_edge arc is non_unate, not " + arc.timing_sense);
+
+  const bool rising = arc.timing_type != "clear", falling = arc.timing_type != "preset";
+  const struct {
+    const char* name;
+    const Table& table;
+    bool given;
+  } tables[] = {{"cell_rise", arc.cell_rise, rising},
+                {"rise_transition", arc.rise_transition, rising},
+                {"cell_fall", arc.cell_fall, falling},
+                {"fall_transition", arc.fall_transition, falling}};
+  for (const auto& each : tables) {
+    if (!each.given) {
+      if (!empty(each.table)) throw std::runtime_error(place + ": a " + arc.timing_type + " arc carries " + each.name);
+      continue;
+    }
+    if (empty(each.table)) throw std::runtime_error(place + ": lacks " + each.name);
+    try {
+      each.table.validate();
+    } catch (const std::invalid_argument& error) {
+      throw std::runtime_error(place + " " + each.name + ": " + error.what());
+    }
+  }
+}
+
+void check_flip_flop(const CellView& cell) {
+  const FlipFlopGroup& ff = cell.ff;
+  if (!ff.present()) {
+    if (!ff.state.empty() || !ff.inverted_state.empty() || !ff.clocked_on.empty() || !ff.clear.empty())
+      throw std::runtime_error(cell.name + ": ff group has no next_state");
+    return;
+  }
+  if (ff.state.empty() || ff.inverted_state.empty() || ff.clocked_on.empty())
+    throw std::runtime_error(cell.name + ": ff group lacks its state, inverted_state or clocked_on");
 }
 
 void check_output_pin(const std::string& cell, const OutputPin& pin) {
@@ -119,8 +231,12 @@ void check_output_pin(const std::string& cell, const OutputPin& pin) {
   }
 
   for (const auto& arc : pin.arcs) {
-    if (!arc.disable()) continue;
-    const std::string place = where + " related_pin " + arc.related_pin + " three_state_disable";
+    const std::string place = where + " related_pin " + arc.related_pin + " " + arc.timing_type;
+    if (!arc_types.count(arc.timing_type)) throw std::runtime_error(place + ": not a timing_type of an output arc");
+    if (!arc.disable()) {
+      check_arc_tables(arc, place);
+      continue;
+    }
     for (const auto& [name, table] : {std::pair{"cell_rise", &arc.disable_rise}, std::pair{"cell_fall", &arc.disable_fall}}) {
       try {
         table->validate();
@@ -134,10 +250,10 @@ void check_output_pin(const std::string& cell, const OutputPin& pin) {
 }
 
 void write_slew_table(std::ostream& out, const char* group, const std::string& templ, const SlewTable& table,
-                      double time_scale, double capacitance_scale) {
+                      double index_scale, double value_scale) {
   out << "        " << group << " (" << templ << ") {\n"
-      << "          index_1 (\"" << list(table.index_1, time_scale) << "\");\n"
-      << "          values (\"" << list(table.values, capacitance_scale) << "\");\n"
+      << "          index_1 (\"" << list(table.index_1, index_scale) << "\");\n"
+      << "          values (\"" << list(table.values, value_scale) << "\");\n"
       << "        }\n";
 }
 
@@ -147,15 +263,15 @@ void write_scalar(std::ostream& out, const char* group, double value, double sca
       << "        }\n";
 }
 
-void write_table(std::ostream& out, const char* group, const std::string& templ, const Table& table, double time_scale,
-                 double capacitance_scale) {
+void write_table(std::ostream& out, const char* group, const std::string& templ, const Table& table,
+                 double index_1_scale, double index_2_scale, double value_scale) {
   table.validate();
   out << "        " << group << " (" << templ << ") {\n"
-      << "          index_1 (\"" << list(table.index_1, time_scale) << "\");\n"
-      << "          index_2 (\"" << list(table.index_2, capacitance_scale) << "\");\n"
+      << "          index_1 (\"" << list(table.index_1, index_1_scale) << "\");\n"
+      << "          index_2 (\"" << list(table.index_2, index_2_scale) << "\");\n"
       << "          values ( \\\n";
   for (std::size_t i = 0; i < table.values.size(); ++i)
-    out << "            \"" << list(table.values[i], time_scale) << "\""
+    out << "            \"" << list(table.values[i], value_scale) << "\""
         << (i + 1 < table.values.size() ? ", \\\n" : " \\\n");
   out << "          );\n"
       << "        }\n";
@@ -169,12 +285,14 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
   const double capacitance_scale = header.farads_per_capacitance_unit();
 
   // ---- pins ----------------------------------------------------------------
-  std::map<std::string, std::vector<std::string>> templates;
+  std::map<std::string, std::vector<std::vector<std::string>>> templates;
   for (const auto& cell : library.cells) {
     for (const auto& pin : cell.inputs) check_input_pin(cell.name, pin);
-    check_output_pin(cell.name, cell.output);
+    for (const auto& pin : cell.outputs) check_output_pin(cell.name, pin);
+    check_flip_flop(cell);
     templates[cell.name] = arc_templates(cell);
   }
+  check_unique_templates(library, templates);
 
   // ---- header --------------------------------------------------------------
   out << "/*\n";
@@ -211,20 +329,39 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
 
   // ---- templates -----------------------------------------------------------
   for (const auto& cell : library.cells)
-    for (std::size_t k = 0; k < cell.output.arcs.size(); ++k) {
-      const TimingArc& arc = cell.output.arcs[k];
-      out << "  lu_table_template (" << templates[cell.name][k] << ") {\n"
-          << "    variable_1 : input_net_transition;\n";
-      if (arc.disable()) {
-        out << "    index_1 (\"" << list(arc.disable_rise.index_1, time_scale) << "\");\n"
+    for (std::size_t o = 0; o < cell.outputs.size(); ++o)
+      for (std::size_t k = 0; k < cell.outputs[o].arcs.size(); ++k) {
+        const TimingArc& arc = cell.outputs[o].arcs[k];
+        out << "  lu_table_template (" << templates[cell.name][o][k] << ") {\n"
+            << "    variable_1 : input_net_transition;\n";
+        if (arc.disable()) {
+          out << "    index_1 (\"" << list(arc.disable_rise.index_1, time_scale) << "\");\n"
+              << "  }\n";
+          continue;
+        }
+        const Table& axes = template_axes(arc);
+        out << "    variable_2 : total_output_net_capacitance;\n"
+            << "    index_1 (\"" << list(axes.index_1, time_scale) << "\");\n"
+            << "    index_2 (\"" << list(axes.index_2, capacitance_scale) << "\");\n"
             << "  }\n";
-        continue;
       }
-      out << "    variable_2 : total_output_net_capacitance;\n"
-          << "    index_1 (\"" << list(arc.cell_rise.index_1, time_scale) << "\");\n"
-          << "    index_2 (\"" << list(arc.cell_rise.index_2, capacitance_scale) << "\");\n"
-          << "  }\n";
-    }
+  for (const auto& cell : library.cells)
+    for (const auto& pin : cell.inputs)
+      for (const auto& constraint : pin.constraints) {
+        out << "  lu_table_template (" << constraint_template(cell.name, pin, constraint) << ") {\n"
+            << "    variable_1 : constrained_pin_transition;\n";
+        if (constraint.pulse()) {
+          const SlewTable& axis = empty(constraint.rise_pulse) ? constraint.fall_pulse : constraint.rise_pulse;
+          out << "    index_1 (\"" << list(axis.index_1, time_scale) << "\");\n"
+              << "  }\n";
+          continue;
+        }
+        const Table& axes = empty(constraint.rise_constraint) ? constraint.fall_constraint : constraint.rise_constraint;
+        out << "    variable_2 : related_pin_transition;\n"
+            << "    index_1 (\"" << list(axes.index_1, time_scale) << "\");\n"
+            << "    index_2 (\"" << list(axes.index_2, time_scale) << "\");\n"
+            << "  }\n";
+      }
   for (const auto& cell : library.cells)
     for (const auto& pin : cell.inputs)
       out << "  lu_table_template (" << receiver_template(cell.name, pin) << ") {\n"
@@ -250,11 +387,13 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
       if (!ground.empty()) out << indent << "related_ground_pin : " << ground << ";\n";
     };
 
+    // inputs
     for (const auto& pin : cell.inputs) {
       const std::string templ = receiver_template(cell.name, pin);
       out << "    pin (" << pin.name << ") {\n"
-          << "      direction : input;\n"
-          << "      capacitance : " << number(std::max(pin.rise_capacitance, pin.fall_capacitance) / capacitance_scale) << ";\n"
+          << "      direction : input;\n";
+      if (pin.clock) out << "      clock : true;\n";
+      out << "      capacitance : " << number(std::max(pin.rise_capacitance, pin.fall_capacitance) / capacitance_scale) << ";\n"
           << "      rise_capacitance : " << number(pin.rise_capacitance / capacitance_scale) << ";\n"
           << "      fall_capacitance : " << number(pin.fall_capacitance / capacitance_scale) << ";\n"
           << "      rise_capacitance_range (" << range(pin.rise_table, capacitance_scale) << ");\n"
@@ -266,44 +405,78 @@ void write_liberty(const LibraryView& library, std::ostream& out) {
       write_slew_table(out, "receiver_capacitance1_fall", templ, pin.fall_table, time_scale, capacitance_scale);
       write_slew_table(out, "receiver_capacitance2_rise", templ, pin.rise_late_table, time_scale, capacitance_scale);
       write_slew_table(out, "receiver_capacitance2_fall", templ, pin.fall_late_table, time_scale, capacitance_scale);
-      out << "      }\n"
-          << "    }\n";
+      out << "      }\n";
+
+      for (const auto& constraint : pin.constraints) {
+        const std::string constraint_templ = constraint_template(cell.name, pin, constraint);
+        out << "      timing () {\n"
+            << "        related_pin : \"" << constraint.related_pin << "\";\n"
+            << "        timing_type : " << constraint.timing_type << ";\n";
+        if (constraint.pulse()) {
+          if (!empty(constraint.rise_pulse))
+            write_slew_table(out, "rise_constraint", constraint_templ, constraint.rise_pulse, time_scale, time_scale);
+          if (!empty(constraint.fall_pulse))
+            write_slew_table(out, "fall_constraint", constraint_templ, constraint.fall_pulse, time_scale, time_scale);
+        } else {
+          if (!empty(constraint.rise_constraint))
+            write_table(out, "rise_constraint", constraint_templ, constraint.rise_constraint, time_scale, time_scale,
+                        time_scale);
+          if (!empty(constraint.fall_constraint))
+            write_table(out, "fall_constraint", constraint_templ, constraint.fall_constraint, time_scale, time_scale,
+                        time_scale);
+        }
+        out << "      }\n";
+      }
+      out << "    }\n";
     }
 
-    const OutputPin& output = cell.output;
-    out << "    pin (" << output.name << ") {\n"
-        << "      direction : output;\n"
-        << "      function : \"" << output.function << "\";\n";
-    if (!output.three_state.empty())
-      out << "      three_state : \"" << output.three_state << "\";\n"
-          << "      capacitance : " << number(std::max(output.rise_capacitance, output.fall_capacitance) / capacitance_scale) << ";\n"
-          << "      rise_capacitance : " << number(output.rise_capacitance / capacitance_scale) << ";\n"
-          << "      fall_capacitance : " << number(output.fall_capacitance / capacitance_scale) << ";\n";
-    out << "      max_capacitance : " << number(output.max_capacitance / capacitance_scale) << ";\n";
-    related("      ");
-    for (std::size_t k = 0; k < output.arcs.size(); ++k) {
-      const TimingArc& arc = output.arcs[k];
-      const std::string& templ = templates[cell.name][k];
-      out << "      timing () {\n"
-          << "        related_pin : \"" << arc.related_pin << "\";\n"
-          << "        timing_sense : " << arc.timing_sense << ";\n"
-          << "        timing_type : " << arc.timing_type << ";\n";
-      if (arc.disable()) {
-        write_slew_table(out, "cell_rise", templ, arc.disable_rise, time_scale, time_scale);
-        write_scalar(out, "rise_transition", arc.disable_rise_transition, time_scale);
-        write_slew_table(out, "cell_fall", templ, arc.disable_fall, time_scale, time_scale);
-        write_scalar(out, "fall_transition", arc.disable_fall_transition, time_scale);
+    // outputs
+    for (std::size_t o = 0; o < cell.outputs.size(); ++o) {
+      const OutputPin& output = cell.outputs[o];
+      out << "    pin (" << output.name << ") {\n"
+          << "      direction : output;\n"
+          << "      function : \"" << output.function << "\";\n";
+      if (!output.three_state.empty())
+        out << "      three_state : \"" << output.three_state << "\";\n"
+            << "      capacitance : " << number(std::max(output.rise_capacitance, output.fall_capacitance) / capacitance_scale) << ";\n"
+            << "      rise_capacitance : " << number(output.rise_capacitance / capacitance_scale) << ";\n"
+            << "      fall_capacitance : " << number(output.fall_capacitance / capacitance_scale) << ";\n";
+      out << "      max_capacitance : " << number(output.max_capacitance / capacitance_scale) << ";\n";
+      related("      ");
+      for (std::size_t k = 0; k < output.arcs.size(); ++k) {
+        const TimingArc& arc = output.arcs[k];
+        const std::string& templ = templates[cell.name][o][k];
+        out << "      timing () {\n"
+            << "        related_pin : \"" << arc.related_pin << "\";\n"
+            << "        timing_sense : " << arc.timing_sense << ";\n"
+            << "        timing_type : " << arc.timing_type << ";\n";
+        if (arc.disable()) {
+          write_slew_table(out, "cell_rise", templ, arc.disable_rise, time_scale, time_scale);
+          write_scalar(out, "rise_transition", arc.disable_rise_transition, time_scale);
+          write_slew_table(out, "cell_fall", templ, arc.disable_fall, time_scale, time_scale);
+          write_scalar(out, "fall_transition", arc.disable_fall_transition, time_scale);
+          out << "      }\n";
+          continue;
+        }
+        for (const auto& [group, table] : {std::pair{"cell_rise", &arc.cell_rise},
+                                           std::pair{"rise_transition", &arc.rise_transition},
+                                           std::pair{"cell_fall", &arc.cell_fall},
+                                           std::pair{"fall_transition", &arc.fall_transition}})
+          if (!empty(*table)) write_table(out, group, templ, *table, time_scale, capacitance_scale, time_scale);
         out << "      }\n";
-        continue;
       }
-      write_table(out, "cell_rise", templ, arc.cell_rise, time_scale, capacitance_scale);
-      write_table(out, "rise_transition", templ, arc.rise_transition, time_scale, capacitance_scale);
-      write_table(out, "cell_fall", templ, arc.cell_fall, time_scale, capacitance_scale);
-      write_table(out, "fall_transition", templ, arc.fall_transition, time_scale, capacitance_scale);
-      out << "      }\n";
+      out << "    }\n";
     }
-    out << "    }\n"
-        << "  }\n";
+
+    // state
+    if (cell.ff.present()) {
+      out << "    ff (" << cell.ff.state << "," << cell.ff.inverted_state << ") {\n";
+      if (!cell.ff.clear.empty()) out << "      clear : \"" << cell.ff.clear << "\";\n";
+      out << "      clocked_on : \"" << cell.ff.clocked_on << "\";\n"
+          << "      next_state : \"" << cell.ff.next_state << "\";\n"
+          << "    }\n";
+    }
+    out << "  }\n";
   }
   out << "}\n";
 }

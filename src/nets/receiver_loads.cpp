@@ -55,7 +55,8 @@ CaseLoads estimate_loads(const CeffContext& context, const CeffCase& item,
   const auto& tree = net.reduction.tree;
   CaseLoads loads;
   const auto arc = std::find_if(transitions.begin(), transitions.end(), [&](const liberty::TransitionArc& each) {
-    return !driver.ramp() && each.cell == driver.cell.name && each.related_pin == driver.arc.from;
+    return !driver.ramp() && each.cell == driver.cell.name && each.pin == driver.arc.to &&
+           each.related_pin == driver.arc.from;
   });
   const std::vector<double> at_reference(tree.loads.size(), reference_slew);
   const auto reference_parts = late_parts(reference.pin_capacitance,

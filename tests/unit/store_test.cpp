@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <stdexcept>
 #include <string>
 
@@ -51,6 +52,9 @@ liberty::KitHeader unit_header() {
   return header;
 }
 
+// output of each fixture cell
+const std::map<std::string, std::string> outputs = {{"unitebufn", "Z"}, {"unitmux2", "X"}};
+
 // 2-D tables that differ by base, so each arc's own tables can be told apart
 liberty::Table grid(double base, double last_slew = 1.5e-9, double last_load = 100e-15) {
   return {{5e-12, last_slew}, {0.5e-15, last_load}, {{base, base + 1e-12}, {base + 2e-12, base + 3e-12}}};
@@ -61,6 +65,7 @@ ArcModel model(const std::string& cell, const std::string& from, const std::stri
   ArcModel arc;
   arc.cell = cell;
   arc.from = from;
+  arc.to = outputs.at(cell);
   arc.sense = sense;
   arc.type = type;
   arc.cell_rise = grid(base);
@@ -78,6 +83,7 @@ ArcModel disable_model() {
   ArcModel arc;
   arc.cell = "unitebufn";
   arc.from = "TE_B";
+  arc.to = "Z";
   arc.sense = "positive_unate";
   arc.type = "three_state_disable";
   arc.disable_rise = {{5e-12, 200e-12, 3e-9}, {31e-12, 44e-12, 120e-12}};
@@ -117,6 +123,8 @@ std::vector<Cell> unit_cells() {
   mux.area = 21.25;
   mux.arcs = {arc("A0", "positive_unate"), arc("A1", "positive_unate"), arc("S", "positive_unate"),
               arc("S", "negative_unate")};
+  for (Cell* cell : {&buffer, &mux})
+    for (Arc& each : cell->arcs) each.to = cell->output;
   return {buffer, mux};
 }
 
@@ -154,10 +162,10 @@ fs::path temporary(const std::string& name, const std::string& extension = ".tom
 
 const liberty::TimingArc& timing(const liberty::CellView& cell, const std::string& from, const std::string& type,
                                  const std::string& sense) {
-  const auto found = std::find_if(cell.output.arcs.begin(), cell.output.arcs.end(), [&](const liberty::TimingArc& each) {
+  const auto found = std::find_if(cell.outputs[0].arcs.begin(), cell.outputs[0].arcs.end(), [&](const liberty::TimingArc& each) {
     return each.related_pin == from && each.timing_type == type && each.timing_sense == sense;
   });
-  if (found == cell.output.arcs.end()) throw std::runtime_error("no arc " + from + " " + type + " " + sense);
+  if (found == cell.outputs[0].arcs.end()) throw std::runtime_error("no arc " + from + " " + type + " " + sense);
   return *found;
 }
 
@@ -174,6 +182,7 @@ TEST(Store, NldmRoundTripKeepsTypesAndDisableArcs) {
     const std::string what = written[k].cell + "/" + written[k].from + " " + written[k].sense;
     EXPECT_EQ(read[k].cell, written[k].cell) << what;
     EXPECT_EQ(read[k].from, written[k].from) << what;
+    EXPECT_EQ(read[k].to, written[k].to) << what;
     EXPECT_EQ(read[k].sense, written[k].sense) << what;
     EXPECT_EQ(read[k].type, written[k].type) << what;
     EXPECT_EQ(read[k].rounds, written[k].rounds) << what;
@@ -260,21 +269,21 @@ TEST(Store, BrokenNldmEntriesFail) {
 
 // ---- library view ----------------------------------------------------------
 TEST(LibraryView, ArcsMatchOnTypeAndSense) {
-  const auto library = library_view(unit_kit(), corner, unit_header(), unit_cells(), unit_pins(), unit_models(),
+  const auto library = library_view(unit_kit(), corner, unit_header(), unit_cells(), unit_pins(), unit_models(), {},
                                     reference_slew);
   ASSERT_EQ(library.cells.size(), 2u);
   const auto& buffer = library.cells[0];
   const auto& mux = library.cells[1];
 
   // arcs in the cells' order, each with its own tables
-  ASSERT_EQ(buffer.output.arcs.size(), 3u);
-  EXPECT_EQ(buffer.output.arcs[0].timing_type, "combinational");
-  EXPECT_EQ(buffer.output.arcs[1].timing_type, "three_state_enable");
-  EXPECT_EQ(buffer.output.arcs[2].timing_type, "three_state_disable");
+  ASSERT_EQ(buffer.outputs[0].arcs.size(), 3u);
+  EXPECT_EQ(buffer.outputs[0].arcs[0].timing_type, "combinational");
+  EXPECT_EQ(buffer.outputs[0].arcs[1].timing_type, "three_state_enable");
+  EXPECT_EQ(buffer.outputs[0].arcs[2].timing_type, "three_state_disable");
   EXPECT_EQ(timing(buffer, "TE_B", "three_state_enable", "negative_unate").cell_rise.values, grid(40e-12).values);
   EXPECT_EQ(timing(mux, "S", "combinational", "positive_unate").cell_rise.values, grid(50e-12).values);
   EXPECT_EQ(timing(mux, "S", "combinational", "negative_unate").cell_rise.index_2.back(), 150e-15);
-  EXPECT_EQ(mux.output.arcs[3].timing_sense, "negative_unate");
+  EXPECT_EQ(mux.outputs[0].arcs[3].timing_sense, "negative_unate");
 
   // the disable arc carries its slew tables and scalars only
   const auto& disable = timing(buffer, "TE_B", "three_state_disable", "positive_unate");
@@ -285,13 +294,13 @@ TEST(LibraryView, ArcsMatchOnTypeAndSense) {
   EXPECT_TRUE(disable.cell_rise.values.empty());
 
   // the off-state capacitance at the reference slew, limits from 2-D arcs
-  EXPECT_EQ(buffer.output.three_state, "(TE_B)");
-  EXPECT_DOUBLE_EQ(buffer.output.rise_capacitance, 6.5e-15);
-  EXPECT_DOUBLE_EQ(buffer.output.fall_capacitance, 1.1 * 6.5e-15);
-  EXPECT_TRUE(mux.output.three_state.empty());
-  EXPECT_EQ(mux.output.rise_capacitance, 0);
-  EXPECT_EQ(buffer.output.max_capacitance, 100e-15);
-  EXPECT_EQ(mux.output.max_capacitance, 150e-15);
+  EXPECT_EQ(buffer.outputs[0].three_state, "(TE_B)");
+  EXPECT_DOUBLE_EQ(buffer.outputs[0].rise_capacitance, 6.5e-15);
+  EXPECT_DOUBLE_EQ(buffer.outputs[0].fall_capacitance, 1.1 * 6.5e-15);
+  EXPECT_TRUE(mux.outputs[0].three_state.empty());
+  EXPECT_EQ(mux.outputs[0].rise_capacitance, 0);
+  EXPECT_EQ(buffer.outputs[0].max_capacitance, 100e-15);
+  EXPECT_EQ(mux.outputs[0].max_capacitance, 150e-15);
   for (const auto& input : buffer.inputs) EXPECT_EQ(input.max_transition, 1.5e-9) << input.name;
   ASSERT_EQ(buffer.inputs.size(), 2u);
 }
@@ -300,28 +309,28 @@ TEST(LibraryView, MissingDataFails) {
   auto pins = unit_pins();
   pins.pop_back();
   std::string message = failure([&] {
-    library_view(unit_kit(), corner, unit_header(), unit_cells(), pins, unit_models(), reference_slew);
+    library_view(unit_kit(), corner, unit_header(), unit_cells(), pins, unit_models(), {}, reference_slew);
   });
   EXPECT_TRUE(contains(message, "three-state output unitebufn/Z")) << message;
 
   auto models = unit_models();
   models.erase(models.begin() + 3);
   message = failure([&] {
-    library_view(unit_kit(), corner, unit_header(), unit_cells(), unit_pins(), models, reference_slew);
+    library_view(unit_kit(), corner, unit_header(), unit_cells(), unit_pins(), models, {}, reference_slew);
   });
   EXPECT_TRUE(contains(message, "no NLDM tables for unitmux2/S combinational negative_unate")) << message;
 
   models = unit_models();
   models[0].type = "three_state_enable";
   message = failure([&] {
-    library_view(unit_kit(), corner, unit_header(), unit_cells(), unit_pins(), models, reference_slew);
+    library_view(unit_kit(), corner, unit_header(), unit_cells(), unit_pins(), models, {}, reference_slew);
   });
   EXPECT_TRUE(contains(message, "unitebufn/TE_B three_state_disable positive_unate")) << message;
 }
 
 // stored arcs and pins to Liberty and back through the readers
 TEST(LibraryView, WrittenLibraryReadsBack) {
-  const auto library = library_view(unit_kit(), corner, unit_header(), unit_cells(), unit_pins(), unit_models(),
+  const auto library = library_view(unit_kit(), corner, unit_header(), unit_cells(), unit_pins(), unit_models(), {},
                                     reference_slew);
   const fs::path file = temporary("library", ".lib");
   {

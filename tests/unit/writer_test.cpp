@@ -81,10 +81,11 @@ LibraryView one_cell_library(double rise, double fall) {
   cell.name = "unitcell";
   cell.area = 3.75;
   cell.inputs = {input_pin("A", rise, fall)};
-  cell.output.name = "Y";
-  cell.output.function = "(!A)";
-  cell.output.max_capacitance = 100e-15;
-  cell.output.arcs = {timing_arc("A", "negative_unate", 10e-12)};
+  cell.outputs.resize(1);
+  cell.outputs[0].name = "Y";
+  cell.outputs[0].function = "(!A)";
+  cell.outputs[0].max_capacitance = 100e-15;
+  cell.outputs[0].arcs = {timing_arc("A", "negative_unate", 10e-12)};
   library.cells = {cell};
   return library;
 }
@@ -104,10 +105,11 @@ LibraryView two_cell_library() {
   const std::vector<double> inverter_slews = {5e-12, 50e-12, 1.5e-9};
   inverter.inputs = {{"A", 2.2e-15, 2.9e-15, 1.5e-9, receiver_table(inverter_slews, {2.0e-15, 2.2e-15, 2.5e-15}),
                       receiver_table(inverter_slews, {3.1e-15, 2.9e-15, 2.7e-15})}};
-  inverter.output.name = "Y";
-  inverter.output.function = "(!A)";
-  inverter.output.max_capacitance = 100e-15;
-  inverter.output.arcs = {timing_arc("A", "negative_unate", 11e-12)};
+  inverter.outputs.resize(1);
+  inverter.outputs[0].name = "Y";
+  inverter.outputs[0].function = "(!A)";
+  inverter.outputs[0].max_capacitance = 100e-15;
+  inverter.outputs[0].arcs = {timing_arc("A", "negative_unate", 11e-12)};
 
   CellView nand;
   nand.name = "unitnand2";
@@ -118,10 +120,11 @@ LibraryView two_cell_library() {
                   receiver_table(nand_slews, {2.6e-15, 2.7e-15, 2.75e-15, 2.8e-15})},
                  {"B", 2.1e-15, 1.75e-15, 1.5e-9, receiver_table(nand_slews, {2.0e-15, 2.15e-15, 1.9e-15, 2.05e-15}),
                   receiver_table(nand_slews, {1.8e-15, 1.7e-15, 1.85e-15, 1.75e-15})}};
-  nand.output.name = "Y";
-  nand.output.function = "(!(A&B))";
-  nand.output.max_capacitance = 100e-15;
-  nand.output.arcs = {timing_arc("A", "negative_unate", 12e-12), timing_arc("B", "negative_unate", 13e-12)};
+  nand.outputs.resize(1);
+  nand.outputs[0].name = "Y";
+  nand.outputs[0].function = "(!(A&B))";
+  nand.outputs[0].max_capacitance = 100e-15;
+  nand.outputs[0].arcs = {timing_arc("A", "negative_unate", 12e-12), timing_arc("B", "negative_unate", 13e-12)};
 
   for (auto* cell : {&inverter, &nand})
     for (auto& pin : cell->inputs) add_late_tables(pin);
@@ -140,12 +143,13 @@ LibraryView three_state_library() {
   buffer.name = "unitebufn";
   buffer.area = 11.25;
   buffer.inputs = {input_pin("A", 2.5e-15, 2.4e-15), input_pin("TE_B", 4.2e-15, 4.6e-15)};
-  buffer.output.name = "Z";
-  buffer.output.function = "(A)";
-  buffer.output.three_state = "(TE_B)";
-  buffer.output.rise_capacitance = 6.5e-15;
-  buffer.output.fall_capacitance = 7.25e-15;
-  buffer.output.max_capacitance = 100e-15;
+  buffer.outputs.resize(1);
+  buffer.outputs[0].name = "Z";
+  buffer.outputs[0].function = "(A)";
+  buffer.outputs[0].three_state = "(TE_B)";
+  buffer.outputs[0].rise_capacitance = 6.5e-15;
+  buffer.outputs[0].fall_capacitance = 7.25e-15;
+  buffer.outputs[0].max_capacitance = 100e-15;
   TimingArc enable = timing_arc("TE_B", "negative_unate", 40e-12);
   enable.timing_type = "three_state_enable";
   TimingArc disable;
@@ -156,15 +160,16 @@ LibraryView three_state_library() {
   disable.disable_fall = {{5e-12, 200e-12, 1.5e-9}, {27e-12, 39e-12, 105e-12}};
   disable.disable_rise_transition = 15e-12;
   disable.disable_fall_transition = 12.5e-12;
-  buffer.output.arcs = {timing_arc("A", "positive_unate", 20e-12), enable, disable};
+  buffer.outputs[0].arcs = {timing_arc("A", "positive_unate", 20e-12), enable, disable};
 
   CellView mux;
   mux.name = "unitmux2";
   mux.area = 21.25;
   mux.inputs = {input_pin("A0", 1.8e-15, 1.9e-15), input_pin("A1", 1.85e-15, 1.95e-15), input_pin("S", 3.4e-15, 3.1e-15)};
-  mux.output.name = "X";
-  mux.output.function = "(A0&!S) | (A1&S)";
-  mux.output.max_capacitance = 100e-15;
+  mux.outputs.resize(1);
+  mux.outputs[0].name = "X";
+  mux.outputs[0].function = "(A0&!S) | (A1&S)";
+  mux.outputs[0].max_capacitance = 100e-15;
   TimingArc select_low = timing_arc("S", "negative_unate", 60e-12);
   for (Table* table : {&select_low.cell_rise, &select_low.cell_fall, &select_low.rise_transition,
                        &select_low.fall_transition}) {
@@ -172,7 +177,7 @@ LibraryView three_state_library() {
     table->index_2 = {1e-15, 50e-15};
     table->values.push_back({table->values[1][0] + 5e-12, table->values[1][1] + 5e-12});
   }
-  mux.output.arcs = {timing_arc("A0", "positive_unate", 30e-12), timing_arc("A1", "positive_unate", 31e-12),
+  mux.outputs[0].arcs = {timing_arc("A0", "positive_unate", 30e-12), timing_arc("A1", "positive_unate", 31e-12),
                      timing_arc("S", "positive_unate", 50e-12), select_low};
 
   library.cells = {buffer, mux};
@@ -475,7 +480,7 @@ TEST(Reader, TransitionArcsRoundTrip) {
   ASSERT_EQ(arcs.size(), 3u);
   std::size_t entry = 0;
   for (const auto& cell : library.cells)
-    for (const auto& arc : cell.output.arcs) {
+    for (const auto& arc : cell.outputs[0].arcs) {
       const auto& read = arcs[entry++];
       const std::string what = cell.name + "/" + arc.related_pin;
       EXPECT_EQ(read.cell, cell.name);
@@ -602,7 +607,7 @@ TEST(Writer, TwoArcsFromOnePinHaveTheirOwnTemplates) {
 
   // repeated arcs still get one template each
   LibraryView library = three_state_library();
-  auto& arcs = library.cells[1].output.arcs;
+  auto& arcs = library.cells[1].outputs[0].arcs;
   arcs.push_back(arcs[2]);
   arcs.push_back(arcs[2]);
   arcs.push_back(arcs[2]);
@@ -628,16 +633,16 @@ TEST(Writer, BadThreeStateDataFails) {
     EXPECT_TRUE(contains(message, part)) << reason << ": " << message;
     EXPECT_TRUE(out.str().empty()) << reason;
   };
-  auto disable = [](CellView& cell) -> TimingArc& { return cell.output.arcs[2]; };
+  auto disable = [](CellView& cell) -> TimingArc& { return cell.outputs[0].arcs[2]; };
   const double nan = std::numeric_limits<double>::quiet_NaN();
 
-  fails([](CellView& buffer, CellView&) { buffer.output.rise_capacitance = 0; }, "zero rise", "unitebufn/Z",
+  fails([](CellView& buffer, CellView&) { buffer.outputs[0].rise_capacitance = 0; }, "zero rise", "unitebufn/Z",
         "not positive");
-  fails([](CellView& buffer, CellView&) { buffer.output.fall_capacitance = -1e-18; }, "negative fall", "unitebufn/Z",
+  fails([](CellView& buffer, CellView&) { buffer.outputs[0].fall_capacitance = -1e-18; }, "negative fall", "unitebufn/Z",
         "not positive");
-  fails([&](CellView& buffer, CellView&) { buffer.output.fall_capacitance = nan; }, "NaN fall", "unitebufn/Z",
+  fails([&](CellView& buffer, CellView&) { buffer.outputs[0].fall_capacitance = nan; }, "NaN fall", "unitebufn/Z",
         "not positive");
-  fails([](CellView&, CellView& mux) { mux.output.rise_capacitance = 2e-15; }, "not three-state", "unitmux2/X",
+  fails([](CellView&, CellView& mux) { mux.outputs[0].rise_capacitance = 2e-15; }, "not three-state", "unitmux2/X",
         "not three-state");
   fails([&](CellView& buffer, CellView&) { disable(buffer).disable_rise = {{5e-12}, {31e-12}}; }, "one point",
         "unitebufn/Z related_pin TE_B", "cell_rise: slew table index_1 has fewer than two points");
@@ -709,7 +714,7 @@ TEST(Reader, TransitionArcsLeaveOutDisableGroups) {
   const char* names[] = {"unitebufn/A", "unitebufn/TE_B", "unitmux2/A0", "unitmux2/A1", "unitmux2/S", "unitmux2/S"};
   ASSERT_EQ(arcs.size(), 6u);
   for (std::size_t k = 0; k < arcs.size(); ++k) EXPECT_EQ(arcs[k].cell + "/" + arcs[k].related_pin, names[k]);
-  expect_near_relative(arcs[1].rise_transition.values[1][1], library.cells[0].output.arcs[1].rise_transition.values[1][1],
+  expect_near_relative(arcs[1].rise_transition.values[1][1], library.cells[0].outputs[0].arcs[1].rise_transition.values[1][1],
                        "enable rise_transition");
   ASSERT_EQ(arcs[5].fall_transition.index_1.size(), 3u);
   expect_near_relative(arcs[5].fall_transition.values[2][1], 98e-12, "second S arc fall_transition");
@@ -739,7 +744,7 @@ TEST(Reader, DisableArcsRoundTrip) {
   const auto arcs = read_back(library, "disable", read_disable_arcs);
 
   ASSERT_EQ(arcs.size(), 1u);
-  const TimingArc& written = library.cells[0].output.arcs[2];
+  const TimingArc& written = library.cells[0].outputs[0].arcs[2];
   EXPECT_EQ(arcs[0].cell, "unitebufn");
   EXPECT_EQ(arcs[0].pin, "Z");
   EXPECT_EQ(arcs[0].related_pin, "TE_B");
@@ -858,7 +863,7 @@ TEST(Writer, UnshippedCornersTakeTheirOwnConditions) {
                                           {"tt_150C_1v80", "tt", 1.80, 150, false},
                                           {"tt_025C_1v70", "tt", 1.70, 25, false}};
   for (const auto& corner : corners) {
-    auto library = characterise::library_view(kit, corner, header, {}, {}, {}, 130.16e-12);
+    auto library = characterise::library_view(kit, corner, header, {}, {}, {}, {}, 130.16e-12);
     std::ostringstream out;
     write_liberty(library, out);
     const std::string text = out.str();
