@@ -94,7 +94,8 @@ std::vector<Row> rows_from_array(const toml::node_view<const toml::node>& node, 
   const auto* array = node.as_array();
   if (!array) throw std::runtime_error(where + ": not a list of rows");
   std::vector<Row> rows;
-  for (std::size_t i = 0; i < array->size(); ++i) rows.push_back(row_of(*array->get(i), where + " row " + std::to_string(i)));
+  for (std::size_t i = 0; i < array->size(); ++i)
+    rows.push_back(row_of(*array->get(i), where + " row " + std::to_string(i)));
   return rows;
 }
 
@@ -114,7 +115,8 @@ const std::set<std::string> constraint_types = {"setup_rising", "hold_rising", "
 // A constraint model holds one row of values for each constrained slew, with
 // one value for each related slew, or exactly one for min_pulse_width.
 void check_constraint(const ConstraintModel& model, const std::string& where) {
-  if (!constraint_types.count(model.type)) throw std::runtime_error(where + ": type " + model.type + " is not a constraint");
+  if (!constraint_types.count(model.type))
+    throw std::runtime_error(where + ": type " + model.type + " is not a constraint");
   if (model.edge != "rise" && model.edge != "fall")
     throw std::runtime_error(where + ": edge " + model.edge + " is neither rise nor fall");
   if (model.constrained_slews.empty()) throw std::runtime_error(where + ": constrained_slews is empty");
@@ -136,7 +138,8 @@ void check_constraint(const ConstraintModel& model, const std::string& where) {
                                " values and " + std::to_string(model.rounds[i].size()) + " rounds for " +
                                std::to_string(columns) + " columns");
     for (double value : model.values[i])
-      if (!std::isfinite(value)) throw std::runtime_error(where + ": row " + std::to_string(i) + " holds a value that is not finite");
+      if (!std::isfinite(value))
+        throw std::runtime_error(where + ": row " + std::to_string(i) + " holds a value that is not finite");
   }
   for (const auto& point : model.short_points)
     if (point.constrained >= rows || point.related >= columns || !std::isfinite(point.written) ||
@@ -226,14 +229,16 @@ void save_nldm(const fs::path& file, const Kit& kit, const Corner& corner, const
     const liberty::Table& axes = rising ? arc.cell_rise : arc.cell_fall;
     entry.insert("index_1", to_array(axes.index_1));
     entry.insert("index_2", to_array(axes.index_2));
-    const std::tuple<const char*, const liberty::Table*, bool> tables[] = {{"cell_rise", &arc.cell_rise, rising},
-                                                                           {"cell_fall", &arc.cell_fall, falling},
-                                                                           {"rise_transition", &arc.rise_transition, rising},
-                                                                           {"fall_transition", &arc.fall_transition, falling}};
+    const std::tuple<const char*, const liberty::Table*, bool> tables[] = {
+        {"cell_rise", &arc.cell_rise, rising},
+        {"cell_fall", &arc.cell_fall, falling},
+        {"rise_transition", &arc.rise_transition, rising},
+        {"fall_transition", &arc.fall_transition, falling}};
     for (const auto& [name, values, given] : tables) {
       if (!given) {
         if (!values->values.empty() || !values->index_1.empty() || !values->index_2.empty())
-          throw std::runtime_error(arc.cell + "/" + arc.from + " to " + arc.to + ": a " + arc.type + " arc carries " + name);
+          throw std::runtime_error(arc.cell + "/" + arc.from + " to " + arc.to + ": a " + arc.type + " arc carries " +
+                                   name);
         continue;
       }
       toml::array rows;
@@ -288,10 +293,11 @@ std::vector<ArcModel> load_nldm(const fs::path& file, const Kit& kit, const Corn
 
     const auto index_2 = from_array((*entry)["index_2"], where + " index_2");
     const bool rising = arc.type != "clear", falling = arc.type != "preset";
-    const std::tuple<const char*, liberty::Table*, bool> tables[] = {{"cell_rise", &arc.cell_rise, rising},
-                                                                     {"cell_fall", &arc.cell_fall, falling},
-                                                                     {"rise_transition", &arc.rise_transition, rising},
-                                                                     {"fall_transition", &arc.fall_transition, falling}};
+    const std::tuple<const char*, liberty::Table*, bool> tables[] = {
+        {"cell_rise", &arc.cell_rise, rising},
+        {"cell_fall", &arc.cell_fall, falling},
+        {"rise_transition", &arc.rise_transition, rising},
+        {"fall_transition", &arc.fall_transition, falling}};
     for (const auto& [key, target, given] : tables) {
       if (!given) {
         if ((*entry)[key]) throw std::runtime_error(name + ": a " + arc.type + " arc holds " + key);
@@ -315,7 +321,8 @@ std::vector<ArcModel> load_nldm(const fs::path& file, const Kit& kit, const Corn
 }
 
 // ---- constraints -----------------------------------------------------------
-void save_constraints(const fs::path& file, const Kit& kit, const Corner& corner, const std::vector<ConstraintModel>& models) {
+void save_constraints(const fs::path& file, const Kit& kit, const Corner& corner,
+                      const std::vector<ConstraintModel>& models) {
   toml::table table{{"kit", kit.name}, {"corner", corner.name}};
   toml::array list;
   for (const auto& model : models) {
@@ -344,7 +351,10 @@ void save_constraints(const fs::path& file, const Kit& kit, const Corner& corner
                                {"short_points", short_points}});
   }
   table.insert("constraint", list);
-  write(file, "generated by loadmodel characterise: constraint tables per pin, type and edge over the constrained and related slews, s", table);
+  write(file,
+        "generated by loadmodel characterise: constraint tables per pin, type and edge over the constrained and "
+        "related slews, s",
+        table);
 }
 
 std::vector<ConstraintModel> load_constraints(const fs::path& file, const Kit& kit, const Corner& corner) {
@@ -407,7 +417,8 @@ liberty::LibraryView library_view(const Kit& kit, const Corner& corner, const li
   std::set<std::tuple<std::string, std::string, std::string, std::string>> edges;
   for (const auto& model : constraints) {
     const std::string where = "constraint " + constraint_name(model);
-    const auto cell = std::find_if(cells.begin(), cells.end(), [&](const Cell& each) { return each.name == model.cell; });
+    const auto cell =
+        std::find_if(cells.begin(), cells.end(), [&](const Cell& each) { return each.name == model.cell; });
     if (cell == cells.end()) throw std::runtime_error(where + ": cell " + model.cell + " is not in the library");
     if (std::find(cell->inputs.begin(), cell->inputs.end(), model.pin) == cell->inputs.end())
       throw std::runtime_error(where + ": " + model.pin + " is not an input of " + model.cell);
@@ -503,9 +514,10 @@ liberty::LibraryView library_view(const Kit& kit, const Corner& corner, const li
       // one group for each related pin and type, in the order first met
       for (const auto& model : constraints) {
         if (model.cell != cell.name || model.pin != input) continue;
-        auto group = std::find_if(written.constraints.begin(), written.constraints.end(), [&](const liberty::ConstraintArc& each) {
-          return each.related_pin == model.related_pin && each.timing_type == model.type;
-        });
+        auto group = std::find_if(written.constraints.begin(), written.constraints.end(),
+                                  [&](const liberty::ConstraintArc& each) {
+                                    return each.related_pin == model.related_pin && each.timing_type == model.type;
+                                  });
         if (group == written.constraints.end()) {
           liberty::ConstraintArc added;
           added.related_pin = model.related_pin;
@@ -519,7 +531,8 @@ liberty::LibraryView library_view(const Kit& kit, const Corner& corner, const li
           for (const auto& row : model.values) table.values.push_back(row.front());
           (rise ? group->rise_pulse : group->fall_pulse) = table;
         } else {
-          (rise ? group->rise_constraint : group->fall_constraint) = {model.constrained_slews, model.related_slews, model.values};
+          (rise ? group->rise_constraint : group->fall_constraint) = {model.constrained_slews, model.related_slews,
+                                                                      model.values};
         }
       }
       view.inputs.push_back(written);

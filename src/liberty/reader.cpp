@@ -398,8 +398,9 @@ bool take_timing(const Statement& statement, const Stack& stack, std::vector<Raw
     return true;
   }
   if (inside(stack, {"pin", "timing"})) {
-    if (statement.kind == Statement::simple && statement.name == "related_pin") timings.back().related_pin = trim(statement.value);
-    if (statement.kind == Statement::simple && statement.name == "timing_type") timings.back().timing_type = trim(statement.value);
+    if (statement.kind != Statement::simple) return true;
+    if (statement.name == "related_pin") timings.back().related_pin = trim(statement.value);
+    if (statement.name == "timing_type") timings.back().timing_type = trim(statement.value);
     return true;
   }
   if (stack.size() < 3 || !inside(stack, {"pin", "timing", stack.back().first.c_str()})) return false;
@@ -438,16 +439,20 @@ const RawTemplate& table_template(const RawTable& table, const std::string& vari
   if (found == templates.end())
     throw std::runtime_error(place + ": template " + table.template_name + " is not over " + wanted);
   const RawTemplate& shape = found->second;
-  auto named = [](const std::string& variable, const char* none) { return variable.empty() ? std::string(none) : variable; };
+  auto named = [](const std::string& variable, const char* none) {
+    return variable.empty() ? std::string(none) : variable;
+  };
 
   if (variable_2.empty()) {
     if (shape.variable_1 != variable_1 || !shape.variable_2.empty() || !table.index_2.empty())
-      throw std::runtime_error(place + ": template " + table.template_name + " is over " + named(shape.variable_1, "no variable") +
+      throw std::runtime_error(place + ": template " + table.template_name + " is over " +
+                               named(shape.variable_1, "no variable") +
                                (shape.variable_2.empty() && table.index_2.empty() ? "" : " and a second variable") +
                                ", not " + wanted + " alone");
   } else if (shape.variable_1 != variable_1 || shape.variable_2 != variable_2) {
-    throw std::runtime_error(place + ": template " + table.template_name + " is over " + named(shape.variable_1, "no variable") +
-                             " and " + named(shape.variable_2, "no second variable") + ", not " + wanted);
+    throw std::runtime_error(place + ": template " + table.template_name + " is over " +
+                             named(shape.variable_1, "no variable") + " and " +
+                             named(shape.variable_2, "no second variable") + ", not " + wanted);
   }
   return shape;
 }
@@ -651,10 +656,13 @@ std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
       if (direction != "output") return;
       for (const auto& timing : timings) {
         if (timing.timing_type == "three_state_disable") continue;
-        TransitionArc arc{cell, pin, timing.related_pin, {}, {}, timing.timing_type.empty() ? "combinational" : timing.timing_type};
-        const bool rising = arc.timing_type != "clear", falling = arc.timing_type != "preset";
-        if (!rising && timing.rise.group) throw std::runtime_error(where(timing) + ": a clear group holds rise_transition");
-        if (!falling && timing.fall.group) throw std::runtime_error(where(timing) + ": a preset group holds fall_transition");
+        const std::string type = timing.timing_type.empty() ? "combinational" : timing.timing_type;
+        TransitionArc arc{cell, pin, timing.related_pin, {}, {}, type};
+        const bool rising = type != "clear", falling = type != "preset";
+        if (!rising && timing.rise.group)
+          throw std::runtime_error(where(timing) + ": a clear group holds rise_transition");
+        if (!falling && timing.fall.group)
+          throw std::runtime_error(where(timing) + ": a preset group holds fall_transition");
         if (rising) arc.rise_transition = finish_table(timing.rise, "rise_transition", where(timing));
         if (falling) arc.fall_transition = finish_table(timing.fall, "fall_transition", where(timing));
         arcs.push_back(arc);
@@ -732,8 +740,10 @@ std::vector<DisableArc> read_disable_arcs(const fs::path& file) {
                                         seconds, where(timing));
       arc.cell_fall = finish_slew_table(timing.table("cell_fall"), "cell_fall", group, "input_net_transition", templates,
                                         seconds, where(timing));
-      arc.rise_transition = finish_disable_scalar(timing.table("rise_transition"), "rise_transition", seconds, where(timing));
-      arc.fall_transition = finish_disable_scalar(timing.table("fall_transition"), "fall_transition", seconds, where(timing));
+      arc.rise_transition =
+          finish_disable_scalar(timing.table("rise_transition"), "rise_transition", seconds, where(timing));
+      arc.fall_transition =
+          finish_disable_scalar(timing.table("fall_transition"), "fall_transition", seconds, where(timing));
       arcs.push_back(arc);
     }
   });

@@ -163,8 +163,10 @@ void check_input_pin(const std::string& cell, const InputPin& pin) {
       throw std::runtime_error(place + ": min_pulse_width must name the pin itself as related_pin");
 
     bool given = false;
-    for (const auto& [name, table, pulse] : {std::tuple{"rise_constraint", &constraint.rise_constraint, &constraint.rise_pulse},
-                                             std::tuple{"fall_constraint", &constraint.fall_constraint, &constraint.fall_pulse}}) {
+    const std::tuple<const char*, const Table*, const SlewTable*> edges[] = {
+        {"rise_constraint", &constraint.rise_constraint, &constraint.rise_pulse},
+        {"fall_constraint", &constraint.fall_constraint, &constraint.fall_pulse}};
+    for (const auto& [name, table, pulse] : edges) {
       const bool two_axes = !empty(*table), one_axis = !empty(*pulse);
       if (constraint.pulse() ? two_axes : one_axis)
         throw std::runtime_error(place + " " + name + ": a table over " + (constraint.pulse() ? "two axes" : "one axis") +

@@ -116,6 +116,9 @@ struct LibraryView {
   std::vector<CellView> cells;
 };
 
+// Every cell is checked before the first line is written, so a rejected view
+// writes nothing. An error names the cell and, where there is one, the pin,
+// with a timing group's related pin and timing type.
 void write_liberty(const LibraryView& library, std::ostream& out);
 
 }  // namespace loadmodel::liberty
