@@ -193,6 +193,7 @@ std::vector<ArcModel> characterise_disable(const Kit& kit, const std::vector<Cel
                                " s is not a starting point of the slew axis");
     models[k].cell = arcs[k].cell->name;
     models[k].from = arcs[k].arc.from;
+    models[k].to = arcs[k].arc.to.empty() ? arcs[k].cell->output : arcs[k].arc.to;
     models[k].sense = arcs[k].arc.sense;
     models[k].type = arcs[k].arc.type;
   }
