@@ -306,7 +306,7 @@ std::vector<ConstraintModel> characterise_constraints(const Kit& kit, const std:
                                                       const DeckSetup& setup, const Thresholds& thresholds,
                                                       const GridSettings& grid, const ConstraintSettings& settings,
                                                       const spice::Pool& pool, std::ostream& progress) {
-  const SearchLimits limits{settings.relative, settings.floor, settings.rounds, settings.short_fraction};
+  const SearchLimits limits{settings.relative, settings.absolute, settings.floor, settings.rounds, settings.short_fraction};
   const auto slews = constraint_slews(grid);
   std::vector<ConstraintModel> models;
 

@@ -30,7 +30,7 @@ OffsetSearch::OffsetSearch(std::string name, double working_end, double failing_
     : name_(std::move(name)), limits_(limits), working_(working_end), failing_(failing_end) {
   if (!std::isfinite(working_end) || !std::isfinite(failing_end) || working_end == failing_end)
     throw std::invalid_argument(name_ + ": window ends must be finite and distinct");
-  if (!std::isfinite(limits.relative) || limits.relative < 0 || !std::isfinite(limits.floor) ||
+  if (!std::isfinite(limits.relative) || limits.relative < 0 || !(limits.absolute > 0) || !std::isfinite(limits.floor) ||
       limits.floor < 0 || !std::isfinite(limits.short_fraction) || limits.short_fraction < 0 ||
       limits.short_fraction >= 1)
     throw std::invalid_argument(name_ + ": search limits out of range");
@@ -78,7 +78,8 @@ void OffsetSearch::record(const std::vector<bool>& works) {
 
 void OffsetSearch::check_bracket() {
   const double bracket = std::fabs(working_ - failing_);
-  if (rounds_ >= 2 && bracket <= std::max(limits_.relative * std::fabs(working_), limits_.floor)) {
+  const double closing = std::max(std::min(limits_.relative * std::fabs(working_), limits_.absolute), limits_.floor);
+  if (rounds_ >= 2 && bracket <= closing) {
     done_ = true;
     closed_ = true;
   } else if (rounds_ >= limits_.rounds) {

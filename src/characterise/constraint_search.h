@@ -4,14 +4,18 @@
 #pragma once
 
 #include <cstddef>
+#include <limits>
 #include <string>
 #include <vector>
 
 namespace loadmodel::characterise {
 
 // ---- bisection -------------------------------------------------------------
+// The bracket closes at the smaller of relative |working end| and absolute,
+// but never below floor.
 struct SearchLimits {
   double relative       = 0.1;        // of |working end|
+  double absolute       = std::numeric_limits<double>::infinity();   // s
   double floor          = 0.05e-12;   // s
   std::size_t rounds    = 18;         // round 0 included
   double short_fraction = 0.3;        // of |value|, towards the failing end
@@ -21,7 +25,7 @@ struct SearchLimits {
 // clock's, one round per deck. Round 0 runs the working end alone and is the
 // reference run for the clock-to-Q delay. Round 1 runs the failing end and the
 // middle, every later round the middle of [failing, working]. The search is
-// closed once |working - failing| <= max(relative |working|, floor).
+// closed once |working - failing| <= max(min(relative |working|, absolute), floor).
 // A failed search throws from record() and keeps throwing from value().
 class OffsetSearch {
  public:

@@ -109,6 +109,7 @@ Settings load_settings(const std::filesystem::path& project_root) {
   auto& constraint = settings.constraint;
   constraint.window = number(config, "constraint", "window", file);
   constraint.relative = number(config, "constraint", "relative", file);
+  constraint.absolute = number(config, "constraint", "absolute", file);
   constraint.floor = number(config, "constraint", "floor", file);
   constraint.rounds = count(config, "constraint", "rounds", file);
   constraint.short_fraction = number(config, "constraint", "short_fraction", file);
@@ -118,10 +119,11 @@ Settings load_settings(const std::filesystem::path& project_root) {
   constraint.step = number(config, "constraint", "step", file);
   constraint.sweep_step = number(config, "constraint", "sweep_step", file);
   constraint.sweep_span = number(config, "constraint", "sweep_span", file);
-  if (!(constraint.window > 0) || !(constraint.floor > 0) || !(constraint.relative > 0) || !(constraint.push_out > 1) ||
+  if (!(constraint.window > 0) || !(constraint.floor > 0) || !(constraint.relative > 0) || !(constraint.absolute > constraint.floor) ||
+      !(constraint.push_out > 1) ||
       !(constraint.rail_fraction > 0 && constraint.rail_fraction < 0.5) || !(constraint.sweep_step > 0) ||
       !(constraint.sweep_span > constraint.sweep_step))
-    throw std::runtime_error(file + ": [constraint] needs positive window, floor and relative, push_out above 1, "
+    throw std::runtime_error(file + ": [constraint] needs positive window, floor and relative, absolute above floor, push_out above 1, "
                                     "rail_fraction below 0.5 and a sweep span above its step");
   return settings;
 }

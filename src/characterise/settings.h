@@ -71,6 +71,7 @@ struct DisableSettings {
 struct ConstraintSettings {
   double window = 0;                      // s, offsets searched from -window to +window
   double relative = 0;                    // bracket closes at this share of |working end|
+  double absolute = 0;                    // s, or at this width where that is smaller
   double floor = 0;                       // s, least bracket
   std::size_t rounds = 0;                 // round 0 included
   double short_fraction = 0;              // of |value|, the short check towards the failing end

@@ -96,10 +96,13 @@ TEST(ConstraintSearch, BadWindowOrLimitsThrow) {
   one_round.rounds = 1;
   SearchLimits negative_floor;
   negative_floor.floor = -1 * ps;
+  SearchLimits zero_cap;
+  zero_cap.absolute = 0;
   EXPECT_THROW(OffsetSearch(name, 1 * ns, 1 * ns), std::invalid_argument);
   EXPECT_THROW(OffsetSearch(name, not_a_number, -1 * ns), std::invalid_argument);
   EXPECT_THROW(OffsetSearch(name, 2 * ns, -2 * ns, one_round), std::invalid_argument);
   EXPECT_THROW(OffsetSearch(name, 2 * ns, -2 * ns, negative_floor), std::invalid_argument);
+  EXPECT_THROW(OffsetSearch(name, 2 * ns, -2 * ns, zero_cap), std::invalid_argument);
 }
 
 // ----------------------------------------------------------------------------
@@ -164,6 +167,35 @@ TEST(ConstraintSearch, BracketJustPastRelative) {
   for (int round = 0; round < 5; ++round) step(search, works_from(working - 0.7 * ps));
   EXPECT_FALSE(search.done());
   EXPECT_NEAR(search.value(), working, 1e-18);
+  step(search, works_from(working - 0.7 * ps));
+  EXPECT_TRUE(search.closed());
+  EXPECT_EQ(search.rounds(), 6u);
+  EXPECT_NEAR(search.value(), working - 0.5 * ps, 1e-18);
+}
+
+// A working end of 125 ps with a 1 ps cap: the window of 16 ps halves to
+// 1 ps after round 4. A cap just above 1 ps closes there, one just below
+// waits for the 0.5 ps bracket of round 5, although 0.1 |working| is 12.5 ps.
+TEST(ConstraintSearch, BracketJustInsideAbsolute) {
+  SearchLimits capped;
+  capped.absolute = 1.001 * ps;
+  const double working = 125 * ps;
+  OffsetSearch search(name, working + 8 * ps, working - 8 * ps, capped);
+  for (int round = 0; round < 4; ++round) step(search, works_from(working - 0.7 * ps));
+  EXPECT_FALSE(search.done());
+  step(search, works_from(working - 0.7 * ps));
+  EXPECT_TRUE(search.closed());
+  EXPECT_EQ(search.rounds(), 5u);
+  EXPECT_NEAR(search.value(), working, 1e-18);
+}
+
+TEST(ConstraintSearch, BracketJustPastAbsolute) {
+  SearchLimits capped;
+  capped.absolute = 0.999 * ps;
+  const double working = 125 * ps;
+  OffsetSearch search(name, working + 8 * ps, working - 8 * ps, capped);
+  for (int round = 0; round < 5; ++round) step(search, works_from(working - 0.7 * ps));
+  EXPECT_FALSE(search.done());
   step(search, works_from(working - 0.7 * ps));
   EXPECT_TRUE(search.closed());
   EXPECT_EQ(search.rounds(), 6u);
