@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Findings 13 to 16 came later, from a review that measured the project as built, on routed nets, on a fresh draw of nets and on two cores, and findings 17 and 18 from the review after the pin capacitance, on a draw with seed 7373 and on routed nets. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Findings 13 to 16 came later, from a review that measured the project as built, on routed nets, on a fresh draw of nets and on two cores, findings 17 and 18 from the review after the pin capacitance, on a draw with seed 7373 and on routed nets, and findings 19 to 21 from one reader at the same review, who worked the flip-flop's constraint searches through the plan. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +110,21 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - high
      - The draw's failing nets form a third set, tests/cases/nets/draws/KIT, named after their seed and written by ``loadmodel nets --prefix drawSEED_`` with the command line in each header. The nets bench runs it beside the unseen set, its rows count in the figures, its misses stand on signoff/pending, and work on it is allowed. The unseen set is not changed (datasheet, section 7.3).
      - Nets.DrawsSetRegeneratesExactly, which regenerates every file of the set from the seed and shape of its name, and the nets bench of both signoff configurations on the draws set. The seed 7373 draw, run on commit 233de45, left three nets of sky130A and four of ihp-sg13g2 with a far-end miss, and no Ceff miss. In the .ci/run on commit 670e2f3 their 18 rows (sky130A) and 24 rows (ihp-sg13g2) on signoff/pending are the misses of those nets.
+   * - 19
+     - A hold search for D falling at the 1.5 ns clock slew: near the boundary the old 1 reaches Q and crosses 90% on time, then the master resolves to the new 0 and Q falls back, so a test by crossing counts a failing point as working and writes a hold that is too small. On a failing point of a setup search Q never crosses, and a failed measurement stops the deck.
+     - high
+     - Q is judged by its voltage at fixed times and never by a crossing: past its threshold at 1.1 times the reference clock-to-Q delay after the capturing edge, and within 10% of its rail at a stop time 0.5 ns after the later of that and the constrained edge. Removal is judged by Q staying within 10% of its rail over the whole window. The deck measures only ``find`` and ``min``/``max`` on a search point, which cannot fail (datasheet, section 5.5).
+     - ConstraintJudge.RiseThatFallsBackFails and LateAtPushOutFails (a point that flips on time and falls back, or is late, fails), ConstraintJudge.StayWithinRail and SampleNotFiniteThrows, and the constraint bench ``loadmodel verify constraints``, which sweeps the offset in 1 ps steps about every written table's middle point.
+   * - 20
+     - Hold closing between -3 ps (fails) and -2 ps (works): -2 ps is written, and signoff's point 30% short (-2.6 ps) lies inside the bracket, never simulated. At a written 0 the short check cannot pass.
+     - medium
+     - The bracket closes to 0.1 of its working end, or 1 ps where that is smaller, with a floor of 0.05 ps, within 18 rounds. After the searches every table point is simulated 30% short of its written value on the failing side, and a point where the cell still works there is listed under a 'tool:' row with both values.
+     - ConstraintSearch.BracketJustInsideRelative, BracketJustPastRelative, BracketJustInsideAbsolute, BracketJustPastAbsolute, FloorNearZero, ClosesAtRoundLimit, StoppedByRoundLimit, NegativeHold, HoldOfZero and ShortOffsetOfMinusTwo, and the short deck of every characterisation.
+   * - 21
+     - A 2 ns pulse at a 1.5 ns slew: each ramp lasts 2.5 ns, so a pulse of 2 ns between its 50% crossings peaks at 0.8 VDD, a single PWL for it runs backwards in time, and a search from -2 ns starts at a negative width.
+     - medium
+     - Widths run from 0.05 ps to slew / 0.6 + 2 ns. Each pulse is the sum of a rising and a falling ramp of the table's slew, so a short pulse is a lower pulse, and the reference pulse holds its level 2 ns after its first ramp ends.
+     - The pulse waveform tests (a width below the ramp peaks at width over ramp times VDD, times never run backwards) and the pulse width rows of the constraint bench.
 
 2 Second review
 ===============

@@ -16,6 +16,7 @@
 #include <CLI/CLI.hpp>
 
 #include "characterise/constraint.h"
+#include "characterise/constraint_check.h"
 #include "characterise/delay_match.h"
 #include "characterise/disable.h"
 #include "characterise/disable_check.h"
@@ -327,6 +328,39 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
 // ---- disable bench -----------------------------------------------------------
 // Every written three_state_disable entry again, at the middle slew of its
 // axis and between that and the next, by the other ports' currents
+// ---- constraint bench ----------------------------------------------------------
+int verify_constraints(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
+                       fs::path run) {
+  const auto kit = characterise::load_kit(paths.root, kit_name);
+  const auto& corner = kit.corner(corner_name);
+  check_signoff_corner(corner);
+
+  const auto settings = characterise::load_settings(paths.root);
+  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
+  auto sweeps = characterise::constraint_sweeps(cells, liberty::read_constraint_arcs(lib));
+  if (run.empty()) run = paths.build / "run";
+  const auto setup = characterise::deck_setup(paths.root, kit, corner);
+  const auto thresholds = characterise::Thresholds::from_header(liberty::read_kit_header(kit.liberty_files));
+  const spice::Pool pool(run);
+  characterise::run_constraint_sweeps(sweeps, kit, cells, setup, thresholds, settings.grid.load_first, settings.constraint, pool);
+
+  std::cout << "constraint bench, " << kit.name << " " << corner.name << ", Liberty " << lib.string() << "\n"
+            << "  (ps; the middle point of each table, offsets swept in " << format("%g", settings.constraint.sweep_step * 1e12)
+            << " ps steps over " << format("%g", settings.constraint.sweep_span * 1e12) << " ps about the written value)\n";
+  std::vector<characterise::SweepError> errors;
+  for (const auto& sweep : sweeps) {
+    std::cout << "  " << sweep.kind.cell << " " << sweep.kind.pin << " " << sweep.kind.type << " " << sweep.kind.edge << " at "
+              << format("%.4g", sweep.constrained_slew * 1e12) << " ps";
+    if (!sweep.kind.pulse()) std::cout << ", " << sweep.kind.related_pin << " " << format("%.4g", sweep.related_slew * 1e12) << " ps";
+    std::cout << ": written " << format("%.2f", sweep.written * 1e12) << ", error " << format("%.2f", sweep.error.error * 1e12)
+              << (sweep.error.beyond ? " (boundary beyond the sweep)" : "") << "\n";
+    errors.push_back(sweep.error);
+  }
+  const auto worst = characterise::worst_sweep_error(errors);
+  std::cout << "constraint_error_ps = " << format("%.3f", worst.error * 1e12) << "\n";
+  return 0;
+}
+
 int verify_disable(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
                    fs::path run) {
   const auto kit = characterise::load_kit(paths.root, kit_name);
@@ -565,6 +599,12 @@ int main(int argc, char** argv) {
 
   std::vector<fs::path> spef_paths;
   fs::path review_nets = "tests/cases/nets/review";
+  auto* constraint_bench = verify->add_subcommand("constraints", "written constraints against an offset sweep at one table point");
+  constraint_bench->add_option("--kit", kit)->required();
+  constraint_bench->add_option("--corner", corner)->required();
+  constraint_bench->add_option("--lib", lib, "Liberty to check")->required();
+  constraint_bench->add_option("--run", run, "run folder root (default build/run)");
+
   auto* disable = verify->add_subcommand("disable", "three_state_disable entries by the other ports' currents");
   disable->add_option("--kit", kit)->required();
   disable->add_option("--corner", corner)->required();
@@ -692,6 +732,8 @@ int main(int argc, char** argv) {
       return verify_pincap(paths, kit, corner, lib, run, pincap_route);
     } else if (*disable) {
       return verify_disable(paths, kit, corner, lib, run);
+    } else if (*constraint_bench) {
+      return verify_constraints(paths, kit, corner, lib, run);
     } else if (*review) {
       return verify_review(paths, review_nets, run, review_pending);
     } else if (*spef_check) {

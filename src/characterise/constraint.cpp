@@ -155,11 +155,13 @@ ConstraintStimulus constraint_stimulus(const ConstraintKind& kind, const Thresho
       stimulus.edge_time = first_start + thresholds.input_fall * constrained_ramp;
     }
   } else {
-    // the clock's crossing leaves room for the earliest constrained edge
-    const double clock_time = prelude_end + timing.window + constrained_ramp + thresholds.input_rise * clock_ramp;
+    // Both searched edges start after the prelude, the earlier one right at
+    // its end, so no point simulates more idle time than its offset needs.
     const bool before = kind.type == "setup_rising" || kind.type == "recovery_rising";
-    const double crossing = before ? clock_time - offset : clock_time + offset;
     const double threshold = threshold_of(thresholds, constrained_rise);
+    const double lead = (before ? offset : -offset) + threshold * constrained_ramp;
+    const double clock_time = prelude_end + std::max(lead, 0.0) + thresholds.input_rise * clock_ramp;
+    const double crossing = before ? clock_time - offset : clock_time + offset;
     const double high = constrained_rise ? vdd : 0, low = constrained_rise ? 0 : vdd;
     constrained_end = crossing + (1 - threshold) * constrained_ramp;
 
@@ -213,7 +215,7 @@ std::vector<PointOutcome> run_constraint_points(const Kit& kit, const Cell& cell
   const std::string instance = deck.fragment("cell", {{"cell", cell.name},
                                                       {"nodes", port_nodes(kit, cell, "1", nodes, {})},
                                                       {"load", spice_number(load)}});
-  const ConstraintTiming timing{settings.window, settings.push_out, settings.settle};
+  const ConstraintTiming timing{settings.push_out, settings.settle};
   const double vdd = setup.vdd;
 
   // one transient a point, alternate points to alternate parts

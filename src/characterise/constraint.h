@@ -81,7 +81,6 @@ struct ConstraintStimulus {
 };
 
 struct ConstraintTiming {
-  double window = 0;                 // s, offsets span -window to +window
   double push_out = 0;               // times the reference delay
   double settle = 0;                 // s
 };
