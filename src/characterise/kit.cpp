@@ -34,6 +34,23 @@ double required_number(const toml::table& table, const std::string& key, const f
   return *value;
 }
 
+// a string that may be left out, but not given as another type
+std::string optional_string(const toml::table& table, const std::string& key, const std::string& fallback,
+                            const std::string& where) {
+  const auto node = table[key];
+  if (!node) return fallback;
+  auto value = node.value<std::string>();
+  if (!value) throw std::runtime_error(where + ": " + key + " must be a string");
+  return *value;
+}
+
+// a table that may be left out, but not given as another type
+const toml::table* optional_table(const toml::table& table, const std::string& key, const std::string& where) {
+  const auto node = table[key];
+  if (node && !node.as_table()) throw std::runtime_error(where + ": " + key + " must be a table");
+  return node.as_table();
+}
+
 // CELL/PIN as its two names
 std::pair<std::string, std::string> cell_pin(const toml::table& table, const std::string& key, const fs::path& file) {
   const std::string entry = required_string(table, key, file);
@@ -306,10 +323,10 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
       arc.from = required_string(*arc_table, "from", file);
       arc.sense = required_string(*arc_table, "sense", file);
       arc.type = (*arc_table)["type"].value_or(std::string("combinational"));
-      arc.to = (*arc_table)["to"].value_or(cell.output);
+      const std::string arc_name = cell.name + "/" + arc.from;
+      arc.to = optional_string(*arc_table, "to", cell.output, file.string() + ": arc " + arc_name);
       arc.data = (*arc_table)["data"].value_or(std::string());
       arc.clear = (*arc_table)["clear"].value_or(std::string());
-      const std::string arc_name = cell.name + "/" + arc.from;
       if (arc.type == "combinational") {
         if (arc.sense != "positive_unate" && arc.sense != "negative_unate")
           throw std::runtime_error(file.string() + ": arc " + arc_name + " has sense " + arc.sense);
@@ -371,22 +388,27 @@ std::vector<Cell> load_cells(const fs::path& project_root, const Kit& kit) {
         if (!pin) throw std::runtime_error(file.string() + ": other_outputs of " + cell.name + " must be pin names");
         cell.other_outputs.push_back(*pin);
       }
-    if (const auto* functions = (*table)["functions"].as_table())
+    const std::string cell_where = file.string() + ": cell " + cell.name;
+    if (const auto* functions = optional_table(*table, "functions", cell_where))
       for (const auto& [pin, function] : *functions) {
         auto text = function.value<std::string>();
         if (!text || text->empty()) throw std::runtime_error(file.string() + ": functions of " + cell.name + " must be strings");
         cell.functions[std::string(pin.str())] = *text;
       }
-    if (const auto* ff = (*table)["ff"].as_table()) {
+    if (const auto* ff = optional_table(*table, "ff", cell_where)) {
       const fs::path where = file.string() + ": ff of " + cell.name;
       cell.ff.state = required_string(*ff, "state", where);
       cell.ff.inverted_state = required_string(*ff, "inverted_state", where);
       cell.ff.next_state = required_string(*ff, "next_state", where);
       cell.ff.clocked_on = required_string(*ff, "clocked_on", where);
-      cell.ff.clear = (*ff)["clear"].value_or(std::string());
-      cell.ff.clear_pin();
+      cell.ff.clear = optional_string(*ff, "clear", "", where.string());
+      try {
+        cell.ff.clear_pin();
+      } catch (const std::runtime_error& error) {
+        throw std::runtime_error(where.string() + ": " + error.what());
+      }
     }
-    if (const auto* states = (*table)["pin_states"].as_table())
+    if (const auto* states = optional_table(*table, "pin_states", cell_where))
       for (const auto& [pin, state] : *states) {
         const auto* held = state.as_table();
         if (!held) throw std::runtime_error(file.string() + ": pin_states of " + cell.name + " must hold tables of side inputs");
