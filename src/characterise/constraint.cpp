@@ -44,9 +44,13 @@ std::string wave_text(const Wave& wave) {
   return text;
 }
 
+// Share of a ramp's length at which it passes threshold. The threshold is a
+// fraction of vdd, so a falling ramp passes it (1 - threshold) of the way along.
+double threshold_share(double threshold, bool rise) { return rise ? threshold : 1 - threshold; }
+
 // a level held from 0, then one ramp of the given length crossing threshold at crossing
 Wave ramp_wave(double from, double to, double crossing, double ramp, double threshold) {
-  const double start = crossing - threshold * ramp;
+  const double start = crossing - threshold_share(threshold, to > from) * ramp;
   if (!(start > 0)) throw std::runtime_error("constraint ramp starts at or before 0 s");
   return {{0, from}, {start, from}, {start + ramp, to}};
 }
@@ -130,9 +134,10 @@ ConstraintStimulus constraint_stimulus(const ConstraintKind& kind, const Thresho
     // stores D with its rising edge, a low one with the rising edge that ends
     // it, and a low clear pulse clears Q with its falling edge.
     const bool low = kind.edge == "fall";
-    const double first_threshold = threshold_of(thresholds, !low), second_threshold = threshold_of(thresholds, low);
+    const double first_share = threshold_share(threshold_of(thresholds, !low), !low);
+    const double second_share = threshold_share(threshold_of(thresholds, low), low);
     const double first_start = prelude_end;
-    const double second_start = first_start + first_threshold * constrained_ramp + offset - second_threshold * constrained_ramp;
+    const double second_start = first_start + first_share * constrained_ramp + offset - second_share * constrained_ramp;
     if (!(second_start > first_start)) throw std::runtime_error(kind_name(kind) + ": a pulse width of " + spice_number(offset) + " s has no second edge");
     const Wave pulse = pulse_wave(first_start, second_start, constrained_ramp, vdd, low);
     constrained_end = second_start + constrained_ramp;
@@ -152,7 +157,7 @@ ConstraintStimulus constraint_stimulus(const ConstraintKind& kind, const Thresho
       stimulus.edge_node = "clear";
       stimulus.edge_rises = false;
       stimulus.edge_start = first_start;
-      stimulus.edge_time = first_start + thresholds.input_fall * constrained_ramp;
+      stimulus.edge_time = first_start + first_share * constrained_ramp;
     }
   } else {
     // the clock's crossing leaves room for the earliest constrained edge
@@ -161,7 +166,7 @@ ConstraintStimulus constraint_stimulus(const ConstraintKind& kind, const Thresho
     const double crossing = before ? clock_time - offset : clock_time + offset;
     const double threshold = threshold_of(thresholds, constrained_rise);
     const double high = constrained_rise ? vdd : 0, low = constrained_rise ? 0 : vdd;
-    constrained_end = crossing + (1 - threshold) * constrained_ramp;
+    constrained_end = crossing + (1 - threshold_share(threshold, constrained_rise)) * constrained_ramp;
 
     stimulus.clock = {{0, 0}};
     if (kind.type == "setup_rising" || kind.type == "hold_rising") {
