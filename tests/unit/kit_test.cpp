@@ -475,5 +475,48 @@ TEST(Settings, DisableLimitsOnBothSides) {
   EXPECT_TRUE(mentions(settings_error("max_points        = 24", "max_points = 2.5"), "[disable] max_points must be a positive integer"));
 }
 
+TEST(Settings, ConstraintSectionLoads) {
+  const ConstraintSettings constraint = load_settings(root).constraint;
+  EXPECT_EQ(constraint.window, 2e-9);
+  EXPECT_EQ(constraint.relative, 0.1);
+  EXPECT_EQ(constraint.floor, 0.05e-12);
+  EXPECT_EQ(constraint.rounds, 18u);
+  EXPECT_EQ(constraint.short_fraction, 0.3);
+  EXPECT_EQ(constraint.push_out, 1.1);
+  EXPECT_EQ(constraint.rail_fraction, 0.1);
+  EXPECT_EQ(constraint.settle, 0.5e-9);
+  EXPECT_EQ(constraint.step, 10e-12);
+  EXPECT_EQ(constraint.sweep_step, 1e-12);
+  EXPECT_EQ(constraint.sweep_span, 20e-12);
+}
+
+TEST(Settings, ConstraintLimitsOnBothSides) {
+  const std::string needs = "[constraint] needs positive window, floor and relative";
+  EXPECT_EQ(settings_error("push_out        = 1.1", "push_out = 1.0001"), "");
+  EXPECT_TRUE(mentions(settings_error("push_out        = 1.1", "push_out = 1"), needs));
+  EXPECT_EQ(settings_error("rail_fraction   = 0.1", "rail_fraction = 0.4999"), "");
+  EXPECT_TRUE(mentions(settings_error("rail_fraction   = 0.1", "rail_fraction = 0.5"), needs));
+  EXPECT_TRUE(mentions(settings_error("rail_fraction   = 0.1", "rail_fraction = 0"), "[constraint] rail_fraction must be a positive number"));
+  EXPECT_EQ(settings_error("sweep_span      = 20e-12", "sweep_span = 1.0001e-12"), "");
+  EXPECT_TRUE(mentions(settings_error("sweep_span      = 20e-12", "sweep_span = 1e-12"), needs));
+  EXPECT_TRUE(mentions(settings_error("sweep_span      = 20e-12", "sweep_span = 0.5e-12"), needs));
+  EXPECT_TRUE(mentions(settings_error("window          = 2e-9", "window = 0"), "[constraint] window must be a positive number"));
+  EXPECT_TRUE(mentions(settings_error("floor           = 0.05e-12", "floor = -0.05e-12"), "[constraint] floor must be a positive number"));
+  EXPECT_TRUE(mentions(settings_error("relative        = 0.1 ", "relative = 0 "), "[constraint] relative must be a positive number"));
+  EXPECT_TRUE(mentions(settings_error("rounds          = 18", "rounds = 0"), "[constraint] rounds must be a positive integer"));
+  EXPECT_TRUE(mentions(settings_error("rounds          = 18", "rounds = 18.0"), "[constraint] rounds must be a positive integer"));
+}
+
+TEST(Settings, ConstraintKeyMissingFails) {
+  for (const std::string line : {"window          = 2e-9", "relative        = 0.1 ", "floor           = 0.05e-12",
+                                 "rounds          = 18", "short_fraction  = 0.3", "push_out        = 1.1",
+                                 "rail_fraction   = 0.1", "settle          = 0.5e-9", "step            = 10e-12",
+                                 "sweep_step      = 1e-12", "sweep_span      = 20e-12"}) {
+    const std::string key = line.substr(0, line.find(' '));
+    const std::string message = settings_error(line, "");
+    EXPECT_TRUE(mentions(message, "[constraint] " + key + " must be a positive")) << key << ": " << message;
+  }
+}
+
 }  // namespace
 }  // namespace loadmodel::characterise
