@@ -164,7 +164,7 @@ ConstraintStimulus constraint_stimulus(const ConstraintKind& kind, const Thresho
     // its end, so no point simulates more idle time than its offset needs.
     const bool before = kind.type == "setup_rising" || kind.type == "recovery_rising";
     const double threshold = threshold_of(thresholds, constrained_rise);
-    const double lead = (before ? offset : -offset) + threshold * constrained_ramp;
+    const double lead = (before ? offset : -offset) + threshold_share(threshold, constrained_rise) * constrained_ramp;
     const double clock_time = prelude_end + std::max(lead, 0.0) + thresholds.input_rise * clock_ramp;
     const double crossing = before ? clock_time - offset : clock_time + offset;
     const double high = constrained_rise ? vdd : 0, low = constrained_rise ? 0 : vdd;

@@ -176,7 +176,7 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
         nodes[target.cell->ff.clocked_on] = "clock" + id;
       }
       std::map<std::string, std::string> values = {{"id", id},
-                                                   {"arc", arc_name(target)},
+                                                   {"arc", target.cell->name + "/" + arc.from},
                                                    {"output", output},
                                                    {"nodes", port_nodes(kit, *target.cell, id, nodes, instance.side)},
                                                    {"cell", target.cell->name}};

@@ -70,7 +70,7 @@ struct ArcModel {
   double disable_rise_transition = 0;       // three_state_disable: scalar, s
   double disable_fall_transition = 0;
   // cell_rise, or cell_fall where an arc has no rising edge; both share the axes
-  const liberty::Table& delay_table() const { return cell_rise.values.empty() ? cell_fall : cell_rise; }
+  const liberty::Table& delay_table() const { return cell_rise.index_1.empty() ? cell_fall : cell_rise; }
 
   std::size_t rounds = 0;               // refinement rounds run
   std::size_t simulated = 0;            // points simulated, midpoints included

@@ -27,7 +27,7 @@ constexpr double tight = 1e-16;   // s, far below any edge or offset here
 const Thresholds thresholds{};
 constexpr double data_slew = 60 * ps, data_ramp = 100 * ps;
 constexpr double clock_slew = 120 * ps, clock_ramp = 200 * ps;
-const ConstraintTiming timing{2e-9, 1.1, 0.5e-9};
+const ConstraintTiming timing{1.1, 0.5e-9};
 
 ConstraintKind kind_of(const std::string& pin, const std::string& related, const std::string& type, const std::string& edge,
                        Expect expect) {

@@ -87,7 +87,7 @@ TEST(Cells, PortsInputsAndAreaFromTheKit) {
   EXPECT_EQ(buffer->inputs, (std::vector<std::string>{"A"}));
 }
 
-TEST(Cells, DriversOfTheNetsBenchStayOutOfLiberty) {
+TEST(Cells, EveryDriverIsWrittenAndDrivesThroughItsFirstArc) {
   const Kit sky130 = load_kit(root, "sky130A");
   const auto cells = load_cells(root, sky130);
   for (const auto& cell : cells)
@@ -111,12 +111,10 @@ TEST(Cells, DriversOfTheNetsBenchStayOutOfLiberty) {
       EXPECT_EQ(&cell.data_arc(), &cell.arcs.front()) << cell.name;
     }
   EXPECT_EQ(find_cell(sg_cells, "sg13g2_ebufn_2").data_arc().from, "A");
-  const auto sg_written = liberty_cells(sg_cells);
-  ASSERT_EQ(sg_written.size() + 1, sg_cells.size());
-  EXPECT_TRUE(std::none_of(sg_written.begin(), sg_written.end(), [](const Cell& c) { return c.name == "sg13g2_dfrbp_1"; }));
+  EXPECT_EQ(liberty_cells(sg_cells).size(), sg_cells.size());
 
   const auto flop = find_cell(sg_cells, "sg13g2_dfrbp_1");
-  EXPECT_FALSE(flop.liberty);
+  EXPECT_TRUE(flop.liberty);
   EXPECT_EQ(flop.inputs, (std::vector<std::string>{"CLK", "D", "RESET_B"}));
   EXPECT_EQ(flop.other_outputs, (std::vector<std::string>{"Q_N"}));
   EXPECT_EQ(flop.arcs.front().type, "rising_edge");
