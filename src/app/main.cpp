@@ -146,7 +146,8 @@ fs::path characterise_corner(const Paths& paths, const std::string& kit_name, co
   const auto thresholds = characterise::Thresholds::from_header(header);
   auto arcs = characterise::characterise_nldm(kit, cells, setup, header, settings.grid, pool, std::cout);
   for (const auto& arc : arcs)
-    std::cout << "  " << arc.cell << " " << arc.from << " " << arc.type << " " << arc.sense << ": " << arc.delay_table().index_1.size() << " x "
+    std::cout << "  " << arc.cell << " " << arc.from << " to " << arc.to << " " << arc.type << " " << arc.sense << ": "
+              << arc.delay_table().index_1.size() << " x "
               << arc.delay_table().index_2.size() << " grid, " << arc.simulated << " points, " << arc.rounds
               << " rounds, worst boundary midpoint " << format("%.2f", arc.worst_midpoint_ratio)
               << " of half the arc bound\n";
