@@ -38,7 +38,7 @@ The stages of one kit and corner are listed below. Each stage writes its results
      - one set of decks per round, each of at most 24 instances
      - ceff.toml, Ceff and driver delay per net, driver arc, edge and slew
 
-This release holds the buffers, the three-state drivers, sky130_fd_sc_hd__mux2_4 and the receivers at the typical corner of each kit (sections 4 and 5), the generated nets with their moments (section 7), their reduction to pi models and two-section ladders, far-end transfers H'(s) with their ngspice subcircuits and reduced SPEF (section 8), the effective capacitance of every driver arc on those nets, with its bench against the full tree (section 9), and the playback of each net's ladder (or pi, where the ladder is rejected) and H'(s) driven by the cells themselves, against the full tree at every load pin (section 10). The watch, the Liberty of sg13g2_dfrbp_1 and the other corners are not built yet and stand on signoff/pending (section 13).
+This release holds the buffers, the three-state drivers, sky130_fd_sc_hd__mux2_4, the flip-flop sg13g2_dfrbp_1 with its constraints and the receivers at the typical corner of each kit (sections 4 and 5), the generated nets with their moments (section 7), their reduction to pi models and two-section ladders, far-end transfers H'(s) with their ngspice subcircuits and reduced SPEF (section 8), the effective capacitance of every driver arc on those nets, with its bench against the full tree (section 9), and the playback of each net's ladder (or pi, where the ladder is rejected) and H'(s) driven by the cells themselves, against the full tree at every load pin (section 10). The watch and the other corners are not built yet and stand on signoff/pending (section 13).
 
 2 Kits, corners and cells
 =========================
@@ -78,10 +78,8 @@ The characterised cells and corners of this release are listed below.
      - sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1
    * - ihp-sg13g2
      - typ_1p20V_25C
-     - sg13g2_buf_16, sg13g2_ebufn_2
+     - sg13g2_buf_16, sg13g2_ebufn_2, sg13g2_dfrbp_1
      - sg13g2_inv_1, sg13g2_nand2_1
-
-sg13g2_dfrbp_1 drives the nets benches of section 9 and has no Liberty yet.
 
 The header attributes (units, input and output thresholds, slew thresholds and slew_derate_from_library) are read from every shipped Liberty of the kit up to its first cell group and must agree across the files: 18 files for sky130A and 6 for ihp-sg13g2. Both kits use 50% delay thresholds, 20% and 80% slew thresholds and a derate of 1. VDD and temperature always come from the corner, so a corner the kit does not ship still gets a whole header.
 
@@ -281,7 +279,7 @@ The pincap study (``loadmodel verify pincap``) checks every written value along 
 4.2 Reference slew
 ------------------
 
-The reference slew is the starting point of the slew axis at 294 ps, chosen with the delay-matched check of section 4.3. There the written value lies within 2.6% of the delay-matched value on both edges of both kits, while at 130.16 ps, the next point down, the rising values were 4.8% (ihp-sg13g2) and 6.9% (sky130A) below it. The reference value is what the nets bench uses wherever the slew at a pin is not estimated, which is behind every driver that has no Liberty yet, and those drivers were the weak ones whose receivers see slews of a few hundred ps. Since commit 5f8a0b7 only sg13g2_dfrbp_1 has none. ``loadmodel moments`` and ``loadmodel reduce`` print it too, while OpenSTA takes the greatest value of the range in max analysis (section 8.4).
+The reference slew is the starting point of the slew axis at 294 ps, chosen with the delay-matched check of section 4.3. There the written value lies within 2.6% of the delay-matched value on both edges of both kits, while at 130.16 ps, the next point down, the rising values were 4.8% (ihp-sg13g2) and 6.9% (sky130A) below it. The reference value is what the nets bench uses wherever the slew at a pin is not estimated, which is behind every driver that has no Liberty yet, and those drivers were the weak ones whose receivers see slews of a few hundred ps. From commit 5f8a0b7 until the flip-flop was written (section 5.5), only sg13g2_dfrbp_1 had none, and now every driver has its own. ``loadmodel moments`` and ``loadmodel reduce`` print it too, while OpenSTA takes the greatest value of the range in max analysis (section 8.4).
 
 The tuning nets gave the same answer. On both tuning sets, ``loadmodel verify nets`` with the drivers that had no Liberty then (sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4, sg13g2_ebufn_2 and sg13g2_dfrbp_1) was run once with the reference value at 294 ps and once at 130.16 ps, on Liberty files written from the same stage results. On the many_load nets the median error of the Ceff driver delay against the full tree was +0.09% (sky130A) and -0.08% (ihp-sg13g2) at 294 ps, and -0.22% and -1.26% at 130.16 ps, with worst bound ratios of 0.43 and 0.11 against 0.83 and 0.57. Over every tuning net the worst ratios did not move (1.006 and 0.598, both on resistive_2). These runs were made while this change was built, before the receivers' second part joined the playback of section 10, which moves no driver delay. In the tuning runs of section 9 with the slew estimate as built, the expected pin slews behind buf_8 and buf_16 ran from 41 ps to 985 ps (median 82 ps) and from 28 ps to 680 ps (median 42 ps).
 
@@ -509,12 +507,140 @@ signoff does not simulate three_state_disable entries, so ``loadmodel verify dis
 
 Both routes were checked against a hand calculation on made-up cells (tests/cases/disable/hand_tribuf.sp) whose drive current falls linearly with TE_B. The current then has 10% left at 90% of the full ramp T, 0.4 T after TE_B's 50% crossing, and passes 80% at 0.2 T and 20% at 0.8 T, so the transition, 0.6 T, equals the slew. Both edges, at 100 ps and 500 ps, and with 0.5 fF or 19 fF of off capacitance on Z, gave those values within 1% (unit tests DisableHand.*), so the load that moved the 10% point of the earlier pull-resistor criterion by about 1.2 ns moves nothing here. The fault tests/faults/disable_edges_exchanged.patch writes each disable arc's 1 to Z table as cell_rise and its 0 to Z table as cell_fall, and the disable bench must fail on it (section 11).
 
+5.5 Sequential cell
+-------------------
+
+sg13g2_dfrbp_1 is written with the structure of the kit's own Liberty: an ff group (IQ, IQN) with next_state D, clocked_on CLK and clear !RESET_B, CLK marked as a clock, and the timing groups listed below. No ``when`` is written, as in the kit's Liberty. The cell is described in config/cells by its ff group, the function of Q_N and its four arcs, each of which names the output it drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Groups
+   * - Q
+     - rising_edge from CLK (non_unate), clear from RESET_B (positive_unate, cell_fall and fall_transition only)
+   * - Q_N
+     - rising_edge from CLK (non_unate), preset from RESET_B (negative_unate, cell_rise and rise_transition only)
+   * - D
+     - setup_rising and hold_rising to CLK, rise_constraint and fall_constraint
+   * - RESET_B
+     - recovery_rising and removal_rising to CLK (rise_constraint), min_pulse_width (fall_constraint, the low pulse)
+   * - CLK
+     - min_pulse_width (rise_constraint for the high pulse, fall_constraint for the low pulse)
+
+The four arcs get the grid, load sweep and refinement of section 5 over the load on their own output, with the other output open. Their points run in decks of their own, because a flip-flop point holds two clock cycles and a shared transient takes the smallest step of all its instances. A clocked point starts with RESET_B low at the operating point, releases it with a 50 ps edge, and takes two measured clock edges of the table's slew, the first with D high and the second after D has fallen, so one transient gives both output edges. A clear or preset point stores a 1 with a fast clock edge while its output is held at the rail through the hold switch of section 9.1, opens the switch, and then lets RESET_B fall with the table's slew. Its output must stand within 1% of VDD of its starting rail when the edge begins. The step of a flip-flop point is at least 1 ps, because its outputs switch no faster than about 14 ps. Every arc closed in one round of refinement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Grid (slew x load)
+     - Points simulated
+     - Worst midpoint
+   * - CLK to Q, rising_edge
+     - 8 x 8
+     - 92
+     - 0.61
+   * - RESET_B to Q, clear
+     - 8 x 8
+     - 92
+     - 0.82
+   * - CLK to Q_N, rising_edge
+     - 8 x 8
+     - 92
+     - 0.69
+   * - RESET_B to Q_N, preset
+     - 8 x 8
+     - 92
+     - 0.55
+
+Pin capacitance of D, CLK and RESET_B follows section 4. D has no arc of its own, so it is measured with CLK low and RESET_B high over the slew axis of the CLK arc, and CLK with D and RESET_B high. RESET_B takes the state of its clear arc.
+
+A constraint is the offset between the 50% crossing of the constrained pin and that of CLK's rising edge at which the cell just works, or for min_pulse_width the width between the pulse's two 50% crossings. Each is found by bisection at every point of a 3 by 3 table over the constrained pin's slew and the clock's slew, the ends and the geometric middle of the arcs' slew axis (5 ps, 86.6 ps and 1.5 ns), and over the pulse's own slew for a pulse width. Q and Q_N carry the smallest load of their tables, 0.5 fF. The stimulus of each kind is listed below. A prelude releases RESET_B and, where a level must be stored first, clocks it in with a fast edge, and both searched edges start after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Before the searched edges
+     - The cell works when
+   * - setup_rising, D rise and fall
+     - the old level of D stored
+     - Q switches to the new level
+   * - hold_rising, D rise and fall
+     - the new level stored, then D at the old level
+     - Q switches to the old level
+   * - recovery_rising
+     - Q cleared, D high
+     - Q rises
+   * - removal_rising
+     - Q cleared, D high
+     - Q stays low while the clock edge arrives
+   * - min_pulse_width of CLK, high and low pulse
+     - Q cleared, D high
+     - Q rises
+   * - min_pulse_width of RESET_B, low pulse
+     - a 1 stored, D high
+     - Q falls
+
+Q is judged by its voltage at fixed times, never by a crossing, because on a failing point Q may never cross and a failed measurement stops the deck. The reference run of each search, at the working end of its window, gives the clock-to-Q delay by a crossing. Where Q switches, a point works when Q is past its 50% threshold at 1.1 times that delay after the capturing edge and within 10% of its rail at a stop time 0.5 ns after the later of that time and the end of the constrained edge. A point where Q switches on time and falls back therefore fails (finding 19 of the design review). Removal works when Q stays within 10% of its rail over the whole window. Every point is one transient of one flip-flop, with a largest time step of 10 ps. Moving that step to 2 ps changed the clock-to-Q delay near a setup boundary by less than 0.3 ps, and to 30 ps by up to 2 ps.
+
+The window runs from -2 ns to +2 ns for the offsets and from 0.05 ps to slew / 0.6 + 2 ns for a width. Round 0 runs the working end alone and is the reference run, round 1 runs the failing end and the middle, and each later round the middle of the bracket. A search whose failing end works fails and names the pin, edge and slews. A pulse is the sum of a rising and a falling ramp of the table's slew, so a pulse shorter than its ramp is a lower pulse and never a waveform whose times run backwards, and the reference pulse holds its level 2 ns after its first ramp ends (finding 21). Every search advances one round per deck, split in two parts for the two workers. A search stops when its bracket is no wider than 0.1 of its working end or 1 ps, whichever is smaller, with a floor of 0.05 ps, or after 18 rounds, and the written value is the working end. The 1 ps cap is tighter than the 0.1 of finding 20 alone. At 0.1 alone a setup of 125 ps closed with a 7.8 ps bracket, so the written value could lie that far from the boundary, past the constraint bench's 2 ps. After the searches, every table point is simulated once more 30% short of its written value, on the failing side, and a point where the cell still works there would be listed under a 'tool:' row with both values.
+
+The tables written by ``loadmodel library`` on commit 06c2b63, which are the committed ones, are listed below in ps. The columns are the constrained pin's slew, and each entry gives the values at a clock slew of 5 ps, 86.6 ps and 1.5 ns in turn. Every search closed, all but one within 14 rounds. The recovery search at 5 ps on RESET_B and 1.5 ns on CLK, whose value lies within 1 ps of zero, closed on the 0.05 ps floor in round 17. No point still worked 30% short of its written value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - 5 ps
+     - 86.6 ps
+     - 1.5 ns
+   * - setup_rising, D rise
+     - 123.05, 90.82, -8.79
+     - 153.32, 122.07, 21.48
+     - 460.94, 423.83, 272.46
+   * - setup_rising, D fall
+     - 120.12, 83.01, -110.35
+     - 155.27, 117.19, -76.17
+     - 498.05, 459.96, 268.55
+   * - hold_rising, D rise
+     - -39.06, -23.44, 43.95
+     - -69.34, -53.71, 14.65
+     - -227.54, -225.59, -210.94
+   * - hold_rising, D fall
+     - -19.53, 8.30, 164.06
+     - -54.69, -26.37, 129.88
+     - -252.93, -254.88, -166.02
+   * - recovery_rising
+     - 130.86, 98.63, -0.43
+     - 161.13, 128.91, 30.27
+     - 474.61, 439.45, 304.69
+   * - removal_rising
+     - -101.56, -76.17, 7.32
+     - -131.84, -106.45, -22.46
+     - -421.88, -393.55, -291.02
+   * - min_pulse_width of CLK, high
+     - 108.90
+     - 130.40
+     - 1442.54
+   * - min_pulse_width of CLK, low
+     - 135.37
+     - 140.87
+     - 1256.87
+   * - min_pulse_width of RESET_B, low
+     - 95.17
+     - 132.50
+     - 1444.19
+
+signoff tries the cell at each written constraint and 30% short of it at one grid point, and compares constraints with the kit's only roughly. ``loadmodel verify constraints`` (the bench ``constraints`` of signoff/sg13g2.toml, spec row constraint_error_ps, at most 2) is the second route. At the middle point of every table and edge it runs its own reference run, then sweeps the offset in 1 ps steps over 20 ps about the written value in a deck of its own, and takes the first working offset after the last failing one as the swept boundary. constraint_error_ps is the worst distance between the written value and that boundary, and a sweep with no boundary inside it reports at least 11 ps. The bench shares the stimulus and the judge with the characterisation, so an error in them is left to signoff's own runs. What it catches is a value that is not the bracket's working end, an edge or table written in the wrong place, and a unit or sign slip in the writer and reader. The figures of the .ci/run are in section 11.
+
 6 Liberty
 =========
 
 ``loadmodel characterise`` writes build/lib/KIT/CORNER/loadmodel_KIT__CORNER.lib with the kit's header attributes, operating_conditions, nom_voltage and nom_temperature from the corner, and each cell's area (from the kit's LEF), pins, function and arcs. sky130A cells carry pg_pin groups, as the kit's own library does. ``max_transition`` of an input is the last slew index and ``max_capacitance`` of an output the last load index, both over the arcs with a load axis. A three-state output carries ``three_state`` with the kit's expression ("(TE_B)" on sky130A, "TE_B" on ihp-sg13g2) and its capacitance with the driver off (section 4). No power or leakage groups are written.
 
-Each arc's tables share a template named after the cell and the related pin (CELL__PIN). A second arc from the same pin takes the sense in its name (sky130_fd_sc_hd__mux2_4__S__negative_unate), and a disable arc's one-axis template is CELL__PIN__disable. The transitions of a disable arc use Liberty's built-in ``scalar`` template. OpenSTA and Yosys read both libraries with no warning in signoff's liberty check, and OpenSTA reports Z of each three-state driver as a tristate pin enabled by !TE_B.
+Each arc's tables share a template named after the cell and the related pin (CELL__PIN). A second arc from the same pin takes the sense in its name (sky130_fd_sc_hd__mux2_4__S__negative_unate), and a disable arc's one-axis template is CELL__PIN__disable. The transitions of a disable arc use Liberty's built-in ``scalar`` template. The CLK arcs of the flip-flop's two outputs therefore take sg13g2_dfrbp_1__CLK (Q) and sg13g2_dfrbp_1__CLK__non_unate (Q_N), and a constraint group takes CELL__PIN__TYPE over constrained_pin_transition and, but for min_pulse_width, related_pin_transition. A cell with several outputs writes one pin group each, with its own function and max_capacitance, and its ff group after the pins. OpenSTA and Yosys read both libraries with no warning in signoff's liberty check, and OpenSTA reports Z of each three-state driver as a tristate pin enabled by !TE_B.
 
 ``make library`` characterises every built cell at every built corner and copies each library to liberty/KIT/CORNER.lib, which is committed. ``make check`` characterises the same afresh, and a rebuilt entry requires the committed files to equal the fresh ones.
 
@@ -1056,12 +1182,12 @@ The loop's rules are listed below.
    * - Pin capacitance of the loads in the moments
      - each receiver's receiver_capacitance1 of the edge at the slew expected at its pin, or its rise_capacitance or fall_capacitance where the driver has no Liberty
 
-The receivers are taken at the slew they see, estimated without a further simulation. The driver's output slew is read from its own transition table in the written Liberty at the input slew and the net's total capacitance, with every receiver at the mean of its two parts (section 4) at the reference slew, because the two parts share the 20% to 80% window about equally. On the tuning nets behind buf_8 and buf_16, the mean in place of the first part alone moved the worst far-end slew ratio from 1.149 to 1.098 (sky130A) and from 2.04 to 1.91 (ihp-sg13g2), and the ihp-sg13g2 far-end misses from 127 to 91 pin rows, with every driver delay unchanged. Each pin adds its own single-pole slew, the Elmore delay times ln((1 - lower) / (1 - upper)) on a rising edge and ln(upper / lower) on a falling one (ln 4 for both kits' 20% and 80% thresholds), and the two are combined as the square root of the sum of their squares. A pin at the driver therefore sees the driver's slew, and a pin far down a resistive line its own. The moments, the pi, the ladder and every H'(s) are fitted again for each net, driver arc, edge and slew with these values, and each pi and ladder point sets its own elements before its transient. A driver with no Liberty yet (sg13g2_dfrbp_1) takes every receiver at its reference value, and the bench's first lines say which drivers do, with the range and median of the estimated slews of the others. sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4 and sg13g2_ebufn_2 took the reference value too until their Liberty was written (commit 5f8a0b7), and the far-end rows that moved with it are in section 10.4. The unit tests PinSlews.* check the estimate at its two limits and the receiver lookup between points, in the last interval and past the end of the axis.
+The receivers are taken at the slew they see, estimated without a further simulation. The driver's output slew is read from its own transition table in the written Liberty at the input slew and the net's total capacitance, with every receiver at the mean of its two parts (section 4) at the reference slew, because the two parts share the 20% to 80% window about equally. On the tuning nets behind buf_8 and buf_16, the mean in place of the first part alone moved the worst far-end slew ratio from 1.149 to 1.098 (sky130A) and from 2.04 to 1.91 (ihp-sg13g2), and the ihp-sg13g2 far-end misses from 127 to 91 pin rows, with every driver delay unchanged. Each pin adds its own single-pole slew, the Elmore delay times ln((1 - lower) / (1 - upper)) on a rising edge and ln(upper / lower) on a falling one (ln 4 for both kits' 20% and 80% thresholds), and the two are combined as the square root of the sum of their squares. A pin at the driver therefore sees the driver's slew, and a pin far down a resistive line its own. The moments, the pi, the ladder and every H'(s) are fitted again for each net, driver arc, edge and slew with these values, and each pi and ladder point sets its own elements before its transient. A driver with no Liberty would take every receiver at its reference value, and the bench's first lines say which drivers do, with the range and median of the estimated slews of the others. sg13g2_dfrbp_1 took the reference value until its Liberty was written (section 5.5), and takes its own CLK to Q transition table since. sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__mux2_4 and sg13g2_ebufn_2 took the reference value too until their Liberty was written (commit 5f8a0b7), and the far-end rows that moved with it are in section 10.4. The unit tests PinSlews.* check the estimate at its two limits and the receiver lookup between points, in the last interval and past the end of the axis.
 
 9.1 Driver arcs
 ---------------
 
-Every driver of the requirements drives the nets through its data arc, both output edges, at input slews of 20 ps, 100 ps and 500 ps (20% to 80%, a straight ramp, the kit's thresholds). The cells and their side states are in config/cells, and a driver's data arc is its first arc there, in that arc's first side state. The enable, disable and select arcs of section 5 are characterised for Liberty and do not drive the nets. sg13g2_dfrbp_1 carries ``liberty = false``, so no Liberty is written for it and it keeps its row on signoff/pending.
+Every driver of the requirements drives the nets through its data arc, both output edges, at input slews of 20 ps, 100 ps and 500 ps (20% to 80%, a straight ramp, the kit's thresholds). The cells and their side states are in config/cells, and a driver's data arc is its first arc there, in that arc's first side state. The enable, disable and select arcs of section 5 and the flip-flop's clear and preset arcs and its Q_N arcs are characterised for Liberty and do not drive the nets.
 
 .. list-table::
    :header-rows: 1
