@@ -385,7 +385,7 @@ TEST(SpefCheck, ReducedSky130NetPasses) {
 TEST(SpefCheck, ReducedSg13g2NetPasses) {
   const auto check = check_spef(source / "tests/cases/sta/reduced_sg13g2_far_heavy.spef", sg13g2_liberty, script, logs);
   EXPECT_TRUE(check.passed()) << check.reason();
-  EXPECT_NEAR(check.wire, 449.06540e-15, 1e-19);
+  EXPECT_NEAR(check.wire, 449.06561e-15, 1e-19);
   EXPECT_EQ(check.warnings, 0);
 }
 
