@@ -271,6 +271,29 @@ void check_signoff_corner(const characterise::Corner& corner) {
   }
 }
 
+// What the constraint and disable benches share: the kit and corner signoff
+// runs them at, the Liberty cells, the deck setup and the pool
+struct BenchContext {
+  characterise::Kit kit;
+  characterise::Corner corner;
+  characterise::Settings settings;
+  std::vector<characterise::Cell> cells;
+  characterise::DeckSetup setup;
+  characterise::Thresholds thresholds;
+  spice::Pool pool;
+
+  BenchContext(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& run)
+      : kit(characterise::load_kit(paths.root, kit_name)),
+        corner(kit.corner(corner_name)),
+        settings(characterise::load_settings(paths.root)),
+        cells(characterise::liberty_cells(characterise::load_cells(paths.root, kit))),
+        setup(characterise::deck_setup(paths.root, kit, corner)),
+        thresholds(characterise::Thresholds::from_header(liberty::read_kit_header(kit.liberty_files))),
+        pool(run.empty() ? paths.build / "run" : run) {
+    check_signoff_corner(corner);
+  }
+};
+
 // ---- pincap study ----------------------------------------------------------
 // route is series, matched or both
 int verify_pincap(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
@@ -326,23 +349,12 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
   return 0;
 }
 
-// ---- disable bench -----------------------------------------------------------
-// Every written three_state_disable entry again, at the middle slew of its
-// axis and between that and the next, by the other ports' currents
 // ---- constraint bench ----------------------------------------------------------
 int verify_constraints(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
                        fs::path run) {
-  const auto kit = characterise::load_kit(paths.root, kit_name);
-  const auto& corner = kit.corner(corner_name);
-  check_signoff_corner(corner);
-
-  const auto settings = characterise::load_settings(paths.root);
-  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
+  const BenchContext bench(paths, kit_name, corner_name, run);
+  const auto& [kit, corner, settings, cells, setup, thresholds, pool] = bench;
   auto sweeps = characterise::constraint_sweeps(cells, liberty::read_constraint_arcs(lib));
-  if (run.empty()) run = paths.build / "run";
-  const auto setup = characterise::deck_setup(paths.root, kit, corner);
-  const auto thresholds = characterise::Thresholds::from_header(liberty::read_kit_header(kit.liberty_files));
-  const spice::Pool pool(run);
   characterise::run_constraint_sweeps(sweeps, kit, cells, setup, thresholds, settings.grid.load_first, settings.constraint, pool);
 
   std::cout << "constraint bench, " << kit.name << " " << corner.name << ", Liberty " << lib.string() << "\n"
@@ -362,19 +374,14 @@ int verify_constraints(const Paths& paths, const std::string& kit_name, const st
   return 0;
 }
 
+// ---- disable bench -----------------------------------------------------------
+// Every written three_state_disable entry again, at the middle slew of its
+// axis and between that and the next, by the other ports' currents
 int verify_disable(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
                    fs::path run) {
-  const auto kit = characterise::load_kit(paths.root, kit_name);
-  const auto& corner = kit.corner(corner_name);
-  check_signoff_corner(corner);
-
-  const auto settings = characterise::load_settings(paths.root);
-  const auto cells = characterise::liberty_cells(characterise::load_cells(paths.root, kit));
+  const BenchContext bench(paths, kit_name, corner_name, run);
+  const auto& [kit, corner, settings, cells, setup, thresholds, pool] = bench;
   auto checks = characterise::disable_checks(liberty::read_disable_arcs(lib));
-  if (run.empty()) run = paths.build / "run";
-  const auto setup = characterise::deck_setup(paths.root, kit, corner);
-  const auto thresholds = characterise::Thresholds::from_header(liberty::read_kit_header(kit.liberty_files));
-  const spice::Pool pool(run);
   const auto results = pool.run({characterise::disable_check_job(setup, kit, cells, thresholds, settings.disable, checks)});
   characterise::judge_disable_checks(checks, settings.disable, results.at(0));
 
