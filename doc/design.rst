@@ -528,7 +528,7 @@ sg13g2_dfrbp_1 is written with the structure of the kit's own Liberty: an ff gro
    * - CLK
      - min_pulse_width (rise_constraint for the high pulse, fall_constraint for the low pulse)
 
-The four arcs get the grid, load sweep and refinement of section 5 over the load on their own output, with the other output open. Their points run in decks of their own, because a flip-flop point holds two clock cycles and a shared transient takes the smallest step of all its instances. A clocked point starts with RESET_B low at the operating point, releases it with a 50 ps edge, and takes two measured clock edges of the table's slew, the first with D high and the second after D has fallen, so one transient gives both output edges. A clear or preset point stores a 1 with a fast clock edge while its output is held at the rail through the hold switch of section 9.1, opens the switch, and then lets RESET_B fall with the table's slew. Its output must stand within 1% of VDD of its starting rail when the edge begins. The step of a flip-flop point is at least 1 ps, because its outputs switch no faster than about 14 ps. Every arc closed in one round of refinement.
+The four arcs get the grid, load sweep and refinement of section 5 over the load on their own output, with the other output open. Their points run in decks of their own, because a flip-flop point holds two clock cycles and a shared transient takes the smallest step of all its instances. A clocked point starts with RESET_B low at the operating point, releases it with a 50 ps edge, and takes two measured clock edges of the table's slew, the first with D high and the second after D has fallen, so one transient gives both output edges. A clear or preset point stores a 1 with a fast clock edge while its output is held at the rail through the hold switch of section 9.1, opens the switch, and then lets RESET_B fall with the table's slew. Its output must stand within 1% of VDD of its starting rail when the edge begins. The step of a flip-flop point is at least 2 ps, because its outputs switch no faster than about 14 ps. In a scratch run of the first twelve clocked transients of the grid (not kept), a 2 ps step in place of 1 ps moved the delays by at most 0.07 ps and the slews by at most 0.09 ps, and took a sixth less time. Every arc closed in one round of refinement.
 
 .. list-table::
    :header-rows: 1
@@ -583,7 +583,7 @@ A constraint is the offset between the 50% crossing of the constrained pin and t
      - a 1 stored, D high
      - Q falls
 
-Q is judged by its voltage at fixed times, never by a crossing, because on a failing point Q may never cross and a failed measurement stops the deck. The reference run of each search, at the working end of its window, gives the clock-to-Q delay by a crossing. Where Q switches, a point works when Q is past its 50% threshold at 1.1 times that delay after the capturing edge and within 10% of its rail at a stop time 0.5 ns after the later of that time and the end of the constrained edge. A point where Q switches on time and falls back therefore fails (finding 19 of the design review). Removal works when Q stays within 10% of its rail over the whole window. Every point is one transient of one flip-flop, with a largest time step of 10 ps. Moving that step to 2 ps changed the clock-to-Q delay near a setup boundary by less than 0.3 ps, and to 30 ps by up to 2 ps.
+Q is judged by its voltage at fixed times, never by a crossing, because on a failing point Q may never cross and a failed measurement stops the deck. The reference run of each search, at the working end of its window, gives the clock-to-Q delay by a crossing. Where Q switches, a point works when Q is past its 50% threshold at 1.1 times that delay after the capturing edge and within 10% of its rail at a stop time 0.5 ns after the later of that time and the end of the constrained edge. A point where Q switches on time and falls back therefore fails (finding 19 of the design review). Removal works when Q stays within 10% of its rail over the whole window. Every point is one transient of one flip-flop, with a largest time step of 10 ps. The step was chosen in scratch ngspice runs of one setup point (D rising, 86.6 ps on both pins, not kept), where the clock-to-Q delay grew from 213 ps to 273 ps as the offset fell from 150 ps to 105 ps towards the boundary. A 2 ps step moved that delay by 0.1 ps to 0.9 ps against the 10 ps step, the most at the offset nearest the boundary, and a 30 ps step by up to 8.4 ps.
 
 The window runs from -2 ns to +2 ns for the offsets and from 0.05 ps to slew / 0.6 + 2 ns for a width. Round 0 runs the working end alone and is the reference run, round 1 runs the failing end and the middle, and each later round the middle of the bracket. A search whose failing end works fails and names the pin, edge and slews. A pulse is the sum of a rising and a falling ramp of the table's slew, so a pulse shorter than its ramp is a lower pulse and never a waveform whose times run backwards, and the reference pulse holds its level 2 ns after its first ramp ends (finding 21). Every search advances one round per deck, split in two parts for the two workers. A search stops when its bracket is no wider than 0.1 of its working end or 1 ps, whichever is smaller, with a floor of 0.05 ps, or after 18 rounds, and the written value is the working end. The 1 ps cap is tighter than the 0.1 of finding 20 alone. At 0.1 alone a setup of 125 ps closed with a 7.8 ps bracket, so the written value could lie that far from the boundary, past the constraint bench's 2 ps. After the searches, every table point is simulated once more 30% short of its written value, on the failing side, and a point where the cell still works there would be listed under a 'tool:' row with both values.
 

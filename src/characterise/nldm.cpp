@@ -23,8 +23,10 @@ constexpr double least_step = 0.05e-12;      // s
 constexpr double least_edge = 5e-12;         // s, fastest output edge expected
 
 // A flip-flop's outputs switch no faster than about 14 ps at the smallest
-// load, and its points hold two clock cycles, so its step is at least 1 ps.
-constexpr double least_clocked_edge = 25e-12;   // s
+// load, and its points hold two clock cycles, so its step is at least 2 ps.
+// Against a 1 ps step that moved its delays by 0.07 ps and its slews by
+// 0.09 ps at the fastest points, and took a sixth less time.
+constexpr double least_clocked_edge = 50e-12;   // s
 constexpr std::size_t max_rounds = 10;
 constexpr double sweep_window = 40e-9;       // s, after the ramp, for the first sweep loads
 constexpr double sweep_step = 10e-12;        // s
@@ -67,6 +69,14 @@ bool first_edge_rises(const ArcTarget& target) {
 
 bool reset_arc(const Arc& arc) { return arc.type == "clear" || arc.type == "preset"; }
 bool sequential_arc(const Arc& arc) { return arc.type == "rising_edge" || reset_arc(arc); }
+
+// Deck groups: gates, clocked flip-flop points, and clear and preset points,
+// whose transients hold one output window where a clocked point holds two.
+enum class DeckGroup { gate, clocked, reset };
+DeckGroup group_of(const Arc& arc) {
+  if (arc.type == "rising_edge") return DeckGroup::clocked;
+  return reset_arc(arc) ? DeckGroup::reset : DeckGroup::gate;
+}
 
 // slope is the output slew per farad of load, from the sweep
 PointRequest sized_request(std::size_t arc, double slew, double load, double slope, double least,
@@ -150,12 +160,13 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
 
   // A flip-flop's points run in decks of their own, because its transients
   // are several times longer than a gate's and a shared transient takes the
-  // smallest step of all its instances.
+  // smallest step and the longest stop of all its instances. Its clear and
+  // preset points, one output window long, are apart from its clocked ones.
   std::vector<spice::Job> jobs;
-  for (const bool sequential : {false, true}) {
+  for (const DeckGroup group : {DeckGroup::gate, DeckGroup::clocked, DeckGroup::reset}) {
     std::vector<ArcInstance> instances;
     for (const auto& instance : all_instances)
-      if (sequential_arc(arcs[instance.arc].arc) == sequential) instances.push_back(instance);
+      if (group_of(arcs[instance.arc].arc) == group) instances.push_back(instance);
     if (instances.empty()) continue;
 
     // instances
@@ -206,7 +217,7 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
     std::vector<std::vector<std::size_t>> queue(arcs.size());
     for (std::size_t index = 0; index < requests.size(); ++index) {
       if (requests[index].arc >= arcs.size()) throw std::runtime_error(stage + ": request for an unknown arc");
-      if (sequential_arc(arcs[requests[index].arc].arc) == sequential) queue[requests[index].arc].push_back(index);
+      if (group_of(arcs[requests[index].arc].arc) == group) queue[requests[index].arc].push_back(index);
     }
     std::size_t transients = 0;
     for (auto& list : queue) {
@@ -354,9 +365,9 @@ std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const 
                              measures + deck.fragment("cleanup", {});
     }
 
-    const auto group = part_jobs(setup, setup.decks / "nldm.sp", sequential ? "nldm-flipflop" : "nldm", stage, instance_lines,
-                                 controls, ids);
-    jobs.insert(jobs.end(), group.begin(), group.end());
+    const char* kind = group == DeckGroup::gate ? "nldm" : group == DeckGroup::clocked ? "nldm-flipflop" : "nldm-reset";
+    const auto group_jobs = part_jobs(setup, setup.decks / "nldm.sp", kind, stage, instance_lines, controls, ids);
+    jobs.insert(jobs.end(), group_jobs.begin(), group_jobs.end());
   }
   return jobs;
 }

@@ -290,11 +290,15 @@ TEST(FlipFlopDecks, SequentialArcsRunInDecksOfTheirOwn) {
                                               {0, 5e-12, 1e-15, 1e-9, 1e-12}};
 
   const auto jobs = nldm_jobs(flop_setup(), rail_kit(), {}, arcs, requests, "r0", 1);
-  ASSERT_EQ(jobs.size(), 2u);
+  ASSERT_EQ(jobs.size(), 3u);
   EXPECT_EQ(jobs[0].name, "plain-nldm-r0-0");
   EXPECT_EQ(jobs[0].points, (std::vector<std::string>{"r1"}));
   EXPECT_EQ(jobs[1].name, "plain-nldm-flipflop-r0-0");
-  EXPECT_EQ(jobs[1].points, (std::vector<std::string>{"r2", "r0"}));
+  EXPECT_EQ(jobs[1].points, (std::vector<std::string>{"r2"}));
+  EXPECT_EQ(jobs[2].name, "plain-nldm-reset-r0-0");
+  EXPECT_EQ(jobs[2].points, (std::vector<std::string>{"r0"}));
+  EXPECT_TRUE(contains(jobs[2].deck, " made_up_dff\n"));
+  EXPECT_FALSE(contains(jobs[2].deck, "vclear"));
 
   EXPECT_TRUE(contains(jobs[0].deck, "x1 in1 vdd vdd vss out1 gate\n"));
   EXPECT_FALSE(contains(jobs[0].deck, " made_up_dff\n"));
@@ -370,8 +374,11 @@ TEST(FlipFlopDecks, ResetInstancesShareOneHoldModel) {
                                               {1, 0.8e-9, 2e-15, 2e-9, 1e-12},
                                               {2, 0.8e-9, 2e-15, 2e-9, 1e-12}};
   const auto jobs = nldm_jobs(flop_setup(), rail_kit(), uneven_thresholds(), arcs, requests, "r0", 2);
-  ASSERT_EQ(jobs.size(), 1u);
-  const std::string& deck = jobs[0].deck;
+  ASSERT_EQ(jobs.size(), 2u);
+  EXPECT_EQ(jobs[0].name, "plain-nldm-flipflop-r0-0");
+  EXPECT_FALSE(contains(jobs[0].deck, "loadmodel_hold"));
+  EXPECT_EQ(jobs[1].name, "plain-nldm-reset-r0-0");
+  const std::string& deck = jobs[1].deck;
 
   EXPECT_EQ(count_of(deck, ".model loadmodel_hold sw"), 1u);
   EXPECT_TRUE(contains(deck, "x1 out1 open1_Q_N clock1 vdd in1 vdd vss made_up_dff\ncload1 out1 0 1e-15\n"
