@@ -587,7 +587,7 @@ Q is judged by its voltage at fixed times, never by a crossing, because on a fai
 
 The window runs from -2 ns to +2 ns for the offsets and from 0.05 ps to slew / 0.6 + 2 ns for a width. Round 0 runs the working end alone and is the reference run, round 1 runs the failing end and the middle, and each later round the middle of the bracket. A search whose failing end works fails and names the pin, edge and slews. A pulse is the sum of a rising and a falling ramp of the table's slew, so a pulse shorter than its ramp is a lower pulse and never a waveform whose times run backwards, and the reference pulse holds its level 2 ns after its first ramp ends (finding 21). Every search advances one round per deck, split in two parts for the two workers. A search stops when its bracket is no wider than 0.1 of its working end or 1 ps, whichever is smaller, with a floor of 0.05 ps, or after 18 rounds, and the written value is the working end. The 1 ps cap is tighter than the 0.1 of finding 20 alone. At 0.1 alone a setup of 125 ps closed with a 7.8 ps bracket, so the written value could lie that far from the boundary, past the constraint bench's 2 ps. After the searches, every table point is simulated once more 30% short of its written value, on the failing side, and a point where the cell still works there would be listed under a 'tool:' row with both values.
 
-The tables written by ``loadmodel library`` on commit 06c2b63, which are the committed ones, are listed below in ps. The columns are the constrained pin's slew, and each entry gives the values at a clock slew of 5 ps, 86.6 ps and 1.5 ns in turn. Every search closed, all but one within 14 rounds. The recovery search at 5 ps on RESET_B and 1.5 ns on CLK, whose value lies within 1 ps of zero, closed on the 0.05 ps floor in round 17. No point still worked 30% short of its written value.
+The tables written by ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p20V_25C`` on commit e477acc, which are the committed ones, are listed below in ps. The columns are the constrained pin's slew, and each entry gives the values at a clock slew of 5 ps, 86.6 ps and 1.5 ns in turn. Every search closed, all but one within 14 rounds. The recovery search at 5 ps on RESET_B and 1.5 ns on CLK, whose value lies within 1 ps of zero, closed on the 0.05 ps floor in round 17. No point still worked 30% short of its written value.
 
 .. list-table::
    :header-rows: 1
@@ -1681,44 +1681,30 @@ A unit test plays back two single RC sections (20 fF, 500 ohm, 100 fF and 10 fF,
 10.4 Results on the unseen and draws nets
 -----------------------------------------
 
-The figures below are those of the nets benches in the .ci/run on commit 670e2f3, on the unseen set and the draws set of section 7.3 (15 nets and 270 rows on sky130A, 16 nets and 288 rows on ihp-sg13g2), with the rows named on signoff/pending left out. Every far-end figure came from the ladder point, and no pin lacks an H'(s). The run on 5e44a35, on the unseen set alone and with the far-end misses listed per pin, is given beside it.
+The figures below are those of the nets benches in the .ci/run on commit RUNCOMMIT, on the unseen set and the draws set of section 7.3 (15 nets and 270 rows on sky130A, 16 nets and 288 rows on ihp-sg13g2), with the rows named on signoff/pending left out. Every far-end figure came from the ladder point, and no pin lacks an H'(s). sg13g2_dfrbp_1 takes its own CLK to Q transition table for the slews expected at its receivers since its Liberty was written (section 5.5). Against the reference value it took before, six rows of the unseen many_load nets behind it falling now miss the far-end slew, every one traced to the receivers.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - sky130A, 670e2f3
-     - ihp-sg13g2, 670e2f3
-     - sky130A, 5e44a35
-     - ihp-sg13g2, 5e44a35
+     - sky130A
+     - ihp-sg13g2
    * - far_delay_ratio
      - 0.481, draw7373_many_load_1, ebufn_4 rising at 20 ps
-     - 0.152, many_load_2, dfrbp_1 falling at 20 ps
-     - 0.146
-     - 0.152
+     - 0.148, many_load_1, ebufn_2 rising at 20 ps
    * - far_slew_ratio
      - 0.998, many_load_2, ebufn_4 falling at 500 ps
      - 0.926, draw7373_branched_tree_1, buf_16 falling at 500 ps
-     - 0.998
-     - 0.905
    * - wire_delay_ratio
      - 0.962, branched_tree_1, ebufn_4 rising at 20 ps
-     - 0.847, draw7373_near_heavy_2, dfrbp_1 rising at 500 ps
-     - 0.962
-     - 0.709
+     - 0.808, draw7373_near_heavy_2, ebufn_2 rising at 500 ps
    * - far-end pin rows measured
      - 1458
      - 1494
-     - 666
-     - 666
    * - far-end pin rows over the bound
      - 356, on 26 listed rows
-     - 307, on 34 listed rows
-     - 94 (listed per pin)
-     - 76 (listed per pin)
+     - 373, on 40 listed rows
    * - pins_without_model
-     - 0
-     - 0
      - 0
      - 0
 
@@ -1788,8 +1774,8 @@ Every row that missed was traced to the receivers (section 10.7). The listed row
      - 4
      - far slew 1.085
      - 0.451
-     - 0.768
-     - 1.134
+     - 0.767
+     - 1.133
    * - ihp-sg13g2 unseen many_load_1 and many_load_2, ebufn_2 falling
      - 6 (20, 100, 500 each)
      - 72
@@ -1797,13 +1783,20 @@ Every row that missed was traced to the receivers (section 10.7). The listed row
      - 0.104
      - 1.172
      - 6.045
+   * - ihp-sg13g2 unseen many_load_1 and many_load_2, dfrbp_1 falling
+     - 6 (20, 100, 500 each)
+     - 72
+     - far slew 1.156
+     - 0.280
+     - 1.140
+     - 6.180
    * - ihp-sg13g2 draw7373_branched_tree_1, buf_16 falling
      - 2 (20, 100)
      - 2
      - far slew 1.100
-     - 0.452
-     - 0.663
-     - 1.133
+     - 0.453
+     - 0.662
+     - 1.132
    * - ihp-sg13g2 draw7373_many_load_1, buf_16 both edges
      - 4 (20, 100, 500 rising, 500 falling)
      - 51
@@ -1820,20 +1813,20 @@ Every row that missed was traced to the receivers (section 10.7). The listed row
      - 4.147
    * - ihp-sg13g2 draw7373_many_load_2, ebufn_2 and dfrbp_1 rising
      - 6 (20, 100, 500 each)
-     - 44
-     - wire delay 1.174
-     - 0.289
-     - 0.983
-     - 5.438
+     - 38
+     - wire delay 1.123
+     - 0.351
+     - 0.982
+     - 5.039
    * - ihp-sg13g2 draw7373_near_heavy_2, ebufn_2 and dfrbp_1 falling
      - 6 (20, 100, 500 each)
      - 6
-     - wire delay 1.418
-     - 0.091
-     - 1.415
-     - 1.418
+     - wire delay 1.345
+     - 0.082
+     - 1.322
+     - 1.345
 
-Over the traced rows, the worst ratio of each figure against the transistor receivers was as follows. On sky130A the two-part point reached far-end delay 0.445, far-end slew 1.509 and wire delay 1.239, where the linear point reached 0.449, 3.354 and 1.230. On ihp-sg13g2 the two-part point reached 0.426, 2.310 and 1.415, and the linear point 0.451, 6.045 and 1.418. The written two-part receiver tables thus more than halve the far-end slew error of the plain linear capacitance, and leave the wire delay of the single-receiver near_heavy nets, where the receiver switches before its own 50% point (section 10.6), where it was. On 17 of the 60 rows neither part alone exceeds the bound, and the two parts add up to the miss (among them every branched_tree row behind buf_16, with reduction parts of 0.31 to 0.45). No row is traced to the reduction, and the largest reduction part is 0.528.
+Over the traced rows, the worst ratio of each figure against the transistor receivers was as follows. On sky130A the two-part point reached far-end delay 0.445, far-end slew 1.509 and wire delay 1.239, where the linear point reached 0.449, 3.354 and 1.230. On ihp-sg13g2 the two-part point reached 0.119, 2.310 and 1.322, and the linear point 0.136, 6.180 and 1.345. The written two-part receiver tables thus more than halve the far-end slew error of the plain linear capacitance, and leave the wire delay of the single-receiver near_heavy nets, where the receiver switches before its own 50% point (section 10.6), where it was. On 20 of the 66 rows neither part alone exceeds the bound, and the two parts add up to the miss (among them every branched_tree row behind buf_16, with reduction parts of 0.31 to 0.45). No row is traced to the reduction, and the largest reduction part is 0.528.
 
 The rows of 5e44a35 were traced by reasoning, one row per pin. The measurement agrees with the three receiver rows of that list and not with the fourth: the four pin rows of ihp-sg13g2 branched_tree_1 behind buf_16, given then as the reduced model's, have reduction parts of 0.31 to 0.45 and receiver parts of 0.61 to 0.77. Two pins of sky130A many_load_1 behind ebufn_4 falling at 500 ps, listed then at 1.010 and 1.012, now hold at 0.995 and 0.997 and are not listed. Nothing in their nets or models changed, but the round-0 decks are cut into parts of 24 instances over a different set of cases once the draws set joins, and every instance of a transient shares its time points. Against a bench run on 233de45 (tests/scripts/compare_ceff_csv.py on the unseen rows of both runs), every time column of every unseen sky130A row stayed within 0.042% of the row's full-tree delay. On ihp-sg13g2 every column stayed within 0.097% but the model point's driver slew and far-end slew of sg13g2_ebufn_2 on many_load_1 rising at 100 ps, which moved from 282.34 ps to 282.81 ps (0.208% of the row's full-tree delay, past the script's 0.1%). A figure near the bound can therefore cross it when the set of nets changes, by about 0.02 in ratio on the pins seen here (ihp-sg13g2 branched_tree_1 behind buf_16 moved from 1.066 to 1.084).
 
@@ -2011,7 +2004,7 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
 11 Verification
 ===============
 
-``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit 5e44a35 (two cores, empty HOME, clean clone) are listed below. The .ci/run on commit 670e2f3 under the same conditions gave the same verdicts, kit medians, pincap, delay-matched and disable figures and fault ratios, because neither the characterisation nor the Liberty changed (its rebuilt item passed). Its arc items all passed or stood open as below, and their worst ratios were not read again. The worst arc item is the larger of the delay and slew ratios, \|table - ngspice\| / max(5%, 2 ps), on and between grid points.
+``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit RUNCOMMIT (two cores, empty HOME, clean clone) are listed below. The worst arc item is the larger of the delay and slew ratios, \|table - ngspice\| / max(5%, 2 ps), on and between grid points.
 
 .. list-table::
    :header-rows: 1
@@ -2024,25 +2017,28 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
      - pass
    * - liberty (OpenSTA and Yosys read the library)
      - pass, 19 items
-     - open: sg13g2_dfrbp_1 not characterised yet
+     - pass, 19 items
    * - logic
      - pass, 5 cells
-     - pass, 4 cells
+     - pass, 6 cells
    * - arcs (on and between grid points, against ngspice)
      - pass, 89 items, worst 0.660 (ebufn_4 TE_B to Z enable, rise, between points)
-     - open: 53 of 54 items, worst 0.926 (ebufn_2 TE_B to Z enable, rise slew, between points); open under a ``tool:`` row: sg13g2_ebufn_2 A capacitance (section 13)
+     - open: 88 of 90 items, worst 0.926 (ebufn_2 TE_B to Z enable, rise slew, between points), the worst of sg13g2_dfrbp_1 0.651 (RESET_B to Q clear, between points); open under ``tool:`` rows: the capacitance of sg13g2_ebufn_2 A and of sg13g2_dfrbp_1 CLK (section 13)
    * - reference (kit_median_error_CORNER_plain_pct, limit 25)
      - 11.261%
-     - 6.744%
+     - 5.102% (constraints 6.701%, not judged)
    * - spec pincap_error_ratio (limit 1.0)
      - 0.1260
-     - 0.2160
+     - 0.2135
    * - spec pincap_delay_matched_ratio (limit 1.0)
      - 0.5059
      - 0.1621
    * - spec disable_delay_ratio (limit 1.0)
      - 0.2420 (1 to Z between points, 171.1 ps)
      - 0.4837 (1 to Z between points, 66.69 ps)
+   * - spec constraint_error_ps (limit 2)
+     - not configured
+     - 0.000 (every swept boundary at its written value)
    * - rebuilt
      - pass
      - pass
@@ -2052,11 +2048,16 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
    * - fault disable_edges_exchanged
      - caught, disable_delay_ratio 30.12
      - caught, disable_delay_ratio 13.24
+   * - fault hold_edges_exchanged
+     - not planted
+     - caught, constraint_error_ps 11 (no boundary inside the sweep, a lower bound)
    * - verdict
      - SIGNOFF PASS
      - SIGNOFF OPEN
 
-The sky130hd run is the first SIGNOFF PASS of the project. Its slow and fast corners stand on signoff/pending under ``tool:`` rows that signoff 1.6c notes and does not fail (section 13). On sg13g2 the flip-flop and the ``tool:`` row of sg13g2_ebufn_2 pin A stay open. The rise and fall fault is now caught worst on pin TE_B of sky130_fd_sc_hd__ebufn_4 (6.792 fF rising, 4.320 fF falling) and of sg13g2_ebufn_2 (5.914 fF rising, 4.835 fF falling). It exchanges the input pins' values only, so the capacitance of a three-state output, written by its own lines, is held by the pincap bench but not by a planted fault. The disable bench's entries are those of section 5.4, and its worst is the between point of the 1 to Z edge on both kits (7.51 ps written against 7.03 ps on sky130A, 31.30 ps against 30.33 ps on ihp-sg13g2).
+The sky130hd run is the first SIGNOFF PASS of the project. Its slow and fast corners stand on signoff/pending under ``tool:`` rows that signoff 1.6c notes and does not fail (section 13). On sg13g2 two ``tool:`` rows stay open, the capacitance of sg13g2_ebufn_2 pin A and of sg13g2_dfrbp_1 pin CLK. The rise and fall fault is now caught worst on pin TE_B of sky130_fd_sc_hd__ebufn_4 (6.792 fF rising, 4.320 fF falling) and of sg13g2_ebufn_2 (5.914 fF rising, 4.835 fF falling). It exchanges the input pins' values only, so the capacitance of a three-state output, written by its own lines, is held by the pincap bench but not by a planted fault. The disable bench's entries are those of section 5.4, and its worst is the between point of the 1 to Z edge on both kits (7.51 ps written against 7.03 ps on sky130A, 31.30 ps against 30.33 ps on ihp-sg13g2).
+
+signoff simulates the flip-flop's four arcs on and between grid points, with 36 delay and slew items that all pass, and the capacitance of D and RESET_B, which pass. CLK's fall_capacitance, 2.748 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.747 fF), past its factor of 1.35, and stands under a ``tool:`` row as the ebufn_2 pin A does (section 13), with the pincap bench holding the written value. At one grid point of each constraint table and edge signoff runs the cell at the written value and 30% short of it, and all nine items pass (for example setup of D rising at 5 ps on CLK and 86.6 ps on D: 153.3 ps written, the cell works at 161 ps and is disturbed at 107.3 ps). signoff notes that it compares constraints only roughly, so their value rests on the constraint bench (section 5.5), whose fault tests/faults/hold_edges_exchanged.patch exchanges the rise_constraint and fall_constraint tables of hold_rising when the Liberty view is built and must fail constraint_error_ps.
 
 signoff does not read SPEF, so ``make check`` runs the project's own check, ``loadmodel verify spef``, on every committed net before the characterisation. OpenSTA reads the kit's committed typical-corner Liberty, the net's Verilog and its SPEF (sta/read_net.tcl), and the net fails on any line holding Warning or Error, on a non-zero exit, when the driver pin is reported as unannotated, and when OpenSTA's wire capacitance from report_net differs from the generator's Totals line by more than 1e-4 relative. The Totals line is the generator's own sum in farads, so the comparison catches a wrong unit or scaling in the writer. Resistance is not compared, because report_net gives none. In the run of .ci/run on commit 0fe833c all 20 nets of each kit passed with no warning, and the largest difference was 5.0e-7 relative.
 
@@ -2064,7 +2065,7 @@ The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi
 
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise_capacitance and fall_capacitance in the Liberty writer and leaves the ranges and receiver tables alone. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. In the .ci/run on commit 6d7717a it was caught on sky130_fd_sc_hd__inv_1 pin A (2.069 fF rising, 1.646 fF falling at the reference slew) and on sg13g2_nand2_1 pin B (2.905 fF rising, 2.770 fF falling), whose edges lie 4.9% apart. From the next commit on, the pincap bench of both configurations runs the series route alone (``--route series``) and the delay-matched check runs as a bench of its own (``--route matched``), so the fault's rerun of the pincap bench no longer repeats the bisection.
 
-The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit 670e2f3 (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
+The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit RUNCOMMIT (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 670e2f3, before sg13g2_dfrbp_1 took its own transition table, the sg13g2 figures were 0.4564, 0.1524, 0.9260 and 0.8474 with 34 far-end rows (454 pins) listed. On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
 
 .. list-table::
    :header-rows: 1
@@ -2074,19 +2075,19 @@ The nets bench of sections 9 and 10 runs in both signoff configurations, on the 
      - sg13g2
    * - spec nets_driver_delay_ratio (limit 1.0)
      - 0.6660
-     - 0.4564
+     - 0.4540
    * - spec nets_far_delay_ratio (limit 1.0)
      - 0.4807
-     - 0.1524
+     - 0.1479
    * - spec nets_far_slew_ratio (limit 1.0)
      - 0.9983
      - 0.9260
    * - spec nets_wire_delay_ratio (limit 1.0)
      - 0.9616
-     - 0.8474
+     - 0.8078
    * - far-end rows on signoff/pending (pins left out)
      - 26 (433)
-     - 34 (454)
+     - 40 (526)
    * - spec nets_unconverged and nets_measurement_faults (limit 0)
      - 0 and 0
      - 0 and 0
@@ -2254,6 +2255,6 @@ With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3
 13 Parts not built yet
 =======================
 
-signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list would also hold, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (none in this release, section 9.6), and it holds every net, driver arc, edge and slew of the unseen and draws nets on which a load pin's far end misses the bound, with its measured trace (60 rows, section 10.4), and it would hold every pin that has no H'(s) (section 10.2). None lacks one in this release.
+signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list would also hold, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (none in this release, section 9.6), and it holds every net, driver arc, edge and slew of the unseen and draws nets on which a load pin's far end misses the bound, with its measured trace (66 rows, section 10.4), and it would hold every pin that has no H'(s) (section 10.2). None lacks one in this release.
 
-One row stands for a hand check that misses its limit, loadmodel:test:TraceHand.DoubledSecondPartKeepsTheHalfCrossing (section 10.7). One row of this release stands for an item that signoff fails against the design rather than for a part not built. The fall_capacitance of sg13g2_ebufn_2 pin A, 2.417 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.298 fF), past its factor of 1.35, and the item stands under a row that starts with ``tool:``. The pincap bench's series route holds the written value (section 4.1). Two load axes end with a boundary midpoint over half the arc bound (section 5): sky130_fd_sc_hd__inv_1 A to Y and the three_state_enable arc of sg13g2_ebufn_2. signoff's arc items pass on both, so they are not listed, and they are named here.
+One row stands for a hand check that misses its limit, loadmodel:test:TraceHand.DoubledSecondPartKeepsTheHalfCrossing (section 10.7). Two rows of this release stand for items that signoff fails against the design rather than for parts not built. The fall_capacitance of sg13g2_ebufn_2 pin A, 2.417 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.298 fF), and that of sg13g2_dfrbp_1 pin CLK, 2.748 fF, 1.364 times below 3.747 fF, both past signoff's factor of 1.35, and each item stands under a row that starts with ``tool:``. The pincap bench's series route holds both written values (section 4.1). No constraint point of the flip-flop still worked 30% short of its written value, so no ``tool:`` row stands for one (section 5.5). Two load axes end with a boundary midpoint over half the arc bound (section 5): sky130_fd_sc_hd__inv_1 A to Y and the three_state_enable arc of sg13g2_ebufn_2. signoff's arc items pass on both, so they are not listed, and they are named here.
