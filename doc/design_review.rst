@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Findings 13 to 16 came later, from a review that measured the project as built, on routed nets, on a fresh draw of nets and on two cores, findings 17 and 18 from the review after the pin capacitance, on a draw with seed 7373 and on routed nets, and findings 19 to 21 from one reader at the same review, who worked the flip-flop's constraint searches through the plan. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
+Before design work, the document loadmodel-bench architecture was given, with the requirements only, to readers who had no part in it. Findings 13 to 16 came later, from a review that measured the project as built, on routed nets, on a fresh draw of nets and on two cores, findings 17 and 18 from the review after the pin capacitance, on a draw with seed 7373 and on routed nets, and findings 19 to 21 from one reader at the same review, who worked the flip-flop's constraint searches through the document loadmodel-bench architecture. Each finding below has a failing case, a severity, the fix taken and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1

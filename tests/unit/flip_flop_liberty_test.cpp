@@ -18,6 +18,7 @@
 #include "characterise/kit.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "liberty_files.h"
 #include "source_root.h"
 #include "spice/process.h"
 #include "three_state_cells.h"
@@ -129,25 +130,14 @@ LibraryView flip_flop_library() {
 
 // ---- files -----------------------------------------------------------------
 fs::path write_file(const LibraryView& library, const std::string& name) {
-  const fs::path file = fs::temp_directory_path() / ("loadmodel-dff-" + std::to_string(getpid()) + "-" + name + ".lib");
-  std::ofstream out(file);
-  write_liberty(library, out);
-  return file;
+  return fixture::write_library_file(library, "dff", name);
 }
 
-std::string read_file(const fs::path& file) {
-  std::ifstream in(file);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
+std::string read_file(const fs::path& file) { return fixture::read_text_file(file); }
 
 template <typename Read>
 auto read_back(const LibraryView& library, const std::string& name, Read read) {
-  const fs::path file = write_file(library, name);
-  const auto entries = read(file);
-  fs::remove(file);
-  return entries;
+  return fixture::read_library_back(library, "dff", name, read);
 }
 
 // text with the first occurrence of old after anchor replaced

@@ -17,6 +17,7 @@
 #include "characterise/store.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "liberty_files.h"
 #include "source_root.h"
 #include "test_trees.h"
 #include "three_state_cells.h"
@@ -185,26 +186,14 @@ LibraryView three_state_library() {
 }
 
 fs::path write_file(const LibraryView& library, const std::string& name) {
-  const fs::path file = fs::temp_directory_path() / ("loadmodel-writer-" + std::to_string(getpid()) + "-" + name + ".lib");
-  std::ofstream out(file);
-  write_liberty(library, out);
-  return file;
+  return fixture::write_library_file(library, "writer", name);
 }
 
-std::string read_file(const fs::path& file) {
-  std::ifstream in(file);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
+std::string read_file(const fs::path& file) { return fixture::read_text_file(file); }
 
-// the library written to a file and read back, the file removed again
 template <typename Read>
 auto read_back(const LibraryView& library, const std::string& name, Read read) {
-  const fs::path file = write_file(library, name);
-  const auto entries = read(file);
-  fs::remove(file);
-  return entries;
+  return fixture::read_library_back(library, "writer", name, read);
 }
 
 std::string written_text(const LibraryView& library, const std::string& name) {
