@@ -1681,7 +1681,7 @@ A unit test plays back two single RC sections (20 fF, 500 ohm, 100 fF and 10 fF,
 10.4 Results on the unseen and draws nets
 -----------------------------------------
 
-The figures below are those of the nets benches in the .ci/run on commit RUNCOMMIT, on the unseen set and the draws set of section 7.3 (15 nets and 270 rows on sky130A, 16 nets and 288 rows on ihp-sg13g2), with the rows named on signoff/pending left out. Every far-end figure came from the ladder point, and no pin lacks an H'(s). sg13g2_dfrbp_1 takes its own CLK to Q transition table for the slews expected at its receivers since its Liberty was written (section 5.5). Against the reference value it took before, six rows of the unseen many_load nets behind it falling now miss the far-end slew, every one traced to the receivers.
+The figures below are those of the nets benches in the .ci/run on commit eeada0b, on the unseen set and the draws set of section 7.3 (15 nets and 270 rows on sky130A, 16 nets and 288 rows on ihp-sg13g2), with the rows named on signoff/pending left out. Every far-end figure came from the ladder point, and no pin lacks an H'(s). sg13g2_dfrbp_1 takes its own CLK to Q transition table for the slews expected at its receivers since its Liberty was written (section 5.5). Against the reference value it took before, six rows of the unseen many_load nets behind it falling now miss the far-end slew, every one traced to the receivers.
 
 .. list-table::
    :header-rows: 1
@@ -2004,7 +2004,7 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
 11 Verification
 ===============
 
-``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit RUNCOMMIT (two cores, empty HOME, clean clone) are listed below. The worst arc item is the larger of the delay and slew ratios, \|table - ngspice\| / max(5%, 2 ps), on and between grid points.
+``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit eeada0b (two cores, empty HOME, clean clone) are listed below. The worst arc item is the larger of the delay and slew ratios, \|table - ngspice\| / max(5%, 2 ps), on and between grid points.
 
 .. list-table::
    :header-rows: 1
@@ -2065,7 +2065,7 @@ The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi
 
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise_capacitance and fall_capacitance in the Liberty writer and leaves the ranges and receiver tables alone. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. In the .ci/run on commit 6d7717a it was caught on sky130_fd_sc_hd__inv_1 pin A (2.069 fF rising, 1.646 fF falling at the reference slew) and on sg13g2_nand2_1 pin B (2.905 fF rising, 2.770 fF falling), whose edges lie 4.9% apart. From the next commit on, the pincap bench of both configurations runs the series route alone (``--route series``) and the delay-matched check runs as a bench of its own (``--route matched``), so the fault's rerun of the pincap bench no longer repeats the bisection.
 
-The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit RUNCOMMIT (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 670e2f3, before sg13g2_dfrbp_1 took its own transition table, the sg13g2 figures were 0.4564, 0.1524, 0.9260 and 0.8474 with 34 far-end rows (454 pins) listed. On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
+The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit eeada0b (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 670e2f3, before sg13g2_dfrbp_1 took its own transition table, the sg13g2 figures were 0.4564, 0.1524, 0.9260 and 0.8474 with 34 far-end rows (454 pins) listed. On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
 
 .. list-table::
    :header-rows: 1
@@ -2108,111 +2108,37 @@ signoff compares pin capacitance with its own charge over the full swing only wi
 12 Run time
 ===========
 
-CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from seven runs of .ci/run, each on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. The first ran commit 610be94, before the compiler cache and the held start of the flip-flop's falling points. The second ran commit 6990076, with both. The third ran commit 6d7717a, with the many_load nets, the pin capacitance over the slew axis, the delay-matched check and the receivers' second part in the playback, the fourth ran commit fbf26ce, where the delay-matched check became a signoff bench of its own, the fifth ran commit b10d903, with the ladder point of section 9 in round 0, the sixth ran commit 5e44a35, with the three-state drivers, mux2_4, the disable bench and its fault, and the seventh ran commit 670e2f3, with the draws set in the nets bench and the trace pass. Times are read from the stamps that ``make check`` prints and, within a signoff run, from the seconds it gives each check and the times of its logs.
+CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from the .ci/run on commit eeada0b on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. Times are read from the stamps that ``make check`` prints, from the times of the run logs within the characterisation and from the seconds signoff gives each check.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 610be94
-     - 6990076
-     - 6d7717a
-     - fbf26ce
-     - b10d903
-     - 5e44a35
-     - 670e2f3
+     - Time
    * - C++ build
-     - 3 min 34 s
-     - 3 min 49 s
-     - 3 min 37 s
-     - 3 min 20 s
-     - 2 min 52 s
-     - 3 min 02 s
-     - 3 min 09 s
+     - 6 min 21 s
    * - Unit tests, OpenSTA reads the committed nets, reduction checks
-     - 5 s, 4 s, 17 s
-     - 7 s, 4 s, 17 s
-     - 10 s, 4 s, 19 s
-     - 10 s, 4 s, 21 s
-     - 8 s, 3 s, 16 s
-     - 7 s, 3 s, 11 s
-     - 10 s, 4 s, 19 s
-   * - NLDM with refinement, pin capacitance, typical corner, both kits
-     - 2 min 55 s
-     - 2 min 25 s
-     - 3 min 04 s
-     - 3 min 26 s
-     - 2 min 41 s
-     - 11 min 06 s
-     - 11 min 07 s
-   * - signoff sky130hd, spec (the sky130A nets bench alone)
-     - 365 s (365 s)
-     - 340 s (340 s)
-     - 487 s (486 s)
-     - 392 s (317 s)
-     - 312 s (253 s)
-     - 334 s (not timed alone)
-     - 493 s (398 s)
-   * - signoff sky130hd, three faults
-     - 939 s
-     - 248 s
-     - 379 s
-     - 330 s
-     - 261 s
-     - 241 s, four faults
-     - 485 s, four faults
-   * - signoff sky130hd in all
-     - 21 min 45 s
-     - 9 min 50 s
-     - 14 min 27 s
-     - 12 min 03 s
-     - 9 min 34 s
-     - 9 min 36 s
-     - 16 min 20 s
-   * - signoff sg13g2, spec (the ihp-sg13g2 nets bench alone)
-     - 676 s (676 s)
-     - 256 s (255 s)
-     - 282 s (281 s)
-     - 243 s (232 s)
-     - 213 s (205 s)
-     - 203 s (not timed alone)
-     - 412 s (390 s)
-   * - signoff sg13g2, two faults
-     - 419 s
-     - 13 s
-     - 43 s
-     - 15 s
-     - 13 s
-     - 18 s, three faults
-     - 26 s, three faults
-   * - signoff sg13g2 in all
-     - 18 min 16 s
-     - 4 min 30 s
-     - 5 min 27 s
-     - 4 min 19 s
-     - 3 min 47 s
-     - 3 min 42 s
-     - 7 min 18 s
+     - 37 s
+   * - Characterisation of ihp-sg13g2
+     - 12 min 40 s
+   * - of which the flip-flop's NLDM decks (load sweep and round 0)
+     - about 3 min 00 s
+   * - of which the constraint searches and their short deck
+     - 4 min 06 s
+   * - Characterisation of sky130A
+     - 13 min 15 s
+   * - signoff sky130hd in all (spec 616 s, faults 486 s)
+     - 18 min 24 s
+   * - signoff sg13g2 in all (spec 512 s, faults 107 s)
+     - 10 min 19 s
    * - .ci/run in all
-     - 46 min 57 s
-     - 21 min 04 s
-     - 27 min 08 s
-     - 23 min 44 s
-     - 19 min 22 s
-     - 27 min 47 s
-     - 38 min 28 s
+     - 61 min 37 s
 
-Every configuration, the main build and each fault's copy, compiles through ccache. The launcher sets CCACHE_BASEDIR to the configuration's own source folder, so every path on a compile line is relative, and no absolute path is compiled in (the unit tests find the project root as their working folder). The cache stays in the user's cache folder, outside the tree that signoff copies. In the run on 6990076 the fault builds of both signoff runs made 341 compiles, 338 of them cache hits. The three misses are the files that the fault patches change (the pi fit, the Liberty writer and the Ceff loop). Two fresh clones of commit 6990076 in /var/tmp, configured and built one after the other with the cache filled by the main build, each hit the cache on all 60 compiles and took 4.7 s and 4.6 s. Before the cache, signoff's clean copy alone took 7 min 17 s. The sky130hd faults now take 248 s, 204 s of them in the nets bench of the Ceff one-step fault.
+The run took 61 min 37 s, 1 min 37 s past the 60-minute limit. The .ci/run on commit e13b51d, before the flip-flop, took 36 min 59 s on the same machine, and stages that this change does not touch grew with it. The sg13g2 signoff run took 10 min 19 s against 5 min 23 s then, of which about 3 minutes are the flip-flop's (its logic and arc items, the constraint bench, the hold fault and six more traced far-end rows) and the rest the slower machine. The sky130A characterisation, whose decks and Liberty are byte-identical to those of e13b51d, took 13 min 15 s where the same stage took about 9 min 24 s then, and the sky130hd signoff run 18 min 24 s against 14 min 58 s, so the machine ran these decks about a quarter to a third slower than on that day. No run of e13b51d was made beside this one to separate the two.
 
-The held start of section 9.1 shortens the longest transient of the ihp-sg13g2 nets bench from 18.4 ns to 6.2 ns, and the bench from 676 s to 255 s. Against the run on 610be94, every time column of the unseen ihp-sg13g2 rows agreed within 0.064% of the row's full-tree delay (falling) and 0.003% (rising), and the sky130A bench gave the same report and a byte-identical CSV file.
+The flip-flop itself costs about 7 min of characterisation and about 3 min of signoff against the 3 minutes allotted in section 12.1. Its 368 NLDM points are 184 transients of two flip-flops each, 1.7 s each on average, because every point holds a clock cycle or a stored level before its measured edge and a time step of two flip-flops costs about 2 ms (3.5 s for 1786 steps in a scratch run). Its 63 constraint searches run 14 rounds but one, about 1000 transients of about 0.5 s each with the short deck, the slowest near each boundary where Q resolves late. A largest step of 20 ps in place of 10 ps took the searches from 3 min 46 s to 2 min 16 s in a scratch run, but moved the hold of D rising at the 1.5 ns slew by up to 7.8 ps, so the step stays at 10 ps. Loading Q_N with the table's load in the same instance as Q would halve the clocked decks, but moved CLK to Q by up to 3.7% in a scratch run, so the other output stays open.
 
-The run on 6d7717a took 6 minutes more than the one on 6990076, and the run on fbf26ce 2 min 40 s more, within the 55-minute budget. The sky130A nets bench took 486 s and 317 s in the two runs against 340 s before, for 216 rows in place of 180, on many_load nets whose full trees hold 11 and 13 transistor-level receivers; in the first run it shared the two cores with the pincap bench for most of its time. On 6d7717a the sky130A pincap bench took 369 s, most of it in the delay-matched check, whose eleven decks run one after another and each load the sky130A models, and the sky130hd faults took 379 s because the rise and fall fault reran that whole bench. On fbf26ce the series route took 75 s and the delay-matched check 206 s as benches of their own, and the faults 330 s. The characterisation runs one pin capacitance deck per slew of the axis in place of one deck, 40 s to 60 s more.
-
-The run on b10d903 took 4 min 22 s less than the one on fbf26ce, although round 0 holds a fourth instance, the ladder point, for every case. The nets benches took 253 s and 205 s against 317 s and 232 s. Within the limit of 24 instances a deck, a round-0 deck now holds six cases in place of eight, and a shared transient costs about its instances times the time points of all their edges (section 9.3), which is consistent with the shorter benches. No run of b10d903 with eight-case decks was made to separate this from the load of the machine. The characterisation, which this change does not touch, also ran 45 s faster than on fbf26ce, so part of the difference is the machine.
-
-The run on 5e44a35 took 27 min 47 s, 8 min 25 s more than the one on b10d903, nearly all of it in the characterisation (11 min 06 s against 2 min 41 s). ihp-sg13g2 took about 3 min 12 s and sky130A about 7 min 54 s, read from the times of the run logs, of which the sky130A NLDM rounds took about 6 min 40 s, its disable decks 21 s and its pin capacitance 53 s. An NLDM transient solves every instance of its deck, and the sky130A decks now hold 13 instances in place of 4 (two per side state of mux2_4 A0 and A1, two for each enable arc), with mux2_4 and ebufn_4 several times the transistors of the receivers. signoff sky130hd took 9 min 36 s against 9 min 34 s, and sg13g2 3 min 42 s against 3 min 47 s, with the disable benches and the four sky130hd faults (the disable fault among them) in 241 s against 261 s for three.
-
-The run on 670e2f3 took 38 min 28 s, 10 min 41 s more than the one on 5e44a35, all of it in the two nets benches and the Ceff one-step fault, which runs the sky130A bench again. The sky130A bench took 398 s against 253 s on b10d903, the last run that timed it alone, for three more nets (19 and 24 receivers on the two many_load draws) and its trace deck, and the one-step fault took about 7 min 20 s. The ihp-sg13g2 bench took 390 s against 205 s, for four more nets. The characterisation and the other signoff checks, which this change does not touch, took the same time as on 5e44a35 within 2 s. The estimate of loadmodel-bench architecture, section 10, was about 27 s (sky130A) and 15 s (ihp-sg13g2) a draw net and under a minute a kit for the trace pass. Against those older runs the benches grew by 48 s (sky130A) and 46 s (ihp-sg13g2) a draw net, trace pass included, though part of that may belong to the drivers' own Liberty of 5e44a35, whose benches were not timed alone. Both many_load draws of each kit are larger than the unseen many_load nets (11 and 13 receivers). The trace deck was not timed apart from its bench.
+The cuts that the budget's rule allows come next, in its order. The deck cache of loadmodel-bench architecture, section 7, serves the Ceff one-step fault the round-0 decks that the sky130A nets bench has just simulated, about 7 minutes in the runs of e13b51d and more on this machine now, and the NLDM transients cut of section 10 takes the sky130A rounds down. Both are the work of the next step of the build order.
 
 12.1 Budget for the remaining requirements
 ------------------------------------------
@@ -2232,8 +2158,8 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - 5 min, used 8 min 25 s
      - measured on 5e44a35 (27 min 47 s in all against 19 min 22 s on b10d903); the characterisation grew by 8 min 25 s and the signoff runs did not grow
    * - The flip-flop with its constraints
-     - 3 min
-     - two arcs and four constraint searches at today's cost per point
+     - 3 min, used about 10 min
+     - measured on eeada0b (section 12): about 7 min of characterisation (four NLDM arcs and 63 constraint searches) and about 3 min in the sg13g2 signoff run (the constraint bench, the hold fault, the flip-flop's logic and arc items, the nets bench's new rows)
    * - Slow and fast corners: buf_8 and buf_16 rebuilt, signoff on every cell at four more corners
      - 6 min
      - signoff's liberty, logic, reference and arc checks (70 s and 19 s of check time per kit today) at four corners, with every driver, and 1.5 times today's point cost at the slow corner
