@@ -2134,7 +2134,7 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
    * - .ci/run in all
      - 61 min 37 s
 
-The run took 61 min 37 s, 1 min 37 s past the 60-minute limit. The .ci/run on commit e13b51d, before the flip-flop, took 36 min 59 s on the same machine, and stages that this change does not touch grew with it. The sg13g2 signoff run took 10 min 19 s against 5 min 23 s then, of which about 3 minutes are the flip-flop's (its logic and arc items, the constraint bench, the hold fault and six more traced far-end rows) and the rest the slower machine. The sky130A characterisation, whose decks and Liberty are byte-identical to those of e13b51d, took 13 min 15 s where the same stage took about 9 min 24 s then, and the sky130hd signoff run 18 min 24 s against 14 min 58 s, so the machine ran these decks about a quarter to a third slower than on that day. No run of e13b51d was made beside this one to separate the two.
+The run took 61 min 37 s, 1 min 37 s past the 60-minute limit. The .ci/run on commit e13b51d, before the flip-flop, took 36 min 59 s under the same conditions, and stages that this change does not touch took longer in this run. The characterisation of both kits took 12 min 36 s then, and that of sky130A alone, whose decks and Liberty are byte-identical to those of e13b51d, 13 min 15 s now. The sky130hd signoff run took 18 min 24 s against 14 min 58 s, with the same checks, so these decks ran about a quarter to a third slower in this run than in that one. No run of e13b51d was made beside this one to separate the two. The sg13g2 signoff run took 10 min 19 s against 5 min 23 s then, of which about 3 minutes are the flip-flop's (its logic and arc items, the constraint bench, the hold fault and six more traced far-end rows) by that same slowing, and not by a run without it.
 
 The flip-flop itself costs about 7 min of characterisation and about 3 min of signoff against the 3 minutes allotted in section 12.1. Its 368 NLDM points are 184 transients of two flip-flops each, 1.7 s each on average, because every point holds a clock cycle or a stored level before its measured edge and a time step of two flip-flops costs about 2 ms (3.5 s for 1786 steps in a scratch run). Its 63 constraint searches run 14 rounds but one, about 1000 transients of about 0.5 s each with the short deck, the slowest near each boundary where Q resolves late. A largest step of 20 ps in place of 10 ps took the searches from 3 min 46 s to 2 min 16 s in a scratch run, but moved the hold of D rising at the 1.5 ns slew by up to 7.8 ps, so the step stays at 10 ps. Loading Q_N with the table's load in the same instance as Q would halve the clocked decks, but moved CLK to Q by up to 3.7% in a scratch run, so the other output stays open.
 
