@@ -2057,7 +2057,7 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
 
 The sky130hd run is the first SIGNOFF PASS of the project. Its slow and fast corners stand on signoff/pending under ``tool:`` rows that signoff 1.6c notes and does not fail (section 13). On sg13g2 two ``tool:`` rows stay open, the capacitance of sg13g2_ebufn_2 pin A and of sg13g2_dfrbp_1 pin CLK. The rise and fall fault is now caught worst on pin TE_B of sky130_fd_sc_hd__ebufn_4 (6.792 fF rising, 4.320 fF falling) and of sg13g2_ebufn_2 (5.914 fF rising, 4.835 fF falling). It exchanges the input pins' values only, so the capacitance of a three-state output, written by its own lines, is held by the pincap bench but not by a planted fault. The disable bench's entries are those of section 5.4, and its worst is the between point of the 1 to Z edge on both kits (7.51 ps written against 7.03 ps on sky130A, 31.30 ps against 30.33 ps on ihp-sg13g2).
 
-signoff simulates the flip-flop's four arcs on and between grid points, with 36 delay and slew items that all pass, and the capacitance of D and RESET_B, which pass. CLK's fall_capacitance, 2.748 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.747 fF), past its factor of 1.35, and stands under a ``tool:`` row as the ebufn_2 pin A does (section 13), with the pincap bench holding the written value. At one grid point of each constraint table and edge signoff runs the cell at the written value and 30% short of it, and all nine items pass (for example setup of D rising at 5 ps on CLK and 86.6 ps on D: 153.3 ps written, the cell works at 161 ps and is disturbed at 107.3 ps). signoff notes that it compares constraints only roughly, so their value rests on the constraint bench (section 5.5), whose fault tests/faults/hold_edges_exchanged.patch exchanges the rise_constraint and fall_constraint tables of hold_rising when the Liberty view is built and must fail constraint_error_ps.
+signoff simulates the flip-flop's four arcs on and between grid points, with 24 delay and slew items that all pass, and the capacitance of D and RESET_B, which pass. CLK's fall_capacitance, 2.748 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.747 fF), past its factor of 1.35, and stands under a ``tool:`` row as the ebufn_2 pin A does (section 13), with the pincap bench holding the written value. At one grid point of each constraint table and edge signoff runs the cell at the written value and 30% short of it, and all nine items pass (for example setup of D rising at 5 ps on CLK and 86.6 ps on D: 153.3 ps written, the cell works at 161 ps and is disturbed at 107.3 ps). signoff notes that it compares constraints only roughly, so their value rests on the constraint bench (section 5.5), whose fault tests/faults/hold_edges_exchanged.patch exchanges the rise_constraint and fall_constraint tables of hold_rising when the Liberty view is built and must fail constraint_error_ps.
 
 signoff does not read SPEF, so ``make check`` runs the project's own check, ``loadmodel verify spef``, on every committed net before the characterisation. OpenSTA reads the kit's committed typical-corner Liberty, the net's Verilog and its SPEF (sta/read_net.tcl), and the net fails on any line holding Warning or Error, on a non-zero exit, when the driver pin is reported as unannotated, and when OpenSTA's wire capacitance from report_net differs from the generator's Totals line by more than 1e-4 relative. The Totals line is the generator's own sum in farads, so the comparison catches a wrong unit or scaling in the writer. Resistance is not compared, because report_net gives none. In the run of .ci/run on commit 0fe833c all 20 nets of each kit passed with no warning, and the largest difference was 5.0e-7 relative.
 
