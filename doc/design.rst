@@ -2176,7 +2176,7 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - 1 min
      -
 
-With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3 min 25 s past the 55-minute budget and inside the 60-minute limit of CI. The draws set and the trace pass, which the table does not allot, added 10 min 41 s on 670e2f3 (section 12), so the allotments now add up to about 69 minutes, past the 60-minute limit once the flip-flop, the corners and the watch are built. The whole run is 38 min 28 s today. The cuts proposed, in the order of the budget's rule, are the deck cache below and a cheaper NLDM deck for sky130A: its rounds now cost 6 min 40 s because every transient solves all 13 instances with the time step of the fastest point, and a deck per cell, which costs a model load each, is to be measured against that before the flip-flop adds its arcs. The nets benches take the largest share (13 min 19 s on b10d903, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound. The Ceff one-step fault now repeats about 7 minutes of round-0 decks that the spec bench has just simulated, which makes the deck cache the first cut. The draws set is the second: its nets count in the figures like the unseen ones, and its share is read at each review, as loadmodel-bench architecture, section 10, asks.
+With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3 min 25 s past the 55-minute budget and inside the 60-minute limit of CI. The draws set and the trace pass, which the table does not allot, added 10 min 41 s on 670e2f3 (section 12), so the allotments added up to about 69 minutes before the flip-flop, which used about 10 minutes of its 3 on eeada0b (section 12), so they now add up to about 76 minutes. The whole run took 61 min 37 s on eeada0b, past the 60-minute limit before the corners and the watch are built. The cuts proposed, in the order of the budget's rule, are the deck cache below and a cheaper NLDM deck for sky130A: its rounds now cost 6 min 40 s because every transient solves all 13 instances with the time step of the fastest point, and a deck per cell, which costs a model load each, is to be measured against that before the flip-flop adds its arcs. The nets benches take the largest share (13 min 19 s on b10d903, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound. The Ceff one-step fault now repeats about 7 minutes of round-0 decks that the spec bench has just simulated, which makes the deck cache the first cut. The draws set is the second: its nets count in the figures like the unseen ones, and its share is read at each review, as loadmodel-bench architecture, section 10, asks.
 
 13 Parts not built yet
 =======================
