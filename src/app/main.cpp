@@ -23,6 +23,7 @@
 #include "characterise/kit.h"
 #include "characterise/nldm.h"
 #include "characterise/pincap.h"
+#include "characterise/sequential_check.h"
 #include "characterise/settings.h"
 #include "characterise/setup.h"
 #include "characterise/store.h"
@@ -271,7 +272,7 @@ void check_signoff_corner(const characterise::Corner& corner) {
   }
 }
 
-// What the constraint and disable benches share: the kit and corner signoff
+// What the constraint, disable and sequential benches share: the kit and corner signoff
 // runs them at, the Liberty cells, the deck setup and the pool
 struct BenchContext {
   characterise::Kit kit;
@@ -397,6 +398,32 @@ int verify_disable(const Paths& paths, const std::string& kit_name, const std::s
   std::cout << "worst: " << worst.cell << " " << worst.related_pin << (worst.rise ? " 0 to Z" : " 1 to Z") << " at "
             << format("%.4g", worst.slew * 1e12) << " ps\n"
             << "disable_delay_ratio = " << format("%.4f", worst.ratio) << "\n";
+  return 0;
+}
+
+// ---- sequential bench --------------------------------------------------------
+// Every rising_edge, clear and preset table at its slowest slew and between
+// the last two slews, at a fine largest step
+int verify_sequential(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
+                      fs::path run) {
+  const BenchContext bench(paths, kit_name, corner_name, run);
+  const auto& [kit, corner, settings, cells, setup, thresholds, pool] = bench;
+  auto checks = characterise::sequential_checks(liberty::read_timing_arcs(lib));
+  characterise::run_sequential_checks(checks, cells, kit, setup, thresholds, settings.sequential, pool);
+
+  std::cout << "sequential bench, " << kit.name << " " << corner.name << ", Liberty " << lib.string() << "\n"
+            << "  (ps and fF; largest step " << format("%g", settings.sequential.step * 1e12) << " ps; ratio |Liberty - simulated| / max("
+            << format("%g", settings.sequential.bound_relative * 100) << "%, " << format("%g", settings.sequential.bound_absolute * 1e12)
+            << " ps))\n";
+  for (const auto& check : checks)
+    std::cout << "  " << check.cell << " " << check.related_pin << " to " << check.pin << " " << check.timing_type << " "
+              << check.table << " at " << format("%.5g", check.slew * 1e12) << " ps, " << format("%.4g", check.load * 1e15) << " fF ("
+              << (check.on_grid ? "grid point" : "between points") << "): Liberty " << format("%.2f", check.written * 1e12)
+              << ", simulated " << format("%.2f", check.simulated * 1e12) << ", ratio " << format("%.3f", check.ratio) << "\n";
+  const auto& worst = characterise::worst_sequential_check(checks);
+  std::cout << "worst: " << worst.cell << " " << worst.related_pin << " to " << worst.pin << " " << worst.timing_type << " "
+            << worst.table << " at " << format("%.5g", worst.slew * 1e12) << " ps, " << format("%.4g", worst.load * 1e15) << " fF\n"
+            << "sequential_arc_ratio = " << format("%.4f", worst.ratio) << "\n";
   return 0;
 }
 
@@ -618,6 +645,11 @@ int main(int argc, char** argv) {
   disable->add_option("--corner", corner)->required();
   disable->add_option("--lib", lib, "Liberty to check")->required();
   disable->add_option("--run", run, "run folder root (default build/run)");
+  auto* sequential = verify->add_subcommand("sequential", "rising_edge, clear and preset tables at the slowest slew, fine step");
+  sequential->add_option("--kit", kit)->required();
+  sequential->add_option("--corner", corner)->required();
+  sequential->add_option("--lib", lib, "Liberty to check")->required();
+  sequential->add_option("--run", run, "run folder root (default build/run)");
   auto* review = verify->add_subcommand("review", "H'(s) of every review tree pin against the full tree, ideal ramp");
   review->add_option("--nets", review_nets, "folder of review trees")->capture_default_str();
   review->add_option("--run", run, "run folder root (default build/run)");
@@ -742,6 +774,8 @@ int main(int argc, char** argv) {
       return verify_disable(paths, kit, corner, lib, run);
     } else if (*constraint_bench) {
       return verify_constraints(paths, kit, corner, lib, run);
+    } else if (*sequential) {
+      return verify_sequential(paths, kit, corner, lib, run);
     } else if (*review) {
       return verify_review(paths, review_nets, run, review_pending);
     } else if (*spef_check) {

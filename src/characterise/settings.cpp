@@ -125,6 +125,12 @@ Settings load_settings(const std::filesystem::path& project_root) {
       !(constraint.sweep_span > constraint.sweep_step))
     throw std::runtime_error(file + ": [constraint] needs positive window, floor and relative, absolute above floor, push_out above 1, "
                                     "rail_fraction below 0.5 and a sweep span above its step");
+
+  auto& sequential = settings.sequential;
+  sequential.step = number(config, "sequential", "step", file);
+  sequential.window = number(config, "sequential", "window", file);
+  sequential.bound_relative = number(config, "sequential", "bound_relative", file);
+  sequential.bound_absolute = number(config, "sequential", "bound_absolute", file);
   return settings;
 }
 

@@ -83,6 +83,14 @@ struct ConstraintSettings {
   double sweep_span = 0;                  // s, second route, centred on the written value
 };
 
+// Second run of the clocked, clear and preset arcs at a fine step
+struct SequentialSettings {
+  double step = 0;                        // s, largest time step
+  double window = 0;                      // s, after the input ramp
+  double bound_relative = 0;
+  double bound_absolute = 0;              // s
+};
+
 struct Settings {
   GridSettings grid;
   PincapSettings pincap;
@@ -90,6 +98,7 @@ struct Settings {
   CeffSettings ceff;
   DelayMatchSettings delay_match;
   ConstraintSettings constraint;
+  SequentialSettings sequential;
 };
 
 // config/grid.toml; every key is required

@@ -320,8 +320,10 @@ struct TableState {
 struct TimingState {
   std::string related_pin;
   std::string timing_type;
-  TableState rise;
-  TableState fall;
+  TableState rise;             // rise_transition
+  TableState fall;             // fall_transition
+  TableState cell_rise;
+  TableState cell_fall;
 };
 
 Table finish_table(const TableState& state, const std::string& name, const std::string& where) {
@@ -628,13 +630,16 @@ std::vector<PinCapacitanceEntry> read_pin_capacitances(const fs::path& file) {
   return entries;
 }
 
-std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
+// Every timing group but three_state_disable of every output pin, handed
+// over when its pin closes, with the place to name in errors.
+using TimingVisit = std::function<void(const std::string& cell, const std::string& pin, const std::string& type,
+                                       const TimingState& timing, const std::string& where)>;
+void walk_output_timings(const fs::path& file, const TimingVisit& visit) {
   const std::string text = strip_comments(read_text(file));
   const KitHeader header = read_header(file);
   const double farads = header.farads_per_capacitance_unit();
   const double seconds = header.seconds_per_time_unit();
 
-  std::vector<TransitionArc> arcs;
   std::string cell, pin, direction;
   std::vector<TimingState> timings;
   auto where = [&](const TimingState& timing) {
@@ -657,15 +662,12 @@ std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
       for (const auto& timing : timings) {
         if (timing.timing_type == "three_state_disable") continue;
         const std::string type = timing.timing_type.empty() ? "combinational" : timing.timing_type;
-        TransitionArc arc{cell, pin, timing.related_pin, {}, {}, type};
-        const bool rising = type != "clear", falling = type != "preset";
-        if (!rising && timing.rise.group)
-          throw std::runtime_error(where(timing) + ": a clear group holds rise_transition");
-        if (!falling && timing.fall.group)
-          throw std::runtime_error(where(timing) + ": a preset group holds fall_transition");
-        if (rising) arc.rise_transition = finish_table(timing.rise, "rise_transition", where(timing));
-        if (falling) arc.fall_transition = finish_table(timing.fall, "fall_transition", where(timing));
-        arcs.push_back(arc);
+        const std::string place = where(timing);
+        if (type == "clear" && (timing.rise.group || timing.cell_rise.group))
+          throw std::runtime_error(place + ": a clear group holds " + (timing.rise.group ? "rise_transition" : "cell_rise"));
+        if (type == "preset" && (timing.fall.group || timing.cell_fall.group))
+          throw std::runtime_error(place + ": a preset group holds " + (timing.fall.group ? "fall_transition" : "cell_fall"));
+        visit(cell, pin, type, timing, place);
       }
       return;
     }
@@ -686,14 +688,19 @@ std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
       return;
     }
 
-    // transition tables
-    for (const char* edge : {"rise_transition", "fall_transition"}) {
-      if (!inside(stack, {"pin", "timing", edge})) continue;
-      TableState& table = edge == std::string("rise_transition") ? timings.back().rise : timings.back().fall;
+    // delay and transition tables
+    for (const char* group : {"rise_transition", "fall_transition", "cell_rise", "cell_fall"}) {
+      if (!inside(stack, {"pin", "timing", group})) continue;
+      TimingState& timing = timings.back();
+      const std::string edge = group;
+      TableState& table = edge == "rise_transition" ? timing.rise
+                          : edge == "fall_transition" ? timing.fall
+                          : edge == "cell_rise"       ? timing.cell_rise
+                                                      : timing.cell_fall;
       if (statement.kind == Statement::open) table.group = true;
       if (statement.kind != Statement::complex) continue;
 
-      const std::string place = where(timings.back()) + " " + edge + " " + name;
+      const std::string place = where(timing) + " " + edge + " " + name;
       if (name == "index_1") table.table.index_1 = axis(statement.value, seconds, place), table.index_1 = true;
       if (name == "index_2") table.table.index_2 = axis(statement.value, farads, place), table.index_2 = true;
       if (name == "values") {
@@ -704,8 +711,37 @@ std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
       }
     }
   });
+}
 
+std::vector<TransitionArc> read_transition_arcs(const fs::path& file) {
+  std::vector<TransitionArc> arcs;
+  walk_output_timings(file, [&](const std::string& cell, const std::string& pin, const std::string& type,
+                                const TimingState& timing, const std::string& where) {
+    TransitionArc arc{cell, pin, timing.related_pin, {}, {}, type};
+    if (type != "clear") arc.rise_transition = finish_table(timing.rise, "rise_transition", where);
+    if (type != "preset") arc.fall_transition = finish_table(timing.fall, "fall_transition", where);
+    arcs.push_back(arc);
+  });
   if (arcs.empty()) throw std::runtime_error(file.string() + ": no timing group with transition tables");
+  return arcs;
+}
+
+std::vector<ArcTables> read_timing_arcs(const fs::path& file) {
+  std::vector<ArcTables> arcs;
+  walk_output_timings(file, [&](const std::string& cell, const std::string& pin, const std::string& type,
+                                const TimingState& timing, const std::string& where) {
+    ArcTables arc{cell, pin, timing.related_pin, type, {}, {}, {}, {}};
+    if (type != "clear") {
+      arc.cell_rise = finish_table(timing.cell_rise, "cell_rise", where);
+      arc.rise_transition = finish_table(timing.rise, "rise_transition", where);
+    }
+    if (type != "preset") {
+      arc.cell_fall = finish_table(timing.cell_fall, "cell_fall", where);
+      arc.fall_transition = finish_table(timing.fall, "fall_transition", where);
+    }
+    arcs.push_back(arc);
+  });
+  if (arcs.empty()) throw std::runtime_error(file.string() + ": no timing group with delay tables");
   return arcs;
 }
 

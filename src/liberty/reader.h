@@ -57,6 +57,24 @@ struct TransitionArc {
 // an error naming the file, cell, pin and related pin.
 std::vector<TransitionArc> read_transition_arcs(const std::filesystem::path& file);
 
+// Delay and transition tables of one timing group in SI units, over
+// input_net_transition and total_output_net_capacitance. A clear arc has
+// only its falling tables and a preset arc only its rising ones.
+struct ArcTables {
+  std::string cell;
+  std::string pin;            // output pin
+  std::string related_pin;
+  std::string timing_type = "combinational";
+  Table cell_rise;
+  Table cell_fall;
+  Table rise_transition;
+  Table fall_transition;
+};
+
+// Every timing group of every output pin but the three_state_disable ones.
+// Errors as read_transition_arcs, for the delay tables too.
+std::vector<ArcTables> read_timing_arcs(const std::filesystem::path& file);
+
 // Delays of a three_state_disable group over input_net_transition, in SI:
 // cell_rise for 0 to Z, cell_fall for 1 to Z
 struct DisableArc {
