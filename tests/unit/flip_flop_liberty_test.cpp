@@ -301,6 +301,31 @@ TEST(FlipFlopReader, TransitionArcsOfBothOutputs) {
   EXPECT_TRUE(empty(arcs[3].fall_transition));
 }
 
+TEST(FlipFlopReader, DelayAndTransitionArcsOfBothOutputs) {
+  const LibraryView library = flip_flop_library();
+  const auto arcs = read_back(library, "timing", read_timing_arcs);
+
+  ASSERT_EQ(arcs.size(), 4u);
+  const char* names[] = {"Q CLK rising_edge", "Q RESET_B clear", "Q_N CLK rising_edge", "Q_N RESET_B preset"};
+  for (std::size_t k = 0; k < arcs.size(); ++k) {
+    EXPECT_EQ(arcs[k].cell, "dff");
+    EXPECT_EQ(arcs[k].pin + " " + arcs[k].related_pin + " " + arcs[k].timing_type, names[k]);
+    const TimingArc& written = library.cells[0].outputs[k / 2].arcs[k % 2];
+    if (written.timing_type != "clear") {
+      expect_table(arcs[k].cell_rise, written.cell_rise, names[k]);
+      expect_table(arcs[k].rise_transition, written.rise_transition, names[k]);
+    }
+    if (written.timing_type != "preset") {
+      expect_table(arcs[k].cell_fall, written.cell_fall, names[k]);
+      expect_table(arcs[k].fall_transition, written.fall_transition, names[k]);
+    }
+  }
+  EXPECT_TRUE(empty(arcs[1].cell_rise));
+  EXPECT_TRUE(empty(arcs[1].rise_transition));
+  EXPECT_TRUE(empty(arcs[3].cell_fall));
+  EXPECT_TRUE(empty(arcs[3].fall_transition));
+}
+
 TEST(FlipFlopReader, ConstraintArcsRoundTrip) {
   const LibraryView library = flip_flop_library();
   const auto entries = read_back(library, "constraints", read_constraint_arcs);
@@ -517,6 +542,23 @@ TEST(FlipFlopReader, BrokenSequentialArcsFail) {
   };
   for (const auto& broken : cases) ASSERT_NE(broken.text, text) << broken.name;
   expect_failures(file, cases, [](const fs::path& path) { read_transition_arcs(path); });
+
+  // delay tables, which only read_timing_arcs requires
+  const std::string clock_rise = "cell_rise (dff__CLK) {";
+  std::string no_cell_rise = text;
+  const auto first = no_cell_rise.rfind('\n', no_cell_rise.find(clock_rise)) + 1;
+  no_cell_rise.erase(first, no_cell_rise.find("\n        }\n", first) + 11 - first);
+  const std::vector<Broken> delay_cases = {
+      {"no cell_rise", no_cell_rise, "dff/Q related_pin CLK", "lacks cell_rise"},
+      {"clear rises", replaced(text, clear, "cell_fall (dff__RESET_B) {", "cell_rise (dff__RESET_B) {"),
+       "dff/Q related_pin RESET_B", "a clear group holds cell_rise"},
+      {"garbled delay", replaced(text, clock_rise, "values (", "values (x"), "dff/Q related_pin CLK cell_rise values",
+       "garbled"},
+  };
+  for (const auto& broken : delay_cases) ASSERT_TRUE(broken.text != text) << broken.name;
+  expect_failures(file, delay_cases, [](const fs::path& path) { read_timing_arcs(path); });
+  std::ofstream(file) << no_cell_rise;
+  EXPECT_EQ(read_transition_arcs(file).size(), 4u);
 
   // a garbled clock attribute
   std::ofstream(file) << replaced(text, "pin (CLK)", "clock : true;", "clock : yes;");
