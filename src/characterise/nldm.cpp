@@ -78,24 +78,6 @@ DeckGroup group_of(const Arc& arc) {
   return reset_arc(arc) ? DeckGroup::reset : DeckGroup::gate;
 }
 
-// slope is the output slew per farad of load, from the sweep
-PointRequest sized_request(std::size_t arc, double slew, double load, double slope, double least,
-                           const Thresholds& thresholds) {
-  // The ramp corners are breakpoints, so the step only has to follow the
-  // output edge, which is no faster than the load term or a tenth of the ramp.
-  // The window ends six load time constants after the ramp; a point that has
-  // not settled by then fails its settle check.
-  const double ramp = thresholds.full_ramp(slew);
-  const double edge = std::max({slope * load, 0.1 * ramp, least});
-  PointRequest request;
-  request.arc = arc;
-  request.slew = slew;
-  request.load = load;
-  request.window = std::ceil((ramp + 6 * (slope * load + 30e-12) + 300e-12) / window_grid) * window_grid;
-  request.step = std::max(edge / 25, least_step);
-  return request;
-}
-
 }  // namespace
 
 // ---- thresholds ------------------------------------------------------------
@@ -118,6 +100,26 @@ Thresholds Thresholds::from_header(const liberty::KitHeader& header) {
 
 // The table slew times the derate is the time between the slew thresholds.
 double Thresholds::full_ramp(double slew) const { return slew * derate / (upper_rise - lower_rise); }
+
+// ---- point sizes -----------------------------------------------------------
+PointRequest sized_request(std::size_t arc, double slew, double load, double slope, double least, bool sequential,
+                           const Thresholds& thresholds) {
+  // The ramp corners are breakpoints, so the step only has to follow the
+  // output edge. A gate's output follows its input and is no faster than the
+  // load term or a tenth of the ramp. A flip-flop's output switches at its own
+  // rate whatever the slew of CLK or RESET_B, so only the load term counts.
+  // The window ends six load time constants after the ramp; a point that has
+  // not settled by then fails its settle check.
+  const double ramp = thresholds.full_ramp(slew);
+  const double edge = sequential ? std::max(slope * load, least) : std::max({slope * load, 0.1 * ramp, least});
+  PointRequest request;
+  request.arc = arc;
+  request.slew = slew;
+  request.load = load;
+  request.window = std::ceil((ramp + 6 * (slope * load + 30e-12) + 300e-12) / window_grid) * window_grid;
+  request.step = std::max(edge / 25, least_step);
+  return request;
+}
 
 // ---- instances ---------------------------------------------------------------
 std::vector<ArcInstance> arc_instances(const std::vector<ArcTarget>& arcs) {
@@ -575,8 +577,9 @@ std::vector<ArcModel> characterise_nldm(const Kit& kit, const std::vector<Cell>&
       for (double load : midpoints(loads[k])) needed.insert({slews[k].front(), load}), needed.insert({slews[k].back(), load});
       for (const auto& point : needed)
         if (!simulated[k].count(point)) {
-          const double least = sequential_arc(arcs[k].arc) ? least_clocked_edge : least_edge;
-          requests.push_back(sized_request(k, point.first, point.second, slopes[k], least, thresholds));
+          const bool sequential = sequential_arc(arcs[k].arc);
+          const double least = sequential ? least_clocked_edge : least_edge;
+          requests.push_back(sized_request(k, point.first, point.second, slopes[k], least, sequential, thresholds));
         }
     }
     const auto figures = run_stage(requests, "r" + std::to_string(round));

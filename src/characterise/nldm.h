@@ -90,6 +90,13 @@ struct Thresholds {
   double full_ramp(double slew) const;
 };
 
+// Window and largest step of one point. slope is the output slew per farad
+// of load from the sweep, and least the fastest output edge expected. A
+// sequential (clocked, clear or preset) point takes its step from its output
+// edge alone, a gate's also from a tenth of its input ramp.
+PointRequest sized_request(std::size_t arc, double slew, double load, double slope, double least, bool sequential,
+                           const Thresholds& thresholds);
+
 // Decks for a list of requests: transient t takes request t of every arc,
 // alternate transients go to alternate parts. Request i prints point "ri".
 std::vector<spice::Job> nldm_jobs(const DeckSetup& setup, const Kit& kit, const Thresholds& thresholds,

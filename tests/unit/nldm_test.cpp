@@ -115,6 +115,27 @@ TEST(Thresholds, RampFromSlewThresholdsAndDerate) {
 }
 
 // ---- decks -----------------------------------------------------------------
+// Default thresholds: a 1.5 ns slew is a 2.5 ns ramp. Slope 10 ps per fF.
+// A gate's step follows a tenth of the ramp (250 ps / 25 = 10 ps), a
+// sequential point's its output edge alone (the 50 ps least, 2 ps), and a
+// load of 20 fF (200 ps) lifts them to 8 ps and 10 ps. The window is the
+// same for both: 2.5 ns + 6 x (5 ps + 30 ps) + 300 ps.
+TEST(SizedRequest, SequentialStepFollowsTheOutputEdgeOnly) {
+  const Thresholds thresholds;
+  const double slope = 10e-12 / 1e-15;
+  const auto gate = sized_request(3, 1.5e-9, 0.5e-15, slope, 5e-12, false, thresholds);
+  const auto flop = sized_request(3, 1.5e-9, 0.5e-15, slope, 50e-12, true, thresholds);
+  EXPECT_EQ(gate.arc, 3u);
+  EXPECT_NEAR(gate.step, 10e-12, 1e-18);
+  EXPECT_NEAR(flop.step, 2e-12, 1e-18);
+  EXPECT_EQ(gate.window, flop.window);
+  EXPECT_NEAR(flop.window, 3.01e-9, 1e-16);
+
+  EXPECT_NEAR(sized_request(0, 1.5e-9, 20e-15, slope, 50e-12, true, thresholds).step, 8e-12, 1e-18);
+  EXPECT_NEAR(sized_request(0, 1.5e-9, 20e-15, slope, 5e-12, false, thresholds).step, 10e-12, 1e-18);
+  EXPECT_NEAR(sized_request(0, 5e-12, 0.5e-15, slope, 50e-12, true, thresholds).step, 2e-12, 1e-18);
+}
+
 TEST(NldmJobs, TransientsAlternateBetweenParts) {
   const Cell cell = test_cell();
   const Kit kit = rail_kit();
