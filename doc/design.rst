@@ -528,7 +528,7 @@ sg13g2_dfrbp_1 is written with the structure of the kit's own Liberty: an ff gro
    * - CLK
      - min_pulse_width (rise_constraint for the high pulse, fall_constraint for the low pulse)
 
-The four arcs get the grid, load sweep and refinement of section 5 over the load on their own output, with the other output open. Their points run in decks of their own, because a flip-flop point holds two clock cycles and a shared transient takes the smallest step of all its instances. A clocked point starts with RESET_B low at the operating point, releases it with a 50 ps edge, and takes two measured clock edges of the table's slew, the first with D high and the second after D has fallen, so one transient gives both output edges. A clear or preset point stores a 1 with a fast clock edge while its output is held at the rail through the hold switch of section 9.1, opens the switch, and then lets RESET_B fall with the table's slew. Its output must stand within 1% of VDD of its starting rail when the edge begins. The step of a flip-flop point is at least 2 ps, because its outputs switch no faster than about 14 ps. In a scratch run of the first twelve clocked transients of the grid (not kept), a 2 ps step in place of 1 ps moved the delays by at most 0.07 ps and the slews by at most 0.09 ps, and took a sixth less time. Every arc closed in one round of refinement.
+The four arcs get the grid, load sweep and refinement of section 5 over the load on their own output, with the other output open. Their points run in decks of their own, because a flip-flop point holds two clock cycles and a shared transient takes the smallest step of all its instances. A clocked point starts with RESET_B low at the operating point, releases it with a 50 ps edge, and takes two measured clock edges of the table's slew, the first with D high and the second after D has fallen, so one transient gives both output edges. A clear or preset point stores a 1 with a fast clock edge while its output is held at the rail through the hold switch of section 9.1, opens the switch, and then lets RESET_B fall with the table's slew. Its output must stand within 1% of VDD of its starting rail when the edge begins. The largest step of a flip-flop point is its expected output edge over 25, that edge being the load term of the sweep with a floor of 50 ps, so the step is 2 ps at the small loads at every slew. Unlike a gate's step it does not follow the input ramp, because Q and Q_N switch in 14 ps to 33 ps at the smallest load whatever the slew of CLK or RESET_B. In a scratch run of the first twelve clocked transients of the grid (not kept), a 2 ps step in place of 1 ps moved the delays by at most 0.07 ps and the slews by at most 0.09 ps, and took a sixth less time. Every arc closed in one round of refinement. The grids below are those of ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p20V_25C`` on commit 732847b, which wrote the committed Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +544,7 @@ The four arcs get the grid, load sweep and refinement of section 5 over the load
    * - RESET_B to Q, clear
      - 8 x 8
      - 92
-     - 0.82
+     - 0.49
    * - CLK to Q_N, rising_edge
      - 8 x 8
      - 92
@@ -634,6 +634,34 @@ The tables written by ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p2
      - 1444.19
 
 signoff tries the cell at each written constraint and 30% short of it at one grid point, and compares constraints with the kit's only roughly. ``loadmodel verify constraints`` (the bench ``constraints`` of signoff/sg13g2.toml, spec row constraint_error_ps, at most 2) is the second route. At the middle point of every table and edge it runs its own reference run, then sweeps the offset in 1 ps steps over 20 ps about the written value in a deck of its own, and takes the first working offset after the last failing one as the swept boundary. constraint_error_ps is the worst distance between the written value and that boundary, and a sweep with no boundary inside it reports at least 11 ps. The bench shares the stimulus and the judge with the characterisation, so an error in them is left to signoff's own runs. What it catches is a value that is not the bracket's working end, an edge or table written in the wrong place, and a unit or sign slip in the writer and reader. The figures of the .ci/run are in section 11.
+
+5.6 Sequential bench
+--------------------
+
+``loadmodel verify sequential`` (the bench ``sequential`` of signoff/sg13g2.toml, spec row sequential_arc_ratio, at most 1.0) runs every rising_edge, clear and preset arc of a Liberty file again through the decks of section 5.5 at two points of its tables: the last slew with the first load, and the middle of the last slew interval with the middle of the first load interval. Its largest step is 0.5 ps, and each output edge is given 1 ns after its input ramp. Every delay and transition table of the arc is compared at both points, between points with the table interpolated bilinearly, and sequential_arc_ratio is the worst \|written - simulated\| / max(5%, 2 ps). signoff's own arc items take one grid point and one point between grid points per table, not the slowest slew, where a step that follows the input ramp is coarsest.
+
+The figures below come from the run of the bench on the committed Liberty, built on commit 732847b. Each entry is the worst of the arc's tables at that point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - 1.5 ns, 0.5 fF
+     - 1082 ps, about 0.9 fF (between points)
+   * - CLK to Q, rising_edge
+     - 0.055 (rise_transition, 17.55 ps written, 17.44 ps simulated)
+     - 0.308 (cell_fall, 357.73 ps, 363.32 ps)
+   * - RESET_B to Q, clear
+     - 0.034 (fall_transition, 16.25 ps, 16.18 ps)
+     - 0.246 (cell_fall, 460.53 ps, 466.28 ps)
+   * - CLK to Q_N, rising_edge
+     - 0.034 (rise_transition, 22.07 ps, 22.00 ps)
+     - 0.345 (cell_rise, 319.87 ps, 325.48 ps)
+   * - RESET_B to Q_N, preset
+     - 0.021 (rise_transition, 33.25 ps, 33.21 ps)
+     - 0.277 (cell_rise, 412.74 ps, 418.54 ps)
+
+sequential_arc_ratio is therefore 0.345. The largest ratios are delays between points, where the interpolation across the last slew interval (670 ps to 1.5 ns) gives 5.4 ps to 5.8 ps less than the run. At 1.5 ns every written transition lies within 0.11 ps of the 0.5 ps run.
 
 6 Liberty
 =========

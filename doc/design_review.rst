@@ -125,6 +125,11 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - medium
      - Widths run from 0.05 ps to slew / 0.6 + 2 ns. Each pulse is the sum of a rising and a falling ramp of the table's slew, so a short pulse is a lower pulse, and the reference pulse holds its level 2 ns after its first ramp ends.
      - The pulse waveform tests (a width below the ramp peaks at width over ramp times VDD, times never run backwards) and the pulse width rows of the constraint bench.
+   * - 22
+     - sg13g2_dfrbp_1 at a 1.5 ns slew: transitions 15% to 18% slow against a 0.5 ps step, because the step followed the input ramp (10 ps).
+     - high
+     - Flip-flop steps follow their output edge alone.
+     - The sequential bench (sequential_arc_ratio).
 
 2 Second review
 ===============
