@@ -640,7 +640,7 @@ signoff tries the cell at each written constraint and 30% short of it at one gri
 
 ``loadmodel verify sequential`` (the bench ``sequential`` of signoff/sg13g2.toml, spec row sequential_arc_ratio, at most 1.0) runs every rising_edge, clear and preset arc of a Liberty file again through the decks of section 5.5 at two points of its tables: the last slew with the first load, and the middle of the last slew interval with the middle of the first load interval. Its largest step is 0.5 ps, and each output edge is given 1 ns after its input ramp. Every delay and transition table of the arc is compared at both points, between points with the table interpolated bilinearly, and sequential_arc_ratio is the worst \|written - simulated\| / max(5%, 2 ps). signoff's own arc items take one grid point and one point between grid points per table, not the slowest slew, where a step that follows the input ramp is coarsest.
 
-The figures below come from the run of the bench on the committed Liberty, built on commit 732847b. Each entry is the worst of the arc's tables at that point.
+The figures below come from the sequential bench of the .ci/run on commit 373e871, on the committed Liberty, which that run rebuilt byte for byte. Each entry is the worst of the arc's tables at that point.
 
 .. list-table::
    :header-rows: 1
@@ -1709,7 +1709,7 @@ A unit test plays back two single RC sections (20 fF, 500 ohm, 100 fF and 10 fF,
 10.4 Results on the unseen and draws nets
 -----------------------------------------
 
-The figures below are those of the nets benches in the .ci/run on commit eeada0b, on the unseen set and the draws set of section 7.3 (15 nets and 270 rows on sky130A, 16 nets and 288 rows on ihp-sg13g2), with the rows named on signoff/pending left out. Every far-end figure came from the ladder point, and no pin lacks an H'(s). sg13g2_dfrbp_1 takes its own CLK to Q transition table for the slews expected at its receivers since its Liberty was written (section 5.5). Against the reference value it took before, six rows of the unseen many_load nets behind it falling now miss the far-end slew, every one traced to the receivers.
+The figures below are those of the nets benches in the .ci/run on commit eeada0b, on the unseen set and the draws set of section 7.3 (15 nets and 270 rows on sky130A, 16 nets and 288 rows on ihp-sg13g2), with the rows named on signoff/pending left out. The .ci/run on commit 373e871 gave the same ratios and the same listed rows on both kits. Every far-end figure came from the ladder point, and no pin lacks an H'(s). sg13g2_dfrbp_1 takes its own CLK to Q transition table for the slews expected at its receivers since its Liberty was written (section 5.5). Against the reference value it took before, six rows of the unseen many_load nets behind it falling now miss the far-end slew, every one traced to the receivers.
 
 .. list-table::
    :header-rows: 1
@@ -2032,7 +2032,7 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
 11 Verification
 ===============
 
-``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit eeada0b (two cores, empty HOME, clean clone) are listed below. The worst arc item is the larger of the delay and slew ratios, \|table - ngspice\| / max(5%, 2 ps), on and between grid points.
+``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit 373e871 (two cores, empty HOME, clean clone) are listed below. The worst arc item is the largest \|table - ngspice\| / max(5% of ngspice, 2 ps) over the delay and slew items on and between grid points, read from table_ps and ngspice_ps in report.json, and taken to the nearer value where signoff gives two.
 
 .. list-table::
    :header-rows: 1
@@ -2050,11 +2050,11 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
      - pass, 5 cells
      - pass, 6 cells
    * - arcs (on and between grid points, against ngspice)
-     - pass, 89 items, worst 0.660 (ebufn_4 TE_B to Z enable, rise, between points)
-     - open: 88 of 90 items, worst 0.926 (ebufn_2 TE_B to Z enable, rise slew, between points), the worst of sg13g2_dfrbp_1 0.651 (RESET_B to Q clear, between points); open under ``tool:`` rows: the capacitance of sg13g2_ebufn_2 A and of sg13g2_dfrbp_1 CLK (section 13)
+     - pass, 89 items, worst 0.9998 (ebufn_4 TE_B to Z enable, rise slew at 664.1 ps and 3.03 fF, 101.57 ps written against 106.91 ps)
+     - open: 88 of 90 items, worst 0.926 (ebufn_2 TE_B to Z enable, rise slew, between points), the worst of sg13g2_dfrbp_1 0.467 (CLK to Q fall delay, between points); open under ``tool:`` rows: the capacitance of sg13g2_ebufn_2 A and of sg13g2_dfrbp_1 CLK (section 13)
    * - reference (kit_median_error_CORNER_plain_pct, limit 25)
      - 11.261%
-     - 5.102% (constraints 6.701%, not judged)
+     - 5.167% (constraints 6.701%, not judged)
    * - spec pincap_error_ratio (limit 1.0)
      - 0.1260
      - 0.2135
@@ -2067,6 +2067,9 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
    * - spec constraint_error_ps (limit 2)
      - not configured
      - 0.000 (every swept boundary at its written value)
+   * - spec sequential_arc_ratio (limit 1.0)
+     - not configured
+     - 0.3453 (CLK to Q_N cell_rise, between points, section 5.6)
    * - rebuilt
      - pass
      - pass
@@ -2083,7 +2086,7 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
      - SIGNOFF PASS
      - SIGNOFF OPEN
 
-The sky130hd run is the first SIGNOFF PASS of the project. Its slow and fast corners stand on signoff/pending under ``tool:`` rows that signoff 1.6c notes and does not fail (section 13). On sg13g2 two ``tool:`` rows stay open, the capacitance of sg13g2_ebufn_2 pin A and of sg13g2_dfrbp_1 pin CLK. The rise and fall fault is now caught worst on pin TE_B of sky130_fd_sc_hd__ebufn_4 (6.792 fF rising, 4.320 fF falling) and of sg13g2_ebufn_2 (5.914 fF rising, 4.835 fF falling). It exchanges the input pins' values only, so the capacitance of a three-state output, written by its own lines, is held by the pincap bench but not by a planted fault. The disable bench's entries are those of section 5.4, and its worst is the between point of the 1 to Z edge on both kits (7.51 ps written against 7.03 ps on sky130A, 31.30 ps against 30.33 ps on ihp-sg13g2).
+The sky130hd run is the first SIGNOFF PASS of the project. Its worst arc item, the rise transition of the three_state_enable arc of sky130_fd_sc_hd__ebufn_4 at 664.1 ps and 3.03 fF, passes with 0.02% of the bound to spare (101.57 ps written against 106.91 ps and 107.16 ps in signoff's two runs). Its slow and fast corners stand on signoff/pending under ``tool:`` rows that signoff 1.6c notes and does not fail (section 13). On sg13g2 two ``tool:`` rows stay open, the capacitance of sg13g2_ebufn_2 pin A and of sg13g2_dfrbp_1 pin CLK. The rise and fall fault is now caught worst on pin TE_B of sky130_fd_sc_hd__ebufn_4 (6.792 fF rising, 4.320 fF falling) and of sg13g2_ebufn_2 (5.914 fF rising, 4.835 fF falling). It exchanges the input pins' values only, so the capacitance of a three-state output, written by its own lines, is held by the pincap bench but not by a planted fault. The disable bench's entries are those of section 5.4, and its worst is the between point of the 1 to Z edge on both kits (7.51 ps written against 7.03 ps on sky130A, 31.30 ps against 30.33 ps on ihp-sg13g2).
 
 signoff simulates the flip-flop's four arcs on and between grid points, with 24 delay and slew items that all pass, and the capacitance of D and RESET_B, which pass. CLK's fall_capacitance, 2.748 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.747 fF), past its factor of 1.35, and stands under a ``tool:`` row as the ebufn_2 pin A does (section 13), with the pincap bench holding the written value. At one grid point of each constraint table and edge signoff runs the cell at the written value and 30% short of it, and all nine items pass (for example setup of D rising at 5 ps on CLK and 86.6 ps on D: 153.3 ps written, the cell works at 161 ps and is disturbed at 107.3 ps). signoff notes that it compares constraints only roughly, so their value rests on the constraint bench (section 5.5), whose fault tests/faults/hold_edges_exchanged.patch exchanges the rise_constraint and fall_constraint tables of hold_rising when the Liberty view is built and must fail constraint_error_ps.
 
@@ -2093,7 +2096,7 @@ The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi
 
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise_capacitance and fall_capacitance in the Liberty writer and leaves the ranges and receiver tables alone. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. In the .ci/run on commit 6d7717a it was caught on sky130_fd_sc_hd__inv_1 pin A (2.069 fF rising, 1.646 fF falling at the reference slew) and on sg13g2_nand2_1 pin B (2.905 fF rising, 2.770 fF falling), whose edges lie 4.9% apart. From the next commit on, the pincap bench of both configurations runs the series route alone (``--route series``) and the delay-matched check runs as a bench of its own (``--route matched``), so the fault's rerun of the pincap bench no longer repeats the bisection.
 
-The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit eeada0b (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 670e2f3, before sg13g2_dfrbp_1 took its own transition table, the sg13g2 figures were 0.4564, 0.1524, 0.9260 and 0.8474 with 34 far-end rows (454 pins) listed. On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
+The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit 373e871 (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 670e2f3, before sg13g2_dfrbp_1 took its own transition table, the sg13g2 figures were 0.4564, 0.1524, 0.9260 and 0.8474 with 34 far-end rows (454 pins) listed. On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
 
 .. list-table::
    :header-rows: 1
@@ -2136,7 +2139,7 @@ signoff compares pin capacitance with its own charge over the full swing only wi
 12 Run time
 ===========
 
-CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from the .ci/run on commit eeada0b on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. Times are read from the stamps that ``make check`` prints, from the times of the run logs within the characterisation and from the seconds signoff gives each check.
+CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from the .ci/run on commit 373e871 on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. Times are read from the stamps that ``make check`` prints, from the times of the run logs within the characterisation and from the seconds signoff gives each check.
 
 .. list-table::
    :header-rows: 1
@@ -2144,27 +2147,27 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
    * - Stage
      - Time
    * - C++ build
-     - 6 min 21 s
+     - 3 min 57 s
    * - Unit tests, OpenSTA reads the committed nets, reduction checks
-     - 37 s
+     - 27 s
    * - Characterisation of ihp-sg13g2
-     - 12 min 40 s
+     - 7 min 18 s
    * - of which the flip-flop's NLDM decks (load sweep and round 0)
-     - about 3 min 00 s
+     - about 2 min 13 s
    * - of which the constraint searches and their short deck
-     - 4 min 06 s
+     - 2 min 11 s
    * - Characterisation of sky130A
-     - 13 min 15 s
-   * - signoff sky130hd in all (spec 616 s, faults 486 s)
-     - 18 min 24 s
-   * - signoff sg13g2 in all (spec 512 s, faults 107 s)
-     - 10 min 19 s
+     - 8 min 19 s
+   * - signoff sky130hd in all (spec 437 s, faults 369 s)
+     - 13 min 26 s
+   * - signoff sg13g2 in all (spec 400 s, faults 62 s)
+     - 7 min 43 s
    * - .ci/run in all
-     - 61 min 37 s
+     - 41 min 10 s
 
-The run took 61 min 37 s, 1 min 37 s past the 60-minute limit. The .ci/run on commit e13b51d, before the flip-flop, took 36 min 59 s under the same conditions, and stages that this change does not touch took longer in this run. The characterisation of both kits took 12 min 36 s then, and that of sky130A alone, whose decks and Liberty are byte-identical to those of e13b51d, 13 min 15 s now. The sky130hd signoff run took 18 min 24 s against 14 min 58 s, with the same checks, so these decks ran about a quarter to a third slower in this run than in that one. No run of e13b51d was made beside this one to separate the two. The sg13g2 signoff run took 10 min 19 s against 5 min 23 s then, of which about 3 minutes are the flip-flop's (its logic and arc items, the constraint bench, the hold fault and six more traced far-end rows) by that same slowing, and not by a run without it.
+The run took 41 min 10 s, inside the 60-minute limit. The machine's speed varies between runs: the sky130A characterisation, whose decks have not changed, took 8 min 19 s in this run and 13 min 15 s in the .ci/run on commit eeada0b, so stage times are compared only within one run or between runs made side by side.
 
-The flip-flop itself costs about 7 min of characterisation and about 3 min of signoff against the 3 minutes allotted in section 12.1. Its 368 NLDM points are 184 transients of two flip-flops each, 1.7 s each on average, because every point holds a clock cycle or a stored level before its measured edge and a time step of two flip-flops costs about 2 ms (3.5 s for 1786 steps in a scratch run). Its 63 constraint searches run 14 rounds but one, about 1000 transients of about 0.5 s each with the short deck, the slowest near each boundary where Q resolves late. A largest step of 20 ps in place of 10 ps took the searches from 3 min 46 s to 2 min 16 s in a scratch run, but moved the hold of D rising at the 1.5 ns slew by up to 7.8 ps, so the step stays at 10 ps. Loading Q_N with the table's load in the same instance as Q would halve the clocked decks, but moved CLK to Q by up to 3.7% in a scratch run, so the other output stays open.
+The flip-flop costs about 4 min 25 s of characterisation in this run against the 3 minutes allotted in section 12.1. In the sg13g2 signoff run its constraint bench took 44 s and its sequential bench 62 s, each beside another bench, and its hold fault, logic and arc items come on top. Its 368 NLDM points are 184 transients of two flip-flops each, because every point holds a clock cycle or a stored level before its measured edge, and a time step of two flip-flops costs about 2 ms (3.5 s for 1786 steps in a scratch run). The step follows the output edge and is 2 ps at the small loads at every slew (section 5.5). In runs of ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p20V_25C`` on the code of commit 732847b and of the commit before it, made side by side on two cores each (not kept), the NLDM and disable stages took 5 min 52 s against 4 min 58 s, so that step costs about 54 s. Its 63 constraint searches run 14 rounds but one, about 1000 transients with the short deck, the slowest near each boundary where Q resolves late. A largest step of 20 ps in place of 10 ps took the searches from 3 min 46 s to 2 min 16 s in a scratch run, but moved the hold of D rising at the 1.5 ns slew by up to 7.8 ps, so the step stays at 10 ps. Loading Q_N with the table's load in the same instance as Q would halve the clocked decks, but moved CLK to Q by up to 3.7% in a scratch run, so the other output stays open.
 
 The cuts that the budget's rule allows come next, in its order. The deck cache of loadmodel-bench architecture, section 7, serves the Ceff one-step fault the round-0 decks that the sky130A nets bench has just simulated, about 7 minutes in the runs of e13b51d and more on this machine now, and the NLDM transients cut of section 10 takes the sky130A rounds down. Both are the work of the next step of the build order.
 
@@ -2186,8 +2189,8 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - 5 min, used 8 min 25 s
      - measured on 5e44a35 (27 min 47 s in all against 19 min 22 s on b10d903); the characterisation grew by 8 min 25 s and the signoff runs did not grow
    * - The flip-flop with its constraints
-     - 3 min, used about 10 min
-     - measured on eeada0b (section 12): about 7 min of characterisation (four NLDM arcs and 63 constraint searches) and about 3 min in the sg13g2 signoff run (the constraint bench, the hold fault, the flip-flop's logic and arc items, the nets bench's new rows)
+     - 3 min, used about 6 min
+     - measured on 373e871 (section 12): about 4 min 25 s of characterisation (four NLDM arcs and 63 constraint searches), and in the sg13g2 signoff run the constraint bench (44 s), the sequential bench (62 s), the hold fault, the flip-flop's logic and arc items and the nets bench's rows behind it
    * - Slow and fast corners: buf_8 and buf_16 rebuilt, signoff on every cell at four more corners
      - 6 min
      - signoff's liberty, logic, reference and arc checks (70 s and 19 s of check time per kit today) at four corners, with every driver, and 1.5 times today's point cost at the slow corner
@@ -2204,11 +2207,11 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - 1 min
      -
 
-With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3 min 25 s past the 55-minute budget and inside the 60-minute limit of CI. The draws set and the trace pass, which the table does not allot, added 10 min 41 s on 670e2f3 (section 12), so the allotments added up to about 69 minutes before the flip-flop, which used about 10 minutes of its 3 on eeada0b (section 12), so they now add up to about 76 minutes. The whole run took 61 min 37 s on eeada0b, past the 60-minute limit before the corners and the watch are built. The cuts proposed, in the order of the budget's rule, are the deck cache below and a cheaper NLDM deck for sky130A: its rounds now cost 6 min 40 s because every transient solves all 13 instances with the time step of the fastest point, and a deck per cell, which costs a model load each, is to be measured against that before the flip-flop adds its arcs. The nets benches take the largest share (13 min 19 s on b10d903, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound. The Ceff one-step fault now repeats about 7 minutes of round-0 decks that the spec bench has just simulated, which makes the deck cache the first cut. The draws set is the second: its nets count in the figures like the unseen ones, and its share is read at each review, as loadmodel-bench architecture, section 10, asks.
+With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3 min 25 s past the 55-minute budget and inside the 60-minute limit of CI. The draws set and the trace pass, which the table does not allot, added 10 min 41 s on 670e2f3 (section 12), so the allotments added up to about 69 minutes before the flip-flop, which used about 6 minutes of its 3 on 373e871 (section 12), so they now add up to about 72 minutes. The whole run took 41 min 10 s on 373e871, on a machine that ran the unchanged stages in about a third less time than in earlier runs, so the margin is not settled before the corners and the watch are built. The cuts proposed, in the order of the budget's rule, are the deck cache below and a cheaper NLDM deck for sky130A: its rounds now cost 6 min 40 s because every transient solves all 13 instances with the time step of the fastest point, and a deck per cell, which costs a model load each, is to be measured against that before the flip-flop adds its arcs. The nets benches take the largest share (13 min 19 s on b10d903, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound. The Ceff one-step fault now repeats about 7 minutes of round-0 decks that the spec bench has just simulated, which makes the deck cache the first cut. The draws set is the second: its nets count in the figures like the unseen ones, and its share is read at each review, as loadmodel-bench architecture, section 10, asks.
 
 13 Parts not built yet
 =======================
 
 signoff/pending holds, each with its reason, every cell, corner, part and fault of the requirements that is not built yet, and ``make check`` prints it after the verdicts. The slow and fast corners stand there with a reason that starts with ``tool:``, because signoff 1.6c asks for such a row but reports that nothing fails under it. signoff/check_pending holds those rows instead: a corner row must go once that corner's Liberty is committed, and no row may name a spec item. The list would also hold, by name and with its ratio, every Ceff row of the unseen nets that misses the bound (none in this release, section 9.6), and it holds every net, driver arc, edge and slew of the unseen and draws nets on which a load pin's far end misses the bound, with its measured trace (66 rows, section 10.4), and it would hold every pin that has no H'(s) (section 10.2). None lacks one in this release.
 
-One row stands for a hand check that misses its limit, loadmodel:test:TraceHand.DoubledSecondPartKeepsTheHalfCrossing (section 10.7). Two rows of this release stand for items that signoff fails against the design rather than for parts not built. The fall_capacitance of sg13g2_ebufn_2 pin A, 2.417 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.298 fF), and that of sg13g2_dfrbp_1 pin CLK, 2.748 fF, 1.364 times below 3.747 fF, both past signoff's factor of 1.35, and each item stands under a row that starts with ``tool:``. The pincap bench's series route holds both written values (section 4.1). No constraint point of the flip-flop still worked 30% short of its written value, so no ``tool:`` row stands for one (section 5.5). Two load axes end with a boundary midpoint over half the arc bound (section 5): sky130_fd_sc_hd__inv_1 A to Y and the three_state_enable arc of sg13g2_ebufn_2. signoff's arc items pass on both, so they are not listed, and they are named here.
+One row stands for a hand check that misses its limit, loadmodel:test:TraceHand.DoubledSecondPartKeepsTheHalfCrossing (section 10.7). Two rows of this release stand for items that signoff fails against the design rather than for parts not built. The fall_capacitance of sg13g2_ebufn_2 pin A, 2.417 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.298 fF), and that of sg13g2_dfrbp_1 pin CLK, 2.748 fF, 1.364 times below 3.747 fF, both past signoff's factor of 1.35, and each item stands under a row that starts with ``tool:``. The pincap bench's series route holds both written values (section 4.1). No constraint point of the flip-flop still worked 30% short of its written value, so no ``tool:`` row stands for one (section 5.5). Two load axes end with a boundary midpoint over half the arc bound (section 5): sky130_fd_sc_hd__inv_1 A to Y and the three_state_enable arc of sg13g2_ebufn_2. signoff's arc items pass on both, so they are not listed, and they are named here. The rise transition of the three_state_enable arc of sky130_fd_sc_hd__ebufn_4 at 664.1 ps and 3.03 fF passes signoff's arc item at 0.9998 of the bound (section 11), with no margin left, and is named here too.
