@@ -528,7 +528,7 @@ sg13g2_dfrbp_1 is written with the structure of the kit's own Liberty: an ff gro
    * - CLK
      - min_pulse_width (rise_constraint for the high pulse, fall_constraint for the low pulse)
 
-The four arcs get the grid, load sweep and refinement of section 5 over the load on their own output, with the other output open. Their points run in decks of their own, because a flip-flop point holds two clock cycles and a shared transient takes the smallest step of all its instances. A clocked point starts with RESET_B low at the operating point, releases it with a 50 ps edge, and takes two measured clock edges of the table's slew, the first with D high and the second after D has fallen, so one transient gives both output edges. A clear or preset point stores a 1 with a fast clock edge while its output is held at the rail through the hold switch of section 9.1, opens the switch, and then lets RESET_B fall with the table's slew. Its output must stand within 1% of VDD of its starting rail when the edge begins. The largest step of a flip-flop point is its expected output edge over 25, that edge being the load term of the sweep with a floor of 50 ps, so the step is 2 ps at the small loads at every slew. Unlike a gate's step it does not follow the input ramp, because Q and Q_N switch in 14 ps to 33 ps at the smallest load whatever the slew of CLK or RESET_B. In a scratch run of the first twelve clocked transients of the grid (not kept), a 2 ps step in place of 1 ps moved the delays by at most 0.07 ps and the slews by at most 0.09 ps, and took a sixth less time. Every arc closed in one round of refinement. The grids below are those of ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p20V_25C`` on commit 732847b, which wrote the committed Liberty.
+The four arcs get the grid, load sweep and refinement of section 5 over the load on their own output, with the other output open. Their points run in decks of their own, because a flip-flop point holds two clock cycles and a shared transient takes the smallest step of all its instances. A clocked point starts with RESET_B low at the operating point, releases it with a 50 ps edge, and takes two measured clock edges of the table's slew, the first with D high and the second after D has fallen, so one transient gives both output edges. A clear or preset point stores a 1 with a fast clock edge while its output is held at the rail through the hold switch of section 9.1, opens the switch, and then lets RESET_B fall with the table's slew. Its output must stand within 1% of VDD of its starting rail when the edge begins. The largest step of a flip-flop point is its expected output edge over 25, that edge being the load term of the sweep with a floor of 50 ps, so the step is 2 ps at the small loads at every slew. A gate's expected edge is at least a tenth of its full input ramp as well, because its output follows its input. A flip-flop's step does not follow the input ramp, because Q and Q_N switch in 14 ps to 33 ps at the smallest load whatever the slew of CLK or RESET_B. In a scratch run of the first twelve clocked transients of the grid (not kept), a 2 ps step in place of 1 ps moved the delays by at most 0.07 ps and the slews by at most 0.09 ps, and took a sixth less time. At the 1.5 ns slew and the smallest load the written delays lie within 0.01 ps and the transitions within 0.11 ps of the sequential bench's runs at a 0.5 ps step (section 5.6). Every arc closed in one round of refinement. The grids below are those of ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p20V_25C`` on commit 732847b, which wrote the committed Liberty.
 
 .. list-table::
    :header-rows: 1
