@@ -9,6 +9,8 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "characterise/refine.h"
+
 namespace loadmodel::characterise {
 
 namespace {
@@ -34,6 +36,14 @@ double table_value(const ArcFigures& figures, const std::string& table) {
 
 using ArcKey = std::tuple<std::string, std::string, std::string, std::string>;   // cell, related pin, pin, type
 ArcKey arc_key(const SequentialCheck& check) { return {check.cell, check.related_pin, check.pin, check.timing_type}; }
+
+// the arcs of the checks, each once, in order of first appearance
+std::vector<ArcKey> arc_keys(const std::vector<SequentialCheck>& checks) {
+  std::vector<ArcKey> keys;
+  for (const auto& check : checks)
+    if (std::find(keys.begin(), keys.end(), arc_key(check)) == keys.end()) keys.push_back(arc_key(check));
+  return keys;
+}
 
 }  // namespace
 
@@ -88,10 +98,8 @@ std::vector<SequentialCheck> sequential_checks(const std::vector<liberty::ArcTab
 // ---- arcs ------------------------------------------------------------------
 std::vector<ArcTarget> sequential_targets(const std::vector<Cell>& cells, const std::vector<SequentialCheck>& checks) {
   std::vector<ArcTarget> targets;
-  std::vector<ArcKey> keys;
-  for (const auto& check : checks) {
-    const ArcKey key = arc_key(check);
-    if (std::find(keys.begin(), keys.end(), key) != keys.end()) continue;
+  for (const auto& key : arc_keys(checks)) {
+    const auto& check = *std::find_if(checks.begin(), checks.end(), [&](const SequentialCheck& each) { return arc_key(each) == key; });
     const auto cell = std::find_if(cells.begin(), cells.end(), [&](const Cell& each) { return each.name == check.cell; });
     if (cell == cells.end()) throw std::runtime_error(arc_label(check) + ": the kit's cell list has no cell " + check.cell);
     const auto arc = std::find_if(cell->arcs.begin(), cell->arcs.end(), [&](const Arc& each) {
@@ -99,7 +107,6 @@ std::vector<ArcTarget> sequential_targets(const std::vector<Cell>& cells, const 
       return each.from == check.related_pin && to == check.pin && each.type == check.timing_type;
     });
     if (arc == cell->arcs.end()) throw std::runtime_error(arc_label(check) + ": the kit's cell list has no such arc");
-    keys.push_back(key);
     targets.push_back({&*cell, *arc});
   }
   return targets;
@@ -110,11 +117,7 @@ void run_sequential_checks(std::vector<SequentialCheck>& checks, const std::vect
                            const DeckSetup& setup, const Thresholds& thresholds, const SequentialSettings& settings,
                            const spice::Pool& pool) {
   const auto targets = sequential_targets(cells, checks);
-  std::vector<ArcKey> keys;
-  for (const auto& target : targets) {
-    const std::string& to = target.arc.to.empty() ? target.cell->output : target.arc.to;
-    keys.push_back({target.cell->name, target.arc.from, to, target.arc.type});
-  }
+  const auto keys = arc_keys(checks);
 
   // one request per arc and point
   std::vector<PointRequest> requests;
@@ -149,8 +152,7 @@ void judge_sequential_check(SequentialCheck& check, const ArcFigures& figures, c
   if (!std::isfinite(check.simulated) || !(check.simulated > 0) || !std::isfinite(check.written))
     throw std::runtime_error(check_name(check) + ": written " + std::to_string(check.written) + " s, simulated " +
                              std::to_string(check.simulated) + " s");
-  const double bound = std::max(settings.bound_relative * check.simulated, settings.bound_absolute);
-  check.ratio = std::fabs(check.written - check.simulated) / bound;
+  check.ratio = miss_ratio(check.simulated, check.written, settings.bound_relative, settings.bound_absolute);
 }
 
 const SequentialCheck& worst_sequential_check(const std::vector<SequentialCheck>& checks) {

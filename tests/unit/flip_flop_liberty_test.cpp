@@ -284,46 +284,41 @@ TEST(FlipFlopWriter, ArcsOfTwoOutputsHaveTheirOwnTemplates) {
 }
 
 // ---- round trips -----------------------------------------------------------
-TEST(FlipFlopReader, TransitionArcsOfBothOutputs) {
-  const LibraryView library = flip_flop_library();
-  const auto arcs = read_back(library, "transitions", read_transition_arcs);
-
-  ASSERT_EQ(arcs.size(), 4u);
-  const char* names[] = {"Q CLK rising_edge", "Q RESET_B clear", "Q_N CLK rising_edge", "Q_N RESET_B preset"};
-  for (std::size_t k = 0; k < arcs.size(); ++k) {
-    EXPECT_EQ(arcs[k].cell, "dff");
-    EXPECT_EQ(arcs[k].pin + " " + arcs[k].related_pin + " " + arcs[k].timing_type, names[k]);
-    const TimingArc& written = library.cells[0].outputs[k / 2].arcs[k % 2];
-    if (written.timing_type != "clear") expect_table(arcs[k].rise_transition, written.rise_transition, names[k]);
-    if (written.timing_type != "preset") expect_table(arcs[k].fall_transition, written.fall_transition, names[k]);
-  }
-  EXPECT_TRUE(empty(arcs[1].rise_transition));
-  EXPECT_TRUE(empty(arcs[3].fall_transition));
-}
-
+// Both readers on one file: read_transition_arcs takes the transitions
+// alone, read_timing_arcs the delays as well.
 TEST(FlipFlopReader, DelayAndTransitionArcsOfBothOutputs) {
   const LibraryView library = flip_flop_library();
-  const auto arcs = read_back(library, "timing", read_timing_arcs);
+  const fs::path file = write_file(library, "timing");
+  const auto transitions = read_transition_arcs(file);
+  const auto arcs = read_timing_arcs(file);
+  fs::remove(file);
 
+  ASSERT_EQ(transitions.size(), 4u);
   ASSERT_EQ(arcs.size(), 4u);
   const char* names[] = {"Q CLK rising_edge", "Q RESET_B clear", "Q_N CLK rising_edge", "Q_N RESET_B preset"};
   for (std::size_t k = 0; k < arcs.size(); ++k) {
     EXPECT_EQ(arcs[k].cell, "dff");
     EXPECT_EQ(arcs[k].pin + " " + arcs[k].related_pin + " " + arcs[k].timing_type, names[k]);
+    EXPECT_EQ(transitions[k].cell, "dff");
+    EXPECT_EQ(transitions[k].pin + " " + transitions[k].related_pin + " " + transitions[k].timing_type, names[k]);
     const TimingArc& written = library.cells[0].outputs[k / 2].arcs[k % 2];
     if (written.timing_type != "clear") {
       expect_table(arcs[k].cell_rise, written.cell_rise, names[k]);
       expect_table(arcs[k].rise_transition, written.rise_transition, names[k]);
+      expect_table(transitions[k].rise_transition, written.rise_transition, names[k]);
     }
     if (written.timing_type != "preset") {
       expect_table(arcs[k].cell_fall, written.cell_fall, names[k]);
       expect_table(arcs[k].fall_transition, written.fall_transition, names[k]);
+      expect_table(transitions[k].fall_transition, written.fall_transition, names[k]);
     }
   }
   EXPECT_TRUE(empty(arcs[1].cell_rise));
   EXPECT_TRUE(empty(arcs[1].rise_transition));
+  EXPECT_TRUE(empty(transitions[1].rise_transition));
   EXPECT_TRUE(empty(arcs[3].cell_fall));
   EXPECT_TRUE(empty(arcs[3].fall_transition));
+  EXPECT_TRUE(empty(transitions[3].fall_transition));
 }
 
 TEST(FlipFlopReader, ConstraintArcsRoundTrip) {
