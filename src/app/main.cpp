@@ -17,6 +17,7 @@
 
 #include "characterise/constraint.h"
 #include "characterise/constraint_check.h"
+#include "characterise/constraint_corner.h"
 #include "characterise/delay_match.h"
 #include "characterise/disable.h"
 #include "characterise/disable_check.h"
@@ -351,27 +352,54 @@ int verify_pincap(const Paths& paths, const std::string& kit_name, const std::st
 }
 
 // ---- constraint bench ----------------------------------------------------------
+// The middle point of every table swept about its written value, or with
+// corners the corners of every table searched again in the bench's own deck
 int verify_constraints(const Paths& paths, const std::string& kit_name, const std::string& corner_name, const fs::path& lib,
-                       fs::path run) {
+                       fs::path run, bool corners) {
   const BenchContext bench(paths, kit_name, corner_name, run);
   const auto& [kit, corner, settings, cells, setup, thresholds, pool] = bench;
-  auto sweeps = characterise::constraint_sweeps(cells, liberty::read_constraint_arcs(lib));
-  characterise::run_constraint_sweeps(sweeps, kit, cells, setup, thresholds, settings.grid.load_first, settings.constraint, pool);
+  const auto written = liberty::read_constraint_arcs(lib);
+  std::cout << "constraint bench, " << kit.name << " " << corner.name << ", Liberty " << lib.string() << "\n";
 
-  std::cout << "constraint bench, " << kit.name << " " << corner.name << ", Liberty " << lib.string() << "\n"
-            << "  (ps; the middle point of each table, offsets swept in " << format("%g", settings.constraint.sweep_step * 1e12)
-            << " ps steps over " << format("%g", settings.constraint.sweep_span * 1e12) << " ps about the written value)\n";
-  std::vector<characterise::SweepError> errors;
-  for (const auto& sweep : sweeps) {
-    std::cout << "  " << sweep.kind.cell << " " << sweep.kind.pin << " " << sweep.kind.type << " " << sweep.kind.edge << " at "
-              << format("%.4g", sweep.constrained_slew * 1e12) << " ps";
-    if (!sweep.kind.pulse()) std::cout << ", " << sweep.kind.related_pin << " " << format("%.4g", sweep.related_slew * 1e12) << " ps";
-    std::cout << ": written " << format("%.2f", sweep.written * 1e12) << ", error " << format("%.2f", sweep.error.error * 1e12)
-              << (sweep.error.beyond ? " (boundary beyond the sweep)" : "") << "\n";
-    errors.push_back(sweep.error);
+  if (!corners) {
+    auto sweeps = characterise::constraint_sweeps(cells, written);
+    characterise::run_constraint_sweeps(sweeps, kit, cells, setup, thresholds, settings.grid.load_first, settings.constraint, pool);
+    std::cout << "  (ps; the middle point of each table, offsets swept in " << format("%g", settings.constraint.sweep_step * 1e12)
+              << " ps steps over " << format("%g", settings.constraint.sweep_span * 1e12) << " ps about the written value)\n";
+    std::vector<characterise::SweepError> errors;
+    for (const auto& sweep : sweeps) {
+      std::cout << "  " << sweep.kind.cell << " " << sweep.kind.pin << " " << sweep.kind.type << " " << sweep.kind.edge << " at "
+                << format("%.4g", sweep.constrained_slew * 1e12) << " ps";
+      if (!sweep.kind.pulse()) std::cout << ", " << sweep.kind.related_pin << " " << format("%.4g", sweep.related_slew * 1e12) << " ps";
+      std::cout << ": written " << format("%.2f", sweep.written * 1e12) << ", error " << format("%.2f", sweep.error.error * 1e12)
+                << (sweep.error.beyond ? " (boundary beyond the sweep)" : "") << "\n";
+      errors.push_back(sweep.error);
+    }
+    const auto worst = characterise::worst_sweep_error(errors);
+    std::cout << "constraint_error_ps = " << format("%.3f", worst.error * 1e12) << "\n";
+    return 0;
   }
-  const auto worst = characterise::worst_sweep_error(errors);
-  std::cout << "constraint_error_ps = " << format("%.3f", worst.error * 1e12) << "\n";
+
+  const auto& second = settings.constraint_corner;
+  auto checks = characterise::corner_checks(cells, written);
+  characterise::run_corner_checks(checks, kit, cells, setup, thresholds, settings.grid.load_first, settings.constraint, second, pool);
+  std::cout << "  (ps; the corners of each table, searched again with the stored and old levels settled "
+            << format("%g", second.quiet * 1e9) << " ns before the searched edges, at a " << format("%g", second.step * 1e12)
+            << " ps largest step; ratio |written - boundary| / max(" << format("%g", second.bound_relative * 100) << "%, "
+            << format("%g", second.bound_absolute * 1e12) << " ps))\n";
+  for (const auto& check : checks) {
+    std::cout << "  " << check.kind.cell << " " << check.kind.pin << " " << check.kind.type << " " << check.kind.edge << " at "
+              << format("%.4g", check.constrained_slew * 1e12) << " ps";
+    if (!check.kind.pulse()) std::cout << ", " << check.kind.related_pin << " " << format("%.4g", check.related_slew * 1e12) << " ps";
+    std::cout << ": written " << format("%.2f", check.written * 1e12) << ", boundary " << format("%.2f", check.boundary * 1e12)
+              << (check.beyond ? " (beyond the first bracket, ratio at least)" : "") << ", ratio " << format("%.3f", check.ratio)
+              << "\n";
+  }
+  const auto& worst = characterise::worst_corner_check(checks);
+  std::cout << "worst: " << worst.kind.cell << " " << worst.kind.pin << " " << worst.kind.type << " " << worst.kind.edge << " at "
+            << format("%.4g", worst.constrained_slew * 1e12) << " ps";
+  if (!worst.kind.pulse()) std::cout << ", " << worst.kind.related_pin << " " << format("%.4g", worst.related_slew * 1e12) << " ps";
+  std::cout << "\nconstraint_corner_ratio = " << format("%.4f", worst.ratio) << "\n";
   return 0;
 }
 
@@ -601,6 +629,7 @@ int main(int argc, char** argv) {
   std::string kit, corner;
   fs::path out, lib, run;
   bool copy = false;
+  bool table_corners = false;
 
   auto* header = app.add_subcommand("header", "print a kit's Liberty header attributes");
   header->add_option("--kit", kit)->required();
@@ -634,11 +663,13 @@ int main(int argc, char** argv) {
 
   std::vector<fs::path> spef_paths;
   fs::path review_nets = "tests/cases/nets/review";
-  auto* constraint_bench = verify->add_subcommand("constraints", "written constraints against an offset sweep at one table point");
+  auto* constraint_bench = verify->add_subcommand("constraints", "written constraints against an offset sweep, or searched again at the table corners");
   constraint_bench->add_option("--kit", kit)->required();
   constraint_bench->add_option("--corner", corner)->required();
   constraint_bench->add_option("--lib", lib, "Liberty to check")->required();
   constraint_bench->add_option("--run", run, "run folder root (default build/run)");
+  constraint_bench->add_flag("--corners", table_corners,
+                             "search every table's corners again in the bench's own deck, not the middle points");
 
   auto* disable = verify->add_subcommand("disable", "three_state_disable entries by the other ports' currents");
   disable->add_option("--kit", kit)->required();
@@ -773,7 +804,7 @@ int main(int argc, char** argv) {
     } else if (*disable) {
       return verify_disable(paths, kit, corner, lib, run);
     } else if (*constraint_bench) {
-      return verify_constraints(paths, kit, corner, lib, run);
+      return verify_constraints(paths, kit, corner, lib, run, table_corners);
     } else if (*sequential) {
       return verify_sequential(paths, kit, corner, lib, run);
     } else if (*review) {

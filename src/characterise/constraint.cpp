@@ -209,9 +209,24 @@ std::vector<PointOutcome> run_constraint_points(const Kit& kit, const Cell& cell
                                                 const ConstraintSettings& settings,
                                                 const std::vector<ConstraintPoint>& points, const std::string& stage,
                                                 const spice::Pool& pool) {
+  const ConstraintTiming timing{settings.push_out, settings.settle};
+  const ConstraintDeck characterisation{"constraint.sp", "constraint", settings.step, [&](const ConstraintPoint& point) {
+                                          return constraint_stimulus(*point.kind, thresholds, setup.vdd, point.constrained_slew,
+                                                                     point.related_slew, point.offset, point.reference_delay,
+                                                                     timing);
+                                        }};
+  return run_constraint_points(kit, cell, setup, thresholds, load, settings, points, stage, pool, characterisation);
+}
+
+std::vector<PointOutcome> run_constraint_points(const Kit& kit, const Cell& cell, const DeckSetup& setup,
+                                                const Thresholds& thresholds, double load,
+                                                const ConstraintSettings& settings,
+                                                const std::vector<ConstraintPoint>& points, const std::string& stage,
+                                                const spice::Pool& pool, const ConstraintDeck& deck_plan) {
   if (points.empty()) return {};
   if (cell.other_outputs.size() != 1) throw std::runtime_error(cell.name + ": the constraint deck loads exactly two outputs");
-  const spice::DeckTemplate deck(setup.decks / "constraint.sp");
+  if (!(deck_plan.step > 0)) throw std::runtime_error(deck_plan.file + ": the largest time step must be positive");
+  const spice::DeckTemplate deck(setup.decks / deck_plan.file);
   const std::map<std::string, std::string> nodes = {{cell.ff.clocked_on, "clock"},
                                                     {cell.ff.next_state, "data"},
                                                     {cell.ff.clear_pin(), "clear"},
@@ -220,7 +235,6 @@ std::vector<PointOutcome> run_constraint_points(const Kit& kit, const Cell& cell
   const std::string instance = deck.fragment("cell", {{"cell", cell.name},
                                                       {"nodes", port_nodes(kit, cell, "1", nodes, {})},
                                                       {"load", spice_number(load)}});
-  const ConstraintTiming timing{settings.push_out, settings.settle};
   const double vdd = setup.vdd;
 
   // one transient a point, alternate points to alternate parts
@@ -231,14 +245,13 @@ std::vector<PointOutcome> run_constraint_points(const Kit& kit, const Cell& cell
   for (std::size_t k = 0; k < points.size(); ++k) {
     const ConstraintPoint& point = points[k];
     const ConstraintKind& kind = *point.kind;
-    const auto stimulus = constraint_stimulus(kind, thresholds, vdd, point.constrained_slew, point.related_slew,
-                                              point.offset, point.reference_delay, timing);
+    const auto stimulus = deck_plan.stimulus(point);
     stimuli.push_back(stimulus);
     const std::string id = std::to_string(k);
     std::string text = deck.fragment("drive", {{"clock", wave_text(stimulus.clock)},
                                                {"data", wave_text(stimulus.data)},
                                                {"clear", wave_text(stimulus.clear)}});
-    text += deck.fragment("transient", {{"step", spice_number(settings.step)}, {"stop", spice_number(stimulus.stop + 2 * settings.step)}});
+    text += deck.fragment("transient", {{"step", spice_number(deck_plan.step)}, {"stop", spice_number(stimulus.stop + 2 * deck_plan.step)}});
     text += deck.fragment("samples", {{"id", id},
                                       {"stop_sample", spice_number(stimulus.stop)},
                                       {"window_start", spice_number(stimulus.edge_start)}});
@@ -264,7 +277,7 @@ std::vector<PointOutcome> run_constraint_points(const Kit& kit, const Cell& cell
     ids[k % parts].push_back(point.name);
   }
 
-  const auto jobs = part_jobs(setup, setup.decks / "constraint.sp", "constraint", stage, instance, controls, ids);
+  const auto jobs = part_jobs(setup, setup.decks / deck_plan.file, deck_plan.kind, stage, instance, controls, ids);
   std::map<std::string, std::pair<spice::PointResult, std::string>> results;
   for (const auto& result : pool.run(jobs))
     for (const auto& [name, fields] : result.points) results[name] = {fields, result.log_path.string()};

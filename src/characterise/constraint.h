@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstddef>
+#include <functional>
 #include <iosfwd>
 #include <string>
 #include <utility>
@@ -127,5 +128,21 @@ std::vector<PointOutcome> run_constraint_points(const Kit& kit, const Cell& cell
                                                 const ConstraintSettings& settings,
                                                 const std::vector<ConstraintPoint>& points, const std::string& stage,
                                                 const spice::Pool& pool);
+
+// A deck template with the fragments of decks/constraint.sp, the stimulus of
+// each point and the largest time step. run_constraint_points above takes
+// decks/constraint.sp, constraint_stimulus and the settings' step.
+struct ConstraintDeck {
+  std::string file;                  // template in the deck folder
+  std::string kind;                  // job name part
+  double step = 0;                   // s
+  std::function<ConstraintStimulus(const ConstraintPoint&)> stimulus;
+};
+
+std::vector<PointOutcome> run_constraint_points(const Kit& kit, const Cell& cell, const DeckSetup& setup,
+                                                const Thresholds& thresholds, double load,
+                                                const ConstraintSettings& settings,
+                                                const std::vector<ConstraintPoint>& points, const std::string& stage,
+                                                const spice::Pool& pool, const ConstraintDeck& deck);
 
 }  // namespace loadmodel::characterise

@@ -131,6 +131,16 @@ Settings load_settings(const std::filesystem::path& project_root) {
   sequential.window = number(config, "sequential", "window", file);
   sequential.bound_relative = number(config, "sequential", "bound_relative", file);
   sequential.bound_absolute = number(config, "sequential", "bound_absolute", file);
+
+  auto& corner = settings.constraint_corner;
+  corner.quiet = number(config, "constraint_corner", "quiet", file);
+  corner.step = number(config, "constraint_corner", "step", file);
+  corner.span = number(config, "constraint_corner", "span", file);
+  corner.closing = number(config, "constraint_corner", "closing", file);
+  corner.bound_relative = number(config, "constraint_corner", "bound_relative", file);
+  corner.bound_absolute = number(config, "constraint_corner", "bound_absolute", file);
+  if (!(corner.span > 1) || !(corner.closing < 1))
+    throw std::runtime_error(file + ": [constraint_corner] needs a span above 1 and a closing below 1");
   return settings;
 }
 

@@ -91,6 +91,16 @@ struct SequentialSettings {
   double bound_absolute = 0;              // s
 };
 
+// Second search of the constraint tables at their corners, in decks of their own
+struct ConstraintCornerSettings {
+  double quiet = 0;                       // s, last prelude edge to first searched edge
+  double step = 0;                        // s, largest time step
+  double span = 0;                        // bounds each side of the written value
+  double closing = 0;                     // of the bound, the bracket at which a search ends
+  double bound_relative = 0;
+  double bound_absolute = 0;              // s
+};
+
 struct Settings {
   GridSettings grid;
   PincapSettings pincap;
@@ -99,6 +109,7 @@ struct Settings {
   DelayMatchSettings delay_match;
   ConstraintSettings constraint;
   SequentialSettings sequential;
+  ConstraintCornerSettings constraint_corner;
 };
 
 // config/grid.toml; every key is required

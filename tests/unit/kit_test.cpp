@@ -11,6 +11,8 @@
 #include <functional>
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "characterise/kit.h"
 #include "characterise/refine.h"
@@ -513,6 +515,44 @@ TEST(Settings, ConstraintKeyMissingFails) {
     const std::string key = line.substr(0, line.find(' '));
     const std::string message = settings_error(line, "");
     EXPECT_TRUE(mentions(message, "[constraint] " + key + " must be a positive")) << key << ": " << message;
+  }
+}
+
+TEST(Settings, ConstraintCornerSectionLoads) {
+  const ConstraintCornerSettings corner = load_settings(root).constraint_corner;
+  EXPECT_EQ(corner.quiet, 3e-9);
+  EXPECT_EQ(corner.step, 2e-12);
+  EXPECT_EQ(corner.span, 2);
+  EXPECT_EQ(corner.closing, 0.05);
+  EXPECT_EQ(corner.bound_relative, 0.05);
+  EXPECT_EQ(corner.bound_absolute, 2e-12);
+}
+
+TEST(Settings, ConstraintCornerLimitsOnBothSides) {
+  const std::string needs = "[constraint_corner] needs a span above 1 and a closing below 1";
+  EXPECT_EQ(settings_error("span            = 2 ", "span = 1.0001 "), "");
+  EXPECT_TRUE(mentions(settings_error("span            = 2 ", "span = 1 "), needs));
+  EXPECT_EQ(settings_error("closing         = 0.05", "closing = 0.9999"), "");
+  EXPECT_TRUE(mentions(settings_error("closing         = 0.05", "closing = 1"), needs));
+  EXPECT_TRUE(mentions(settings_error("quiet           = 3e-9", "quiet = 0"), "[constraint_corner] quiet must be a positive number"));
+  EXPECT_TRUE(mentions(settings_error("quiet           = 3e-9", "quiet = \"3 ns\""),
+                       "[constraint_corner] quiet must be a positive number"));
+}
+
+TEST(Settings, ConstraintCornerKeyMissingFails) {
+  // the two bound keys are written after closing, since [sequential] holds them too
+  const std::string closing = "closing         = 0.05       # of the bound\n";
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {"quiet", "quiet           = 3e-9"},
+      {"step", "step            = 2e-12"},
+      {"span", "span            = 2 "},
+      {"closing", "closing         = 0.05"},
+      {"bound_relative", closing + "bound_relative  = 0.05"},
+      {"bound_absolute", closing + "bound_relative  = 0.05\nbound_absolute  = 2e-12"}};
+  for (const auto& [key, line] : cases) {
+    const std::string kept = line.substr(0, line.rfind('\n') == std::string::npos ? 0 : line.rfind('\n') + 1);
+    const std::string message = settings_error(line, kept);
+    EXPECT_TRUE(mentions(message, "[constraint_corner] " + key + " must be a positive")) << key << ": " << message;
   }
 }
 

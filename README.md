@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh Debian machine with the kits in `$PDK_ROOT
 | `make watch` | installs the Debian packages it needs, builds, and characterises the default sample (every built cell at every built corner); it prints where each Liberty file went |
 | `make check` | the test command: unit tests, a fresh characterisation, `signoff run` on both kits, the verdicts and the pending list |
 
-`make library` characterises every built cell at every built corner and copies the result to liberty/KIT/CORNER.lib, which is committed. `make nets` writes the tuning and unseen RC trees of tests/cases/nets, `loadmodel nets --prefix drawSEED_` writes a review draw, and `loadmodel moments NET.spef --kit KIT --corner CORNER --edge rise` prints a net's admittance and transfer moments. `loadmodel reduce NET.spef --kit KIT --corner CORNER` prints each net's pi model, its two-section ladder and the H'(s) of every load pin, and writes the H'(s) subcircuits for ngspice and the net as reduced SPEF (`*R_NET`) under build/reduce. `loadmodel ceff NET.spef --kit KIT --corner CORNER` iterates the effective capacitance of every driver arc of the kit on the nets, with the cell itself driving the two-section ladder of each net (the pi where the ladder is rejected), the pi point reported beside it, and compares the driver delay with the cell driving the full tree; `--csv FILE` writes the rows, and the converged rows within the bound go to build/stage/KIT/CORNER/ceff.toml. `loadmodel verify nets --kit KIT --corner CORNER` does the same on the unseen nets and the draws set (the failing nets of each review's draw) as signoff's nets bench, and also plays back the two-section ladder (the pi where the ladder is rejected) with the H'(s) of every load pin, driven by the cell itself, against the full tree at every receiver pin (far-end delay and slew, and wire delay from the cell output). Every row whose far end misses is traced by two more full-tree points, with the receivers as their written linear capacitance and as their two-part receiver capacitance, into a reduction part and a receiver part. `--nets DIR`, repeatable, runs any folder of single-net SPEF files the same way, so an integrator's extracted nets can be tried, and `--histograms DIR` writes the bound-ratio histograms per net shape as text tables and gnuplot PNGs. `loadmodel constraints --kit KIT --corner CORNER` runs the constraint searches of every flip-flop alone (bisection on the offset, one round of every search per deck) and stores them for `loadmodel liberty`, and `loadmodel verify constraints --kit KIT --corner CORNER --lib FILE` sweeps the offset in 1 ps steps over 20 ps about the written value at the middle point of every constraint table and edge and prints constraint_error_ps. `loadmodel verify disable --kit KIT --corner CORNER --lib FILE` simulates every three_state_disable table of a Liberty file again at its middle slew and between that and the next, with the current out of Z taken from the cell's other ports, and prints disable_delay_ratio. `loadmodel verify sequential --kit KIT --corner CORNER --lib FILE` runs every rising_edge, clear and preset arc of a Liberty file again at a 0.5 ps largest step, at the last slew with the first load and between the last two slews and first two loads, and prints sequential_arc_ratio. The watch itself (shipped against candidate configuration) is not built yet, so `make watch` runs the characterisation in its place.
+`make library` characterises every built cell at every built corner and copies the result to liberty/KIT/CORNER.lib, which is committed. `make nets` writes the tuning and unseen RC trees of tests/cases/nets, `loadmodel nets --prefix drawSEED_` writes a review draw, and `loadmodel moments NET.spef --kit KIT --corner CORNER --edge rise` prints a net's admittance and transfer moments. `loadmodel reduce NET.spef --kit KIT --corner CORNER` prints each net's pi model, its two-section ladder and the H'(s) of every load pin, and writes the H'(s) subcircuits for ngspice and the net as reduced SPEF (`*R_NET`) under build/reduce. `loadmodel ceff NET.spef --kit KIT --corner CORNER` iterates the effective capacitance of every driver arc of the kit on the nets, with the cell itself driving the two-section ladder of each net (the pi where the ladder is rejected), the pi point reported beside it, and compares the driver delay with the cell driving the full tree; `--csv FILE` writes the rows, and the converged rows within the bound go to build/stage/KIT/CORNER/ceff.toml. `loadmodel verify nets --kit KIT --corner CORNER` does the same on the unseen nets and the draws set (the failing nets of each review's draw) as signoff's nets bench, and also plays back the two-section ladder (the pi where the ladder is rejected) with the H'(s) of every load pin, driven by the cell itself, against the full tree at every receiver pin (far-end delay and slew, and wire delay from the cell output). Every row whose far end misses is traced by two more full-tree points, with the receivers as their written linear capacitance and as their two-part receiver capacitance, into a reduction part and a receiver part. `--nets DIR`, repeatable, runs any folder of single-net SPEF files the same way, so an integrator's extracted nets can be tried, and `--histograms DIR` writes the bound-ratio histograms per net shape as text tables and gnuplot PNGs. `loadmodel constraints --kit KIT --corner CORNER` runs the constraint searches of every flip-flop alone (bisection on the offset, one round of every search per deck) and stores them for `loadmodel liberty`, and `loadmodel verify constraints --kit KIT --corner CORNER --lib FILE` sweeps the offset in 1 ps steps over 20 ps about the written value at the middle point of every constraint table and edge and prints constraint_error_ps; with `--corners` it searches the corners of every table again in a deck of its own, with the stored and old levels settled 3 ns before the searched edges, and prints constraint_corner_ratio. `loadmodel verify disable --kit KIT --corner CORNER --lib FILE` simulates every three_state_disable table of a Liberty file again at its middle slew and between that and the next, with the current out of Z taken from the cell's other ports, and prints disable_delay_ratio. `loadmodel verify sequential --kit KIT --corner CORNER --lib FILE` runs every rising_edge, clear and preset arc of a Liberty file again at a 0.5 ps largest step, at the last slew with the first load and between the last two slews and first two loads, and prints sequential_arc_ratio. The watch itself (shipped against candidate configuration) is not built yet, so `make watch` runs the characterisation in its place.
 
 ## Tools
 
