@@ -17,12 +17,17 @@ namespace loadmodel::characterise {
 namespace {
 
 // The prelude releases the clear and, where a level must be stored first,
-// clocks it in with a fast edge, all before the searched edges begin.
+// clocks it in with a fast edge; hold then gives D its old level. The
+// searched edges start quiet after the last of these edges, because the
+// master latch settles slowly: with 0.25 ns the hold boundary at the fastest
+// slews lay 2 ps inside the settled one.
 constexpr double fast_ramp = 50e-12;          // s
 constexpr double release_start = 50e-12;     // s
 constexpr double store_start = 400e-12;      // s, prior clock edge
 constexpr double store_back = 750e-12;       // s, prior clock falls
-constexpr double prelude_end = 1100e-12;     // s
+constexpr double old_level_end = store_back + 2 * fast_ramp;   // s, D holds the old level
+constexpr double quiet = 3e-9;               // s
+constexpr double prelude_end = old_level_end + quiet;
 
 // A reference point has no delay to push out from, so it runs this long
 // past its capturing edge and is judged at its end.
@@ -178,7 +183,7 @@ ConstraintStimulus constraint_stimulus(const ConstraintKind& kind, const Thresho
       stimulus.clear = released(vdd);
       const double first = kind.type == "setup_rising" ? low : high;
       stimulus.data = {{0, first}};
-      if (kind.type == "hold_rising") append(stimulus.data, {{store_back + fast_ramp, high}, {store_back + 2 * fast_ramp, low}});
+      if (kind.type == "hold_rising") append(stimulus.data, {{store_back + fast_ramp, high}, {old_level_end, low}});
       append(stimulus.data, ramp_wave(low, high, crossing, constrained_ramp, threshold));
     } else {
       // Q starts cleared and D is high, so a clock edge after the release stores a 1

@@ -189,6 +189,36 @@ TEST(ConstraintStimulus, HoldFallCrossesAfterTheClock) {
   EXPECT_LT(rises[0], segment_at(stimulus.data, falls[0]).first);
 }
 
+// ---- quiet before the searched edges -----------------------------------------
+// the end of the last ramp of a wave that starts before limit
+double last_move_before(const Wave& wave, double limit) {
+  double last = 0;
+  for (std::size_t k = 1; k < wave.size(); ++k)
+    if (wave[k].second != wave[k - 1].second && wave[k - 1].first < limit - tight) last = std::max(last, wave[k].first);
+  return last;
+}
+
+// The master latch settles slowly after D takes the old level, so every
+// prelude edge ends 3 ns before the first searched ramp starts, for hold
+// with its old-level edge too.
+TEST(ConstraintStimulus, PreludeEndsLongBeforeTheSearchedEdges) {
+  for (const auto& kind : constraint_kinds(fixture::flop_cell()))
+    for (double offset : {-150 * ps, 150 * ps}) {
+      if (kind.pulse() && offset < 0) continue;
+      const auto stimulus = stimulus_of(kind, offset);
+      const Wave& constrained = kind.pin == "D" ? stimulus.data : kind.pin == "CLK" ? stimulus.clock : stimulus.clear;
+      double first = stimulus.edge_start;
+      for (std::size_t k = constrained.size() - 1; k > 0; --k)
+        if (constrained[k].second != constrained[k - 1].second && constrained[k].first - constrained[k - 1].first > 99 * ps)
+          first = std::min(first, constrained[k - 1].first);
+      for (const Wave* wave : {&stimulus.clock, &stimulus.data, &stimulus.clear})
+        EXPECT_GE(first - last_move_before(*wave, first), 3e-9 - tight) << kind.pin << " " << kind.type << " " << kind.edge;
+      if (kind.type == "hold_rising") {
+        EXPECT_EQ(crossings(stimulus.data, half, kind.edge == "rise").size(), 1u);
+      }
+    }
+}
+
 // ---- recovery and removal ----------------------------------------------------
 // Q starts cleared with D high, and the clock has no prelude pulse.
 TEST(ConstraintStimulus, RecoveryReleasesBeforeTheClock) {
