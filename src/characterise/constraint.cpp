@@ -39,10 +39,6 @@ std::string slew_text(double slew) {
   return text;
 }
 
-std::string kind_name(const ConstraintKind& kind) {
-  return kind.cell + "/" + kind.pin + " " + kind.type + " " + kind.edge;
-}
-
 std::string wave_text(const Wave& wave) {
   std::string text;
   for (const auto& [time, level] : wave) text += (text.empty() ? "" : " ") + spice_number(time) + " " + spice_number(level);
@@ -80,6 +76,8 @@ double threshold_of(const Thresholds& thresholds, bool rise) { return rise ? thr
 }  // namespace
 
 // ---- kinds -------------------------------------------------------------------
+std::string kind_name(const ConstraintKind& kind) { return kind.cell + "/" + kind.pin + " " + kind.type + " " + kind.edge; }
+
 std::vector<ConstraintKind> constraint_kinds(const Cell& cell) {
   std::vector<ConstraintKind> kinds;
   if (!cell.ff.present()) return kinds;

@@ -67,6 +67,9 @@ struct ConstraintKind {
 // (high and low) and of the clear (low). A cell with no ff group has none.
 std::vector<ConstraintKind> constraint_kinds(const Cell& cell);
 
+// CELL/PIN TYPE EDGE, for messages
+std::string kind_name(const ConstraintKind& kind);
+
 // Source waveforms and sample times of one simulated offset (a width for a
 // pulse). A point before round 0 has no reference delay yet; it is sampled
 // at its stop time alone and gives the reference delay by a crossing.

@@ -11,8 +11,6 @@ namespace loadmodel::characterise {
 
 namespace {
 
-std::string kind_text(const ConstraintKind& kind) { return kind.cell + "/" + kind.pin + " " + kind.type + " " + kind.edge; }
-
 const Cell& cell_named(const std::vector<Cell>& cells, const std::string& name) {
   const auto found = std::find_if(cells.begin(), cells.end(), [&](const Cell& cell) { return cell.name == name; });
   if (found == cells.end()) throw std::runtime_error("no cell " + name + " in the kit's cell list");
@@ -21,35 +19,40 @@ const Cell& cell_named(const std::vector<Cell>& cells, const std::string& name) 
 
 }  // namespace
 
+const liberty::ConstraintEntry& written_group(const std::vector<liberty::ConstraintEntry>& written,
+                                              const ConstraintKind& kind) {
+  const auto entry = std::find_if(written.begin(), written.end(), [&](const liberty::ConstraintEntry& each) {
+    return each.cell == kind.cell && each.pin == kind.pin && each.related_pin == kind.related_pin && each.timing_type == kind.type;
+  });
+  if (entry == written.end()) throw std::runtime_error(kind_name(kind) + ": no such constraint group in the Liberty");
+  return *entry;
+}
+
 std::vector<ConstraintSweep> constraint_sweeps(const std::vector<Cell>& cells,
                                                const std::vector<liberty::ConstraintEntry>& written) {
   std::vector<ConstraintSweep> sweeps;
   for (const auto& cell : cells)
     for (const auto& kind : constraint_kinds(cell)) {
-      const auto entry = std::find_if(written.begin(), written.end(), [&](const liberty::ConstraintEntry& each) {
-        return each.cell == kind.cell && each.pin == kind.pin && each.related_pin == kind.related_pin &&
-               each.timing_type == kind.type;
-      });
-      if (entry == written.end()) throw std::runtime_error(kind_text(kind) + ": no such constraint group in the Liberty");
+      const auto& entry = written_group(written, kind);
       ConstraintSweep sweep;
       sweep.kind = kind;
       const bool rise = kind.edge == "rise";
       if (kind.pulse()) {
-        const auto& table = rise ? entry->rise_pulse : entry->fall_pulse;
-        if (table.index_1.size() < 3) throw std::runtime_error(kind_text(kind) + ": the written table has no middle point");
+        const auto& table = rise ? entry.rise_pulse : entry.fall_pulse;
+        if (table.index_1.size() < 3) throw std::runtime_error(kind_name(kind) + ": the written table has no middle point");
         const std::size_t i = table.index_1.size() / 2;
         sweep.constrained_slew = sweep.related_slew = table.index_1[i];
         sweep.written = table.values.at(i);
       } else {
-        const auto& table = rise ? entry->rise : entry->fall;
+        const auto& table = rise ? entry.rise : entry.fall;
         if (table.index_1.size() < 3 || table.index_2.size() < 3)
-          throw std::runtime_error(kind_text(kind) + ": the written table has no middle point");
+          throw std::runtime_error(kind_name(kind) + ": the written table has no middle point");
         const std::size_t i = table.index_1.size() / 2, j = table.index_2.size() / 2;
         sweep.constrained_slew = table.index_1[i];
         sweep.related_slew = table.index_2[j];
         sweep.written = table.values.at(i).at(j);
       }
-      if (!std::isfinite(sweep.written)) throw std::runtime_error(kind_text(kind) + ": the written value is not finite");
+      if (!std::isfinite(sweep.written)) throw std::runtime_error(kind_name(kind) + ": the written value is not finite");
       sweeps.push_back(sweep);
     }
   if (sweeps.empty()) throw std::runtime_error("no cell of the list has an ff group, so there is no constraint to sweep");
@@ -65,7 +68,7 @@ std::vector<double> sweep_offsets(const ConstraintKind& kind, double written, do
     if (kind.pulse() && !(offset > 0)) continue;
     offsets.push_back(offset);
   }
-  if (offsets.size() < 2) throw std::runtime_error(kind_text(kind) + ": the sweep holds fewer than two offsets");
+  if (offsets.size() < 2) throw std::runtime_error(kind_name(kind) + ": the sweep holds fewer than two offsets");
   return offsets;
 }
 
@@ -94,7 +97,7 @@ void run_constraint_sweeps(std::vector<ConstraintSweep>& sweeps, const Kit& kit,
     const auto reference = run_constraint_points(kit, target, setup, thresholds, load, settings, references, "sweep-reference", pool);
     for (std::size_t m = 0; m < mine.size(); ++m) {
       if (!reference[m].works)
-        throw std::runtime_error(kind_text(sweeps[mine[m]].kind) + ": the cell fails at the working end of the sweep's reference run");
+        throw std::runtime_error(kind_name(sweeps[mine[m]].kind) + ": the cell fails at the working end of the sweep's reference run");
       sweeps[mine[m]].reference_delay = reference[m].reference_delay;
     }
 

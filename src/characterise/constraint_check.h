@@ -22,6 +22,11 @@ struct ConstraintSweep {
   SweepError error;
 };
 
+// The group of the written file that holds a kind's table; a kind with no
+// such group is an error naming the cell, pin, type and edge.
+const liberty::ConstraintEntry& written_group(const std::vector<liberty::ConstraintEntry>& written,
+                                              const ConstraintKind& kind);
+
 // The middle point of the written table of every kind of every cell with an
 // ff group. A kind with no table in the file, or a table with no middle
 // point, is an error naming the cell, pin, type and edge.

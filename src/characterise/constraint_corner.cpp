@@ -7,6 +7,7 @@
 #include <cmath>
 #include <stdexcept>
 
+#include "characterise/constraint_check.h"
 #include "characterise/refine.h"
 
 namespace loadmodel::characterise {
@@ -24,14 +25,6 @@ constexpr double prelude_end = 950e-12;      // s
 
 // A reference point runs this long past its capturing edge.
 constexpr double reference_tail = 3e-9;      // s
-
-std::string kind_text(const ConstraintKind& kind) { return kind.cell + "/" + kind.pin + " " + kind.type + " " + kind.edge; }
-
-const Cell& cell_named(const std::vector<Cell>& cells, const std::string& name) {
-  const auto found = std::find_if(cells.begin(), cells.end(), [&](const Cell& cell) { return cell.name == name; });
-  if (found == cells.end()) throw std::runtime_error("no cell " + name + " in the kit's cell list");
-  return *found;
-}
 
 // share of a ramp's length at which it passes a threshold given as a fraction of vdd
 double share(double threshold, bool rise) { return rise ? threshold : 1 - threshold; }
@@ -57,14 +50,10 @@ std::vector<CornerCheck> corner_checks(const std::vector<Cell>& cells, const std
   std::vector<CornerCheck> checks;
   for (const auto& cell : cells)
     for (const auto& kind : constraint_kinds(cell)) {
-      const auto entry = std::find_if(written.begin(), written.end(), [&](const liberty::ConstraintEntry& each) {
-        return each.cell == kind.cell && each.pin == kind.pin && each.related_pin == kind.related_pin &&
-               each.timing_type == kind.type;
-      });
-      if (entry == written.end()) throw std::runtime_error(kind_text(kind) + ": no such constraint group in the Liberty");
+      const auto& entry = written_group(written, kind);
       const bool rise = kind.edge == "rise";
       auto add = [&](double constrained, double related, double value) {
-        if (!std::isfinite(value)) throw std::runtime_error(kind_text(kind) + ": a written corner value is not finite");
+        if (!std::isfinite(value)) throw std::runtime_error(kind_name(kind) + ": a written corner value is not finite");
         CornerCheck check;
         check.kind = kind;
         check.constrained_slew = constrained;
@@ -74,18 +63,18 @@ std::vector<CornerCheck> corner_checks(const std::vector<Cell>& cells, const std
       };
 
       if (kind.pulse()) {
-        const auto& table = rise ? entry->rise_pulse : entry->fall_pulse;
+        const auto& table = rise ? entry.rise_pulse : entry.fall_pulse;
         if (table.index_1.size() < 2 || table.values.size() != table.index_1.size())
-          throw std::runtime_error(kind_text(kind) + ": the written pulse width table has no two ends");
+          throw std::runtime_error(kind_name(kind) + ": the written pulse width table has no two ends");
         for (std::size_t i : {std::size_t{0}, table.index_1.size() - 1}) add(table.index_1[i], table.index_1[i], table.values[i]);
       } else {
-        const auto& table = rise ? entry->rise : entry->fall;
+        const auto& table = rise ? entry.rise : entry.fall;
         if (table.index_1.size() < 2 || table.index_2.size() < 2 || table.values.size() != table.index_1.size())
-          throw std::runtime_error(kind_text(kind) + ": the written table has no four corners");
+          throw std::runtime_error(kind_name(kind) + ": the written table has no four corners");
         for (std::size_t i : {std::size_t{0}, table.index_1.size() - 1})
           for (std::size_t j : {std::size_t{0}, table.index_2.size() - 1}) {
             if (table.values[i].size() != table.index_2.size())
-              throw std::runtime_error(kind_text(kind) + ": a row of the written table has the wrong length");
+              throw std::runtime_error(kind_name(kind) + ": a row of the written table has the wrong length");
             add(table.index_1[i], table.index_2[j], table.values[i][j]);
           }
       }
@@ -98,7 +87,7 @@ std::vector<CornerCheck> corner_checks(const std::vector<Cell>& cells, const std
 ConstraintStimulus settled_stimulus(const ConstraintKind& kind, const Thresholds& thresholds, double vdd,
                                     double constrained_slew, double related_slew, double offset, double reference_delay,
                                     const ConstraintTiming& timing, double quiet) {
-  if (!(quiet > 0)) throw std::runtime_error(kind_text(kind) + ": the quiet time before the searched edges must be positive");
+  if (!(quiet > 0)) throw std::runtime_error(kind_name(kind) + ": the quiet time before the searched edges must be positive");
   ConstraintStimulus stimulus;
   const double begin = prelude_end + quiet;
   const double constrained_ramp = thresholds.full_ramp(constrained_slew);
@@ -115,7 +104,7 @@ ConstraintStimulus settled_stimulus(const ConstraintKind& kind, const Thresholds
     const double first_crossing = begin + share(first_threshold, !low) * constrained_ramp;
     const double second_start = first_crossing + offset - share(second_threshold, low) * constrained_ramp;
     if (!(second_start > begin))
-      throw std::runtime_error(kind_text(kind) + ": a pulse width of " + spice_number(offset) + " s has no second edge");
+      throw std::runtime_error(kind_name(kind) + ": a pulse width of " + spice_number(offset) + " s has no second edge");
     const Wave pulse = pulse_wave(begin, second_start, constrained_ramp, vdd, low);
     constrained_end = second_start + constrained_ramp;
     stimulus.data = {{0, vdd}};
@@ -169,7 +158,7 @@ ConstraintStimulus settled_stimulus(const ConstraintKind& kind, const Thresholds
       stimulus.clear = {{0, 0}};
       ramp_to(stimulus.clear, constrained_start, constrained_ramp, vdd);
     } else {
-      throw std::runtime_error(kind_text(kind) + ": the corner bench knows no such constraint type");
+      throw std::runtime_error(kind_name(kind) + ": the corner bench knows no such constraint type");
     }
     ramp_to(stimulus.clock, clock_time - clock_lead, clock_ramp, vdd);
     stimulus.edge_node = "clock";
@@ -256,7 +245,6 @@ void run_corner_checks(std::vector<CornerCheck>& checks, const Kit& kit, const s
     for (std::size_t c = 0; c < checks.size(); ++c)
       if (checks[c].kind.cell == cell.name) mine.push_back(c);
     if (mine.empty()) continue;
-    const Cell& target = cell_named(cells, cell.name);
 
     // reference delay of each check at the working end of the window
     std::vector<ConstraintPoint> references;
@@ -265,13 +253,13 @@ void run_corner_checks(std::vector<CornerCheck>& checks, const Kit& kit, const s
       const double working = check.kind.pulse() ? thresholds.full_ramp(check.constrained_slew) + constraint.window : constraint.window;
       references.push_back(point_of(check, working, 0, "reference_" + std::to_string(c)));
     }
-    const auto reference = run_constraint_points(kit, target, setup, thresholds, load, constraint, references,
+    const auto reference = run_constraint_points(kit, cell, setup, thresholds, load, constraint, references,
                                                  "reference", pool, deck);
     std::vector<CornerSearch> searches;
     for (std::size_t m = 0; m < mine.size(); ++m) {
       auto& check = checks[mine[m]];
       if (!reference[m].works)
-        throw std::runtime_error(kind_text(check.kind) + ": the cell fails at the working end of the corner bench's reference run");
+        throw std::runtime_error(kind_name(check.kind) + ": the cell fails at the working end of the corner bench's reference run");
       check.reference_delay = reference[m].reference_delay;
       const double bound = std::max(settings.bound_relative * std::fabs(check.written), settings.bound_absolute);
       searches.emplace_back(check.written, bound, settings.span, settings.closing, check.kind.pulse(), constraint.floor);
@@ -291,7 +279,7 @@ void run_corner_checks(std::vector<CornerCheck>& checks, const Kit& kit, const s
         }
       }
       if (points.empty()) break;
-      const auto outcomes = run_constraint_points(kit, target, setup, thresholds, load, constraint, points,
+      const auto outcomes = run_constraint_points(kit, cell, setup, thresholds, load, constraint, points,
                                                   "r" + std::to_string(round), pool, deck);
       std::vector<std::vector<bool>> works(mine.size());
       for (std::size_t p = 0; p < points.size(); ++p) works[owner[p]].push_back(outcomes[p].works);
@@ -317,7 +305,7 @@ const CornerCheck& worst_corner_check(const std::vector<CornerCheck>& checks) {
   if (checks.empty()) throw std::runtime_error("the corner bench has no check");
   const CornerCheck* worst = nullptr;
   for (const auto& check : checks) {
-    if (!std::isfinite(check.ratio)) throw std::runtime_error(kind_text(check.kind) + ": corner ratio is not finite");
+    if (!std::isfinite(check.ratio)) throw std::runtime_error(kind_name(check.kind) + ": corner ratio is not finite");
     if (!worst || check.ratio > worst->ratio) worst = &check;
   }
   return *worst;
