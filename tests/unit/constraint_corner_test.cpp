@@ -14,9 +14,14 @@
 #include <vector>
 
 #include "flip_flop_cells.h"
+#include "wave_checks.h"
 
 namespace loadmodel::characterise {
 namespace {
+
+using fixture::crossings;
+using fixture::last_move_before;
+using fixture::level_at;
 
 constexpr double ps = 1e-12;
 constexpr double ns = 1e-9;
@@ -50,36 +55,6 @@ ConstraintStimulus settled(const ConstraintKind& kind, double offset, double ref
 }
 
 // ---- waveform checks ---------------------------------------------------------
-std::vector<double> crossings(const Wave& wave, double level, bool rising) {
-  std::vector<double> times;
-  for (std::size_t k = 1; k < wave.size(); ++k) {
-    const auto [t0, v0] = wave[k - 1];
-    const auto [t1, v1] = wave[k];
-    if (rising ? (v0 < level && v1 >= level) : (v0 > level && v1 <= level))
-      times.push_back(t0 + (level - v0) * (t1 - t0) / (v1 - v0));
-  }
-  return times;
-}
-
-double level_at(const Wave& wave, double time) {
-  if (time <= wave.front().first) return wave.front().second;
-  for (std::size_t k = 1; k < wave.size(); ++k)
-    if (time <= wave[k].first) {
-      const auto [t0, v0] = wave[k - 1];
-      const auto [t1, v1] = wave[k];
-      return v0 + (v1 - v0) * (time - t0) / (t1 - t0);
-    }
-  return wave.back().second;
-}
-
-// the last time before limit at which the wave moves
-double last_move_before(const Wave& wave, double limit) {
-  double last = 0;
-  for (std::size_t k = 1; k < wave.size(); ++k)
-    if (wave[k].second != wave[k - 1].second && wave[k - 1].first < limit - tight) last = std::max(last, wave[k].first);
-  return last;
-}
-
 // Every wave is still from the end of its prelude until the first searched
 // edge, at least quiet long, and time runs forward.
 void expect_quiet(const ConstraintStimulus& stimulus, double first_searched) {
@@ -87,7 +62,7 @@ void expect_quiet(const ConstraintStimulus& stimulus, double first_searched) {
     ASSERT_FALSE(wave->empty());
     EXPECT_EQ(wave->front().first, 0);
     for (std::size_t k = 1; k < wave->size(); ++k) EXPECT_GT((*wave)[k].first, (*wave)[k - 1].first);
-    EXPECT_GE(first_searched - last_move_before(*wave, first_searched), quiet - tight);
+    EXPECT_GE(first_searched - last_move_before(*wave, first_searched, tight), quiet - tight);
   }
 }
 

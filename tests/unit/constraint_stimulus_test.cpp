@@ -11,10 +11,15 @@
 #include "characterise/constraint.h"
 #include "characterise/settings.h"
 #include "flip_flop_cells.h"
+#include "wave_checks.h"
 #include "source_root.h"
 
 namespace loadmodel::characterise {
 namespace {
+
+using fixture::crossings;
+using fixture::last_move_before;
+using fixture::level_at;
 
 constexpr double ps = 1e-12;
 constexpr double vdd = 1.2;
@@ -35,28 +40,6 @@ ConstraintKind kind_of(const std::string& pin, const std::string& related, const
 }
 
 // ---- waveform checks ---------------------------------------------------------
-// times at which a wave passes level in one direction
-std::vector<double> crossings(const Wave& wave, double level, bool rising) {
-  std::vector<double> times;
-  for (std::size_t k = 1; k < wave.size(); ++k) {
-    const auto [t0, v0] = wave[k - 1];
-    const auto [t1, v1] = wave[k];
-    if (rising ? (v0 < level && v1 >= level) : (v0 > level && v1 <= level))
-      times.push_back(t0 + (level - v0) * (t1 - t0) / (v1 - v0));
-  }
-  return times;
-}
-
-double level_at(const Wave& wave, double time) {
-  if (time <= wave.front().first) return wave.front().second;
-  for (std::size_t k = 1; k < wave.size(); ++k) {
-    const auto [t0, v0] = wave[k - 1];
-    const auto [t1, v1] = wave[k];
-    if (time <= t1) return v0 + (v1 - v0) * (time - t0) / (t1 - t0);
-  }
-  return wave.back().second;
-}
-
 // start and end of the segment that holds a time
 std::pair<double, double> segment_at(const Wave& wave, double time) {
   for (std::size_t k = 1; k < wave.size(); ++k)
@@ -190,14 +173,6 @@ TEST(ConstraintStimulus, HoldFallCrossesAfterTheClock) {
 }
 
 // ---- quiet before the searched edges -----------------------------------------
-// the end of the last ramp of a wave that starts before limit
-double last_move_before(const Wave& wave, double limit) {
-  double last = 0;
-  for (std::size_t k = 1; k < wave.size(); ++k)
-    if (wave[k].second != wave[k - 1].second && wave[k - 1].first < limit - tight) last = std::max(last, wave[k].first);
-  return last;
-}
-
 // The master latch settles slowly after D takes the old level, so every
 // prelude edge ends 3 ns before the first searched ramp starts, for hold
 // with its old-level edge too.
@@ -212,7 +187,7 @@ TEST(ConstraintStimulus, PreludeEndsLongBeforeTheSearchedEdges) {
         if (constrained[k].second != constrained[k - 1].second && constrained[k].first - constrained[k - 1].first > 99 * ps)
           first = std::min(first, constrained[k - 1].first);
       for (const Wave* wave : {&stimulus.clock, &stimulus.data, &stimulus.clear})
-        EXPECT_GE(first - last_move_before(*wave, first), 3e-9 - tight) << kind.pin << " " << kind.type << " " << kind.edge;
+        EXPECT_GE(first - last_move_before(*wave, first, tight), 3e-9 - tight) << kind.pin << " " << kind.type << " " << kind.edge;
       if (kind.type == "hold_rising") {
         EXPECT_EQ(crossings(stimulus.data, half, kind.edge == "rise").size(), 1u);
       }
