@@ -392,7 +392,7 @@ int verify_constraints(const Paths& paths, const std::string& kit_name, const st
               << format("%.4g", check.constrained_slew * 1e12) << " ps";
     if (!check.kind.pulse()) std::cout << ", " << check.kind.related_pin << " " << format("%.4g", check.related_slew * 1e12) << " ps";
     std::cout << ": written " << format("%.2f", check.written * 1e12) << ", boundary " << format("%.2f", check.boundary * 1e12)
-              << (check.beyond ? " (beyond the first bracket, ratio at least)" : "") << ", ratio " << format("%.3f", check.ratio)
+              << (check.beyond ? " (beyond the search's reach, ratio at least)" : "") << ", ratio " << format("%.3f", check.ratio)
               << "\n";
   }
   const auto& worst = characterise::worst_corner_check(checks);

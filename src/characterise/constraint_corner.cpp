@@ -179,35 +179,67 @@ ConstraintStimulus settled_stimulus(const ConstraintKind& kind, const Thresholds
 
 // ---- search ------------------------------------------------------------------
 CornerSearch::CornerSearch(double written, double bound, double span, double closing, bool pulse, double floor)
-    : working_(written + span * bound), failing_(written - span * bound), closing_(closing * bound) {
-  if (!std::isfinite(written) || !(bound > 0) || !(span > 0) || !(closing > 0) || !(closing < 2 * span))
-    throw std::runtime_error("a corner search needs a finite written value, a positive bound and a closing below its bracket");
-  if (pulse) failing_ = std::max(failing_, floor);
-  if (!(failing_ < working_)) throw std::runtime_error("a corner search's bracket is empty");
+    : written_(written), closing_(closing * bound), lowest_(written - span * bound), highest_(written + span * bound),
+      step_(closing * bound) {
+  if (!std::isfinite(written) || !(bound > 0) || !(span > 0) || !(closing > 0) || !(closing < span))
+    throw std::runtime_error("a corner search needs a finite written value, a positive bound and a closing below its span");
+  if (pulse) lowest_ = std::max(lowest_, floor);
+  if (!(written - closing_ > lowest_)) throw std::runtime_error("a corner search has no room below its written value");
 }
 
 std::vector<double> CornerSearch::offsets() const {
   if (done_) return {};
-  if (!started_) return {working_, failing_};
-  return {0.5 * (working_ + failing_)};
+  if (!started_) return {written_, written_ - closing_};
+  if (has_working_ && has_failing_) return {0.5 * (working_ + failing_)};
+  if (has_working_) return {std::max(written_ - step_, lowest_)};
+  return {std::min(written_ + step_, highest_)};
 }
 
 void CornerSearch::record(const std::vector<bool>& works) {
   if (done_) throw std::runtime_error("a corner search recorded after it ended");
-  if (works.size() != offsets().size()) throw std::runtime_error("a corner search recorded the wrong number of outcomes");
+  const auto offsets = this->offsets();
+  if (works.size() != offsets.size()) throw std::runtime_error("a corner search recorded the wrong number of outcomes");
+
   if (!started_) {
     started_ = true;
-    if (!works[0]) {
-      done_ = beyond_ = true;
-      boundary_ = working_;
-    } else if (works[1]) {
-      done_ = beyond_ = true;
-      boundary_ = failing_;
-    }
+    if (!works[0] && works[1])
+      throw std::runtime_error("the cell works " + spice_number(closing_) + " s below a failing written value");
+    step_out(offsets[0], works[0]);
+    if (works[0]) step_out(offsets[1], works[1]);
+  } else if (has_working_ && has_failing_) {
+    (works[0] ? working_ : failing_) = offsets[0];
   } else {
-    (works[0] ? working_ : failing_) = 0.5 * (working_ + failing_);
+    step_out(offsets[0], works[0]);
   }
-  if (!done_ && working_ - failing_ <= closing_) {
+  close();
+}
+
+// one offset outside the bracket found so far
+void CornerSearch::step_out(double offset, bool works) {
+  if (works) {
+    if (has_failing_ && !(offset > failing_)) throw std::runtime_error("the cell works below a failing offset");
+    working_ = has_working_ ? std::min(working_, offset) : offset;
+    has_working_ = true;
+  } else {
+    if (has_working_ && !(offset < working_)) throw std::runtime_error("the cell fails above a working offset");
+    failing_ = has_failing_ ? std::max(failing_, offset) : offset;
+    has_failing_ = true;
+  }
+  if (offset != written_) step_ *= 2;
+
+  // the boundary lies past the reach
+  if (!has_failing_ && working_ <= lowest_) {
+    done_ = beyond_ = true;
+    boundary_ = lowest_;
+  } else if (!has_working_ && failing_ >= highest_) {
+    done_ = beyond_ = true;
+    boundary_ = highest_;
+  }
+}
+
+void CornerSearch::close() {
+  if (done_ || !has_working_ || !has_failing_) return;
+  if (working_ - failing_ <= closing_ * (1 + 1e-9)) {
     done_ = true;
     boundary_ = working_;
   }

@@ -18,8 +18,8 @@ struct CornerCheck {
   double related_slew = 0;           // s, the constrained slew for a pulse width
   double written = 0;                // s
   double reference_delay = 0;        // s
-  double boundary = 0;               // s, working end of the closed bracket, or the bracket end passed
-  bool beyond = false;               // the boundary lies outside the first bracket
+  double boundary = 0;               // s, working end of the closed bracket, or the end of the reach passed
+  bool beyond = false;               // the boundary lies more than span bounds from the written value
   double ratio = 0;                  // |written - boundary| / max(relative |boundary|, absolute), a least value when beyond
 };
 
@@ -38,10 +38,14 @@ ConstraintStimulus settled_stimulus(const ConstraintKind& kind, const Thresholds
                                     double constrained_slew, double related_slew, double offset, double reference_delay,
                                     const ConstraintTiming& timing, double quiet);
 
-// Bisection between written +- span bounds. Round 1 runs both ends; a
-// failing working end or a working failing end ends the search beyond that
-// end. Every later round runs the middle, until the bracket is no wider than
-// closing. A pulse width's failing end is held at floor or above.
+// Search outwards from the written value. Round 1 runs the written value and
+// one closing width below it, and a cell that works at the first and fails
+// at the second ends the search there. Otherwise the search steps away from
+// the written value on the side of the boundary, doubling each step, until
+// the boundary is bracketed or the step has reached span bounds, which ends
+// the search beyond that end. A bracket is then halved until it is no wider
+// than closing bounds. A pulse width never goes below floor. A cell that
+// works below a failing offset is an error.
 class CornerSearch {
  public:
   CornerSearch(double written, double bound, double span, double closing, bool pulse, double floor);
@@ -50,14 +54,21 @@ class CornerSearch {
   bool done() const { return done_; }
   bool beyond() const { return beyond_; }
   double boundary() const;                        // s
-  double working() const { return working_; }
-  double failing() const { return failing_; }
 
  private:
-  double working_;
-  double failing_;
-  double closing_;
+  void step_out(double offset, bool works);
+  void close();
+
+  double written_;
+  double closing_;                   // s
+  double lowest_;                    // s, least offset tried
+  double highest_;                   // s, greatest offset tried
+  double step_;                      // s, next distance from the written value
   bool started_ = false;
+  bool has_working_ = false;
+  bool has_failing_ = false;
+  double working_ = 0;               // s, least working offset seen
+  double failing_ = 0;               // s, greatest failing offset seen
   bool done_ = false;
   bool beyond_ = false;
   double boundary_ = 0;

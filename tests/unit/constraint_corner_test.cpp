@@ -288,64 +288,106 @@ std::size_t run(CornerSearch& search, const Flop& flop) {
   return rounds;
 }
 
-TEST(CornerSearch, FirstRoundRunsBothEnds) {
+TEST(CornerSearch, FirstRoundRunsTheWrittenValueAndOneClosingBelow) {
   const CornerSearch search(-39 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps);
   const auto offsets = search.offsets();
   ASSERT_EQ(offsets.size(), 2u);
-  EXPECT_NEAR(offsets[0], -35 * ps, tight);
-  EXPECT_NEAR(offsets[1], -43 * ps, tight);
+  EXPECT_NEAR(offsets[0], -39 * ps, tight);
+  EXPECT_NEAR(offsets[1], -39.1 * ps, tight);
 }
 
-TEST(CornerSearch, ClosesAtTheClosingWidth) {
-  // an 8 ps bracket halves to 0.0625 ps, the first width at or below 0.1 ps
-  CornerSearch search(-39.06 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps);
-  EXPECT_EQ(run(search, works_from(-41.21 * ps)), 8u);
+TEST(CornerSearch, BoundaryAtTheWrittenValueEndsInOneRound) {
+  CornerSearch search(-39 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps);
+  EXPECT_EQ(run(search, works_from(-39.05 * ps)), 1u);
   EXPECT_FALSE(search.beyond());
-  EXPECT_LE(search.working() - search.failing(), 0.1 * ps);
-  EXPECT_GT(search.working() - search.failing(), 0.05 * ps);
-  EXPECT_GE(search.boundary(), -41.21 * ps);
-  EXPECT_LT(search.boundary(), -41.21 * ps + 0.1 * ps);
+  EXPECT_NEAR(search.boundary(), -39 * ps, tight);
 
-  // a closing just below one halving takes one round more
-  CornerSearch finer(-39.06 * ps, 2 * ps, 2, 0.0625 * 0.999 / 2, false, 0.05 * ps);
-  EXPECT_EQ(run(finer, works_from(-41.21 * ps)), 9u);
+  // a boundary just past one closing width below takes a second round
+  CornerSearch past(-39 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps);
+  EXPECT_EQ(run(past, works_from(-39.1001 * ps)), 2u);
+  EXPECT_NEAR(past.boundary(), -39.1 * ps, tight);
+}
+
+// the hold of D rising at 5 ps on both pins, written before the prelude was mended
+TEST(CornerSearch, StepsOutBelowAndHalvesTheBracket) {
+  CornerSearch search(-39.06 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps);
+  // 0.1 ps to 1.6 ps below work, 3.2 ps below fails, then four halvings to 0.1 ps
+  EXPECT_EQ(run(search, works_from(-41.21 * ps)), 10u);
+  EXPECT_FALSE(search.beyond());
+  EXPECT_GE(search.boundary(), -41.21 * ps);
+  EXPECT_LE(search.boundary(), -41.21 * ps + 0.1 * ps + tight);
+}
+
+TEST(CornerSearch, StepsOutAbove) {
+  CornerSearch search(100 * ps, 5 * ps, 2, 0.05, false, 0.05 * ps);
+  run(search, works_from(101.234 * ps));
+  EXPECT_FALSE(search.beyond());
+  EXPECT_GE(search.boundary(), 101.234 * ps);
+  EXPECT_LE(search.boundary(), 101.234 * ps + 0.25 * ps + tight);
+
+  // one closing width above the written value
+  CornerSearch next(100 * ps, 5 * ps, 2, 0.05, false, 0.05 * ps);
+  EXPECT_EQ(run(next, works_from(100.2 * ps)), 2u);
+  EXPECT_NEAR(next.boundary(), 100.25 * ps, tight);
 }
 
 TEST(CornerSearch, BoundaryBeyondEitherEnd) {
   CornerSearch above(100 * ps, 5 * ps, 2, 0.05, false, 0.05 * ps);
-  EXPECT_EQ(run(above, works_from(111 * ps)), 1u);
+  run(above, works_from(110.01 * ps));
   EXPECT_TRUE(above.beyond());
   EXPECT_NEAR(above.boundary(), 110 * ps, tight);
 
   CornerSearch below(100 * ps, 5 * ps, 2, 0.05, false, 0.05 * ps);
-  EXPECT_EQ(run(below, works_from(89 * ps)), 1u);
+  run(below, works_from(89.99 * ps));
   EXPECT_TRUE(below.beyond());
   EXPECT_NEAR(below.boundary(), 90 * ps, tight);
 
   // just inside either end is found
-  CornerSearch inside(100 * ps, 5 * ps, 2, 0.05, false, 0.05 * ps);
-  run(inside, works_from(90.01 * ps));
-  EXPECT_FALSE(inside.beyond());
-  EXPECT_NEAR(inside.boundary(), 90.01 * ps, 0.25 * ps);
+  CornerSearch inside_above(100 * ps, 5 * ps, 2, 0.05, false, 0.05 * ps);
+  run(inside_above, works_from(109.99 * ps));
+  EXPECT_FALSE(inside_above.beyond());
+  EXPECT_NEAR(inside_above.boundary(), 110 * ps, 0.25 * ps);
+
+  CornerSearch inside_below(100 * ps, 5 * ps, 2, 0.05, false, 0.05 * ps);
+  run(inside_below, works_from(90.01 * ps));
+  EXPECT_FALSE(inside_below.beyond());
+  EXPECT_GE(inside_below.boundary(), 90.01 * ps);
+  EXPECT_LE(inside_below.boundary(), 90.26 * ps);
 }
 
-TEST(CornerSearch, PulseFailingEndHeldAtTheFloor) {
-  const CornerSearch search(3 * ps, 2 * ps, 2, 0.05, true, 0.05 * ps);
-  EXPECT_NEAR(search.failing(), 0.05 * ps, tight);
-  EXPECT_NEAR(CornerSearch(3 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps).failing(), -1 * ps, tight);
+TEST(CornerSearch, PulseWidthStopsAtTheFloor) {
+  CornerSearch search(3 * ps, 2 * ps, 2, 0.05, true, 0.05 * ps);
+  std::vector<double> tried;
+  while (!search.done()) {
+    std::vector<bool> works;
+    for (double offset : search.offsets()) {
+      tried.push_back(offset);
+      works.push_back(true);
+    }
+    search.record(works);
+  }
+  EXPECT_TRUE(search.beyond());
+  EXPECT_NEAR(search.boundary(), 0.05 * ps, tight);
+  EXPECT_NEAR(*std::min_element(tried.begin(), tried.end()), 0.05 * ps, tight);
 }
 
 TEST(CornerSearch, GarbledUseFails) {
   EXPECT_THROW(CornerSearch(not_a_number, 2 * ps, 2, 0.05, false, 0.05 * ps), std::runtime_error);
   EXPECT_THROW(CornerSearch(10 * ps, 0, 2, 0.05, false, 0.05 * ps), std::runtime_error);
-  EXPECT_THROW(CornerSearch(10 * ps, 2 * ps, 2, 4, false, 0.05 * ps), std::runtime_error);
-  EXPECT_THROW(CornerSearch(-10 * ps, 2 * ps, 2, 0.05, true, 0.05 * ps), std::runtime_error);
+  EXPECT_THROW(CornerSearch(10 * ps, 2 * ps, 2, 2, false, 0.05 * ps), std::runtime_error);
+  EXPECT_THROW(CornerSearch(0.1 * ps, 2 * ps, 2, 0.05, true, 0.05 * ps), std::runtime_error);
 
   CornerSearch search(10 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps);
   EXPECT_THROW(search.boundary(), std::runtime_error);
   EXPECT_THROW(search.record({true}), std::runtime_error);
-  search.record({false, false});
-  EXPECT_THROW(search.record({true}), std::runtime_error);
+
+  // works one closing width below a written value that fails
+  CornerSearch backwards(10 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps);
+  EXPECT_THROW(backwards.record({false, true}), std::runtime_error);
+
+  CornerSearch ended(10 * ps, 2 * ps, 2, 0.05, false, 0.05 * ps);
+  ended.record({true, false});
+  EXPECT_THROW(ended.record({true}), std::runtime_error);
 }
 
 // ---- judge -------------------------------------------------------------------
