@@ -556,7 +556,7 @@ The four arcs get the grid, load sweep and refinement of section 5 over the load
 
 Pin capacitance of D, CLK and RESET_B follows section 4. D has no arc of its own, so it is measured with CLK low and RESET_B high over the slew axis of the CLK arc, and CLK with D and RESET_B high. RESET_B takes the state of its clear arc.
 
-A constraint is the offset between the 50% crossing of the constrained pin and that of CLK's rising edge at which the cell just works, or for min_pulse_width the width between the pulse's two 50% crossings. Each is found by bisection at every point of a 3 by 3 table over the constrained pin's slew and the clock's slew, the ends and the geometric middle of the arcs' slew axis (5 ps, 86.6 ps and 1.5 ns), and over the pulse's own slew for a pulse width. Q and Q_N carry the smallest load of their tables, 0.5 fF. The stimulus of each kind is listed below. A prelude releases RESET_B and, where a level must be stored first, clocks it in with a fast edge, and both searched edges start after it.
+A constraint is the offset between the 50% crossing of the constrained pin and that of CLK's rising edge at which the cell just works, or for min_pulse_width the width between the pulse's two 50% crossings. Each is found by bisection at every point of a 3 by 3 table over the constrained pin's slew and the clock's slew, the ends and the geometric middle of the arcs' slew axis (5 ps, 86.6 ps and 1.5 ns), and over the pulse's own slew for a pulse width. Q and Q_N carry the smallest load of their tables, 0.5 fF. The stimulus of each kind is listed below. A prelude releases RESET_B and, where a level must be stored first, clocks it in with a fast clock pulse that falls at 750 ps to 800 ps. For hold, D then takes the old level with a fast edge that ends at 850 ps. Both searched edges start 3 ns after that, for every kind, because the master latch settles slowly once it has taken a level.
 
 .. list-table::
    :header-rows: 1
@@ -583,11 +583,35 @@ A constraint is the offset between the 50% crossing of the constrained pin and t
      - a 1 stored, D high
      - Q falls
 
+The 3 ns were chosen from runs of the corner bench described below, as it stood on commit 61d6698 (bisecting two bounds either side of the written value), on the Liberty of commit 626280c, whose searches had started 0.25 ns after D's old-level edge. The bench's own quiet time was shortened in scratch runs (not kept). The boundaries of the two tables that moved are listed below in ps, at 5 ps on both pins. Setup, recovery, removal and the clock's pulse widths did not move at any corner, and the other corners of the hold tables moved by at most 1.18 ps (hold of D falling at 1.5 ns on D and 5 ps on CLK), within about two of the bench's closing widths there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quiet time before the searched edges
+     - hold_rising, D rise
+     - min_pulse_width of RESET_B, low
+   * - 0.25 ns
+     - -38.88
+     - 95.02
+   * - 0.5 ns
+     - -40.87
+     - 95.32
+   * - 1 ns
+     - -40.94
+     - 95.62
+   * - 2 ns
+     - -41.06
+     - 95.76
+   * - 3 ns
+     - -41.19
+     - 95.91
+
 Q is judged by its voltage at fixed times, never by a crossing, because on a failing point Q may never cross and a failed measurement stops the deck. The reference run of each search, at the working end of its window, gives the clock-to-Q delay by a crossing. Where Q switches, a point works when Q is past its 50% threshold at 1.1 times that delay after the capturing edge and within 10% of its rail at a stop time 0.5 ns after the later of that time and the end of the constrained edge. A point where Q switches on time and falls back therefore fails (finding 19 of the design review). Removal works when Q stays within 10% of its rail over the whole window. Every point is one transient of one flip-flop, with a largest time step of 10 ps. The step was chosen in scratch ngspice runs of one setup point (D rising, 86.6 ps on both pins, not kept), where the clock-to-Q delay grew from 213 ps to 273 ps as the offset fell from 150 ps to 105 ps towards the boundary. A 2 ps step moved that delay by 0.1 ps to 0.9 ps against the 10 ps step, the most at the offset nearest the boundary, and a 30 ps step by up to 8.4 ps.
 
 The window runs from -2 ns to +2 ns for the offsets and from 0.05 ps to slew / 0.6 + 2 ns for a width. Round 0 runs the working end alone and is the reference run, round 1 runs the failing end and the middle, and each later round the middle of the bracket. A search whose failing end works fails and names the pin, edge and slews. A pulse is the sum of a rising and a falling ramp of the table's slew, so a pulse shorter than its ramp is a lower pulse and never a waveform whose times run backwards, and the reference pulse holds its level 2 ns after its first ramp ends (finding 21). Every search advances one round per deck, split in two parts for the two workers. A search stops when its bracket is no wider than 0.1 of its working end or 1 ps, whichever is smaller, with a floor of 0.05 ps, or after 18 rounds, and the written value is the working end. The 1 ps cap is tighter than the 0.1 of finding 20 alone. At 0.1 alone a setup of 125 ps closed with a 7.8 ps bracket, so the written value could lie that far from the boundary, past the constraint bench's 2 ps. After the searches, every table point is simulated once more 30% short of its written value, on the failing side, and a point where the cell still works there would be listed under a 'tool:' row with both values.
 
-The tables written by ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p20V_25C`` on commit e477acc, which are the committed ones, are listed below in ps. The columns are the constrained pin's slew, and each entry gives the values at a clock slew of 5 ps, 86.6 ps and 1.5 ns in turn. Every search closed, all but one within 14 rounds. The recovery search at 5 ps on RESET_B and 1.5 ns on CLK, whose value lies within 1 ps of zero, closed on the 0.05 ps floor in round 17. No point still worked 30% short of its written value.
+The tables written by ``loadmodel constraints --kit ihp-sg13g2 --corner typ_1p20V_25C`` on commit 3a7866d, which are the committed ones and which the .ci/run on commit d1fb73e rebuilt byte for byte, are listed below in ps. The columns are the constrained pin's slew, and each entry gives the values at a clock slew of 5 ps, 86.6 ps and 1.5 ns in turn. Every search closed, all but one within 14 rounds. The recovery search at 5 ps on RESET_B and 1.5 ns on CLK, whose value lies within 1 ps of zero, closed on the 0.05 ps floor in round 17. No point still worked 30% short of its written value.
 
 .. list-table::
    :header-rows: 1
@@ -605,13 +629,13 @@ The tables written by ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p2
      - 155.27, 117.19, -76.17
      - 498.05, 459.96, 268.55
    * - hold_rising, D rise
-     - -39.06, -23.44, 43.95
-     - -69.34, -53.71, 14.65
-     - -227.54, -225.59, -210.94
+     - -41.02, -24.41, 42.97
+     - -71.29, -54.69, 13.67
+     - -227.54, -226.56, -210.94
    * - hold_rising, D fall
-     - -19.53, 8.30, 164.06
+     - -20.51, 7.81, 164.06
      - -54.69, -26.37, 129.88
-     - -252.93, -254.88, -166.02
+     - -253.91, -255.86, -166.02
    * - recovery_rising
      - 130.86, 98.63, -0.43
      - 161.13, 128.91, 30.27
@@ -629,18 +653,80 @@ The tables written by ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p2
      - 140.87
      - 1256.87
    * - min_pulse_width of RESET_B, low
-     - 95.17
-     - 132.50
+     - 96.15
+     - 133.02
      - 1444.19
 
-signoff tries the cell at each written constraint and 30% short of it at one grid point, and compares constraints with the kit's only roughly. ``loadmodel verify constraints`` (the bench ``constraints`` of signoff/sg13g2.toml, spec row constraint_error_ps, at most 2) is the second route. At the middle point of every table and edge it runs its own reference run, then sweeps the offset in 1 ps steps over 20 ps about the written value in a deck of its own, and takes the first working offset after the last failing one as the swept boundary. constraint_error_ps is the worst distance between the written value and that boundary, and a sweep with no boundary inside it reports at least 11 ps. The bench shares the stimulus and the judge with the characterisation, so an error in them is left to signoff's own runs. What it catches is a value that is not the bracket's working end, an edge or table written in the wrong place, and a unit or sign slip in the writer and reader. The figures of the .ci/run are in section 11.
+signoff tries the cell at each written constraint and 30% short of it at one grid point, and compares constraints with the kit's only roughly. ``loadmodel verify constraints`` (the bench ``constraints`` of signoff/sg13g2.toml, spec row constraint_error_ps, at most 2) is the second route. At the middle point of every table and edge it runs its own reference run, then sweeps the offset in 1 ps steps over 20 ps about the written value in a deck of its own, and takes the first working offset after the last failing one as the swept boundary. constraint_error_ps is the worst distance between the written value and that boundary, and a sweep with no boundary inside it reports at least 11 ps. The bench shares the stimulus and the judge with the characterisation, so an error in them is left to signoff's own runs and to the corner bench below. What it catches is a value that is not the bracket's working end, an edge or table written in the wrong place, and a unit or sign slip in the writer and reader. The figures of the .ci/run are in section 11.
+
+``loadmodel verify constraints --corners`` (the bench ``constraint_corners`` of signoff/sg13g2.toml, spec row constraint_corner_ratio, at most 1.0) searches the four corners of every setup, hold, recovery and removal table and both ends of every pulse width table again. It runs in a deck of its own (decks/constraint_corner.sp) with a stimulus of its own, whose prelude releases RESET_B at 100 ps, stores D with a clock pulse from 300 ps to 850 ps, gives D the old level for hold from 900 ps to 950 ps, and starts the searched edges 3 ns after that. The reference run, at the working end of the characterisation's window, and the judge are those of this section, and the largest step is 2 ps. The bound of a corner is max(5% of its value, 2 ps). A search first runs the written value and one closing width (5% of the bound) below it, and ends there if the cell works at the first and fails at the second. Otherwise it steps away from the written value on the side of the boundary, doubling each step, until the boundary is bracketed, then halves the bracket until it is no wider than the closing width, and the working end is the boundary. constraint_corner_ratio is the worst \|written - boundary\| / max(5% of the boundary, 2 ps). A boundary more than two bounds from the written value ends the search at that distance, and the ratio there is reported as a least value, which is at least 1.8.
+
+On the Liberty of commit 626280c, written before the prelude had its 3 ns, the bench gives 1.020, at hold of D rising at 5 ps on both pins (-39.06 ps written, -41.16 ps searched again), in a scratch run on commit d1fb73e (not kept). The corners of the committed tables in the .ci/run on commit d1fb73e are listed below in ps, as the written value and the value searched again. The columns are the slews of the constrained pin and of CLK in turn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - 5 ps, 5 ps
+     - 5 ps, 1.5 ns
+     - 1.5 ns, 5 ps
+     - 1.5 ns, 1.5 ns
+   * - setup_rising, D rise
+     - 123.05, 123.05
+     - -8.79, -8.69
+     - 460.94, 460.94
+     - 272.46, 272.46
+   * - setup_rising, D fall
+     - 120.12, 120.12
+     - -110.35, -110.63
+     - 498.05, 498.05
+     - 268.56, 268.56
+   * - hold_rising, D rise
+     - -41.02, -41.22
+     - 42.97, 42.86
+     - -227.54, -226.97
+     - -210.94, -210.94
+   * - hold_rising, D fall
+     - -20.51, -20.61
+     - 164.06, 163.65
+     - -253.91, -255.18
+     - -166.02, -166.43
+   * - recovery_rising
+     - 130.86, 130.86
+     - -0.43, -0.23
+     - 474.61, 474.61
+     - 304.69, 305.45
+   * - removal_rising
+     - -101.56, -102.07
+     - 7.32, 6.92
+     - -421.88, -421.88
+     - -291.02, -291.74
+   * - min_pulse_width of CLK, high
+     - 108.90, 108.90
+     -
+     - 1442.54, 1446.15
+     -
+   * - min_pulse_width of CLK, low
+     - 135.37, 135.71
+     -
+     - 1256.87, 1256.87
+     -
+   * - min_pulse_width of RESET_B, low
+     - 96.15, 95.91
+     -
+     - 1444.19, 1444.19
+     -
+
+constraint_corner_ratio is 0.200, at removal with 5 ps on RESET_B and 1.5 ns on CLK (7.32 ps against 6.92 ps). The hold of D rising at 5 ps on both pins now gives 0.100. Many corners come out equal to their written value, because the characterisation writes the working end of its own bracket and the corner bench's first round brackets it there.
+
+The 2 ps step was compared with a 0.5 ps step in scratch runs on the committed Liberty with the code of commit b82308a, whose searches bisected a bracket of two bounds either side of the written value (not kept). Every boundary moved by at most 0.35 ps, at hold of D rising with 1.5 ns on D and 5 ps on CLK, where the closing width is 0.57 ps, and constraint_corner_ratio went from 0.188 to 0.250 at the same removal corner (6.95 ps and 6.82 ps). A 5 ps step moved boundaries by up to 0.74 ps against the 0.5 ps run, and 0.44 ps at the corners with a 2 ps bound. With 2 ps that bench took 5 min 38 s on two pinned cores, the 0.5 ps run 24 minutes, and the searches of commit d1fb73e, which step out from the written value, take 1 min 55 s. Their boundaries lie within 0.9 of a closing width of the bisection's at every corner.
 
 5.6 Sequential bench
 --------------------
 
 ``loadmodel verify sequential`` (the bench ``sequential`` of signoff/sg13g2.toml, spec row sequential_arc_ratio, at most 1.0) runs every rising_edge, clear and preset arc of a Liberty file again through the decks of section 5.5 at two points of its tables: the last slew with the first load, and the middle of the last slew interval with the middle of the first load interval. Its largest step is 0.5 ps, and each output edge is given 1 ns after its input ramp. Every delay and transition table of the arc is compared at both points, between points with the table interpolated bilinearly, and sequential_arc_ratio is the worst \|written - simulated\| / max(5%, 2 ps). signoff's own arc items take one grid point and one point between grid points per table, not the slowest slew, where a step that follows the input ramp is coarsest.
 
-The figures below come from the sequential bench of the .ci/run on commit 373e871, on the committed Liberty, which that run rebuilt byte for byte. Each entry is the worst of the arc's tables at that point.
+The figures below come from the sequential bench of the .ci/run on commit d1fb73e, on the committed Liberty, which that run rebuilt byte for byte. Each entry is the worst of the arc's tables at that point.
 
 .. list-table::
    :header-rows: 1
@@ -2032,7 +2118,7 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
 11 Verification
 ===============
 
-``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit 373e871 (two cores, empty HOME, clean clone) are listed below. The worst arc item is the largest \|table - ngspice\| / max(5% of ngspice, 2 ps) over the delay and slew items on and between grid points, read from table_ps and ngspice_ps in report.json, and taken to the nearer value where signoff gives two.
+``make check`` runs the unit tests, the OpenSTA reading of the committed nets, the reduction checks of section 8, a fresh characterisation of both kits, and ``signoff run`` on signoff/sky130hd.toml and signoff/sg13g2.toml, whole. The results of the .ci/run on commit d1fb73e (two cores, empty HOME, clean clone) are listed below. The worst arc item is the largest \|table - ngspice\| / max(5% of ngspice, 2 ps) over the delay and slew items on and between grid points, read from table_ps and ngspice_ps in report.json, and taken to the nearer value where signoff gives two.
 
 .. list-table::
    :header-rows: 1
@@ -2067,6 +2153,9 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
    * - spec constraint_error_ps (limit 2)
      - not configured
      - 0.000 (every swept boundary at its written value)
+   * - spec constraint_corner_ratio (limit 1.0)
+     - not configured
+     - 0.2000 (removal at 5 ps on RESET_B and 1.5 ns on CLK, section 5.5)
    * - spec sequential_arc_ratio (limit 1.0)
      - not configured
      - 0.3453 (CLK to Q_N cell_rise, between points, section 5.6)
@@ -2088,7 +2177,7 @@ The last check stands on signoff/pending as loadmodel:test:TraceHand.DoubledSeco
 
 The sky130hd run is the first SIGNOFF PASS of the project. Its worst arc item, the rise transition of the three_state_enable arc of sky130_fd_sc_hd__ebufn_4 at 664.1 ps and 3.03 fF, passes with 0.02% of the bound to spare (101.57 ps written against 106.91 ps and 107.16 ps in signoff's two runs). Its slow and fast corners stand on signoff/pending under ``tool:`` rows that signoff 1.6c notes and does not fail (section 13). On sg13g2 two ``tool:`` rows stay open, the capacitance of sg13g2_ebufn_2 pin A and of sg13g2_dfrbp_1 pin CLK. The rise and fall fault is now caught worst on pin TE_B of sky130_fd_sc_hd__ebufn_4 (6.792 fF rising, 4.320 fF falling) and of sg13g2_ebufn_2 (5.914 fF rising, 4.835 fF falling). It exchanges the input pins' values only, so the capacitance of a three-state output, written by its own lines, is held by the pincap bench but not by a planted fault. The disable bench's entries are those of section 5.4, and its worst is the between point of the 1 to Z edge on both kits (7.51 ps written against 7.03 ps on sky130A, 31.30 ps against 30.33 ps on ihp-sg13g2).
 
-signoff simulates the flip-flop's four arcs on and between grid points, with 24 delay and slew items that all pass, and the capacitance of D and RESET_B, which pass. CLK's fall_capacitance, 2.748 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.747 fF), past its factor of 1.35, and stands under a ``tool:`` row as the ebufn_2 pin A does (section 13), with the pincap bench holding the written value. At one grid point of each constraint table and edge signoff runs the cell at the written value and 30% short of it, and all nine items pass (for example setup of D rising at 5 ps on CLK and 86.6 ps on D: 153.3 ps written, the cell works at 161 ps and is disturbed at 107.3 ps). signoff notes that it compares constraints only roughly, so their value rests on the constraint bench (section 5.5), whose fault tests/faults/hold_edges_exchanged.patch exchanges the rise_constraint and fall_constraint tables of hold_rising when the Liberty view is built and must fail constraint_error_ps.
+signoff simulates the flip-flop's four arcs on and between grid points, with 24 delay and slew items that all pass, and the capacitance of D and RESET_B, which pass. CLK's fall_capacitance, 2.748 fF to the pin's own 50% crossing, lies 1.364 times below signoff's charge over the full swing (3.747 fF), past its factor of 1.35, and stands under a ``tool:`` row as the ebufn_2 pin A does (section 13), with the pincap bench holding the written value. At one grid point of each constraint table and edge signoff runs the cell at the written value and 30% short of it, and all nine items pass (for example setup of D rising at 5 ps on CLK and 86.6 ps on D: 153.3 ps written, the cell works at 161 ps and is disturbed at 107.3 ps). signoff notes that it compares constraints only roughly, so their value rests on the constraint bench (section 5.5), whose fault tests/faults/hold_edges_exchanged.patch exchanges the rise_constraint and fall_constraint tables of hold_rising when the Liberty view is built and must fail constraint_error_ps, and on the corner bench of the same section. The corner bench has no planted fault. It gives 1.020 on the Liberty of commit 626280c, whose hold was written with the short prelude.
 
 signoff does not read SPEF, so ``make check`` runs the project's own check, ``loadmodel verify spef``, on every committed net before the characterisation. OpenSTA reads the kit's committed typical-corner Liberty, the net's Verilog and its SPEF (sta/read_net.tcl), and the net fails on any line holding Warning or Error, on a non-zero exit, when the driver pin is reported as unannotated, and when OpenSTA's wire capacitance from report_net differs from the generator's Totals line by more than 1e-4 relative. The Totals line is the generator's own sum in farads, so the comparison catches a wrong unit or scaling in the writer. Resistance is not compared, because report_net gives none. In the run of .ci/run on commit 0fe833c all 20 nets of each kit passed with no warning, and the largest difference was 5.0e-7 relative.
 
@@ -2096,7 +2185,7 @@ The fault patch tests/faults/c1_c2_exchanged.patch exchanges C1 and C2 in the pi
 
 The fault patch tests/faults/rise_fall_capacitance_exchanged.patch exchanges rise_capacitance and fall_capacitance in the Liberty writer and leaves the ranges and receiver tables alone. Its build rebuilds the command in a fresh CMake folder and reruns only the Liberty writer on the stored stage results. In the .ci/run on commit 6d7717a it was caught on sky130_fd_sc_hd__inv_1 pin A (2.069 fF rising, 1.646 fF falling at the reference slew) and on sg13g2_nand2_1 pin B (2.905 fF rising, 2.770 fF falling), whose edges lie 4.9% apart. From the next commit on, the pincap bench of both configurations runs the series route alone (``--route series``) and the delay-matched check runs as a bench of its own (``--route matched``), so the fault's rerun of the pincap bench no longer repeats the bisection.
 
-The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit 373e871 (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 670e2f3, before sg13g2_dfrbp_1 took its own transition table, the sg13g2 figures were 0.4564, 0.1524, 0.9260 and 0.8474 with 34 far-end rows (454 pins) listed. On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
+The nets bench of sections 9 and 10 runs in both signoff configurations, on the unseen and draws sets. Its rows in the .ci/run on commit d1fb73e (clean clone, empty HOME, two cores) are listed below, with the rows named on signoff/pending left out (section 10.4). On commit 670e2f3, before sg13g2_dfrbp_1 took its own transition table, the sg13g2 figures were 0.4564, 0.1524, 0.9260 and 0.8474 with 34 far-end rows (454 pins) listed. On commit 5e44a35, on the unseen set alone and with the far-end misses listed per pin, the same figures were 0.6660, 0.1456, 0.9984 and 0.9616 on sky130hd and 0.4564, 0.1524, 0.9052 and 0.7090 on sg13g2. On commit b10d903, before the three-state drivers and mux2_4 had Liberty, the same figures were 0.6660, 0.2607, 0.9900 and 0.9278 on sky130hd and 0.4565, 0.2868, 0.9052 and 0.7090 on sg13g2. With the pi as the model point, the run on commit 6d7717a gave 0.9392, 0.2577, 0.9985 and 0.9277 on sky130hd and 0.7967, 0.2923, 0.8912 and 0.7087 on sg13g2 for the four ratios below, with five Ceff rows of each kit left out, and before the many_load nets and the pin capacitance of section 4, the run on commit 6990076 gave 0.9350, 0.2030, 0.3041 and 0.9606, and 0.7985, 0.1619, 0.8492 and 0.6524.
 
 .. list-table::
    :header-rows: 1
@@ -2139,7 +2228,7 @@ signoff compares pin capacitance with its own charge over the full swing only wi
 12 Run time
 ===========
 
-CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from the .ci/run on commit 373e871 on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. Times are read from the stamps that ``make check`` prints, from the times of the run logs within the characterisation and from the seconds signoff gives each check.
+CI must end within 60 minutes, and the budget of loadmodel-bench architecture, section 10 (Budgets), gives it 55 minutes on two cores for the whole of the requirements. The stage times below come from the .ci/run on commit d1fb73e on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` on this machine, with the Debian packages already installed. Times are read from the stamps that ``make check`` prints, from the times of the run logs within the characterisation and signoff, and from the seconds signoff gives each check.
 
 .. list-table::
    :header-rows: 1
@@ -2147,27 +2236,29 @@ CI must end within 60 minutes, and the budget of loadmodel-bench architecture, s
    * - Stage
      - Time
    * - C++ build
-     - 3 min 57 s
+     - 4 min 00 s
    * - Unit tests, OpenSTA reads the committed nets, reduction checks
-     - 27 s
+     - 30 s
    * - Characterisation of ihp-sg13g2
-     - 7 min 18 s
+     - 10 min 04 s
    * - of which the flip-flop's NLDM decks (load sweep and round 0)
-     - about 2 min 13 s
+     - about 2 min 46 s
    * - of which the constraint searches and their short deck
-     - 2 min 11 s
+     - 3 min 41 s
    * - Characterisation of sky130A
-     - 8 min 19 s
-   * - signoff sky130hd in all (spec 437 s, faults 369 s)
-     - 13 min 26 s
-   * - signoff sg13g2 in all (spec 400 s, faults 62 s)
-     - 7 min 43 s
+     - 10 min 25 s
+   * - signoff sky130hd in all (spec 643 s, faults 521 s)
+     - 19 min 26 s
+   * - signoff sg13g2 in all (spec 666 s, faults 83 s)
+     - 12 min 30 s
+   * - of which the constraint corner bench, beside the short benches
+     - 5 min 47 s
    * - .ci/run in all
-     - 41 min 10 s
+     - 56 min 56 s
 
-The run took 41 min 10 s, inside the 60-minute limit. The machine's speed varies between runs: the sky130A characterisation, whose decks have not changed, took 8 min 19 s in this run and 13 min 15 s in the .ci/run on commit eeada0b, so stage times are compared only within one run or between runs made side by side.
+The run took 56 min 56 s, inside the 60-minute limit and 1 min 56 s past the 55-minute budget. The machine's speed varies between runs: the sky130A characterisation, whose decks have not changed, took 10 min 25 s in this run, 8 min 19 s in the .ci/run on commit 373e871 and 13 min 15 s in the one on commit eeada0b, and signoff sky130hd, also unchanged, took 19 min 26 s against 13 min 26 s on 373e871. Stage times are therefore compared only within one run or between runs made side by side. signoff runs the benches of a configuration two at a time in the order of the file, so in this run the nets bench (7 min 56 s) started only after the short benches had run beside the corner bench, and the corner bench has since moved behind it (commit c64ffb8).
 
-The flip-flop costs about 4 min 25 s of characterisation in this run against the 3 minutes allotted in section 12.1. In the sg13g2 signoff run its constraint bench took 44 s and its sequential bench 62 s, each beside another bench, and its hold fault, logic and arc items come on top. Its 368 NLDM points are 184 transients of two flip-flops each, because every point holds a clock cycle or a stored level before its measured edge, and a time step of two flip-flops costs about 2 ms (3.5 s for 1786 steps in a scratch run). The step follows the output edge and is 2 ps at the small loads at every slew (section 5.5). In runs of ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p20V_25C`` on the code of commit 732847b and of the commit before it, made side by side on two cores each (not kept), the NLDM and disable stages took 5 min 52 s against 4 min 58 s, so that step costs about 54 s. Its 63 constraint searches run 14 rounds but one, about 1000 transients with the short deck, the slowest near each boundary where Q resolves late. A largest step of 20 ps in place of 10 ps took the searches from 3 min 46 s to 2 min 16 s in a scratch run, but moved the hold of D rising at the 1.5 ns slew by up to 7.8 ps, so the step stays at 10 ps. Loading Q_N with the table's load in the same instance as Q would halve the clocked decks, but moved CLK to Q by up to 3.7% in a scratch run, so the other output stays open.
+The flip-flop costs about 6 min 27 s of characterisation in this run against the 3 minutes allotted in section 12.1. The 3 ns before the searched edges (section 5.5) lengthen every constraint transient, and the searches took 3 min 41 s against 2 min 11 s on 373e871, part of which is the machine. In the sg13g2 signoff run its constraint bench took 66 s, its corner bench 5 min 47 s and its sequential bench 75 s, each beside another bench, and its hold fault, logic and arc items come on top. Its 368 NLDM points are 184 transients of two flip-flops each, because every point holds a clock cycle or a stored level before its measured edge, and a time step of two flip-flops costs about 2 ms (3.5 s for 1786 steps in a scratch run). The step follows the output edge and is 2 ps at the small loads at every slew (section 5.5). In runs of ``loadmodel characterise --kit ihp-sg13g2 --corner typ_1p20V_25C`` on the code of commit 732847b and of the commit before it, made side by side on two cores each (not kept), the NLDM and disable stages took 5 min 52 s against 4 min 58 s, so that step costs about 54 s. Its 63 constraint searches run 14 rounds but one, about 1000 transients with the short deck, the slowest near each boundary where Q resolves late. A largest step of 20 ps in place of 10 ps took the searches from 3 min 46 s to 2 min 16 s in a scratch run, but moved the hold of D rising at the 1.5 ns slew by up to 7.8 ps, so the step stays at 10 ps. Loading Q_N with the table's load in the same instance as Q would halve the clocked decks, but moved CLK to Q by up to 3.7% in a scratch run, so the other output stays open.
 
 The cuts that the budget's rule allows come next, in its order. The deck cache of loadmodel-bench architecture, section 7, serves the Ceff one-step fault the round-0 decks that the sky130A nets bench has just simulated, about 7 minutes in the runs of e13b51d and more on this machine now, and the NLDM transients cut of section 10 takes the sky130A rounds down. Both are the work of the next step of the build order.
 
@@ -2189,8 +2280,8 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - 5 min, used 8 min 25 s
      - measured on 5e44a35 (27 min 47 s in all against 19 min 22 s on b10d903); the characterisation grew by 8 min 25 s and the signoff runs did not grow
    * - The flip-flop with its constraints
-     - 3 min, used about 6 min
-     - measured on 373e871 (section 12): about 4 min 25 s of characterisation (four NLDM arcs and 63 constraint searches), and in the sg13g2 signoff run the constraint bench (44 s), the sequential bench (62 s), the hold fault, the flip-flop's logic and arc items and the nets bench's rows behind it
+     - 3 min, used about 10 min
+     - measured on d1fb73e (section 12): about 6 min 27 s of characterisation (four NLDM arcs and 63 constraint searches), and in the sg13g2 signoff run the constraint bench (66 s), the corner bench (5 min 47 s), the sequential bench (75 s), the hold fault, the flip-flop's logic and arc items and the nets bench's rows behind it
    * - Slow and fast corners: buf_8 and buf_16 rebuilt, signoff on every cell at four more corners
      - 6 min
      - signoff's liberty, logic, reference and arc checks (70 s and 19 s of check time per kit today) at four corners, with every driver, and 1.5 times today's point cost at the slow corner
@@ -2207,7 +2298,7 @@ The rest of the requirements fit only with the fixed CI sample of loadmodel-benc
      - 1 min
      -
 
-With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3 min 25 s past the 55-minute budget and inside the 60-minute limit of CI. The draws set and the trace pass, which the table does not allot, added 10 min 41 s on 670e2f3 (section 12), so the allotments added up to about 69 minutes before the flip-flop, which used about 6 minutes of its 3 on 373e871 (section 12), so they now add up to about 72 minutes. The whole run took 41 min 10 s on 373e871, on a machine that ran the unchanged stages in about a third less time than in earlier runs, so the margin is not settled before the corners and the watch are built. The cuts proposed, in the order of the budget's rule, are the deck cache below and a cheaper NLDM deck for sky130A: its rounds now cost 6 min 40 s because every transient solves all 13 instances with the time step of the fastest point, and a deck per cell, which costs a model load each, is to be measured against that before the flip-flop adds its arcs. The nets benches take the largest share (13 min 19 s on b10d903, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound. The Ceff one-step fault now repeats about 7 minutes of round-0 decks that the spec bench has just simulated, which makes the deck cache the first cut. The draws set is the second: its nets count in the figures like the unseen ones, and its share is read at each review, as loadmodel-bench architecture, section 10, asks.
+With the three-state step at 8 min 25 s, the allotments add up to 58 min 25 s, 3 min 25 s past the 55-minute budget and inside the 60-minute limit of CI. The draws set and the trace pass, which the table does not allot, added 10 min 41 s on 670e2f3 (section 12), so the allotments added up to about 69 minutes before the flip-flop, which used about 10 minutes of its 3 on d1fb73e (section 12), so they now add up to about 76 minutes. The whole run took 56 min 56 s on d1fb73e, on a machine that ran the unchanged stages in up to half as much time again as on 373e871, so the margin is not settled before the corners and the watch are built. The cuts proposed, in the order of the budget's rule, are the deck cache below and a cheaper NLDM deck for sky130A: its rounds now cost 6 min 40 s because every transient solves all 13 instances with the time step of the fastest point, and a deck per cell, which costs a model load each, is to be measured against that before the flip-flop adds its arcs. The nets benches take the largest share (13 min 19 s on b10d903, with the one-step fault's bench). The first cut, if a step overruns, is the deck cache of loadmodel-bench architecture, section 7: the Ceff one-step fault simulates the same round-0 decks as the spec bench, and a cache outside the copied tree, like ccache's, would serve them again (about 3 minutes today). A cut is made in model loads and repeated decks first, then in the CI sample, never in a bound. The Ceff one-step fault now repeats about 7 minutes of round-0 decks that the spec bench has just simulated, which makes the deck cache the first cut. The draws set is the second: its nets count in the figures like the unseen ones, and its share is read at each review, as loadmodel-bench architecture, section 10, asks.
 
 13 Parts not built yet
 =======================

@@ -130,6 +130,11 @@ Before design work, the document loadmodel-bench architecture was given, with th
      - high
      - Flip-flop steps follow their output edge alone.
      - The sequential bench (sequential_arc_ratio).
+   * - 23
+     - sg13g2_dfrbp_1 hold rise at 5 ps on both pins: 2.15 ps pessimistic, because D took its old level 0.25 ns before the searched edges.
+     - high
+     - Searched edges start 3 ns after the prelude.
+     - The corner bench (constraint_corner_ratio).
 
 2 Second review
 ===============
