@@ -19,8 +19,8 @@ namespace {
 // The prelude releases the clear and, where a level must be stored first,
 // clocks it in with a fast edge; hold then gives D its old level. The
 // searched edges start quiet after the last of these edges, because the
-// master latch settles slowly: with 0.25 ns the hold boundary at the fastest
-// slews lay 2 ps inside the settled one.
+// master latch settles slowly: with 0.25 ns the hold of D rising at the
+// fastest slews came out 2.3 ps pessimistic against 3 ns.
 constexpr double fast_ramp = 50e-12;          // s
 constexpr double release_start = 50e-12;     // s
 constexpr double store_start = 400e-12;      // s, prior clock edge
