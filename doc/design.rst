@@ -113,7 +113,7 @@ The value is measured at every slew of the pin's own axis, the index_1 of its ce
    * - receiver_capacitance2_rise, receiver_capacitance2_fall
      - the second part at every slew of the axis, in the same group
 
-The Z pin of a three-state driver is measured the same way with the driver off and nothing else on the pin: TE_B high, and A held low and then high, each state an instance of its own. Each edge takes the larger of the two states, because a bus does not know the level an idle driver's A holds, and the value at the reference slew is written on the output pin as rise_capacitance and fall_capacitance, with ``capacitance`` the larger, as Liberty asks of a three-state pin. The two states differ by a factor of two to four, because A turns on one transistor of the output stage, which joins the inner node of that half of the stack to the pin over part of the swing. The values of the ``loadmodel library`` run at the reference slew are listed below, in fF.
+The Z pin of a three-state driver is measured the same way with the driver off and nothing else on the pin: TE_B high, and A held low and then high, each state an instance of its own. Each edge takes the larger of the two states, because a bus does not know the level an idle driver's A holds, and the value at the reference slew is written on the output pin as rise_capacitance and fall_capacitance, with ``capacitance`` the larger, as Liberty asks of a three-state pin. No capacitance range is written on Z, so a min (hold) analysis takes the larger state too, and overstates the load of a bus whose idle drivers hold the other level of A. The two states differ by a factor of two to four, because A turns on one transistor of the output stage, which joins the inner node of that half of the stack to the pin over part of the swing. The values of the ``loadmodel library`` run at the reference slew are listed below, in fF.
 
 .. list-table::
    :header-rows: 1
