@@ -61,8 +61,8 @@ class CornerSearch {
 
   double written_;
   double closing_;                   // s
-  double lowest_;                    // s, least offset tried
-  double highest_;                   // s, greatest offset tried
+  double lowest_;                    // s, least offset the search may try
+  double highest_;                   // s, greatest offset the search may try
   double step_;                      // s, next distance from the written value
   bool started_ = false;
   bool has_working_ = false;
